@@ -1,0 +1,40 @@
+# ------------------------------------------------------------------------------------------
+# Makefile   LifelineRx build, benches and sign-off
+# ------------------------------------------------------------------------------------------
+PYTHON ?= python3
+CORNER ?= tt
+export PYTHONPATH := $(CURDIR)
+
+.PHONY: all lane channels codes test pytest signoff plots clean budget adapt eyescan wireload2x datasheet
+
+all: test
+
+# ---- lane on transistors, default long channel ----
+lane:
+	SIGNOFF_CORNER=$(CORNER) $(PYTHON) -m lifelinerx.lane --channel long --workdir build/lane_$(CORNER)
+
+# ---- generated inputs ----
+channels:
+	$(PYTHON) -m lifelinerx.channel
+
+codes:
+	$(PYTHON) -m lifelinerx.search
+
+plots:
+	$(PYTHON) -m lifelinerx.plots
+
+# ---- tests and sign-off ----
+test: pytest signoff
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	signoff run signoff/lifelinerx.toml
+
+# ---- not built yet ----
+budget adapt eyescan wireload2x datasheet:
+	@echo "make $@: not built yet, listed in signoff/pending" >&2; exit 1
+
+clean:
+	rm -rf build

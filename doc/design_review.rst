@@ -1,0 +1,153 @@
+..
+   ------------------------------------------------------------------------------------------
+   design_review.rst   plan review findings, fixes and coverage
+   ------------------------------------------------------------------------------------------
+
+LifelineRx design review
+========================
+
+1. Findings of the plan review
+------------------------------
+
+The plan was reviewed before any circuit existed. Each failing case below was worked by hand
+against the plan, and the plan was changed before design started. No limit was eased. The last
+column names the test or run that now covers the case, or the part that it waits for.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - With every stage an inverter, the data PD saw the falling-clock edge that vrx does not
+       modulate, so about half the data bits were wrong and the error PD saw the other polarity.
+     - serious
+     - Every stage is non-inverting (starved inverter plus plain inverter, two inverters around
+       each bank) and lrx_pd decides on rising edges.
+     - lane, row prbs7_long_tt. The check that error and data decisions agree at dLev 0 waits
+       for the offset bench (pending).
+   * - R2
+     - The TIA multiplied the CTLE's common-mode error about six times, moving the vrx common
+       mode by 120 to 210 mV at ss, where the starving devices cut off or stop starving.
+     - serious
+     - A common-mode servo in lrx_ctle, referenced to a replica TIA inverter, holds the DC into
+       each TIA input below 20 uA and vrx within 30 mV of the trip point.
+     - ctle bench (vrx_cm_err_mv at every corner), lane (vrx_cm_err_mv).
+   * - R3
+     - A 20 ns coupling time constant let PRBS15 wander by about 60 mV at 1e-12 after the CTLE,
+       against a 30 mV inner half-eye.
+     - serious
+     - 2 pF with 1 Mohm bias (2 us), a bench transmitter that idles at its common mode before
+       data, and baseline wander stated in the model.
+     - lane (coupling_drift_mv over the counted bits). The model's wander term waits for the
+       model (pending).
+   * - R4
+     - A 6-bit error offset of +-11 ps could not reach a data level of 15 to 30 ps, so dLev railed
+       and sign-sign LMS random-walked the taps and the CTLE code.
+     - serious
+     - lrx_eoff, an 8-bit stage of at least +-20 ps at ff, above the largest data level that the
+       model predicts, and a 2-bit CTLE gain step if the short channel still exceeds it.
+     - pending: the model bench (data level in ps per channel) and the logic bench's
+       short-channel case.
+   * - R5
+     - Codes committed from one corner made the ss and ff lanes and the agreement use trims, taps
+       and a phase found elsewhere, stale after any block edit.
+     - serious
+     - The lane bench trains on the model at its own corner and compares with the transistors
+       in the same run.
+     - pending: the model and the logic. The lane reads codes from a generated search at tt
+       (listed as logic-trained codes in signoff/pending).
+   * - R6
+     - A trim found at CTLE code 0 left about 1.1 times the untrimmed offset at code 15, over
+       12 mV for a one-sigma seed.
+     - serious
+     - The CTLE code is frozen and the data PDs are calibrated again at that code before the
+       final tap adaptation.
+     - pending: the offset bench (residual at codes 0 and 15, each calibrated at its own code).
+   * - R7
+     - A trim fixed at four tap units with the corner spread of delay per fF gave a 0.86 ps trim
+       step at ss, and banks switched as w AND x could not give a negative tap.
+     - serious
+     - Each tap bank switches between the weight and its complement, and the trim is its own
+       8-bit stage.
+     - tap bench at every corner (tap_range, tap_codes, tap_monotonic). The offset bench and
+       pd_margin_ss are pending.
+   * - L1
+     - The deserialiser's parallel load raced the half-A shift on the same ck0 edge.
+     - lesser
+     - Load and clk_1g5 act on the other edge from the shift (see also S4).
+     - lane at tt, and at ss and ff where it runs as a pending row.
+   * - L2
+     - 127 counted bits let each PRBS7 pattern reach one half only.
+     - lesser
+     - The lane compares 254 bits.
+     - lane (bits = 254), tests/test_lane.py.
+   * - L3
+     - A bit whose edge never reaches the PD within its phase was skipped instead of counted.
+     - lesser
+     - Such a bit counts as an error.
+     - tests/test_measure.py (missing and late edge), tests/test_lane.py (missing PD edge).
+   * - L4
+     - The CI estimate left out the faults and the block runs of the model benches.
+     - lesser
+     - Recounted at about 110 CPU minutes.
+     - The CPU time of each lane is printed by the lane bench (cpu_s).
+   * - L5
+     - The error PDs' zeros were searched before the data trims settled.
+     - lesser
+     - Training order fixed.
+     - pending: the logic bench.
+   * - L6
+     - A fixed 0.15 fF on every bank bit's net made the mid-code step negative unless the unit
+       capacitor was above about 0.9 fF.
+     - lesser
+     - Bank bit k is 2^k units behind a switch of 2^k fins, with its wire load from a length of
+       2^k cell pitches.
+     - tap bench (tap_monotonic) at every corner. The wireload2x study is pending.
+
+2. Cases from a second review of the plan
+-----------------------------------------
+
+A second reading of the plan and the specification, with no simulation, gave the cases below.
+Each was run on the shortest bench that shows it where the part exists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 30 30
+
+   * - Id
+     - Failing case
+     - Fix
+     - Covered by
+   * - S1
+     - Skewed falling edges: with one PD input delayed by an offset stage, the other input falls
+       first and a plain NAND arbiter re-grants the input still high, flipping the held decision
+       before the deserialiser captures it.
+     - lrx_pd accepts one decision per rising edge and locks it until both inputs are low.
+     - pd bench (row pd_skew_flips). Comparing the lane's error bits with the model at the
+       trained dLev waits for the model (pending).
+   * - S2
+     - The second offset calibration runs on live data, so the cal_en switch passes half of each
+       edge and the coupling capacitors keep the last bits' voltage (about 100 mV) for thousands
+       of words.
+     - The data trims are calibrated at all 16 CTLE codes before data starts, with the far end
+       idle, stored, and selected by the frozen code.
+     - pending: the logic (the rule is part of its description in the datasheet).
+   * - S3
+     - Bit order between the deserialiser and the logic was undefined, so the gearbox could read
+       d[n-2] as d[n-1] and training could not converge on an assembled receiver.
+     - dq[k] is the k-th bit of the word in time, even k from half A and odd k from half B, and
+       the edge of clk_1g5 on which they change is defined in lrx_deser.
+     - lane (bits read at the deserialiser in that order). Replaying the lane's dq and eq into
+       the RTL gearbox and checker waits for the logic (pending).
+   * - S4
+     - The parallel load of half B on the falling ck0 coincides with half B's shift on the
+       rising ck180, so B's bits can slip by one place with supply, temperature or skew.
+     - Half A loads on the falling ck0, half B on the falling ck180, and one output register on
+       clk_1g5 presents both.
+     - lane: one fixed A-to-B alignment over all counted bits (tests/test_lane.py shows that a
+       slipped half B fails), at tt, and at ss and ff as pending rows.

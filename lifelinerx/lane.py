@@ -1,0 +1,355 @@
+# ------------------------------------------------------------------------------------------
+# lane.py   whole-receiver transistor lane bench
+# ------------------------------------------------------------------------------------------
+import argparse
+import os
+import resource
+import sys
+import tomllib
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from lifelinerx import corner as corners
+from lifelinerx import measure, pattern, spice
+
+ROOT = corners.ROOT
+UI = 1 / 12e9
+PERIOD = 2 * UI
+EDGE = 25e-12            # 0 to 100 %, so 15 ps from 20 to 80 %
+TX_SWING = 0.4           # per side, open circuit: 800 mVppd into a matched 100 ohm load
+TX_CM = 0.35
+TX_PAD = 150e-15
+IDLE = 2e-9
+CODES = ROOT / "benches" / "lane_codes.toml"
+
+# probes inside the receiver
+PD_DATA = {"a": ("xrx.xha.pd_a", "xrx.xha.pd_b"), "b": ("xrx.xhb.pd_a", "xrx.xhb.pd_b")}
+PD_ERROR = {"a": ("xrx.xha.pe_a", "xrx.xha.pe_b"), "b": ("xrx.xhb.pe_a", "xrx.xhb.pe_b")}
+VTRIP = "xrx.xctle.vtrip"
+
+
+@dataclass
+class Settings:
+    channel: str = "long"
+    settle: int = 32
+    count: int = 254
+    seed: int = 0x7F
+    aggressor_seeds: tuple = (0x1D2C, 0x6A35)
+    max_step: float = 1e-12
+    tail: float = 4e-9
+    codes: dict = field(default_factory=dict)
+
+    @property
+    def bits(self):
+        return self.settle + self.count
+
+
+# ------------------------------------------------------------------------------------------
+# codes
+# ------------------------------------------------------------------------------------------
+CODE_FIELDS = {"ctle": 4, "tap1": 6, "tap2": 6, "trim_a": 8, "trim_b": 8, "err_a": 8, "err_b": 8}
+
+
+def read_codes(path=CODES):
+    path = Path(path)
+    if not path.is_file():
+        raise FileNotFoundError(f"codes file {path} is missing; run make codes")
+    with open(path, "rb") as handle:
+        table = tomllib.load(handle)
+    codes = table.get("codes")
+    if not isinstance(codes, dict):
+        raise ValueError(f"{path} has no [codes] table")
+    for name, width in CODE_FIELDS.items():
+        value = codes.get(name)
+        if not isinstance(value, int) or not 0 <= value < 2 ** width:
+            raise ValueError(f"{path}: code {name} must be an integer of {width} bits")
+    if not isinstance(codes.get("phase_ps"), (int, float)):
+        raise ValueError(f"{path}: phase_ps is missing")
+    return codes
+
+
+def code_sources(codes):
+    nets = {"ctle": "ctle", "tap1": "w1_", "tap2": "w2_", "trim_a": "trim_a", "trim_b": "trim_b",
+            "err_a": "err_a", "err_b": "err_b"}
+    lines = []
+    for name, width in CODE_FIELDS.items():
+        for bit in range(width):
+            level = "{vdd}" if (codes[name] >> bit) & 1 else "0"
+            lines.append(f"v{nets[name]}{bit} {nets[name]}{bit} 0 {level}")
+    return lines
+
+
+# ------------------------------------------------------------------------------------------
+# bench sources
+# ------------------------------------------------------------------------------------------
+def pwl_points(bits, start, swing, cm):
+    """Per-side PWL of an NRZ stream, idling at the common mode until start."""
+    points = [(0.0, cm)]
+    level = cm
+    for index, bit in enumerate(bits):
+        target = cm + (swing if bit else -swing)
+        moment = start + index * UI
+        if target != level:
+            points.append((moment, level))
+            points.append((moment + EDGE, target))
+            level = target
+    return points
+
+
+def pwl_text(points):
+    return " ".join(f"{time:.6e} {value:.5f}" for time, value in points)
+
+
+def driver(name, bits, start, node_p, node_n):
+    """Bench driver: 50 ohm per side behind a PWL source, with its own 150 fF pad."""
+    positive = pwl_points(bits, start, TX_SWING, TX_CM)
+    negative = [(time, 2 * TX_CM - value) for time, value in positive]
+    return [
+        f"v{name}_p {name}_sp 0 pwl({pwl_text(positive)})",
+        f"v{name}_n {name}_sn 0 pwl({pwl_text(negative)})",
+        f"r{name}_p {name}_sp {node_p} 50",
+        f"r{name}_n {name}_sn {node_n} 50",
+        f"c{name}_p {node_p} 0 {TX_PAD:g}",
+        f"c{name}_n {node_n} 0 {TX_PAD:g}",
+    ]
+
+
+def clock_sources(phase):
+    """Two 6 GHz phases, 15 ps edges, behind 100 ohm."""
+    lines = []
+    for name, offset in (("ck0", 0.0), ("ck180", PERIOD / 2)):
+        delay = phase + offset
+        lines += [
+            f"v{name} {name}_src 0 pulse(0 {{vdd}} {delay:.6e} {EDGE:.3e} {EDGE:.3e} "
+            f"{PERIOD / 2 - EDGE:.6e} {PERIOD:.6e})",
+            f"r{name} {name}_src {name}_in 100",
+        ]
+    return lines
+
+
+def launches(phase, stop):
+    """Launch edge times of half A and half B from the first one after the idle time."""
+    first = phase + np.ceil((IDLE - phase) / PERIOD) * PERIOD
+    edges_a = np.arange(first, stop - PERIOD, PERIOD)
+    return edges_a, edges_a + PERIOD / 2
+
+
+# ------------------------------------------------------------------------------------------
+# netlist
+# ------------------------------------------------------------------------------------------
+def stream(settings):
+    sent = pattern.prbs(7, settings.bits, settings.seed)
+    aggressors = [pattern.prbs(15, settings.bits + 64, seed) for seed in settings.aggressor_seeds]
+    return sent, aggressors
+
+
+def stop_time(settings):
+    return IDLE + settings.bits * UI + settings.tail
+
+
+def netlist(settings, header, cells, sent, aggressors):
+    codes = settings.codes
+    phase = codes["phase_ps"] * 1e-12
+    stop = stop_time(settings)
+    channel = ROOT / "spice" / "channels" / f"lrx_chan_{settings.channel}.sp"
+    ports = " ".join([f"dq{k}" for k in range(8)] + [f"eq{k}" for k in range(8)])
+    lines = [
+        f"* LifelineRx lane, {settings.channel} channel",
+        header,
+        ".param wire_scale=1",
+        cells,
+        f".include {ROOT / 'spice' / 'lrx_half.sp'}",
+        f".include {ROOT / 'spice' / 'lrx_rx.sp'}",
+        f".include {channel}",
+        "",
+        "* bench transmitters",
+        *driver("tx", sent, IDLE, "tx_p", "tx_n"),
+        *driver("nxt", aggressors[0], IDLE, "nxt_p", "nxt_n"),
+        *driver("fxt", aggressors[1], IDLE, "fxt_p", "fxt_n"),
+        f"xchan tx_p tx_n pad_p pad_n nxt_p nxt_n fxt_p fxt_n lrx_chan_{settings.channel}",
+        "",
+        "* clocks and codes",
+        *clock_sources(phase),
+        *code_sources(codes),
+        "vcal cal_en 0 0",
+        "vdd_rx vdd 0 {vdd}",
+        "",
+        "* receiver",
+        "xrx pad_p pad_n ck0_in ck180_in cal_en ctle0 ctle1 ctle2 ctle3",
+        "+ " + " ".join(f"w1_{k}" for k in range(6)) + " " + " ".join(f"w2_{k}" for k in range(6)),
+        "+ " + " ".join(f"trim_a{k}" for k in range(8)) + " " + " ".join(f"trim_b{k}" for k in range(8)),
+        "+ " + " ".join(f"err_a{k}" for k in range(8)) + " " + " ".join(f"err_b{k}" for k in range(8)),
+        f"+ {ports} clk_1g5 vdd 0 lrx_rx",
+        "",
+        ".control",
+        "set num_threads=1",
+        f"tran 0.5p {stop:.6e} 0 {settings.max_step:.3e}",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "option numdgt=7",
+        "wrdata lane.dat " + " ".join(probe_vectors()),
+        "echo lane_run_complete = 1",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines)
+
+
+def probe_vectors():
+    vectors = []
+    for half in ("a", "b"):
+        vectors += [f"v({node})" for node in PD_DATA[half] + PD_ERROR[half]]
+    vectors += [f"v(dq{k})" for k in range(8)] + ["v(clk_1g5)"]
+    vectors += ["v(xrx.in_p)", "v(xrx.in_n)", "v(xrx.vrx_p)", "v(xrx.vrx_n)", f"v({VTRIP})"]
+    vectors += ["i(vdd_rx)"]
+    return vectors
+
+
+def read_wrdata(path):
+    path = Path(path)
+    if not path.is_file():
+        raise measure.MeasureError(f"no waveform file {path}")
+    with open(path) as handle:
+        names = handle.readline().split()
+        values = np.array(handle.read().split(), dtype=float)
+    if len(names) < 2 or values.size % len(names):
+        raise measure.MeasureError(f"garbled waveform file {path}")
+    table = values.reshape(-1, len(names))
+    return {name: table[:, index] for index, name in enumerate(names)}
+
+
+# ------------------------------------------------------------------------------------------
+# evaluation
+# ------------------------------------------------------------------------------------------
+@dataclass
+class Result:
+    figures: dict
+    differences: np.ndarray
+    sent: np.ndarray
+    lag: int
+    error_differences: np.ndarray = None
+
+
+def evaluate(waves, settings, sent, vdd, deser_delay):
+    time = waves["time"]
+    phase = settings.codes["phase_ps"] * 1e-12
+    level = vdd / 2
+    edges_a, edges_b = launches(phase, time[-1])
+    per_half = []
+    for half, edges in (("a", edges_a), ("b", edges_b)):
+        node_a, node_b = PD_DATA[half]
+        per_half.append(measure.pd_time_differences(time, waves[f"v({node_a})"], waves[f"v({node_b})"],
+                                                    edges, PERIOD, level))
+    differences = measure.interleave(*per_half)
+    error_halves = []
+    for half, edges in (("a", edges_a), ("b", edges_b)):
+        node_a, node_b = PD_ERROR[half]
+        if f"v({node_a})" in waves:
+            error_halves.append(measure.pd_time_differences(time, waves[f"v({node_a})"],
+                                                            waves[f"v({node_b})"], edges, PERIOD, level))
+    decisions = np.where(np.isfinite(differences), (differences > 0).astype(float), np.nan)
+    lag, _ = measure.align(decisions, sent, settings.settle, settings.count, range(0, 160))
+    counted = slice(settings.settle, settings.bits)
+    at_pd = differences[settings.settle + lag:settings.bits + lag]
+    margins = measure.signed_margins(at_pd, sent[counted])
+    wrong_pd = ~(margins > 0)
+
+    # deserialiser outputs
+    lanes = [waves[f"v(dq{k})"] for k in range(8)]
+    serial = measure.deserialise(time, lanes, waves["v(clk_1g5)"], level, deser_delay)
+    deser_lag, _ = measure.align(serial, sent, settings.settle, settings.count, range(-32, 160))
+    start = settings.settle + deser_lag
+    wrong_deser = serial[start:start + settings.count] != sent[counted]
+    wrong = wrong_pd | wrong_deser
+
+    # window of the counted bits at the receiver
+    first = edges_a[0] + (settings.settle + lag) * UI
+    last = first + settings.count * UI
+    half_count = settings.count // 2
+    current = -waves["i(vdd_rx)"]
+    energy = measure.energy_per_bit(time, current, vdd, first, last, settings.count)
+    cm = (waves["v(xrx.vrx_p)"] + waves["v(xrx.vrx_n)"]) / 2 - waves[f"v({VTRIP})"]
+    early, late = (first, first + half_count * UI), (last - half_count * UI, last)
+    drifts = [measure.drift(time, waves[f"v(xrx.{node})"], early, late) for node in ("in_p", "in_n")]
+    figures = {
+        "errors": int(np.count_nonzero(wrong)),
+        "bits": settings.count,
+        "errors_pd": int(np.count_nonzero(wrong_pd)),
+        "errors_deser": int(np.count_nonzero(wrong_deser)),
+        "missing_edges": int(np.count_nonzero(~np.isfinite(at_pd))),
+        "min_pd_dt_ps": float(np.nanmin(margins) * 1e12) if np.any(np.isfinite(margins)) else float("nan"),
+        "energy_pj_per_bit": energy * 1e12,
+        "vrx_cm_err_mv": abs(measure.window_mean(time, cm, first, last)) * 1e3,
+        "coupling_drift_mv": max(abs(value) for value in drifts) * 1e3,
+        "latency_ui": lag,
+    }
+    error_dt = None
+    if len(error_halves) == 2:
+        error_dt = measure.interleave(*error_halves)[settings.settle + lag:settings.bits + lag]
+    return Result(figures, at_pd, sent[counted], lag, error_dt)
+
+
+# ------------------------------------------------------------------------------------------
+# command
+# ------------------------------------------------------------------------------------------
+def sources_of_netlist():
+    """Header and cells as signoff hands them over, or built here when run by hand."""
+    header_path = os.environ.get("SIGNOFF_HEADER")
+    netlist_path = os.environ.get("SIGNOFF_NETLIST")
+    if header_path or netlist_path:
+        for label, path in (("header", header_path), ("netlist", netlist_path)):
+            if not path or not Path(path).is_file():
+                raise FileNotFoundError(f"signoff {label} {path!r} is missing")
+        return Path(header_path).read_text(), Path(netlist_path).read_text()
+    corner = corners.from_environment()
+    return corner.header(), spice.cells_text(CELLS)
+
+
+CELLS = ["lrx_term", "lrx_ctle", "lrx_tia", "lrx_vcdl", "lrx_tap", "lrx_trim", "lrx_eoff", "lrx_pd",
+         "lrx_deser", "lrx_clkbuf"]
+DESER_DELAY = 100e-12
+
+
+def run(settings, workdir):
+    corner = corners.from_environment()
+    header, cells = sources_of_netlist()
+    sent, aggressors = stream(settings)
+    text = netlist(settings, header, cells, sent, aggressors)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    log = spice.run(text, workdir, "lane")
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    if "lane_run_complete = 1" not in log:
+        raise spice.SpiceError(f"the lane run did not reach its end; see {workdir}/lane.log")
+    waves = read_wrdata(Path(workdir) / "lane.dat")
+    result = evaluate(waves, settings, sent, corner.vdd, DESER_DELAY)
+    result.figures["cpu_s"] = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+    np.savetxt(Path(workdir) / "pd_dt.csv", np.column_stack([result.sent, result.differences * 1e12]),
+               fmt="%.4f", header="sent_bit pd_dt_ps", delimiter=",")
+    return result
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="run the transistor lane at the signoff corner")
+    parser.add_argument("--channel", default="long", choices=["long", "short"])
+    parser.add_argument("--codes", default=str(CODES))
+    parser.add_argument("--settle", type=int, default=32)
+    parser.add_argument("--count", type=int, default=254)
+    parser.add_argument("--workdir", default=None)
+    args = parser.parse_args(argv)
+    workdir = args.workdir or os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "lane"
+    try:
+        settings = Settings(channel=args.channel, settle=args.settle, count=args.count,
+                            codes=read_codes(args.codes))
+        result = run(settings, workdir)
+    except (OSError, ValueError, KeyError, spice.SpiceError, measure.MeasureError) as error:
+        print(f"lane: {error}", file=sys.stderr)
+        return 1
+    for name, value in result.figures.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

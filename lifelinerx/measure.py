@@ -1,0 +1,177 @@
+# ------------------------------------------------------------------------------------------
+# measure.py   lane measurements: PD timing, bit comparison, energy
+# ------------------------------------------------------------------------------------------
+import numpy as np
+
+
+class MeasureError(ValueError):
+    pass
+
+
+# ------------------------------------------------------------------------------------------
+# waveform checks
+# ------------------------------------------------------------------------------------------
+def _checked(time, *signals):
+    time = np.asarray(time, dtype=float)
+    if time.ndim != 1 or time.size < 2:
+        raise MeasureError("a waveform needs at least two time points")
+    if not np.all(np.isfinite(time)) or np.any(np.diff(time) <= 0):
+        raise MeasureError("time must be finite and strictly increasing")
+    out = [time]
+    for signal in signals:
+        signal = np.asarray(signal, dtype=float)
+        if signal.shape != time.shape:
+            raise MeasureError("a signal does not match its time axis")
+        if not np.all(np.isfinite(signal)):
+            raise MeasureError("a signal holds a non-finite sample")
+        out.append(signal)
+    return out
+
+
+def crossings(time, signal, level, rising=True):
+    """Times at which the signal crosses the level, linearly interpolated."""
+    time, signal = _checked(time, signal)
+    above = signal >= level
+    if rising:
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    v0, v1 = signal[index], signal[index + 1]
+    t0, t1 = time[index], time[index + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+# ------------------------------------------------------------------------------------------
+# phase detector timing
+# ------------------------------------------------------------------------------------------
+def first_in_window(edges, start, stop):
+    edges = np.asarray(edges, dtype=float)
+    inside = edges[(edges >= start) & (edges < stop)]
+    return inside[0] if inside.size else np.nan
+
+
+def pd_time_differences(time, input_a, input_b, launches, window, level):
+    """t_b - t_a of the first rising edge of each PD input after every launch edge.
+
+    Positive means a leads (a data one). A launch whose window lacks either edge gives nan.
+    """
+    if window <= 0:
+        raise MeasureError("the window must be positive")
+    launches = np.asarray(launches, dtype=float)
+    if launches.size == 0:
+        raise MeasureError("no launch edges")
+    edges_a = crossings(time, input_a, level, rising=True)
+    edges_b = crossings(time, input_b, level, rising=True)
+    result = np.empty(launches.size)
+    for index, start in enumerate(launches):
+        t_a = first_in_window(edges_a, start, start + window)
+        t_b = first_in_window(edges_b, start, start + window)
+        result[index] = t_b - t_a
+    return result
+
+
+def interleave(first, second):
+    """Merge two halves' per-launch values into time order, first half leading."""
+    first, second = np.asarray(first, dtype=float), np.asarray(second, dtype=float)
+    if first.size != second.size:
+        raise MeasureError("the two halves have different launch counts")
+    merged = np.empty(first.size * 2)
+    merged[0::2] = first
+    merged[1::2] = second
+    return merged
+
+
+def signed_margins(differences, sent):
+    """Time difference in the direction of the sent bit: negative or nan is a wrong bit."""
+    differences = np.asarray(differences, dtype=float)
+    sent = _bits(sent)
+    if differences.shape != sent.shape:
+        raise MeasureError("time differences and bits differ in length")
+    return differences * (2 * sent.astype(float) - 1)
+
+
+# ------------------------------------------------------------------------------------------
+# bit comparison
+# ------------------------------------------------------------------------------------------
+def _bits(values):
+    values = np.asarray(values)
+    if values.ndim != 1 or values.size == 0:
+        raise MeasureError("a bit sequence must be a non-empty vector")
+    if not np.all(np.isin(values, (0, 1))):
+        raise MeasureError("a bit sequence holds a value other than 0 or 1")
+    return values.astype(np.int8)
+
+
+def align(received, sent, first, count, lags):
+    """The lag (received index = sent index + lag) with the fewest errors over sent[first:first+count].
+
+    Ties go to the smallest lag. Returns (lag, errors).
+    """
+    received = np.asarray(received, dtype=float)
+    sent = _bits(sent)
+    if first < 0 or count <= 0 or first + count > sent.size:
+        raise MeasureError("the counted bits lie outside the sent sequence")
+    best = None
+    for lag in lags:
+        errors = count_errors(received, sent, first, count, lag)
+        if errors is not None and (best is None or errors < best[1]):
+            best = (lag, errors)
+    if best is None:
+        raise MeasureError("no lag places the counted bits inside the received sequence")
+    return best
+
+
+def count_errors(received, sent, first, count, lag):
+    """Errors of sent[first:first+count] against received[first+lag:...]; nan counts as an error.
+
+    None when the lag runs outside the received sequence.
+    """
+    start = first + lag
+    if start < 0 or start + count > len(received):
+        return None
+    window = np.asarray(received[start:start + count], dtype=float)
+    wrong = ~np.isfinite(window) | (window != sent[first:first + count])
+    return int(np.count_nonzero(wrong))
+
+
+def deserialise(time, lanes, clock, level, delay):
+    """Serial bits from parallel outputs sampled a fixed delay after each rising clock edge.
+
+    lanes[k] is output k, the k-th bit in time of each word.
+    """
+    time, clock = _checked(time, clock)
+    edges = crossings(time, clock, level, rising=True) + delay
+    edges = edges[edges <= time[-1]]
+    if edges.size == 0:
+        raise MeasureError("no word clock edge")
+    words = []
+    for signal in lanes:
+        time_checked, signal = _checked(time, signal)
+        words.append(np.interp(edges, time_checked, signal) >= level)
+    return np.stack(words, axis=1).astype(np.int8).reshape(-1)
+
+
+# ------------------------------------------------------------------------------------------
+# supply and bias
+# ------------------------------------------------------------------------------------------
+def energy_per_bit(time, current, vdd, start, stop, bits):
+    """Energy from the supply over [start, stop] divided by the bits in that window (J/bit)."""
+    time, current = _checked(time, current)
+    if bits <= 0 or stop <= start or start < time[0] or stop > time[-1]:
+        raise MeasureError("the energy window lies outside the run or holds no bits")
+    grid = np.linspace(start, stop, 20001)
+    charge = np.trapezoid(np.interp(grid, time, current), grid)
+    return vdd * charge / bits
+
+
+def window_mean(time, signal, start, stop):
+    time, signal = _checked(time, signal)
+    if stop <= start or start < time[0] or stop > time[-1]:
+        raise MeasureError("the averaging window lies outside the run")
+    grid = np.linspace(start, stop, 20001)
+    return float(np.trapezoid(np.interp(grid, time, signal), grid) / (stop - start))
+
+
+def drift(time, signal, first, second):
+    """Mean over the second window minus the mean over the first."""
+    return window_mean(time, signal, *second) - window_mean(time, signal, *first)

@@ -1,0 +1,91 @@
+# ------------------------------------------------------------------------------------------
+# spice.py   ngspice runner for decks and generated netlists
+# ------------------------------------------------------------------------------------------
+import argparse
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+from lifelinerx import corner as corners
+
+ROOT = corners.ROOT
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_.]*)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$")
+FATAL = ("error", "aborted", "timestep too small", "singular matrix", "fatal")
+
+
+class SpiceError(RuntimeError):
+    pass
+
+
+def spiceinit():
+    pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
+    return f"osdi {pdk}/asap7/models/osdi/bsimcmg.osdi\nset num_threads=1\n"
+
+
+def cells_text(names=None):
+    files = sorted((ROOT / "spice").glob("lrx_*.sp"))
+    if names is not None:
+        files = [ROOT / "spice" / f"{name}.sp" for name in names]
+    return "\n".join(path.read_text() for path in files)
+
+
+def run(netlist, workdir, name="run", timeout_steps=None):
+    """Run one netlist in batch mode, one thread, and return its log."""
+    workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    (workdir / ".spiceinit").write_text(spiceinit())
+    deck = workdir / f"{name}.sp"
+    deck.write_text(netlist)
+    log = workdir / f"{name}.log"
+    with open(log, "w") as handle:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=workdir, stdout=handle,
+                                stderr=subprocess.STDOUT, env={**os.environ, "OMP_NUM_THREADS": "1"})
+    text = log.read_text(errors="replace")
+    check(text, result.returncode, log)
+    return text
+
+
+def check(text, returncode, log="log"):
+    if returncode != 0:
+        raise SpiceError(f"ngspice exited with {returncode}; see {log}")
+    for line in text.splitlines():
+        low = line.lower()
+        if low.startswith(("error", "fatal")) or "timestep too small" in low or "simulation(s) aborted" in low:
+            raise SpiceError(f"ngspice failed: {line.strip()} ({log})")
+    return True
+
+
+def figures(text):
+    found = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            found[match.group(1)] = float(match.group(2))
+    return found
+
+
+def deck_netlist(deck_path, corner):
+    """A deck as signoff would run it: corner header, every cell, then the deck body."""
+    lines = Path(deck_path).read_text().splitlines()
+    body = [line for line in lines[1:] if not re.match(r"^\s*\.include\b", line, re.I)]
+    return "\n".join([lines[0], corner.header(), cells_text(), *body, ""])
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="run one bench deck at one corner")
+    parser.add_argument("deck")
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--workdir", default=None)
+    args = parser.parse_args(argv)
+    corner = corners.get(args.corner)
+    workdir = args.workdir or ROOT / "build" / "dev" / f"{Path(args.deck).stem}_{corner.name}"
+    text = run(deck_netlist(args.deck, corner), workdir, Path(args.deck).stem)
+    for key, value in figures(text).items():
+        print(f"{key} = {value:g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,166 @@
+# ------------------------------------------------------------------------------------------
+# test_lane.py   lane bench sources, codes and evaluation
+# ------------------------------------------------------------------------------------------
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from lifelinerx import lane, measure, spice
+
+CASES = Path(__file__).parent / "cases"
+PS = 1e-12
+VDD = 0.7
+
+
+# ------------------------------------------------------------------------------------------
+# sources and codes
+# ------------------------------------------------------------------------------------------
+def test_driver_idles_then_switches_on_bit_edges():
+    points = lane.pwl_points([1, 1, 0], 1e-9, 0.4, 0.35)
+    assert points[0] == (0.0, 0.35)
+    assert points[1] == (1e-9, 0.35)
+    assert points[2] == pytest.approx((1e-9 + lane.EDGE, 0.75))
+    assert points[3] == pytest.approx((1e-9 + 2 * lane.UI, 0.75))
+    assert points[4] == pytest.approx((1e-9 + 2 * lane.UI + lane.EDGE, -0.05))
+
+
+def test_launches_of_both_halves():
+    edges_a, edges_b = lane.launches(40 * PS, 5e-9)
+    assert edges_a[0] >= lane.IDLE and edges_a[0] - lane.PERIOD < lane.IDLE
+    assert np.allclose(np.diff(edges_a), lane.PERIOD)
+    assert np.allclose(edges_b - edges_a, lane.PERIOD / 2)
+
+
+def test_codes_read_and_checked():
+    codes = lane.read_codes(CASES / "codes_mid.toml")
+    assert codes["tap1"] == 32 and codes["phase_ps"] == 40.0
+    lines = lane.code_sources(codes)
+    assert "vw1_5 w1_5 0 {vdd}" in lines and "vw1_4 w1_4 0 0" in lines
+    assert "vtrim_a7 trim_a7 0 {vdd}" in lines and "vtrim_a0 trim_a0 0 0" in lines
+    with pytest.raises(ValueError):
+        lane.read_codes(CASES / "codes_bad_width.toml")
+    with pytest.raises(FileNotFoundError):
+        lane.read_codes(CASES / "no_such_codes.toml")
+
+
+def test_garbled_waveform_file_fails():
+    with pytest.raises(measure.MeasureError):
+        lane.read_wrdata(CASES / "wrdata_garbled.dat")
+    with pytest.raises(measure.MeasureError):
+        lane.read_wrdata(CASES / "no_such_file.dat")
+
+
+# ------------------------------------------------------------------------------------------
+# evaluation on a synthetic lane with a known answer
+# ------------------------------------------------------------------------------------------
+def edge(time, start, width=8 * PS):
+    return np.clip((time - start) / width, 0, 1) * VDD
+
+
+def synthetic(settings, sent, lag, lead=3 * PS, flip=(), drop=(), deser_slip=0):
+    """PD inputs and deserialiser outputs of a lane that resolves sent[k] at launch k + lag."""
+    phase = settings.codes["phase_ps"] * PS
+    stop = lane.stop_time(settings)
+    time = np.arange(0, stop, 0.5 * PS)
+    edges_a, edges_b = lane.launches(phase, stop)
+    waves = {"time": time}
+    decisions = []
+    for half, edges in (("a", edges_a), ("b", edges_b)):
+        node_a, node_b = lane.PD_DATA[half]
+        input_a = np.zeros_like(time)
+        input_b = np.zeros_like(time)
+        for index, start in enumerate(edges):
+            serial = 2 * index + (half == "b")
+            bit = sent[serial - lag] if 0 <= serial - lag < sent.size else 0
+            if serial - lag in flip:
+                bit = 1 - bit
+            shift = lead if bit else -lead
+            rise = start + 30 * PS
+            window = (time >= start) & (time < start + lane.PERIOD / 2)
+            input_a = np.where(window, edge(time, rise), input_a)
+            if serial - lag not in drop:
+                input_b = np.where(window, edge(time, rise + shift), input_b)
+        waves[f"v({node_a})"] = input_a
+        waves[f"v({node_b})"] = input_b
+    word_period = 4 * lane.PERIOD
+    clock = ((time % word_period) < word_period / 2).astype(float) * VDD
+    clock = np.clip(clock, 0, VDD)
+    stream = np.concatenate([np.zeros(16, dtype=int), sent, np.zeros(64, dtype=int)])
+    if deser_slip:
+        stream[16 + 1::2] = np.roll(stream[16 + 1::2], deser_slip)
+    words = int(time[-1] // word_period) + 1
+    for k in range(8):
+        lane_wave = np.zeros_like(time)
+        for word in range(words):
+            index = 8 * word + k
+            value = stream[index] if index < stream.size else 0
+            lane_wave[(time >= word * word_period) & (time < (word + 1) * word_period)] = value * VDD
+        waves[f"v(dq{k})"] = lane_wave
+    waves["v(clk_1g5)"] = np.roll(clock, -1)
+    for node in ("vrx_p", "vrx_n", "in_p", "in_n"):
+        waves[f"v(xrx.{node})"] = np.full_like(time, 0.35)
+    waves[f"v({lane.VTRIP})"] = np.full_like(time, 0.34)
+    waves["i(vdd_rx)"] = np.full_like(time, -10e-3)
+    return waves
+
+
+@pytest.fixture
+def settings():
+    return lane.Settings(settle=32, count=254, tail=6e-9,
+                         codes=lane.read_codes(CASES / "codes_mid.toml"))
+
+
+def test_clean_lane_has_no_errors(settings):
+    sent, _ = lane.stream(settings)
+    waves = synthetic(settings, sent, lag=9)
+    result = lane.evaluate(waves, settings, sent, VDD, 50 * PS)
+    assert result.figures["errors"] == 0
+    assert result.figures["bits"] == 254
+    assert result.figures["latency_ui"] == 9
+    assert result.figures["min_pd_dt_ps"] == pytest.approx(3.0, abs=0.05)
+    assert result.figures["energy_pj_per_bit"] == pytest.approx(10e-3 * VDD * lane.UI * 1e12, rel=1e-3)
+    assert result.figures["vrx_cm_err_mv"] == pytest.approx(10.0, abs=0.01)
+
+
+def test_wrong_sign_is_an_error_with_negative_margin(settings):
+    sent, _ = lane.stream(settings)
+    waves = synthetic(settings, sent, lag=9, flip={100})
+    figures = lane.evaluate(waves, settings, sent, VDD, 50 * PS).figures
+    assert figures["errors_pd"] == 1 and figures["errors"] >= 1
+    assert figures["min_pd_dt_ps"] == pytest.approx(-3.0, abs=0.05)
+
+
+def test_missing_pd_edge_is_an_error(settings):
+    sent, _ = lane.stream(settings)
+    waves = synthetic(settings, sent, lag=9, drop={150})
+    figures = lane.evaluate(waves, settings, sent, VDD, 50 * PS).figures
+    assert figures["missing_edges"] == 1 and figures["errors"] >= 1
+
+
+def test_half_b_slipped_in_deserialiser_fails(settings):
+    sent, _ = lane.stream(settings)
+    waves = synthetic(settings, sent, lag=9, deser_slip=1)
+    figures = lane.evaluate(waves, settings, sent, VDD, 50 * PS).figures
+    assert figures["errors_deser"] > 20
+
+
+# ------------------------------------------------------------------------------------------
+# failures of the run must fail the bench
+# ------------------------------------------------------------------------------------------
+def test_missing_signoff_netlist_fails(monkeypatch, tmp_path):
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    (tmp_path / "header.spice").write_text("* header\n")
+    code = lane.main(["--codes", str(CASES / "codes_mid.toml"), "--workdir", str(tmp_path)])
+    assert code != 0
+
+
+def test_ngspice_error_lines_fail():
+    with pytest.raises(spice.SpiceError):
+        spice.check("Error: no such model nmos_xyz\n", 0)
+    with pytest.raises(spice.SpiceError):
+        spice.check("all good\n", 1)
+    with pytest.raises(spice.SpiceError):
+        spice.check("doAnalyses: TRAN:  Timestep too small; time = 1e-9\n", 0)
+    assert spice.check("tran done\n", 0)

@@ -1,0 +1,210 @@
+# ------------------------------------------------------------------------------------------
+# test_measure.py   known-answer tests of the lane measurements
+# ------------------------------------------------------------------------------------------
+import numpy as np
+import pytest
+
+from lifelinerx import measure
+from lifelinerx.measure import MeasureError
+
+PS = 1e-12
+
+
+def ramp_edges(time, rises, falls, width=10 * PS, vdd=0.7):
+    """A rail-to-rail signal with linear edges starting at the given times."""
+    events = sorted([(start, 1) for start in rises] + [(start, 0) for start in falls])
+    signal = np.zeros_like(time)
+    level = 0.0
+    for start, high in events:
+        ramp = np.clip((time - start) / width, 0, 1)
+        target = vdd if high else 0.0
+        signal = np.where(time >= start, level + (target - level) * ramp, signal)
+        level = target
+    return signal
+
+
+# ------------------------------------------------------------------------------------------
+# crossings
+# ------------------------------------------------------------------------------------------
+def test_crossing_time_and_direction():
+    time = np.linspace(0, 100 * PS, 1001)
+    signal = ramp_edges(time, [20 * PS], [60 * PS])
+    assert measure.crossings(time, signal, 0.35)[0] == pytest.approx(25 * PS, abs=0.01 * PS)
+    assert measure.crossings(time, signal, 0.35, rising=False)[0] == pytest.approx(65 * PS, abs=0.01 * PS)
+
+
+def test_crossing_rejects_garbled_input():
+    time = np.linspace(0, 1, 10)
+    with pytest.raises(MeasureError):
+        measure.crossings(time, np.zeros(9), 0.1)
+    with pytest.raises(MeasureError):
+        measure.crossings(time[::-1], np.zeros(10), 0.1)
+    signal = np.zeros(10)
+    signal[3] = np.nan
+    with pytest.raises(MeasureError):
+        measure.crossings(time, signal, 0.1)
+
+
+# ------------------------------------------------------------------------------------------
+# PD time differences
+# ------------------------------------------------------------------------------------------
+def two_launches(lead_a, lead_b):
+    time = np.linspace(0, 400 * PS, 40001)
+    input_a = ramp_edges(time, [30 * PS, 230 * PS], [110 * PS])
+    input_b = ramp_edges(time, [30 * PS + lead_a, 230 * PS + lead_b], [110 * PS])
+    return time, input_a, input_b
+
+
+def test_pd_difference_known_answer():
+    time, input_a, input_b = two_launches(3 * PS, -1.5 * PS)
+    found = measure.pd_time_differences(time, input_a, input_b, [0, 200 * PS], 200 * PS, 0.35)
+    assert found[0] == pytest.approx(3 * PS, abs=0.02 * PS)
+    assert found[1] == pytest.approx(-1.5 * PS, abs=0.02 * PS)
+
+
+def test_pd_difference_swapped_inputs_change_sign():
+    time, input_a, input_b = two_launches(3 * PS, 3 * PS)
+    forward = measure.pd_time_differences(time, input_a, input_b, [0], 200 * PS, 0.35)
+    swapped = measure.pd_time_differences(time, input_b, input_a, [0], 200 * PS, 0.35)
+    assert forward[0] == pytest.approx(-swapped[0])
+    assert forward[0] > 0
+
+
+def test_pd_difference_uses_rising_edges_only():
+    time = np.linspace(0, 200 * PS, 20001)
+    input_a = ramp_edges(time, [20 * PS], [100 * PS])
+    input_b = ramp_edges(time, [24 * PS], [140 * PS])
+    found = measure.pd_time_differences(time, input_a, input_b, [0], 200 * PS, 0.35)
+    assert found[0] == pytest.approx(4 * PS, abs=0.02 * PS)
+
+
+def test_missing_edge_in_window_is_nan():
+    time = np.linspace(0, 400 * PS, 40001)
+    input_a = ramp_edges(time, [30 * PS, 230 * PS], [110 * PS])
+    input_b = ramp_edges(time, [32 * PS], [110 * PS])
+    found = measure.pd_time_differences(time, input_a, input_b, [0, 200 * PS], 200 * PS, 0.35)
+    assert np.isfinite(found[0]) and np.isnan(found[1])
+
+
+def test_late_edge_outside_window_is_nan():
+    time = np.linspace(0, 400 * PS, 40001)
+    input_a = ramp_edges(time, [30 * PS], [])
+    input_b = ramp_edges(time, [190 * PS], [])
+    found = measure.pd_time_differences(time, input_a, input_b, [0], 150 * PS, 0.35)
+    assert np.isnan(found[0])
+
+
+def test_pd_difference_needs_launches_and_window():
+    time, input_a, input_b = two_launches(1 * PS, 1 * PS)
+    with pytest.raises(MeasureError):
+        measure.pd_time_differences(time, input_a, input_b, [], 200 * PS, 0.35)
+    with pytest.raises(MeasureError):
+        measure.pd_time_differences(time, input_a, input_b, [0], 0, 0.35)
+
+
+def test_interleave_keeps_time_order():
+    merged = measure.interleave([1, 3], [2, 4])
+    assert list(merged) == [1, 2, 3, 4]
+    with pytest.raises(MeasureError):
+        measure.interleave([1, 3], [2])
+
+
+def test_signed_margin_follows_sent_bit():
+    margins = measure.signed_margins([2e-12, -3e-12, 1e-12, np.nan], [1, 0, 0, 1])
+    assert margins[0] == pytest.approx(2e-12)
+    assert margins[1] == pytest.approx(3e-12)
+    assert margins[2] == pytest.approx(-1e-12)
+    assert np.isnan(margins[3])
+    assert np.nanmin(margins) == pytest.approx(-1e-12)
+
+
+def test_minimum_margin_found_in_either_order():
+    for values in ([5e-12, 2e-12], [2e-12, 5e-12]):
+        margins = measure.signed_margins(values, [1, 1])
+        assert np.min(margins) == pytest.approx(2e-12)
+
+
+# ------------------------------------------------------------------------------------------
+# bit comparison
+# ------------------------------------------------------------------------------------------
+def test_align_finds_lag_and_counts_errors():
+    sent = np.array([0, 1, 1, 0, 1, 0, 0, 0, 1, 1, 1, 0, 1, 0, 1, 1])
+    received = np.concatenate([[1, 1, 1], sent])
+    received[3 + 10] ^= 1
+    lag, errors = measure.align(received, sent, 4, 10, range(0, 6))
+    assert (lag, errors) == (3, 1)
+
+
+def test_align_prefers_fewer_errors_in_either_order():
+    sent = np.array([0, 1, 1, 0, 1, 0, 0, 0, 1, 1])
+    received = np.concatenate([[0], sent, [0]])
+    assert measure.align(received, sent, 0, 10, [1, 0])[0] == 1
+    assert measure.align(received, sent, 0, 10, [0, 1])[0] == 1
+
+
+def test_nan_decision_counts_as_error():
+    sent = np.array([1, 0, 1, 1])
+    received = np.array([1, np.nan, 1, 1])
+    assert measure.count_errors(received, sent, 0, 4, 0) == 1
+
+
+def test_inverted_stream_is_all_errors():
+    sent = np.array([1, 0, 1, 1, 0, 0])
+    assert measure.count_errors(1 - sent, sent, 0, 6, 0) == 6
+
+
+def test_align_rejects_garbled_bits():
+    with pytest.raises(MeasureError):
+        measure.align([1, 0], [1, 2], 0, 2, [0])
+    with pytest.raises(MeasureError):
+        measure.align([1, 0], [1, 0], 1, 4, [0])
+    with pytest.raises(MeasureError):
+        measure.align([1, 0], [1, 0], 0, 2, [5])
+
+
+# ------------------------------------------------------------------------------------------
+# deserialised words
+# ------------------------------------------------------------------------------------------
+def test_deserialise_orders_bits_by_output():
+    time = np.linspace(0, 4e-9, 4001)
+    clock = ramp_edges(time, [0.5e-9, 1.5e-9, 2.5e-9], [1.0e-9, 2.0e-9])
+    words = [[1, 0, 0], [0, 1, 1]]
+    lanes = []
+    for values in words:
+        lane = np.zeros_like(time)
+        for index, value in enumerate(values):
+            lane[time >= 0.2e-9 + index * 1e-9] = value * 0.7
+        lanes.append(lane)
+    bits = measure.deserialise(time, lanes, clock, 0.35, 0.5e-9)
+    assert list(bits) == [1, 0, 0, 1, 0, 1]
+
+
+def test_deserialise_needs_a_clock_edge():
+    time = np.linspace(0, 1e-9, 11)
+    with pytest.raises(MeasureError):
+        measure.deserialise(time, [np.zeros(11)], np.zeros(11), 0.35, 0)
+
+
+# ------------------------------------------------------------------------------------------
+# energy and bias
+# ------------------------------------------------------------------------------------------
+def test_energy_per_bit_known_answer():
+    time = np.linspace(0, 10e-9, 1001)
+    current = np.full_like(time, 10e-3)
+    energy = measure.energy_per_bit(time, current, 0.7, 1e-9, 9e-9, 96)
+    assert energy == pytest.approx(0.7 * 10e-3 * 8e-9 / 96, rel=1e-6)
+
+
+def test_energy_window_must_lie_in_run():
+    time = np.linspace(0, 10e-9, 101)
+    with pytest.raises(MeasureError):
+        measure.energy_per_bit(time, np.ones(101), 0.7, 5e-9, 11e-9, 10)
+    with pytest.raises(MeasureError):
+        measure.energy_per_bit(time, np.ones(101), 0.7, 1e-9, 2e-9, 0)
+
+
+def test_drift_sign_and_size():
+    time = np.linspace(0, 10e-9, 1001)
+    signal = 0.4 + 1e6 * time
+    assert measure.drift(time, signal, (0, 2e-9), (8e-9, 10e-9)) == pytest.approx(8e-3, rel=1e-6)
+    assert measure.drift(time, signal, (8e-9, 10e-9), (0, 2e-9)) == pytest.approx(-8e-3, rel=1e-6)
