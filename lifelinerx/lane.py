@@ -21,12 +21,14 @@ EDGE = 25e-12            # 0 to 100 %, so 15 ps from 20 to 80 %
 TX_SWING = 0.4           # per side, open circuit: 800 mVppd into a matched 100 ohm load
 TX_CM = 0.35
 TX_PAD = 150e-15
-IDLE = 2e-9
+IDLE = 0.5e-9
+# channel delay (5.4 ns long, 1.6 ns short) and deserialiser latency
+TAIL = {"long": 7.5e-9, "short": 4e-9}
 CODES = ROOT / "benches" / "lane_codes.toml"
 
 # probes inside the receiver
-PD_DATA = {"a": ("xrx.xha.pd_a", "xrx.xha.pd_b"), "b": ("xrx.xhb.pd_a", "xrx.xhb.pd_b")}
-PD_ERROR = {"a": ("xrx.xha.pe_a", "xrx.xha.pe_b"), "b": ("xrx.xhb.pe_a", "xrx.xhb.pe_b")}
+PD_DATA = {"a": ("xrx.xha.data_a", "xrx.xha.data_b"), "b": ("xrx.xhb.data_a", "xrx.xhb.data_b")}
+PD_ERROR = {"a": ("xrx.xha.error_a", "xrx.xha.error_b"), "b": ("xrx.xhb.error_a", "xrx.xhb.error_b")}
 VTRIP = "xrx.xctle.vtrip"
 
 
@@ -37,9 +39,13 @@ class Settings:
     count: int = 254
     seed: int = 0x7F
     aggressor_seeds: tuple = (0x1D2C, 0x6A35)
-    max_step: float = 1e-12
-    tail: float = 4e-9
+    max_step: float = 2e-12
+    tail: float = None
     codes: dict = field(default_factory=dict)
+
+    def __post_init__(self):
+        if self.tail is None:
+            self.tail = TAIL[self.channel]
 
     @property
     def bits(self):
@@ -149,7 +155,7 @@ def stop_time(settings):
     return IDLE + settings.bits * UI + settings.tail
 
 
-def netlist(settings, header, cells, sent, aggressors):
+def netlist(settings, header, cells, sent, aggressors, vdd):
     codes = settings.codes
     phase = codes["phase_ps"] * 1e-12
     stop = stop_time(settings)
@@ -159,6 +165,8 @@ def netlist(settings, header, cells, sent, aggressors):
         f"* LifelineRx lane, {settings.channel} channel",
         header,
         ".param wire_scale=1",
+        "* switched-off bank plates and dynamic flip-flop nodes float at DC",
+        ".options rshunt=1e9 klu",
         cells,
         f".include {ROOT / 'spice' / 'lrx_half.sp'}",
         f".include {ROOT / 'spice' / 'lrx_rx.sp'}",
@@ -182,6 +190,9 @@ def netlist(settings, header, cells, sent, aggressors):
         "+ " + " ".join(f"trim_a{k}" for k in range(8)) + " " + " ".join(f"trim_b{k}" for k in range(8)),
         "+ " + " ".join(f"err_a{k}" for k in range(8)) + " " + " ".join(f"err_b{k}" for k in range(8)),
         f"+ {ports} clk_1g5 vdd 0 lrx_rx",
+        "",
+        "* word phase of the deserialiser's divider",
+        f".ic v(xrx.xdes.xdiv1.qb)={vdd:g} v(xrx.xdes.xdiv2.qb)={vdd:g}",
         "",
         ".control",
         "set num_threads=1",
@@ -217,6 +228,12 @@ def read_wrdata(path):
     if len(names) < 2 or values.size % len(names):
         raise measure.MeasureError(f"garbled waveform file {path}")
     table = values.reshape(-1, len(names))
+    # ngspice writes a breakpoint twice; keep the later sample of a repeated time
+    time = table[:, 0]
+    keep = np.append(np.diff(time) > 0, True)
+    if np.any(np.diff(time) < 0):
+        raise measure.MeasureError(f"time runs backwards in {path}")
+    table = table[keep]
     return {name: table[:, index] for index, name in enumerate(names)}
 
 
@@ -309,20 +326,22 @@ def sources_of_netlist():
 
 CELLS = ["lrx_term", "lrx_ctle", "lrx_tia", "lrx_vcdl", "lrx_tap", "lrx_trim", "lrx_eoff", "lrx_pd",
          "lrx_deser", "lrx_clkbuf"]
-DESER_DELAY = 100e-12
+DESER_DELAY = 0.0
 
 
 def run(settings, workdir):
     corner = corners.from_environment()
     header, cells = sources_of_netlist()
     sent, aggressors = stream(settings)
-    text = netlist(settings, header, cells, sent, aggressors)
+    text = netlist(settings, header, cells, sent, aggressors, corner.vdd)
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     log = spice.run(text, workdir, "lane")
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     if "lane_run_complete = 1" not in log:
         raise spice.SpiceError(f"the lane run did not reach its end; see {workdir}/lane.log")
     waves = read_wrdata(Path(workdir) / "lane.dat")
+    if waves["time"][-1] < 0.999 * stop_time(settings):
+        raise spice.SpiceError(f"the lane run stopped at {waves['time'][-1]:.4g} s; see {workdir}/lane.log")
     result = evaluate(waves, settings, sent, corner.vdd, DESER_DELAY)
     result.figures["cpu_s"] = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
     np.savetxt(Path(workdir) / "pd_dt.csv", np.column_stack([result.sent, result.differences * 1e12]),

@@ -14,8 +14,8 @@ from lifelinerx import isi, lane
 ROOT = lane.ROOT
 START = {"ctle": 8, "tap1": 32, "tap2": 32, "trim_a": 128, "trim_b": 128, "err_a": 128, "err_b": 128}
 STEP = {"tap1": 16, "tap2": 16, "trim": 32, "err": 32}
-PHASES = 6
-CTLE_CODES = (3, 7, 11, 15)
+PHASES = 3
+CTLE_CODES = (7, 11)
 
 
 def short_run(codes, workdir, settle, count):
@@ -126,9 +126,9 @@ def write(codes, report, path, settle, count):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="search the lane codes and clock phase at tt")
-    parser.add_argument("--jobs", type=int, default=4)
+    parser.add_argument("--jobs", type=int, default=6)
     parser.add_argument("--settle", type=int, default=24)
-    parser.add_argument("--count", type=int, default=64)
+    parser.add_argument("--count", type=int, default=48)
     parser.add_argument("--workdir", default=str(ROOT / "build" / "search"))
     parser.add_argument("--out", default=str(lane.CODES))
     args = parser.parse_args(argv)

@@ -12,7 +12,8 @@ from lifelinerx import corner as corners
 
 ROOT = corners.ROOT
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_.]*)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$")
-FATAL = ("error", "aborted", "timestep too small", "singular matrix", "fatal")
+# node names such as error_a appear in printouts, so a failure needs the bare word
+FAILURE = re.compile(r"^\s*(error|fatal)\b(?!_)")
 
 
 class SpiceError(RuntimeError):
@@ -52,7 +53,7 @@ def check(text, returncode, log="log"):
         raise SpiceError(f"ngspice exited with {returncode}; see {log}")
     for line in text.splitlines():
         low = line.lower()
-        if low.startswith(("error", "fatal")) or "timestep too small" in low or "simulation(s) aborted" in low:
+        if FAILURE.match(low) or "timestep too small" in low or "simulation(s) aborted" in low:
             raise SpiceError(f"ngspice failed: {line.strip()} ({log})")
     return True
 

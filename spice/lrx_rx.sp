@@ -35,6 +35,7 @@ xdes   da_a ea_a da_b ea_b ck0 ck180 dq0 dq1 dq2 dq3 dq4 dq5 dq6 dq7
 +      eq0 eq1 eq2 eq3 eq4 eq5 eq6 eq7 clk_1g5 vdd vss lrx_deser
 
 * ---- wire loads ----
+* the decision nets carry their wire loads inside lrx_half
 * coupling and CTLE nets stay short beside the pads
 cw_in_p    in_p    vss {0.6f*wire_scale*cap_scale}    $ 3 um
 cw_in_n    in_n    vss {0.6f*wire_scale*cap_scale}    $ 3 um
@@ -46,13 +47,4 @@ cw_vrx_n   vrx_n   vss {4f*wire_scale*cap_scale}      $ 20 um
 * clock spines to one half and the deserialiser
 cw_ck0     ck0     vss {6f*wire_scale*cap_scale}      $ 30 um
 cw_ck180   ck180   vss {6f*wire_scale*cap_scale}      $ 30 um
-* decisions cross to the other half and the deserialiser
-cw_da_a    da_a    vss {2f*wire_scale*cap_scale}      $ 10 um
-cw_da_b    da_b    vss {2f*wire_scale*cap_scale}      $ 10 um
-cw_da_a_b  da_a_b  vss {0.15f*wire_scale*cap_scale}
-cw_da_b_b  da_b_b  vss {0.15f*wire_scale*cap_scale}
-cw_ea_a    ea_a    vss {1f*wire_scale*cap_scale}      $ 5 um
-cw_ea_b    ea_b    vss {1f*wire_scale*cap_scale}      $ 5 um
-cw_ea_a_b  ea_a_b  vss {0.15f*wire_scale*cap_scale}
-cw_ea_b_b  ea_b_b  vss {0.15f*wire_scale*cap_scale}
 .ends lrx_rx

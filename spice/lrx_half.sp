@@ -1,0 +1,41 @@
+* ------------------------------------------------------------------------------------------
+* lrx_half.sp   one half of the time-based DFE slice
+* ------------------------------------------------------------------------------------------
+.subckt lrx_half ck vrx_p vrx_n xo d d_b e e_b
++ w1_0 w1_1 w1_2 w1_3 w1_4 w1_5 w2_0 w2_1 w2_2 w2_3 w2_4 w2_5
++ trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7
++ err0 err1 err2 err3 err4 err5 err6 err7 vdd vss
+
+* launch
+xvcdl     ck vrx_p vrx_n dfe_launch ref_launch vdd vss  lrx_vcdl
+
+* DFE path
+xbalance  dfe_launch dfe_tap  vss vss vss vss vss vss vss vdd  vdd vss  lrx_trim
+xtap1     dfe_tap data_a  xo w1_0 w1_1 w1_2 w1_3 w1_4 w1_5  vdd vss  lrx_tap
+xerror    data_a error_a  err0 err1 err2 err3 err4 err5 err6 err7  vdd vss  lrx_eoff
+
+* reference path
+* Tap 2 takes d_b of this half, which still holds bit n-2 when the edge of bit n passes.
+xtap2     ref_launch ref_trim  d_b w2_0 w2_1 w2_2 w2_3 w2_4 w2_5  vdd vss  lrx_tap
+xtrim     ref_trim data_b  trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7  vdd vss  lrx_trim
+xerrref   data_b error_b  vss vss vss vss vss vss vss vdd  vdd vss  lrx_eoff
+
+* decisions
+xdata     data_a data_b   d d_b  vdd vss  lrx_pd
+xerrpd    error_a error_b e e_b  vdd vss  lrx_pd
+
+* wire loads
+Cwire_dfe_launch  dfe_launch  vss  {0.4f*wire_scale*cap_scale}   $ 2 um between stages
+Cwire_ref_launch  ref_launch  vss  {0.4f*wire_scale*cap_scale}   $ 2 um between stages
+Cwire_dfe_tap     dfe_tap     vss  {0.4f*wire_scale*cap_scale}   $ 2 um between stages
+Cwire_ref_trim    ref_trim    vss  {0.4f*wire_scale*cap_scale}   $ 2 um between stages
+Cwire_data_a      data_a      vss  {0.6f*wire_scale*cap_scale}   $ 3 um, PD and error stage
+Cwire_data_b      data_b      vss  {0.6f*wire_scale*cap_scale}   $ 3 um, PD and error stage
+Cwire_error_a     error_a     vss  {0.4f*wire_scale*cap_scale}   $ 2 um between stages
+Cwire_error_b     error_b     vss  {0.4f*wire_scale*cap_scale}   $ 2 um between stages
+Cwire_d           d           vss  {2f*wire_scale*cap_scale}     $ 10 um to the other half and the deserialiser
+Cwire_d_b         d_b         vss  {2f*wire_scale*cap_scale}     $ 10 um, own tap 2 and the deserialiser
+Cwire_e           e           vss  {2f*wire_scale*cap_scale}     $ 10 um to the deserialiser
+Cwire_e_b         e_b         vss  {2f*wire_scale*cap_scale}     $ 10 um to the deserialiser
+
+.ends lrx_half
