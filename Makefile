@@ -5,13 +5,19 @@ PYTHON ?= python3
 CORNER ?= tt
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all lane channels codes test pytest signoff plots clean budget adapt eyescan wireload2x datasheet
+.PHONY: all setup lane channels codes test pytest signoff plots clean budget adapt eyescan wireload2x datasheet
 
 all: test
+
+# ---- python packages ----
+setup:
+	$(PYTHON) -m pip install --quiet -r requirements.txt
 
 # ---- lane on transistors, default long channel ----
 lane:
 	SIGNOFF_CORNER=$(CORNER) $(PYTHON) -m lifelinerx.lane --channel long --workdir build/lane_$(CORNER)
+	$(PYTHON) -m lifelinerx.plots --source build/lane_$(CORNER)/pd_dt.csv --target build/lane_$(CORNER)/pd_dt.png \
+	  --run "make lane CORNER=$(CORNER), long channel with aggressors (transistors)"
 
 # ---- generated inputs ----
 channels:

@@ -47,3 +47,75 @@ Figures are from schematic simulation in ngspice on the ASAP7 models, at the cor
    clamps, 20 um of wire and the CTLE gate bring the pad node to 260 fF at tt. Return loss still
    meets the specification with 1.07 dB to spare at ss (11.07 dB), so the budget, not the
    limit, is missed. It stays open in signoff/pending.
+
+2. Time-based DFE slice
+-----------------------
+
+2.1 Footer cut off at ss
+   With an lvt footer, lrx_vcdl never switched at ss with vrx 80 mV below the trip point,
+   because the footer was off. slvt footers of 4 fins conduct there and still starve at ff.
+
+2.2 Edges lost on a railed vrx
+   On the long channel the TIA rails on long runs (vrx up to 300 mV either side of the trip
+   point at every CTLE code, because the low-frequency loss of the channel is small). A fully
+   starved footer then cut off and the edge of that path never reached the PD within its phase.
+   A 1-fin nmos_sram bleeder beside each footer bounds the delay (55 ps at ss with one side at
+   30 mV). The gain falls from 152 to 66 ps/V at tt, and to about 30 ps/V at ff with the common
+   mode 30 mV above the trip point, which is below the plan's 50 ps/V and stays open in
+   signoff/pending.
+
+2.3 Tap MSB lost weight
+   Bit 5 of the tap lost about 7 % of its weight because its switch kicked the gate net through
+   Cgs against a small mux, leaving the 31 to 32 step at 0.045 ps at ff. A 12-fin mux on bit 5
+   fixed it. In the 8-bit banks the gate-net load is made proportional to the bit weight.
+
+2.4 NMOS bank switches
+   NMOS switches with static gates charge the unit capacitor only to VDD - Vt, so a unit acted
+   only late in the edge and a 47 % larger unit gave 6 % more range. PMOS switches, each gate
+   driven by a small inverter of its own, track the inner node from VDD.
+
+2.5 Duty cycle lost along the path
+   Stages sized for a fast rising edge widened the high phase at every stage, until the error
+   path inputs never went low. Stages with equal rise and fall restored the duty cycle.
+
+2.6 Slow decision output
+   A latch with a keeper and an output inverter made d fall through five gates (46 ps at ss).
+   Each output is now pulled up by its own grant and down by the other one, with a weak keeper.
+   A filter PMOS larger than 2 fins gave more than 0.2 ps of hysteresis.
+
+2.7 Regrant on a skewed falling edge
+   A plain NAND arbiter grants the input that is still high when the winner falls first, which
+   trim and error offsets make routine. Each side's reset pull-up is a series pair gated by both
+   inputs, with the device next to the output gated by the other input, so a side releases only
+   when both inputs are low. The pd bench keeps the case (row pd_skew_lock), and its test shows
+   that a plain arbiter fails it.
+
+2.8 Timing at ss
+   At ss the error decisions land up to 172 ps after launch, the PD needs 44 ps for a 0.2 ps
+   lead, and the tap-1 loop misses its 67 ps budget by 11 ps. The typical lane is not affected.
+   Each item stays open in signoff/pending.
+
+3. Deserialiser and clocks
+--------------------------
+
+3.1 TSPC setup time
+   With 1-fin input PMOS devices a falling D needed about 20 ps of setup at ss, leaving 5 ps.
+   2-fin devices bring it to 14 ps, a 12.7 ps margin.
+
+3.2 Operating point with dynamic nodes
+   With many TSPC flip-flops the DC solution gave NaN, because the BSIM-CMG models add no gmin
+   and the dynamic nodes float. Every deck that includes lrx_deser or a switched bank carries
+   `.options rshunt=1e9`, which leaks under 1 mV on a held node over one 1.5 GHz phase.
+
+4. Lane
+-------
+
+4.1 CPU time
+   The first whole lane ran at about 50 CPU seconds per simulated nanosecond, about 28 CPU
+   minutes for the full run. KLU and a 2 ps maximum step cut it by about 30 % while moving the
+   PD time differences by under 0.05 ps. Evaluating the 1300 BSIM-CMG devices at every step
+   is the remaining cost.
+
+4.2 A run that stopped early looked complete
+   With an 8 ps maximum step ngspice stopped after 0.2 ns and still ran the rest of the control
+   block. The lane now checks that the waveform reaches the stop time.

@@ -164,3 +164,18 @@ def test_ngspice_error_lines_fail():
     with pytest.raises(spice.SpiceError):
         spice.check("doAnalyses: TRAN:  Timestep too small; time = 1e-9\n", 0)
     assert spice.check("tran done\n", 0)
+
+
+# ------------------------------------------------------------------------------------------
+# plot input
+# ------------------------------------------------------------------------------------------
+def test_plot_input_must_exist_and_parse(tmp_path):
+    from lifelinerx import plots
+    with pytest.raises(FileNotFoundError):
+        plots.read_pd_dt(tmp_path / "missing.csv")
+    with pytest.raises(ValueError):
+        plots.read_pd_dt(CASES / "pd_dt_garbled.csv")
+    good = tmp_path / "pd_dt.csv"
+    good.write_text("# sent_bit pd_dt_ps\n1,2.5\n0,-3.0\n")
+    sent, differences = plots.read_pd_dt(good)
+    assert list(sent) == [1, 0] and list(differences) == [2.5, -3.0]
