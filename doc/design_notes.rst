@@ -112,10 +112,36 @@ Figures are from schematic simulation in ngspice on the ASAP7 models, at the cor
 
 4.1 CPU time
    The first whole lane ran at about 50 CPU seconds per simulated nanosecond, about 28 CPU
-   minutes for the full run. KLU and a 2 ps maximum step cut it by about 30 % while moving the
-   PD time differences by under 0.05 ps. Evaluating the 1300 BSIM-CMG devices at every step
-   is the remaining cost.
+   minutes for the full 31.8 ns run, against a limit of 10 CPU minutes. Three attempts were
+   measured on the same 6 ns section of the lane, six runs side by side on eight cores:
+
+   ==========================  ==========  ======================================
+   Attempt                     CPU time    PD time difference against 1 ps, KLU off
+   ==========================  ==========  ======================================
+   1 ps step, SPARSE           305 s       reference
+   KLU                         270 s       0.008 ps
+   KLU, 2 ps step              215 s       0.05 ps
+   KLU, 2 ps step, bypass      220 s       not compared
+   KLU, 3 ps step              136 s (*)   0.12 ps
+   KLU, 4 ps step              127 s (*)   0.19 ps
+   KLU, 8 ps step              stopped     the run ended at 0.2 ns
+   ==========================  ==========  ======================================
+
+   (*) four runs side by side, so not comparable with the six-run figures.
+
+   KLU with a 2 ps step was kept, because the longer steps move the PD time differences by more
+   than a tenth of the 2 ps margin of the specification. The full lane then took 1241 CPU
+   seconds at tt. Evaluating about 1300 BSIM-CMG devices at every step is the remaining cost
+   (about 8.6 us a device and iteration), and the deserialiser holds 40 % of them. The limit
+   stays open in signoff/pending.
 
 4.2 A run that stopped early looked complete
    With an 8 ps maximum step ngspice stopped after 0.2 ns and still ran the rest of the control
    block. The lane now checks that the waveform reaches the stop time.
+
+4.3 Error offset at the top of its range
+   The TIA rails on the long channel, so the PD time difference saturates near 26 ps at tt and
+   the data level in ps is set by the bleeder of lrx_vcdl, not by the channel. The search then
+   asks lrx_eoff for about 26 ps, the top of its 28 ps range at tt, and the error code rails at
+   255. The data path is not affected. The fix (a smaller bleeder or a gain step) waits for the
+   model and the logic, and the item stays open in signoff/pending.

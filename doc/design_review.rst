@@ -36,7 +36,8 @@ column names the test or run that now covers the case, or the part that it waits
      - serious
      - A common-mode servo in lrx_ctle, referenced to a replica TIA inverter, holds the DC into
        each TIA input below 20 uA and vrx within 30 mV of the trip point.
-     - ctle bench (vrx_cm_err_mv at every corner), lane (vrx_cm_err_mv).
+     - ctle bench (vrx_cm_err_mv at every corner, 8.8 mV at ss), lane (vrx_cm_err_mv, 11.2 mV
+       at ss). The servo's sensitivity to mismatch waits for the offset bench (pending).
    * - R3
      - A 20 ns coupling time constant let PRBS15 wander by about 60 mV at 1e-12 after the CTLE,
        against a 30 mV inner half-eye.
@@ -59,8 +60,8 @@ column names the test or run that now covers the case, or the part that it waits
      - serious
      - The lane bench trains on the model at its own corner and compares with the transistors
        in the same run.
-     - pending: the model and the logic. The lane reads codes from a generated search at tt
-       (listed as logic-trained codes in signoff/pending).
+     - pending: the model and the logic. The lane reads codes from a generated transistor search
+       at tt, and the ss and ff lanes use them too (logic-trained-codes in signoff/pending).
    * - R6
      - A trim found at CTLE code 0 left about 1.1 times the untrimmed offset at code 15, over
        12 mV for a one-sigma seed.
@@ -80,7 +81,7 @@ column names the test or run that now covers the case, or the part that it waits
      - The deserialiser's parallel load raced the half-A shift on the same ck0 edge.
      - lesser
      - Load and clk_1g5 act on the other edge from the shift (see also S4).
-     - lane at tt, and at ss and ff where it runs as a pending row.
+     - lane at tt, ss and ff (row prbs7_long).
    * - L2
      - 127 counted bits let each PRBS7 pattern reach one half only.
      - lesser
@@ -149,5 +150,5 @@ Each was run on the shortest bench that shows it where the part exists.
        rising ck180, so B's bits can slip by one place with supply, temperature or skew.
      - Half A loads on the falling ck0, half B on the falling ck180, and one output register on
        clk_1g5 presents both.
-     - lane: one fixed A-to-B alignment over all counted bits (tests/test_lane.py shows that a
-       slipped half B fails), at tt, and at ss and ff as pending rows.
+     - lane at tt, ss and ff (row prbs7_long): one fixed A-to-B alignment over all counted bits
+       (tests/test_lane.py shows that a slipped half B fails).

@@ -38,7 +38,7 @@ def pd_dt_plot(source, target, run_name):
                    f"{run_name}", fontsize=9)
     axis.set_xlabel("counted bit")
     axis.set_ylabel("t_b - t_a (ps)")
-    axis.legend(fontsize=8, loc="upper right")
+    axis.legend(fontsize=8, loc="center right")
     axis.grid(alpha=0.3)
     figure.tight_layout()
     figure.savefig(target)
