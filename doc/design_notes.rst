@@ -145,3 +145,8 @@ Figures are from schematic simulation in ngspice on the ASAP7 models, at the cor
    asks lrx_eoff for about 26 ps, the top of its 28 ps range at tt, and the error code rails at
    255. The data path is not affected. The fix (a smaller bleeder or a gain step) waits for the
    model and the logic, and the item stays open in signoff/pending.
+
+1.8 Unequal TIA feedback capacitors
+   The n side of lrx_tia carried a 4 fF feedback capacitor where the p side carried 3 fF, which
+   unbalanced the two halves of the differential TIA at high frequency. Both are now 3 fF, and
+   the ctle bench gives 9.78 dB at code 15 and -0.35 dB at code 0 at tt.

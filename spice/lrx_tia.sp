@@ -13,7 +13,7 @@ cfp   in_p  out_p {3f*cap_scale}                $ 3 fF: 26 GHz feedback pole kee
 Nnn   out_n in_n vss vss nmos_slvt nfin=64      $ as p side
 Npn   out_n in_n vdd vdd pmos_slvt nfin=64      $ as p side
 rfn   in_n  out_n {2k*res_scale}                $ as p side
-cfn   in_n  out_n {4f*cap_scale}                $ as p side
+cfn   in_n  out_n {3f*cap_scale}                $ as p side
 
 * ---- wire loads ----
 cwip  in_p  vss {0.15f*wire_scale*cap_scale}
