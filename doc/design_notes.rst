@@ -129,9 +129,14 @@ Figures are from schematic simulation in ngspice on the ASAP7 models, at the cor
 
    (*) four runs side by side, so not comparable with the six-run figures.
 
+   Two more attempts looked at the source breakpoints on the same section with KLU and a 2 ps
+   step. Holding the transmitters still removed 5 % of the time points and no CPU time, and
+   clock edges that coincide with the transmitter's bit edges saved 8 %, so the breakpoints are
+   not the cost.
+
    KLU with a 2 ps step was kept, because the longer steps move the PD time differences by more
-   than a tenth of the 2 ps margin of the specification. The full lane then took 1241 CPU
-   seconds at tt. Evaluating about 1300 BSIM-CMG devices at every step is the remaining cost
+   than a tenth of the 2 ps margin of the specification. The full lane then took 1198 CPU
+   seconds at tt in the sign-off run of .ci/run. Evaluating about 1300 BSIM-CMG devices at every step is the remaining cost
    (about 8.6 us a device and iteration), and the deserialiser holds 40 % of them. The limit
    stays open in signoff/pending.
 

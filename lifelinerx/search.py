@@ -25,8 +25,11 @@ def short_run(codes, workdir, settle, count):
     return result, sent
 
 
-def half_offsets(differences, sent, first, fitted):
-    """Mean residual of each half after the cursor and post-cursors are removed."""
+def half_offsets(differences, sent, first, fitted, lag):
+    """Mean residual of each half after the cursor and post-cursors are removed.
+
+    Sent bit k reaches launch k + lag, and half A takes the even launches.
+    """
     symbols = 2.0 * np.asarray(sent) - 1.0
     model = []
     for index in range(len(differences)):
@@ -34,8 +37,8 @@ def half_offsets(differences, sent, first, fitted):
         model.append(fitted["cursor"] * symbols[bit]
                      + sum(h * symbols[bit - 1 - k] for k, h in enumerate(fitted["post"])))
     residual = np.asarray(differences) - np.array(model)
-    parity = (first + np.arange(len(differences)) + 0) % 2
-    return {"even": float(np.nanmean(residual[parity == 0])), "odd": float(np.nanmean(residual[parity == 1]))}
+    parity = (first + lag + np.arange(len(differences))) % 2
+    return {"a": float(np.nanmean(residual[parity == 0])), "b": float(np.nanmean(residual[parity == 1]))}
 
 
 def score(result, sent, settle):
@@ -77,16 +80,16 @@ def search(workdir, jobs, settle, count):
     moved_fit = isi.fit(moved.differences * 1e12, moved_sent, settle)
     slope_h1 = (moved_fit["post"][0] - base_fit["post"][0]) / STEP["tap1"]
     slope_h2 = (moved_fit["post"][1] - base_fit["post"][1]) / STEP["tap2"]
-    base_offsets = half_offsets(base.differences * 1e12, base_sent, settle, base_fit)
-    moved_offsets = half_offsets(moved.differences * 1e12, moved_sent, settle, moved_fit)
+    base_offsets = half_offsets(base.differences * 1e12, base_sent, settle, base_fit, base.lag)
+    moved_offsets = half_offsets(moved.differences * 1e12, moved_sent, settle, moved_fit, moved.lag)
     codes = dict(base_codes)
     codes["tap1"] = clip(START["tap1"] - base_fit["post"][0] / slope_h1, 63)
     codes["tap2"] = clip(START["tap2"] - base_fit["post"][1] / slope_h2, 63)
 
     # each half's offset is nulled by its own reference trim
-    for half, parity in (("a", "even"), ("b", "odd")):
-        slope = (moved_offsets[parity] - base_offsets[parity]) / STEP["trim"]
-        codes[f"trim_{half}"] = clip(START["trim_a"] - base_offsets[parity] / slope, 255)
+    for half in ("a", "b"):
+        slope = (moved_offsets[half] - base_offsets[half]) / STEP["trim"]
+        codes[f"trim_{half}"] = clip(START[f"trim_{half}"] - base_offsets[half] / slope, 255)
 
     # error offsets at the data level, taken as the fitted cursor
     if base.error_differences is not None and moved.error_differences is not None:

@@ -21,9 +21,14 @@ are not built yet.
                                                                                         +--> lrx_eoff (fixed) --> lrx_pd error b
 ```
 
+On a fresh machine with ngspice 45, the ASAP7 kit under `$PDK_ROOT` and the `signoff` command,
+`make setup lane` runs the lane on the default channel and `make setup test` runs the tests and
+the sign-off (section 2).
+
 ## 1. Results
 
-The table below holds the figures of the last sign-off run (`make signoff` on 2026-12-20, with the codes in benches/lane_codes.toml). Every
+The table below holds the figures of the last sign-off run (`bash .ci/run` on a clean clone on
+2026-12-20, verdict SIGNOFF OPEN, with the codes in benches/lane_codes.toml). Every
 figure comes from schematic simulation of the transistor netlists in ngspice 45 with the ASAP7
 BSIM-CMG models. No figure comes from the model yet. The lane figures are for 254 counted PRBS7
 bits, which prove no low error rate.
@@ -33,10 +38,10 @@ bits, which prove no low error rate.
 | prbs7_long_tt, PRBS7 errors, long channel with aggressors | 0 | 0 of 254 bits | tt | transistors |
 | prbs7_long, the same at every corner | 0 | 0 of 254 bits at tt, ss and ff | all | transistors, codes searched at tt |
 | prbs7_bits, bits compared after settling | at least 127 | 254 | all | transistors |
-| pd_margin_ss, minimum PD time difference | at least 2 ps | 36.1 ps (tt 26.2, ff 17.9) | ss | transistors |
-| energy, with clock buffers | at most 1.0 pJ/bit | 0.241 pJ/bit (ss 0.184, ff 0.326) | tt | transistors |
-| ctle_peak_max, code 15 at 6 GHz | at least 5 dB | 7.56 dB | ss | transistors |
-| ctle_peak_min, code 0 at 6 GHz | at most 1.5 dB | -0.30 dB | ff | transistors |
+| pd_margin_ss, minimum PD time difference | at least 2 ps | 35.9 ps (tt 26.2, ff 17.9) | ss | transistors |
+| energy, with clock buffers | at most 1.0 pJ/bit | 0.240 pJ/bit (ss 0.184, ff 0.326) | tt | transistors |
+| ctle_peak_max, code 15 at 6 GHz | at least 5 dB | 7.69 dB | ss | transistors |
+| ctle_peak_min, code 0 at 6 GHz | at most 1.5 dB | -0.23 dB | ff | transistors |
 | return_loss, up to 6 GHz with the pad | at least 10 dB | 11.07 dB | ss | transistors |
 | tap_range | at least 3 ps | 8.87 ps | ff | transistors |
 | tap_codes, tap_monotonic | 64, 0 | 64, 0 | all | transistors |
@@ -45,8 +50,8 @@ bits, which prove no low error rate.
 | offset_residual | at most 12 mV | not built | | transistors |
 | logic and flow rows | | not built | | |
 
-The lane at tt took 1083 CPU seconds in that run, against 10 CPU minutes, and is listed as
-open. The lane's vrx common-mode error was 2.4 mV at tt, 11.2 mV at ss and 0.01 mV at ff, and
+The lane at tt took 1198 CPU seconds in that run, against 10 CPU minutes, and is listed as
+open. The lane's vrx common-mode error was 2.4 mV at tt, 11.2 mV at ss and 0.03 mV at ff, and
 the coupling nodes drifted by at most 0.3 mV over the counted bits.
 
 The PD time difference of every counted bit of that lane at tt is plotted in
@@ -62,7 +67,7 @@ on the default (long) channel at the typical corner, or the tests and the sign-o
 
 | Command | What it does |
 |---|---|
-| `make setup lane` | the whole transistor receiver with the long channel and both aggressors at tt, about 18 CPU minutes, figures and `build/lane_tt/pd_dt.png` |
+| `make setup lane` | the whole transistor receiver with the long channel and both aggressors at tt, about 20 CPU minutes, figures and `build/lane_tt/pd_dt.png` |
 | `make setup test` | pytest, then `signoff run signoff/lifelinerx.toml` at every corner |
 
 `signoff` is a tool that the project needs. It runs every bench at the corners of the
