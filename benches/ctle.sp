@@ -5,12 +5,14 @@ LifelineRx CTLE bench: term, CTLE and TIA into the VC-stage load, AC at codes 0 
 .include ../spice/lrx_term.sp
 .include ../spice/lrx_ctle.sp
 .include ../spice/lrx_tia.sp
+.include ../spice/lrx_vcdl.sp
 .param wire_scale=1
 
 * ---- supplies and codes ----
 vterm   vdd_term 0 {vdd}
 vctle   vdd_ctle 0 {vdd}
 vtia    vdd_tia  0 {vdd}
+vvc     vdd_vc   0 {vdd}
 vhigh   code_hi  0 {vdd}
 vcal    cal_lo   0 0
 
@@ -48,21 +50,22 @@ cwc15n  ctle_n15 0 {0.6f*wire_scale*cap_scale}
 cwv15p  vrx_p15  0 {4f*wire_scale*cap_scale}
 cwv15n  vrx_n15  0 {4f*wire_scale*cap_scale}
 
-* ---- VC-stage load ----
-vfoot   foot 0 0.1
-* load: transistor replica of two lrx_vcdl inputs (two 4-fin footer gates a side, 1 fF wire)
-Nl0pa   foot vrx_p0  0 0 nmos_slvt nfin=4
-Nl0pb   foot vrx_p0  0 0 nmos_slvt nfin=4
-Nl0na   foot vrx_n0  0 0 nmos_slvt nfin=4
-Nl0nb   foot vrx_n0  0 0 nmos_slvt nfin=4
-cl0p    vrx_p0 0 {1f*wire_scale*cap_scale}
-cl0n    vrx_n0 0 {1f*wire_scale*cap_scale}
-Nl15pa  foot vrx_p15 0 0 nmos_slvt nfin=4
-Nl15pb  foot vrx_p15 0 0 nmos_slvt nfin=4
-Nl15na  foot vrx_n15 0 0 nmos_slvt nfin=4
-Nl15nb  foot vrx_n15 0 0 nmos_slvt nfin=4
-cl15p   vrx_p15 0 {1f*wire_scale*cap_scale}
-cl15n   vrx_n15 0 {1f*wire_scale*cap_scale}
+* ---- VC-stage load: both halves' lrx_vcdl, clocks held low behind 100 ohm ----
+vclk    clk_src 0 0
+rclk    clk_src clk_low 100
+cwclk   clk_low 0 {0.15f*wire_scale*cap_scale}
+xvc0a   clk_low vrx_p0 vrx_n0 dfe0a ref0a vdd_vc 0 lrx_vcdl
+xvc0b   clk_low vrx_p0 vrx_n0 dfe0b ref0b vdd_vc 0 lrx_vcdl
+xvc15a   clk_low vrx_p15 vrx_n15 dfe15a ref15a vdd_vc 0 lrx_vcdl
+xvc15b   clk_low vrx_p15 vrx_n15 dfe15b ref15b vdd_vc 0 lrx_vcdl
+cwdfe0a   dfe0a 0 {0.15f*wire_scale*cap_scale}
+cwref0a   ref0a 0 {0.15f*wire_scale*cap_scale}
+cwdfe0b   dfe0b 0 {0.15f*wire_scale*cap_scale}
+cwref0b   ref0b 0 {0.15f*wire_scale*cap_scale}
+cwdfe15a   dfe15a 0 {0.15f*wire_scale*cap_scale}
+cwref15a   ref15a 0 {0.15f*wire_scale*cap_scale}
+cwdfe15b   dfe15b 0 {0.15f*wire_scale*cap_scale}
+cwref15b   ref15b 0 {0.15f*wire_scale*cap_scale}
 
 .control
 set num_threads=1

@@ -5,6 +5,7 @@ LifelineRx termination bench: differential return loss at the pads with the CTLE
 .include ../spice/lrx_term.sp
 .include ../spice/lrx_ctle.sp
 .include ../spice/lrx_tia.sp
+.include ../spice/lrx_vcdl.sp
 .param wire_scale=1
 
 * ---- supplies ----
@@ -30,15 +31,16 @@ cwcn    ctle_n 0 {0.6f*wire_scale*cap_scale}
 cwvp    vrx_p  0 {4f*wire_scale*cap_scale}
 cwvn    vrx_n  0 {4f*wire_scale*cap_scale}
 
-* ---- VC-stage load ----
-* load: transistor replica of two lrx_vcdl inputs (two 4-fin footer gates a side, 1 fF wire)
-vfoot   foot 0 0.1
-Nlpa    foot vrx_p 0 0 nmos_slvt nfin=4
-Nlpb    foot vrx_p 0 0 nmos_slvt nfin=4
-Nlna    foot vrx_n 0 0 nmos_slvt nfin=4
-Nlnb    foot vrx_n 0 0 nmos_slvt nfin=4
-clp     vrx_p 0 {1f*wire_scale*cap_scale}
-cln     vrx_n 0 {1f*wire_scale*cap_scale}
+* ---- VC-stage load: both halves' lrx_vcdl, clocks held low behind 100 ohm ----
+vclk    clk_src 0 0
+rclk    clk_src clk_low 100
+cwclk   clk_low 0 {0.15f*wire_scale*cap_scale}
+xvca   clk_low vrx_p vrx_n dfea refa vdd 0 lrx_vcdl
+xvcb   clk_low vrx_p vrx_n dfeb refb vdd 0 lrx_vcdl
+cwdfea   dfea 0 {0.15f*wire_scale*cap_scale}
+cwrefa   refa 0 {0.15f*wire_scale*cap_scale}
+cwdfeb   dfeb 0 {0.15f*wire_scale*cap_scale}
+cwrefb   refb 0 {0.15f*wire_scale*cap_scale}
 
 .control
 set num_threads=1

@@ -155,3 +155,9 @@ Figures are from schematic simulation in ngspice on the ASAP7 models, at the cor
    The n side of lrx_tia carried a 4 fF feedback capacitor where the p side carried 3 fF, which
    unbalanced the two halves of the differential TIA at high frequency. Both are now 3 fF, and
    the ctle bench gives 9.78 dB at code 15 and -0.35 dB at code 0 at tt.
+
+1.9 Block benches loaded by a replica
+   The ctle and term benches were first loaded by a replica of the delay-stage inputs (two
+   4-fin footer gates and 1 fF a side), written before lrx_vcdl existed. Both now load vrx with
+   the two halves' lrx_vcdl instances, clocks held low behind 100 ohm. The lighter real load
+   moved code-15 peaking at ss from 7.69 to 7.73 dB and left the return loss at 11.07 dB.

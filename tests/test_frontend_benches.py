@@ -59,6 +59,11 @@ TIA_WIRE = """
 rfp in_p out_p 1m
 rfn in_n out_n 1m
 .ends
+.subckt lrx_vcdl ck vrx_p vrx_n dfe ref vdd vss
+rd dfe vss 1k
+rr ref vss 1k
+rc ck vss 1k
+.ends
 """
 
 

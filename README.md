@@ -40,8 +40,8 @@ bits, which prove no low error rate.
 | prbs7_bits, bits compared after settling | at least 127 | 254 | all | transistors |
 | pd_margin_ss, minimum PD time difference | at least 2 ps | 35.9 ps (tt 26.2, ff 17.9) | ss | transistors |
 | energy, with clock buffers | at most 1.0 pJ/bit | 0.240 pJ/bit (ss 0.184, ff 0.326) | tt | transistors |
-| ctle_peak_max, code 15 at 6 GHz | at least 5 dB | 7.69 dB | ss | transistors |
-| ctle_peak_min, code 0 at 6 GHz | at most 1.5 dB | -0.23 dB | ff | transistors |
+| ctle_peak_max, code 15 at 6 GHz | at least 5 dB | 7.73 dB | ss | transistors |
+| ctle_peak_min, code 0 at 6 GHz | at most 1.5 dB | -0.22 dB | ff | transistors |
 | return_loss, up to 6 GHz with the pad | at least 10 dB | 11.07 dB | ss | transistors |
 | tap_range | at least 3 ps | 8.87 ps | ff | transistors |
 | tap_codes, tap_monotonic | 64, 0 | 64, 0 | all | transistors |
