@@ -135,8 +135,8 @@ Figures are from schematic simulation in ngspice on the ASAP7 models, at the cor
    not the cost.
 
    KLU with a 2 ps step was kept, because the longer steps move the PD time differences by more
-   than a tenth of the 2 ps margin of the specification. The full lane then took 1198 to 1244
-   CPU seconds at tt in two sign-off runs of .ci/run. Evaluating about 1300 BSIM-CMG devices at
+   than a tenth of the 2 ps margin of the specification. The full lane then took 1198 to 1322
+   CPU seconds at tt in three sign-off runs of .ci/run. Evaluating about 1300 BSIM-CMG devices at
    every step is the remaining cost (about 8.6 us a device and iteration), and the deserialiser
    holds 40 % of them. The limit stays open in signoff/pending.
 

@@ -50,7 +50,7 @@ bits, which prove no low error rate.
 | offset_residual | at most 12 mV | not built | | transistors |
 | logic and flow rows | | not built | | |
 
-The lane at tt took 1198 and 1244 CPU seconds in the last two such runs, against 10 CPU
+The lane at tt took 1198 to 1322 CPU seconds in the last three such runs, against 10 CPU
 minutes, and is listed as open. The lane's vrx common-mode error was 2.4 mV at tt, 11.2 mV at ss and 0.03 mV at ff, and
 the coupling nodes drifted by at most 0.3 mV over the counted bits.
 
