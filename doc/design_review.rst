@@ -129,7 +129,7 @@ Each was run on the shortest bench that shows it where the part exists.
        first and a plain NAND arbiter re-grants the input still high, flipping the held decision
        before the deserialiser captures it.
      - lrx_pd accepts one decision per rising edge and locks it until both inputs are low.
-     - pd bench (row pd_skew_flips). Comparing the lane's error bits with the model at the
+     - pd bench (row pd_skew_lock). Comparing the lane's error bits with the model at the
        trained dLev waits for the model (pending).
    * - S2
      - The second offset calibration runs on live data, so the cal_en switch passes half of each
@@ -137,7 +137,7 @@ Each was run on the shortest bench that shows it where the part exists.
        of words.
      - The data trims are calibrated at all 16 CTLE codes before data starts, with the far end
        idle, stored, and selected by the frozen code.
-     - pending: the logic (the rule is part of its description in the datasheet).
+     - pending: the logic (the rule is part of the logic's interface rules, section 2).
    * - S3
      - Bit order between the deserialiser and the logic was undefined, so the gearbox could read
        d[n-2] as d[n-1] and training could not converge on an assembled receiver.

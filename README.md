@@ -92,4 +92,4 @@ Other targets are listed below.
 | lifelinerx/ | corners, channels, PRBS and measurements, the ngspice runner, the lane and the code search |
 | signoff/ | the sign-off configuration, the copy of the locked limits, and the pending list |
 | tests/ | pytest tests, with their inputs in tests/cases/ |
-| doc/ | review table, design notes and plots |
+| doc/ | review table, design notes, the logic's interface rules and plots |
