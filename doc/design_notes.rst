@@ -136,9 +136,41 @@ Figures are from schematic simulation in ngspice on the ASAP7 models, at the cor
 
    KLU with a 2 ps step was kept, because the longer steps move the PD time differences by more
    than a tenth of the 2 ps margin of the specification. The full lane then took 1198 to 1322
-   CPU seconds at tt in three sign-off runs of .ci/run. Evaluating about 1300 BSIM-CMG devices at
-   every step is the remaining cost (about 8.6 us a device and iteration), and the deserialiser
-   holds 40 % of them. The limit stays open in signoff/pending.
+   CPU seconds at tt in three sign-off runs of .ci/run, and 1462 s in a fourth, in which the ff
+   lane reached 31.5 of its 31.8 ns when the bench's 25-minute time-out stopped it.
+
+   The fourth attempt read the time steps of an 11 ns section at tt. 40 % of its 12182 time
+   points were steps under 0.05 fs, in runs of about 16 after every corner of the two clock
+   sources. The pulse times were written to seven digits, so each corner of ck0 lay about
+   0.03 fs from the coincident corner of ck180: too far apart for ngspice to merge the two
+   breakpoints (it merges them below ten times its minimum step, 2e-22 s here), and close
+   enough that the step after the first, a tenth of the gap to the next, started near 0.01 fs
+   and took about 16 doublings to reach 2 ps. The earlier breakpoint attempts had moved the
+   transmitters, not the clocks. The clock sources are now written to full double precision (a
+   test checks that the corners of the two phases agree within 1e-22 s), and the lane keeps
+   only its probes in memory. On the section (the seven-digit run was one of seven side by
+   side on eight cores, the others one of two to four):
+
+   ===============================  ==========  ===========  ==========================
+   Run (11 ns at tt, one thread)    CPU time    time points  largest PD time difference
+                                                             against 1 ps, reltol 1e-4
+   ===============================  ==========  ===========  ==========================
+   2 ps step, seven digits          432 s       12182        0.05 ps data, 0.18 ps error
+   2 ps step, full precision        342 s       6909         0.06 ps data, 0.11 ps error
+   3 ps step, full precision        248 s       5174         0.11 ps data, 0.30 ps error
+   4 ps step, full precision        223 s       4439         0.44 ps data, 1.00 ps error
+   5 ps step, full precision        stopped                  the run ended at 0.29 ns
+   ===============================  ==========  ===========  ==========================
+
+   The differences are taken over the launches after the data reaches the PDs (after 6.2 ns).
+   Looser trtol (14), chgtol (1e-13) and reltol (2e-3), and Gear integration, each moved the
+   time points by under 1 % before the fix. The 2 ps step is kept. Run side by side with the
+   previous netlist, the full lane at tt took 1020 CPU seconds against 1435 s, both with 0
+   errors, 0.240 pJ/bit and a minimum PD time difference of 26.20 ps; the PD time differences
+   of the 254 counted bits of the two runs differ by at most 0.021 ps. Evaluating the 992
+   BSIM-CMG devices at every Newton iteration (3.8 a time point, 10 to 13 ms an iteration) is
+   the remaining cost, and the deserialiser holds 399 of the devices. The limit stays open in
+   signoff/pending.
 
 4.2 A run that stopped early looked complete
    With an 8 ps maximum step ngspice stopped after 0.2 ns and still ran the rest of the control

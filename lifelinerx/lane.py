@@ -123,13 +123,19 @@ def driver(name, bits, start, node_p, node_n):
 
 
 def clock_sources(phase):
-    """Two 6 GHz phases, 15 ps edges, behind 100 ohm."""
+    """Two 6 GHz phases, 15 ps edges, behind 100 ohm.
+
+    The times are written to full double precision. Rounded to seven digits, each corner of
+    ck0 lay about 0.03 fs from the coincident corner of ck180, too far apart for ngspice to
+    merge the two breakpoints (below 2e-22 s), and the step after every corner restarted near
+    0.01 fs.
+    """
     lines = []
     for name, offset in (("ck0", 0.0), ("ck180", PERIOD / 2)):
         delay = phase + offset
         lines += [
-            f"v{name} {name}_src 0 pulse(0 {{vdd}} {delay:.6e} {EDGE:.3e} {EDGE:.3e} "
-            f"{PERIOD / 2 - EDGE:.6e} {PERIOD:.6e})",
+            f"v{name} {name}_src 0 pulse(0 {{vdd}} {delay!r} {EDGE!r} {EDGE!r} "
+            f"{PERIOD / 2 - EDGE!r} {PERIOD!r})",
             f"r{name} {name}_src {name}_in 100",
         ]
     return lines
@@ -196,6 +202,7 @@ def netlist(settings, header, cells, sent, aggressors, vdd):
         "",
         ".control",
         "set num_threads=1",
+        "save " + " ".join(saved_vectors()),
         f"tran 0.5p {stop:.6e} 0 {settings.max_step:.3e}",
         "set wr_singlescale",
         "set wr_vecnames",
@@ -216,6 +223,11 @@ def probe_vectors():
     vectors += ["v(xrx.in_p)", "v(xrx.in_n)", "v(xrx.vrx_p)", "v(xrx.vrx_n)", f"v({VTRIP})"]
     vectors += ["i(vdd_rx)"]
     return vectors
+
+
+def saved_vectors():
+    """The probes as ngspice's save command names them; no other node is kept in memory."""
+    return [f"{vector[2:-1]}#branch" if vector.startswith("i(") else vector for vector in probe_vectors()]
 
 
 def read_wrdata(path):

@@ -32,6 +32,25 @@ def test_launches_of_both_halves():
     assert np.allclose(edges_b - edges_a, lane.PERIOD / 2)
 
 
+def clock_corners(line, periods=3):
+    """Corner times of a pulse source line over a few periods, as ngspice places them."""
+    fields = line.split("pulse(")[1].rstrip(")").split()
+    delay, rise, fall, width, period = (float(value) for value in fields[2:7])
+    return np.array([delay + k * period + offset for k in range(periods)
+                     for offset in (0.0, rise, rise + width, rise + width + fall)])
+
+
+@pytest.mark.parametrize("phase_ps", [0.0, 27.78, 61.3])
+def test_clock_phases_share_their_corners(phase_ps):
+    ck0, _, ck180, _ = lane.clock_sources(phase_ps * PS)
+    corners0, corners180 = clock_corners(ck0), clock_corners(ck180)
+    # ck0 falls where ck180 rises, and ck180 falls where ck0 rises next; ngspice merges
+    # breakpoints closer than ten times its minimum step (2e-22 s with a 2 ps maximum step)
+    assert np.max(np.abs(corners0[2:4] - corners180[0:2])) < 1e-22
+    assert np.max(np.abs(corners180[2:4] - corners0[4:6])) < 1e-22
+    assert corners180[0] - corners0[0] == pytest.approx(lane.PERIOD / 2, abs=1e-22)
+
+
 def test_codes_read_and_checked():
     codes = lane.read_codes(CASES / "codes_mid.toml")
     assert codes["tap1"] == 32 and codes["phase_ps"] == 40.0

@@ -67,7 +67,7 @@ on the default (long) channel at the typical corner, or the tests and the sign-o
 
 | Command | What it does |
 |---|---|
-| `make setup lane` | the whole transistor receiver with the long channel and both aggressors at tt, about 20 CPU minutes, figures and `build/lane_tt/pd_dt.png` |
+| `make setup lane` | the whole transistor receiver with the long channel and both aggressors at tt, about 17 CPU minutes, figures and `build/lane_tt/pd_dt.png` |
 | `make setup test` | pytest, then `signoff run signoff/lifelinerx.toml` at every corner |
 
 `signoff` is a tool that the project needs. It runs every bench at the corners of the
