@@ -27,8 +27,8 @@ the sign-off (section 2).
 
 ## 1. Results
 
-The table below holds the figures of the last sign-off run (`bash .ci/run` on a clean clone on
-2026-12-21, verdict SIGNOFF OPEN, with the codes in benches/lane_codes.toml). Every
+The table below holds the figures of the last sign-off runs (`bash .ci/run` on clean clones of
+commits 93accf3 and 5ebc861 on 2026-12-21, both SIGNOFF OPEN with the same figures, with the codes in benches/lane_codes.toml). Every
 figure comes from schematic simulation of the transistor netlists in ngspice 45 with the ASAP7
 BSIM-CMG models. No figure comes from the model yet. The lane figures are for 254 counted PRBS7
 bits, which prove no low error rate.
@@ -50,8 +50,8 @@ bits, which prove no low error rate.
 | offset_residual | at most 12 mV | not built | | transistors |
 | logic and flow rows | | not built | | |
 
-The lanes of that run took 807 CPU seconds at tt (788 s at ss, 859 s at ff), against 10 CPU
-minutes at tt, and the limit is listed as open. The lane's vrx common-mode error was 2.4 mV at tt, 11.2 mV at ss and 0.03 mV at ff, and
+The lanes of those runs took 807 and 857 CPU seconds at tt (788 and 822 s at ss, 859 and 860 s
+at ff), against 10 CPU minutes at tt, and the limit is listed as open. The lane's vrx common-mode error was 2.4 mV at tt, 11.2 mV at ss and 0.03 mV at ff, and
 the coupling nodes drifted by at most 0.3 mV over the counted bits.
 
 The PD time difference of every counted bit of that lane at tt is plotted in
