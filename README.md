@@ -29,9 +29,9 @@ the sign-off (section 2).
 
 The table below holds the figures of the last sign-off runs (`bash .ci/run` on clean clones of
 commits 93accf3 and 5ebc861 on 2026-12-21, both SIGNOFF OPEN with the same figures, with the
-codes in benches/lane_codes.toml). Every figure comes from schematic simulation of the transistor netlists in ngspice 45 with the ASAP7
-BSIM-CMG models. No figure comes from the model yet. The lane figures are for 254 counted PRBS7
-bits, which prove no low error rate.
+codes in benches/lane_codes.toml). Every figure comes from schematic simulation of the
+transistor netlists in ngspice 45 with the ASAP7 BSIM-CMG models. No figure comes from the model
+yet. The lane figures are for 254 counted PRBS7 bits, which prove no low error rate.
 
 | Row | Limit | Figure | Corner of the figure | Source |
 |---|---|---|---|---|
