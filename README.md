@@ -51,8 +51,9 @@ yet. The lane figures are for 254 counted PRBS7 bits, which prove no low error r
 | logic and flow rows | | not built | | |
 
 The lanes of those runs took 807 and 857 CPU seconds at tt (788 and 822 s at ss, 859 and 860 s
-at ff), against 10 CPU minutes at tt, and the limit is listed as open. The lane's vrx common-mode error was 2.4 mV at tt, 11.2 mV at ss and 0.03 mV at ff, and
-the coupling nodes drifted by at most 0.3 mV over the counted bits.
+at ff), against 10 CPU minutes at tt, and the limit is listed as open. The lane's vrx
+common-mode error was 2.4 mV at tt, 11.2 mV at ss and 0.03 mV at ff, and the coupling nodes
+drifted by at most 0.3 mV over the counted bits.
 
 The PD time difference of every counted bit of that lane at tt is plotted in
 doc/lane_pd_dt.png, and the loss and crosstalk of both channels in doc/channel_loss.png. Every
