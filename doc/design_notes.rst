@@ -131,8 +131,8 @@ Figures are from schematic simulation in ngspice on the ASAP7 models, at the cor
 
    Two more attempts looked at the source breakpoints on the same section with KLU and a 2 ps
    step. Holding the transmitters still removed 5 % of the time points and no CPU time, and
-   clock edges that coincide with the transmitter's bit edges saved 8 %, so the breakpoints are
-   not the cost.
+   clock edges that coincide with the transmitter's bit edges saved 8 %, so the transmitters'
+   breakpoints are not the cost (the clocks' are; see the fourth attempt below).
 
    KLU with a 2 ps step was kept, because the longer steps move the PD time differences by more
    than a tenth of the 2 ps margin of the specification. The full lane then took 1198 to 1322

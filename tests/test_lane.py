@@ -33,7 +33,7 @@ def test_launches_of_both_halves():
 
 
 def clock_corners(line, periods=3):
-    """Corner times of a pulse source line over a few periods, as ngspice places them."""
+    """Corner times of a pulse source line over a few periods, summed from its parameters."""
     fields = line.split("pulse(")[1].rstrip(")").split()
     delay, rise, fall, width, period = (float(value) for value in fields[2:7])
     return np.array([delay + k * period + offset for k in range(periods)
