@@ -48,6 +48,86 @@ Figures are from schematic simulation in ngspice on the ASAP7 models, at the cor
    meets the specification with 1.07 dB to spare at ss (11.07 dB), so the budget, not the
    limit, is missed. It stays open in signoff/pending.
 
+1.10 Front end clipped on every bit
+   The CTLE and TIA gave 3.2 to 3.6 V/V from the CTLE input to vrx at every CTLE code, with
+   nothing ahead of them, so the +-400 mV differential that the pad delivers on runs drove vrx
+   rail to rail and every sample sat on the slice's plateau. A gain step inside the CTLE or TIA
+   could not help, because the pair itself left its linear range. The termination is now a
+   tapped 50 ohm string on each side, and a 3-bit code selects one of eight taps through a
+   transmission gate onto the coupling capacitor. The pad sees 50 ohm at every code, and every
+   tap rests at the pad common mode, so a code change moves no charge on the 2 us nodes. The
+   tap ratios are 2^(c/4)/16 of the string, counted from the centre tap, and each is chosen as
+   follows.
+
+   ======  =======  ==========================================================================
+   Code    Ratio    Reason
+   ======  =======  ==========================================================================
+   7       0.210    The top. At the largest pad swing (+-200 mV a side) the pair sees +-42 mV
+                    a side, inside what it takes with 40 mV of headroom at ss (note 1.11).
+   1 to 6  x 1.19   Steps of 1.5 dB, so that the largest sample can always be placed within
+                    one step (16 %) below the linear limit at vrx.
+   0       0.0625   The bottom, 10.5 dB below the top. It covers the spread of the largest
+                    sample at full swing over corners (DC gain 4.35 V/V at ss to 5.44 V/V at
+                    ff, ctle bench), over the CTLE codes (up to 5 dB on the short channel
+                    between codes 0 and 15) and over the two channels.
+   ======  =======  ==========================================================================
+
+   With the chosen codes the largest sample at full swing lies between 240 and 270 mV at tt
+   (frontend bench), and the gain from the pad to vrx at CTLE code 0 runs from 0.32 V/V at
+   code 0 to 1.08 V/V at code 7 (ctle bench, tt).
+
+1.11 No headroom under the CTLE pair
+   The pair's drains sit at the TIA's trip point (0.318 V at ss) and its gates at 0.426 V, so
+   with NMOS current-source tails at ss the tail kept 8 mV above saturation at idle and the
+   pair and tail together could not take more than about +-60 mV a side. The tails are now
+   200 ohm resistors from each source to vss, which are also the DC degeneration, and the
+   degeneration bank stays between the sources (the 700 ohm resistor between them is gone, as
+   it would sit in parallel with the tails). The pair is 384 fins a side at about 0.5 mA
+   (gm/Id near 19), so gm*Rt is near 2 and code 15 still peaks by 7.40 dB at ss. The gate bias
+   comes from a 1/16 replica of one pair device and tail in lrx_term (0.297 V at ss), so the
+   pair current holds from 0.46 mA at ss to 0.63 mA at ff. At idle the pair keeps 117 mV
+   above its vdssat at ss (ctle bench). Resistor tails are the customary choice at this supply,
+   because they need no saturation voltage and their common-mode gain is taken up by the servo.
+
+1.12 Replica servo did not hold vrx under mismatch
+   The servo held a 1/16 replica of one CTLE half at the trip point, so an offset on the replica
+   moved vrx by up to 167 mV. The servo now sits in lrx_tia. It senses the common mode of the
+   real outputs through two 20 kohm resistors and compares it with vtrip, a diode-connected
+   1/16 copy of one TIA inverter. That trip point is the one the slice is designed around, and
+   no loop acts on it. The amplifier drives a PMOS bleed beside each CTLE load. An offset on a
+   loop device is divided by the loop gain, so only the amplifier pair and the reference move
+   vrx, by about their own offset. The servo bench puts +-20 mV of delvtrand on each of its
+   nine devices in turn and reads vrx against the trip point of the unperturbed front end.
+
+1.13 Bleed offset into a TIA input
+   A bleed's own offset is a differential current that the common-mode loop cannot see. With
+   plain 32-fin bleeds a 20 mV offset on one of them put 21 uA into a TIA input at ff. Each
+   bleed now has 500 ohm of source degeneration, and the amplifier's mirror has 8 kohm so that
+   its diode sits at the bleed's gate level. With 64-fin bleeds the worst current under any
+   single 20 mV offset is 12.1 uA at ff (servo bench), and the bleeds keep more room above
+   their vdssat.
+
+1.14 Servo tail in triode
+   The servo amplifier's NMOS tail sat under a pair whose gates are at the trip point, and was
+   in triode at ss. The tail is now a 6 kohm resistor. The amplifier pair keeps 121 mV above
+   its vdssat at ss at idle (servo bench).
+
+1.15 Clamps sized for capacitance
+   The ESD clamps were 16-fin RVT devices sized for capacitance, with no stated current. The
+   project's own target is 10 mA a clamp with the pad 0.4 V beyond its rail at ss, carried by
+   the channel of the gate-off device, because junction and snapback conduction are not in the
+   models. LVT clamps of 1250 fins (NMOS) and 1600 fins (PMOS) give 10.2 and 10.3 mA at ss. The
+   coupling capacitor now hangs on the tap mux behind the string, so its 100 fF bottom plate is
+   seen from the pad only through the string. The pad node carries 192.6 fF at tt at the worst
+   gain code, inside the 245 fF budget that note 1.7 missed, and the return loss is 13.86 dB at
+   ss (term bench).
+
+1.16 Sign of delvtrand
+   A one-device operating point at tt with the gate at 0.4 V and the drain at 0.35 V showed
+   that delvtrand=+0.02 raises the current of an nmos_slvt fin from 16.0 to 18.0 uA and of a
+   pmos_slvt fin from 4.8 to 6.0 uA. A positive value therefore strengthens either device. The
+   servo bench applies both signs to every device, so its result does not depend on the sign.
+
 2. Time-based DFE slice
 -----------------------
 

@@ -29,7 +29,7 @@ CODES = ROOT / "benches" / "lane_codes.toml"
 # probes inside the receiver
 PD_DATA = {"a": ("xrx.xha.data_a", "xrx.xha.data_b"), "b": ("xrx.xhb.data_a", "xrx.xhb.data_b")}
 PD_ERROR = {"a": ("xrx.xha.error_a", "xrx.xha.error_b"), "b": ("xrx.xhb.error_a", "xrx.xhb.error_b")}
-VTRIP = "xrx.xctle.vtrip"
+VTRIP = "xrx.xtia.vtrip"
 
 
 @dataclass
@@ -55,7 +55,7 @@ class Settings:
 # ------------------------------------------------------------------------------------------
 # codes
 # ------------------------------------------------------------------------------------------
-CODE_FIELDS = {"ctle": 4, "tap1": 6, "tap2": 6, "trim_a": 8, "trim_b": 8, "err_a": 8, "err_b": 8}
+CODE_FIELDS = {"ctle": 4, "gain": 3, "tap1": 6, "tap2": 6, "trim_a": 8, "trim_b": 8, "err_a": 8, "err_b": 8}
 
 
 def read_codes(path=CODES):
@@ -77,7 +77,7 @@ def read_codes(path=CODES):
 
 
 def code_sources(codes):
-    nets = {"ctle": "ctle", "tap1": "w1_", "tap2": "w2_", "trim_a": "trim_a", "trim_b": "trim_b",
+    nets = {"ctle": "ctle", "gain": "gain", "tap1": "w1_", "tap2": "w2_", "trim_a": "trim_a", "trim_b": "trim_b",
             "err_a": "err_a", "err_b": "err_b"}
     lines = []
     for name, width in CODE_FIELDS.items():
@@ -191,7 +191,7 @@ def netlist(settings, header, cells, sent, aggressors, vdd):
         "vdd_rx vdd 0 {vdd}",
         "",
         "* receiver",
-        "xrx pad_p pad_n ck0_in ck180_in cal_en ctle0 ctle1 ctle2 ctle3",
+        "xrx pad_p pad_n ck0_in ck180_in cal_en ctle0 ctle1 ctle2 ctle3 gain0 gain1 gain2",
         "+ " + " ".join(f"w1_{k}" for k in range(6)) + " " + " ".join(f"w2_{k}" for k in range(6)),
         "+ " + " ".join(f"trim_a{k}" for k in range(8)) + " " + " ".join(f"trim_b{k}" for k in range(8)),
         "+ " + " ".join(f"err_a{k}" for k in range(8)) + " " + " ".join(f"err_b{k}" for k in range(8)),

@@ -9,10 +9,10 @@ from pathlib import Path
 
 import numpy as np
 
-from lifelinerx import isi, lane
+from lifelinerx import frontend, isi, lane
 
 ROOT = lane.ROOT
-START = {"ctle": 8, "tap1": 32, "tap2": 32, "trim_a": 128, "trim_b": 128, "err_a": 128, "err_b": 128}
+START = {"ctle": 8, "gain": 0, "tap1": 32, "tap2": 32, "trim_a": 128, "trim_b": 128, "err_a": 128, "err_b": 128}
 STEP = {"tap1": 16, "tap2": 16, "trim": 32, "err": 32}
 PHASES = 3
 CTLE_CODES = (7, 11)
@@ -53,13 +53,17 @@ def search(workdir, jobs, settle, count):
     for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
         os.environ.pop(name, None)
 
+    # gain code of each CTLE code: the highest whose largest sample at full swing stays inside
+    # the slice's linear range
+    gains = frontend.lane_gains(workdir / "gain", "long", CTLE_CODES)
+
     # phase and CTLE code, taps at zero
     grid = [(phase, ctle) for ctle in CTLE_CODES
             for phase in np.linspace(0, lane.UI * 1e12, PHASES, endpoint=False)]
 
     def grid_run(point):
         phase, ctle = point
-        codes = {**START, "ctle": ctle, "phase_ps": round(float(phase), 2)}
+        codes = {**START, "ctle": ctle, "gain": gains[ctle], "phase_ps": round(float(phase), 2)}
         result, sent = short_run(codes, workdir / f"grid_c{ctle}_p{phase:.0f}", settle, count)
         margin, fitted = score(result, sent, settle)
         return codes, result, sent, margin, fitted
@@ -67,7 +71,7 @@ def search(workdir, jobs, settle, count):
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         table = list(pool.map(grid_run, grid))
     for codes, _, _, margin, fitted in table:
-        print(f"grid ctle={codes['ctle']:2d} phase={codes['phase_ps']:6.2f} ps  "
+        print(f"grid ctle={codes['ctle']:2d} gain={codes['gain']} phase={codes['phase_ps']:6.2f} ps  "
               f"cursor={fitted['cursor']:6.2f} h1={fitted['post'][0]:6.2f} h2={fitted['post'][1]:6.2f} "
               f"equalised margin={margin:6.2f} ps")
     base_codes, base, base_sent, _, base_fit = max(table, key=lambda row: row[3])

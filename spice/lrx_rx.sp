@@ -2,7 +2,7 @@
 * lrx_rx.sp   LifelineRx receiver lane, pads to deserialiser
 * ------------------------------------------------------------------------------------------
 .subckt lrx_rx pad_p pad_n ck0_in ck180_in cal_en
-+ ctle0 ctle1 ctle2 ctle3
++ ctle0 ctle1 ctle2 ctle3 gain0 gain1 gain2
 + w1_0 w1_1 w1_2 w1_3 w1_4 w1_5 w2_0 w2_1 w2_2 w2_3 w2_4 w2_5
 + trim_a0 trim_a1 trim_a2 trim_a3 trim_a4 trim_a5 trim_a6 trim_a7
 + trim_b0 trim_b1 trim_b2 trim_b3 trim_b4 trim_b5 trim_b6 trim_b7
@@ -11,7 +11,7 @@
 + dq0 dq1 dq2 dq3 dq4 dq5 dq6 dq7 eq0 eq1 eq2 eq3 eq4 eq5 eq6 eq7 clk_1g5 vdd vss
 
 * ---- analog front end ----
-xterm  pad_p pad_n in_p in_n cal_en vdd vss lrx_term
+xterm  pad_p pad_n in_p in_n cal_en gain0 gain1 gain2 vdd vss lrx_term
 xctle  in_p in_n ctle_p ctle_n ctle0 ctle1 ctle2 ctle3 vdd vss lrx_ctle
 xtia   ctle_p ctle_n vrx_p vrx_n vdd vss lrx_tia
 

@@ -1,5 +1,5 @@
 * ------------------------------------------------------------------------------------------
-* lrx_tia.sp   inverter TIA with shunt feedback
+* lrx_tia.sp   inverter TIA with shunt feedback and CM servo
 * ------------------------------------------------------------------------------------------
 .subckt lrx_tia in_p in_n out_p out_n vdd vss
 
@@ -15,10 +15,51 @@ Npn   out_n in_n vdd vdd pmos_slvt nfin=64      $ as p side
 rfn   in_n  out_n {2k*res_scale}                $ as p side
 cfn   in_n  out_n {3f*cap_scale}                $ as p side
 
+* ---- trip-point reference ----
+* vtrip is the trip point that the slice is designed around: a diode-connected copy of one
+* TIA inverter at 1/16 size, with no signal and no loop around it.
+Ntrn  vtrip vtrip vss vss nmos_slvt nfin=4      $ 1/16 of Nnp
+Ntrp  vtrip vtrip vdd vdd pmos_slvt nfin=4      $ 1/16 of Npp
+
+* ---- common-mode sense ----
+* The servo senses the outputs themselves, so every offset inside the loop is divided by its
+* gain and only the amplifier pair and the reference move vrx.
+rsp   out_p vcms {20k*res_scale}                $ 20 kohm: 1 % of the output load at DC
+rsn   out_n vcms {20k*res_scale}                $ as rsp
+
+* ---- servo amplifier ----
+* A resistor tail, because an NMOS tail under a pair at the trip point stays in triode at ss.
+Nsa   ma     vtrip stl vss nmos_slvt nfin=8     $ 8 fins: 10 uA each at Vgs 0.2 V
+Nsb   vbleed vcms  stl vss nmos_slvt nfin=8     $ as Nsa
+rst   stl    vss   {6k*res_scale}               $ 6 kohm: 20 uA at ss
+Nma   ma     ma    mas vdd pmos_slvt nfin=4     $ 4 fins: the bleed's current density, so ma sits at the bleed gate level
+Nmb   vbleed ma    mbs vdd pmos_slvt nfin=4     $ as Nma
+rma   vdd    mas   {8k*res_scale}               $ 8 kohm: the bleed's degeneration drop at 1/16 of its current
+rmb   vdd    mbs   {8k*res_scale}               $ as rma
+ccomp vbleed vdd   {1p*cap_scale}               $ 1 pF: dominant pole of the servo loop
+
+* ---- bleeds ----
+* Each bleed supplies the part of the CTLE pair current that its load resistor does not. A
+* bleed's own offset is a differential current that the servo cannot see, so each bleed is
+* degenerated to keep a 20 mV offset well below 20 uA.
+Nbp   in_p  vbleed bsp vdd pmos_slvt nfin=64    $ 64 fins: 0.15 mA at ss to 0.2 mA at ff at a low vdssat
+Nbn   in_n  vbleed bsn vdd pmos_slvt nfin=64    $ as Nbp
+rbsp  vdd   bsp  {500*res_scale}                $ 500 ohm: gm*Rs near 3 at ff
+rbsn  vdd   bsn  {500*res_scale}                $ as rbsp
+
 * ---- wire loads ----
-cwip  in_p  vss {0.15f*wire_scale*cap_scale}
-cwin  in_n  vss {0.15f*wire_scale*cap_scale}
-cwop  out_p vss {0.15f*wire_scale*cap_scale}
-cwon  out_n vss {0.15f*wire_scale*cap_scale}
+cwip  in_p   vss {0.15f*wire_scale*cap_scale}
+cwin  in_n   vss {0.15f*wire_scale*cap_scale}
+cwop  out_p  vss {0.15f*wire_scale*cap_scale}
+cwon  out_n  vss {0.15f*wire_scale*cap_scale}
+cwtr  vtrip  vss {0.15f*wire_scale*cap_scale}
+cwcs  vcms   vss {0.4f*wire_scale*cap_scale}    $ 2 um from both outputs
+cwma  ma     vss {0.15f*wire_scale*cap_scale}
+cwms  mas    vss {0.15f*wire_scale*cap_scale}
+cwmb  mbs    vss {0.15f*wire_scale*cap_scale}
+cwst  stl    vss {0.15f*wire_scale*cap_scale}
+cwbl  vbleed vss {2f*wire_scale*cap_scale}      $ 10 um to both bleeds
+cwbp  bsp    vss {0.15f*wire_scale*cap_scale}
+cwbn  bsn    vss {0.15f*wire_scale*cap_scale}
 
 .ends lrx_tia

@@ -57,8 +57,14 @@ def test_codes_read_and_checked():
     lines = lane.code_sources(codes)
     assert "vw1_5 w1_5 0 {vdd}" in lines and "vw1_4 w1_4 0 0" in lines
     assert "vtrim_a7 trim_a7 0 {vdd}" in lines and "vtrim_a0 trim_a0 0 0" in lines
+    assert codes["gain"] == 4
+    assert {"vgain0 gain0 0 0", "vgain1 gain1 0 0", "vgain2 gain2 0 {vdd}"} <= set(lines)
     with pytest.raises(ValueError):
         lane.read_codes(CASES / "codes_bad_width.toml")
+    with pytest.raises(ValueError):
+        lane.read_codes(CASES / "codes_bad_gain.toml")
+    with pytest.raises(ValueError):
+        lane.read_codes(CASES / "codes_no_gain.toml")
     with pytest.raises(FileNotFoundError):
         lane.read_codes(CASES / "no_such_codes.toml")
 
@@ -198,3 +204,27 @@ def test_plot_input_must_exist_and_parse(tmp_path):
     good.write_text("# sent_bit pd_dt_ps\n1,2.5\n0,-3.0\n")
     sent, differences = plots.read_pd_dt(good)
     assert list(sent) == [1, 0] and list(differences) == [2.5, -3.0]
+
+
+# ------------------------------------------------------------------------------------------
+# receiver ports
+# ------------------------------------------------------------------------------------------
+def subckt_ports(path, name):
+    text = Path(path).read_text().replace("\n+", " ")
+    for line in text.splitlines():
+        fields = line.split()
+        if fields[:2] == [".subckt", name]:
+            return fields[2:]
+    raise AssertionError(f"no subcircuit {name} in {path}")
+
+
+def test_lane_instance_matches_the_receiver_ports(settings):
+    sent, aggressors = lane.stream(settings)
+    text = lane.netlist(settings, "* header", "* cells", sent, aggressors, VDD).replace("\n+", " ")
+    instance = next(line.split() for line in text.splitlines() if line.startswith("xrx "))
+    ports = subckt_ports(lane.ROOT / "spice" / "lrx_rx.sp", "lrx_rx")
+    # the lane ties vss to ground
+    assert instance[-1] == "lrx_rx" and instance[1:-2] == ports[:-1] and len(instance) == len(ports) + 2
+    assert ports[ports.index("ctle3") + 1:ports.index("ctle3") + 4] == ["gain0", "gain1", "gain2"]
+    term = subckt_ports(lane.ROOT / "spice" / "lrx_term.sp", "lrx_term")
+    assert term == ["pad_p", "pad_n", "in_p", "in_n", "cal_en", "gain0", "gain1", "gain2", "vdd", "vss"]

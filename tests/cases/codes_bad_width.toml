@@ -1,6 +1,7 @@
 # test input: a tap code wider than its six bits
 [codes]
 ctle     = 8
+gain     = 4
 tap1     = 64
 tap2     = 32
 trim_a   = 128

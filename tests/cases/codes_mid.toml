@@ -1,6 +1,7 @@
 # test input: lane codes at mid scale
 [codes]
 ctle     = 8
+gain     = 4
 tap1     = 32
 tap2     = 32
 trim_a   = 128
