@@ -128,6 +128,16 @@ Figures are from schematic simulation in ngspice on the ASAP7 models, at the cor
    pmos_slvt fin from 4.8 to 6.0 uA. A positive value therefore strengthens either device. The
    servo bench applies both signs to every device, so its result does not depend on the sign.
 
+1.17 Cursors moved at the slice's linear limit
+   With the gain code set so that the largest sample just stayed inside the slice's linear
+   range (20 % loss of incremental gain), the frontend bench found the full-swing cursors of
+   the short channel 4.9 % off the scaled small-swing ones at tt (largest sample 306 mV) and
+   6.8 % off at ss (323 mV), against 5 %. The TIA, not the slice, compresses first: a static
+   sweep of CTLE and TIA at tt loses 10 % of its incremental gain at 260 mV at vrx and 15 % at
+   295 mV. The gain rule now keeps the largest sample inside the smaller of the slice's 20 %
+   point and the chain's own 10 % point, both measured in the same run. At ss that is 214 mV,
+   and the cursors then agree within 2.3 % on both channels.
+
 2. Time-based DFE slice
 -----------------------
 

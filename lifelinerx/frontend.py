@@ -21,7 +21,6 @@ COUNT = 160
 TAIL = {"long": 6.5e-9, "short": 3e-9}
 MAX_STEP = 2e-12
 PHASES = 32
-GAIN_RATIO = [2 ** (code / 4) / 16 for code in range(8)]
 
 # AC grid for the pulse responses: 31.25 MHz steps over a 32 ns window
 AC_STEP = 31.25e6
@@ -37,14 +36,15 @@ SWEEP_SETTLE = 2
 CHAIN_MV = np.arange(-150, 151, 5)
 CHAIN_LOSS = 0.1
 
-# tail, pair and current-source devices of the front end: (label, drain, source, instance, kind)
+# pair and current-source devices of the front end (the tails are resistors):
+# (label, drain, source, instance), drain and source as the device conducts
 HEADROOM = [
-    ("ctle.nip", "ctle_p", "xctle.sp", "xctle.nip", "pair"),
-    ("ctle.nin", "ctle_n", "xctle.sn", "xctle.nin", "pair"),
-    ("tia.nsa", "xtia.ma", "xtia.stl", "xtia.nsa", "pair"),
-    ("tia.nsb", "xtia.vbleed", "xtia.stl", "xtia.nsb", "pair"),
-    ("tia.nbp", "xtia.bsp", "ctle_p", "xtia.nbp", "source"),
-    ("tia.nbn", "xtia.bsn", "ctle_n", "xtia.nbn", "source"),
+    ("ctle.nip", "ctle_p", "xctle.sp", "xctle.nip"),
+    ("ctle.nin", "ctle_n", "xctle.sn", "xctle.nin"),
+    ("tia.nsa", "xtia.ma", "xtia.stl", "xtia.nsa"),
+    ("tia.nsb", "xtia.vbleed", "xtia.stl", "xtia.nsb"),
+    ("tia.nbp", "xtia.bsp", "ctle_p", "xtia.nbp"),
+    ("tia.nbn", "xtia.bsn", "ctle_n", "xtia.nbn"),
 ]
 
 
@@ -118,7 +118,12 @@ def scaling_error(full, small, scale):
 
 def headroom(time, drain, source, vdssat, start, stop):
     """Smallest Vds - Vdsat over [start, stop] (volts); drain and source as the device conducts."""
-    time, drain, source, vdssat = measure._checked(time, drain, source, vdssat)
+    time = np.asarray(time, dtype=float)
+    drain, source, vdssat = (np.asarray(signal, dtype=float) for signal in (drain, source, vdssat))
+    if time.ndim != 1 or any(signal.shape != time.shape for signal in (drain, source, vdssat)):
+        raise FrontEndError("a headroom signal does not match its time axis")
+    if not all(np.all(np.isfinite(signal)) for signal in (time, drain, source, vdssat)):
+        raise FrontEndError("a headroom signal holds a non-finite sample")
     window = (time >= start) & (time <= stop)
     if stop <= start or np.count_nonzero(window) < 2:
         raise FrontEndError("the headroom window holds no samples")
@@ -471,7 +476,7 @@ def transient_deck(header, cells, channel, codes, scale, phase):
     path = ROOT / "spice" / "channels" / f"lrx_chan_{channel}.sp"
     stop = lane.IDLE + sent.size * UI + TAIL[channel]
     saved = ["v(vrx_p)", "v(vrx_n)"]
-    for _, drain, source, instance, _ in HEADROOM:
+    for _, drain, source, instance in HEADROOM:
         saved += [f"v({drain})", f"v({source})", f"@n.{instance}[vdssat]"]
     saved = list(dict.fromkeys(saved))
     deck = "\n".join([
@@ -567,7 +572,7 @@ def lane_gains(workdir, channel, ctle_codes):
 def headroom_figures(waves, stop):
     start = lane.IDLE
     found = {}
-    for label, drain, source, instance, _ in HEADROOM:
+    for label, drain, source, instance in HEADROOM:
         found[label] = headroom(waves["time"], waves[f"v({drain})"], waves[f"v({source})"],
                                 waves[f"@n.{instance}[vdssat]"], start, stop)
     return found

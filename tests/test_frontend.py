@@ -120,8 +120,10 @@ def test_headroom_takes_magnitude_of_a_pmos_vdssat():
 
 def test_headroom_bad_input_fails():
     time = np.linspace(0, 1e-9, 11)
-    with pytest.raises(Exception):
+    with pytest.raises(frontend.FrontEndError):
         frontend.headroom(time, np.zeros(11), np.zeros(10), np.zeros(11), 0, 1e-9)
+    with pytest.raises(frontend.FrontEndError):
+        frontend.headroom(time, np.zeros(11), np.full(11, np.nan), np.zeros(11), 0, 1e-9)
     with pytest.raises(frontend.FrontEndError):
         frontend.headroom(time, np.zeros(11), np.zeros(11), np.zeros(11), 2e-9, 3e-9)
 
@@ -222,3 +224,13 @@ def test_chain_file_missing_or_garbled_fails(tmp_path):
         frontend.read_chain(short)
     with pytest.raises(frontend.FrontEndError):
         frontend.read_chain(CASES / "frontend_wave_garbled.txt")
+
+
+def test_choice_at_a_given_ctle_code():
+    responses = {0: (FREQUENCY, delayed(0.5, 10 * UI)), 3: (FREQUENCY, delayed(0.25, 10 * UI))}
+    gains = {code: 2 ** (code / 4) for code in range(8)}
+    chosen = frontend.choose_codes(responses, gains, linear_mv=600, ctle=3)
+    # 200 mV at gain code 0 reaches 566 mV at code 6
+    assert chosen["ctle"] == 3 and chosen["gain"] == 6
+    with pytest.raises(frontend.FrontEndError):
+        frontend.choose_codes(responses, gains, linear_mv=600, ctle=5)
