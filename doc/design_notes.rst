@@ -63,18 +63,34 @@ Figures are from schematic simulation in ngspice on the ASAP7 models, at the cor
    Code    Ratio    Reason
    ======  =======  ==========================================================================
    7       0.210    The top. At the largest pad swing (+-200 mV a side) the pair sees +-42 mV
-                    a side, inside what it takes with 40 mV of headroom at ss (note 1.11).
+                    a side. By hand from the ss operating point (note 1.11), the 117 mV of
+                    idle margin shrinks by about 1.3 mV a mV of gate swing, so the pair keeps
+                    40 mV up to about +-60 mV a side.
    1 to 6  x 1.19   Steps of 1.5 dB, so that the largest sample can always be placed within
                     one step (16 %) below the linear limit at vrx.
    0       0.0625   The bottom, 10.5 dB below the top. It covers the spread of the largest
-                    sample at full swing over corners (DC gain 4.35 V/V at ss to 5.44 V/V at
+                    sample at full swing over corners (DC gain 4.39 V/V at ss to 5.49 V/V at
                     ff, ctle bench), over the CTLE codes (up to 5 dB on the short channel
                     between codes 0 and 15) and over the two channels.
    ======  =======  ==========================================================================
 
-   With the chosen codes the largest sample at full swing lies between 240 and 270 mV at tt
-   (frontend bench), and the gain from the pad to vrx at CTLE code 0 runs from 0.32 V/V at
-   code 0 to 1.08 V/V at code 7 (ctle bench, tt).
+   The gain from the pad to vrx at CTLE code 0 runs from 0.32 V/V at code 0 to 1.08 V/V at
+   code 7 at tt (ctle bench). The table below gives the frontend bench at each corner, with the
+   codes that its rule picks for each channel (note 1.17).
+
+   ======  ===============  ===============  =================  ==============  ============
+   Corner  Long: CTLE,      Short: CTLE,     Largest sample,    Cursor error    Smallest
+           gain code        gain code        long, short        (limit 5 %)     Vds - Vdsat
+   ======  ===============  ===============  =================  ==============  ============
+   tt      12, 3            4, 4             225, 258 mV        3.36 %          102 mV
+   ss      10, 3            3, 3             194, 193 mV        2.33 %          74.7 mV
+   ff      14, 4            5, 4             265, 257 mV        3.32 %          117 mV
+   ======  ===============  ===============  =================  ==============  ============
+
+   The transistor lane, with the codes that make codes found at tt (CTLE 11, gain 4), ran 254
+   counted PRBS7 bits on the long channel without error at tt, ss and ff, with minimum PD time
+   differences of 9.41, 7.11 and 3.90 ps, 0.208 pJ/bit at tt, and vrx inside +-241 mV at
+   every corner. The error codes of that search sit at 251 of 255.
 
 1.11 No headroom under the CTLE pair
    The pair's drains sit at the TIA's trip point (0.318 V at ss) and its gates at 0.426 V, so
@@ -82,12 +98,13 @@ Figures are from schematic simulation in ngspice on the ASAP7 models, at the cor
    pair and tail together could not take more than about +-60 mV a side. The tails are now
    200 ohm resistors from each source to vss, which are also the DC degeneration, and the
    degeneration bank stays between the sources (the 700 ohm resistor between them is gone, as
-   it would sit in parallel with the tails). The pair is 384 fins a side at about 0.5 mA
-   (gm/Id near 19), so gm*Rt is near 2 and code 15 still peaks by 7.40 dB at ss. The gate bias
-   comes from a 1/16 replica of one pair device and tail in lrx_term (0.297 V at ss), so the
-   pair current holds from 0.46 mA at ss to 0.63 mA at ff. At idle the pair keeps 117 mV
-   above its vdssat at ss (ctle bench). Resistor tails are the customary choice at this supply,
-   because they need no saturation voltage and their common-mode gain is taken up by the servo.
+   it would sit in parallel with the tails). Resistor tails are the customary choice at this
+   supply, because they need no saturation voltage and the servo takes up their common-mode
+   gain. The pair is 384 fins a side at about 0.5 mA (gm/Id near 19), so gm*Rt is near 2 and
+   code 15 still peaks by 7.40 dB at ss (ctle bench). The gate bias comes from a 1/16 replica
+   of one pair device and tail in lrx_term (0.297 V at ss), so the pair current holds between
+   0.46 mA at ss and 0.63 mA at ff. At idle the pair keeps 117 mV above its vdssat at ss (ctle
+   bench), and at full swing on either channel at least 79.7 mV (frontend bench, ss).
 
 1.12 Replica servo did not hold vrx under mismatch
    The servo held a 1/16 replica of one CTLE half at the trip point, so an offset on the replica

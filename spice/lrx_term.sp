@@ -9,18 +9,19 @@
 * the models, so nothing more is claimed.
 cpadp pad_p vss {150f*cap_scale}                $ 150 fF bond pad
 cpadn pad_n vss {150f*cap_scale}                $ 150 fF bond pad
-Nedp  pad_p vdd vdd vdd pmos_lvt nfin=1600    $ gate-tied clamp to vdd: 6.4 uA a fin at ss, LVT for current at low capacitance
-Nesp  pad_p vss vss vss nmos_lvt nfin=1250    $ gate-grounded clamp to vss: 8.2 uA a fin at ss
+Nedp  pad_p vdd vdd vdd pmos_lvt nfin=1600    $ gate-tied clamp to vdd, 6.4 uA a fin at ss; LVT for current at low capacitance
+Nesp  pad_p vss vss vss nmos_lvt nfin=1250    $ gate-grounded clamp to vss, 8.2 uA a fin at ss
 Nedn  pad_n vdd vdd vdd pmos_lvt nfin=1600    $ as Nedp
 Nesn  pad_n vss vss vss nmos_lvt nfin=1250    $ as Nesp
 
 * ---- tapped termination ----
 * Each side is one 50 ohm string from the pad to the decoupled centre tap, so the pad sees
-* 50 ohm at every gain code. Tap c sits at 0.0625 x 2^(c/4) of the string, counted from the centre tap:
-* 1.5 dB steps, so that the largest sample can be placed within one step below the slice's
-* linear limit. The taps all rest at the pad common mode, so changing the code moves no charge
-* on the coupling capacitors.
-rsp0  ctap  pt0  {3.125*res_scale}           $ tap 0 at 0.062
+* 50 ohm at every gain code. Tap c sits at 2^(c/4)/16 of the string, counted from the centre
+* tap. The 1.5 dB steps let the largest sample sit within one step below the linear limit at
+* vrx, and the top tap keeps the pair inside its linear range at the largest pad swing. The
+* taps all rest at the pad common mode, so a code change moves no charge on the coupling
+* capacitors.
+rsp0  ctap  pt0  {3.125*res_scale}           $ tap 0 at 0.0625
 rsp1  pt0   pt1  {0.591*res_scale}           $ tap 1 at 0.074
 rsp2  pt1   pt2  {0.703*res_scale}           $ tap 2 at 0.088
 rsp3  pt2   pt3  {0.836*res_scale}           $ tap 3 at 0.105
@@ -43,7 +44,7 @@ cct   ctap  vss  {2p*cap_scale}                 $ 2 pF: common-mode decoupling o
 * ---- tap selection ----
 * Transmission gates, because the taps sit at the pad common mode (0.35 V), where either
 * device alone is weak at ss.
-Nsnp0 pt0  sel0  mux_p vss nmos_slvt nfin=96   $ 40 ohm with its PMOS at ss: 6 ps with the mux node
+Nsnp0 pt0  sel0  mux_p vss nmos_slvt nfin=96   $ 90 ohm with its PMOS at ss, a 12 GHz corner with the mux node
 Nspp0 pt0  selb0 mux_p vdd pmos_slvt nfin=96   $ as Nsnp0
 Nsnp1 pt1  sel1  mux_p vss nmos_slvt nfin=96
 Nspp1 pt1  selb1 mux_p vdd pmos_slvt nfin=96
@@ -77,6 +78,7 @@ Nsnn7 nt7  sel7  mux_n vss nmos_slvt nfin=96
 Nspn7 nt7  selb7 mux_n vdd pmos_slvt nfin=96
 
 * ---- gain decoder ----
+* One NAND3 and inverter a tap, all of minimum size, because the code is static.
 Ngn0  gainb0 gain0 vss vss nmos_slvt nfin=1
 Ngp0  gainb0 gain0 vdd vdd pmos_slvt nfin=1
 Ngn1  gainb1 gain1 vss vss nmos_slvt nfin=1
