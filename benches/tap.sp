@@ -12,6 +12,7 @@ LifelineRx tap stage: delay over all 64 weights with the decision high
 * supplies and static levels
 vdd     vdd   0  {vdd}
 vhigh   high  0  {vdd}
+vlow    low   0  0
 
 * clock edge through 100 ohm and the inverter pair that ends a trim stage
 vclock  clock_src  0  pulse(0 {vdd} 5p 15p 15p 150p 400p)
@@ -24,7 +25,7 @@ Cwire_edge   edge    0  {0.15f*wire_scale*cap_scale}
 Cwire_tap_in tap_in  0  {0.4f*wire_scale*cap_scale}
 
 * stage under test, x high
-xtap    tap_in tap_out high w0 w1 w2 w3 w4 w5  vdd 0  lrx_tap
+xtap    tap_in tap_out high low w0 w1 w2 w3 w4 w5  vdd 0  lrx_tap
 vw0     w0  0  dc 0
 vw1     w1  0  dc 0
 vw2     w2  0  dc 0

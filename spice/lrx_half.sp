@@ -1,7 +1,7 @@
 * ------------------------------------------------------------------------------------------
 * lrx_half.sp   one half of the time-based DFE slice
 * ------------------------------------------------------------------------------------------
-.subckt lrx_half ck vrx_p vrx_n xo d d_b e e_b
+.subckt lrx_half ck vrx_p vrx_n xo xo_b d d_b e e_b
 + w1_0 w1_1 w1_2 w1_3 w1_4 w1_5 w2_0 w2_1 w2_2 w2_3 w2_4 w2_5
 + trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7
 + err0 err1 err2 err3 err4 err5 err6 err7 vdd vss
@@ -11,12 +11,12 @@ xvcdl     ck vrx_p vrx_n dfe_launch ref_launch vdd vss  lrx_vcdl
 
 * DFE path
 xbalance  dfe_launch dfe_tap  vss vss vss vss vss vss vss vdd  vdd vss  lrx_trim
-xtap1     dfe_tap data_a  xo w1_0 w1_1 w1_2 w1_3 w1_4 w1_5  vdd vss  lrx_tap
+xtap1     dfe_tap data_a  xo xo_b w1_0 w1_1 w1_2 w1_3 w1_4 w1_5  vdd vss  lrx_tap
 xerror    data_a error_a  err0 err1 err2 err3 err4 err5 err6 err7  vdd vss  lrx_eoff
 
 * reference path
 * Tap 2 takes d_b of this half, which still holds bit n-2 when the edge of bit n passes.
-xtap2     ref_launch ref_trim  d_b w2_0 w2_1 w2_2 w2_3 w2_4 w2_5  vdd vss  lrx_tap
+xtap2     ref_launch ref_trim  d_b d w2_0 w2_1 w2_2 w2_3 w2_4 w2_5  vdd vss  lrx_tap
 xtrim     ref_trim data_b  trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7  vdd vss  lrx_trim
 xerrref   data_b error_b  vss vss vss vss vss vss vss vdd  vdd vss  lrx_eoff
 
@@ -33,8 +33,8 @@ Cwire_data_a      data_a      vss  {0.6f*wire_scale*cap_scale}   $ 3 um, PD and 
 Cwire_data_b      data_b      vss  {0.6f*wire_scale*cap_scale}   $ 3 um, PD and error stage
 Cwire_error_a     error_a     vss  {0.4f*wire_scale*cap_scale}   $ 2 um between stages
 Cwire_error_b     error_b     vss  {0.4f*wire_scale*cap_scale}   $ 2 um between stages
-Cwire_d           d           vss  {2f*wire_scale*cap_scale}     $ 10 um to the other half and the deserialiser
-Cwire_d_b         d_b         vss  {2f*wire_scale*cap_scale}     $ 10 um, own tap 2 and the deserialiser
+Cwire_d           d           vss  {2f*wire_scale*cap_scale}     $ 10 um to the other half, own tap 2 and the deserialiser
+Cwire_d_b         d_b         vss  {2f*wire_scale*cap_scale}     $ 10 um to the other half and own tap 2
 Cwire_e           e           vss  {2f*wire_scale*cap_scale}     $ 10 um to the deserialiser
 Cwire_e_b         e_b         vss  {2f*wire_scale*cap_scale}     $ 10 um to the deserialiser
 

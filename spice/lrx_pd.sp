@@ -43,10 +43,10 @@ Cwire_lead_b  lead_b  vss     {0.15f*wire_scale*cap_scale}
 * hold latch and output drivers
 * Each output is pulled up by its own grant and down by the other one, and a weak keeper
 * holds it between decisions. The grants are exclusive, so the drivers never fight.
-Nd_p        d        lead_a   vdd      vdd  pmos_slvt  nfin=6    $ 3.5 fF: two taps, a flip-flop, 10 um
-Nd_n        d        grant_b  vss      vss  nmos_slvt  nfin=6    $ as the pmos
-Nd_b_p      d_b      lead_b   vdd      vdd  pmos_slvt  nfin=6    $ as d
-Nd_b_n      d_b      grant_a  vss      vss  nmos_slvt  nfin=6    $ as d
+Nd_p        d        lead_a   vdd      vdd  pmos_slvt  nfin=8    $ drives two tap banks directly, a flip-flop and 10 um
+Nd_n        d        grant_b  vss      vss  nmos_slvt  nfin=8    $ as the pmos
+Nd_b_p      d_b      lead_b   vdd      vdd  pmos_slvt  nfin=8    $ as d
+Nd_b_n      d_b      grant_a  vss      vss  nmos_slvt  nfin=8    $ as d
 Nkeep_n     d        d_b      vss      vss  nmos_slvt  nfin=1    $ keeper, overridden by the drivers
 Nkeep_p     d        d_b      vdd      vdd  pmos_slvt  nfin=1    $ keeper, overridden by the drivers
 Nkeep_bn    d_b      d        vss      vss  nmos_slvt  nfin=1    $ keeper, as d

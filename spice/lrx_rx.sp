@@ -19,13 +19,13 @@ xtia   ctle_p ctle_n vrx_p vrx_n vdd vss lrx_tia
 xclk   ck0_in ck180_in ck0 ck180 vdd vss lrx_clkbuf
 
 * ---- half A on ck0, even bits ----
-xha    ck0 vrx_p vrx_n da_b da_a da_a_b ea_a ea_a_b
+xha    ck0 vrx_p vrx_n da_b da_b_b da_a da_a_b ea_a ea_a_b
 +      w1_0 w1_1 w1_2 w1_3 w1_4 w1_5 w2_0 w2_1 w2_2 w2_3 w2_4 w2_5
 +      trim_a0 trim_a1 trim_a2 trim_a3 trim_a4 trim_a5 trim_a6 trim_a7
 +      err_a0 err_a1 err_a2 err_a3 err_a4 err_a5 err_a6 err_a7 vdd vss lrx_half
 
 * ---- half B on ck180, odd bits ----
-xhb    ck180 vrx_p vrx_n da_a da_b da_b_b ea_b ea_b_b
+xhb    ck180 vrx_p vrx_n da_a da_a_b da_b da_b_b ea_b ea_b_b
 +      w1_0 w1_1 w1_2 w1_3 w1_4 w1_5 w2_0 w2_1 w2_2 w2_3 w2_4 w2_5
 +      trim_b0 trim_b1 trim_b2 trim_b3 trim_b4 trim_b5 trim_b6 trim_b7
 +      err_b0 err_b1 err_b2 err_b3 err_b4 err_b5 err_b6 err_b7 vdd vss lrx_half

@@ -1,0 +1,396 @@
+# ------------------------------------------------------------------------------------------
+# slice.py   static vrx-to-PD-time transfer of one half
+# ------------------------------------------------------------------------------------------
+import argparse
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from lifelinerx import corner as corners
+from lifelinerx import measure, spice
+
+ROOT = corners.ROOT
+PERIOD = 1 / 6e9
+EDGE = 25e-12            # 0 to 100 %, so 15 ps from 20 to 80 %
+CLOCK_DELAY = 40e-12
+SOURCE_OHMS = 100        # closed-loop output resistance of the TIA, about
+SETTLE = 3               # launches before the first level
+PER_LEVEL = 2            # launches a level; the last one is measured
+STEP_AT = 0.6            # level steps in the low clock phase, as a fraction of the period
+STEP_EDGE = 20e-12
+MAX_STEP = 2e-12         # as the lane (design notes, 4.1)
+GAIN_TOLERANCE = 0.2
+SMALL_SIGNAL_MV = 20
+SEGMENT_MV = 20
+TAIL = 3                 # launches of the last level after the last measured one
+
+# differential levels of vrx in mV; fine about zero for the small-signal gain
+GRID_MV = np.concatenate([np.arange(-700, -20, 20), [-20, -10, -5, 0, 5, 10, 20], np.arange(40, 720, 20)])
+# error-offset extremes, checked for lost edges after the sweep
+EXTREME_MV = (-700, 0, 700)
+EXTREME_CODES = (255, 0)
+
+CELLS = ["lrx_vcdl", "lrx_tap", "lrx_trim", "lrx_eoff", "lrx_pd", "lrx_deser", "lrx_clkbuf"]
+PD_INPUTS = ("data_a", "data_b", "error_a", "error_b")
+
+
+class SliceError(RuntimeError):
+    pass
+
+
+# ------------------------------------------------------------------------------------------
+# bench sources
+# ------------------------------------------------------------------------------------------
+def clock_sources(delay=CLOCK_DELAY):
+    """Both 6 GHz phases behind 100 ohm, with corners at full precision."""
+    lines = []
+    for name, offset in (("ck0", 0.0), ("ck180", PERIOD / 2)):
+        lines += [
+            f"v{name} {name}_src 0 pulse(0 {{vdd}} {delay + offset!r} {EDGE!r} {EDGE!r} "
+            f"{PERIOD / 2 - EDGE!r} {PERIOD!r})",
+            f"r{name} {name}_src {name}_in 100",
+        ]
+    return lines
+
+
+def launch_times(count, delay=CLOCK_DELAY):
+    return delay + PERIOD * np.arange(count)
+
+
+def pwl(points):
+    return "pwl(" + " ".join(f"{float(time)!r} {float(value)!r}" for time, value in points) + ")"
+
+
+def stepped(values, first_launch, per_level, delay=CLOCK_DELAY):
+    """PWL points holding values[i] from launch first_launch + i * per_level on."""
+    points = [(0.0, values[0])]
+    for index in range(1, len(values)):
+        moment = delay + (first_launch + index * per_level - 1 + STEP_AT) * PERIOD
+        points += [(moment, values[index - 1]), (moment + STEP_EDGE, values[index])]
+    return points
+
+
+def code_bits(value, width):
+    return [(value >> bit) & 1 for bit in range(width)]
+
+
+def vrx_sources(level_pwl):
+    """vrx_p and vrx_n about the trip point of a replica TIA inverter, behind the TIA's impedance."""
+    return [
+        "Ntrip_n  trip trip 0   0   nmos_slvt nfin=4   $ TIA inverter at 1/16 scale, sets the trip point",
+        "Ntrip_p  trip trip vdd vdd pmos_slvt nfin=4   $ as the nmos",
+        f"vlevel   level 0 {level_pwl}",
+        "bvrx_p   vrx_p_src 0 v = v(trip) + v(level) / 2",
+        "bvrx_n   vrx_n_src 0 v = v(trip) - v(level) / 2",
+        f"rvrx_p   vrx_p_src vrx_p {SOURCE_OHMS}",
+        f"rvrx_n   vrx_n_src vrx_n {SOURCE_OHMS}",
+        "cw_vrx_p vrx_p 0 {4f*wire_scale*cap_scale}    $ 20 um to both halves",
+        "cw_vrx_n vrx_n 0 {4f*wire_scale*cap_scale}    $ 20 um to both halves",
+    ]
+
+
+def half_line(name, ck, xo, xo_b, d, d_b, e, e_b, prefix):
+    """One lrx_half with its codes on nets named prefix + field."""
+    codes = ([f"{prefix}w1_{k}" for k in range(6)] + [f"{prefix}w2_{k}" for k in range(6)]
+             + [f"{prefix}trim{k}" for k in range(8)] + [f"{prefix}err{k}" for k in range(8)])
+    return [f"{name} {ck} vrx_p vrx_n {xo} {xo_b} {d} {d_b} {e} {e_b}", "+ " + " ".join(codes) + " vdd 0 lrx_half"]
+
+
+def static_codes(prefix, tap1=32, tap2=32, trim=128, err=128, skip=()):
+    lines = []
+    for field, value, width in (("w1_", tap1, 6), ("w2_", tap2, 6), ("trim", trim, 8), ("err", err, 8)):
+        if field in skip:
+            continue
+        for bit, level in enumerate(code_bits(value, width)):
+            lines.append(f"v{prefix}{field}{bit} {prefix}{field}{bit} 0 {'{vdd}' if level else '0'}")
+    return lines
+
+
+def decision_loads(d, d_b, e, ck, tag):
+    """The next stages of a half's decisions: the other half's tap 1 and the deserialiser's flops."""
+    return [
+        f"xtap_{tag} tap_in_{tag} tap_out_{tag} {d} {d_b} 0 0 0 0 0 vdd vdd 0 lrx_tap   $ other half's tap 1",
+        f"vtap_in_{tag} tap_in_{tag} 0 0",
+        f"cw_tap_{tag} tap_out_{tag} 0 {{0.15f*wire_scale*cap_scale}}",
+        f"xflop_d_{tag} {d} {ck} q_d_{tag} vdd 0 lrx_deser_flop",
+        f"xflop_e_{tag} {e} {ck} q_e_{tag} vdd 0 lrx_deser_flop",
+        f"cw_q_d_{tag} q_d_{tag} 0 {{0.15f*wire_scale*cap_scale}}",
+        f"cw_q_e_{tag} q_e_{tag} 0 {{0.15f*wire_scale*cap_scale}}",
+    ]
+
+
+# ------------------------------------------------------------------------------------------
+# netlist
+# ------------------------------------------------------------------------------------------
+def schedule():
+    """Levels (V) and error codes of every step, and the launch measured for each."""
+    levels = [value / 1000 for value in GRID_MV]
+    errs = [128] * len(levels)
+    for code in EXTREME_CODES:
+        for value in EXTREME_MV:
+            levels.append(value / 1000)
+            errs.append(code)
+    measured = SETTLE + PER_LEVEL * np.arange(len(levels)) + PER_LEVEL - 1
+    return np.array(levels), np.array(errs), measured
+
+
+def netlist(header, cells):
+    levels, errs, measured = schedule()
+    launches = SETTLE + PER_LEVEL * len(levels) + TAIL
+    stop = CLOCK_DELAY + launches * PERIOD
+    err_lines = []
+    for bit in range(8):
+        values = [float((code >> bit) & 1) for code in errs]
+        points = [(time, value) for time, value in stepped(values, SETTLE, PER_LEVEL)]
+        text = " ".join(f"{float(time)!r} {{{value:g}*vdd}}" for time, value in points)
+        err_lines.append(f"vaerr{bit} aerr{bit} 0 pwl({text})")
+    lines = [
+        "* LifelineRx slice: static vrx-to-PD-time transfer of one half",
+        header,
+        ".param wire_scale=1",
+        "* switched-off bank plates and dynamic flip-flop nodes float at DC",
+        ".options rshunt=1e9",
+        cells,
+        f".include {ROOT / 'spice' / 'lrx_half.sp'}",
+        "",
+        "vdd vdd 0 {vdd}",
+        *clock_sources(),
+        "xclk ck0_in ck180_in ck0 ck180 vdd 0 lrx_clkbuf",
+        "cw_ck0   ck0   0 {6f*wire_scale*cap_scale}   $ 30 um spine",
+        "cw_ck180 ck180 0 {6f*wire_scale*cap_scale}   $ 30 um spine",
+        "",
+        *vrx_sources(pwl(stepped(list(levels), SETTLE, PER_LEVEL))),
+        "",
+        "* half A, the other half's decision held low",
+        *half_line("xha", "ck0", "xo", "xo_b", "d", "d_b", "e", "e_b", "a"),
+        "vxo   xo   0 0",
+        "vxo_b xo_b 0 {vdd}",
+        *static_codes("a", skip=("err",)),
+        *err_lines,
+        *decision_loads("d", "d_b", "e", "ck0", "a"),
+        "",
+        ".control",
+        "set num_threads=1",
+        "save " + " ".join(saved()),
+        f"tran 0.5p {stop!r} 0 {MAX_STEP!r}",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "option numdgt=7",
+        "wrdata slice.dat " + " ".join(saved()),
+        "echo slice_run_complete = 1",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines), stop
+
+
+def saved():
+    return [f"v(xha.{node})" for node in PD_INPUTS] + ["v(d)", "v(e)", "v(level)", "v(ck0_src)"]
+
+
+# ------------------------------------------------------------------------------------------
+# evaluation
+# ------------------------------------------------------------------------------------------
+def read_wrdata(path):
+    path = Path(path)
+    if not path.is_file():
+        raise measure.MeasureError(f"no waveform file {path}")
+    with open(path) as handle:
+        names = handle.readline().split()
+        try:
+            values = np.array(handle.read().split(), dtype=float)
+        except ValueError as error:
+            raise measure.MeasureError(f"garbled waveform file {path}: {error}") from None
+    if len(names) < 2 or values.size == 0 or values.size % len(names):
+        raise measure.MeasureError(f"garbled waveform file {path}")
+    table = values.reshape(-1, len(names))
+    time = table[:, 0]
+    if np.any(np.diff(time) < 0):
+        raise measure.MeasureError(f"time runs backwards in {path}")
+    keep = np.append(np.diff(time) > 0, True)
+    table = table[keep]
+    return {name: table[:, index] for index, name in enumerate(names)}
+
+
+def rise_phase(time, signal, launches, level, reference=None):
+    """Mean latency of the rising edges after their launches, from their circular mean phase.
+
+    The latency is known only up to whole periods; with a reference it is taken within half a
+    period of the reference, so that the two inputs of one PD pair up by launch.
+    """
+    rises = measure.crossings(time, signal, level, rising=True)
+    rises = rises[(rises >= launches[0]) & (rises < launches[-1] + PERIOD)]
+    if rises.size == 0:
+        raise measure.MeasureError("a PD input never rises")
+    angle = 2 * np.pi * (rises - launches[0]) / PERIOD
+    phase = (np.angle(np.mean(np.exp(1j * angle))) % (2 * np.pi)) * PERIOD / (2 * np.pi)
+    if reference is not None:
+        phase += PERIOD * np.round((reference - phase) / PERIOD)
+    return phase
+
+
+def pulses(time, signal, launches, level, phase):
+    """Rise and fall of the pulse in each launch's window about the mean latency.
+
+    A window holds one period centred on the launch plus the latency. A window with no rise, or
+    with more than one, gives nan for that launch.
+    """
+    rises = measure.crossings(time, signal, level, rising=True)
+    falls = measure.crossings(time, signal, level, rising=False)
+    result = np.full((len(launches), 2), np.nan)
+    for index, start in enumerate(launches):
+        low, high = start + phase - PERIOD / 2, start + phase + PERIOD / 2
+        inside = rises[(rises >= low) & (rises < high)]
+        if inside.size == 1:
+            later = falls[falls > inside[0]]
+            result[index] = inside[0], later[0] if later.size else np.nan
+    return result
+
+
+def pair_margins(first, second):
+    """Time from the rise of the later input to the fall of the earlier one, each launch.
+
+    The arbiter holds its decision only while the earlier input is still high when the later
+    one rises. A launch with a missing pulse gives nan.
+    """
+    early = np.where(first[:, 0] <= second[:, 0], first[:, 1], second[:, 1])
+    late = np.maximum(first[:, 0], second[:, 0])
+    return early - late
+
+
+def transfer(levels_mv, dt_ps):
+    """Small-signal gain at 0, the linear range each side, and the saturated values.
+
+    The small-signal gain is the slope fitted over the levels within 20 mV of 0. The linear
+    range on a side is the span from 0 over which the gain of every 20 mV segment stays within
+    20 % of the small-signal gain.
+    """
+    levels_mv = np.asarray(levels_mv, dtype=float)
+    dt_ps = np.asarray(dt_ps, dtype=float)
+    if levels_mv.shape != dt_ps.shape or levels_mv.size < 5:
+        raise SliceError("the transfer curve needs matching levels and times, five or more")
+    if not np.all(np.isfinite(dt_ps)):
+        raise SliceError("the transfer curve has a level without a PD time difference")
+    if np.any(np.diff(levels_mv) <= 0):
+        raise SliceError("the levels must rise")
+    near = np.abs(levels_mv) <= SMALL_SIGNAL_MV
+    if np.count_nonzero(near) < 3 or levels_mv[near].min() >= 0 or levels_mv[near].max() <= 0:
+        raise SliceError("the levels must lie on both sides of 0")
+    gain = np.polyfit(levels_mv[near], dt_ps[near], 1)[0] * 1000
+    if not gain > 0:
+        raise SliceError(f"the small-signal gain {gain:.3g} ps/V is not positive")
+    coarse = np.isclose(np.mod(levels_mv, SEGMENT_MV), 0) | np.isclose(np.mod(levels_mv, SEGMENT_MV), SEGMENT_MV)
+    levels_mv, dt_ps = levels_mv[coarse], dt_ps[coarse]
+    zero = int(np.nonzero(levels_mv == 0)[0][0])
+    segments = np.diff(dt_ps) / np.diff(levels_mv) * 1000
+    inside = np.abs(segments / gain - 1) <= GAIN_TOLERANCE
+    upper = zero
+    while upper < levels_mv.size - 1 and inside[upper]:
+        upper += 1
+    lower = zero
+    while lower > 0 and inside[lower - 1]:
+        lower -= 1
+    return {
+        "gain_ps_per_v": float(gain),
+        "linear_pos_mv": float(levels_mv[upper]),
+        "linear_neg_mv": float(-levels_mv[lower]),
+        "linear_mv": float(min(levels_mv[upper], -levels_mv[lower])),
+        "sat_pos_ps": float(dt_ps[-1]),
+        "sat_neg_ps": float(-dt_ps[0]),
+    }
+
+
+def evaluate(waves, vdd):
+    levels, errs, measured = schedule()
+    for name in ["time", *saved()]:
+        if name not in waves:
+            raise measure.MeasureError(f"the waveform lacks {name}")
+    time = waves["time"]
+    launches = launch_times(SETTLE + PER_LEVEL * len(levels) + TAIL)
+    half = vdd / 2
+
+    # pulses of every launch after settling, data and error alike
+    counted = launches[SETTLE:SETTLE + PER_LEVEL * len(levels)]
+    reference = rise_phase(time, waves["v(xha.data_b)"], counted, half)
+    found = {}
+    for node in PD_INPUTS:
+        wave = waves[f"v(xha.{node})"]
+        found[node] = pulses(time, wave, counted, half, rise_phase(time, wave, counted, half, reference))
+
+    # transfer curve from the last launch of each level
+    dt = (found["data_b"][:, 0] - found["data_a"][:, 0])[measured - SETTLE]
+    sweep = errs == 128
+    order = np.argsort(levels[sweep])
+    levels_mv = np.round(levels[sweep][order] * 1000, 6)
+    dt_ps = dt[sweep][order] * 1e12
+    figures = transfer(levels_mv, dt_ps)
+
+    missing = np.zeros(counted.size, dtype=bool)
+    for node in PD_INPUTS:
+        missing |= ~np.isfinite(found[node][:, 0])
+    margins = np.concatenate([pair_margins(found["data_a"], found["data_b"]),
+                              pair_margins(found["error_a"], found["error_b"])])
+    widths = np.concatenate([found[node][:, 1] - found[node][:, 0] for node in PD_INPUTS])
+    figures["launches"] = int(counted.size)
+    figures["edge_faults"] = int(np.count_nonzero(missing))
+    figures["hold_faults"] = int(np.count_nonzero(~(margins > 0)))
+    figures["min_pulse_ps"] = float(np.nanmin(widths) * 1e12) if np.any(np.isfinite(widths)) else 0.0
+    figures["min_overlap_ps"] = float(np.nanmin(margins) * 1e12) if np.any(np.isfinite(margins)) else 0.0
+    return figures, np.column_stack([levels_mv, dt_ps])
+
+
+# ------------------------------------------------------------------------------------------
+# command
+# ------------------------------------------------------------------------------------------
+def sources_of_netlist(cells):
+    header_path = os.environ.get("SIGNOFF_HEADER")
+    netlist_path = os.environ.get("SIGNOFF_NETLIST")
+    if header_path or netlist_path:
+        for label, path in (("header", header_path), ("netlist", netlist_path)):
+            if not path or not Path(path).is_file():
+                raise FileNotFoundError(f"signoff {label} {path!r} is missing")
+        return Path(header_path).read_text(), Path(netlist_path).read_text()
+    return corners.from_environment().header(), spice.cells_text(cells)
+
+
+def run(workdir, header, cells, vdd):
+    text, stop = netlist(header, cells)
+    log = spice.run(text, workdir, "slice")
+    if "slice_run_complete = 1" not in log:
+        raise spice.SpiceError(f"the slice run did not reach its end; see {workdir}/slice.log")
+    waves = read_wrdata(Path(workdir) / "slice.dat")
+    if waves["time"][-1] < 0.999 * stop:
+        raise spice.SpiceError(f"the slice run stopped at {waves['time'][-1]:.4g} s")
+    return evaluate(waves, vdd)
+
+
+def write_curve(curve, path, corner_name):
+    header = (f"static vrx-to-PD-time transfer of one half at {corner_name} (transistors), "
+              "taps 32, trims and error offset 128\nvrx_mv,pd_dt_ps")
+    np.savetxt(path, curve, fmt="%.4f", delimiter=",", header=header)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="static vrx-to-PD-time transfer of one half")
+    parser.add_argument("--workdir", default=None)
+    args = parser.parse_args(argv)
+    workdir = Path(args.workdir or os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "slice")
+    try:
+        corner = corners.from_environment()
+        header, cells = sources_of_netlist(CELLS)
+        figures, curve = run(workdir, header, cells, corner.vdd)
+        write_curve(curve, workdir / "slice_curve.csv", corner.name)
+    except (OSError, ValueError, KeyError, spice.SpiceError, SliceError) as error:
+        print(f"slice: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    for level, value in curve:
+        print(f"dt_ps_{'m' if level < 0 else 'p'}{abs(level):03.0f}mv = {value:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
