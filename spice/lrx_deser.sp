@@ -65,58 +65,67 @@ Xret  div1 ck0 ret vdd vss lrx_deser_flop
 
 * load clocks
 Xlda1 div1 lda_b vdd vss lrx_deser_inv nfin=1   $ 1 fin: drives Xlda2 and Xclk1
-Xlda2 lda_b lda  vdd vss lrx_deser_inv nfin=3   $ 3 fins: eight flops and 10 um of wire
+Xlda2 lda_b lda  vdd vss lrx_deser_inv nfin=3   $ 3 fins: four flops and 10 um of wire
 Xldb1 ret  ldb_b vdd vss lrx_deser_inv nfin=1   $ 1 fin: drives Xldb2
-Xldb2 ldb_b ldb  vdd vss lrx_deser_inv nfin=3   $ 3 fins: as Xlda2
+Xldb2 ldb_b ldb  vdd vss lrx_deser_inv nfin=3   $ 3 fins: eight flops and 10 um of wire
+Xlde1 div2 lde_b vdd vss lrx_deser_inv nfin=1   $ 1 fin: drives Xlde2
+Xlde2 lde_b lde  vdd vss lrx_deser_inv nfin=2   $ 2 fins: four flops and 10 um of wire
 
 * word clock to the logic, inverted from the load clock of half A
 Xclk1 lda_b clk_mid vdd vss lrx_deser_inv nfin=1   $ 1 fin: drives Xclk2
 Xclk2 clk_mid clk_1g5 vdd vss lrx_deser_inv nfin=2   $ 2 fins: 20 um route and the clock root of the logic
 
-* half A shift on rising ck0
+* half A data shift on rising ck0
 Xsda0 da_a ck0 sda0 vdd vss lrx_deser_flop
 Xsda1 sda0 ck0 sda1 vdd vss lrx_deser_flop
 Xsda2 sda1 ck0 sda2 vdd vss lrx_deser_flop
 Xsda3 sda2 ck0 sda3 vdd vss lrx_deser_flop
-Xsea0 ea_a ck0 sea0 vdd vss lrx_deser_flop
-Xsea1 sea0 ck0 sea1 vdd vss lrx_deser_flop
-Xsea2 sea1 ck0 sea2 vdd vss lrx_deser_flop
-Xsea3 sea2 ck0 sea3 vdd vss lrx_deser_flop
 
-* half B shift on rising ck180
+* half B data shift on rising ck180
 Xsdb0 da_b ck180 sdb0 vdd vss lrx_deser_flop
 Xsdb1 sdb0 ck180 sdb1 vdd vss lrx_deser_flop
 Xsdb2 sdb1 ck180 sdb2 vdd vss lrx_deser_flop
 Xsdb3 sdb2 ck180 sdb3 vdd vss lrx_deser_flop
-Xseb0 ea_b ck180 seb0 vdd vss lrx_deser_flop
-Xseb1 seb0 ck180 seb1 vdd vss lrx_deser_flop
-Xseb2 seb1 ck180 seb2 vdd vss lrx_deser_flop
-Xseb3 seb2 ck180 seb3 vdd vss lrx_deser_flop
+
+* error shift on the other phase
+* Error decisions land up to 200 ps after their launch at ss, after the next launch edge of
+* their own phase, so each half's error bits are captured one phase later. Half A's error
+* bit n then sits beside half B's data bit n+1 and loads with ldb. Half B's error bit sits
+* beside half A's data bit two places later, so it loads one clock period after lda (lde,
+* from div2).
+Xsea0 ea_a ck180 sea0 vdd vss lrx_deser_flop
+Xsea1 sea0 ck180 sea1 vdd vss lrx_deser_flop
+Xsea2 sea1 ck180 sea2 vdd vss lrx_deser_flop
+Xsea3 sea2 ck180 sea3 vdd vss lrx_deser_flop
+Xseb0 ea_b ck0 seb0 vdd vss lrx_deser_flop
+Xseb1 seb0 ck0 seb1 vdd vss lrx_deser_flop
+Xseb2 seb1 ck0 seb2 vdd vss lrx_deser_flop
+Xseb3 seb2 ck0 seb3 vdd vss lrx_deser_flop
 
 * ------------------------------------------------------------------------------------------
 * output registers
 * ------------------------------------------------------------------------------------------
 * dq[k] and eq[k] are the k-th bits of the word in time order, even k from half A and odd k
-* from half B (dq0 the earliest). Half A loads on the falling edge of clk_1g5 and half B one
-* clock phase (83 ps) later, so every output changes after the falling edge. The logic must
-* sample dq and eq on the next rising edge of clk_1g5. At the ports this leaves at least
-* 200 ps of setup and 350 ps of hold at every corner.
+* from half B (dq0 the earliest). Half A's data loads on the falling edge of clk_1g5, half B's
+* data and half A's errors one clock phase (83 ps) later, and half B's errors one clock period
+* (167 ps) later, so every output changes within 170 ps after the falling edge and holds
+* until the next one. The logic must sample dq and eq on the next rising edge of clk_1g5.
 Xhda3 sda3 lda dq0 vdd vss lrx_deser_flop
 Xhda2 sda2 lda dq2 vdd vss lrx_deser_flop
 Xhda1 sda1 lda dq4 vdd vss lrx_deser_flop
 Xhda0 sda0 lda dq6 vdd vss lrx_deser_flop
-Xhea3 sea3 lda eq0 vdd vss lrx_deser_flop
-Xhea2 sea2 lda eq2 vdd vss lrx_deser_flop
-Xhea1 sea1 lda eq4 vdd vss lrx_deser_flop
-Xhea0 sea0 lda eq6 vdd vss lrx_deser_flop
+Xhea3 sea3 ldb eq0 vdd vss lrx_deser_flop
+Xhea2 sea2 ldb eq2 vdd vss lrx_deser_flop
+Xhea1 sea1 ldb eq4 vdd vss lrx_deser_flop
+Xhea0 sea0 ldb eq6 vdd vss lrx_deser_flop
 Xhdb3 sdb3 ldb dq1 vdd vss lrx_deser_flop
 Xhdb2 sdb2 ldb dq3 vdd vss lrx_deser_flop
 Xhdb1 sdb1 ldb dq5 vdd vss lrx_deser_flop
 Xhdb0 sdb0 ldb dq7 vdd vss lrx_deser_flop
-Xheb3 seb3 ldb eq1 vdd vss lrx_deser_flop
-Xheb2 seb2 ldb eq3 vdd vss lrx_deser_flop
-Xheb1 seb1 ldb eq5 vdd vss lrx_deser_flop
-Xheb0 seb0 ldb eq7 vdd vss lrx_deser_flop
+Xheb3 seb3 lde eq1 vdd vss lrx_deser_flop
+Xheb2 seb2 lde eq3 vdd vss lrx_deser_flop
+Xheb1 seb1 lde eq5 vdd vss lrx_deser_flop
+Xheb0 seb0 lde eq7 vdd vss lrx_deser_flop
 
 * ------------------------------------------------------------------------------------------
 * wire loads
@@ -125,6 +134,7 @@ Xheb0 seb0 ldb eq7 vdd vss lrx_deser_flop
 * load clocks, 8 flops over 10 um each
 Clda lda vss {2.0f*wire_scale*cap_scale}
 Cldb ldb vss {2.0f*wire_scale*cap_scale}
+Clde lde vss {2.0f*wire_scale*cap_scale}
 
 * routes to the logic, 20 um each
 Cclk clk_1g5 vss {4.0f*wire_scale*cap_scale}
@@ -152,6 +162,7 @@ Cdiv1d div1_d  vss {0.15f*wire_scale*cap_scale}
 Cret   ret     vss {0.15f*wire_scale*cap_scale}
 Cldab  lda_b   vss {0.15f*wire_scale*cap_scale}
 Cldbb  ldb_b   vss {0.15f*wire_scale*cap_scale}
+Cldeb  lde_b   vss {0.15f*wire_scale*cap_scale}
 Cclkm  clk_mid vss {0.15f*wire_scale*cap_scale}
 Csda0  sda0    vss {0.15f*wire_scale*cap_scale}
 Csda1  sda1    vss {0.15f*wire_scale*cap_scale}

@@ -5,7 +5,7 @@
 
 * delay stages
 Nmid_n      mid      in       vss      vss  nmos_slvt  nfin=6    $ 6 fins with 0.045 fF units: +-22 ps at ff
-Nmid_p      mid      in       vdd      vdd  pmos_slvt  nfin=6    $ reset edge as fast as the data edge keeps the duty cycle
+Nmid_p      mid      in       vdd      vdd  pmos_slvt  nfin=10   $ the bank slows the reset more than the data edge: 10 fins keep the duty cycle at ss
 Nout_p      out      mid      vdd      vdd  pmos_slvt  nfin=4    $ rising output edge into the next stage
 Nout_n      out      mid      vss      vss  nmos_slvt  nfin=4    $ as the pmos, for the duty cycle
 Cwire_mid   mid      vss      {1.2f*wire_scale*cap_scale}           $ spans the eight switches, 6 um
