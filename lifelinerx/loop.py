@@ -17,10 +17,10 @@ PERIOD = slicebench.PERIOD
 UI = PERIOD / 2
 DELAY = slicebench.CLOCK_DELAY
 AMPLITUDE = 0.25         # differential vrx of a bit, V: a strong bit inside the linear range
-BIT_LEAD = -25e-12       # vrx changes this long before its half's launch edge, so that the
-                         # starved stages sample the middle of the bit at every corner
-SEGMENT = 4              # launches of each half a segment
-MEASURED = 2             # the last launches of a segment are measured
+BIT_LEAD = -25e-12       # vrx settles on a bit this long before its launch edge (here after it),
+                         # so that the starved stages sample its middle at every corner
+SEGMENT = 5              # launches of each half a segment
+MEASURED = 2             # launches of each half measured, before the last one of the segment
 MAX_STEP = 2e-12         # as the lane (design notes, 4.1)
 # the previous bit alternates in every half: A and B both see 1100 or both 0110
 PATTERNS = ((1, 1, 0, 0), (0, 1, 1, 0))
@@ -57,7 +57,7 @@ def launch_times(count):
 
 
 def vrx_points(bits):
-    """Differential vrx in V, each bit held from BIT_LEAD before its launch, 25 ps edges."""
+    """Differential vrx in V, each bit settled BIT_LEAD before its launch, 25 ps edges."""
     points = [(0.0, AMPLITUDE * (2 * bits[0] - 1))]
     for index in range(1, len(bits)):
         moment = DELAY + index * UI - BIT_LEAD - slicebench.EDGE
@@ -168,10 +168,13 @@ def cases(dt_by_mode):
     """Mean time difference per (mode, tap, half, current bit, previous bit) over the measured launches."""
     bits, taps = bit_stream()
     per_segment = 2 * SEGMENT
+    # The tap code steps in half A's low phase, while half B's last edge of the segment is
+    # still on its way through the taps, so that launch is left out.
+    first, last = per_segment - 2 * MEASURED - 2, per_segment - 2
     table = {}
     for mode, dt in dt_by_mode.items():
         for index in range(len(bits)):
-            if index % per_segment < per_segment - 2 * MEASURED or index == 0:
+            if not first <= index % per_segment < last:
                 continue
             key = (mode, int(taps[index]), HALVES[index % 2], int(bits[index]), int(bits[index - 1]))
             table.setdefault(key, []).append(dt[index])
@@ -310,7 +313,8 @@ def figures_of(dt_by_mode, latency, delays):
         slack = capture_slack(latency, delays)
         for name, value in slack.items():
             figures[f"slack_{name}_ps"] = value * 1e12
-        figures["capture_slack_min_ps"] = min(slack.values()) * 1e12
+        figures["capture_setup_min_ps"] = min(v for k, v in slack.items() if k.endswith("setup")) * 1e12
+        figures["capture_hold_min_ps"] = min(v for k, v in slack.items() if k.endswith("hold")) * 1e12
     return figures
 
 

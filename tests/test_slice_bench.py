@@ -196,3 +196,6 @@ def test_capture_slack_known_answer():
     assert slack["data_a_hold"] == pytest.approx(100 * PS - 20 * PS)
     assert slack["error_a_setup"] == pytest.approx(1.5 * PERIOD + 22 * PS - 200 * PS)
     assert slack["error_b_hold"] == pytest.approx(PERIOD + 120 * PS - 1.5 * PERIOD - 20 * PS)
+    figures = loop.figures_of(loop_differences({"a": 1.0, "b": 1.0}), latency, {"a": 20 * PS, "b": 22 * PS})
+    assert figures["capture_setup_min_ps"] == pytest.approx((PERIOD + 22 * PS - 150 * PS) * 1e12)
+    assert figures["capture_hold_min_ps"] == pytest.approx((PERIOD + 120 * PS - 1.5 * PERIOD - 20 * PS) * 1e12)
