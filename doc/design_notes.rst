@@ -93,7 +93,122 @@ Figures are from schematic simulation in ngspice on the ASAP7 models, at the cor
 2.8 Timing at ss
    At ss the error decisions land up to 172 ps after launch, the PD needs 44 ps for a 0.2 ps
    lead, and the tap-1 loop misses its 67 ps budget by 11 ps. The typical lane is not affected.
-   Each item stays open in signoff/pending.
+   Notes 2.9, 2.10 and 3.3 follow these items up, and what is still open is listed in
+   signoff/pending.
+
+2.9 Error pulses lost at ss
+   The reset edge of lrx_vcdl is not starved, so a vrx-slowed rising edge shortens its own
+   pulse, and lrx_eoff then adds 39 ps to the rising edge at mid code (63 ps at code 255) at ss.
+   The slice bench on the first cut lost an error edge in 101 of 162 launches at ss, for every
+   vrx of 240 mV or more either side at code 128, with 21 ps of high time left on the slow data input
+   at 700 mV. The reset of each starved node now waits for a delayed clock (ck_late, two
+   inverters, 21 ps at ss and 13 ps at ff), and a second evaluate device keeps the node
+   discharging until then. Four versions were run at ss on a short sweep (7 levels, error
+   codes 0, 128 and 255):
+
+   ===========================================  ===========================================
+   Version                                      Result at ss
+   ===========================================  ===========================================
+   45 ps stretch (0.5 fF on the delay nodes)    the fast input never resets (low time gone)
+   21 ps, ck_late device next to the node       gain 224 ps/V, the inner node joins the ramp
+   21 ps, ck device next to the node            edge faults at the fast error input, which
+                                                lrx_eoff widened by 30 ps
+   as above, lrx_eoff reset PMOS of 10 fins     3 of 34 launches, all at error code 255
+   ===========================================  ===========================================
+
+   The slow node capacitor was cut from 1.0 to 0.8 fF to keep the gain at ff with the added
+   drains. The table below compares the first cut with the delayed reset (slice bench, vrx
+   from -700 to +700 mV at error code 128 and the extremes at codes 0 and 255, 2 ps step, one
+   run a corner).
+
+   ======  ================================  =====================================================
+   Corner  First cut                         Delayed reset
+   ======  ================================  =====================================================
+   tt      71.2 ps/V, +-280 mV, 1 fault      77.0 ps/V, +-280 mV, +-28.9 ps, 0 faults, 26.7 ps
+   ss      107 ps/V, +-300 mV, 101 faults    129 ps/V, +-300 mV, +50.1/-49.0 ps, 1 fault, 22.6 ps
+   ff      46.1 ps/V, +-300 mV, 0 faults     49.4 ps/V, +-160 mV, +-19.9 ps, 0 faults, 36.4 ps
+   ======  ================================  =====================================================
+
+   Each entry gives the small-signal gain, the linear range, the saturated time difference, the
+   launches with a lost or doubled PD edge and, for the new version, the smallest time from the
+   later PD input's rise to the earlier one's fall. The gain at ff misses the plan's 50 ps/V by
+   0.6 ps/V and expands by more than 20 % above 160 mV, so the linear range there is the
+   expansion limit. The first-cut runs used a 1 ps step.
+
+   At ss the one launch left is the error input at -700 mV with error code 255, outside the
+   linear range. In the lanes of 2026-12-21 with the searched codes (error codes 255, vrx
+   railed at +-600 mV) the error inputs kept a pulse in every launch at tt and ff and lost one
+   in 53 and 48 of 143 launches of halves A and B at ss.
+
+2.10 Tap-1 loop late at ss
+   With the previous bit alternating, half B's decision landed 58 to 74 ps after half A's launch
+   at ss, and the bank gates of A's tap 1 followed 22 to 24 ps later, while A's edge reached
+   tap 1 at 91 ps for a strong 1. Three attempts were run with the loop bench at ss (vrx
+   +-200 mV, bits settled 20 ps before the launch, first-cut lrx_vcdl), each on top of the one
+   before. The table gives half A's four bit cases. Half B's figures of these runs are left
+   out, because the tap code then stepped while B's last edge of a segment was still in the
+   taps; the bench now skips that launch.
+
+   ===============================================  ====================================
+   Attempt                                          Weight applied, half A, every case
+   ===============================================  ====================================
+   first cut                                        7.9 to 51.4 %
+   1: bank gates driven straight from d and d_b     33.6 to 65.6 %
+   2: switches of half a fin a unit, PD drivers 8   72.8 to 84.4 %
+   3: tap stage of 10 and 6 fins                    82.4 to 93.3 %
+   ===============================================  ====================================
+
+   The direct drive needs the other half's d_b, so lrx_half has a new port xo_b. Halving the
+   switch fins halves the load on d and took the range at ff from 8.9 to 7.2 ps, and the larger
+   tap stage leaves 4.4 ps at ff (7.5 ps at ss), monotonic, against the 3 ps limit and the 7 ps
+   budget. With the delayed reset of 2.9 and the bench's final stimulus (vrx +-250 mV, bits
+   settled 25 ps after the launch) the loop bench gave the figures below, one run a corner.
+   Capture slack is taken to the buffered clock edge, before the flip-flop's own setup (14 ps at
+   ss) and hold.
+
+   ======  ===============  ==============  ==============  ==================
+   Corner  Weight applied   Data decision   Error decision  Capture slack,
+                            after launch    after launch    setup and hold
+   ======  ===============  ==============  ==============  ==================
+   tt      99.2 to 100.4 %  107 to 121 ps   143 to 153 ps   75.9 and 30.1 ps
+   ss      89.3 to 102.3 %  134 to 164 ps   171 to 190 ps   37.7 and 52.5 ps
+   ff      98.9 to 99.4 %   89 to 103 ps    118 to 126 ps   90.7 and 8.2 ps
+   ======  ===============  ==============  ==============  ==================
+
+   The row misses 95 % at ss for a current bit of 1 (89.3 to 91.5 %), whose early edge leaves
+   the least time, so it stays open in signoff/pending. The remaining fix is to unroll tap 1
+   (two data PDs a half, selected by the other half's decision). Tap 1 would then be adapted
+   from h1 = (L+ - L-)/2, the data levels conditioned on the previous bit, on one error PD ahead
+   of tap 1, because that adds no error stage and no device to the lane beyond the second PD.
+
+2.11 Error offset range
+   On the first cut lrx_eoff reached 20.4 ps below mid code but only 11.8 ps above it at ff
+   (12.8 ps at tt, 23.7 ps at ss), short of the plan's +-20 ps. With the delayed reset of 2.9
+   the error inputs have less low time, and at ss the bank of lrx_eoff no longer recharges
+   fully between launches at the top codes: the first launch after a step to code 255 is 69.6
+   ps behind the data input and the next ones 46.7 ps, against 40.2 ps at code 128. The steady
+   range about mid code at ss is therefore +6.5 and -22.7 ps (slice bench), while tt and ff
+   gained (+15.9 and -25.9 ps at tt, +16.9 and -21.3 ps at ff). A reset PMOS of 20 fins
+   restores the range at ss (+26.7 ps) but adds enough capacitance at mid to lose error edges
+   again (10 of 34 launches in the short check at ss). The range stays open in
+   signoff/pending. The stage needs a bank that recharges without loading mid, for example a
+   separate precharge of the bit plates.
+
+2.12 Lane after the slice changes
+   The changes of 2.9, 2.10 and 3.3 add 16 devices in the two lrx_vcdl and 4 in lrx_deser,
+   and remove the 16 decision buffers of the four taps. With codes searched again at tt
+   (`make codes`), the lanes of 2026-12-21 (long channel, 254 counted bits, three run side by
+   side with other runs on the machine) gave the figures below. Their CPU times cannot be
+   compared with those of the clean-clone runs.
+
+   ======  ======  ===================  ============  ========
+   Corner  Errors  Minimum PD time      Energy        CPU time
+                   difference
+   ======  ======  ===================  ============  ========
+   tt      0       28.2 ps              0.244 pJ/bit  656 s
+   ss      0       41.3 ps              0.190 pJ/bit  644 s
+   ff      0       19.5 ps              0.329 pJ/bit  692 s
+   ======  ======  ===================  ============  ========
 
 3. Deserialiser and clocks
 --------------------------
@@ -106,6 +221,17 @@ Figures are from schematic simulation in ngspice on the ASAP7 models, at the cor
    With many TSPC flip-flops the DC solution gave NaN, because the BSIM-CMG models add no gmin
    and the dynamic nodes float. Every deck that includes lrx_deser or a switched bank carries
    `.options rshunt=1e9`, which leaks under 1 mV on a held node over one 1.5 GHz phase.
+
+3.3 Error decisions captured late
+   Error decisions land after the next launch edge of their own phase at ss, so the first error
+   flip-flop of each half captured the previous value. Each half's error bits are now shifted
+   on the other phase: half A's on ck180, loaded with ldb, and half B's on ck0, loaded by a new
+   load clock (lde, from the divider's second stage) one clock period after lda, where half B's
+   error bit of the word has reached the last stage. A run of lrx_deser alone with PWL
+   decisions (data at 150 ps and errors at 210 ps after launch at ss, 110 and 150 ps at tt, 80
+   and 105 ps at ff) put dq and eq in the same word with 0 errors in 48 bits at each corner.
+   The error hold slack at ff is the smallest margin left (8.2 ps in the loop bench, 2.10); the
+   run with errors at 105 ps at ff captured correctly with 13 ps less.
 
 4. Lane
 -------
