@@ -152,3 +152,137 @@ Each was run on the shortest bench that shows it where the part exists.
        clk_1g5 presents both.
      - lane at tt, ss and ff (row prbs7_long): one fixed A-to-B alignment over all counted bits
        (tests/test_lane.py shows that a slipped half B fails).
+
+3. Findings of the review of the typical lane
+---------------------------------------------
+
+The first transistor lane was reviewed from its netlists, benches and waveforms at tt, with
+short runs of single blocks and of the two-half slice at tt, ss and ff. Each finding below has
+its failing case with the figures of that review, the fix, and the test or run that covers it,
+or the part of the design that it waits for.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R8
+     - The front end clipped on every bit: every sampled vrx of the long channel lay between 524
+       and 595 mV, past the slice's linear range, so the PD time difference was the clip level
+       (26.2 ps at tt), the taps sat at code 32 and the error offset railed.
+     - serious
+     - The gain from the pad to vrx is set so that the largest sampled vrx of either channel
+       stays inside the slice's linear range at every corner.
+     - pending: the slice deck (gain and linear range), the frontend bench, and the lane's
+       linear-range row.
+   * - R9
+     - There was no gain control: the CTLE and TIA gave 3.57 V/V at DC at every CTLE code.
+     - serious
+     - A gain step ahead of the CTLE pair, chosen by the logic, with the data trims calibrated
+       at every gain setting.
+     - pending: the ctle bench at every gain code and the logic bench on both channels.
+   * - R10
+     - The tap-1 loop was late at ss: a two-half slice applied 46 to 57 % of tap 1's static
+       weight.
+     - serious
+     - Meet the loop at every corner, or unroll tap 1.
+     - pending: the loop bench (at least 95 % in every half and bit case) and lanes with
+       trained taps.
+   * - R11
+     - At ss the error PD inputs lost edges behind lrx_eoff at code 255, and the error
+       decisions landed after the deserialiser's capture.
+     - serious
+     - Keep the pulse width at the PD inputs over corners, bound lrx_eoff's delay at ss, and
+       capture the error decisions where their timing closes.
+     - pending: the slice bench's edge counts and the lane's comparison of every captured eq
+       bit with its error PD.
+   * - R12
+     - The replica common-mode servo did not hold vrx under mismatch: 10 mV on the replica tail
+       moved the vrx common mode by 87 to 167 mV.
+     - serious
+     - The servo senses the real vrx common mode.
+     - pending: the servo bench (+-20 mV on each servo, replica and reference device,
+       |vrx CM - vtrip| at most 30 mV).
+   * - R13
+     - The lane's committed codes were stale against the TIA and their generator.
+     - serious
+     - The lane trains at its own corner in the same run, and reads no committed codes.
+     - pending: the lane trained by the logic on the model. Until then benches/lane_codes.toml
+       carries the hash of the files it was made from, and a test fails when they change.
+   * - R14
+     - The garbled-waveform test read a case that git ignored, and benches/tap.sp had no
+       known-answer test.
+     - serious
+     - Track the case, turn parse and shape errors into the measurement's own error, and give
+       the tap deck stub-cell tests.
+     - pending: tests/test_lane.py and the tap deck's stub-cell tests.
+   * - L7
+     - At ss the CTLE tail kept 8 mV above saturation and the servo tail was in triode.
+     - lesser
+     - Every tail and pair device keeps at least 40 mV at ss.
+     - pending: the frontend bench's headroom row.
+   * - L8
+     - The ESD clamps were sized for capacitance, not for a stated current.
+     - lesser
+     - The clamps' current target is stated and return loss is kept with clamps sized for it.
+     - pending: the term bench (return_loss) with the new clamps.
+   * - L9
+     - PRBS15 moved the coupling nodes by 14.4 mV over 254 bits at tt.
+     - lesser
+     - The model states the baseline wander.
+     - pending: the model bench.
+   * - L10
+     - With the long channel's codes and phase the short channel closed with 4.2 ps at tt.
+     - lesser
+     - Codes and clock phase come from the channel at hand.
+     - pending: the lane on both channels with its own training.
+
+4. Findings of the review of the revised plan
+---------------------------------------------
+
+The plan as revised after section 3 was read once more for faults between its parts.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - A gain step behind the CTLE pair cannot keep the pair linear: the pad delivers about
+       +-200 mV a side, and a pair kept 40 mV above saturation at ss takes about +-60 mV.
+     - serious
+     - The gain step sits ahead of the pair, and headroom is budgeted at the largest pad
+       swing.
+     - pending: the frontend bench (h0, h1, h2 within 5 % of the scaled small-swing run, and
+       headroom at ss).
+   * - F2
+     - A gain loop that centres dLev in lrx_eoff leaves the largest sample past the slice's
+       linear range on the long channel.
+     - serious
+     - The gain adapts on the largest sample.
+     - pending: the lane's linear-range row and the logic bench's long-channel case.
+   * - F3
+     - The model had no sampling instant, so its phase and taps would not fit the
+       transistors.
+     - serious
+     - An aperture bench gives each corner's sampling function, which the model applies.
+     - pending: the aperture bench and the lane's fit of offset, cursor, h-1, h1 and h2.
+   * - F4
+     - An unrolled tap 1 cannot be trained with one error PD a half.
+     - serious
+     - If tap 1 is unrolled, its adaptation comes with it.
+     - pending: the loop bench decides whether tap 1 is unrolled.
+   * - F5
+     - The CI budget was three times short.
+     - serious
+     - One lane bench a corner characterises and trains once and runs both channels' decks,
+       and its time-out follows the measured worst case.
+     - pending: the measured wall time of .ci/run, stated in the README.

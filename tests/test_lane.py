@@ -198,3 +198,31 @@ def test_plot_input_must_exist_and_parse(tmp_path):
     good.write_text("# sent_bit pd_dt_ps\n1,2.5\n0,-3.0\n")
     sent, differences = plots.read_pd_dt(good)
     assert list(sent) == [1, 0] and list(differences) == [2.5, -3.0]
+
+
+# ------------------------------------------------------------------------------------------
+# committed codes against the files they were searched from
+# ------------------------------------------------------------------------------------------
+def test_lane_codes_match_their_inputs():
+    import tomllib
+    from lifelinerx import search
+
+    with open(lane.CODES, "rb") as handle:
+        table = tomllib.load(handle)
+    assert table.get("inputs_sha256") == search.input_digest(), \
+        "benches/lane_codes.toml is stale: run make codes"
+
+
+def test_input_digest_follows_a_cell(tmp_path, monkeypatch):
+    from lifelinerx import search
+
+    for folder in ("spice/channels", "lifelinerx"):
+        (tmp_path / folder).mkdir(parents=True)
+    (tmp_path / "spice" / "lrx_a.sp").write_text("* a\n")
+    (tmp_path / "spice" / "channels" / "c.sp").write_text("* c\n")
+    for name in ("lane.py", "search.py", "pattern.py", "measure.py", "isi.py"):
+        (tmp_path / "lifelinerx" / name).write_text(f"# {name}\n")
+    monkeypatch.setattr(search, "ROOT", tmp_path)
+    before = search.input_digest()
+    (tmp_path / "spice" / "lrx_a.sp").write_text("* a, one device more\n")
+    assert search.input_digest() != before
