@@ -236,8 +236,12 @@ def read_wrdata(path):
         raise measure.MeasureError(f"no waveform file {path}")
     with open(path) as handle:
         names = handle.readline().split()
-        values = np.array(handle.read().split(), dtype=float)
-    if len(names) < 2 or values.size % len(names):
+        fields = handle.read().split()
+    try:
+        values = np.array(fields, dtype=float)
+    except ValueError as error:
+        raise measure.MeasureError(f"garbled waveform file {path}: {error}") from None
+    if len(names) < 2 or values.size % len(names) or values.size < 2 * len(names):
         raise measure.MeasureError(f"garbled waveform file {path}")
     table = values.reshape(-1, len(names))
     # ngspice writes a breakpoint twice; keep the later sample of a repeated time

@@ -175,3 +175,31 @@ def window_mean(time, signal, start, stop):
 def drift(time, signal, first, second):
     """Mean over the second window minus the mean over the first."""
     return window_mean(time, signal, *second) - window_mean(time, signal, *first)
+
+
+# ------------------------------------------------------------------------------------------
+# linear range and error decisions
+# ------------------------------------------------------------------------------------------
+def sampled_peak(time, signal, instants):
+    """Largest magnitude of the signal at the given sampling instants, interpolated."""
+    time, signal = _checked(time, signal)
+    instants = np.asarray(instants, dtype=float)
+    if instants.ndim != 1 or instants.size == 0:
+        raise MeasureError("no sampling instants")
+    if not np.all(np.isfinite(instants)) or instants.min() < time[0] or instants.max() > time[-1]:
+        raise MeasureError("a sampling instant lies outside the run")
+    return float(np.max(np.abs(np.interp(instants, time, signal))))
+
+
+def error_disagreements(captured, differences):
+    """Captured error bits that disagree with the sign of their error PD's time difference.
+
+    A bit whose error PD lacks an edge (nan) counts as a disagreement.
+    """
+    captured = _bits(captured)
+    differences = np.asarray(differences, dtype=float)
+    if differences.shape != captured.shape:
+        raise MeasureError("error bits and time differences differ in length")
+    expected = differences > 0
+    wrong = ~np.isfinite(differences) | (expected != captured.astype(bool))
+    return int(np.count_nonzero(wrong))

@@ -63,11 +63,21 @@ def test_codes_read_and_checked():
         lane.read_codes(CASES / "no_such_codes.toml")
 
 
-def test_garbled_waveform_file_fails():
+@pytest.mark.parametrize("name", ["wrdata_garbled.dat", "wrdata_not_numeric.dat",
+                                  "wrdata_header_only.dat", "no_such_file.dat"])
+def test_garbled_waveform_file_fails(name):
+    if name != "no_such_file.dat":
+        assert (CASES / name).is_file(), "the case must be tracked in tests/cases"
     with pytest.raises(measure.MeasureError):
-        lane.read_wrdata(CASES / "wrdata_garbled.dat")
-    with pytest.raises(measure.MeasureError):
-        lane.read_wrdata(CASES / "no_such_file.dat")
+        lane.read_wrdata(CASES / name)
+
+
+def test_waveform_file_reads_its_columns(tmp_path):
+    path = tmp_path / "lane.dat"
+    path.write_text("time v(a)\n0 0.1\n1e-12 0.2\n1e-12 0.25\n2e-12 0.3\n")
+    waves = lane.read_wrdata(path)
+    assert list(waves["time"]) == [0, 1e-12, 2e-12]
+    assert list(waves["v(a)"]) == [0.1, 0.25, 0.3]
 
 
 # ------------------------------------------------------------------------------------------

@@ -208,3 +208,41 @@ def test_drift_sign_and_size():
     signal = 0.4 + 1e6 * time
     assert measure.drift(time, signal, (0, 2e-9), (8e-9, 10e-9)) == pytest.approx(8e-3, rel=1e-6)
     assert measure.drift(time, signal, (8e-9, 10e-9), (0, 2e-9)) == pytest.approx(-8e-3, rel=1e-6)
+
+
+# ------------------------------------------------------------------------------------------
+# linear range and error decisions
+# ------------------------------------------------------------------------------------------
+def test_sampled_peak_reads_the_largest_magnitude_at_the_instants():
+    time = np.linspace(0, 1e-9, 1001)
+    signal = 0.3 * np.sin(2 * np.pi * 2e9 * time)
+    # the negative peak at 375 ps is larger in magnitude than any other sample
+    assert measure.sampled_peak(time, signal, [125e-12, 375e-12]) == pytest.approx(0.3, rel=1e-3)
+    assert measure.sampled_peak(time, signal, [375e-12, 125e-12]) == pytest.approx(0.3, rel=1e-3)
+    assert measure.sampled_peak(time, signal, [100e-12]) == pytest.approx(0.3 * np.sin(0.4 * np.pi), rel=1e-3)
+
+
+def test_sampled_peak_rejects_instants_outside_the_run():
+    time = np.linspace(0, 1e-9, 11)
+    with pytest.raises(MeasureError):
+        measure.sampled_peak(time, np.zeros(11), [2e-9])
+    with pytest.raises(MeasureError):
+        measure.sampled_peak(time, np.zeros(11), [])
+    with pytest.raises(MeasureError):
+        measure.sampled_peak(time, np.zeros(10), [0.5e-9])
+
+
+def test_error_disagreements_count_wrong_and_missing():
+    captured = [1, 0, 1, 0, 1]
+    differences = [2 * PS, -1 * PS, -0.5 * PS, 3 * PS, np.nan]
+    assert measure.error_disagreements(captured, differences) == 3
+    assert measure.error_disagreements([1, 0], [1 * PS, -1 * PS]) == 0
+    # a swapped sign convention turns every agreement into a disagreement
+    assert measure.error_disagreements([1, 0], [-1 * PS, 1 * PS]) == 2
+
+
+def test_error_disagreements_reject_garbled_input():
+    with pytest.raises(MeasureError):
+        measure.error_disagreements([1, 0, 1], [1 * PS, 2 * PS])
+    with pytest.raises(MeasureError):
+        measure.error_disagreements([1, 2], [1 * PS, 2 * PS])
