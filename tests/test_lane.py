@@ -69,11 +69,21 @@ def test_codes_read_and_checked():
         lane.read_codes(CASES / "no_such_codes.toml")
 
 
-def test_garbled_waveform_file_fails():
+@pytest.mark.parametrize("name", ["wrdata_garbled.dat", "wrdata_not_numeric.dat",
+                                  "wrdata_header_only.dat", "no_such_file.dat"])
+def test_garbled_waveform_file_fails(name):
+    if name != "no_such_file.dat":
+        assert (CASES / name).is_file(), "the case must be tracked in tests/cases"
     with pytest.raises(measure.MeasureError):
-        lane.read_wrdata(CASES / "wrdata_garbled.dat")
-    with pytest.raises(measure.MeasureError):
-        lane.read_wrdata(CASES / "no_such_file.dat")
+        lane.read_wrdata(CASES / name)
+
+
+def test_waveform_file_reads_its_columns(tmp_path):
+    path = tmp_path / "lane.dat"
+    path.write_text("time v(a)\n0 0.1\n1e-12 0.2\n1e-12 0.25\n2e-12 0.3\n")
+    waves = lane.read_wrdata(path)
+    assert list(waves["time"]) == [0, 1e-12, 2e-12]
+    assert list(waves["v(a)"]) == [0.1, 0.25, 0.3]
 
 
 # ------------------------------------------------------------------------------------------
@@ -228,3 +238,31 @@ def test_lane_instance_matches_the_receiver_ports(settings):
     assert ports[ports.index("ctle3") + 1:ports.index("ctle3") + 4] == ["gain0", "gain1", "gain2"]
     term = subckt_ports(lane.ROOT / "spice" / "lrx_term.sp", "lrx_term")
     assert term == ["pad_p", "pad_n", "in_p", "in_n", "cal_en", "gain0", "gain1", "gain2", "vdd", "vss"]
+
+
+# ------------------------------------------------------------------------------------------
+# committed codes against the files they were searched from
+# ------------------------------------------------------------------------------------------
+def test_lane_codes_match_their_inputs():
+    import tomllib
+    from lifelinerx import search
+
+    with open(lane.CODES, "rb") as handle:
+        table = tomllib.load(handle)
+    assert table.get("inputs_sha256") == search.input_digest(), \
+        "benches/lane_codes.toml is stale: run make codes"
+
+
+def test_input_digest_follows_a_cell(tmp_path, monkeypatch):
+    from lifelinerx import search
+
+    for folder in ("spice/channels", "lifelinerx"):
+        (tmp_path / folder).mkdir(parents=True)
+    (tmp_path / "spice" / "lrx_a.sp").write_text("* a\n")
+    (tmp_path / "spice" / "channels" / "c.sp").write_text("* c\n")
+    for name in ("lane.py", "search.py", "frontend.py", "pattern.py", "measure.py", "isi.py"):
+        (tmp_path / "lifelinerx" / name).write_text(f"# {name}\n")
+    monkeypatch.setattr(search, "ROOT", tmp_path)
+    before = search.input_digest()
+    (tmp_path / "spice" / "lrx_a.sp").write_text("* a, one device more\n")
+    assert search.input_digest() != before
