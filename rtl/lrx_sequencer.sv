@@ -1,0 +1,354 @@
+// ------------------------------------------------------------------------------------------
+// lrx_sequencer.sv   training sequencer with time-outs and status
+// ------------------------------------------------------------------------------------------
+`timescale 1ps/1ps
+
+module lrx_sequencer (
+    input  logic            clk,
+    input  logic            rst_n,
+
+    // control
+    input  logic            run,
+    input  logic [3:0]      ctle_start,
+    input  logic [2:0]      gain_start,
+    input  logic [7:0]      limit_code,
+    input  logic [3:0]      settle_words,
+    input  logic [15:0]     window_words,
+    input  logic [7:0][15:0] timeout,
+
+    // received words
+    input  logic [31:0]     data_word,
+    input  logic [31:0]     error_word,
+
+    // offset search
+    output logic            search_start,
+    output logic            search_descending,
+    output logic [31:0]     search_bits,
+    input  logic            search_done,
+    input  logic [7:0]      search_a,
+    input  logic [7:0]      search_b,
+    input  logic            search_limit_a,
+    input  logic            search_limit_b,
+
+    // trim table
+    output logic            table_write,
+    output logic [6:0]      table_index,
+    input  logic [7:0]      table_a,
+    input  logic [7:0]      table_b,
+
+    // adaptation
+    output logic            lms_load,
+    output logic            lms_restart,
+    output logic            lms_enable,
+    output logic            lms_ctle_enable,
+    output logic [7:0]      lms_dlev_init,
+    output logic [7:0]      lms_dlev_max,
+    input  logic [7:0]      lms_dlev,
+    input  logic [5:0]      lms_tap1,
+    input  logic [5:0]      lms_tap2,
+    input  logic [3:0]      lms_ctle,
+    input  logic            lms_settled,
+
+    // lock check
+    output logic            check_enable,
+    input  logic            check_locked,
+    input  logic            check_never_locked,
+
+    // codes
+    output logic [3:0]      ctle_code,
+    output logic [2:0]      gain_code,
+    output logic [5:0]      tap1_w,
+    output logic [5:0]      tap2_w,
+    output logic [7:0]      trim_a,
+    output logic [7:0]      trim_b,
+    output logic [7:0]      err_a,
+    output logic [7:0]      err_b,
+    output logic            cal_en,
+    output logic            err_en,
+
+    // status
+    output logic [3:0]      state,
+    output logic [15:0]     status,
+    output logic [6:0]      fail_setting,
+    output logic [7:0]      zero_a,
+    output logic [7:0]      zero_b
+);
+
+    // ---- states ----
+    localparam logic [3:0] IDLE      = 4'd0;
+    localparam logic [3:0] CAL_DATA  = 4'd1;
+    localparam logic [3:0] CAL_ERROR = 4'd2;
+    localparam logic [3:0] GAIN      = 4'd3;
+    localparam logic [3:0] ADAPT     = 4'd4;
+    localparam logic [3:0] PEAK      = 4'd5;
+    localparam logic [3:0] FREEZE    = 4'd6;
+    localparam logic [3:0] ADAPT2    = 4'd7;
+    localparam logic [3:0] LOCK      = 4'd8;
+    localparam logic [3:0] DONE      = 4'd9;
+    localparam logic [3:0] FAIL      = 4'd10;
+
+    // ---- status bits ----
+    localparam int TIMED_OUT       = 0;
+    localparam int DATA_LIMIT_A    = 1;
+    localparam int DATA_LIMIT_B    = 2;
+    localparam int ERROR_LIMIT_A   = 3;
+    localparam int ERROR_LIMIT_B   = 4;
+    localparam int NEVER_LOCKED    = 5;
+    localparam int GAIN_FLOOR      = 6;
+    localparam int TRAINED         = 7;
+
+    logic [3:0]  next_state;
+    logic [15:0] words;
+    logic [15:0] state_timeout;
+    logic        timed_out;
+    logic [6:0]  setting;
+    logic [2:0]  gain;
+    logic        table_valid;
+    logic        table_ready;
+    logic        launch;
+    logic        load_pending;
+    logic        restart_pending;
+
+    // window of the peak search
+    logic        measuring;
+    logic [15:0] count;
+    logic        exceed;
+    logic        exceed_now;
+    logic        window_end;
+    logic        step_gain;
+
+    // ---- derived values ----
+    logic [8:0]  limit_a_sum;
+    logic [8:0]  limit_b_sum;
+    logic [8:0]  level_a_sum;
+    logic [8:0]  level_b_sum;
+    logic [7:0]  limit_err_a;
+    logic [7:0]  limit_err_b;
+    logic [7:0]  level_err_a;
+    logic [7:0]  level_err_b;
+    logic [7:0]  table_trim_a;
+    logic [7:0]  table_trim_b;
+
+    assign limit_a_sum  = {1'b0, zero_a} + {1'b0, limit_code};
+    assign limit_b_sum  = {1'b0, zero_b} + {1'b0, limit_code};
+    assign level_a_sum  = {1'b0, zero_a} + {1'b0, lms_dlev};
+    assign level_b_sum  = {1'b0, zero_b} + {1'b0, lms_dlev};
+    assign limit_err_a  = limit_a_sum[8] ? 8'd255 : limit_a_sum[7:0];
+    assign limit_err_b  = limit_b_sum[8] ? 8'd255 : limit_b_sum[7:0];
+    assign level_err_a  = level_a_sum[8] ? 8'd255 : level_a_sum[7:0];
+    assign level_err_b  = level_b_sum[8] ? 8'd255 : level_b_sum[7:0];
+    assign lms_dlev_max = 8'd255 - ((zero_a > zero_b) ? zero_a : zero_b);
+    assign lms_dlev_init = limit_code;
+
+    // the read port lags its index by a word, so the table is used one word after it is full
+    assign table_trim_a = table_ready ? table_a : 8'd128;
+    assign table_trim_b = table_ready ? table_b : 8'd128;
+
+    assign exceed_now = exceed || (|(data_word & error_word));
+    assign window_end = measuring && (count + 16'd1 >= window_words);
+    assign step_gain  = window_end && exceed_now && (gain != 3'd0);
+
+    assign state_timeout = (state >= CAL_DATA && state <= LOCK) ? timeout[state - 4'd1] : 16'hffff;
+    assign timed_out     = (state >= CAL_DATA && state <= LOCK) && (words >= state_timeout);
+
+    // ---- next state ----
+    always_comb begin
+        next_state = state;
+        case (state)
+            IDLE:      if (run) next_state = CAL_DATA;
+            CAL_DATA:  if (search_done && setting == 7'd127) next_state = CAL_ERROR;
+            CAL_ERROR: if (search_done) next_state = GAIN;
+            GAIN:      if (window_end && !step_gain) next_state = ADAPT;
+            ADAPT:     if (lms_settled && words >= 16'd8) next_state = PEAK;
+            PEAK:      if (window_end) next_state = step_gain ? ADAPT : FREEZE;
+            FREEZE:    next_state = ADAPT2;
+            ADAPT2:    if (lms_settled && words >= 16'd8) next_state = LOCK;
+            LOCK: begin
+                if (check_locked)            next_state = DONE;
+                else if (check_never_locked) next_state = FAIL;
+            end
+            default:   next_state = state;
+        endcase
+        if (timed_out)
+            next_state = FAIL;
+        if (!run)
+            next_state = IDLE;
+    end
+
+    // ---- state and counters ----
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            state           <= IDLE;
+            words           <= '0;
+            setting         <= '0;
+            gain            <= 3'd7;
+            table_valid     <= 1'b0;
+            table_ready     <= 1'b0;
+            launch          <= 1'b0;
+            load_pending    <= 1'b0;
+            restart_pending <= 1'b0;
+            measuring       <= 1'b0;
+            count           <= '0;
+            exceed          <= 1'b0;
+            zero_a          <= 8'd128;
+            zero_b          <= 8'd128;
+            status          <= '0;
+            fail_setting    <= '0;
+        end else begin
+            state           <= next_state;
+            table_ready     <= table_valid;
+            words           <= (next_state != state) ? 16'd0 : ((words == 16'hffff) ? words : words + 16'd1);
+            launch          <= 1'b0;
+            load_pending    <= 1'b0;
+            restart_pending <= 1'b0;
+
+            // entry actions
+            if (next_state != state) begin
+                measuring <= 1'b0;
+                count     <= '0;
+                exceed    <= 1'b0;
+                case (next_state)
+                    IDLE: ;
+                    CAL_DATA: begin
+                        setting     <= '0;
+                        table_valid <= 1'b0;
+                        status      <= '0;
+                        launch      <= 1'b1;
+                    end
+                    CAL_ERROR: begin
+                        table_valid <= 1'b1;
+                        launch      <= 1'b1;
+                    end
+                    GAIN:    gain <= gain_start;
+                    ADAPT: begin
+                        if (state == GAIN) load_pending <= 1'b1;
+                        else               restart_pending <= 1'b1;
+                    end
+                    ADAPT2:  restart_pending <= 1'b1;
+                    DONE:    status[TRAINED] <= 1'b1;
+                    default: ;
+                endcase
+                if (timed_out && run) begin
+                    status[TIMED_OUT] <= 1'b1;
+                    status[11:8]      <= state;
+                end
+                if (state == LOCK && next_state == FAIL && check_never_locked)
+                    status[NEVER_LOCKED] <= 1'b1;
+            end
+
+            // data trims of every setting
+            if (state == CAL_DATA && search_done) begin
+                if ((search_limit_a || search_limit_b) && !status[DATA_LIMIT_A] && !status[DATA_LIMIT_B])
+                    fail_setting <= setting;
+                if (search_limit_a) status[DATA_LIMIT_A] <= 1'b1;
+                if (search_limit_b) status[DATA_LIMIT_B] <= 1'b1;
+                if (setting != 7'd127) begin
+                    setting <= setting + 7'd1;
+                    launch  <= 1'b1;
+                end
+            end
+
+            // zeros of the error PDs
+            if (state == CAL_ERROR && search_done) begin
+                zero_a <= search_a;
+                zero_b <= search_b;
+                if (search_limit_a) status[ERROR_LIMIT_A] <= 1'b1;
+                if (search_limit_b) status[ERROR_LIMIT_B] <= 1'b1;
+            end
+
+            // largest sample against the linear limit
+            if ((state == GAIN || state == PEAK) && next_state == state) begin
+                if (!measuring) begin
+                    if (count >= {12'd0, settle_words}) begin
+                        measuring <= 1'b1;
+                        count     <= '0;
+                        exceed    <= 1'b0;
+                    end else begin
+                        count <= count + 16'd1;
+                    end
+                end else if (step_gain && state == GAIN) begin
+                    gain      <= gain - 3'd1;
+                    measuring <= 1'b0;
+                    count     <= '0;
+                end else begin
+                    count  <= count + 16'd1;
+                    exceed <= exceed_now;
+                end
+            end
+            if ((state == GAIN || state == PEAK) && window_end) begin
+                if (exceed_now && gain == 3'd0)
+                    status[GAIN_FLOOR] <= 1'b1;
+                if (step_gain && state == PEAK)
+                    gain <= gain - 3'd1;
+            end
+        end
+    end
+
+    // ---- search and adaptation controls ----
+    assign search_start      = launch;
+    assign search_descending = (state == CAL_ERROR);
+    assign search_bits       = (state == CAL_ERROR) ? error_word : data_word;
+    assign table_write       = (state == CAL_DATA) && search_done;
+    assign table_index       = (state == CAL_DATA) ? setting : {ctle_code, gain_code};
+    assign lms_load          = load_pending;
+    assign lms_restart       = restart_pending;
+    assign lms_enable        = (state == ADAPT || state == ADAPT2) && !load_pending && !restart_pending;
+    assign lms_ctle_enable   = (state == ADAPT);
+    assign check_enable      = (state == LOCK || state == DONE);
+
+    // ---- codes of each state ----
+    always_comb begin
+        ctle_code = ctle_start;
+        gain_code = gain_start;
+        tap1_w    = 6'd32;
+        tap2_w    = 6'd32;
+        trim_a    = table_trim_a;
+        trim_b    = table_trim_b;
+        err_a     = 8'd128;
+        err_b     = 8'd128;
+        cal_en    = 1'b0;
+        err_en    = 1'b0;
+        case (state)
+            IDLE: begin
+                trim_a = 8'd128;
+                trim_b = 8'd128;
+            end
+            CAL_DATA: begin
+                ctle_code = setting[6:3];
+                gain_code = setting[2:0];
+                trim_a    = search_a;
+                trim_b    = search_b;
+                cal_en    = 1'b1;
+            end
+            CAL_ERROR: begin
+                err_a  = search_a;
+                err_b  = search_b;
+                cal_en = 1'b1;
+                err_en = 1'b1;
+            end
+            GAIN: begin
+                gain_code = gain;
+                err_a     = limit_err_a;
+                err_b     = limit_err_b;
+                err_en    = 1'b1;
+            end
+            PEAK: begin
+                ctle_code = lms_ctle;
+                gain_code = gain;
+                err_a     = limit_err_a;
+                err_b     = limit_err_b;
+                err_en    = 1'b1;
+            end
+            default: begin
+                ctle_code = lms_ctle;
+                gain_code = gain;
+                tap1_w    = lms_tap1;
+                tap2_w    = lms_tap2;
+                err_a     = level_err_a;
+                err_b     = level_err_b;
+                err_en    = (state == ADAPT || state == FREEZE || state == ADAPT2);
+            end
+        endcase
+    end
+
+endmodule

@@ -1,0 +1,357 @@
+# ------------------------------------------------------------------------------------------
+# test_lrx_logic.py   cocotb cases of the training logic
+# ------------------------------------------------------------------------------------------
+import os
+import sys
+from pathlib import Path
+
+import cocotb
+import numpy as np
+from cocotb.clock import Clock
+from cocotb.triggers import FallingEdge, RisingEdge, Timer
+
+HERE = Path(__file__).resolve().parent
+sys.path[:0] = [str(HERE), str(HERE.parent)]
+
+import checks  # noqa: E402
+import link  # noqa: E402
+from lifelinerx import pattern  # noqa: E402
+
+TAP_TOLERANCE = 3
+DLEV_TOLERANCE = 8
+CHECK_WORDS = 2048
+
+
+# ------------------------------------------------------------------------------------------
+# setup from the environment
+# ------------------------------------------------------------------------------------------
+def settings():
+    return {"sampler": os.environ.get("LRX_SAMPLER", "standin"),
+            "model": os.environ.get("LRX_MODEL", ""),
+            "channel": os.environ.get("LRX_CHANNEL", "long"),
+            "seed": int(os.environ.get("LRX_SEED", "1")),
+            "order": int(os.environ.get("LRX_ORDER", "7")),
+            "results": os.environ.get("LRX_RESULTS", "")}
+
+
+def load_model(config):
+    if config["sampler"] == "standin":
+        import standin
+        return standin.StandinModel.load(config["model"])
+    if config["sampler"] == "model":
+        from lifelinerx.model import Model
+        return Model.load(config["model"])
+    raise checks.CheckError(f"unknown sampler kind {config['sampler']!r}")
+
+
+class StuckHalf:
+    """Half A decides 1 on every idle bit, as if its offset lay beyond the trim range."""
+
+    def __init__(self, sampler):
+        self.sampler = sampler
+
+    def idle(self, codes, count):
+        d, e = self.sampler.idle(codes, count)
+        d = np.array(d, dtype=np.int8)
+        d[0::2] = 1
+        return d, e
+
+    def data(self, codes, bits):
+        return self.sampler.data(codes, bits)
+
+
+class Stream:
+    """Drives fixed data and error streams, eight bits a clk_1g5 cycle."""
+
+    def __init__(self, dut, data, error):
+        self.dut, self.data, self.error = dut, data, error
+        self.position = 0
+
+    async def run(self):
+        while self.position + 8 <= len(self.data):
+            await FallingEdge(self.dut.clk_1g5)
+            self.dut.dq.value = link.pack(self.data[self.position:self.position + 8])
+            self.dut.eq.value = link.pack(self.error[self.position:self.position + 8])
+            self.position += 8
+
+
+def total_timeout():
+    # default time-outs of lrx_regs, every state once, and the PEAK loop back to ADAPT
+    return 24576 + 512 + 1024 + 8 * (16384 + 256) + 16 + 8192 + 2048
+
+
+# ------------------------------------------------------------------------------------------
+# training on the sampler
+# ------------------------------------------------------------------------------------------
+async def train(dut, record, sampler_wrapper=None, order=None):
+    config = settings()
+    model = load_model(config)
+    sampler = model.sampler(channel=config["channel"], seed=config["seed"])
+    driven = sampler_wrapper(sampler) if sampler_wrapper else sampler
+    feed = link.Link(dut, driven, order=order or config["order"])
+    await link.start(dut)
+    await link.write(dut, "control", 0)
+    limit = checks.limit_code(model)
+    await link.write(dut, "limit", limit)
+    await link.write(dut, "control", 1)
+    cocotb.start_soon(feed.run())
+    record.values["limit_code"] = limit
+    return model, sampler, feed
+
+
+@cocotb.test()
+async def training(dut):
+    """From reset to PRBS7 lock on the sampler, with every trained code checked."""
+    config = settings()
+    record = checks.Record(config["results"], f"training_{config['channel']}")
+    try:
+        model, sampler, feed = await train(dut, record)
+        state, waited = await link.run_until(dut, ("DONE", "FAIL"), total_timeout())
+        record.check("trained", state == "DONE", state, "DONE")
+        await link.words(dut, CHECK_WORDS)
+        values = await link.snapshot(dut)
+        record.values.update(values)
+        record.values["words"] = waited + CHECK_WORDS
+        record.values["clk_1g5_cycles"] = feed.cycles
+        record.check("status_clean", values["status"] == 1 << link.STATUS_BITS["trained"],
+                     values["status_names"], ["trained"])
+        record.check("prbs7_locked", values["prbs7_flags"] == 1, values["prbs7_flags"], 1)
+        record.check("prbs7_errors", values["prbs7_errors"] == 0 and values["prbs7_words"] > 0,
+                     [values["prbs7_errors"], values["prbs7_words"]], "0 errors, words counted")
+
+        codes = {name: values[name] for name in link.CODE_PORTS}
+        tap1, tap2 = checks.expected_taps(model, sampler, codes)
+        record.values["expected_taps"] = [tap1, tap2]
+        record.check("tap1", abs(values["tap1"] - tap1) <= TAP_TOLERANCE, values["tap1"], round(tap1, 2))
+        record.check("tap2", abs(values["tap2"] - tap2) <= TAP_TOLERANCE, values["tap2"], round(tap2, 2))
+
+        # largest sample, taps at zero, against the linear limit (F2)
+        largest = sampler.largest_sample_ps(codes)
+        record.values["largest_sample_ps"] = largest
+        record.check("largest_sample", largest <= float(model.linear_limit_ps),
+                     round(largest, 3), float(model.linear_limit_ps))
+
+        # data level inside the error offset's range (R4)
+        dlev = checks.expected_dlev(model, sampler, codes)
+        record.values["expected_dlev"] = dlev
+        record.check("dlev", abs(values["dlev"] - dlev) <= DLEV_TOLERANCE, values["dlev"], round(dlev, 2))
+        record.check("err_in_range", 0 < values["err_a"] < 255 and 0 < values["err_b"] < 255,
+                     [values["err_a"], values["err_b"]], "inside 1 to 254")
+    except Exception as error:
+        record.check("ran", False, repr(error))
+        raise
+    finally:
+        record.write()
+
+
+@cocotb.test()
+async def calibration_limit(dut):
+    """A half whose offset lies beyond the trim range raises its calibration status bit."""
+    config = settings()
+    record = checks.Record(config["results"], "calibration_limit")
+    try:
+        await train(dut, record, sampler_wrapper=StuckHalf)
+        await link.words(dut, 8 * 24 + 16)
+        values = await link.snapshot(dut)
+        record.values.update(values)
+        record.check("data_limit_a", "data_limit_a" in values["status_names"], values["status_names"],
+                     "data_limit_a")
+        record.check("data_limit_b_clear", "data_limit_b" not in values["status_names"],
+                     values["status_names"], "no data_limit_b")
+        record.check("fail_setting", values["fail_setting"] == 0, values["fail_setting"], 0)
+    except Exception as error:
+        record.check("ran", False, repr(error))
+        raise
+    finally:
+        record.write()
+
+
+@cocotb.test()
+async def never_locked(dut):
+    """PRBS15 sent where the lock check expects PRBS7: the never-locked bit rises."""
+    config = settings()
+    record = checks.Record(config["results"], "never_locked")
+    try:
+        await train(dut, record, order=15)
+        state, _ = await link.run_until(dut, ("DONE", "FAIL"), total_timeout())
+        values = await link.snapshot(dut)
+        record.values.update(values)
+        record.check("failed", state == "FAIL", state, "FAIL")
+        record.check("never_locked", values["status_names"] == ["never_locked"],
+                     values["status_names"], ["never_locked"])
+    except Exception as error:
+        record.check("ran", False, repr(error))
+        raise
+    finally:
+        record.write()
+
+
+@cocotb.test()
+async def timeout(dut):
+    """A calibration time-out shorter than the search raises the time-out bit and its state."""
+    config = settings()
+    record = checks.Record(config["results"], "timeout")
+    try:
+        model = load_model(config)
+        sampler = model.sampler(channel=config["channel"], seed=config["seed"])
+        await link.start(dut)
+        await link.write(dut, "control", 0)
+        await link.write(dut, "timeout_cal_data", 300)
+        await link.write(dut, "control", 1)
+        cocotb.start_soon(link.Link(dut, sampler).run())
+        state, _ = await link.run_until(dut, ("FAIL", "CAL_ERROR"), 600, poll=16)
+        values = await link.snapshot(dut)
+        record.values.update(values)
+        record.check("failed", state == "FAIL", state, "FAIL")
+        record.check("timed_out", values["status_names"] == ["timed_out"], values["status_names"],
+                     ["timed_out"])
+        record.check("timed_out_state", values["status"] >> 8 & 0xf == 1, values["status"] >> 8 & 0xf, 1)
+    except Exception as error:
+        record.check("ran", False, repr(error))
+        raise
+    finally:
+        record.write()
+
+
+# ------------------------------------------------------------------------------------------
+# gearbox and checkers on fixed streams
+# ------------------------------------------------------------------------------------------
+async def collect(dut, count):
+    data, error = [], []
+    for _ in range(count):
+        await RisingEdge(dut.clk_word)
+        data.append(int(dut.gearbox.data_word.value))
+        error.append(int(dut.gearbox.error_word.value))
+    return data, error
+
+
+def unpack(words):
+    return np.array([(word >> k) & 1 for word in words for k in range(32)], dtype=np.int8)
+
+
+@cocotb.test()
+async def gearbox_order(dut):
+    """Words hold the stream in time order, first bit at bit 0, data and error apart."""
+    config = settings()
+    record = checks.Record(config["results"], "gearbox_order")
+    try:
+        sent_data = pattern.prbs(15, 32 * 64)
+        sent_error = pattern.prbs(7, 32 * 64)
+        await link.start(dut)
+        await link.write(dut, "control", 0)
+        await RisingEdge(dut.clk_word)
+        cocotb.start_soon(Stream(dut, sent_data, sent_error).run())
+        data, error = await collect(dut, 40)
+        serial_data, serial_error = unpack(data[4:]), unpack(error[4:])
+        text = "".join(map(str, sent_data))
+        where = text.find("".join(map(str, serial_data)))
+        record.values["offset"] = where
+        record.check("data_in_order", where >= 0, where, "found")
+        record.check("error_in_order", where >= 0 and np.array_equal(
+            serial_error, sent_error[where:where + len(serial_error)]), where, "same offset")
+    except Exception as error:
+        record.check("ran", False, repr(error))
+        raise
+    finally:
+        record.write()
+
+
+@cocotb.test()
+async def checkers(dut):
+    """Both checkers lock on their own pattern, count bit errors, and never lock on the other."""
+    config = settings()
+    record = checks.Record(config["results"], "checkers")
+    try:
+        sent = pattern.prbs(15, 32 * 1200).copy()
+        # one flipped bit gives three mismatches in a self-synchronising checker
+        sent[32 * 500 + 5] ^= 1
+        await link.start(dut)
+        await link.write(dut, "control", 0)
+        await link.write(dut, "lock_timeout", 100)
+        cocotb.start_soon(Stream(dut, sent, np.zeros_like(sent)).run())
+        await link.write(dut, "control", 0b1010)
+        await link.words(dut, 150)
+        values = await link.snapshot(dut)
+        record.check("prbs15_locked", values["prbs15_flags"] == 1, values["prbs15_flags"], 1)
+        record.check("prbs15_clean", values["prbs15_errors"] == 0, values["prbs15_errors"], 0)
+        record.check("prbs7_never_locked", values["prbs7_flags"] == 2, values["prbs7_flags"], 2)
+        await link.words(dut, 500)
+        values = await link.snapshot(dut)
+        record.values.update(values)
+        record.check("prbs15_one_error", values["prbs15_errors"] == 3, values["prbs15_errors"], 3)
+    except Exception as error:
+        record.check("ran", False, repr(error))
+        raise
+    finally:
+        record.write()
+
+
+@cocotb.test()
+async def prbs7_checker(dut):
+    """The PRBS7 checker locks on PRBS7 and counts a flipped bit."""
+    config = settings()
+    record = checks.Record(config["results"], "prbs7_checker")
+    try:
+        sent = pattern.prbs(7, 32 * 1000).copy()
+        sent[32 * 400 + 17] ^= 1
+        await link.start(dut)
+        await link.write(dut, "control", 0)
+        cocotb.start_soon(Stream(dut, sent, np.zeros_like(sent)).run())
+        await link.write(dut, "control", 0b1000)
+        await link.words(dut, 150)
+        values = await link.snapshot(dut)
+        record.check("prbs7_locked", values["prbs7_flags"] == 1, values["prbs7_flags"], 1)
+        record.check("prbs7_clean", values["prbs7_errors"] == 0, values["prbs7_errors"], 0)
+        await link.words(dut, 500)
+        values = await link.snapshot(dut)
+        record.values.update(values)
+        record.check("prbs7_one_error", values["prbs7_errors"] == 3, values["prbs7_errors"], 3)
+    except Exception as error:
+        record.check("ran", False, repr(error))
+        raise
+    finally:
+        record.write()
+
+
+# ------------------------------------------------------------------------------------------
+# reset
+# ------------------------------------------------------------------------------------------
+def unknown_bits(dut):
+    count = 0
+    for name in link.OUTPUTS:
+        value = str(getattr(dut, name).value)
+        count += sum(1 for char in value if char not in "01")
+    return count
+
+
+@cocotb.test()
+async def reset(dut):
+    """Every output is known in reset, with and without clocks, and just after it."""
+    config = settings()
+    record = checks.Record(config["results"], "reset")
+    try:
+        dut.rst_n.value = 0
+        dut.dq.value = 0
+        dut.eq.value = 0
+        dut.reg_addr.value = 0
+        dut.reg_wdata.value = 0
+        dut.reg_we.value = 0
+        await Timer(1, unit="ns")
+        held = unknown_bits(dut)
+        cocotb.start_soon(Clock(dut.clk_1g5, link.PERIOD_PS, unit="ps").start())
+        for _ in range(8):
+            await RisingEdge(dut.clk_1g5)
+        clocked = unknown_bits(dut)
+        dut.rst_n.value = 1
+        for _ in range(16):
+            await RisingEdge(dut.clk_1g5)
+        released = unknown_bits(dut)
+        record.values["unknown_outputs"] = {"held": held, "clocked": clocked, "released": released}
+        record.values["reset_unknown_outputs"] = max(held, clocked, released)
+        record.check("reset_known", max(held, clocked, released) == 0,
+                     record.values["reset_unknown_outputs"], 0)
+    except Exception as error:
+        record.check("ran", False, repr(error))
+        raise
+    finally:
+        record.write()

@@ -1,0 +1,77 @@
+# ------------------------------------------------------------------------------------------
+# test_logic_rtl.py   RTL cases in Icarus on the stand-in sampler
+# ------------------------------------------------------------------------------------------
+import shutil
+import sys
+from pathlib import Path
+
+import pytest
+
+from lifelinerx import logic_bench
+
+ROOT = Path(__file__).resolve().parent.parent
+STANDIN = ROOT / "tests" / "cases" / "standin_tt.toml"
+sys.path.insert(0, str(ROOT / "tb"))
+import checks  # noqa: E402
+
+pytestmark = pytest.mark.skipif(shutil.which("iverilog") is None, reason="Icarus is not installed")
+
+
+@pytest.fixture(scope="module")
+def simulator(tmp_path_factory):
+    build_dir = tmp_path_factory.mktemp("logic_rtl")
+    return logic_bench.build(build_dir), build_dir
+
+
+def run(simulator, case, testcase, channel="long"):
+    runner, build_dir = simulator
+    record = logic_bench.run_case(runner, build_dir, case, testcase, channel, "standin", STANDIN)
+    table = checks.read_record(record)
+    failed = [entry for entry in table["checks"] if not entry["passed"]]
+    return table, failed
+
+
+def test_gearbox_keeps_time_order(simulator):
+    _, failed = run(simulator, "gearbox_order", "gearbox_order")
+    assert not failed
+
+
+def test_prbs15_checker_locks_counts_and_prbs7_never_locks(simulator):
+    _, failed = run(simulator, "checkers", "checkers")
+    assert not failed
+
+
+def test_prbs7_checker_locks_and_counts(simulator):
+    _, failed = run(simulator, "prbs7_checker", "prbs7_checker")
+    assert not failed
+
+
+def test_timeout_raises_its_status_bit(simulator):
+    table, failed = run(simulator, "timeout", "timeout")
+    assert not failed
+    assert table["values"]["status_names"] == ["timed_out"]
+
+
+def test_calibration_at_a_code_limit_raises_its_status_bit(simulator):
+    table, failed = run(simulator, "calibration_limit", "calibration_limit")
+    assert not failed
+    assert "data_limit_a" in table["values"]["status_names"]
+
+
+def test_checker_that_never_locks_raises_its_status_bit(simulator):
+    table, failed = run(simulator, "never_locked", "never_locked")
+    assert not failed
+    assert table["values"]["status_names"] == ["never_locked"]
+
+
+def test_reset_leaves_no_unknown_output(simulator):
+    table, failed = run(simulator, "reset", "reset")
+    assert not failed
+    assert table["values"]["reset_unknown_outputs"] == 0
+
+
+@pytest.mark.parametrize("channel", ["long", "short"])
+def test_training_on_the_standin(simulator, channel):
+    table, failed = run(simulator, f"training_{channel}", "training", channel)
+    assert not failed, failed
+    assert table["values"]["state_name"] == "DONE"
