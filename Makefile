@@ -5,7 +5,8 @@ PYTHON ?= python3
 CORNER ?= tt
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all setup lane channels codes test pytest signoff plots clean budget adapt eyescan wireload2x datasheet
+.PHONY: all setup lane channels codes test pytest signoff plots clean budget adapt eyescan wireload2x datasheet \
+        logic logic-standin logic-lint
 
 all: test
 
@@ -28,6 +29,20 @@ codes:
 
 plots:
 	$(PYTHON) -m lifelinerx.plots
+
+# ---- training logic ----
+LOGIC_MODEL ?= model/lrx_model_tt.json
+RTL         := $(wildcard rtl/*.sv)
+
+logic:
+	$(PYTHON) -m lifelinerx.logic_bench --model $(LOGIC_MODEL) --workdir build/logic
+
+logic-standin:
+	$(PYTHON) -m lifelinerx.logic_bench --sampler standin --model tests/cases/standin_tt.toml --workdir build/logic_standin
+
+logic-lint:
+	verilator --lint-only -Wall --top-module lrx_logic $(RTL)
+	yosys -q -p 'read_slang $(RTL) --top lrx_logic; synth -top lrx_logic -flatten; check -assert; select -assert-none t:$$_DLATCH* t:$$dlatch* t:$$_SR*'
 
 # ---- tests and sign-off ----
 test: pytest signoff

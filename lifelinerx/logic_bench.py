@@ -33,7 +33,8 @@ def build(build_dir):
     return runner
 
 
-def run_case(runner, build_dir, case, testcase, channel, sampler, model, seed=1, order=7):
+def run_case(runner, build_dir, case, testcase, channel, sampler, model, seed=1, order=7,
+             phase_ps=None, extra_env=None):
     """Runs one cocotb case; returns the path of its record of checks."""
     build_dir = Path(build_dir)
     record = build_dir / "records" / f"{case}.json"
@@ -41,11 +42,25 @@ def run_case(runner, build_dir, case, testcase, channel, sampler, model, seed=1,
         record.unlink()
     env = {"LRX_SAMPLER": sampler, "LRX_MODEL": str(model), "LRX_CHANNEL": channel,
            "LRX_SEED": str(seed), "LRX_ORDER": str(order), "LRX_RESULTS": str(record),
-           "PYTHONPATH": os.pathsep.join([str(ROOT), str(TB), os.environ.get("PYTHONPATH", "")])}
+           "LRX_PHASE_PS": "" if phase_ps is None else repr(float(phase_ps)),
+           "PYTHONPATH": os.pathsep.join([str(ROOT), str(TB), os.environ.get("PYTHONPATH", "")]),
+           **(extra_env or {})}
     runner.test(test_module="test_lrx_logic", hdl_toplevel=TOP, testcase=testcase,
                 build_dir=build_dir, test_dir=TB, extra_env=env,
                 results_xml=str(build_dir / f"{case}.xml"), log_file=build_dir / f"{case}.log")
     return record
+
+
+def replay(data, error, workdir):
+    """Replays recorded decisions (time order, half A first) into the RTL; returns the record."""
+    import numpy as np
+    workdir = Path(workdir).resolve()
+    workdir.mkdir(parents=True, exist_ok=True)
+    stream = workdir / "replay.npz"
+    np.savez(stream, data=np.asarray(data, dtype=np.int8), error=np.asarray(error, dtype=np.int8))
+    runner = build(workdir / "sim")
+    return run_case(runner, workdir / "sim", "replay", "replay", "long", "standin", "",
+                    extra_env={"LRX_REPLAY": str(stream)})
 
 
 def records_module():
@@ -59,6 +74,8 @@ def main(argv=None):
     parser.add_argument("--model", required=True, help="model file of one corner")
     parser.add_argument("--sampler", default="model", choices=["model", "standin"])
     parser.add_argument("--seed", type=int, default=1)
+    parser.add_argument("--phase-ps", type=float, default=None,
+                        help="bench clock phase handed to the sampler (default: the model's own)")
     parser.add_argument("--workdir", default=None)
     parser.add_argument("--case", action="append", default=None,
                         help="run only these cases (default: every case)")
@@ -82,7 +99,8 @@ def main(argv=None):
         if runner is not None:
             try:
                 record = run_case(runner, workdir / "sim", case, testcase, channel, args.sampler,
-                                  Path(args.model).resolve(), seed=args.seed)
+                                  Path(args.model).resolve(), seed=args.seed,
+                                  phase_ps=args.phase_ps)
             except Exception as error:
                 print(f"logic_bench: case {case} stopped: {error}", file=sys.stderr)
         records.append(record)

@@ -86,6 +86,11 @@ def expected_taps(model, sampler, codes):
     return (TAP_MID + levels["h1"] / step, TAP_MID + levels["h2"] / step)
 
 
+def largest_sample(sampler, codes):
+    """Largest sample at the PD with the taps at zero: the sum of every cursor's magnitude."""
+    return sum(abs(float(value)) for value in sampler.cursors(codes).values())
+
+
 def expected_dlev(model, sampler, codes):
     """Data level above the error PDs' zero, in error-offset codes."""
     return sampler.cursors(codes)["h0"] / float(model.eoff_step_ps)

@@ -149,6 +149,15 @@ async def run_until(dut, states, max_words, poll=64):
     return STATES[await read(dut, "state")], waited
 
 
+def unknown_bits(dut):
+    """Output bits of the logic that are neither 0 nor 1."""
+    count = 0
+    for name in OUTPUTS:
+        value = str(getattr(dut, name).value)
+        count += sum(1 for char in value if char not in "01")
+    return count
+
+
 def status_names(status):
     return [name for name, bit in STATUS_BITS.items() if status >> bit & 1]
 

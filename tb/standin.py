@@ -93,10 +93,6 @@ class StandinSampler:
                 "h2": h0 * pulse.h2,
                 "pre": h0 * (pulse.pre - pulse.pre_per_code * ctle)}
 
-    def largest_sample_ps(self, codes):
-        levels = self.cursors(codes)
-        return sum(abs(value) for value in levels.values())
-
     def compress(self, value):
         limit = self.model.linear_limit_ps
         magnitude = abs(value)

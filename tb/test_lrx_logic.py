@@ -31,6 +31,7 @@ def settings():
             "channel": os.environ.get("LRX_CHANNEL", "long"),
             "seed": int(os.environ.get("LRX_SEED", "1")),
             "order": int(os.environ.get("LRX_ORDER", "7")),
+            "phase_ps": os.environ.get("LRX_PHASE_PS", ""),
             "results": os.environ.get("LRX_RESULTS", "")}
 
 
@@ -88,7 +89,9 @@ async def train(dut, record, sampler_wrapper=None, order=None):
     model = load_model(config)
     sampler = model.sampler(channel=config["channel"], seed=config["seed"])
     driven = sampler_wrapper(sampler) if sampler_wrapper else sampler
-    feed = link.Link(dut, driven, order=order or config["order"])
+    phase = float(config["phase_ps"]) if config["phase_ps"] else float(getattr(model, "phase_ps", 0.0))
+    record.values["phase_ps"] = phase
+    feed = link.Link(dut, driven, order=order or config["order"], phase_ps=phase)
     await link.start(dut)
     await link.write(dut, "control", 0)
     limit = checks.limit_code(model)
@@ -126,7 +129,7 @@ async def training(dut):
         record.check("tap2", abs(values["tap2"] - tap2) <= TAP_TOLERANCE, values["tap2"], round(tap2, 2))
 
         # largest sample, taps at zero, against the linear limit (F2)
-        largest = sampler.largest_sample_ps(codes)
+        largest = checks.largest_sample(sampler, codes)
         record.values["largest_sample_ps"] = largest
         record.check("largest_sample", largest <= float(model.linear_limit_ps),
                      round(largest, 3), float(model.linear_limit_ps))
@@ -313,17 +316,51 @@ async def prbs7_checker(dut):
         record.write()
 
 
+def continuation(bits, order, count):
+    """The next bits of a PRBS (x^order + x^(order-1) + 1) that ends with bits."""
+    stream = list(int(bit) for bit in bits[-order:])
+    for _ in range(count):
+        stream.append(stream[-order] ^ stream[-order + 1])
+    return np.array(stream[order:], dtype=np.int8)
+
+
+@cocotb.test()
+async def replay(dut):
+    """Recorded decisions replayed into the gearbox: the PRBS7 checker locks with no error."""
+    config = settings()
+    record = checks.Record(config["results"], "replay")
+    try:
+        stream = np.load(os.environ["LRX_REPLAY"])
+        data, error = np.asarray(stream["data"], dtype=np.int8), np.asarray(stream["error"], dtype=np.int8)
+        if data.ndim != 1 or data.shape != error.shape or data.size < 8 * 32:
+            raise checks.CheckError(f"replay streams of {data.shape} and {error.shape} bits unusable")
+        usable = data.size - data.size % 8
+        # The recording is followed by its own PRBS7 continuation, so that the checker's count
+        # can be read after the recording ends without counting a stalled input.
+        padding = continuation(data[:usable], 7, 32 * 64)
+        await link.start(dut)
+        await link.write(dut, "control", 0)
+        feed = Stream(dut, np.concatenate([data[:usable], padding]),
+                      np.concatenate([error[:usable], np.zeros_like(padding)]))
+        cocotb.start_soon(feed.run())
+        await link.write(dut, "control", 0b1000)
+        await link.words(dut, usable // 32 + 4)
+        values = await link.snapshot(dut)
+        record.values.update(values)
+        record.values["bits"] = usable
+        record.check("replay_locked", values["prbs7_flags"] == 1, values["prbs7_flags"], 1)
+        record.check("replay_errors", values["prbs7_errors"] == 0 and values["prbs7_words"] > 0,
+                     [values["prbs7_errors"], values["prbs7_words"]], "0 errors, words counted")
+    except Exception as error:
+        record.check("ran", False, repr(error))
+        raise
+    finally:
+        record.write()
+
+
 # ------------------------------------------------------------------------------------------
 # reset
 # ------------------------------------------------------------------------------------------
-def unknown_bits(dut):
-    count = 0
-    for name in link.OUTPUTS:
-        value = str(getattr(dut, name).value)
-        count += sum(1 for char in value if char not in "01")
-    return count
-
-
 @cocotb.test()
 async def reset(dut):
     """Every output is known in reset, with and without clocks, and just after it."""
@@ -337,15 +374,15 @@ async def reset(dut):
         dut.reg_wdata.value = 0
         dut.reg_we.value = 0
         await Timer(1, unit="ns")
-        held = unknown_bits(dut)
+        held = link.unknown_bits(dut)
         cocotb.start_soon(Clock(dut.clk_1g5, link.PERIOD_PS, unit="ps").start())
         for _ in range(8):
             await RisingEdge(dut.clk_1g5)
-        clocked = unknown_bits(dut)
+        clocked = link.unknown_bits(dut)
         dut.rst_n.value = 1
         for _ in range(16):
             await RisingEdge(dut.clk_1g5)
-        released = unknown_bits(dut)
+        released = link.unknown_bits(dut)
         record.values["unknown_outputs"] = {"held": held, "clocked": clocked, "released": released}
         record.values["reset_unknown_outputs"] = max(held, clocked, released)
         record.check("reset_known", max(held, clocked, released) == 0,

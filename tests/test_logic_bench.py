@@ -76,6 +76,11 @@ def test_expected_taps_sign_and_scale():
     assert tap2 == pytest.approx(27.0)
 
 
+def test_largest_sample_adds_magnitudes():
+    sampler = SimpleNamespace(cursors=lambda codes: {"h0": 10.0, "h1": -2.5, "h2": 1.0, "pre": -0.5})
+    assert checks.largest_sample(sampler, {}) == pytest.approx(14.0)
+
+
 # ------------------------------------------------------------------------------------------
 # driver and stand-in
 # ------------------------------------------------------------------------------------------
@@ -83,6 +88,16 @@ def test_first_bit_in_time_is_bit_zero():
     assert link.pack([1, 0, 0, 0, 0, 0, 0, 0]) == 1
     assert link.pack([0, 0, 0, 0, 0, 0, 0, 1]) == 128
     assert link.pack([0, 1, 0, 0, 0, 0, 0, 0]) == 2
+
+
+def test_unknown_output_bits_are_counted():
+    def port(text):
+        return SimpleNamespace(value=text)
+    dut = SimpleNamespace(**{name: port("0") for name in link.OUTPUTS})
+    assert link.unknown_bits(dut) == 0
+    dut.trim_a = port("1x0z0000")
+    dut.reg_rdata = port("Z" * 16)
+    assert link.unknown_bits(dut) == 18
 
 
 def test_standin_offset_lands_on_its_own_half():

@@ -5,9 +5,10 @@ import shutil
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
-from lifelinerx import logic_bench
+from lifelinerx import logic_bench, pattern
 
 ROOT = Path(__file__).resolve().parent.parent
 STANDIN = ROOT / "tests" / "cases" / "standin_tt.toml"
@@ -75,3 +76,18 @@ def test_training_on_the_standin(simulator, channel):
     table, failed = run(simulator, f"training_{channel}", "training", channel)
     assert not failed, failed
     assert table["values"]["state_name"] == "DONE"
+
+
+@pytest.mark.parametrize("flips, errors", [((), 0), ((200,), 3)])
+def test_replay_of_recorded_decisions(tmp_path, flips, errors):
+    # 286 bits, as the lane records: 32 settling bits and two PRBS7 periods
+    data = pattern.prbs(7, 286, 0x35).copy()
+    for index in flips:
+        data[index] ^= 1
+    error = pattern.prbs(15, 286)
+    record = logic_bench.replay(data, error, tmp_path)
+    table = checks.read_record(record)
+    assert table["values"]["prbs7_errors"] == errors
+    assert table["values"]["prbs7_flags"] == 1
+    failed = [entry["name"] for entry in table["checks"] if not entry["passed"]]
+    assert failed == ([] if not errors else ["replay_errors"])
