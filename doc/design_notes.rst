@@ -193,3 +193,13 @@ Figures are from schematic simulation in ngspice on the ASAP7 models, at the cor
    4-fin footer gates and 1 fF a side), written before lrx_vcdl existed. Both now load vrx with
    the two halves' lrx_vcdl instances, clocks held low behind 100 ohm. The lighter real load
    moved code-15 peaking at ss from 7.69 to 7.73 dB and left the return loss at 11.07 dB.
+
+5. Logic
+--------
+
+5.1 Unknown trims for one word after calibration
+   The trim table's read port is registered, and during CAL_DATA it read the entry of the
+   setting under search, which is written only when that search ends. On entering CAL_ERROR the
+   last such read was still unknown for one word and reached trim_a and trim_b, and the driver
+   of the stand-in run stopped on an unknown code. The table is now used one word after it is
+   full, so the read port has fetched the entry of the codes in use first.

@@ -1,15 +1,21 @@
 ..
    ------------------------------------------------------------------------------------------
-   logic.rst   rules that the training logic must follow at its interfaces
+   logic.rst   training logic: interfaces, registers and training
    ------------------------------------------------------------------------------------------
 
-LifelineRx training logic: interface rules
-==========================================
+LifelineRx training logic
+=========================
 
-The training logic is not built yet. This page holds the rules that it must follow where it
-meets the analog part, so that the logic, its bench and the lane agree when they are built.
-Each rule names the case of the project's review table (LifelineRx design review, section 2)
-that it answers.
+The training logic (rtl/, synthesisable SystemVerilog, one module a file) takes the data and
+error decisions of the deserialiser and sets every code of the analog part. A 1:4 gearbox on
+clk_1g5 builds 32 data and 32 error bits a word and divides clk_1g5 by four into the 375 MHz
+word clock, on which everything else runs: the offset search and its trim table, sign-sign LMS,
+the training sequencer, the PRBS7 and PRBS15 checkers and the register block. Every code
+output is registered, every flip-flop but the trim table's is reset asynchronously, and the
+design has no latch (Yosys `synth` after `read_slang`, `make logic-lint`).
+
+Each rule below names the case of the project's review table (LifelineRx design review) that it
+answers.
 
 1. Bit order of the deserialiser (S3)
 -------------------------------------
@@ -23,8 +29,287 @@ lane into the gearbox and the PRBS checker, and the checker must lock on them.
 
 2. Offset calibration of the data PDs (S2, R6)
 ----------------------------------------------
-The data trims trim_a and trim_b are calibrated once for each of the 16 CTLE codes, with cal_en
-set and the far end idle at its common mode, before any data is sent. The 32 results are
-stored, and after adaptation the trims for the frozen CTLE code are selected from the table.
-No calibration runs on live data, so the coupling capacitors of lrx_term never carry the last
-bits' voltage into adaptation. The error PDs are calibrated after the data trims have settled.
+The data trims trim_a and trim_b are calibrated once for each of the 128 settings of the CTLE
+code (16) and the gain code (8), with cal_en set and the far end idle at its common mode, before
+any data is sent. The 256 results are stored, and after adaptation the trims for the frozen
+CTLE and gain codes are selected from the table. No calibration runs on live data, so the
+coupling capacitors of lrx_term never carry the last bits' voltage into adaptation. The error
+PDs are calibrated after the data trims have settled.
+
+3. Ports
+--------
+The ports of lrx_logic are listed below. The register port is synchronous to clk_word, which
+the logic drives.
+
+============  =========  ====  ===========================================================
+Port          Direction  Bits  Function
+============  =========  ====  ===========================================================
+clk_1g5       in         1     deserialiser clock, 1.5 GHz
+rst_n         in         1     reset, asserted low at once and released on clk_1g5
+dq, eq        in         8, 8  data and error decisions, bit order of section 1
+clk_word      out        1     word clock, clk_1g5 divided by 4
+reg_addr      in         8     register address
+reg_wdata     in         16    register write data
+reg_we        in         1     write enable, sampled on the rising clk_word
+reg_rdata     out        16    read data of the address of the previous word
+ctle_code     out        4     CTLE degeneration code, 0 flat to 15 most peaking
+gain_code     out        3     front-end gain code, 0 lowest to 7 highest
+tap1_w        out        6     tap 1, offset binary, 32 about zero
+tap2_w        out        6     tap 2, offset binary, 32 about zero
+trim_a        out        8     data PD reference trim of half A, 128 mid
+trim_b        out        8     data PD reference trim of half B, 128 mid
+err_a         out        8     error offset of half A, its zero plus dLev
+err_b         out        8     error offset of half B, its zero plus dLev
+cal_en        out        1     input short for calibration
+err_en        out        1     error path enable
+============  =========  ====  ===========================================================
+
+The word register of the gearbox loads on the clk_1g5 edge on which clk_word falls, so the
+word domain captures it two clk_1g5 cycles after it changes and two before the next change.
+clk_word is a register output and must be declared as a clock generated from clk_1g5 in the
+timing constraints.
+
+4. Modules
+----------
+The modules are listed below, one a file in rtl/.
+
+==================  ==========================================================================
+Module              Function
+==================  ==========================================================================
+lrx_logic           top level, reset release, override and output registers
+lrx_gearbox         1:4 gearbox and the divide-by-4 word clock, on clk_1g5
+lrx_offset_search   successive search of both halves on the ones density
+lrx_trim_table      128 pairs of data trims, one read port for training and one for registers
+lrx_lms             correlation window, votes and codes of dLev, tap 1, tap 2 and CTLE
+lrx_lms_filter      vote integrator of one loop
+lrx_sequencer       training states, time-outs, gain search and status
+lrx_prbs_check      self-synchronising checker, PRBS7 and PRBS15 instances
+lrx_regs            register block
+==================  ==========================================================================
+
+5. Training sequencer
+---------------------
+Training starts when reset is released (CONTROL.run resets to 1) and runs through the states
+below. Writing run to 0 returns the sequencer to IDLE, and writing it to 1 again restarts
+training with the status cleared. Every state from CAL_DATA to LOCK has a time-out in words
+(registers 0x12 to 0x19), counted from its entry. A time-out sets the time-out bit and the
+state's number in the status register, and the sequencer stops in FAIL.
+
+=========  ==  =================================================  =============================
+State      #   Action                                             Next
+=========  ==  =================================================  =============================
+IDLE       0   codes at rest                                      CAL_DATA when run is set
+CAL_DATA   1   cal_en set, each of the 128 settings in turn:      CAL_ERROR after setting 127
+               search trim_a and trim_b, store them
+CAL_ERROR  2   cal_en and err_en set at the start setting with    GAIN
+               its trims: search the zeros of err_a and err_b  
+GAIN       3   taps at 32, err at zero + LIMIT, gain from its     ADAPT when a window has no
+               start code, one step down after every window in    exceeding bit, or at gain 0
+               which a bit with d = 1 exceeds the limit
+ADAPT      4   dLev, tap 1, tap 2 and CTLE code adapt             PEAK when every loop settled
+PEAK       5   taps at 32 and err at zero + LIMIT at the adapted  ADAPT one gain step lower if a
+               CTLE code: the largest sample is checked again     bit exceeds, else FREEZE
+FREEZE     6   CTLE and gain codes frozen, their trims selected   ADAPT2
+ADAPT2     7   dLev, tap 1 and tap 2 adapt again                  LOCK when every loop settled
+LOCK       8   PRBS7 checker enabled                              DONE on lock, FAIL when it
+                                                                  never locks
+DONE       9   codes held, err_en cleared, checker counting
+FAIL       10  adapted codes, cal_en and err_en cleared
+=========  ==  =================================================  =============================
+
+From CAL_ERROR on, the data trims always come from the table entry of the CTLE and gain codes
+in use, so a step of either code during adaptation takes its own trims with it. A window of the
+gain search starts after SETTLE words and lasts WINDOW words. GAIN and PEAK set the status bit
+gain_floor when a bit still exceeds the limit at gain code 0, and training goes on.
+
+6. Adaptation
+-------------
+The offset search sets one bit a step from the MSB, waits SETTLE words and counts the ones of
+each half over 16 words (256 decisions). A data trim keeps its bit when the ones are at most
+128, because the ones density of a data PD rises with its trim code. An error offset keeps its
+bit when the ones are more than 128, because a larger err code delays the DFE edge at the error
+PD. A search in which every step went the same way ends at code 0 or 255 with no change of sign,
+and sets its calibration status bit. The setting that failed first is kept in FAIL_SETTING.
+
+The loops of ADAPT and ADAPT2 score each word once its neighbours are known, and use only the
+bits with d[n] = 1. For each such bit, the votes below are +1 when the two signs agree and -1
+when they differ, with e and d taken as +1 for a decision of 1 and -1 for 0.
+
+=========  ==========================  ====================================================
+Loop       Vote                        A positive sum means
+=========  ==========================  ====================================================
+dLev       e[n]                        the level lies above dLev, so dLev steps up
+tap 1      e[n] d[n-1]                 h1 is under-cancelled, so tap1_w steps up
+tap 2      e[n] d[n-2]                 h2 is under-cancelled, so tap2_w steps up
+CTLE       e[n] d[n+1]                 the pre-cursor is positive, so the CTLE code steps up
+=========  ==========================  ====================================================
+
+A tap code above 32 cancels a positive post-cursor, and more peaking lowers the pre-cursor.
+Each loop adds its votes every word and steps its code by one when the sum reaches STEP
+(CTLE_STEP for the CTLE loop), after which the sum restarts at zero. Codes stop at their rails,
+and dLev stops where zero + dLev reaches 255 in either half. A loop has settled when it has
+reversed direction REVERSALS times (the CTLE loop CTLE_REVERSALS times) or pushes against a
+rail. A CTLE step moves every level, so it restarts the count of the other loops. The state
+ends once every loop has settled and at least eight words have passed. dLev starts at LIMIT,
+so that the error threshold comes down onto the data level from above.
+
+The gain code follows the largest sample, not dLev (review finding F2). With the taps at 32
+the PD time difference is that of the slice itself, and err = zero + LIMIT puts the error
+threshold at the slice's linear limit. LIMIT is the limit in ps divided by the error-offset
+step in ps, written by the system from the model of the corner.
+
+7. Register map
+---------------
+The registers are 16 bits wide and are listed below with their reset values. Unused bits read
+0. A read returns the value of the address presented on the previous word.
+
+=======  ==============  ====  =========  =================================================
+Address  Name            Kind  Reset      Contents
+=======  ==============  ====  =========  =================================================
+0x00     CONTROL         rw    0x0001     bit 0 run, bit 1 PRBS15 checker on, bit 2 clear
+                                          both checkers (self-clearing), bit 3 PRBS7
+                                          checker on outside training
+0x01     OVERRIDE        rw    0          one bit a code: 0 ctle, 1 gain, 2 tap1, 3 tap2,
+                                          4 trim_a, 5 trim_b, 6 err_a, 7 err_b, 8 cal_en,
+                                          9 err_en
+0x02     OVR_CTLE        rw    0          override value of ctle_code
+0x03     OVR_GAIN        rw    0          override value of gain_code
+0x04     OVR_TAP1        rw    32         override value of tap1_w
+0x05     OVR_TAP2        rw    32         override value of tap2_w
+0x06     OVR_TRIM_A      rw    128        override value of trim_a
+0x07     OVR_TRIM_B      rw    128        override value of trim_b
+0x08     OVR_ERR_A       rw    128        override value of err_a
+0x09     OVR_ERR_B       rw    128        override value of err_b
+0x0a     OVR_ENABLES     rw    0          bit 0 cal_en, bit 1 err_en
+0x0b     LIMIT           rw    80         linear limit in error-offset codes above zero
+0x0c     START           rw    0x0077     bits 3:0 CTLE start code, bits 6:4 gain start code
+0x0d     SETTLE          rw    4          words skipped after a code change
+0x0e     WINDOW          rw    64         words of a window of the gain search
+0x0f     STEP            rw    64         vote sum for a step of dLev, tap 1 and tap 2
+0x10     CTLE_STEP       rw    1024       vote sum for a step of the CTLE code
+0x11     REVERSALS       rw    0x0024     bits 2:0 REVERSALS, bits 6:4 CTLE_REVERSALS
+0x12     TIMEOUT_CAL     rw    24576      time-out of CAL_DATA, words
+0x13     TIMEOUT_ZERO    rw    512        time-out of CAL_ERROR
+0x14     TIMEOUT_GAIN    rw    1024       time-out of GAIN
+0x15     TIMEOUT_ADAPT   rw    16384      time-out of ADAPT
+0x16     TIMEOUT_PEAK    rw    256        time-out of PEAK
+0x17     TIMEOUT_FREEZE  rw    16         time-out of FREEZE
+0x18     TIMEOUT_ADAPT2  rw    8192       time-out of ADAPT2
+0x19     TIMEOUT_LOCK    rw    2048       time-out of LOCK
+0x1a     LOCK_TIMEOUT    rw    512        words a checker waits for lock before never_locked
+0x1b     TABLE_INDEX     rw    0          table entry read at TABLE_DATA, ctle * 8 + gain
+0x20     STATUS          ro    0          section 8
+0x21     STATE           ro    0          state number of section 5
+0x22     FAIL_SETTING    ro    0          first setting whose data search ended at a limit
+0x23     CTLE            ro    0          ctle_code output
+0x24     GAIN            ro    0          gain_code output
+0x25     TAP1            ro    32         tap1_w output
+0x26     TAP2            ro    32         tap2_w output
+0x27     TRIM_A          ro    128        trim_a output
+0x28     TRIM_B          ro    128        trim_b output
+0x29     ERR_A           ro    128        err_a output
+0x2a     ERR_B           ro    128        err_b output
+0x2b     ENABLES         ro    0          bit 0 cal_en, bit 1 err_en
+0x2c     DLEV            ro    0          dLev, error-offset codes above the zeros
+0x2d     ZERO_A          ro    128        calibrated zero of err_a
+0x2e     ZERO_B          ro    128        calibrated zero of err_b
+0x2f     TABLE_DATA      ro               bits 7:0 trim_a, bits 15:8 trim_b of TABLE_INDEX
+0x30     PRBS7_FLAGS     ro    0          bit 0 locked, bit 1 never locked
+0x31     PRBS7_ERR_LO    ro    0          PRBS7 bit errors since lock, bits 15:0
+0x32     PRBS7_ERR_HI    ro    0          bits 23:16
+0x33     PRBS7_WORD_LO   ro    0          PRBS7 words checked since lock, bits 15:0
+0x34     PRBS7_WORD_HI   ro    0          bits 23:16
+0x35     PRBS15_FLAGS    ro    0          as PRBS7_FLAGS
+0x36     PRBS15_ERR_LO   ro    0          as PRBS7_ERR_LO
+0x37     PRBS15_ERR_HI   ro    0          as PRBS7_ERR_HI
+0x38     PRBS15_WORD_LO  ro    0          as PRBS7_WORD_LO
+0x39     PRBS15_WORD_HI  ro    0          as PRBS7_WORD_HI
+=======  ==============  ====  =========  =================================================
+
+The reset values of the code outputs are ctle 0, gain 0, taps 32, trims and error offsets 128,
+cal_en and err_en 0. TABLE_DATA is undefined until CAL_DATA has written the entry. The default
+time-outs hold the measured training on the stand-in sampler with margin (section 10).
+
+8. Status register
+------------------
+The status bits are sticky and are cleared when training restarts.
+
+====  ===============  ===============================================================
+Bit   Name             Set when
+====  ===============  ===============================================================
+0     timed_out        a state reached its time-out, its number is in bits 11:8
+1     data_limit_a     a search of trim_a ended at a code limit with no change of sign
+2     data_limit_b     as data_limit_a, for trim_b
+3     error_limit_a    the search of the zero of err_a ended at a code limit
+4     error_limit_b    as error_limit_a, for err_b
+5     never_locked     the PRBS7 checker did not lock within LOCK_TIMEOUT in LOCK
+6     gain_floor       a bit exceeded the linear limit at gain code 0
+7     trained          the sequencer reached DONE
+11:8  timed_out_state  the state that timed out
+====  ===============  ===============================================================
+
+9. PRBS checkers
+----------------
+Each checker predicts bit n of the received stream as bit n-7 xor bit n-6 (PRBS7, x^7 + x^6 + 1)
+or bit n-15 xor bit n-14 (PRBS15, x^15 + x^14 + 1) of the same stream, so it needs no seed and
+a single wrong bit counts three mismatches. It locks after four words in a row with no mismatch
+and at least one 1, because an all-zero word predicts itself. After lock it counts mismatches
+and words, saturating at 2^24 - 1. A checker that has not locked LOCK_TIMEOUT words after it was
+enabled raises its never-locked flag. The PRBS7 checker is enabled in LOCK and DONE, or by
+CONTROL bit 3; the PRBS15 checker by CONTROL bit 1.
+
+10. Verification
+----------------
+The logic bench (`make logic`, signoff bench logic) builds the RTL in Icarus with cocotb and
+drives it from a sampler of the model through tb/link.py. On every clk_1g5 cycle the driver
+reads the codes, asks the sampler for the next eight decisions (`sampler.idle` while cal_en is
+set, else `sampler.data` on the next eight bits of PRBS7) and drives them on dq and eq in the
+order of section 1, with eq held at 0 while err_en is clear. Every case is bounded by words.
+The bench prints `failures`, the count of failed checks over the cases below (a case that stops
+or leaves no record counts as a failure), and `reset_unknown_outputs`.
+
+==================  ===========================================================================
+Case                Checks
+==================  ===========================================================================
+training_long       DONE reached, status holds only trained, PRBS7 locked with no error over
+                    2048 words after training, tap 1 and tap 2 within 3 codes of the model's h1
+                    and h2 in tap steps, largest sample at the trained codes at or below the
+                    linear limit (F2), dLev within 8 codes of h0, err codes inside 1 to 254
+training_short      as training_long on the short channel (R4)
+calibration_limit   half A's idle decisions held at 1: data_limit_a set, data_limit_b clear,
+                    FAIL_SETTING 0
+reset               no output bit X or Z in reset without and with clk_1g5, and 16 cycles after
+==================  ===========================================================================
+
+The bench needs from the model its linear limit, error-offset step and tap step in ps
+(`linear_limit_ps`, `eoff_step_ps`, `tap_step_ps`) and the cursors at the PD in ps for a set
+of codes (`sampler.cursors(codes)`, at least h0, h1 and h2), besides the sampler interface.
+
+`lifelinerx.logic_bench.replay` replays recorded decisions (data and error bits in time order,
+half A first) into the gearbox with the PRBS7 checker on, and checks lock and zero errors. It is
+tested on synthetic PRBS7 (286 bits, clean and with one flipped bit). The lane does not call it
+yet.
+
+pytest (tests/test_logic_rtl.py) runs the bench's cases on a stand-in sampler (tb/standin.py,
+parameters in tests/cases/standin_tt.toml) and five more: the gearbox order on fixed PRBS
+streams, the PRBS15 checker with one flipped bit (3 mismatches) and the PRBS7 checker that never
+locks on PRBS15, the PRBS7 checker with one flipped bit, a time-out of CAL_DATA, and the
+sequencer's never_locked bit with PRBS15 sent during training. The stand-in is a linear channel
+with a soft limit, an offset a half, Gaussian noise from a fixed seed, and steps of 0.14 ps a
+tap code, 0.25 ps a trim code and 0.2 ps an error-offset code.
+
+The results of `make logic-standin` (the logic bench on the stand-in sampler, seed 1) are below.
+It printed failures = 0 and reset_unknown_outputs = 0. The expected values are those of
+the stand-in at the trained codes. The bench on the project's model has not been run, because
+the model file was not available.
+
+=======  ====  ====  ==========  ==========  ==========  ==========  =====
+Channel  CTLE  Gain  Tap 1       Tap 2       dLev        Largest     Words
+                     (expected)  (expected)  (expected)  sample, ps
+=======  ====  ====  ==========  ==========  ==========  ==========  =====
+long     8     3     52 (51.5)   39 (39.0)   55 (54.7)   14.7        30494
+short    7     1     40 (39.8)   35 (34.9)   69 (68.7)   15.3        30428
+=======  ====  ====  ==========  ==========  ==========  ==========  =====
+
+The linear limit of the stand-in is 18 ps (LIMIT 90). Words count from reset to the end of the
+2048 words checked after training, of which about 21000 are calibration.
