@@ -94,12 +94,27 @@ async def train(dut, record, sampler_wrapper=None, order=None):
     feed = link.Link(dut, driven, order=order or config["order"], phase_ps=phase)
     await link.start(dut)
     await link.write(dut, "control", 0)
-    limit = checks.limit_code(model)
-    await link.write(dut, "limit", limit)
+    # A model without its limit or step fails this check, and training still runs on the
+    # register's reset value so that the other checks show how far it gets.
+    limit = expect(record, "limit_code", lambda: checks.limit_code(model))
+    if limit is not None:
+        await link.write(dut, "limit", limit)
     await link.write(dut, "control", 1)
     cocotb.start_soon(feed.run())
     record.values["limit_code"] = limit
     return model, sampler, feed
+
+
+MODEL_ERRORS = (AttributeError, KeyError, TypeError, ValueError, checks.CheckError)
+
+
+def expect(record, name, compute):
+    """The value of compute(), or a failed check when the model cannot give it."""
+    try:
+        return compute()
+    except MODEL_ERRORS as error:
+        record.check(name, False, repr(error), "a value from the model")
+        return None
 
 
 @cocotb.test()
@@ -123,21 +138,27 @@ async def training(dut):
                      [values["prbs7_errors"], values["prbs7_words"]], "0 errors, words counted")
 
         codes = {name: values[name] for name in link.CODE_PORTS}
-        tap1, tap2 = checks.expected_taps(model, sampler, codes)
-        record.values["expected_taps"] = [tap1, tap2]
-        record.check("tap1", abs(values["tap1"] - tap1) <= TAP_TOLERANCE, values["tap1"], round(tap1, 2))
-        record.check("tap2", abs(values["tap2"] - tap2) <= TAP_TOLERANCE, values["tap2"], round(tap2, 2))
+        codes["phase_ps"] = feed.phase_ps
+        taps = expect(record, "expected_taps", lambda: checks.expected_taps(model, sampler, codes))
+        if taps is not None:
+            record.values["expected_taps"] = list(taps)
+            for name, expected in zip(("tap1", "tap2"), taps):
+                record.check(name, abs(values[name] - expected) <= TAP_TOLERANCE, values[name],
+                             round(expected, 2))
 
         # largest sample, taps at zero, against the linear limit (F2)
-        largest = checks.largest_sample(sampler, codes)
-        record.values["largest_sample_ps"] = largest
-        record.check("largest_sample", largest <= float(model.linear_limit_ps),
-                     round(largest, 3), float(model.linear_limit_ps))
+        peak = expect(record, "largest_sample",
+                      lambda: (checks.largest_sample(sampler, codes), float(model.linear_limit_ps)))
+        if peak is not None:
+            record.values["largest_sample_ps"] = peak[0]
+            record.check("largest_sample", peak[0] <= peak[1], round(peak[0], 3), peak[1])
 
         # data level inside the error offset's range (R4)
-        dlev = checks.expected_dlev(model, sampler, codes)
-        record.values["expected_dlev"] = dlev
-        record.check("dlev", abs(values["dlev"] - dlev) <= DLEV_TOLERANCE, values["dlev"], round(dlev, 2))
+        dlev = expect(record, "expected_dlev", lambda: checks.expected_dlev(model, sampler, codes))
+        if dlev is not None:
+            record.values["expected_dlev"] = dlev
+            record.check("dlev", abs(values["dlev"] - dlev) <= DLEV_TOLERANCE, values["dlev"],
+                         round(dlev, 2))
         record.check("err_in_range", 0 < values["err_a"] < 255 and 0 < values["err_b"] < 255,
                      [values["err_a"], values["err_b"]], "inside 1 to 254")
     except Exception as error:

@@ -15,6 +15,7 @@ sys.path.insert(0, str(ROOT / "tb"))
 import checks  # noqa: E402
 import link  # noqa: E402
 import standin  # noqa: E402
+import test_lrx_logic as cases  # noqa: E402
 
 
 # ------------------------------------------------------------------------------------------
@@ -74,6 +75,16 @@ def test_expected_taps_sign_and_scale():
     tap1, tap2 = checks.expected_taps(model, sampler, {})
     assert tap1 == pytest.approx(42.0)
     assert tap2 == pytest.approx(27.0)
+
+
+def test_model_without_its_figures_fails_the_check(tmp_path):
+    record = checks.Record(tmp_path / "r.json", "case")
+    bare = SimpleNamespace()
+    assert cases.expect(record, "limit_code", lambda: checks.limit_code(bare)) is None
+    assert cases.expect(record, "step", lambda: 2 * 45) == 90
+    record.write()
+    assert checks.failures([tmp_path / "r.json"]) == 1
+    assert record.checks[0]["name"] == "limit_code"
 
 
 def test_largest_sample_adds_magnitudes():

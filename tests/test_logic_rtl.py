@@ -2,6 +2,7 @@
 # test_logic_rtl.py   RTL cases in Icarus on the stand-in sampler
 # ------------------------------------------------------------------------------------------
 import shutil
+import subprocess
 import sys
 from pathlib import Path
 
@@ -91,3 +92,31 @@ def test_replay_of_recorded_decisions(tmp_path, flips, errors):
     assert table["values"]["prbs7_flags"] == 1
     failed = [entry["name"] for entry in table["checks"] if not entry["passed"]]
     assert failed == ([] if not errors else ["replay_errors"])
+
+
+# ------------------------------------------------------------------------------------------
+# lint and synthesis
+# ------------------------------------------------------------------------------------------
+def synthesise(sources, top):
+    script = (f"read_slang {' '.join(str(path) for path in sources)} --top {top}; "
+              f"synth -top {top} -flatten; check -assert; "
+              "select -assert-none t:$_DLATCH* t:$dlatch* t:$_SR*")
+    return subprocess.run(["yosys", "-q", "-p", script], capture_output=True, text=True)
+
+
+@pytest.mark.skipif(shutil.which("verilator") is None, reason="Verilator is not installed")
+def test_rtl_lints_clean():
+    sources = [str(logic_bench.RTL / name) for name in logic_bench.SOURCES]
+    result = subprocess.run(["verilator", "--lint-only", "-Wall", "--top-module", logic_bench.TOP,
+                             *sources], capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+
+
+@pytest.mark.skipif(shutil.which("yosys") is None, reason="Yosys is not installed")
+def test_rtl_synthesises_without_latches(tmp_path):
+    result = synthesise([logic_bench.RTL / name for name in logic_bench.SOURCES], logic_bench.TOP)
+    assert result.returncode == 0, result.stderr + result.stdout
+    latch = tmp_path / "latch.sv"
+    latch.write_text("module latch(input logic e, d, output logic q);\n"
+                     "  always_latch if (e) q = d;\nendmodule\n")
+    assert synthesise([latch], "latch").returncode != 0
