@@ -291,10 +291,11 @@ tested on synthetic PRBS7 (286 bits, clean and with one flipped bit). The lane d
 yet.
 
 pytest (tests/test_logic_rtl.py) runs the bench's cases on a stand-in sampler (tb/standin.py,
-parameters in tests/cases/standin_tt.toml) and five more: the gearbox order on fixed PRBS
+parameters in tests/cases/standin_tt.toml) and six more: the gearbox order on fixed PRBS
 streams, the PRBS15 checker with one flipped bit (3 mismatches) and the PRBS7 checker that never
-locks on PRBS15, the PRBS7 checker with one flipped bit, a time-out of CAL_DATA, and the
-sequencer's never_locked bit with PRBS15 sent during training. The stand-in is a linear channel
+locks on PRBS15, the PRBS7 checker with one flipped bit, a time-out of CAL_DATA, the sequencer's
+never_locked bit with PRBS15 sent during training, and the override and read-back of every
+code. It also runs Verilator lint and a Yosys synthesis that must hold no latch. The stand-in is a linear channel
 with a soft limit, an offset a half, Gaussian noise from a fixed seed, and steps of 0.14 ps a
 tap code, 0.25 ps a trim code and 0.2 ps an error-offset code.
 
@@ -310,6 +311,11 @@ Channel  CTLE  Gain  Tap 1       Tap 2       dLev        Largest     Words
 long     8     3     52 (51.5)   39 (39.0)   55 (54.7)   14.7        30494
 short    7     1     40 (39.8)   35 (34.9)   69 (68.7)   15.3        30428
 =======  ====  ====  ==========  ==========  ==========  ==========  =====
+
+Two more runs of the same bench, on the long and short channels, also gave no failed check:
+seed 2 on the same stand-in, and seed 3 on tests/cases/standin_rough.toml (2.5 times the noise,
+a 12 ps offset on half A's data PD and -6 ps on half B's error PD), which trained the long
+channel to CTLE 9, gain 2 and taps 46 and 37 (expected 46.4 and 37.8).
 
 The linear limit of the stand-in is 18 ps (LIMIT 90). Words count from reset to the end of the
 2048 words checked after training, of which about 21000 are calibration.

@@ -379,6 +379,42 @@ async def replay(dut):
         record.write()
 
 
+@cocotb.test()
+async def overrides(dut):
+    """Every code output takes its override value and reads back through the registers."""
+    config = settings()
+    record = checks.Record(config["results"], "overrides")
+    wanted = {"ctle": 11, "gain": 5, "tap1": 45, "tap2": 19, "trim_a": 77, "trim_b": 201,
+              "err_a": 166, "err_b": 90}
+    try:
+        await link.start(dut)
+        await link.write(dut, "control", 0)
+        for name, value in wanted.items():
+            await link.write(dut, f"ovr_{name}", value)
+        await link.write(dut, "ovr_enables", 0b10)
+        await link.write(dut, "override", 0x3ff)
+        await link.words(dut, 3)
+        for name, value in wanted.items():
+            port = int(getattr(dut, link.CODE_PORTS[name]).value)
+            record.check(f"{name}_port", port == value, port, value)
+            read_back = await link.read(dut, name)
+            record.check(f"{name}_register", read_back == value, read_back, value)
+        enables = await link.read(dut, "enables")
+        record.check("enables", enables == 0b10 and int(dut.err_en.value) == 1
+                     and int(dut.cal_en.value) == 0, enables, 2)
+
+        # released, the codes return to the sequencer's (IDLE: the start codes)
+        await link.write(dut, "override", 0)
+        await link.words(dut, 3)
+        record.check("released", int(dut.ctle_code.value) == 7 and int(dut.tap1_w.value) == 32,
+                     [int(dut.ctle_code.value), int(dut.tap1_w.value)], [7, 32])
+    except Exception as error:
+        record.check("ran", False, repr(error))
+        raise
+    finally:
+        record.write()
+
+
 # ------------------------------------------------------------------------------------------
 # reset
 # ------------------------------------------------------------------------------------------

@@ -66,6 +66,11 @@ def test_checker_that_never_locks_raises_its_status_bit(simulator):
     assert table["values"]["status_names"] == ["never_locked"]
 
 
+def test_register_block_overrides_every_code(simulator):
+    _, failed = run(simulator, "overrides", "overrides")
+    assert not failed, failed
+
+
 def test_reset_leaves_no_unknown_output(simulator):
     table, failed = run(simulator, "reset", "reset")
     assert not failed
