@@ -300,7 +300,8 @@ with a soft limit, an offset a half, Gaussian noise from a fixed seed, and steps
 tap code, 0.25 ps a trim code and 0.2 ps an error-offset code.
 
 The results of `make logic-standin` (the logic bench on the stand-in sampler, seed 1) are below.
-It printed failures = 0 and reset_unknown_outputs = 0. The expected values are those of
+It printed failures = 0 and reset_unknown_outputs = 0 in 159 s of wall time (one core, both
+channels trained). The expected values are those of
 the stand-in at the trained codes. The bench on the project's model has not been run, because
 the model file was not available.
 
