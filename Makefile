@@ -31,7 +31,7 @@ plots:
 	$(PYTHON) -m lifelinerx.plots
 
 # ---- training logic ----
-LOGIC_MODEL ?= model/lrx_model_tt.json
+LOGIC_MODEL ?= benches/model_tt.json
 RTL         := $(wildcard rtl/*.sv)
 
 logic:

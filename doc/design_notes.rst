@@ -203,3 +203,10 @@ Figures are from schematic simulation in ngspice on the ASAP7 models, at the cor
    last such read was still unknown for one word and reached trim_a and trim_b, and the driver
    of the stand-in run stopped on an unknown code. The table is now used one word after it is
    full, so the read port has fetched the entry of the codes in use first.
+
+5.2 A stopped case left only passing checks
+   A sampler error raised in the driver coroutine ended the cocotb case before its checks ran.
+   The record then held only the checks made before training (the linear limit against the
+   error offset's range), which could all pass, so the bench could print failures = 0 for a
+   case that never trained. Every case now ends with a check `completed` that fails unless the
+   case reached its end, and the bench exits with status 1 when one fails.

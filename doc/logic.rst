@@ -149,7 +149,8 @@ Each loop adds its votes every word and steps its code by one when the sum reach
 (CTLE_STEP for the CTLE loop), after which the sum restarts at zero. Codes stop at their rails,
 and dLev stops where zero + dLev reaches 255 in either half. A loop has settled when it has
 reversed direction REVERSALS times (the CTLE loop CTLE_REVERSALS times) or pushes against a
-rail. A CTLE step moves every level, so it restarts the count of the other loops. The state
+rail. The pre-cursor vote is weak near the best CTLE code, so the CTLE loop has also settled
+after CTLE_QUIET words without a step. A CTLE step moves every level, so it restarts the count of the other loops. The state
 ends once every loop has settled and at least eight words have passed. dLev starts at LIMIT,
 so that the error threshold comes down onto the data level from above.
 
@@ -198,6 +199,7 @@ Address  Name            Kind  Reset      Contents
 0x19     TIMEOUT_LOCK    rw    2048       time-out of LOCK
 0x1a     LOCK_TIMEOUT    rw    512        words a checker waits for lock before never_locked
 0x1b     TABLE_INDEX     rw    0          table entry read at TABLE_DATA, ctle * 8 + gain
+0x1c     CTLE_QUIET      rw    2048       words without a CTLE step after which it has settled
 0x20     STATUS          ro    0          section 8
 0x21     STATE           ro    0          state number of section 5
 0x22     FAIL_SETTING    ro    0          first setting whose data search ended at a limit
@@ -265,13 +267,16 @@ drives it from a sampler of the model through tb/link.py. On every clk_1g5 cycle
 reads the codes, asks the sampler for the next eight decisions (`sampler.idle` while cal_en is
 set, else `sampler.data` on the next eight bits of PRBS7) and drives them on dq and eq in the
 order of section 1, with eq held at 0 while err_en is clear. Every case is bounded by words.
-The bench prints `failures`, the count of failed checks over the cases below (a case that stops
-or leaves no record counts as a failure), and `reset_unknown_outputs`.
+The bench prints `failures`, the count of failed checks over the cases below, and
+`reset_unknown_outputs`. Every case also carries the check `completed`, which fails when the
+case stops before its end (an error in the sampler or the driver, for example), and a case that
+leaves no record counts as one failure. The bench then exits with status 1.
 
 ==================  ===========================================================================
 Case                Checks
 ==================  ===========================================================================
-training_long       DONE reached, status holds only trained, PRBS7 locked with no error over
+training_long       LIMIT below error-offset code 255 (the error offset reaches the linear
+                    limit), DONE reached, status holds only trained, PRBS7 locked with no error over
                     2048 words after training, tap 1 and tap 2 within 3 codes of the model's h1
                     and h2 in tap steps, largest sample at the trained codes at or below the
                     linear limit (F2), dLev within 8 codes of h0, err codes inside 1 to 254
@@ -281,9 +286,14 @@ calibration_limit   half A's idle decisions held at 1: data_limit_a set, data_li
 reset               no output bit X or Z in reset without and with clk_1g5, and 16 cycles after
 ==================  ===========================================================================
 
-The bench needs from the model its linear limit, error-offset step and tap step in ps
-(`linear_limit_ps`, `eoff_step_ps`, `tap_step_ps`) and the cursors at the PD in ps for a set
-of codes (`sampler.cursors(codes)`, at least h0, h1 and h2), besides the sampler interface.
+The expected values come from the model of the corner (lifelinerx.model, parameters in
+benches/model_tt.json): the tap codes at its sampled post-cursors (`taps_for`), its largest
+sample against its linear limit (`peak_sample`, `limit`), and its data level converted to
+error-offset codes above the code of a zero level (`data_level`, `error_code`). LIMIT is
+written before training as the error-offset codes between zero and the PD time difference at
+the linear limit (`static(limit)`). Each is taken at the sampler's own clock phase, the eye
+centre stored with the model or else its cursor time. A figure that the model cannot give
+fails its check, and training still runs.
 
 `lifelinerx.logic_bench.replay` replays recorded decisions (data and error bits in time order,
 half A first) into the gearbox with the PRBS7 checker on, and checks lock and zero errors. It is
@@ -297,26 +307,28 @@ locks on PRBS15, the PRBS7 checker with one flipped bit, a time-out of CAL_DATA,
 never_locked bit with PRBS15 sent during training, and the override and read-back of every
 code. It also runs Verilator lint and a Yosys synthesis that must hold no latch. The stand-in is a linear channel
 with a soft limit, an offset a half, Gaussian noise from a fixed seed, and steps of 0.14 ps a
-tap code, 0.25 ps a trim code and 0.2 ps an error-offset code.
+tap code, 0.25 ps a trim code and 0.2 ps an error-offset code. It gives the same figures by the
+same names as the model, in ps.
 
 The results of `make logic-standin` (the logic bench on the stand-in sampler, seed 1) are below.
 It printed failures = 0 and reset_unknown_outputs = 0 in 159 s of wall time (one core, both
 channels trained). The expected values are those of
-the stand-in at the trained codes. The bench on the project's model has not been run, because
-the model file was not available.
+the stand-in at the trained codes. The typical model (benches/model_tt.json) was made with one
+gain code, so on it calibration stops at gain code 1 with a model error, and both training cases
+fail their check `completed`. No trained figure on the model exists yet.
 
 =======  ====  ====  ==========  ==========  ==========  ==========  =====
 Channel  CTLE  Gain  Tap 1       Tap 2       dLev        Largest     Words
                      (expected)  (expected)  (expected)  sample, ps
 =======  ====  ====  ==========  ==========  ==========  ==========  =====
-long     8     3     52 (51.5)   39 (39.0)   55 (54.7)   14.7        30494
-short    7     1     40 (39.8)   35 (34.9)   69 (68.7)   15.3        30428
+long     8     3     52 (52)     39 (39)     55 (55)     14.7        30494
+short    7     1     40 (40)     35 (35)     69 (69)     15.3        30428
 =======  ====  ====  ==========  ==========  ==========  ==========  =====
 
 Two more runs of the same bench, on the long and short channels, also gave no failed check:
 seed 2 on the same stand-in, and seed 3 on tests/cases/standin_rough.toml (2.5 times the noise,
 a 12 ps offset on half A's data PD and -6 ps on half B's error PD), which trained the long
-channel to CTLE 9, gain 2 and taps 46 and 37 (expected 46.4 and 37.8).
+channel to CTLE 8, gain 2 and taps 48 and 38 (expected 48 and 38).
 
 The linear limit of the stand-in is 18 ps (LIMIT 90). Words count from reset to the end of the
 2048 words checked after training, of which about 21000 are calibration.

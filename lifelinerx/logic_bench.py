@@ -110,8 +110,10 @@ def main(argv=None):
             broken += 1
             print(f"logic_bench: {case}: {error}", file=sys.stderr)
             continue
-        if any(entry["name"] == "ran" and not entry["passed"] for entry in table["checks"]):
+        if any(entry["name"] in ("ran", "completed") and not entry["passed"] for entry in table["checks"]):
             broken += 1
+            print(f"logic_bench: case {case} did not complete; see {workdir / 'sim' / (case + '.log')}",
+                  file=sys.stderr)
         for entry in table["checks"]:
             verdict = "pass" if entry["passed"] else "FAIL"
             print(f"# {case:18s} {entry['name']:20s} {verdict}  {entry['value']}  "

@@ -17,6 +17,7 @@ module lrx_lms (
     input  logic [11:0] ctle_threshold,
     input  logic [2:0]  reversals,
     input  logic [2:0]  ctle_reversals,
+    input  logic [15:0] ctle_quiet,
     input  logic [31:0] data_word,
     input  logic [31:0] error_word,
     output logic [7:0]  dlev,
@@ -144,8 +145,11 @@ module lrx_lms (
 
     // ---- settling ----
     // A loop has settled once it has turned back often enough, or is held at a rail. A CTLE
-    // step moves every level, so it restarts the count of the other loops.
-    logic       ctle_moved;
+    // step moves every level, so it restarts the count of the other loops. Near its best code
+    // the pre-cursor vote is weak, so the CTLE loop has also settled after ctle_quiet words
+    // without a step.
+    logic        ctle_moved;
+    logic [15:0] since_ctle;
     logic [3:0] last_up;
     logic [3:0] has_stepped;
 
@@ -181,10 +185,20 @@ module lrx_lms (
         end
     end
 
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)
+            since_ctle <= '0;
+        else if (load || restart || ctle_moved || !enable)
+            since_ctle <= '0;
+        else if (since_ctle != 16'hffff)
+            since_ctle <= since_ctle + 16'd1;
+    end
+
     always_comb begin
         for (int k = 0; k < 3; k++)
             done_loop[k] = (turns[k] >= reversals) || pinned[k];
-        done_loop[3] = !ctle_enable || (turns[3] >= ctle_reversals) || pinned[3];
+        done_loop[3] = !ctle_enable || (turns[3] >= ctle_reversals) || pinned[3]
+                       || (since_ctle >= ctle_quiet);
     end
 
     assign settled = enable && (&done_loop);

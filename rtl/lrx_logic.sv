@@ -72,6 +72,7 @@ module lrx_logic (
     logic [11:0]      ctle_threshold;
     logic [2:0]       reversals;
     logic [2:0]       ctle_reversals;
+    logic [15:0]      ctle_quiet;
     logic [7:0][15:0] timeout;
     logic [15:0]      lock_timeout;
     logic [6:0]       table_read_index;
@@ -130,7 +131,7 @@ module lrx_logic (
         .limit_code(limit_code), .ctle_start(ctle_start), .gain_start(gain_start),
         .settle_words(settle_words), .window_words(window_words),
         .threshold(threshold), .ctle_threshold(ctle_threshold),
-        .reversals(reversals), .ctle_reversals(ctle_reversals),
+        .reversals(reversals), .ctle_reversals(ctle_reversals), .ctle_quiet(ctle_quiet),
         .timeout(timeout), .lock_timeout(lock_timeout), .table_read_index(table_read_index),
         .status(status), .state(state), .fail_setting(fail_setting),
         .ctle_code(ctle_code), .gain_code(gain_code), .tap1_w(tap1_w), .tap2_w(tap2_w),
@@ -162,7 +163,7 @@ module lrx_logic (
         .ctle_enable(lms_ctle_enable), .restart(lms_restart),
         .dlev_init(lms_dlev_init), .ctle_init(ctle_start), .dlev_max(lms_dlev_max),
         .threshold(threshold), .ctle_threshold(ctle_threshold),
-        .reversals(reversals), .ctle_reversals(ctle_reversals),
+        .reversals(reversals), .ctle_reversals(ctle_reversals), .ctle_quiet(ctle_quiet),
         .data_word(data_word), .error_word(error_word),
         .dlev(lms_dlev), .tap1(lms_tap1), .tap2(lms_tap2), .ctle(lms_ctle),
         .settled(lms_settled));

@@ -36,6 +36,7 @@ module lrx_regs (
     output logic [11:0]     ctle_threshold,
     output logic [2:0]      reversals,
     output logic [2:0]      ctle_reversals,
+    output logic [15:0]     ctle_quiet,
     output logic [7:0][15:0] timeout,
     output logic [15:0]     lock_timeout,
     output logic [6:0]      table_read_index,
@@ -89,6 +90,7 @@ module lrx_regs (
     localparam logic [7:0] TIMEOUT_FIRST  = 8'h12;
     localparam logic [7:0] LOCK_TIMEOUT   = 8'h1a;
     localparam logic [7:0] TABLE_INDEX    = 8'h1b;
+    localparam logic [7:0] CTLE_QUIET     = 8'h1c;
 
     localparam logic [7:0] STATUS         = 8'h20;
     localparam logic [7:0] STATE          = 8'h21;
@@ -144,6 +146,7 @@ module lrx_regs (
             ctle_threshold   <= 12'd1024;
             reversals        <= 3'd4;
             ctle_reversals   <= 3'd2;
+            ctle_quiet       <= 16'd2048;
             timeout[0]       <= 16'd24576;
             timeout[1]       <= 16'd512;
             timeout[2]       <= 16'd1024;
@@ -192,6 +195,7 @@ module lrx_regs (
                     end
                     LOCK_TIMEOUT: lock_timeout     <= reg_wdata;
                     TABLE_INDEX:  table_read_index <= reg_wdata[6:0];
+                    CTLE_QUIET:   ctle_quiet       <= reg_wdata;
                     default: begin
                         if (reg_addr >= TIMEOUT_FIRST && reg_addr < LOCK_TIMEOUT)
                             timeout[reg_addr[2:0] - 3'd2] <= reg_wdata;
@@ -227,6 +231,7 @@ module lrx_regs (
                 REVERSALS:      reg_rdata <= {9'd0, ctle_reversals, 1'b0, reversals};
                 LOCK_TIMEOUT:   reg_rdata <= lock_timeout;
                 TABLE_INDEX:    reg_rdata <= {9'd0, table_read_index};
+                CTLE_QUIET:     reg_rdata <= ctle_quiet;
                 STATUS:         reg_rdata <= status;
                 STATE:          reg_rdata <= {12'd0, state};
                 FAIL_SETTING:   reg_rdata <= {9'd0, fail_setting};

@@ -14,13 +14,21 @@ class CheckError(Exception):
 
 
 class Record:
-    """Named checks of one case, written as JSON even when the case stops early."""
+    """Named checks of one case, written as JSON even when the case stops early.
+
+    A case that never calls done() gets a failed check 'completed', so a case stopped by an
+    error in another coroutine cannot leave only passing checks behind.
+    """
 
     def __init__(self, path, case):
         self.path = Path(path) if path else None
         self.case = case
         self.checks = []
         self.values = {}
+        self.completed = False
+
+    def done(self):
+        self.completed = True
 
     def check(self, name, passed, value=None, expected=None):
         self.checks.append({"name": name, "passed": bool(passed), "value": value,
@@ -30,8 +38,10 @@ class Record:
     def write(self):
         if self.path is None:
             return
+        checks = self.checks + [{"name": "completed", "passed": self.completed, "value": None,
+                                 "expected": None}]
         self.path.parent.mkdir(parents=True, exist_ok=True)
-        self.path.write_text(json.dumps({"case": self.case, "checks": self.checks,
+        self.path.write_text(json.dumps({"case": self.case, "checks": checks,
                                          "values": self.values}, indent=1, default=str))
 
 
@@ -69,28 +79,48 @@ def failures(records):
 # ------------------------------------------------------------------------------------------
 # what the model expects at the trained codes
 # ------------------------------------------------------------------------------------------
+def sampling_phase(model, channel, codes):
+    """The clock phase that the sampler uses when the codes give none (model units)."""
+    phase = model.default_phase(channel)
+    return phase if phase is not None else model.cursor_time(channel, codes["ctle"], codes["gain"])
+
+
+def error_codes_above_zero(model, level):
+    """Error-offset codes between the PD's zero and a PD time difference."""
+    return int(model.error_code(level)) - int(model.error_code(0.0))
+
+
 def limit_code(model):
     """Error offset above zero at the slice's linear limit, in error-offset codes."""
-    limit, step = float(model.linear_limit_ps), float(model.eoff_step_ps)
-    if not (limit > 0 and step > 0 and math.isfinite(limit) and math.isfinite(step)):
-        raise CheckError(f"linear limit {limit} ps or error-offset step {step} ps unusable")
-    return min(255, int(math.floor(limit / step)))
+    limit = float(model.limit)
+    if not (limit > 0 and math.isfinite(limit)):
+        raise CheckError(f"linear limit {limit} unusable")
+    code = error_codes_above_zero(model, float(model.static(limit)))
+    if not 0 < code <= 255:
+        raise CheckError(f"the linear limit lies {code} error-offset codes above zero")
+    return code
 
 
-def expected_taps(model, sampler, codes):
-    """Tap codes that cancel the model's h1 and h2 at the codes' CTLE and gain."""
-    levels = sampler.cursors(codes)
-    step = float(model.tap_step_ps)
-    if not step > 0:
-        raise CheckError(f"tap step {step} ps unusable")
-    return (TAP_MID + levels["h1"] / step, TAP_MID + levels["h2"] / step)
+def limit_reachable(model):
+    """True when an error-offset code below 255 reaches the PD time at the linear limit."""
+    return int(model.error_code(float(model.static(float(model.limit))))) < 255
 
 
-def largest_sample(sampler, codes):
-    """Largest sample at the PD with the taps at zero: the sum of every cursor's magnitude."""
-    return sum(abs(float(value)) for value in sampler.cursors(codes).values())
+def expected_taps(model, channel, codes):
+    """Tap codes at the model's sampled post-cursors."""
+    phase = sampling_phase(model, channel, codes)
+    return tuple(float(code) for code in model.taps_for(channel, dict(codes), phase))
 
 
-def expected_dlev(model, sampler, codes):
-    """Data level above the error PDs' zero, in error-offset codes."""
-    return sampler.cursors(codes)["h0"] / float(model.eoff_step_ps)
+def largest_sample(model, channel, codes):
+    """Largest sample at the trained codes and the slice's linear limit (model units)."""
+    phase = sampling_phase(model, channel, codes)
+    return float(model.peak_sample(channel, dict(codes), phase)), float(model.limit)
+
+
+def expected_dlev(model, channel, codes):
+    """Data level of the ones above the error PDs' zero, in error-offset codes."""
+    # the model's phase is in seconds, and the codes carry it in ps
+    phase = sampling_phase(model, channel, codes)
+    level = model.data_level(channel, {**codes, "phase_ps": phase * 1e12})
+    return error_codes_above_zero(model, float(level))

@@ -21,7 +21,7 @@ REG = {
     "window": 0x0e, "step": 0x0f, "ctle_step": 0x10, "reversals": 0x11,
     "timeout_cal_data": 0x12, "timeout_cal_error": 0x13, "timeout_gain": 0x14,
     "timeout_adapt": 0x15, "timeout_peak": 0x16, "timeout_freeze": 0x17,
-    "timeout_adapt2": 0x18, "timeout_lock": 0x19, "lock_timeout": 0x1a, "table_index": 0x1b,
+    "timeout_adapt2": 0x18, "timeout_lock": 0x19, "lock_timeout": 0x1a, "table_index": 0x1b, "ctle_quiet": 0x1c,
     "status": 0x20, "state": 0x21, "fail_setting": 0x22, "ctle": 0x23, "gain": 0x24,
     "tap1": 0x25, "tap2": 0x26, "trim_a": 0x27, "trim_b": 0x28, "err_a": 0x29, "err_b": 0x2a,
     "enables": 0x2b, "dlev": 0x2c, "zero_a": 0x2d, "zero_b": 0x2e, "table_data": 0x2f,
@@ -49,7 +49,7 @@ def pack(bits):
 class Link:
     """Feeds dq and eq from the sampler, eight decisions every clk_1g5 cycle."""
 
-    def __init__(self, dut, sampler, order=7, seed=0x55, phase_ps=0.0):
+    def __init__(self, dut, sampler, order=7, seed=0x55, phase_ps=None):
         self.dut = dut
         self.sampler = sampler
         self.phase_ps = phase_ps

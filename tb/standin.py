@@ -4,7 +4,9 @@
 """A linear stand-in for the receiver model, with the model's sampler interface.
 
 It is not the project's model: the logic bench trains on lifelinerx.model. The stand-in
-exists so that the RTL and its testbench can be developed and tested on their own.
+exists so that the RTL and its testbench can be developed and tested on their own. It
+works in ps where the model works in seconds and volts; the checks use only differences
+of codes, so the unit does not reach them.
 """
 import tomllib
 from dataclasses import dataclass
@@ -67,39 +69,63 @@ class StandinModel:
     def sampler(self, channel="long", seed=1):
         if channel not in self.pulses:
             raise StandinError(f"no channel {channel!r} in the stand-in")
-        return StandinSampler(self, self.pulses[channel], seed)
-
-
-class StandinSampler:
-    def __init__(self, model, pulse, seed):
-        self.model = model
-        self.pulse = pulse
-        self.rng = np.random.default_rng(seed)
-        self.sent = (0.0, 0.0)
-        self.decided = (0, 0)
-        self.index = 0
-        self.noise_left = np.zeros(0)
+        return StandinSampler(self, channel, seed)
 
     # ---- levels at the PD, in ps ----
     def gain(self, codes):
-        return 10 ** ((codes["gain"] - 7) * self.model.gain_step_db / 20)
+        return 10 ** ((codes["gain"] - 7) * self.gain_step_db / 20)
 
-    def cursors(self, codes):
+    def cursors(self, channel, codes):
         """Cursor, post-cursors and pre-cursor at the PD in ps, before the taps."""
-        pulse, ctle = self.pulse, codes["ctle"]
+        pulse, ctle = self.pulses[channel], codes["ctle"]
         h0 = pulse.h0 * (1 - pulse.h0_per_code * ctle) * self.gain(codes)
         return {"h0": h0,
                 "h1": h0 * (pulse.h1 - pulse.h1_per_code * ctle),
                 "h2": h0 * pulse.h2,
                 "pre": h0 * (pulse.pre - pulse.pre_per_code * ctle)}
 
-    def compress(self, value):
-        limit = self.model.linear_limit_ps
-        magnitude = abs(value)
-        if magnitude <= limit:
-            return value
-        squeezed = limit + (magnitude - limit) * self.model.compression
-        return squeezed if value > 0 else -squeezed
+    # ---- the model's figures, by the model's names ----
+    @property
+    def limit(self):
+        return self.linear_limit_ps
+
+    def static(self, u):
+        magnitude = abs(u)
+        if magnitude <= self.linear_limit_ps:
+            return u
+        squeezed = self.linear_limit_ps + (magnitude - self.linear_limit_ps) * self.compression
+        return squeezed if u > 0 else -squeezed
+
+    def error_code(self, level):
+        return int(np.clip(np.rint(MID + level / self.eoff_step_ps), 0, 255))
+
+    def default_phase(self, channel):
+        return None
+
+    def cursor_time(self, channel, ctle, gain):
+        return 0.0
+
+    def taps_for(self, channel, codes, phase):
+        levels = self.cursors(channel, codes)
+        return tuple(int(np.clip(np.rint(TAP_MID + levels[name] / self.tap_step_ps), 0, 63))
+                     for name in ("h1", "h2"))
+
+    def peak_sample(self, channel, codes, phase):
+        return sum(abs(value) for value in self.cursors(channel, codes).values())
+
+    def data_level(self, channel, codes):
+        return self.cursors(channel, codes)["h0"]
+
+
+class StandinSampler:
+    def __init__(self, model, channel, seed):
+        self.model = model
+        self.channel = channel
+        self.rng = np.random.default_rng(seed)
+        self.sent = (0.0, 0.0)
+        self.decided = (0, 0)
+        self.index = 0
+        self.noise_left = np.zeros(0)
 
     def offset(self, codes, half):
         return self.model.offset_ps[half] * (1 + self.model.offset_per_ctle * codes["ctle"])
@@ -114,7 +140,7 @@ class StandinSampler:
 
     def decide(self, codes, symbols, following):
         model = self.model
-        levels = self.cursors(codes)
+        levels = model.cursors(self.channel, codes)
         h0, h1, h2, pre = levels["h0"], levels["h1"], levels["h2"], levels["pre"]
         tap1 = (codes["tap1"] - TAP_MID) * model.tap_step_ps
         tap2 = (codes["tap2"] - TAP_MID) * model.tap_step_ps
@@ -131,7 +157,7 @@ class StandinSampler:
         for k in range(count):
             half = (self.index + k) & 1
             linear = h0 * symbols[k] + h1 * sent1 + h2 * sent2 + pre * following[k]
-            x = (self.compress(linear) + shift[half] - tap1 * (1 if decided1 else -1)
+            x = (model.static(linear) + shift[half] - tap1 * (1 if decided1 else -1)
                  - tap2 * (1 if decided2 else -1) + noise[k])
             d[k] = 1 if x > 0 else 0
             e[k] = 1 if x > threshold[half] else 0

@@ -84,12 +84,13 @@ def total_timeout():
 # ------------------------------------------------------------------------------------------
 # training on the sampler
 # ------------------------------------------------------------------------------------------
-async def train(dut, record, sampler_wrapper=None, order=None):
+async def train(dut, record, sampler_wrapper=None, order=None, check_limit=True):
     config = settings()
     model = load_model(config)
     sampler = model.sampler(channel=config["channel"], seed=config["seed"])
     driven = sampler_wrapper(sampler) if sampler_wrapper else sampler
-    phase = float(config["phase_ps"]) if config["phase_ps"] else float(getattr(model, "phase_ps", 0.0))
+    # with no phase given, the sampler uses the model's own eye centre
+    phase = float(config["phase_ps"]) if config["phase_ps"] else None
     record.values["phase_ps"] = phase
     feed = link.Link(dut, driven, order=order or config["order"], phase_ps=phase)
     await link.start(dut)
@@ -99,6 +100,9 @@ async def train(dut, record, sampler_wrapper=None, order=None):
     limit = expect(record, "limit_code", lambda: checks.limit_code(model))
     if limit is not None:
         await link.write(dut, "limit", limit)
+        if check_limit:
+            record.check("limit_in_range", checks.limit_reachable(model), limit,
+                         "below error-offset code 255")
     await link.write(dut, "control", 1)
     cocotb.start_soon(feed.run())
     record.values["limit_code"] = limit
@@ -139,7 +143,8 @@ async def training(dut):
 
         codes = {name: values[name] for name in link.CODE_PORTS}
         codes["phase_ps"] = feed.phase_ps
-        taps = expect(record, "expected_taps", lambda: checks.expected_taps(model, sampler, codes))
+        channel = config["channel"]
+        taps = expect(record, "expected_taps", lambda: checks.expected_taps(model, channel, codes))
         if taps is not None:
             record.values["expected_taps"] = list(taps)
             for name, expected in zip(("tap1", "tap2"), taps):
@@ -147,20 +152,21 @@ async def training(dut):
                              round(expected, 2))
 
         # largest sample, taps at zero, against the linear limit (F2)
-        peak = expect(record, "largest_sample",
-                      lambda: (checks.largest_sample(sampler, codes), float(model.linear_limit_ps)))
+        peak = expect(record, "largest_sample", lambda: checks.largest_sample(model, channel, codes))
         if peak is not None:
-            record.values["largest_sample_ps"] = peak[0]
-            record.check("largest_sample", peak[0] <= peak[1], round(peak[0], 3), peak[1])
+            record.values["largest_sample"] = peak[0]
+            record.values["linear_limit"] = peak[1]
+            record.check("largest_sample", peak[0] <= peak[1], f"{peak[0]:.4g}", f"at most {peak[1]:.4g}")
 
         # data level inside the error offset's range (R4)
-        dlev = expect(record, "expected_dlev", lambda: checks.expected_dlev(model, sampler, codes))
+        dlev = expect(record, "expected_dlev", lambda: checks.expected_dlev(model, channel, codes))
         if dlev is not None:
             record.values["expected_dlev"] = dlev
             record.check("dlev", abs(values["dlev"] - dlev) <= DLEV_TOLERANCE, values["dlev"],
                          round(dlev, 2))
         record.check("err_in_range", 0 < values["err_a"] < 255 and 0 < values["err_b"] < 255,
                      [values["err_a"], values["err_b"]], "inside 1 to 254")
+        record.done()
     except Exception as error:
         record.check("ran", False, repr(error))
         raise
@@ -174,7 +180,7 @@ async def calibration_limit(dut):
     config = settings()
     record = checks.Record(config["results"], "calibration_limit")
     try:
-        await train(dut, record, sampler_wrapper=StuckHalf)
+        await train(dut, record, sampler_wrapper=StuckHalf, check_limit=False)
         await link.words(dut, 8 * 24 + 16)
         values = await link.snapshot(dut)
         record.values.update(values)
@@ -183,6 +189,7 @@ async def calibration_limit(dut):
         record.check("data_limit_b_clear", "data_limit_b" not in values["status_names"],
                      values["status_names"], "no data_limit_b")
         record.check("fail_setting", values["fail_setting"] == 0, values["fail_setting"], 0)
+        record.done()
     except Exception as error:
         record.check("ran", False, repr(error))
         raise
@@ -196,13 +203,14 @@ async def never_locked(dut):
     config = settings()
     record = checks.Record(config["results"], "never_locked")
     try:
-        await train(dut, record, order=15)
+        await train(dut, record, order=15, check_limit=False)
         state, _ = await link.run_until(dut, ("DONE", "FAIL"), total_timeout())
         values = await link.snapshot(dut)
         record.values.update(values)
         record.check("failed", state == "FAIL", state, "FAIL")
         record.check("never_locked", values["status_names"] == ["never_locked"],
                      values["status_names"], ["never_locked"])
+        record.done()
     except Exception as error:
         record.check("ran", False, repr(error))
         raise
@@ -230,6 +238,7 @@ async def timeout(dut):
         record.check("timed_out", values["status_names"] == ["timed_out"], values["status_names"],
                      ["timed_out"])
         record.check("timed_out_state", values["status"] >> 8 & 0xf == 1, values["status"] >> 8 & 0xf, 1)
+        record.done()
     except Exception as error:
         record.check("ran", False, repr(error))
         raise
@@ -273,6 +282,7 @@ async def gearbox_order(dut):
         record.check("data_in_order", where >= 0, where, "found")
         record.check("error_in_order", where >= 0 and np.array_equal(
             serial_error, sent_error[where:where + len(serial_error)]), where, "same offset")
+        record.done()
     except Exception as error:
         record.check("ran", False, repr(error))
         raise
@@ -303,6 +313,7 @@ async def checkers(dut):
         values = await link.snapshot(dut)
         record.values.update(values)
         record.check("prbs15_one_error", values["prbs15_errors"] == 3, values["prbs15_errors"], 3)
+        record.done()
     except Exception as error:
         record.check("ran", False, repr(error))
         raise
@@ -330,6 +341,7 @@ async def prbs7_checker(dut):
         values = await link.snapshot(dut)
         record.values.update(values)
         record.check("prbs7_one_error", values["prbs7_errors"] == 3, values["prbs7_errors"], 3)
+        record.done()
     except Exception as error:
         record.check("ran", False, repr(error))
         raise
@@ -372,6 +384,7 @@ async def replay(dut):
         record.check("replay_locked", values["prbs7_flags"] == 1, values["prbs7_flags"], 1)
         record.check("replay_errors", values["prbs7_errors"] == 0 and values["prbs7_words"] > 0,
                      [values["prbs7_errors"], values["prbs7_words"]], "0 errors, words counted")
+        record.done()
     except Exception as error:
         record.check("ran", False, repr(error))
         raise
@@ -408,6 +421,7 @@ async def overrides(dut):
         await link.words(dut, 3)
         record.check("released", int(dut.ctle_code.value) == 7 and int(dut.tap1_w.value) == 32,
                      [int(dut.ctle_code.value), int(dut.tap1_w.value)], [7, 32])
+        record.done()
     except Exception as error:
         record.check("ran", False, repr(error))
         raise
@@ -444,6 +458,7 @@ async def reset(dut):
         record.values["reset_unknown_outputs"] = max(held, clocked, released)
         record.check("reset_known", max(held, clocked, released) == 0,
                      record.values["reset_unknown_outputs"], 0)
+        record.done()
     except Exception as error:
         record.check("ran", False, repr(error))
         raise

@@ -55,41 +55,93 @@ def test_record_is_written_when_a_case_stops(tmp_path):
         record.check("ran", False, repr(error))
     finally:
         record.write()
+    assert checks.failures([tmp_path / "r.json"]) == 2
+
+
+def test_case_cancelled_with_passing_checks_still_fails(tmp_path):
+    record = checks.Record(tmp_path / "r.json", "case")
+    record.check("first", True)
+    record.write()
     assert checks.failures([tmp_path / "r.json"]) == 1
+    record.done()
+    record.write()
+    assert checks.failures([tmp_path / "r.json"]) == 0
 
 
 # ------------------------------------------------------------------------------------------
 # expected codes
 # ------------------------------------------------------------------------------------------
+class LinearModel:
+    """A model with an even error-offset step and a slice that saturates above its limit."""
+
+    def __init__(self, limit=18.0, step=0.2, zero=0.0, phase=None):
+        self.limit, self.step, self.zero, self.phase = limit, step, zero, phase
+        self.asked = []
+
+    def static(self, u):
+        return min(u, self.limit * 1.1)
+
+    def error_code(self, level):
+        return int(np.clip(np.rint(128 + (level - self.zero) / self.step), 0, 255))
+
+    def default_phase(self, channel):
+        return self.phase
+
+    def cursor_time(self, channel, ctle, gain):
+        return 40.0 + ctle
+
+    def taps_for(self, channel, codes, phase):
+        self.asked.append(phase)
+        return (45, 20)
+
+    def peak_sample(self, channel, codes, phase):
+        self.asked.append(phase)
+        return 17.0
+
+    def data_level(self, channel, codes):
+        self.asked.append(codes["phase_ps"])
+        return 12.0
+
+
+CODES = {"ctle": 9, "gain": 3, "tap1": 32, "tap2": 32, "trim_a": 128, "trim_b": 128,
+         "err_a": 128, "err_b": 128}
+
+
 def test_limit_code_known_answer():
-    assert checks.limit_code(SimpleNamespace(linear_limit_ps=18.0, eoff_step_ps=0.2)) == 90
-    assert checks.limit_code(SimpleNamespace(linear_limit_ps=18.0, eoff_step_ps=0.1)) == 180
-    for bad in (0.0, float("nan"), -0.2):
+    assert checks.limit_code(LinearModel(step=0.2)) == 90
+    assert checks.limit_code(LinearModel(step=0.15)) == 120
+    # a zero away from code 128 leaves the distance in codes unchanged
+    assert checks.limit_code(LinearModel(step=0.2, zero=-3.0)) == 90
+    for bad in (LinearModel(limit=0.0), LinearModel(limit=float("nan")), LinearModel(limit=float("inf"))):
         with pytest.raises(checks.CheckError):
-            checks.limit_code(SimpleNamespace(linear_limit_ps=18.0, eoff_step_ps=bad))
+            checks.limit_code(bad)
 
 
-def test_expected_taps_sign_and_scale():
-    model = SimpleNamespace(tap_step_ps=0.14)
-    sampler = SimpleNamespace(cursors=lambda codes: {"h0": 10.0, "h1": 1.4, "h2": -0.7, "pre": 0.0})
-    tap1, tap2 = checks.expected_taps(model, sampler, {})
-    assert tap1 == pytest.approx(42.0)
-    assert tap2 == pytest.approx(27.0)
+def test_limit_beyond_the_error_offset_range_is_flagged():
+    assert checks.limit_reachable(LinearModel(step=0.2))
+    # 0.1 ps a code reaches 12.7 ps above zero, short of the 18 ps limit
+    assert not checks.limit_reachable(LinearModel(step=0.1))
+    assert checks.limit_code(LinearModel(step=0.1)) == 127
 
 
-def test_model_without_its_figures_fails_the_check(tmp_path):
-    record = checks.Record(tmp_path / "r.json", "case")
-    bare = SimpleNamespace()
-    assert cases.expect(record, "limit_code", lambda: checks.limit_code(bare)) is None
-    assert cases.expect(record, "step", lambda: 2 * 45) == 90
-    record.write()
-    assert checks.failures([tmp_path / "r.json"]) == 1
-    assert record.checks[0]["name"] == "limit_code"
+def test_expected_codes_known_answer():
+    model = LinearModel()
+    assert checks.expected_taps(model, "long", CODES) == (45.0, 20.0)
+    assert checks.largest_sample(model, "long", CODES) == (17.0, 18.0)
+    assert checks.expected_dlev(model, "long", CODES) == 60
+    assert checks.expected_dlev(LinearModel(step=0.4), "long", CODES) == 30
 
 
-def test_largest_sample_adds_magnitudes():
-    sampler = SimpleNamespace(cursors=lambda codes: {"h0": 10.0, "h1": -2.5, "h2": 1.0, "pre": -0.5})
-    assert checks.largest_sample(sampler, {}) == pytest.approx(14.0)
+def test_phase_is_the_models_own_or_its_cursor():
+    stored = LinearModel(phase=12.5)
+    checks.expected_taps(stored, "long", CODES)
+    assert stored.asked == [12.5]
+    bare = LinearModel()
+    checks.largest_sample(bare, "short", CODES)
+    assert bare.asked == [49.0]
+    # the data level reads its phase from the codes, in ps
+    checks.expected_dlev(stored, "long", CODES)
+    assert stored.asked[-1] == pytest.approx(12.5e12)
 
 
 # ------------------------------------------------------------------------------------------
@@ -137,12 +189,16 @@ def test_standin_error_decision_follows_its_offset_code():
 
 def test_standin_levels_known_answer():
     model = standin.StandinModel.load(CASES / "standin_tt.toml")
-    sampler = model.sampler("long", seed=1)
-    levels = sampler.cursors({"ctle": 0, "gain": 7})
+    levels = model.cursors("long", {"ctle": 0, "gain": 7})
     assert levels["h0"] == pytest.approx(26.0)
     assert levels["h1"] == pytest.approx(26.0 * 0.45)
-    lower = sampler.cursors({"ctle": 0, "gain": 3})
+    lower = model.cursors("long", {"ctle": 0, "gain": 3})
     assert lower["h0"] == pytest.approx(26.0 * 10 ** (-6 / 20))
+    codes = {"ctle": 0, "gain": 3}
+    # h1 of 5.86 ps and h2 of 1.17 ps at 0.14 ps a tap code: tap 1 rails at 63
+    assert model.taps_for("long", codes, None) == (63, 40)
+    assert model.peak_sample("long", codes, None) == pytest.approx(lower["h0"] * 1.64)
+    assert checks.limit_code(model) == 90
 
 
 def test_standin_missing_or_garbled_file_fails(tmp_path):
