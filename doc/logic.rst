@@ -311,7 +311,7 @@ tap code, 0.25 ps a trim code and 0.2 ps an error-offset code. It gives the same
 same names as the model, in ps.
 
 The results of `make logic-standin` (the logic bench on the stand-in sampler, seed 1) are below.
-It printed failures = 0 and reset_unknown_outputs = 0 in 159 s of wall time (one core, both
+It printed failures = 0 and reset_unknown_outputs = 0 in 110 s of wall time (one core, both
 channels trained). The expected values are those of
 the stand-in at the trained codes. The typical model (benches/model_tt.json) was made with one
 gain code, so on it calibration stops at gain code 1 with a model error, and both training cases
