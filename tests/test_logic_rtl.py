@@ -1,0 +1,127 @@
+# ------------------------------------------------------------------------------------------
+# test_logic_rtl.py   RTL cases in Icarus on the stand-in sampler
+# ------------------------------------------------------------------------------------------
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from lifelinerx import logic_bench, pattern
+
+ROOT = Path(__file__).resolve().parent.parent
+STANDIN = ROOT / "tests" / "cases" / "standin_tt.toml"
+sys.path.insert(0, str(ROOT / "tb"))
+import checks  # noqa: E402
+
+pytestmark = pytest.mark.skipif(shutil.which("iverilog") is None, reason="Icarus is not installed")
+
+
+@pytest.fixture(scope="module")
+def simulator(tmp_path_factory):
+    build_dir = tmp_path_factory.mktemp("logic_rtl")
+    return logic_bench.build(build_dir), build_dir
+
+
+def run(simulator, case, testcase, channel="long"):
+    runner, build_dir = simulator
+    record = logic_bench.run_case(runner, build_dir, case, testcase, channel, "standin", STANDIN)
+    table = checks.read_record(record)
+    failed = [entry for entry in table["checks"] if not entry["passed"]]
+    return table, failed
+
+
+def test_gearbox_keeps_time_order(simulator):
+    _, failed = run(simulator, "gearbox_order", "gearbox_order")
+    assert not failed
+
+
+def test_prbs15_checker_locks_counts_and_prbs7_never_locks(simulator):
+    _, failed = run(simulator, "checkers", "checkers")
+    assert not failed
+
+
+def test_prbs7_checker_locks_and_counts(simulator):
+    _, failed = run(simulator, "prbs7_checker", "prbs7_checker")
+    assert not failed
+
+
+def test_timeout_raises_its_status_bit(simulator):
+    table, failed = run(simulator, "timeout", "timeout")
+    assert not failed
+    assert table["values"]["status_names"] == ["timed_out"]
+
+
+def test_calibration_at_a_code_limit_raises_its_status_bit(simulator):
+    table, failed = run(simulator, "calibration_limit", "calibration_limit")
+    assert not failed
+    assert "data_limit_a" in table["values"]["status_names"]
+
+
+def test_checker_that_never_locks_raises_its_status_bit(simulator):
+    table, failed = run(simulator, "never_locked", "never_locked")
+    assert not failed
+    assert table["values"]["status_names"] == ["never_locked"]
+
+
+def test_register_block_overrides_every_code(simulator):
+    _, failed = run(simulator, "overrides", "overrides")
+    assert not failed, failed
+
+
+def test_reset_leaves_no_unknown_output(simulator):
+    table, failed = run(simulator, "reset", "reset")
+    assert not failed
+    assert table["values"]["reset_unknown_outputs"] == 0
+
+
+@pytest.mark.parametrize("channel", ["long", "short"])
+def test_training_on_the_standin(simulator, channel):
+    table, failed = run(simulator, f"training_{channel}", "training", channel)
+    assert not failed, failed
+    assert table["values"]["state_name"] == "DONE"
+
+
+@pytest.mark.parametrize("flips, errors", [((), 0), ((200,), 3)])
+def test_replay_of_recorded_decisions(tmp_path, flips, errors):
+    # 286 bits, as the lane records: 32 settling bits and two PRBS7 periods
+    data = pattern.prbs(7, 286, 0x35).copy()
+    for index in flips:
+        data[index] ^= 1
+    error = pattern.prbs(15, 286)
+    record = logic_bench.replay(data, error, tmp_path)
+    table = checks.read_record(record)
+    assert table["values"]["prbs7_errors"] == errors
+    assert table["values"]["prbs7_flags"] == 1
+    failed = [entry["name"] for entry in table["checks"] if not entry["passed"]]
+    assert failed == ([] if not errors else ["replay_errors"])
+
+
+# ------------------------------------------------------------------------------------------
+# lint and synthesis
+# ------------------------------------------------------------------------------------------
+def synthesise(sources, top):
+    script = (f"read_slang {' '.join(str(path) for path in sources)} --top {top}; "
+              f"synth -top {top} -flatten; check -assert; "
+              "select -assert-none t:$_DLATCH* t:$dlatch* t:$_SR*")
+    return subprocess.run(["yosys", "-q", "-p", script], capture_output=True, text=True)
+
+
+@pytest.mark.skipif(shutil.which("verilator") is None, reason="Verilator is not installed")
+def test_rtl_lints_clean():
+    sources = [str(logic_bench.RTL / name) for name in logic_bench.SOURCES]
+    result = subprocess.run(["verilator", "--lint-only", "-Wall", "--top-module", logic_bench.TOP,
+                             *sources], capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+
+
+@pytest.mark.skipif(shutil.which("yosys") is None, reason="Yosys is not installed")
+def test_rtl_synthesises_without_latches(tmp_path):
+    result = synthesise([logic_bench.RTL / name for name in logic_bench.SOURCES], logic_bench.TOP)
+    assert result.returncode == 0, result.stderr + result.stdout
+    latch = tmp_path / "latch.sv"
+    latch.write_text("module latch(input logic e, d, output logic q);\n"
+                     "  always_latch if (e) q = d;\nendmodule\n")
+    assert synthesise([latch], "latch").returncode != 0
