@@ -1,0 +1,692 @@
+# ------------------------------------------------------------------------------------------
+# characterise.py   block simulations that the model is built from
+# ------------------------------------------------------------------------------------------
+import argparse
+import os
+import re
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from lifelinerx import corner as corners
+from lifelinerx import measure, spice
+
+ROOT = corners.ROOT
+UI = 1 / 12e9
+PERIOD = 2 * UI
+CLOCK_EDGE = 25e-12          # 0 to 100 %, so 15 ps from 20 to 80 %
+DRIVER_OHMS = 50.0
+VRX_SOURCE_OHMS = 200.0      # about the TIA's closed-loop output resistance at tt
+CELLS = ["lrx_term", "lrx_ctle", "lrx_tia", "lrx_vcdl", "lrx_tap", "lrx_trim", "lrx_eoff",
+         "lrx_pd", "lrx_deser", "lrx_clkbuf"]
+
+
+class CharacteriseError(RuntimeError):
+    pass
+
+
+# ------------------------------------------------------------------------------------------
+# netlists and ports
+# ------------------------------------------------------------------------------------------
+def sources_of_netlist():
+    """Corner header and cells as signoff hands them over, or built here when run by hand."""
+    header_path = os.environ.get("SIGNOFF_HEADER")
+    netlist_path = os.environ.get("SIGNOFF_NETLIST")
+    if header_path or netlist_path:
+        for label, path in (("header", header_path), ("netlist", netlist_path)):
+            if not path or not Path(path).is_file():
+                raise CharacteriseError(f"signoff {label} {path!r} is missing")
+        return Path(header_path).read_text(), Path(netlist_path).read_text()
+    corner = corners.from_environment()
+    return corner.header(), spice.cells_text(CELLS)
+
+
+def joined_lines(text):
+    """Netlist lines with '+' continuations folded in and comments dropped."""
+    lines = []
+    for raw in text.splitlines():
+        line = raw.split("$")[0].rstrip()
+        if not line.strip() or line.lstrip().startswith("*"):
+            continue
+        if line.lstrip().startswith("+") and lines:
+            lines[-1] += " " + line.lstrip()[1:]
+        else:
+            lines.append(line.strip())
+    return lines
+
+
+def subcircuit_ports(text):
+    """Port list of every subcircuit in a netlist text."""
+    ports = {}
+    for line in joined_lines(text):
+        fields = line.split()
+        if fields[0].lower() == ".subckt":
+            if len(fields) < 2:
+                raise CharacteriseError(f"a .subckt line without a name: {line!r}")
+            ports[fields[1]] = [name for name in fields[2:] if "=" not in name]
+    return ports
+
+
+def instance(name, cell, ports, nets):
+    """Instance line of a cell whose nets are given by port name."""
+    if cell not in ports:
+        raise CharacteriseError(f"cell {cell} is not in the netlist")
+    missing = [port for port in ports[cell] if port not in nets]
+    if missing:
+        raise CharacteriseError(f"no net for port(s) {', '.join(missing)} of {cell}")
+    return f"{name} " + " ".join(nets[port] for port in ports[cell]) + f" {cell}"
+
+
+def gain_ports(ports):
+    """Gain-code ports of the termination (gain0 the LSB), empty before the gain step."""
+    found = sorted((port for port in ports.get("lrx_term", []) if re.fullmatch(r"gain\d+", port)),
+                   key=lambda port: int(port[4:]))
+    if [int(port[4:]) for port in found] != list(range(len(found))):
+        raise CharacteriseError(f"gain ports of lrx_term are not gain0..gainN: {found}")
+    return found
+
+
+def code_bits(code, width):
+    return [(code >> bit) & 1 for bit in range(width)]
+
+
+# ------------------------------------------------------------------------------------------
+# tables written by wrdata
+# ------------------------------------------------------------------------------------------
+def read_table(path, columns=None):
+    """Columns of an ngspice wrdata file written with wr_vecnames and wr_singlescale."""
+    path = Path(path)
+    if not path.is_file():
+        raise CharacteriseError(f"no result file {path}")
+    with open(path) as handle:
+        names = handle.readline().split()
+        try:
+            values = np.array(handle.read().split(), dtype=float)
+        except ValueError as error:
+            raise CharacteriseError(f"garbled result file {path}: {error}") from None
+    if len(names) < 2 or values.size == 0 or values.size % len(names):
+        raise CharacteriseError(f"garbled result file {path}")
+    if columns is not None and len(names) != columns:
+        raise CharacteriseError(f"{path} holds {len(names)} columns, expected {columns}")
+    table = values.reshape(-1, len(names))
+    if not np.all(np.isfinite(table)):
+        raise CharacteriseError(f"non-finite value in {path}")
+    return names, table
+
+
+def transient_table(path):
+    names, table = read_table(path)
+    time = table[:, 0]
+    if np.any(np.diff(time) < 0):
+        raise CharacteriseError(f"time runs backwards in {path}")
+    keep = np.append(np.diff(time) > 0, True)
+    return {name: table[keep, index] for index, name in enumerate(names)}
+
+
+# ------------------------------------------------------------------------------------------
+# front end: AC and noise at every code
+# ------------------------------------------------------------------------------------------
+AC_POINTS_PER_DECADE = 20
+AC_START = 1e4
+AC_STOP = 100e9
+NOISE_START = 1e6
+FRONT_END_WIRES = [("in_p", 0.6), ("in_n", 0.6), ("ctle_p", 0.6), ("ctle_n", 0.6),
+                   ("vrx_p", 4.0), ("vrx_n", 4.0)]
+
+
+def front_end_codes(ports):
+    gains = 2 ** len(gain_ports(ports))
+    return [(ctle, gain) for gain in range(gains) for ctle in range(16)]
+
+
+def front_end_netlist(header, cells, ports, vdd, codes):
+    """Term, CTLE and TIA loaded by both halves' launch stages, driven from 50 ohm a side.
+
+    One AC and one noise analysis a code; the control block is unrolled so that each file
+    carries its code in its name.
+    """
+    gains = gain_ports(ports)
+    term_nets = {"pad_p": "pad_p", "pad_n": "pad_n", "in_p": "in_p", "in_n": "in_n",
+                 "cal_en": "cal_en", "vdd": "vdd", "vss": "0"}
+    term_nets.update({port: port for port in gains})
+    ctle_nets = {"in_p": "in_p", "in_n": "in_n", "out_p": "ctle_p", "out_n": "ctle_n",
+                 "vdd": "vdd", "vss": "0", **{f"code{k}": f"ctle{k}" for k in range(4)}}
+    tia_nets = {"in_p": "ctle_p", "in_n": "ctle_n", "out_p": "vrx_p", "out_n": "vrx_n",
+                "vdd": "vdd", "vss": "0"}
+    lines = [
+        "LifelineRx model characterisation: front end AC and noise at every code",
+        header,
+        ".param wire_scale=1",
+        cells,
+        "",
+        "* drivers, 50 ohm a side",
+        f"vsp src_p 0 dc {{vdd*0.5}} ac 0.5",
+        f"vsn src_n 0 dc {{vdd*0.5}} ac -0.5",
+        f"rsp src_p pad_p {DRIVER_OHMS:g}",
+        f"rsn src_n pad_n {DRIVER_OHMS:g}",
+        "vdd vdd 0 {vdd}",
+        "vcal cal_en 0 0",
+        *[f"vctle{k} ctle{k} 0 0" for k in range(4)],
+        *[f"v{port} {port} 0 0" for port in gains],
+        "",
+        "* front end",
+        instance("xterm", "lrx_term", ports, term_nets),
+        instance("xctle", "lrx_ctle", ports, ctle_nets),
+        instance("xtia", "lrx_tia", ports, tia_nets),
+        *[f"cw_{net} {net} 0 {{{value}f*wire_scale*cap_scale}}" for net, value in FRONT_END_WIRES],
+        "",
+        "* both halves' launch stages, clocks held low behind 100 ohm",
+        "vclk clk_src 0 0",
+        "rclk clk_src clk_low 100",
+        "cwclk clk_low 0 {0.15f*wire_scale*cap_scale}",
+    ]
+    for half in ("a", "b"):
+        nets = {"ck": "clk_low", "vrx_p": "vrx_p", "vrx_n": "vrx_n", "dfe": f"dfe_{half}",
+                "ref": f"ref_{half}", "vdd": "vdd", "vss": "0"}
+        lines.append(instance(f"xvc{half}", "lrx_vcdl", ports, nets))
+        lines += [f"cw_dfe_{half} dfe_{half} 0 {{0.4f*wire_scale*cap_scale}}",
+                  f"cw_ref_{half} ref_{half} 0 {{0.4f*wire_scale*cap_scale}}"]
+    lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+              "option numdgt=8", "op",
+              "let vrx_cm = (v(vrx_p) + v(vrx_n)) / 2",
+              "let pad_cm = (v(pad_p) + v(pad_n)) / 2",
+              "let supply_ma = -1000 * i(vdd)",
+              'echo "op_vrx_cm = $&vrx_cm"', 'echo "op_pad_cm = $&pad_cm"',
+              'echo "op_supply_ma = $&supply_ma"', "destroy all"]
+    for ctle, gain in codes:
+        tag = f"{ctle}_{gain}"
+        for k, bit in enumerate(code_bits(ctle, 4)):
+            lines.append(f"alter vctle{k} dc = {bit * vdd:g}")
+        for k, bit in enumerate(code_bits(gain, len(gains))):
+            lines.append(f"alter vgain{k} dc = {bit * vdd:g}")
+        lines += [
+            f"ac dec {AC_POINTS_PER_DECADE} {AC_START:g} {AC_STOP:g}",
+            "let vpad = v(pad_p) - v(pad_n)",
+            "let vrx = v(vrx_p) - v(vrx_n)",
+            f"let ipad = (v(src_p) - v(pad_p)) / {DRIVER_OHMS:g}",
+            f"wrdata ac_{tag}.txt vpad vrx ipad",
+            f"noise v(vrx_p,vrx_n) vsp dec {AC_POINTS_PER_DECADE} {NOISE_START:g} {AC_STOP:g}",
+            "setplot noise1",
+            f"wrdata noise_{tag}.txt onoise_spectrum",
+            "destroy all",
+        ]
+    lines += ['echo "front_end_done = 1"', ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+@dataclass
+class FrontEnd:
+    """Pad-to-vrx transfer, input impedance and output noise at each (ctle, gain) code."""
+    frequency: np.ndarray
+    transfer: dict
+    impedance: dict
+    noise_frequency: np.ndarray
+    noise_density: dict
+    vrx_cm: float
+    supply_ma: float
+
+
+def read_front_end(workdir, codes, log):
+    figures = spice.figures(log)
+    if figures.get("front_end_done") != 1 or "op_vrx_cm" not in figures:
+        raise CharacteriseError(f"the front-end run did not reach its end; see {workdir}")
+    transfer, impedance, density = {}, {}, {}
+    frequency = noise_frequency = None
+    for code in codes:
+        tag = f"{code[0]}_{code[1]}"
+        _, table = read_table(Path(workdir) / f"ac_{tag}.txt", columns=None)
+        # complex vectors come out as frequency, real and imaginary of each
+        if table.shape[1] != 7:
+            raise CharacteriseError(f"ac_{tag}.txt holds {table.shape[1]} columns, expected 7")
+        f = table[:, 0]
+        vpad = table[:, 1] + 1j * table[:, 2]
+        vrx = table[:, 3] + 1j * table[:, 4]
+        ipad = table[:, 5] + 1j * table[:, 6]
+        if np.any(np.abs(vpad) == 0) or np.any(np.abs(ipad) == 0):
+            raise CharacteriseError(f"zero pad voltage or current in ac_{tag}.txt")
+        transfer[code] = vrx / vpad
+        impedance[code] = vpad / ipad
+        _, noise = read_table(Path(workdir) / f"noise_{tag}.txt")
+        if noise.shape[1] != 2 or np.any(noise[:, 1] < 0):
+            raise CharacteriseError(f"garbled noise spectrum noise_{tag}.txt")
+        density[code] = noise[:, 1]
+        frequency, noise_frequency = f, noise[:, 0]
+    return FrontEnd(frequency, transfer, impedance, noise_frequency, density,
+                    figures["op_vrx_cm"], figures["op_supply_ma"])
+
+
+# ------------------------------------------------------------------------------------------
+# slice: clock buffer, both halves and the deserialiser, vrx from a source behind 200 ohm
+# ------------------------------------------------------------------------------------------
+CLOCK_DELAY = 100e-12
+SETTLE_PERIODS = 2
+LEVEL_CHANGE = 160e-12       # after half B's aperture, before half A's next one
+VRX_EDGE = 2e-12
+APERTURE_STEP = 4e-12
+APERTURE_RETURN = 100e-12
+APERTURE_BASE = 0.05         # differential, keeps every decision at 1
+APERTURE_DELTA = 0.02
+STATIC_LEVELS_MV = (0, 10, 20, 40, 60, 80, 100, 140, 180, 220, 260, 300, 350, 400, 500, 600)
+STEP_BASE = 0.1
+MID = {"tap1": 32, "tap2": 32, "trim_a": 128, "err_a": 128}
+STEP_SETS = [
+    {},
+    {"tap1": 0}, {"tap1": 63}, {"tap2": 0}, {"tap2": 63},
+    {"trim_a": 0}, {"trim_a": 64}, {"trim_a": 192}, {"trim_a": 255},
+    {"err_a": 0}, {"err_a": 64}, {"err_a": 192}, {"err_a": 255},
+]
+PERIODS_PER_SET = 3
+CODE_NETS = {"tap1": ("w1_", 6), "tap2": ("w2_", 6), "trim_a": ("trim_a", 8), "err_a": ("err_a", 8)}
+PD_NODES = {"a": ("xha.data_a", "xha.data_b", "xha.error_a", "xha.error_b")}
+
+
+def clock_lines():
+    lines = []
+    for name, offset in (("ck0", 0.0), ("ck180", UI)):
+        delay = CLOCK_DELAY + offset
+        lines += [f"v{name} {name}_src 0 pulse(0 {{vdd}} {delay!r} {CLOCK_EDGE!r} {CLOCK_EDGE!r} "
+                  f"{PERIOD / 2 - CLOCK_EDGE!r} {PERIOD!r})",
+                  f"r{name} {name}_src {name}_in 100"]
+    return lines
+
+
+def launch_a(period):
+    return CLOCK_DELAY + period * PERIOD
+
+
+def pwl(points):
+    return "pwl(" + " ".join(f"{time:.6e} {value:.6f}" for time, value in points) + ")"
+
+
+def held_levels(levels, change, start_level):
+    """PWL points of a level held per period and changed at launch + change."""
+    points = [(0.0, start_level)]
+    level = start_level
+    for period, value in enumerate(levels):
+        moment = launch_a(period) - PERIOD + change
+        if value != level:
+            points += [(moment, level), (moment + VRX_EDGE, value)]
+            level = value
+    return points
+
+
+def slice_netlist(header, cells, ports, vdd, vrx_cm, vrx_p, vrx_n, codes, periods, title, clock_load):
+    """Clock buffer into half A, vrx and codes from PWL sources.
+
+    vrx_p and vrx_n are PWL point lists about zero, codes a list of code sets, one a period.
+    Half B and the deserialiser are left out to save CPU time: the deserialiser's clock input
+    is replaced by its measured capacitance on ck0, and tap 1's decision is held high.
+    """
+    half_file = ROOT / "spice" / "lrx_half.sp"
+    ports = {**ports, **subcircuit_ports(half_file.read_text())}
+    stop = launch_a(periods) + 10e-12
+    lines = [
+        f"LifelineRx model characterisation: {title}",
+        header,
+        ".param wire_scale=1",
+        "* switched-off bank plates float at DC",
+        ".options rshunt=1e9 klu",
+        cells,
+        f".include {half_file}",
+        "",
+        "vdd vdd 0 {vdd}",
+        "vxo xo 0 {vdd}",
+        *clock_lines(),
+        instance("xclk", "lrx_clkbuf", ports, {"ck0_in": "ck0_in", "ck180_in": "ck180_in",
+                                               "ck0": "ck0", "ck180": "ck180", "vdd": "vdd", "vss": "0"}),
+        "cw_ck0 ck0 0 {6f*wire_scale*cap_scale}",
+        "cw_ck180 ck180 0 {6f*wire_scale*cap_scale}",
+        f"cdes_ck0 ck0 0 {clock_load:.6e}",
+        "",
+        f"* vrx about the front end's common mode behind {VRX_SOURCE_OHMS:g} ohm",
+        f"vvp vrx_p_src 0 {pwl([(t, vrx_cm + v) for t, v in vrx_p])}",
+        f"vvn vrx_n_src 0 {pwl([(t, vrx_cm + v) for t, v in vrx_n])}",
+        f"rvp vrx_p_src vrx_p {VRX_SOURCE_OHMS:g}",
+        f"rvn vrx_n_src vrx_n {VRX_SOURCE_OHMS:g}",
+        "cw_vrx_p vrx_p 0 {4f*wire_scale*cap_scale}",
+        "cw_vrx_n vrx_n 0 {4f*wire_scale*cap_scale}",
+        "",
+        "* codes, changed between apertures",
+    ]
+    for name, (net, width) in CODE_NETS.items():
+        for bit in range(width):
+            levels = [vdd * ((entry[name] >> bit) & 1) for entry in codes]
+            lines.append(f"v{net}{bit} {net}{bit} 0 {pwl(held_levels(levels, LEVEL_CHANGE, levels[0]))}")
+    nets = {"ck": "ck0", "vrx_p": "vrx_p", "vrx_n": "vrx_n", "xo": "xo",
+            "d": "da_a", "d_b": "da_a_b", "e": "ea_a", "e_b": "ea_a_b", "vdd": "vdd", "vss": "0"}
+    nets.update({f"w1_{k}": f"w1_{k}" for k in range(6)})
+    nets.update({f"w2_{k}": f"w2_{k}" for k in range(6)})
+    nets.update({f"trim{k}": f"trim_a{k}" for k in range(8)})
+    nets.update({f"err{k}": f"err_a{k}" for k in range(8)})
+    lines.append(instance("xha", "lrx_half", ports, nets))
+    lines += ["* decision loads: tap 1 of half B and the deserialiser's flip-flops",
+              "cload_d da_a 0 {3f*cap_scale}", "cload_db da_a_b 0 {3f*cap_scale}",
+              "cload_e ea_a 0 {3f*cap_scale}", "cload_eb ea_a_b 0 {3f*cap_scale}"]
+    probes = [f"v({node})" for node in PD_NODES["a"]] + ["v(da_a)"]
+    lines += [
+        ".control",
+        "set num_threads=1",
+        "save " + " ".join(probes),
+        f"tran 0.5p {stop:.6e} 0 2p",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "option numdgt=8",
+        "wrdata slice.txt " + " ".join(probes),
+        'echo "slice_run_done = 1"',
+        ".endc",
+        ".end",
+        "",
+    ]
+    return "\n".join(lines)
+
+
+def clock_load_netlist(header, cells, ports, vdd):
+    """The deserialiser's capacitance at ck0, from one AC point with ck180 held low."""
+    nets = {port: port for port in ports.get("lrx_deser", [])}
+    nets.update({"vdd": "vdd", "vss": "0"})
+    return "\n".join([
+        "LifelineRx model characterisation: clock load of the deserialiser",
+        header, ".param wire_scale=1", ".options rshunt=1e9", cells,
+        "vdd vdd 0 {vdd}", "vck0 ck0 0 dc 0 ac 1", "vck180 ck180 0 0",
+        *[f"v{port} {port} 0 0" for port in ("da_a", "ea_a", "da_b", "ea_b")],
+        instance("xdes", "lrx_deser", ports, nets),
+        ".control", "set num_threads=1", "ac lin 3 1e9 3e9",
+        "let cload = -imag(i(vck0)[0]) / (2 * pi * 1e9)",
+        'echo "clock_load_f = $&cload"', ".endc", ".end", ""])
+
+
+def aperture_stimulus(path):
+    """Half A's vrx step swept from -1 UI to +1 UI against its launch edge, one a period."""
+    taus = np.arange(-UI, UI + 1e-15, APERTURE_STEP)
+    periods = SETTLE_PERIODS + taus.size
+    base = APERTURE_BASE / 2
+    step = APERTURE_DELTA if path == "p" else 0.0
+    step_n = APERTURE_DELTA if path == "n" else 0.0
+    p_points, n_points = [(0.0, base)], [(0.0, -base)]
+    for index, tau in enumerate(taus):
+        launch = launch_a(SETTLE_PERIODS + index)
+        for points, sign, size in ((p_points, 1, step), (n_points, -1, step_n)):
+            if size == 0:
+                continue
+            points += [(launch + tau, sign * base), (launch + tau + VRX_EDGE, sign * (base + size)),
+                       (launch + APERTURE_RETURN, sign * (base + size)),
+                       (launch + APERTURE_RETURN + VRX_EDGE, sign * base)]
+    return taus, periods, p_points, n_points
+
+
+def static_stimulus():
+    """Differential levels, one a period, then the code sets at a fixed level."""
+    magnitudes = np.array(STATIC_LEVELS_MV[1:], dtype=float) * 1e-3
+    levels = np.concatenate([[0.0], np.ravel(np.column_stack([magnitudes, -magnitudes]))])
+    levels = np.concatenate([np.full(SETTLE_PERIODS, STEP_BASE), levels])
+    step_levels = np.full(len(STEP_SETS) * PERIODS_PER_SET, STEP_BASE)
+    all_levels = np.concatenate([levels, step_levels])
+    codes = [dict(MID) for _ in levels]
+    for entry in STEP_SETS:
+        codes += [{**MID, **entry} for _ in range(PERIODS_PER_SET)]
+    p_points = held_levels(list(all_levels / 2), LEVEL_CHANGE, all_levels[0] / 2)
+    n_points = [(t, -v) for t, v in p_points]
+    return levels, codes, all_levels.size, p_points, n_points
+
+
+def pd_times(waves, periods, vdd):
+    """Per-launch data PD time difference (t_b - t_a) of half A, and its error offset.
+
+    The error offset is the delay of the error stage at its code less that of the fixed
+    reference stage, so that the error PD sees the data time difference less this offset.
+    """
+    launches = np.array([launch_a(k) for k in range(periods)])
+    data_a, data_b, error_a, error_b = (waves[f"v({node})"] for node in PD_NODES["a"])
+    time = waves["time"]
+    data = measure.pd_time_differences(time, data_a, data_b, launches, PERIOD, vdd / 2)
+    delay_a = measure.pd_time_differences(time, data_a, error_a, launches, PERIOD, vdd / 2)
+    delay_b = measure.pd_time_differences(time, data_b, error_b, launches, PERIOD, vdd / 2)
+    return data, delay_a - delay_b
+
+
+def run_parallel(jobs):
+    """Run (netlist, workdir, name) jobs, two ngspice processes at a time."""
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        futures = [pool.submit(spice.run, text, workdir, name) for text, workdir, name in jobs]
+        return [future.result() for future in futures]
+
+
+@dataclass
+class Slice:
+    aperture_tau: np.ndarray
+    aperture_step: dict          # per path: PD time difference (s) against step time
+    static_vrx: np.ndarray = None
+    static_dt: np.ndarray = None
+    static_previous: np.ndarray = None   # own previous decision (bit n-2) at each level
+    step_dt: dict = field(default_factory=dict)      # code set name -> mean PD time difference
+    error_offset: dict = field(default_factory=dict)  # error code -> offset (s)
+    clock_load: float = 0.0
+
+
+def slice_jobs(header, cells, ports, vdd, vrx_cm, clock_load, workdir, static=True):
+    workdir = Path(workdir)
+    jobs = []
+    for path in ("p", "n"):
+        taus, periods, p_points, n_points = aperture_stimulus(path)
+        codes = [dict(MID) for _ in range(periods)]
+        text = slice_netlist(header, cells, ports, vdd, vrx_cm, p_points, n_points, codes, periods,
+                             f"aperture of the {path} path", clock_load)
+        jobs.append((text, workdir / f"aperture_{path}", f"aperture_{path}"))
+    if static:
+        levels, codes, periods, p_points, n_points = static_stimulus()
+        text = slice_netlist(header, cells, ports, vdd, vrx_cm, p_points, n_points, codes, periods,
+                             "static transfer, tap, trim and error-offset steps", clock_load)
+        jobs.append((text, workdir / "static", "static"))
+    return jobs
+
+
+def read_aperture(workdir, vdd):
+    step = {}
+    taus = None
+    for path in ("p", "n"):
+        taus, periods, _, _ = aperture_stimulus(path)
+        waves = transient_table(Path(workdir) / f"aperture_{path}" / "slice.txt")
+        data, _ = pd_times(waves, periods, vdd)
+        if not np.all(np.isfinite(data[SETTLE_PERIODS:])):
+            raise CharacteriseError(f"an edge is missing in the {path} aperture run")
+        step[path] = data[SETTLE_PERIODS:]
+    return Slice(taus, step)
+
+
+def read_slice(workdir, vdd):
+    found = read_aperture(workdir, vdd)
+    levels, codes, periods, _, _ = static_stimulus()
+    waves = transient_table(Path(workdir) / "static" / "slice.txt")
+    data, offset = pd_times(waves, periods, vdd)
+    if not np.all(np.isfinite(data)) or not np.all(np.isfinite(offset)):
+        raise CharacteriseError("an edge is missing in the static run")
+    count = levels.size
+    found.static_vrx = levels[SETTLE_PERIODS:]
+    found.static_dt = data[SETTLE_PERIODS:count]
+    found.static_previous = np.sign(data)[SETTLE_PERIODS - 1:count - 1]
+    for index, entry in enumerate(STEP_SETS):
+        first = count + index * PERIODS_PER_SET + 1
+        window = slice(first, first + PERIODS_PER_SET - 1)
+        name = ",".join(f"{key}={value}" for key, value in sorted(entry.items())) or "mid"
+        found.step_dt[name] = float(np.mean(data[window]))
+        if "trim_a" not in entry:
+            found.error_offset[entry.get("err_a", 128)] = float(np.mean(offset[window]))
+    return found
+
+
+# ------------------------------------------------------------------------------------------
+# whole characterisation
+# ------------------------------------------------------------------------------------------
+@dataclass
+class Characterisation:
+    corner: str
+    vdd: float
+    front_end: FrontEnd
+    slice: Slice
+    gain_ports: int
+    area: dict
+
+
+def clock_load(header, cells, ports, workdir):
+    log = spice.run(clock_load_netlist(header, cells, ports, None), workdir, "clock_load")
+    value = spice.figures(log).get("clock_load_f")
+    if value is None or not 0 < value < 1e-12:
+        raise CharacteriseError(f"no plausible clock load in {workdir}")
+    return value
+
+
+def characterise(workdir, corner=None):
+    corner = corner or corners.from_environment()
+    header, cells = sources_of_netlist()
+    ports = subcircuit_ports(cells)
+    workdir = Path(workdir)
+    codes = front_end_codes(ports)
+    text = front_end_netlist(header, cells, ports, corner.vdd, codes)
+    log = spice.run(text, workdir / "front_end", "front_end")
+    front_end = read_front_end(workdir / "front_end", codes, log)
+    load = clock_load(header, cells, ports, workdir / "clock_load")
+    run_parallel(slice_jobs(header, cells, ports, corner.vdd, front_end.vrx_cm, load, workdir))
+    found = read_slice(workdir, corner.vdd)
+    found.clock_load = load
+    return Characterisation(corner.name, corner.vdd, front_end, found, len(gain_ports(ports)),
+                            area_of(cells + "\n" + (ROOT / "spice" / "lrx_half.sp").read_text()))
+
+
+# ------------------------------------------------------------------------------------------
+# area estimate
+# ------------------------------------------------------------------------------------------
+AREA_PER_FIN_UM2 = 0.02      # ASAP7 fin pitch 27 nm by two gate pitches of 54 nm, doubled for analog spacing
+AREA_PER_FF_UM2 = 0.5        # stacked MOM capacitor at 2 fF/um2
+TOP_CELLS = {"lrx_term": 1, "lrx_ctle": 1, "lrx_tia": 1, "lrx_clkbuf": 1, "lrx_half": 2, "lrx_deser": 1}
+SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+
+
+def value_of(text):
+    """A SPICE value with a scale suffix, taken at unit scale factors and no wire load."""
+    expression = text.strip("{}").lower()
+    if "wire_scale" in expression:
+        return None
+    expression = re.sub(r"\*?\b(cap_scale|res_scale)\b", "", expression).strip("* ")
+    expression = re.sub(r"([0-9.]+(?:e[-+]?\d+)?)(meg|[fpnumkg])\b",
+                        lambda m: f"({m.group(1)}*{SCALE[m.group(2)]!r})", expression)
+    if not re.fullmatch(r"[0-9.e+\-*/() ]+", expression):
+        raise CharacteriseError(f"cannot read the value {text!r}")
+    return float(eval(expression, {"__builtins__": {}}))
+
+
+def area_of(text):
+    """Fins and drawn capacitance of the receiver, with every instance expanded.
+
+    A device's nfin may be a subcircuit parameter, set on the instance line or by default.
+    """
+    own = {}
+    current = None
+    for line in joined_lines(text):
+        fields = line.split()
+        key = fields[0].lower()
+        if key == ".subckt":
+            current = fields[1]
+            defaults = dict(f.split("=", 1) for f in fields[2:] if "=" in f)
+            own[current] = {"fins": 0.0, "params": {}, "cap_f": 0.0, "children": [],
+                            "defaults": {k: float(v) for k, v in defaults.items()}}
+        elif key == ".ends":
+            current = None
+        elif current is None:
+            continue
+        elif key.startswith("n"):
+            fins = [f for f in fields if f.lower().startswith("nfin=")]
+            if not fins:
+                raise CharacteriseError(f"device without nfin: {line!r}")
+            value = fins[0].split("=", 1)[1].strip("{}")
+            if re.fullmatch(r"[A-Za-z_]\w*", value):
+                own[current]["params"][value] = own[current]["params"].get(value, 0) + 1
+            else:
+                own[current]["fins"] += float(value)
+        elif key.startswith("c"):
+            value = value_of(fields[3])
+            if value is not None:
+                own[current]["cap_f"] += value
+        elif key.startswith("x"):
+            names = [f for f in fields[1:] if "=" not in f]
+            given = dict(f.split("=", 1) for f in fields[1:] if "=" in f)
+            own[current]["children"].append((names[-1], {k: float(v) for k, v in given.items()}))
+
+    def total(cell, given, depth=0):
+        if cell not in own or depth > 10:
+            raise CharacteriseError(f"cell {cell} is not defined")
+        entry = own[cell]
+        values = {**entry["defaults"], **given}
+        fins, cap = entry["fins"], entry["cap_f"]
+        for name, count in entry["params"].items():
+            if name not in values:
+                raise CharacteriseError(f"{cell}: nfin parameter {name} has no value")
+            fins += count * values[name]
+        for child, child_given in entry["children"]:
+            child_fins, child_cap = total(child, child_given, depth + 1)
+            fins, cap = fins + child_fins, cap + child_cap
+        return fins, cap
+
+    fins = cap = 0.0
+    for cell, count in TOP_CELLS.items():
+        cell_fins, cell_cap = total(cell, {})
+        fins += count * cell_fins
+        cap += count * cell_cap
+    area = fins * AREA_PER_FIN_UM2 + cap * 1e15 * AREA_PER_FF_UM2
+    return {"fins": fins, "cap_ff": cap * 1e15, "area_um2": area}
+
+
+# ------------------------------------------------------------------------------------------
+# aperture command bench
+# ------------------------------------------------------------------------------------------
+def aperture_figures(found):
+    """Centre and 10-to-90 % width of each path's sampling function, from the source edge."""
+    figures = {}
+    tau = found.aperture_tau
+    for path in ("p", "n"):
+        step = found.aperture_step[path]
+        full = step[0] - step[-1]
+        if not np.isfinite(full) or abs(full) < 1e-15:
+            raise CharacteriseError(f"the {path} path does not respond to its vrx step")
+        share = (step[0] - step) / full
+        weight = np.clip(np.diff(share), 0, None)
+        if weight.sum() <= 0:
+            raise CharacteriseError(f"the {path} path has no sampling window")
+        middle = (tau[1:] + tau[:-1]) / 2
+        figures[f"centre_{path}_ps"] = float(np.sum(weight * middle) / weight.sum() * 1e12)
+        early = np.interp(0.1, np.maximum.accumulate(share), tau)
+        late = np.interp(0.9, np.maximum.accumulate(share), tau)
+        figures[f"width_{path}_ps"] = float((late - early) * 1e12)
+        figures[f"gain_{path}_ps_per_v"] = float(abs(full) / APERTURE_DELTA * 1e12)
+    return figures
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="sampling aperture of one half at the signoff corner")
+    parser.add_argument("--workdir", default=None)
+    args = parser.parse_args(argv)
+    workdir = Path(args.workdir or os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "aperture")
+    corner = corners.from_environment()
+    try:
+        header, cells = sources_of_netlist()
+        ports = subcircuit_ports(cells)
+        log = spice.run(front_end_netlist(header, cells, ports, corner.vdd, []), workdir / "op", "op")
+        figures = spice.figures(log)
+        if figures.get("front_end_done") != 1 or "op_vrx_cm" not in figures:
+            raise CharacteriseError(f"the front-end operating point failed; see {workdir / 'op'}")
+        load = clock_load(header, cells, ports, workdir / "clock_load")
+        run_parallel(slice_jobs(header, cells, ports, corner.vdd, figures["op_vrx_cm"], load,
+                                workdir, static=False))
+        found = aperture_figures(read_aperture(workdir, corner.vdd))
+    except (OSError, ValueError, CharacteriseError, spice.SpiceError, measure.MeasureError) as error:
+        print(f"aperture: {error}", file=sys.stderr)
+        return 1
+    for name, value in found.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
