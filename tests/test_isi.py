@@ -67,3 +67,17 @@ def test_half_offsets_follow_the_launch_parity():
         found = search.half_offsets(shifted, sent, first, fitted, lag)
         assert found["a"] == pytest.approx(half_a, abs=0.05)
         assert found["b"] == pytest.approx(half_b, abs=0.05)
+
+
+def test_fit_with_a_pre_cursor():
+    sent = pattern.prbs(7, 140)
+    symbols = 2.0 * sent - 1.0
+    first = 8
+    values = np.array([5.0 * symbols[n] + 1.2 * symbols[n - 1] - 0.7 * symbols[n + 1]
+                       for n in range(first, 139)])
+    found = isi.fit(values, sent, first, pre=1)
+    assert found["cursor"] == pytest.approx(5.0, abs=1e-9)
+    assert found["post"][0] == pytest.approx(1.2, abs=1e-9)
+    assert found["pre"] == pytest.approx([-0.7], abs=1e-9)
+    with pytest.raises(isi.FitError):
+        isi.fit(np.zeros(140 - first), sent, first, pre=1)

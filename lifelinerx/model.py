@@ -1,0 +1,827 @@
+# ------------------------------------------------------------------------------------------
+# model.py   time-domain receiver model built from block simulations
+# ------------------------------------------------------------------------------------------
+import hashlib
+import json
+from dataclasses import dataclass
+from functools import lru_cache
+from pathlib import Path
+
+import numpy as np
+
+from lifelinerx import channel as channels
+from lifelinerx import isi, pattern, stateye
+
+ROOT = Path(__file__).resolve().parent.parent
+UI = 1 / 12e9
+PERIOD = 2 * UI
+TX_EDGE = 25e-12             # 0 to 100 %, as the bench driver
+TX_OPEN = 0.8                # open-circuit differential level of a bit, 800 mVppd into 100 ohm
+TX_PAD = 150e-15
+TX_OHMS = 100.0              # differential
+TX_START = 0.5e-9            # first bit of the bench driver, as in the lane
+FFT_SPAN = 64e-9
+FFT_STEP = 1e-12
+FFT_MAX = 100e9
+TARGET = 1e-12
+PRE = 4                      # pre-cursors kept
+
+# stated noise and jitter
+CLOCK_JITTER = 0.3e-12       # rms, at the bench clock source
+SLICE_JITTER = 0.25e-12      # rms, each path of a half, independent
+ERROR_JITTER = 0.25e-12      # rms, each error-offset stage, independent
+WANDER_TARGET = 2e-3         # rms at the pad, the budget that the computed figure is held to
+
+PARAMS_TT = ROOT / "benches" / "model_tt.json"
+PARAMS_COMMAND = "python3 -m lifelinerx.model --write benches/model_tt.json (make model-params)"
+HASHED = ["spice/lrx_*.sp", "spice/channels/*.sp", "lifelinerx/characterise.py",
+          "lifelinerx/model.py", "lifelinerx/stateye.py", "lifelinerx/channel.py",
+          "lifelinerx/corner.py", "lifelinerx/spice.py", "lifelinerx/measure.py"]
+CODE_WIDTHS = {"ctle": 4, "gain": 3, "tap1": 6, "tap2": 6, "trim_a": 8, "trim_b": 8,
+               "err_a": 8, "err_b": 8}
+
+
+class ModelError(ValueError):
+    pass
+
+
+def inputs_hash(root=ROOT):
+    """SHA-256 over the cells and model code that the parameters are made from."""
+    digest = hashlib.sha256()
+    files = sorted({path for pattern_ in HASHED for path in Path(root).glob(pattern_)})
+    if not files:
+        raise ModelError(f"no model inputs under {root}")
+    for path in files:
+        digest.update(str(path.relative_to(root)).encode())
+        digest.update(path.read_bytes())
+    return digest.hexdigest()
+
+
+def check_codes(codes, gains):
+    for name, width in CODE_WIDTHS.items():
+        value = codes.get(name)
+        if name == "gain" and value is None:
+            value = 0
+        if not isinstance(value, (int, np.integer)) or not 0 <= value < 2 ** width:
+            raise ModelError(f"code {name} must be an integer of {width} bits, got {value!r}")
+    if codes.get("gain", 0) >= gains:
+        raise ModelError(f"gain code {codes.get('gain')} but the front end has {gains} gain codes")
+
+
+# ------------------------------------------------------------------------------------------
+# parameters from the characterisation
+# ------------------------------------------------------------------------------------------
+def aperture_weight(tau, steps):
+    """Sampling weight on a 1 ps grid from the swept-step runs of both paths.
+
+    Each path's weight is the slope of its step response, and the paths are summed in
+    proportion to their full step, so that the weight integrates to one.
+    """
+    grid = np.arange(tau[0], tau[-1] + 0.5e-12, 1e-12)
+    total = np.zeros(grid.size)
+    fulls = []
+    for path in ("p", "n"):
+        step = np.asarray(steps[path], dtype=float)
+        full = step[0] - step[-1]
+        if step.shape != tau.shape or not np.isfinite(full) or abs(full) < 1e-15:
+            raise ModelError(f"the {path} path's aperture run gives no step")
+        fulls.append(abs(full))
+        share = np.interp(grid, tau, (step[0] - step) / full)
+        total += abs(full) * np.gradient(share, grid)
+    weight = total / sum(fulls)
+    weight *= 1 / np.sum(weight * 1e-12)
+    return grid, weight * 1e-12
+
+
+def static_curve(levels, dt, previous, k2):
+    """F0(v) and the PD offset, with tap 1 (held decision 1) and tap 2 taken out.
+
+    At codes 32 the taps leave -k1/2 for a previous one on tap 1 and -k2/2 times the own
+    previous symbol on tap 2; k1's share is constant and stays in the offset.
+    """
+    order = np.argsort(levels)
+    v = np.asarray(levels, dtype=float)[order]
+    corrected = (np.asarray(dt) + 0.5 * k2 * np.asarray(previous))[order]
+    offset = float(np.interp(0.0, v, corrected))
+    curve = np.maximum.accumulate(corrected - offset)
+    return v, curve, offset
+
+
+def linear_limit(v, curve, loss=0.2):
+    """Largest |v| whose incremental gain is within the given loss of the gain at zero."""
+    slope = np.gradient(curve, v)
+    zero = float(np.interp(0.0, v, slope))
+    if not zero > 0:
+        raise ModelError("the static curve has no positive gain at zero")
+    limit = np.inf
+    for side in (v > 0, v < 0):
+        outside = np.abs(v[side])[slope[side] < (1 - loss) * zero]
+        if outside.size:
+            inside = np.abs(v[side])[slope[side] >= (1 - loss) * zero]
+            edge = inside[inside < outside.min()].max() if np.any(inside < outside.min()) else 0.0
+            limit = min(limit, edge)
+    return float(min(limit, np.abs(v).max())), zero
+
+
+def params_from(found):
+    """JSON-ready parameters of one corner from a Characterisation."""
+    front, cut = found.front_end, found.slice
+    codes = sorted(front.transfer)
+    tau, weight = aperture_weight(cut.aperture_tau, cut.aperture_step)
+    k1 = (cut.step_dt["tap1=0"] - cut.step_dt["tap1=63"]) / 63
+    k2 = (cut.step_dt["tap2=0"] - cut.step_dt["tap2=63"]) / 63
+    v, curve, offset = static_curve(cut.static_vrx, cut.static_dt, cut.static_previous, k2)
+    trim_codes = [0, 64, 128, 192, 255]
+    trim = [cut.step_dt[f"trim_a={c}"] - cut.step_dt["mid"] if c != 128 else 0.0 for c in trim_codes]
+    errors = sorted(cut.error_offset)
+    return {
+        "corner": found.corner,
+        "vdd": found.vdd,
+        "gain_codes": 2 ** found.gain_ports,
+        "frequency": front.frequency.tolist(),
+        "transfer": {f"{c}_{g}": [np.real(front.transfer[(c, g)]).tolist(),
+                                  np.imag(front.transfer[(c, g)]).tolist()] for c, g in codes},
+        "impedance": {f"{c}_{g}": [np.real(front.impedance[(c, g)]).tolist(),
+                                   np.imag(front.impedance[(c, g)]).tolist()] for c, g in codes},
+        "noise_frequency": front.noise_frequency.tolist(),
+        "noise_density": {f"{c}_{g}": front.noise_density[(c, g)].tolist() for c, g in codes},
+        "vrx_cm": front.vrx_cm,
+        "aperture_tau": tau.tolist(),
+        "aperture_weight": weight.tolist(),
+        "aperture_step_tau": cut.aperture_tau.tolist(),
+        "aperture_step": {path: list(cut.aperture_step[path]) for path in ("p", "n")},
+        "static_vrx": v.tolist(),
+        "static_dt": curve.tolist(),
+        "pd_offset": offset,
+        "tap1_per_code": k1,
+        "tap2_per_code": k2,
+        "trim_codes": trim_codes,
+        "trim_dt": trim,
+        "error_codes": errors,
+        "error_offset": [cut.error_offset[c] for c in errors],
+        "clock_load": cut.clock_load,
+        "area": found.area,
+    }
+
+
+def compact(params):
+    """Round the stored arrays to what the equations resolve, to keep the file small."""
+    def rounded(value):
+        if isinstance(value, float):
+            return float(f"{value:.6g}")
+        if isinstance(value, list):
+            return [rounded(item) for item in value]
+        if isinstance(value, dict):
+            return {key: rounded(item) for key, item in value.items()}
+        return value
+    return rounded(params)
+
+
+# ------------------------------------------------------------------------------------------
+# channel and pad
+# ------------------------------------------------------------------------------------------
+def fft_grid():
+    count = int(round(FFT_SPAN * FFT_MAX))
+    return np.arange(count + 1) / FFT_SPAN
+
+
+@lru_cache(maxsize=4)
+def channel_impedance(name):
+    """Differential 4-port Z matrix (tx, rx, nxt, fxt) of a channel on the FFT grid."""
+    f = fft_grid().copy()
+    f[0] = 1e3
+    length = channels.solve_length(channels.get(name).loss_db)
+    s = channels.mixed_mode(f, length).s[:, :4, :4]
+    unit = np.eye(4)[None, :, :]
+    return 2 * channels.Z_PORT * np.linalg.solve(unit - s, unit + s)
+
+
+def driver(f):
+    """Thevenin factor and impedance of a bench driver behind its own pad."""
+    pad = 1 / (2j * np.pi * np.maximum(f, 1e3) * TX_PAD / 2)
+    return pad / (TX_OHMS + pad), TX_OHMS * pad / (TX_OHMS + pad)
+
+
+def pad_transfers(z, receiver):
+    """Pad voltage at the receiver per open-circuit volt of each driver (tx, nxt, fxt)."""
+    f = fft_grid()
+    factor, source = driver(f)
+    load = np.stack([source, receiver, source, source], axis=1)
+    system = z + load[:, :, None] * np.eye(4)[None]
+    result = {}
+    for name, port in (("victim", 0), ("next", 2), ("fext", 3)):
+        drive = np.zeros((f.size, 4), dtype=complex)
+        drive[:, port] = factor
+        current = np.linalg.solve(system, drive[:, :, None])[:, :, 0]
+        result[name] = (z[:, 1, :] * current).sum(axis=1)
+    return result
+
+
+def bit_spectrum(f):
+    """One bit of the driver, 1 UI with linear edges, starting at zero."""
+    return UI * np.sinc(f * UI) * np.sinc(f * TX_EDGE) * np.exp(-1j * np.pi * f * (UI + TX_EDGE))
+
+
+# ------------------------------------------------------------------------------------------
+# the model of one corner
+# ------------------------------------------------------------------------------------------
+class Model:
+    def __init__(self, params):
+        self.params = params
+        try:
+            self.corner = params["corner"]
+            self.gains = int(params["gain_codes"])
+            self.f = np.asarray(params["frequency"], dtype=float)
+            self.transfer = {key: np.asarray(value[0]) + 1j * np.asarray(value[1])
+                             for key, value in params["transfer"].items()}
+            self.impedance = {key: np.asarray(value[0]) + 1j * np.asarray(value[1])
+                              for key, value in params["impedance"].items()}
+            self.noise_f = np.asarray(params["noise_frequency"], dtype=float)
+            self.noise = {key: np.asarray(value, dtype=float) for key, value in params["noise_density"].items()}
+            self.tau = np.asarray(params["aperture_tau"], dtype=float)
+            self.weight = np.asarray(params["aperture_weight"], dtype=float)
+            self.static_v = np.asarray(params["static_vrx"], dtype=float)
+            self.static_dt = np.asarray(params["static_dt"], dtype=float)
+            self.offset = float(params["pd_offset"])
+            self.k1 = float(params["tap1_per_code"])
+            self.k2 = float(params["tap2_per_code"])
+            self.trim_codes = np.asarray(params["trim_codes"], dtype=float)
+            self.trim_dt = np.asarray(params["trim_dt"], dtype=float)
+            self.error_codes = np.asarray(params["error_codes"], dtype=float)
+            self.error_dt = np.asarray(params["error_offset"], dtype=float)
+        except (KeyError, TypeError, IndexError) as error:
+            raise ModelError(f"model parameters are incomplete: {error!r}") from None
+        self._check()
+        self.limit, self.gain_zero = linear_limit(self.static_v, self.static_dt)
+        self._pulses = {}
+
+    def _check(self):
+        for name in ("f", "tau", "weight", "static_v", "static_dt", "noise_f"):
+            value = getattr(self, name)
+            if value.ndim != 1 or value.size < 2 or not np.all(np.isfinite(value)):
+                raise ModelError(f"model parameter {name} is empty or not finite")
+        if np.any(np.diff(self.static_v) <= 0) or np.any(np.diff(self.f) <= 0):
+            raise ModelError("the static curve and the frequency grid must increase")
+        if self.tau.size != self.weight.size or abs(self.weight.sum() - 1) > 1e-3:
+            raise ModelError("the aperture weight does not integrate to one")
+        if not self.k1 > 0 or not self.k2 > 0:
+            raise ModelError("a tap step is not positive")
+        expected = {f"{c}_{g}" for c in range(16) for g in range(self.gains)}
+        for table in (self.transfer, self.impedance, self.noise):
+            if set(table) != expected:
+                raise ModelError("the front-end tables do not hold every CTLE and gain code")
+            for value in table.values():
+                if value.shape != (self.f.size if table is not self.noise else self.noise_f.size,):
+                    raise ModelError("a front-end table does not match its frequency grid")
+
+    # ---- loading and saving ----
+    @classmethod
+    def load(cls, path=PARAMS_TT):
+        path = Path(path)
+        if not path.is_file():
+            raise ModelError(f"model parameters {path} are missing; run make model-params")
+        text = path.read_text()
+        body = "\n".join(line for line in text.splitlines() if not line.startswith("#"))
+        try:
+            params = json.loads(body)
+        except json.JSONDecodeError as error:
+            raise ModelError(f"model parameters {path} are garbled: {error}") from None
+        if not isinstance(params, dict):
+            raise ModelError(f"model parameters {path} are not a table")
+        return cls(params)
+
+    def save(self, path, inputs):
+        path = Path(path)
+        header = (f"# generated by {PARAMS_COMMAND} from block simulations at {self.corner}; "
+                  f"do not edit\n# inputs_sha256 {inputs}\n")
+        path.write_text(header + json.dumps(compact(self.params), separators=(",", ":")) + "\n")
+        return path
+
+    # ---- front end and pulses ----
+    def _front(self, table, code, f):
+        key = f"{code[0]}_{code[1]}"
+        value = table[key]
+        magnitude = np.interp(f, self.f, np.abs(value), right=0.0)
+        phase = np.interp(f, self.f, np.unwrap(np.angle(value)))
+        return magnitude * np.exp(1j * phase)
+
+    def pulses(self, name, ctle, gain):
+        """Sampled-by-aperture pulse responses at vrx (victim, next, fext) on a 1 ps grid.
+
+        Time zero is the start of the driver's bit, and the value at t is the vrx seen by a
+        clock source edge at t.
+        """
+        key = (name, ctle, gain)
+        if key in self._pulses:
+            return self._pulses[key]
+        f = fft_grid()
+        # 2 us coupling left out of the pulse: its wander is a separate term
+        probe = f.copy()
+        probe[0] = f[1]
+        front = self._front(self.transfer, (ctle, gain), probe)
+        receiver = self._front(self.impedance, (ctle, gain), probe)
+        pads = pad_transfers(channel_impedance(name), receiver)
+        points = int(round(FFT_SPAN / FFT_STEP))
+        kernel = np.zeros(points)
+        taps = np.rint(self.tau / FFT_STEP).astype(int)
+        kernel[taps % points] = self.weight
+        sampler = np.conj(np.fft.rfft(kernel))
+        result = {}
+        for part, pad in pads.items():
+            spectrum = TX_OPEN * bit_spectrum(f) * pad * front
+            wave = np.fft.irfft(spectrum, n=points) * points / FFT_SPAN
+            result[part] = np.fft.irfft(np.fft.rfft(wave) * sampler, n=points)
+        self._pulses[key] = result
+        return result
+
+    def cursor_time(self, name, ctle, gain):
+        """Clock source time of the largest sampled cursor of the victim pulse."""
+        return float(np.argmax(self.pulses(name, ctle, gain)["victim"]) * FFT_STEP)
+
+    def samples(self, name, ctle, gain, phase, span=None):
+        """Victim and aggressor samples at phase + k UI, k from -pre to +post.
+
+        phase is the clock source time (s) of the cursor sample of a bit sent at time zero.
+        """
+        waves = self.pulses(name, ctle, gain)
+        points = waves["victim"].size
+        times = phase + np.arange(-8, 120) * UI
+        index = np.clip(times / FFT_STEP, 0, points - 2)
+        low = np.floor(index).astype(int)
+        share = index - low
+        out = {}
+        for part, wave in waves.items():
+            out[part] = wave[low] * (1 - share) + wave[low + 1] * share
+        return out, 8
+
+    # ---- slice ----
+    def static(self, u):
+        return np.interp(u, self.static_v, self.static_dt)
+
+    def static_inverse(self, dt):
+        """u for a PD time; beyond the curve's ends the threshold is unreachable (+-inf)."""
+        dt = np.asarray(dt, dtype=float)
+        strict = self.static_dt + np.arange(self.static_dt.size) * 1e-18
+        u = np.interp(dt, strict, self.static_v)
+        u = np.where(dt > strict[-1], np.inf, u)
+        return np.where(dt < strict[0], -np.inf, u)
+
+    def slope(self, u):
+        slope = np.gradient(self.static_dt, self.static_v)
+        return np.maximum(np.interp(u, self.static_v, slope), 1e-3 * self.gain_zero)
+
+    def trim(self, code):
+        return float(np.interp(code, self.trim_codes, self.trim_dt))
+
+    def error_offset(self, code):
+        return float(np.interp(code, self.error_codes, self.error_dt))
+
+    def tap_terms(self, codes, s1, s2):
+        return (-self.k1 * (codes["tap1"] - 31.5) * np.asarray(s1)
+                - self.k2 * (codes["tap2"] - 31.5) * np.asarray(s2))
+
+    def trim_code(self):
+        """Trim code that cancels the PD offset, as the idle calibration settles."""
+        candidates = np.arange(256)
+        residual = np.abs(self.offset + np.interp(candidates, self.trim_codes, self.trim_dt))
+        return int(candidates[np.argmin(residual)])
+
+    # ---- noise ----
+    def noise_sigma(self, ctle, gain):
+        """rms of the front end's output noise seen through the aperture (V at vrx)."""
+        density = self.noise[f"{ctle}_{gain}"]
+        response = np.abs(np.sum(self.weight[None, :]
+                                 * np.exp(2j * np.pi * self.noise_f[:, None] * self.tau[None, :]), axis=1))
+        return float(np.sqrt(np.trapezoid(density ** 2 * response ** 2, self.noise_f)))
+
+    def low_gain(self, ctle, gain, frequency=100e6):
+        return float(np.abs(self._front(self.transfer, (ctle, gain), np.array([frequency]))[0]))
+
+    def coupling_tau(self, ctle=0, gain=0):
+        """Time constant of the AC coupling, from the front end's low-frequency corner."""
+        magnitude = np.abs(self.transfer[f"{ctle}_{gain}"])
+        plateau = float(np.interp(10e6, self.f, magnitude))
+        low = self.f < 10e6
+        below_corner = magnitude[low] < plateau / np.sqrt(2)
+        if not np.any(below_corner):
+            raise ModelError("the coupling corner lies below the AC sweep")
+        index = np.nonzero(below_corner)[0][-1]
+        corner = np.interp(plateau / np.sqrt(2), magnitude[low][index:index + 2], self.f[low][index:index + 2])
+        return 1 / (2 * np.pi * corner)
+
+    def wander_sigma(self, name, ctle, gain):
+        """Baseline wander of random data at the pad (V rms): A sqrt(UI / 2 tau)."""
+        f = fft_grid()[1:2]
+        receiver = self._front(self.impedance, (ctle, gain), f)
+        z = channel_impedance(name)[1:2]
+        pad = float(np.abs(pad_transfers_single(z, receiver, f))[0])
+        return float(TX_OPEN * pad * np.sqrt(UI / (2 * self.coupling_tau(ctle, gain))))
+
+    # ---- per-bit PD times ----
+    def pd_times(self, bits, codes, channel="long", phase=None, aggressors=None, start=TX_START,
+                 noise=None):
+        """PD time difference (s) of every sent bit, with decisions fed back.
+
+        bits[k] is sent at start + k UI. The clock source's half-A edges sit at phase + m
+        PERIOD, as in the lane. Returns the time differences and, for each bit, the half that
+        samples it (0 for A). Bits sampled before the first complete history are computed
+        with the driver idle before them.
+        """
+        check_codes(codes, self.gains)
+        bits = np.asarray(bits)
+        if bits.ndim != 1 or bits.size == 0 or not np.all(np.isin(bits, (0, 1))):
+            raise ModelError("bits must be a non-empty vector of 0 and 1")
+        ctle, gain = codes["ctle"], codes.get("gain", 0)
+        if phase is None:
+            phase = codes.get("phase_ps", None)
+            phase = None if phase is None else phase * 1e-12
+        if phase is None:
+            raise ModelError("no clock phase given")
+        waves = self.pulses(channel, ctle, gain)
+        cursor = self.cursor_time(channel, ctle, gain)
+        # edge that samples bit k: the launch nearest to its cursor
+        lag = np.round((start + cursor - phase) / UI)
+        first_edge = phase + lag * UI
+        offset_in_pulse = first_edge - start
+        symbols = 2.0 * bits - 1.0
+        u = self._convolve(waves["victim"], symbols, offset_in_pulse)
+        if aggressors is not None:
+            for part, sequence in zip(("next", "fext"), aggressors):
+                sequence = 2.0 * np.asarray(sequence[:bits.size], dtype=float) - 1.0
+                u = u + self._convolve(waves[part], sequence, offset_in_pulse)
+        if noise is not None:
+            u = u + noise
+        halves = ((lag + np.arange(bits.size)) % 2).astype(int)
+        trims = np.where(halves == 0, self.trim(codes["trim_a"]), self.trim(codes["trim_b"]))
+        base = self.static(u) + self.offset + trims
+        dt = np.empty(bits.size)
+        s1 = s2 = 1.0
+        for k in range(bits.size):
+            dt[k] = base[k] + self.tap_terms(codes, s1, s2)
+            s1, s2 = (1.0 if dt[k] > 0 else -1.0), s1
+        return dt, halves
+
+    @staticmethod
+    def _convolve(wave, symbols, offset, pre=PRE):
+        """u of every bit: the sampled pulse of each sent symbol at offset + (n - j) UI.
+
+        Symbol j is sent at j UI and bit n is sampled at offset + n UI, so later symbols
+        reach it through the pre-cursors.
+        """
+        count = symbols.size
+        lags = np.arange(-pre, count)
+        index = (offset + lags * UI) / FFT_STEP
+        inside = (index >= 0) & (index < wave.size - 1)
+        low = np.floor(np.where(inside, index, 0)).astype(int)
+        share = np.where(inside, index - low, 0)
+        response = np.where(inside, wave[low] * (1 - share) + wave[low + 1] * share, 0.0)
+        return np.convolve(symbols, response)[pre:pre + count]
+
+    def min_margin(self, bits, codes, channel="long", phase=None, aggressors=None, skip=0):
+        """Noise-free minimum of the PD time difference in the direction of each bit (s)."""
+        dt, _ = self.pd_times(bits, codes, channel, phase, aggressors)
+        symbols = 2.0 * np.asarray(bits) - 1.0
+        return float(np.min((dt * symbols)[skip:]))
+
+    def isi_fit(self, bits, codes, channel="long", phase=None, aggressors=None, first=8):
+        """Offset, cursor, h-1 and post-cursors (ps) of the model's PD times, fitted by lifelinerx.isi."""
+        dt, _ = self.pd_times(bits, codes, channel, phase, aggressors)
+        return isi.fit(dt[first:-1] * 1e12, bits, first, posts=3, pre=1)
+
+    # ---- statistical eye ----
+    def eye(self, name, codes, phases=None, aggressor_copies=1, step=0.25e-3):
+        """Error rate against the clock phase for each half, and the eye width at 1e-12 (UI).
+
+        The taps cancel the sampled h1 and h2 in ps through the static curve; every other
+        cursor and each aggressor's samples form the discrete ISI distribution.
+        """
+        check_codes(codes, self.gains)
+        ctle, gain = codes["ctle"], codes.get("gain", 0)
+        cursor = self.cursor_time(name, ctle, gain)
+        if phases is None:
+            phases = cursor + np.arange(-UI, UI + 0.5e-12, 1e-12)
+        phases = np.asarray(phases, dtype=float)
+        rows = [self.samples(name, ctle, gain, phase) for phase in phases]
+        pre = rows[0][1]
+        victim = np.array([row[0]["victim"] for row in rows])
+        main, h1, h2 = victim[:, pre], victim[:, pre + 1], victim[:, pre + 2]
+        others = np.delete(victim, [pre, pre + 1, pre + 2], axis=1)
+        parts = [others]
+        for part in ("next", "fext"):
+            values = np.array([row[0][part] for row in rows])
+            parts += [values] * aggressor_copies
+        amplitudes = np.concatenate(parts, axis=1)
+        amplitudes = amplitudes[:, np.max(np.abs(amplitudes), axis=0) > step / 4]
+        grid, pdf = stateye.isi_pdf(amplitudes, step)
+
+        sigma_front = self.noise_sigma(ctle, gain)
+        sigma_wander = self.wander_sigma(name, ctle, gain) * self.low_gain(ctle, gain)
+        rates = {}
+        for half, trim in (("a", codes["trim_a"]), ("b", codes["trim_b"])):
+            residual = self.offset + self.trim(trim)
+            errors = np.zeros(phases.size)
+            for bit in (1.0, -1.0):
+                for s1 in (1.0, -1.0):
+                    for s2 in (1.0, -1.0):
+                        threshold_dt = -(self.tap_terms(codes, s1, s2) + residual)
+                        theta = float(self.static_inverse(threshold_dt))
+                        level = bit * main + s1 * h1 + s2 * h2
+                        slope = self.slope(theta if np.isfinite(theta) else 0.0)
+                        sigma = np.sqrt(sigma_front ** 2 + sigma_wander ** 2
+                                        + 2 * SLICE_JITTER ** 2 / slope ** 2)
+                        if not np.isfinite(theta):
+                            wrong = np.full(phases.size, 1.0 if (theta > 0) == (bit > 0) else 0.0)
+                        else:
+                            low = stateye.below(grid, pdf, (theta - level)[:, None], sigma)[:, 0]
+                            wrong = low if bit > 0 else 1 - low
+                        errors += wrong / 8
+            rates[half] = np.clip(errors, 0, 1)
+        width, centre = stateye.eye_width(phases, rates, TARGET, CLOCK_JITTER)
+        return {"width_ui": width / UI, "centre": centre, "phases": phases, "rates": rates,
+                "sigma_front": sigma_front, "sigma_wander": sigma_wander}
+
+    # ---- code choice ----
+    def peak_sample(self, name, codes, phase, count=254):
+        """Largest |u| (V) over PRBS7 with both aggressors driven, noise-free."""
+        bits = pattern.prbs(7, count + 64)
+        aggressors = [pattern.prbs(15, count + 64, seed) for seed in (0x1D2C, 0x6A35)]
+        waves = self.pulses(name, codes["ctle"], codes.get("gain", 0))
+        u = self._convolve(waves["victim"], 2.0 * bits - 1, phase)
+        for part, sequence in zip(("next", "fext"), aggressors):
+            u = u + self._convolve(waves[part], 2.0 * sequence - 1, phase)
+        return float(np.max(np.abs(u[64:])))
+
+    def taps_for(self, name, codes, phase):
+        """Tap codes at the sampled post-cursors in ps, rounded to the tap steps."""
+        bits = pattern.prbs(7, 254 + 16)
+        trial = {**codes, "tap1": 32, "tap2": 32}
+        dt, _ = self.pd_times(bits, trial, name, phase)
+        # code 32 leaves half a step on each tap; add it back before the fit
+        fitted = isi.fit(dt[16:-1] * 1e12, bits, 16, posts=3, pre=1)
+        h1 = fitted["post"][0] + 0.5 * self.k1 * 1e12
+        h2 = fitted["post"][1] + 0.5 * self.k2 * 1e12
+        tap1 = int(np.clip(np.rint(31.5 + h1 / (self.k1 * 1e12)), 0, 63))
+        tap2 = int(np.clip(np.rint(31.5 + h2 / (self.k2 * 1e12)), 0, 63))
+        return tap1, tap2
+
+    def train(self, name, aggressor_copies=1):
+        """Codes as training settles them, and the eye at those codes.
+
+        For each CTLE code the gain is the highest whose largest sample stays inside the
+        slice's linear range (the lowest gain when none does); the taps sit at the sampled
+        post-cursors and the trims cancel the PD offset. The CTLE code with the widest eye
+        at 1e-12 is kept, and the clock phase is that eye's centre.
+        """
+        trim = self.trim_code()
+        best = None
+        for ctle in range(16):
+            chosen = None
+            for gain in reversed(range(self.gains)):
+                phase = self.cursor_time(name, ctle, gain)
+                codes = {"ctle": ctle, "gain": gain, "tap1": 32, "tap2": 32, "trim_a": trim,
+                         "trim_b": trim, "err_a": 128, "err_b": 128}
+                peak = self.peak_sample(name, codes, phase)
+                chosen = (gain, phase, peak)
+                if peak <= self.limit:
+                    break
+            gain, phase, peak = chosen
+            codes = {"ctle": ctle, "gain": gain, "tap1": 32, "tap2": 32, "trim_a": trim,
+                     "trim_b": trim, "err_a": 128, "err_b": 128}
+            codes["tap1"], codes["tap2"] = self.taps_for(name, codes, phase)
+            found = self.eye(name, codes, aggressor_copies=aggressor_copies,
+                             phases=phase + np.arange(-UI, UI + 1e-12, 2e-12))
+            score = (found["width_ui"], -peak)
+            if best is None or score > best[0]:
+                best = (score, codes, found, peak)
+        _, codes, found, peak = best
+        if np.isfinite(found["centre"]):
+            codes["tap1"], codes["tap2"] = self.taps_for(name, codes, found["centre"])
+            found = self.eye(name, codes, aggressor_copies=aggressor_copies)
+        phase = found["centre"] if np.isfinite(found["centre"]) else self.cursor_time(name, codes["ctle"], codes["gain"])
+        codes["phase_ps"] = lane_phase(phase) * 1e12
+        codes["err_a"] = codes["err_b"] = self.error_code(self.data_level(name, codes))
+        return codes, found, peak
+
+    def eye_centre(self, name, codes):
+        """Clock phase (ps, the lane's convention) at the centre of the eye at these codes."""
+        found = self.eye(name, codes)
+        if not np.isfinite(found["centre"]):
+            raise ModelError(f"the {name} channel's eye is closed at these codes")
+        return lane_phase(found["centre"]) * 1e12
+
+    def data_level(self, name, codes, count=254):
+        """Mean PD time difference of the ones with the taps applied (dLev, s)."""
+        bits = pattern.prbs(7, count + 16)
+        dt, _ = self.pd_times(bits, codes, name)
+        ones = dt[16:][bits[16:] == 1]
+        return float(np.mean(ones) - self.offset - self.trim(codes["trim_a"]))
+
+    def error_code(self, level):
+        candidates = np.arange(256)
+        return int(candidates[np.argmin(np.abs(np.interp(candidates, self.error_codes, self.error_dt) - level))])
+
+    def sampler(self, channel="long", seed=1, codes=None):
+        return Sampler(self, channel, seed)
+
+
+def lane_phase(time):
+    """Clock source phase within one period for a cursor sampled at this time.
+
+    The lane's driver starts at TX_START, a whole number of periods, so the phase of a bit
+    sent at time zero carries over unchanged.
+    """
+    return float(np.mod(time, PERIOD))
+
+
+def pad_transfers_single(z, receiver, f):
+    """Victim pad transfer at a few frequencies, z given there."""
+    factor, source = driver(f)
+    load = np.stack([source, receiver, source, source], axis=1)
+    system = z + load[:, :, None] * np.eye(4)[None]
+    drive = np.zeros((f.size, 4), dtype=complex)
+    drive[:, 0] = factor
+    current = np.linalg.solve(system, drive[:, :, None])[:, :, 0]
+    return (z[:, 1, :] * current).sum(axis=1)
+
+
+# ------------------------------------------------------------------------------------------
+# sampler for the logic bench
+# ------------------------------------------------------------------------------------------
+HISTORY = 128
+
+
+class Sampler:
+    """Data and error decisions, one continuous stream; index 0 is half A."""
+
+    def __init__(self, model, channel, seed):
+        if channel not in ("long", "short"):
+            raise ModelError(f"unknown channel {channel!r}")
+        self.model = model
+        self.channel = channel
+        self.random = np.random.default_rng(seed)
+        self.aggressor_random = np.random.default_rng(seed + 0x5EED)
+        self.history = np.zeros((3, HISTORY))      # victim, next, fext symbols, newest last
+        self.decisions = [1.0, 1.0]                 # previous two decisions, newest first
+        self.count = 0
+        self._cache = {}
+
+    def _responses(self, codes):
+        key = (codes["ctle"], codes.get("gain", 0), codes.get("phase_ps"))
+        if key not in self._cache:
+            model = self.model
+            ctle, gain = key[0], key[1]
+            if key[2] is None:
+                phase = model.cursor_time(self.channel, ctle, gain)
+            else:
+                phase = key[2] * 1e-12
+                cursor = model.cursor_time(self.channel, ctle, gain)
+                phase = phase + np.round((cursor - phase) / UI) * UI
+            rows, pre = model.samples(self.channel, ctle, gain, phase)
+            # index j is age j - PRE: pre-cursors first, then the cursor and post-cursors
+            self._cache[key] = np.stack([rows[part][pre - PRE:pre + HISTORY]
+                                         for part in ("victim", "next", "fext")])
+            if len(self._cache) > 64:
+                self._cache.pop(next(iter(self._cache)))
+        return self._cache[key]
+
+    def _noise(self, codes, count):
+        model = self.model
+        ctle, gain = codes["ctle"], codes.get("gain", 0)
+        key = ("noise", ctle, gain)
+        if key not in self._cache:
+            self._cache[key] = (model.noise_sigma(ctle, gain),
+                                model.wander_sigma(self.channel, ctle, gain) * model.low_gain(ctle, gain))
+        front, wander = self._cache[key]
+        return self.random.normal(0, front, count), wander
+
+    def _run(self, codes, symbols, aggressors):
+        check_codes(codes, self.model.gains)
+        model = self.model
+        count = symbols.size
+        responses = self._responses(codes)
+        # Symbols after the end of the call are not known yet; their pre-cursors are left out.
+        stream = np.concatenate([self.history, np.stack([symbols, *aggressors])], axis=1)
+        u = np.zeros(count)
+        for row in range(3):
+            full = np.convolve(stream[row], responses[row])
+            u += full[HISTORY + PRE:HISTORY + PRE + count]
+        noise, wander = self._noise(codes, count)
+        u = u + noise + self.random.normal(0, wander) * (1 if wander > 0 else 0)
+        base = model.static(u) + model.offset
+        trims = (model.trim(codes["trim_a"]), model.trim(codes["trim_b"]))
+        errors = (model.error_offset(codes["err_a"]), model.error_offset(codes["err_b"]))
+        jitter = self.random.normal(0, SLICE_JITTER * np.sqrt(2), count)
+        error_jitter = self.random.normal(0, ERROR_JITTER * np.sqrt(2), count)
+        k1 = -model.k1 * (codes["tap1"] - 31.5)
+        k2 = -model.k2 * (codes["tap2"] - 31.5)
+        d = np.empty(count, dtype=np.int8)
+        e = np.empty(count, dtype=np.int8)
+        s1, s2 = self.decisions
+        for k in range(count):
+            half = (self.count + k) % 2
+            dt = base[k] + trims[half] + k1 * s1 + k2 * s2 + jitter[k]
+            d[k] = dt > 0
+            e[k] = dt - errors[half] + error_jitter[k] > 0
+            s1, s2 = (1.0 if d[k] else -1.0), s1
+        self.decisions = [s1, s2]
+        self.history = stream[:, -HISTORY:]
+        self.count += count
+        return d, e
+
+    def data(self, codes, bits):
+        bits = np.asarray(bits)
+        if bits.ndim != 1 or bits.size == 0 or not np.all(np.isin(bits, (0, 1))):
+            raise ModelError("bits must be a non-empty vector of 0 and 1")
+        aggressors = 2.0 * self.aggressor_random.integers(0, 2, (2, bits.size)) - 1.0
+        return self._run(codes, 2.0 * bits - 1.0, aggressors)
+
+    def idle(self, codes, count):
+        """Far end idle at its common mode and cal_en set: only noise reaches the slice."""
+        if not isinstance(count, (int, np.integer)) or count <= 0:
+            raise ModelError("the idle count must be a positive integer")
+        zeros = np.zeros(count)
+        self.history[:] = 0.0
+        return self._run(codes, zeros, (zeros, zeros))
+
+
+# ------------------------------------------------------------------------------------------
+# model bench and parameter file
+# ------------------------------------------------------------------------------------------
+def bench_figures(model, found=None):
+    """Codes, eyes, data levels and stated terms of both channels, as the model bench prints them."""
+    figures = {}
+    for name in ("long", "short"):
+        codes, eye, peak = model.train(name)
+        figures[f"eye_{name}_ui"] = eye["width_ui"]
+        forced = model.eye(name, {**codes, "tap1": 32, "tap2": 32})
+        figures[f"eye_{name}_taps32_ui"] = forced["width_ui"]
+        figures[f"dlev_{name}_ps"] = model.data_level(name, codes) * 1e12
+        figures[f"peak_{name}_mv"] = peak * 1e3
+        figures[f"phase_{name}_ps"] = codes["phase_ps"]
+        for key in ("ctle", "gain", "tap1", "tap2", "trim_a", "trim_b", "err_a", "err_b"):
+            figures[f"{key}_{name}"] = codes[key]
+        figures[f"noise_vrx_{name}_mv"] = eye["sigma_front"] * 1e3
+        figures[f"noise_pad_{name}_mv"] = eye["sigma_front"] / model.low_gain(codes["ctle"], codes["gain"]) * 1e3
+        figures[f"wander_pad_{name}_mv"] = model.wander_sigma(name, codes["ctle"], codes["gain"]) * 1e3
+        figures[f"peak_ratio_{name}"] = peak / model.limit
+        figures[f"eoff_headroom_{name}_ps"] = (model.error_offset(255) - model.data_level(name, codes)) * 1e12
+        if name == "long":
+            four = model.eye(name, codes, aggressor_copies=2)
+            figures["eye_long_4aggr_ui"] = four["width_ui"]
+    figures["linear_limit_mv"] = model.limit * 1e3
+    figures["error_offset_max_ps"] = model.error_offset(255) * 1e12
+    figures["slice_gain_ps_per_v"] = model.gain_zero * 1e12
+    figures["tap1_step_ps"] = model.k1 * 1e12
+    figures["tap2_step_ps"] = model.k2 * 1e12
+    figures["pd_offset_ps"] = model.offset * 1e12
+    figures["coupling_tau_us"] = model.coupling_tau() * 1e6
+    figures["clock_jitter_ps"] = CLOCK_JITTER * 1e12
+    figures["slice_jitter_ps"] = SLICE_JITTER * 1e12
+    centre = float(np.sum(model.tau * model.weight))
+    figures["aperture_centre_ps"] = centre * 1e12
+    area = model.params.get("area", {})
+    if "area_um2" in area:
+        figures["area_est_um2"] = area["area_um2"]
+    return figures
+
+
+def main(argv=None):
+    import argparse
+    import os
+    import resource
+    import sys
+
+    from lifelinerx import characterise, measure, spice
+
+    parser = argparse.ArgumentParser(description="characterise the blocks, build the model, print its eyes")
+    parser.add_argument("--workdir", default=None)
+    parser.add_argument("--write", default=None, help="write the parameters of the tt corner to this file")
+    args = parser.parse_args(argv)
+    if args.write:
+        os.environ["SIGNOFF_CORNER"] = "tt"
+        for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+            os.environ.pop(name, None)
+    workdir = Path(args.workdir or os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "model")
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    try:
+        found = characterise.characterise(workdir)
+        model = Model(params_from(found))
+        if args.write:
+            path = model.save(args.write, inputs_hash())
+            print(f"wrote {path} ({path.stat().st_size} bytes)")
+            return 0
+        figures = bench_figures(model)
+    except (OSError, ValueError, characterise.CharacteriseError, spice.SpiceError,
+            measure.MeasureError, ModelError, stateye.EyeError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    figures["spice_cpu_s"] = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    return 0
+
+
+if __name__ == "__main__":
+    import sys
+    sys.exit(main())

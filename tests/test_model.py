@@ -1,0 +1,296 @@
+# ------------------------------------------------------------------------------------------
+# test_model.py   known answers of the model's equations and sampler
+# ------------------------------------------------------------------------------------------
+import json
+import time
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from lifelinerx import model as M
+from lifelinerx import pattern, stateye
+
+CASES = Path(__file__).parent / "cases"
+PS = 1e-12
+UI = M.UI
+CENTRE = 2000 * PS
+
+
+def synthetic_params(k=0.1 * PS):
+    """Flat front end, ideal sampling at the clock edge, 100 ps/V slice."""
+    f = np.geomspace(1e4, 1e11, 60)
+    corner = 1 / (2 * np.pi * 2e-6)
+    transfer = (1j * f / corner) / (1 + 1j * f / corner)
+    noise_f = np.linspace(1e6, 1e10, 200)
+    codes = [f"{c}_0" for c in range(16)]
+    v = np.linspace(-1, 1, 201)
+    return {
+        "corner": "tt", "vdd": 0.7, "gain_codes": 1,
+        "frequency": f.tolist(),
+        "transfer": {key: [transfer.real.tolist(), transfer.imag.tolist()] for key in codes},
+        "impedance": {key: [[100.0] * f.size, [0.0] * f.size] for key in codes},
+        "noise_frequency": noise_f.tolist(),
+        "noise_density": {key: [1e-8] * noise_f.size for key in codes},
+        "vrx_cm": 0.35,
+        "aperture_tau": (np.arange(-20, 21) * PS).tolist(),
+        "aperture_weight": [1.0 if i == 20 else 0.0 for i in range(41)],
+        "static_vrx": v.tolist(),
+        "static_dt": (100 * PS * v).tolist(),
+        "pd_offset": 0.5 * PS,
+        "tap1_per_code": k, "tap2_per_code": k,
+        "trim_codes": [0, 128, 255], "trim_dt": [-12.8 * PS, 0.0, 12.7 * PS],
+        "error_codes": [0, 128, 255], "error_offset": [-20.0 * PS, 0.0, 20.0 * PS],
+        "area": {"area_um2": 1.0},
+    }
+
+
+def triangle(peak, half_width, centre=CENTRE, points=64000):
+    t = np.arange(points) * PS
+    return peak * np.clip(1 - np.abs(t - centre) / half_width, 0, None)
+
+
+def synthetic_model(monkeypatch, victim, k=0.1 * PS, wander=0.0):
+    model = M.Model(synthetic_params(k))
+    zeros = np.zeros_like(victim)
+    monkeypatch.setattr(model, "pulses", lambda name, ctle, gain: {"victim": victim, "next": zeros,
+                                                                   "fext": zeros})
+    monkeypatch.setattr(model, "wander_sigma", lambda name, ctle, gain: wander)
+    return model
+
+
+def codes(**changes):
+    base = {"ctle": 0, "gain": 0, "tap1": 32, "tap2": 32, "trim_a": 123, "trim_b": 123,
+            "err_a": 128, "err_b": 128}
+    return {**base, **changes}
+
+
+# ------------------------------------------------------------------------------------------
+# parameters
+# ------------------------------------------------------------------------------------------
+def test_noise_through_ideal_sampling():
+    model = M.Model(synthetic_params())
+    assert model.noise_sigma(0, 0) == pytest.approx(1e-8 * np.sqrt(1e10 - 1e6), rel=1e-3)
+
+
+def test_coupling_time_constant_from_the_corner():
+    model = M.Model(synthetic_params())
+    assert model.coupling_tau() == pytest.approx(2e-6, rel=0.02)
+
+
+def test_trim_code_cancels_the_offset():
+    model = M.Model(synthetic_params())
+    assert model.trim_code() == 123
+    assert model.offset + model.trim(123) == pytest.approx(0.0, abs=0.06 * PS)
+
+
+def test_linear_limit_of_a_clipping_curve():
+    v = np.linspace(-0.6, 0.6, 121)
+    curve = np.tanh(v / 0.3)
+    limit, zero = M.linear_limit(v, curve)
+    # tanh' = 0.8 at x = 0.4812, so 0.1444 V
+    assert limit == pytest.approx(0.1444, abs=0.011)
+    assert zero == pytest.approx(1 / 0.3, rel=0.01)
+
+
+def test_static_curve_takes_out_tap2_and_offset():
+    levels = np.array([0.0, 0.1, -0.1, 0.2, -0.2])
+    previous = np.array([1.0, 1.0, 1.0, -1.0, 1.0])
+    k2 = 0.2 * PS
+    dt = 100 * PS * levels + 0.4 * PS - 0.5 * k2 * previous
+    v, curve, offset = M.static_curve(levels, dt, previous, k2)
+    assert offset == pytest.approx(0.4 * PS)
+    assert curve == pytest.approx(100 * PS * v)
+
+
+def test_aperture_weight_from_two_paths():
+    tau = np.arange(-40, 41, 4) * PS
+    step_p = np.where(tau < 20 * PS, 2 * PS, 1 * PS)
+    step_n = np.where(tau < 36 * PS, 4 * PS, 2 * PS)
+    grid, weight = M.aperture_weight(tau, {"p": step_p, "n": step_n})
+    assert weight.sum() == pytest.approx(1.0)
+    # the n path's step is twice the p path's, so it carries two thirds of the weight
+    centre = np.sum(grid * weight)
+    assert centre == pytest.approx((18 * PS + 2 * 34 * PS) / 3, abs=1 * PS)
+
+
+def test_incomplete_or_garbled_parameters_fail(tmp_path):
+    params = synthetic_params()
+    del params["static_dt"]
+    with pytest.raises(M.ModelError):
+        M.Model(params)
+    params = synthetic_params()
+    params["transfer"].pop("5_0")
+    with pytest.raises(M.ModelError):
+        M.Model(params)
+    with pytest.raises(M.ModelError):
+        M.Model.load(tmp_path / "missing.json")
+    with pytest.raises(M.ModelError):
+        M.Model.load(CASES / "model_garbled.json")
+
+
+def test_saved_parameters_load_back(tmp_path):
+    model = M.Model(synthetic_params())
+    path = model.save(tmp_path / "params.json", "0" * 64)
+    assert path.read_text().startswith("# generated by")
+    again = M.Model.load(path)
+    assert again.k1 == pytest.approx(model.k1)
+    assert again.static(0.1) == pytest.approx(model.static(0.1))
+
+
+def test_bad_codes_fail():
+    model = M.Model(synthetic_params())
+    with pytest.raises(M.ModelError):
+        M.check_codes(codes(tap1=64), model.gains)
+    with pytest.raises(M.ModelError):
+        M.check_codes(codes(gain=1), model.gains)
+
+
+# ------------------------------------------------------------------------------------------
+# per-bit PD times
+# ------------------------------------------------------------------------------------------
+def expected_dt(bits, cursor, side, k, offset=0.5 * PS, trim=-0.5 * PS, tap1=32, tap2=32):
+    """100 ps/V of (c s[n] + h (s[n-1] + s[n+1])), taps on the decisions, offset and trim."""
+    symbols = 2.0 * np.asarray(bits) - 1
+    padded = np.concatenate([[0.0], symbols, [0.0]])
+    u = cursor * symbols + side * (padded[:-2] + padded[2:])
+    out = []
+    s1 = s2 = 1.0
+    for value in u:
+        dt = 100 * PS * value + offset + trim - k * (tap1 - 31.5) * s1 - k * (tap2 - 31.5) * s2
+        out.append(dt)
+        s1, s2 = (1.0 if dt > 0 else -1.0), s1
+    return np.array(out)
+
+
+def test_pd_times_of_a_known_pulse(monkeypatch):
+    victim = triangle(0.1, 100 * PS)
+    model = synthetic_model(monkeypatch, victim)
+    bits = np.array([1, 0, 1, 1, 0, 0, 1, 0])
+    side = 0.1 * (1 - UI / (100 * PS))
+    dt, halves = model.pd_times(bits, codes(tap1=40, tap2=20), phase=CENTRE, start=0.0)
+    assert dt == pytest.approx(expected_dt(bits, 0.1, side, 0.1 * PS, tap1=40, tap2=20), abs=1e-3 * PS)
+    assert list(halves) == [0, 1, 0, 1, 0, 1, 0, 1]
+
+
+def test_pd_times_halves_follow_the_clock_phase(monkeypatch):
+    model = synthetic_model(monkeypatch, triangle(0.1, 100 * PS))
+    _, halves = model.pd_times(np.array([1, 0, 1]), codes(), phase=CENTRE + UI, start=0.0)
+    assert list(halves) == [1, 0, 1]
+
+
+def test_min_margin_and_fit_of_a_known_pulse(monkeypatch):
+    victim = triangle(0.1, 100 * PS)
+    model = synthetic_model(monkeypatch, victim, k=1e-6 * PS)
+    side = 0.1 * (1 - UI / (100 * PS))
+    bits = pattern.prbs(7, 140)
+    trial = codes(trim_a=123, trim_b=123)
+    margin = model.min_margin(bits, trial, phase=CENTRE, skip=8)
+    assert margin == pytest.approx(100 * PS * (0.1 - 2 * side), abs=0.01 * PS)
+    fitted = model.isi_fit(bits, trial, phase=CENTRE)
+    assert fitted["cursor"] == pytest.approx(100 * 0.1, abs=0.01)
+    assert fitted["post"][0] == pytest.approx(100 * side, abs=0.01)
+    assert fitted["pre"][0] == pytest.approx(100 * side, abs=0.01)
+    assert fitted["post"][1] == pytest.approx(0.0, abs=0.01)
+
+
+def test_taps_land_on_the_post_cursor(monkeypatch):
+    victim = triangle(0.1, 100 * PS)
+    model = synthetic_model(monkeypatch, victim)
+    side_ps = 100 * 0.1 * (1 - UI / (100 * PS))
+    tap1, tap2 = model.taps_for("long", codes(), CENTRE)
+    assert tap1 == int(np.rint(31.5 + side_ps / 0.1))
+    assert tap2 == 32
+
+
+# ------------------------------------------------------------------------------------------
+# statistical eye
+# ------------------------------------------------------------------------------------------
+def test_eye_width_of_a_known_pulse_and_noise(monkeypatch):
+    """A 40 ps triangle has no ISI where the eye is open; the width is set by the stated noise.
+
+    sigma = sqrt(front 1 mV^2 + slice 2 (0.25 ps)^2 / (100 ps/V)^2), open where
+    c0 (1 - |t| / 40 ps) >= Q sigma, less 2 Q 0.3 ps of clock jitter.
+    """
+    victim = triangle(0.1, 40 * PS)
+    model = synthetic_model(monkeypatch, victim, k=1e-9 * PS)
+    sigma = np.sqrt((1e-8 * np.sqrt(1e10 - 1e6)) ** 2 + 2 * (0.25 * PS) ** 2 / (100 * PS) ** 2)
+    q = stateye.q_of(1e-12)
+    expected = 2 * 40 * PS * (1 - q * sigma / 0.1) - 2 * q * 0.3 * PS
+    phases = CENTRE + np.arange(-60, 60.5, 0.5) * PS
+    found = model.eye("long", codes(), phases=phases, step=0.05e-3)
+    assert found["width_ui"] * UI == pytest.approx(expected, abs=0.3 * PS)
+    assert found["centre"] == pytest.approx(CENTRE, abs=0.3 * PS)
+
+
+def test_eye_narrows_with_wander(monkeypatch):
+    victim = triangle(0.1, 40 * PS)
+    phases = CENTRE + np.arange(-60, 60.5, 0.5) * PS
+    quiet = synthetic_model(monkeypatch, victim, k=1e-9 * PS).eye("long", codes(), phases=phases)
+    noisy = synthetic_model(monkeypatch, victim, k=1e-9 * PS, wander=5e-3).eye("long", codes(), phases=phases)
+    assert noisy["width_ui"] < quiet["width_ui"] - 0.02
+
+
+# ------------------------------------------------------------------------------------------
+# sampler
+# ------------------------------------------------------------------------------------------
+def test_sampler_decides_the_sent_bits_and_repeats_with_its_seed(monkeypatch):
+    model = synthetic_model(monkeypatch, triangle(0.1, 100 * PS))
+    trial = codes(phase_ps=(CENTRE % M.PERIOD) / PS)
+    bits = pattern.prbs(7, 64)
+    first = model.sampler("long", seed=3)
+    d, e = first.data(trial, bits)
+    assert d.dtype == np.int8 and e.dtype == np.int8
+    assert np.array_equal(d, bits)
+    again = model.sampler("long", seed=3).data(trial, bits)
+    assert np.array_equal(again[0], d) and np.array_equal(again[1], e)
+
+
+def test_sampler_error_decisions_follow_the_error_offset(monkeypatch):
+    model = synthetic_model(monkeypatch, triangle(0.1, 100 * PS))
+    bits = np.ones(32, dtype=np.int8)
+    # a run of ones gives about 10 + 2 x 1.67 ps; err 192 is 10 ps, err 255 is 20 ps
+    low = model.sampler("long", seed=1).data(codes(err_a=192, err_b=192, phase_ps=(CENTRE % M.PERIOD) / PS), bits)[1]
+    high = model.sampler("long", seed=1).data(codes(err_a=255, err_b=255, phase_ps=(CENTRE % M.PERIOD) / PS), bits)[1]
+    assert np.all(low[4:] == 1)
+    assert np.all(high[4:] == 0)
+
+
+def test_sampler_error_offsets_act_on_their_own_half(monkeypatch):
+    model = synthetic_model(monkeypatch, triangle(0.1, 100 * PS))
+    bits = np.ones(32, dtype=np.int8)
+    trial = codes(err_a=192, err_b=255, phase_ps=(CENTRE % M.PERIOD) / PS)
+    _, e = model.sampler("long", seed=1).data(trial, bits)
+    assert np.all(e[4::2] == 1) and np.all(e[5::2] == 0)
+
+
+def test_idle_calibration_sees_noise_about_the_offset(monkeypatch):
+    model = synthetic_model(monkeypatch, triangle(0.1, 100 * PS))
+    sampler = model.sampler("short", seed=7)
+    centred, _ = sampler.idle(codes(), 2000)
+    assert 0.4 < centred.mean() < 0.6
+    high, _ = sampler.idle(codes(trim_a=160, trim_b=160), 256)
+    assert high.mean() > 0.99
+
+
+def test_sampler_rejects_garbled_calls(monkeypatch):
+    model = synthetic_model(monkeypatch, triangle(0.1, 100 * PS))
+    sampler = model.sampler("long", seed=1)
+    with pytest.raises(M.ModelError):
+        sampler.data(codes(), np.array([0, 2, 1]))
+    with pytest.raises(M.ModelError):
+        sampler.idle(codes(), 0)
+    with pytest.raises(M.ModelError):
+        model.sampler("medium", seed=1)
+
+
+def test_sampler_call_is_fast(monkeypatch):
+    model = synthetic_model(monkeypatch, triangle(0.1, 100 * PS))
+    sampler = model.sampler("long", seed=1)
+    trial = codes(phase_ps=(CENTRE % M.PERIOD) / PS)
+    bits = pattern.prbs(7, 32)
+    sampler.data(trial, bits)
+    start = time.perf_counter()
+    for _ in range(200):
+        sampler.data(trial, bits)
+    assert (time.perf_counter() - start) / 200 < 1e-3
