@@ -497,23 +497,39 @@ def read_aperture(workdir, vdd):
 
 
 def read_slice(workdir, vdd):
+    """Aperture, static curve and steps of half A.
+
+    An error code whose edge misses the error PD within its period is left out of the
+    error-offset curve and listed, because lrx_eoff at its top codes can swallow the edge at
+    ss (review finding R11); every data edge must be there.
+    """
     found = read_aperture(workdir, vdd)
     levels, codes, periods, _, _ = static_stimulus()
     waves = transient_table(Path(workdir) / "static" / "slice.txt")
     data, offset = pd_times(waves, periods, vdd)
-    if not np.all(np.isfinite(data)) or not np.all(np.isfinite(offset)):
-        raise CharacteriseError("an edge is missing in the static run")
+    missing = np.nonzero(~np.isfinite(data[SETTLE_PERIODS:]))[0]
+    if missing.size:
+        raise CharacteriseError(f"a data edge is missing in the static run, period {missing[0] + SETTLE_PERIODS}")
     count = levels.size
     found.static_vrx = levels[SETTLE_PERIODS:]
     found.static_dt = data[SETTLE_PERIODS:count]
     found.static_previous = np.sign(data)[SETTLE_PERIODS - 1:count - 1]
+    lost = []
     for index, entry in enumerate(STEP_SETS):
         first = count + index * PERIODS_PER_SET + 1
         window = slice(first, first + PERIODS_PER_SET - 1)
         name = ",".join(f"{key}={value}" for key, value in sorted(entry.items())) or "mid"
         found.step_dt[name] = float(np.mean(data[window]))
-        if "trim_a" not in entry:
-            found.error_offset[entry.get("err_a", 128)] = float(np.mean(offset[window]))
+        if "trim_a" in entry:
+            continue
+        code = entry.get("err_a", 128)
+        if np.all(np.isfinite(offset[window])):
+            found.error_offset[code] = float(np.mean(offset[window]))
+        else:
+            lost.append(code)
+    if len(found.error_offset) < 3 or 128 not in found.error_offset:
+        raise CharacteriseError(f"error edges are missing at codes {lost}; too few error codes remain")
+    found.extra["error_codes_lost"] = lost
     return found
 
 

@@ -160,21 +160,42 @@ def params_from(found):
         "error_codes": errors,
         "error_offset": [cut.error_offset[c] for c in errors],
         "clock_load": cut.clock_load,
+        "error_codes_lost": list(cut.extra.get("error_codes_lost", [])),
         "area": found.area,
     }
 
 
+STORED_DIGITS = 5
+STORED_IMPEDANCE_CTLE = 8
+
+
 def compact(params):
-    """Round the stored arrays to what the equations resolve, to keep the file small."""
+    """What the equations need, at the resolution that they use, for the committed file.
+
+    The front end's transfer keeps every second AC point (10 a decade) and its noise every
+    fourth (5 a decade). The input impedance is kept per gain code at CTLE code 8, because
+    the CTLE sits behind the 2 pF coupling and moves the pad node by a few fF against
+    260 fF. The raw aperture runs are left out; their weight stays.
+    """
+    out = dict(params)
+    out["frequency"] = params["frequency"][::2]
+    out["transfer"] = {key: [part[::2] for part in value] for key, value in params["transfer"].items()}
+    out["impedance"] = {key: [part[::2] for part in value] for key, value in params["impedance"].items()
+                        if key.startswith(f"{STORED_IMPEDANCE_CTLE}_")}
+    out["noise_frequency"] = params["noise_frequency"][::4]
+    out["noise_density"] = {key: value[::4] for key, value in params["noise_density"].items()}
+    out.pop("aperture_step", None)
+    out.pop("aperture_step_tau", None)
+
     def rounded(value):
         if isinstance(value, float):
-            return float(f"{value:.6g}")
+            return float(f"{value:.{STORED_DIGITS}g}")
         if isinstance(value, list):
             return [rounded(item) for item in value]
         if isinstance(value, dict):
             return {key: rounded(item) for key, item in value.items()}
         return value
-    return rounded(params)
+    return rounded(out)
 
 
 # ------------------------------------------------------------------------------------------
@@ -236,6 +257,12 @@ class Model:
                              for key, value in params["transfer"].items()}
             self.impedance = {key: np.asarray(value[0]) + 1j * np.asarray(value[1])
                               for key, value in params["impedance"].items()}
+            # a stored file keeps one impedance a gain code
+            for key in list(self.impedance):
+                ctle, gain = key.split("_")
+                if int(ctle) == STORED_IMPEDANCE_CTLE and f"0_{gain}" not in self.impedance:
+                    for code in range(16):
+                        self.impedance[f"{code}_{gain}"] = self.impedance[key]
             self.noise_f = np.asarray(params["noise_frequency"], dtype=float)
             self.noise = {key: np.asarray(value, dtype=float) for key, value in params["noise_density"].items()}
             self.tau = np.asarray(params["aperture_tau"], dtype=float)
@@ -374,6 +401,7 @@ class Model:
         return float(np.interp(code, self.trim_codes, self.trim_dt))
 
     def error_offset(self, code):
+        """E(code); above the highest code whose edge was measured, that code's value."""
         return float(np.interp(code, self.error_codes, self.error_dt))
 
     def tap_terms(self, codes, s1, s2):
@@ -620,8 +648,53 @@ class Model:
         candidates = np.arange(256)
         return int(candidates[np.argmin(np.abs(np.interp(candidates, self.error_codes, self.error_dt) - level))])
 
-    def sampler(self, channel="long", seed=1, codes=None):
+    def sampler(self, channel="long", seed=1):
         return Sampler(self, channel, seed)
+
+    def default_phase(self, channel):
+        """Eye-centre phase (s) stored with the parameters, if any."""
+        stored = self.params.get("trained", {}).get(channel, {}).get("phase_ps")
+        return None if stored is None else stored * 1e-12
+
+
+def build(workdir, corner=None):
+    """Characterise the blocks at the corner and return the model built from them."""
+    from lifelinerx import characterise
+    return Model(params_from(characterise.characterise(workdir, corner)))
+
+
+def margin_error_pct(model_margin, transistor_margin):
+    """Model's minimum PD margin against the transistors', in % of the transistors'."""
+    for value in (model_margin, transistor_margin):
+        if not np.isfinite(value):
+            raise ModelError("a PD margin is not finite")
+    if transistor_margin <= 0:
+        raise ModelError("the transistors' PD margin is not positive, so no error can be taken")
+    return 100 * abs(model_margin - transistor_margin) / transistor_margin
+
+
+FIT_TERMS = ("offset", "cursor", "pre1", "post1", "post2")
+
+
+def fit_terms(fitted):
+    """Offset, cursor, h-1, h1 and h2 of an isi.fit result with pre=1."""
+    try:
+        return {"offset": fitted["offset"], "cursor": fitted["cursor"], "pre1": fitted["pre"][0],
+                "post1": fitted["post"][0], "post2": fitted["post"][1]}
+    except (KeyError, IndexError, TypeError):
+        raise ModelError("a fit lacks the offset, cursor, h-1, h1 or h2") from None
+
+
+def fit_disagreement(model_fit, transistor_fit):
+    """Largest difference of the fitted terms, in % of the transistors' cursor, and its term."""
+    model_terms, transistor_terms = fit_terms(model_fit), fit_terms(transistor_fit)
+    cursor = transistor_terms["cursor"]
+    if not np.isfinite(cursor) or abs(cursor) <= 0:
+        raise ModelError("the transistors' cursor is zero or not finite")
+    differences = {name: 100 * abs(model_terms[name] - transistor_terms[name]) / abs(cursor)
+                   for name in FIT_TERMS}
+    worst = max(differences, key=lambda name: differences[name])
+    return worst, differences[worst]
 
 
 def lane_phase(time):
@@ -670,10 +743,10 @@ class Sampler:
         if key not in self._cache:
             model = self.model
             ctle, gain = key[0], key[1]
-            if key[2] is None:
+            phase = model.default_phase(self.channel) if key[2] is None else key[2] * 1e-12
+            if phase is None:
                 phase = model.cursor_time(self.channel, ctle, gain)
             else:
-                phase = key[2] * 1e-12
                 cursor = model.cursor_time(self.channel, ctle, gain)
                 phase = phase + np.round((cursor - phase) / UI) * UI
             rows, pre = model.samples(self.channel, ctle, gain, phase)
@@ -770,6 +843,7 @@ def bench_figures(model, found=None):
             figures["eye_long_4aggr_ui"] = four["width_ui"]
     figures["linear_limit_mv"] = model.limit * 1e3
     figures["error_offset_max_ps"] = model.error_offset(255) * 1e12
+    figures["error_code_max"] = int(model.error_codes.max())
     figures["slice_gain_ps_per_v"] = model.gain_zero * 1e12
     figures["tap1_step_ps"] = model.k1 * 1e12
     figures["tap2_step_ps"] = model.k2 * 1e12
@@ -807,6 +881,7 @@ def main(argv=None):
         found = characterise.characterise(workdir)
         model = Model(params_from(found))
         if args.write:
+            model.params["trained"] = {name: model.train(name)[0] for name in ("long", "short")}
             path = model.save(args.write, inputs_hash())
             print(f"wrote {path} ({path.stat().st_size} bytes)")
             return 0

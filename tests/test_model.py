@@ -294,3 +294,49 @@ def test_sampler_call_is_fast(monkeypatch):
     for _ in range(200):
         sampler.data(trial, bits)
     assert (time.perf_counter() - start) / 200 < 1e-3
+
+
+# ------------------------------------------------------------------------------------------
+# comparison with the transistors
+# ------------------------------------------------------------------------------------------
+def test_margin_error_of_known_margins():
+    assert M.margin_error_pct(2.4, 2.0) == pytest.approx(20.0)
+    assert M.margin_error_pct(1.6, 2.0) == pytest.approx(20.0)
+    assert M.margin_error_pct(4.0, 2.0) == pytest.approx(100.0)
+    with pytest.raises(M.ModelError):
+        M.margin_error_pct(2.0, 0.0)
+    with pytest.raises(M.ModelError):
+        M.margin_error_pct(float("nan"), 2.0)
+
+
+def fitted(offset, cursor, pre, post1, post2):
+    return {"offset": offset, "cursor": cursor, "pre": [pre], "post": [post1, post2, 0.0]}
+
+
+def test_fit_disagreement_picks_the_worst_term_in_both_orders():
+    transistors = fitted(0.0, 10.0, 1.0, 2.0, 0.5)
+    assert M.fit_disagreement(fitted(0.0, 10.0, 1.0, 2.6, 0.8), transistors) == ("post1", pytest.approx(6.0))
+    assert M.fit_disagreement(fitted(0.0, 10.0, 1.0, 2.3, 1.3), transistors) == ("post2", pytest.approx(8.0))
+    assert M.fit_disagreement(fitted(-0.4, 11.0, 1.0, 2.0, 0.5), transistors) == ("cursor", pytest.approx(10.0))
+
+
+def test_fit_disagreement_fails_on_a_garbled_fit():
+    with pytest.raises(M.ModelError):
+        M.fit_disagreement({"offset": 0.0}, fitted(0.0, 10.0, 1.0, 2.0, 0.5))
+    with pytest.raises(M.ModelError):
+        M.fit_disagreement(fitted(0.0, 10.0, 1.0, 2.0, 0.5), fitted(0.0, 0.0, 1.0, 2.0, 0.5))
+
+
+def test_eye_centre_of_a_symmetric_pulse(monkeypatch):
+    model = synthetic_model(monkeypatch, triangle(0.1, 40 * PS), k=1e-9 * PS)
+    found = model.eye_centre("long", codes()) * PS
+    period = M.PERIOD
+    distance = (found - CENTRE + period / 2) % period - period / 2
+    assert abs(distance) < 0.5 * PS
+
+
+def test_sampler_uses_the_stored_eye_centre(monkeypatch):
+    model = synthetic_model(monkeypatch, triangle(0.1, 100 * PS))
+    model.params["trained"] = {"long": {"phase_ps": ((CENTRE + 30 * PS) % M.PERIOD) / PS}}
+    assert model.default_phase("long") == pytest.approx((CENTRE + 30 * PS) % M.PERIOD)
+    assert model.default_phase("short") is None
