@@ -464,6 +464,7 @@ class Slice:
     step_dt: dict = field(default_factory=dict)      # code set name -> mean PD time difference
     error_offset: dict = field(default_factory=dict)  # error code -> offset (s)
     clock_load: float = 0.0
+    extra: dict = field(default_factory=dict)
 
 
 def slice_jobs(header, cells, ports, vdd, vrx_cm, clock_load, workdir, static=True):
@@ -514,23 +515,38 @@ def read_slice(workdir, vdd):
     found.static_vrx = levels[SETTLE_PERIODS:]
     found.static_dt = data[SETTLE_PERIODS:count]
     found.static_previous = np.sign(data)[SETTLE_PERIODS - 1:count - 1]
-    lost = []
+    measured = {}
     for index, entry in enumerate(STEP_SETS):
         first = count + index * PERIODS_PER_SET + 1
         window = slice(first, first + PERIODS_PER_SET - 1)
         name = ",".join(f"{key}={value}" for key, value in sorted(entry.items())) or "mid"
         found.step_dt[name] = float(np.mean(data[window]))
-        if "trim_a" in entry:
-            continue
-        code = entry.get("err_a", 128)
-        if np.all(np.isfinite(offset[window])):
-            found.error_offset[code] = float(np.mean(offset[window]))
-        else:
-            lost.append(code)
-    if len(found.error_offset) < 3 or 128 not in found.error_offset:
-        raise CharacteriseError(f"error edges are missing at codes {lost}; too few error codes remain")
+        if "trim_a" not in entry:
+            measured[entry.get("err_a", 128)] = offset[window]
+    found.error_offset, lost = usable_error_offsets(measured)
     found.extra["error_codes_lost"] = lost
     return found
+
+
+def usable_error_offsets(measured):
+    """Error offsets that belong to their own launch and rise with the code.
+
+    A code whose error edge is missing, lies a UI or more from the data edge, or does not
+    rise above the codes below it is dropped and listed. Code 128 must stay.
+    """
+    kept, lost = {}, []
+    previous = -np.inf
+    for code in sorted(measured):
+        values = np.asarray(measured[code], dtype=float)
+        value = float(np.mean(values)) if values.size else np.nan
+        if not np.all(np.isfinite(values)) or abs(value) >= UI or value <= previous:
+            lost.append(code)
+            continue
+        kept[code] = value
+        previous = value
+    if 128 not in kept:
+        raise CharacteriseError(f"the error offset at code 128 is not usable; codes lost: {lost}")
+    return kept, lost
 
 
 # ------------------------------------------------------------------------------------------

@@ -844,6 +844,7 @@ def bench_figures(model, found=None):
     figures["linear_limit_mv"] = model.limit * 1e3
     figures["error_offset_max_ps"] = model.error_offset(255) * 1e12
     figures["error_code_max"] = int(model.error_codes.max())
+    figures["error_codes_lost"] = len(model.params.get("error_codes_lost", []))
     figures["slice_gain_ps_per_v"] = model.gain_zero * 1e12
     figures["tap1_step_ps"] = model.k1 * 1e12
     figures["tap2_step_ps"] = model.k2 * 1e12

@@ -182,3 +182,20 @@ def test_area_fails_on_an_unknown_cell_or_value(monkeypatch):
         ch.value_of("{abc*cap_scale}")
     assert ch.value_of("{2p*cap_scale}") == pytest.approx(2e-12)
     assert ch.value_of("{0.15f*wire_scale*cap_scale}") is None
+
+
+def test_error_offsets_keep_codes_that_rise_with_the_code():
+    ps = 1e-12
+    kept, lost = ch.usable_error_offsets({0: [-24 * ps] * 2, 64: [-11 * ps] * 2, 128: [-1 * ps] * 2,
+                                          192: [3 * ps] * 2, 255: [6 * ps] * 2})
+    assert sorted(kept) == [0, 64, 128, 192, 255] and lost == []
+
+
+def test_error_offsets_drop_swallowed_and_foreign_edges():
+    ps = 1e-12
+    kept, lost = ch.usable_error_offsets({0: [136 * ps] * 2, 64: [-11 * ps] * 2, 128: [-7 * ps] * 2,
+                                          192: [np.nan, 3 * ps], 255: [-9 * ps] * 2})
+    assert sorted(kept) == [64, 128]
+    assert lost == [0, 192, 255]
+    with pytest.raises(ch.CharacteriseError):
+        ch.usable_error_offsets({128: [np.nan, 1 * ps]})
