@@ -5,7 +5,7 @@ PYTHON ?= python3
 CORNER ?= tt
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all setup lane channels codes test pytest signoff plots clean budget adapt eyescan wireload2x datasheet
+.PHONY: all setup lane channels codes model-params test pytest signoff plots clean budget adapt eyescan wireload2x datasheet
 
 all: test
 
@@ -25,6 +25,9 @@ channels:
 
 codes:
 	$(PYTHON) -m lifelinerx.search
+
+model-params:
+	$(PYTHON) -m lifelinerx.model --write benches/model_tt.json --workdir build/model_params
 
 plots:
 	$(PYTHON) -m lifelinerx.plots

@@ -8,6 +8,7 @@ from functools import lru_cache
 from pathlib import Path
 
 import numpy as np
+from scipy.signal import lfilter
 
 from lifelinerx import channel as channels
 from lifelinerx import isi, pattern, stateye
@@ -437,6 +438,13 @@ class Model:
         corner = np.interp(plateau / np.sqrt(2), magnitude[low][index:index + 2], self.f[low][index:index + 2])
         return 1 / (2 * np.pi * corner)
 
+    def low_level(self, name, ctle, gain):
+        """Pad level of a long run of one symbol (V), the amplitude that the coupling drifts by."""
+        f = fft_grid()[1:2]
+        receiver = self._front(self.impedance, (ctle, gain), f)
+        z = channel_impedance(name)[1:2]
+        return float(TX_OPEN * np.abs(pad_transfers_single(z, receiver, f))[0])
+
     def wander_sigma(self, name, ctle, gain):
         """Baseline wander of random data at the pad (V rms): A sqrt(UI / 2 tau)."""
         f = fft_grid()[1:2]
@@ -735,6 +743,7 @@ class Sampler:
         self.aggressor_random = np.random.default_rng(seed + 0x5EED)
         self.history = np.zeros((3, HISTORY))      # victim, next, fext symbols, newest last
         self.decisions = [1.0, 1.0]                 # previous two decisions, newest first
+        self.coupling = 0.0                         # filter state of the coupling's charge
         self.count = 0
         self._cache = {}
 
@@ -763,9 +772,10 @@ class Sampler:
         key = ("noise", ctle, gain)
         if key not in self._cache:
             self._cache[key] = (model.noise_sigma(ctle, gain),
-                                model.wander_sigma(self.channel, ctle, gain) * model.low_gain(ctle, gain))
-        front, wander = self._cache[key]
-        return self.random.normal(0, front, count), wander
+                                model.low_level(self.channel, ctle, gain) * model.low_gain(ctle, gain),
+                                float(np.exp(-UI / model.coupling_tau(ctle, gain))))
+        front, level, decay = self._cache[key]
+        return self.random.normal(0, front, count), level, decay
 
     def _run(self, codes, symbols, aggressors):
         check_codes(codes, self.model.gains)
@@ -778,8 +788,12 @@ class Sampler:
         for row in range(3):
             full = np.convolve(stream[row], responses[row])
             u += full[HISTORY + PRE:HISTORY + PRE + count]
-        noise, wander = self._noise(codes, count)
-        u = u + noise + self.random.normal(0, wander) * (1 if wander > 0 else 0)
+        # The coupling capacitors charge towards the recent symbols, which pulls vrx back by
+        # the same amount: a first-order high-pass of the sent symbols.
+        noise, level, decay = self._noise(codes, count)
+        baseline, state = lfilter([1 - decay], [1, -decay], symbols * level, zi=[self.coupling])
+        self.coupling = float(state[0])
+        u = u + noise - baseline
         base = model.static(u) + model.offset
         trims = (model.trim(codes["trim_a"]), model.trim(codes["trim_b"]))
         errors = (model.error_offset(codes["err_a"]), model.error_offset(codes["err_b"]))

@@ -50,12 +50,13 @@ def triangle(peak, half_width, centre=CENTRE, points=64000):
     return peak * np.clip(1 - np.abs(t - centre) / half_width, 0, None)
 
 
-def synthetic_model(monkeypatch, victim, k=0.1 * PS, wander=0.0):
+def synthetic_model(monkeypatch, victim, k=0.1 * PS, wander=0.0, level=0.0):
     model = M.Model(synthetic_params(k))
     zeros = np.zeros_like(victim)
     monkeypatch.setattr(model, "pulses", lambda name, ctle, gain: {"victim": victim, "next": zeros,
                                                                    "fext": zeros})
     monkeypatch.setattr(model, "wander_sigma", lambda name, ctle, gain: wander)
+    monkeypatch.setattr(model, "low_level", lambda name, ctle, gain: level)
     return model
 
 
@@ -340,3 +341,18 @@ def test_sampler_uses_the_stored_eye_centre(monkeypatch):
     model.params["trained"] = {"long": {"phase_ps": ((CENTRE + 30 * PS) % M.PERIOD) / PS}}
     assert model.default_phase("long") == pytest.approx((CENTRE + 30 * PS) % M.PERIOD)
     assert model.default_phase("short") is None
+
+
+def test_sampler_baseline_follows_a_long_run(monkeypatch):
+    """A run of N ones charges the coupling to level (1 - exp(-N UI / tau)), tau = 2 us."""
+    model = synthetic_model(monkeypatch, triangle(0.1, 100 * PS), level=0.4)
+    sampler = model.sampler("long", seed=1)
+    trial = codes(phase_ps=(CENTRE % M.PERIOD) / PS)
+    for _ in range(10):
+        sampler.data(trial, np.ones(1000, dtype=np.int8))
+    tau = model.coupling_tau()
+    expected = 0.4 * (1 - np.exp(-10000 * UI / tau))
+    assert sampler.coupling / np.exp(-UI / tau) == pytest.approx(expected, rel=0.01)
+    # idle lets it decay again
+    sampler.idle(trial, 10000)
+    assert sampler.coupling / np.exp(-UI / tau) == pytest.approx(expected * np.exp(-10000 * UI / tau), rel=0.02)
