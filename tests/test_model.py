@@ -356,3 +356,29 @@ def test_sampler_baseline_follows_a_long_run(monkeypatch):
     # idle lets it decay again
     sampler.idle(trial, 10000)
     assert sampler.coupling / np.exp(-UI / tau) == pytest.approx(expected * np.exp(-10000 * UI / tau), rel=0.02)
+
+
+def two_gain_model(monkeypatch, peak):
+    """Gain code 1 doubles the pulse; the slice is linear to +-1 V with a 20 % loss at 0.5 V."""
+    params = synthetic_params()
+    params["gain_codes"] = 2
+    for table in ("transfer", "impedance", "noise_density"):
+        params[table].update({key.replace("_0", "_1"): value for key, value in params[table].items()})
+    v = np.linspace(-1, 1, 201)
+    params["static_dt"] = (100 * PS * np.where(np.abs(v) <= 0.5, v, np.sign(v) * (0.5 + 0.5 * (np.abs(v) - 0.5)))).tolist()
+    model = M.Model(params)
+    zeros = np.zeros(64000)
+    monkeypatch.setattr(model, "pulses", lambda name, ctle, gain: {
+        "victim": (1 + gain) * triangle(peak, 40 * PS), "next": zeros, "fext": zeros})
+    monkeypatch.setattr(model, "wander_sigma", lambda name, ctle, gain: 0.0)
+    return model
+
+
+def test_training_keeps_the_largest_sample_in_the_linear_range(monkeypatch):
+    model = two_gain_model(monkeypatch, 0.3)
+    assert model.limit == pytest.approx(0.5, abs=0.011)
+    codes_found, _, peak = model.train("long")
+    assert codes_found["gain"] == 0 and peak == pytest.approx(0.3, rel=0.01)
+    model = two_gain_model(monkeypatch, 0.2)
+    codes_found, _, peak = model.train("long")
+    assert codes_found["gain"] == 1 and peak == pytest.approx(0.4, rel=0.01)
