@@ -653,7 +653,8 @@ class Model:
         return float(np.mean(ones) - self.offset - self.trim(codes["trim_a"]))
 
     def error_code(self, level):
-        candidates = np.arange(256)
+        """Error code nearest to the level, among the codes whose offset was measured or lies between them."""
+        candidates = np.arange(int(self.error_codes.min()), int(self.error_codes.max()) + 1)
         return int(candidates[np.argmin(np.abs(np.interp(candidates, self.error_codes, self.error_dt) - level))])
 
     def sampler(self, channel="long", seed=1):

@@ -382,3 +382,12 @@ def test_training_keeps_the_largest_sample_in_the_linear_range(monkeypatch):
     model = two_gain_model(monkeypatch, 0.2)
     codes_found, _, peak = model.train("long")
     assert codes_found["gain"] == 1 and peak == pytest.approx(0.4, rel=0.01)
+
+
+def test_error_code_stays_among_the_measured_codes():
+    params = synthetic_params()
+    model = M.Model(params)
+    assert model.error_code(20 * PS * 64 / 127) == 128 + 64
+    params["error_codes"], params["error_offset"] = [128], [-7 * PS]
+    model = M.Model(params)
+    assert model.error_code(40 * PS) == 128
