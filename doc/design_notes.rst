@@ -193,3 +193,59 @@ Figures are from schematic simulation in ngspice on the ASAP7 models, at the cor
    4-fin footer gates and 1 fF a side), written before lrx_vcdl existed. Both now load vrx with
    the two halves' lrx_vcdl instances, clocks held low behind 100 ohm. The lighter real load
    moved code-15 peaking at ss from 7.69 to 7.73 dB and left the return loss at 11.07 dB.
+
+6. Model
+--------
+
+6.1 Characterisation CPU time
+   The first aperture deck held the clock buffer, both halves and the deserialiser, with a
+   1 ps step and no KLU. One aperture run of 44 clock periods took 350 s of wall time at tt,
+   two side by side, which put the model bench far beyond a few CPU minutes a corner. The
+   decks now hold half A alone, with tap 1's decision held high and the deserialiser's clock
+   input replaced by its capacitance at ck0 (1.78 fF at tt, from an AC run of lrx_deser in the
+   same bench). With KLU and a 2 ps step, each aperture run takes about 60 CPU s and the
+   static run 73 CPU s at tt. The aperture centre moved from 36.0 to 38.3 ps (p path) with the
+   lighter, measured clock load.
+
+6.2 Error offset read with the trim
+   The first static run changed the trim and the error codes in the same code set. The
+   reference stage's output edge then changed with the trim, and the error offset at code 255
+   read -5.8 ps. The trim and error codes now step in separate sets, and the error offset at
+   tt is -24.3, -11.2, -1.4, +3.3 and +6.4 ps at codes 0, 64, 128, 192 and 255.
+
+6.3 Area reader and subcircuit parameters
+   The deserialiser's inverter takes its fin count as a subcircuit parameter, which the first
+   area reader could not read. It now expands every instance with its parameters.
+
+6.4 Statistical eye CPU time
+   The first ISI distribution shifted every row by fancy indexing and took 5.5 s an eye (167
+   phases, about 100 terms). Shifting each row by slices takes 0.8 s, and the Gaussian tail is
+   summed over 18 sigma about the threshold with the mass below it taken whole.
+
+6.5 Front end out of the slice's linear range
+   The model bench at tt samples up to 1251 mV at vrx on the long channel and 1730 mV on the
+   short one, against a linear range of 260 mV (the slope of the static curve within 20 % of
+   65 ps/V), because the front end has no gain step yet (review findings R8 and F2). The
+   clipped static curve then hides the ISI: the taps settle at codes 31 and 32, the eye with
+   both taps at code 32 is as wide as the trained one, and the printed eyes (0.79 UI long,
+   0.90 UI short at tt) rest on a linear front end that the transistors do not have. The rows
+   model_peak_long and model_peak_short hold the ratio, and the eye rows stay pending.
+
+6.6 Error offset short of the data level
+   On the clipped slice the data level is 26.4 ps at tt, while lrx_eoff reaches only 6.4 ps
+   above its mid code, so both error codes rail at 255 (review finding R4). The rows
+   model_dlev_long and model_dlev_short hold the difference.
+
+6.7 Error edges at ss
+   At ss the error edges of codes 0, 64, 192 and 255 paired with the data edges 136 to 158 ps
+   apart, as in review finding R11, and the first model run at ss stopped on them. The error
+   offset now keeps only codes whose edge lies within a UI of the data edge and rises with the
+   code (at ss only code 128, at -7.1 ps), counts the others (error_codes_lost = 4 at ss), and
+   the error codes are chosen among the kept ones. The data path is not affected.
+
+6.8 Agreement with the committed lane at tt
+   With the committed lane codes (CTLE 11, taps 32, phase 27.78 ps) and the lane's bits and
+   aggressor seeds, the committed tt model gives a minimum PD time difference of 26.13 ps and
+   a fitted cursor of 26.43 ps, against 26.20 ps and 26.43 ps from the transistor lane and
+   its code search. Both sit on the clipped plateau of the slice (section 6.5), so this checks
+   the model's timing and phase conventions, not its linear response.

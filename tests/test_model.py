@@ -391,3 +391,17 @@ def test_error_code_stays_among_the_measured_codes():
     params["error_codes"], params["error_offset"] = [128], [-7 * PS]
     model = M.Model(params)
     assert model.error_code(40 * PS) == 128
+
+
+def test_pad_transfer_of_a_matched_channel_is_half_its_sdd21(monkeypatch):
+    """With no pad capacitance and a 100 ohm receiver, V_pad = V_open Sdd21 / 2 for each driver."""
+    from lifelinerx import channel as channels
+    monkeypatch.setattr(M, "TX_PAD", 1e-24)
+    z = M.channel_impedance("short")
+    f = M.fft_grid().copy()
+    f[0] = 1e3
+    pads = M.pad_transfers(z, np.full(f.size, 100.0 + 0j))
+    found = channels.responses(f[::50], channels.solve_length(channels.get("short").loss_db))
+    assert pads["victim"][::50] == pytest.approx(found["sdd21"] / 2, abs=1e-6)
+    assert pads["next"][::50] == pytest.approx(found["next"] / 2, abs=1e-6)
+    assert pads["fext"][::50] == pytest.approx(found["fext"] / 2, abs=1e-6)

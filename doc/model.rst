@@ -1,0 +1,339 @@
+..
+   ------------------------------------------------------------------------------------------
+   model.rst   receiver model equations and stated assumptions
+   ------------------------------------------------------------------------------------------
+
+LifelineRx receiver model
+=========================
+
+The model predicts the phase-detector (PD) time difference of every received bit, and the
+eye width at a bit error rate of 1e-12, from block simulations of the transistor netlists at
+one corner. The model bench (``python3 -m lifelinerx.model``) simulates the blocks at its
+corner, builds the model and prints its figures. The same model, with parameters generated at
+tt and committed, serves the logic bench as a sampler of data and error decisions. Every rate
+that the model gives is an estimate under the noise and jitter stated in section 5.
+
+1. Pulse responses
+------------------
+
+A bit of symbol s = +-1 leaves the bench driver as an open-circuit differential level of
+0.8 s V with linear edges of 25 ps from 0 to 100 % (15 ps from 20 to 80 %), behind 100 ohm
+and a differential pad of 75 fF (150 fF a side). Bit k starts at k UI, UI = 83.33 ps.
+
+The channel is the differential four-port (tx, rx, nxt, fxt) of the coupled stripline of
+lifelinerx/channel.py in 100 ohm, with impedance matrix Z(f). The receiver's differential input
+impedance Z_in(f) and its pad-to-vrx transfer H_fe(f) come from an AC analysis of lrx_term,
+lrx_ctle and lrx_tia, loaded by both halves' lrx_vcdl, at every CTLE and gain code. The gain
+codes are read from the port list of lrx_term (gain0 is the LSB), so a termination without a
+gain step gives one gain code. With Z_s the driver's Thevenin impedance, the pad voltage per
+open-circuit volt of driver k (tx, nxt or fxt) is
+
+.. code-block:: text
+
+   (Z + diag(Z_s, Z_in, Z_s, Z_s)) I = e_k Z_pad / (Z_pad + 100)
+   H_pad,k = (Z I)_rx
+
+and the vrx pulse of one bit is
+
+.. code-block:: text
+
+   p_k(t) = IFFT{ 0.8 B(f) H_pad,k(f) H_fe(f) },   B(f) = UI sinc(f UI) sinc(f 25 ps) e^(-j pi f (UI + 25 ps))
+
+on a 1 ps grid over 64 ns (15.6 MHz bins to 100 GHz). With no pad capacitance and a 100 ohm
+receiver, H_pad reduces to Sdd21/2 of each driver, which a test checks against
+lifelinerx/channel.py. H_fe is interpolated from the AC points
+in magnitude and unwrapped phase. The 2 us AC coupling is left out of p_k (the DC bin takes the
+value of the first bin); its baseline wander is a separate noise term (section 5).
+
+2. Sampling aperture
+--------------------
+
+The starved stage of lrx_vcdl integrates vrx for some tens of ps after the clock edge, with a
+window that differs by path and corner. The aperture runs measure it on half A behind
+lrx_clkbuf, with the clock from the bench source (15 ps edges behind 100 ohm): vrx sits 50 mV
+above zero, so that every decision is 1, and a 20 mV step of one side (vrx_p for the DFE path,
+vrx_n for the reference path) is swept in 4 ps steps from -1 UI to +1 UI against the source
+edge, one step a clock period. With S_x(tau) the PD time difference against the step time, the
+sampling weight is
+
+.. code-block:: text
+
+   w(tau) = ( |dS_p| dS_p/dtau + |dS_n| dS_n/dtau ) / ( |dS_p| + |dS_n| ),  sum of w = 1
+
+where dS_x is the full step of path x. The sampled vrx of a clock source edge at t_c is
+
+.. code-block:: text
+
+   u(t_c) = sum over tau of w(tau) vrx(t_c + tau)
+
+so the phase in the model is that of the bench clock source, as in the lane. The aperture bench
+(``python3 -m lifelinerx.characterise``) prints the centre and the 10 to 90 % width of each
+path's window and its gain.
+
+3. Slice
+--------
+
+The static curve F0(u) is the PD time difference of half A against a differential vrx held
+for a whole clock period, at 31 levels from -600 to +600 mV, with taps at code 32 and the trim
+at code 128. Tap 1's decision is held high. Tap 2 at code 32 leaves -k2/2 times the own
+previous symbol, which is taken out, and the value at u = 0 is the PD offset d0, so F0(0) = 0.
+The tap, trim and error-offset steps are measured in their real places in the same run, with
+vrx at +100 mV and one code changed for three clock periods at a time: taps at 0 and 63, trim
+and error offset at 0, 64, 192 and 255 against mid code.
+
+The PD time difference of bit n, sampled by half h, is
+
+.. code-block:: text
+
+   dt_n = F0(u_n + n_u) + d0 + T(trim_h) - k1 (tap1 - 31.5) d_(n-1) - k2 (tap2 - 31.5) d_(n-2) + n_t
+   u_n  = sum_j s_j p_victim(t_n - j UI) + sum_j a_j p_next(t_n - j UI) + sum_j b_j p_fext(t_n - j UI)
+
+where d are the previous decisions as +-1 and t_n the clock source edge of bit n. The data
+decision is dt_n > 0 (the arbiter's own offset is taken as zero; the pd bench resolves leads of
+0.2 ps) and the error decision is dt_n - E(err_h) + n_e > 0, where E(code) is the delay of
+lrx_eoff at that code less that of the reference stage at code 128. T and E are interpolated
+linearly between the measured codes. An error code whose edge does not reach the error PD
+within its clock period (lrx_eoff at its top codes at ss, review finding R11) is left out of E,
+and E above the highest measured code is taken as that code's value. The linear range of the slice is the largest |u| at which
+the slope of F0 stays within 20 % of its slope at zero.
+
+4. Statistical eye
+------------------
+
+For each clock phase over +-1 UI about the largest sampled cursor (1 ps steps), the cursor h0,
+h1 and h2 of the victim are taken apart and every other sampled cursor of the victim and of
+each aggressor (from -8 to +119 UI, those above 0.06 mV) forms the distribution of the
+residual r as a sum of independent equiprobable +-a terms, on a 0.25 mV grid. For each of the
+eight cases of (s_n, s_(n-1), s_(n-2)), with the decisions taken as correct, the decision
+threshold in u is
+
+.. code-block:: text
+
+   theta = F0^-1( -d0 - T(trim_h) + k1 (tap1 - 31.5) s_(n-1) + k2 (tap2 - 31.5) s_(n-2) )
+
+and the error probability is P(s_n h0 + s_(n-1) h1 + s_(n-2) h2 + r + n < theta) for a one
+(the opposite for a zero), with n Gaussian of
+
+.. code-block:: text
+
+   sigma^2 = sigma_front^2 + sigma_wander^2 + 2 sigma_slice^2 / F0'(theta)^2
+
+The rate of each half is the mean over the eight cases. The eye is the region of phases about
+the lowest rate in which both halves stay at or below 1e-12 (interpolated in log rate), and
+its width is narrowed by 2 Q sigma_clock with Q = 7.03 for the clock jitter.
+
+5. Stated noise and jitter
+--------------------------
+
+The model assumes the random terms below. Each is Gaussian and independent of the others.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 30 44
+
+   * - Term
+     - Value
+     - Source
+   * - Front-end noise at vrx
+     - sigma_front, by code (3.5 mV rms at tt, about 1.0 mV at the pad)
+     - ngspice .noise of lrx_term, lrx_ctle and lrx_tia with the 50 ohm driver resistors, at
+       each code, integrated from 1 MHz to 100 GHz through abs(W(f))^2 of the aperture weight.
+       It is referred to the pad through abs(H_fe) at 100 MHz, at the trained gain code.
+   * - Clock jitter
+     - 0.3 ps rms
+     - stated, at the bench clock source
+   * - Slice jitter
+     - 0.25 ps rms each path of a half
+     - stated; the PD time difference carries sqrt(2) times it
+   * - Error-stage jitter
+     - 0.25 ps rms each lrx_eoff stage
+     - stated; added to the error decision only
+   * - Baseline wander
+     - 0.8 V abs(H_pad) sqrt(UI / 2 tau) at the pad (1.7 mV rms at tt, long channel), times
+       abs(H_fe) at 100 MHz at vrx
+     - random data through the AC coupling; tau from the -3 dB corner of H_fe at low
+       frequency (1.99 us at tt), against the 2 mV budget of the LifelineRx architecture,
+       section 4
+
+6. Codes as training settles them
+---------------------------------
+
+The model bench chooses the codes as the training logic is meant to settle them, in the
+order below, for each channel.
+
+1. The trims take the code whose trim cancels d0, as the idle calibration does.
+2. For each CTLE code, the gain code is the highest whose largest |u| over 254 PRBS7 bits, with
+   both aggressors driven (PRBS15, the lane's seeds) and no noise, stays inside the slice's
+   linear range; the lowest gain code when none does (review finding F2).
+3. The taps are set to the post-cursors h1 and h2 in ps, fitted (lifelinerx/isi.py, with h-1)
+   to the model's PD times at taps 32 over PRBS7, and rounded to the tap steps k1 and k2.
+4. The CTLE code with the widest eye at 1e-12 is kept, and the clock phase is the centre of that
+   eye. The taps are fitted once more at that phase.
+5. The error codes take the code whose offset E is nearest to the data level, the mean PD
+   time difference of the ones less d0 and the trim.
+
+The bench also prints the eye with both taps at code 32, so that the DFE's share is seen, the
+data level in ps, the largest sample against the linear range, and the error offset at code
+255 less the data level.
+
+7. Four aggressors
+------------------
+
+The stretch row eye_long_4aggr is computed at the codes trained for the long channel with
+two more aggressors. They are modelled as a second near-end and a second far-end aggressor
+with the same coupled responses as the first two, each with its own independent pattern. A
+pair placed further from the victim couples less, so this bounds any such layout.
+
+8. Area estimate
+----------------
+
+The area is summed over the blocks of one receiver (term, CTLE, TIA, clock buffer, two halves
+and the deserialiser), with every instance expanded. It counts 0.02 um2 a fin (fin pitch 27 nm
+by two gate pitches of 54 nm, doubled for analog spacing) and 0.5 um2 a fF of drawn
+capacitance (a stacked metal capacitor at 2 fF/um2). Wire loads are left out, and the pad and
+bottom-plate capacitances of lrx_term are counted as drawn, so the figure is high by about
+250 um2.
+
+9. Sampler for the logic bench
+------------------------------
+
+``Model.load(path)`` reads the committed parameters of one corner (benches/model_tt.json,
+made by ``make model-params``). ``model.sampler(channel, seed)`` returns a sampler whose
+``data(codes, bits)`` and ``idle(codes, count)`` give int8 data and error decisions, one per
+bit in time order, as one continuous stream. Index 0 of the stream is half A, and the halves
+alternate. The sampler follows the equations of section 3 with the noise of section 5 drawn
+from its seed. The aggressors send random symbols from the same seed. ``idle`` models the far
+end at its common mode with cal_en set: no symbol reaches vrx, and only the noise remains.
+The pre-cursors of symbols that the next call has not sent yet are left out for the last
+bits of a call. The baseline wander is not drawn at random in the sampler: the coupling's
+charge follows the sent symbols through a first-order high-pass with the measured time
+constant (b_n = a b_(n-1) + (1 - a) A s_n, a = exp(-UI / tau), A the level of a long run at
+vrx), and vrx is pulled back by b_n, so a long run of equal bits drifts as it does on the
+bench. The clock phase is codes["phase_ps"] when it is given, else the eye centre stored with
+the parameters for that channel.
+
+The parameters also hold the codes that section 6 chooses at tt for each channel, under
+"trained", as a reference for the logic bench. The committed file keeps the front end's transfer at 10 points a decade, its noise at 5 a
+decade and its input impedance per gain code (at CTLE code 8), to five significant digits. Its
+second line holds the SHA-256 of the cells and model code that it was made from, and a test
+fails when they change.
+
+10. What the model leaves out
+-----------------------------
+
+The limits below are those of the model as built. Each is listed in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 65
+
+   * - Left out
+     - Consequence
+   * - Large-signal front end
+     - H_fe is the small-signal response. The model holds only where the largest sample lies
+       inside the slice's linear range (rows model_peak_long and model_peak_short).
+   * - Half B
+     - The aperture, static curve and steps are measured on half A; half B is taken as
+       identical, apart from its own trim and error codes.
+   * - Tap-1 loop timing
+     - The taps act with their static weight (review finding R10).
+   * - Mismatch
+     - Offsets come only from the trims and the systematic PD offset d0.
+
+11. Figures
+-----------
+
+The table below holds the model bench's figures at each corner, from ``signoff sim
+signoff/lifelinerx.toml model --corner`` tt, ss and ff at commit 4b0cc0b, before the front end
+had a gain step. Every figure comes from the model built from schematic block simulations.
+The largest sample lies 4.3 to 6.7 times beyond the slice's linear range at every corner, so
+the model's linear front end does not hold there and the eye rows stay pending (section 10).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - Eye at 1e-12, long channel (UI)
+     - 0.791
+     - 0.788
+     - 0.777
+   * - Eye at 1e-12, short channel (UI)
+     - 0.898
+     - 0.894
+     - 0.906
+   * - Eye at 1e-12, long channel, four aggressors (UI)
+     - 0.782
+     - 0.779
+     - 0.765
+   * - Eye with both taps at code 32, long / short (UI)
+     - 0.790 / 0.896
+     - 0.787 / 0.893
+     - 0.777 / 0.907
+   * - CTLE and gain codes, long / short
+     - 7, 0 / 3, 0
+     - 8, 0 / 2, 0
+     - 10, 0 / 3, 0
+   * - Tap codes, long (tap1, tap2)
+     - 31, 32
+     - 32, 31
+     - 31, 32
+   * - Eye-centre clock phase, long / short (ps)
+     - 118.3 / 73.2
+     - 116.2 / 70.0
+     - 116.8 / 74.4
+   * - Data level, either channel (ps)
+     - 26.4
+     - 41.5
+     - 18.1
+   * - Error offset at code 255 (ps)
+     - 6.4
+     - -7.1 (code 128 only)
+     - 11.0
+   * - Largest sample, long / short (mV)
+     - 1251 / 1730
+     - 1241 / 1332
+     - 1289 / 1564
+   * - Linear range of the slice (mV)
+     - 260
+     - 220
+     - 300
+   * - Slice gain at zero (ps/V)
+     - 65.2
+     - 134.8
+     - 44.6
+   * - Aperture centre from the source edge (ps)
+     - 36.3
+     - 48.2
+     - 33.2
+   * - Tap steps, tap1 / tap2 (ps a code)
+     - 0.180 / 0.195
+     - 0.226 / 0.253
+     - 0.140 / 0.082
+   * - PD offset d0 (ps)
+     - -0.37
+     - -0.30
+     - -0.31
+   * - Front-end noise at the pad, long channel codes (mV rms)
+     - 0.98
+     - 0.92
+     - 1.09
+   * - Baseline wander at the pad, long / short (mV rms)
+     - 1.71 / 1.79
+     - 1.64 / 1.71
+     - 1.80 / 1.89
+   * - Coupling time constant (us)
+     - 1.99
+     - 2.40
+     - 1.62
+   * - Area estimate (um2)
+     - 6746
+     - 6746
+     - 6746
+   * - ngspice CPU time of the bench (s)
+     - 149
+     - 157
+     - 149
