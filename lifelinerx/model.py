@@ -3,7 +3,6 @@
 # ------------------------------------------------------------------------------------------
 import hashlib
 import json
-from dataclasses import dataclass
 from functools import lru_cache
 from pathlib import Path
 
@@ -366,7 +365,7 @@ class Model:
         """Clock source time of the largest sampled cursor of the victim pulse."""
         return float(np.argmax(self.pulses(name, ctle, gain)["victim"]) * FFT_STEP)
 
-    def samples(self, name, ctle, gain, phase, span=None):
+    def samples(self, name, ctle, gain, phase):
         """Victim and aggressor samples at phase + k UI, k from -pre to +post.
 
         phase is the clock source time (s) of the cursor sample of a bit sent at time zero.
