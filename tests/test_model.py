@@ -405,3 +405,23 @@ def test_pad_transfer_of_a_matched_channel_is_half_its_sdd21(monkeypatch):
     assert pads["victim"][::50] == pytest.approx(found["sdd21"] / 2, abs=1e-6)
     assert pads["next"][::50] == pytest.approx(found["next"] / 2, abs=1e-6)
     assert pads["fext"][::50] == pytest.approx(found["fext"] / 2, abs=1e-6)
+
+
+def test_linear_limit_takes_the_worse_side_in_both_orders():
+    v = np.linspace(-0.6, 0.6, 121)
+    early_top = np.where(v > 0.2, 0.2 + 0.5 * (v - 0.2), v)
+    early_bottom = -early_top[::-1]
+    assert M.linear_limit(v, early_top)[0] == pytest.approx(0.2, abs=0.011)
+    assert M.linear_limit(v, early_bottom)[0] == pytest.approx(0.2, abs=0.011)
+
+
+@pytest.mark.parametrize("best", [5, 10])
+def test_training_keeps_the_ctle_code_with_the_widest_eye(monkeypatch, best):
+    model = M.Model(synthetic_params(k=1e-9 * PS))
+    zeros = np.zeros(64000)
+    monkeypatch.setattr(model, "pulses", lambda name, ctle, gain: {
+        "victim": triangle(0.1 if ctle == best else 0.05, 40 * PS), "next": zeros, "fext": zeros})
+    monkeypatch.setattr(model, "wander_sigma", lambda name, ctle, gain: 0.0)
+    found, eye, _ = model.train("long")
+    assert found["ctle"] == best
+    assert eye["width_ui"] > 0.5
