@@ -41,9 +41,9 @@ and the vrx pulse of one bit is
 
 on a 1 ps grid over 64 ns (15.6 MHz bins to 100 GHz). With no pad capacitance and a 100 ohm
 receiver, H_pad reduces to Sdd21/2 of each driver, which a test checks against
-lifelinerx/channel.py. H_fe is interpolated from the AC points
-in magnitude and unwrapped phase. The 2 us AC coupling is left out of p_k (the DC bin takes the
-value of the first bin); its baseline wander is a separate noise term (section 5).
+lifelinerx/channel.py. H_fe is interpolated from the AC points in magnitude and unwrapped
+phase. The 2 us AC coupling is left out of p_k (the DC bin takes the value of the first bin),
+and its baseline wander is a separate noise term (section 5).
 
 2. Sampling aperture
 --------------------
@@ -53,14 +53,16 @@ window that differs by path and corner. The aperture runs measure it on half A b
 lrx_clkbuf, with the clock from the bench source (15 ps edges behind 100 ohm): vrx sits 50 mV
 above zero, so that every decision is 1, and a 20 mV step of one side (vrx_p for the DFE path,
 vrx_n for the reference path) is swept in 4 ps steps from -1 UI to +1 UI against the source
-edge, one step a clock period. With S_x(tau) the PD time difference against the step time, the
-sampling weight is
+edge, one step a clock period. vrx is driven through 200 ohm a side, near the TIA's own output
+resistance (177 ohm a side at tt and CTLE code 0, from an AC run of the front end). With
+S_x(tau) the PD time difference against the step time of path x, D_x = S_x(-UI) - S_x(+UI) its
+full step and g_x(tau) = (S_x(-UI) - S_x(tau)) / D_x its share, the sampling weight is
 
 .. code-block:: text
 
-   w(tau) = ( |dS_p| dS_p/dtau + |dS_n| dS_n/dtau ) / ( |dS_p| + |dS_n| ),  sum of w = 1
+   w(tau) = ( |D_p| dg_p/dtau + |D_n| dg_n/dtau ) / ( |D_p| + |D_n| ),  sum of w = 1
 
-where dS_x is the full step of path x. The sampled vrx of a clock source edge at t_c is
+on a 1 ps grid. The sampled vrx of a clock source edge at t_c is
 
 .. code-block:: text
 
