@@ -334,6 +334,7 @@ def slice_netlist(header, cells, ports, vdd, vrx_cm, vrx_p, vrx_n, codes, period
         "",
         "vdd vdd 0 {vdd}",
         "vxo xo 0 {vdd}",
+        "vxob xo_b 0 0",
         *clock_lines(),
         instance("xclk", "lrx_clkbuf", ports, {"ck0_in": "ck0_in", "ck180_in": "ck180_in",
                                                "ck0": "ck0", "ck180": "ck180", "vdd": "vdd", "vss": "0"}),
@@ -355,7 +356,7 @@ def slice_netlist(header, cells, ports, vdd, vrx_cm, vrx_p, vrx_n, codes, period
         for bit in range(width):
             levels = [vdd * ((entry[name] >> bit) & 1) for entry in codes]
             lines.append(f"v{net}{bit} {net}{bit} 0 {pwl(held_levels(levels, LEVEL_CHANGE, levels[0]))}")
-    nets = {"ck": "ck0", "vrx_p": "vrx_p", "vrx_n": "vrx_n", "xo": "xo",
+    nets = {"ck": "ck0", "vrx_p": "vrx_p", "vrx_n": "vrx_n", "xo": "xo", "xo_b": "xo_b",
             "d": "da_a", "d_b": "da_a_b", "e": "ea_a", "e_b": "ea_a_b", "vdd": "vdd", "vss": "0"}
     nets.update({f"w1_{k}": f"w1_{k}" for k in range(6)})
     nets.update({f"w2_{k}": f"w2_{k}" for k in range(6)})
