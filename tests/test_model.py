@@ -2,7 +2,6 @@
 # test_model.py   known answers of the model's equations and sampler
 # ------------------------------------------------------------------------------------------
 import json
-import time
 from pathlib import Path
 
 import numpy as np
@@ -285,16 +284,20 @@ def test_sampler_rejects_garbled_calls(monkeypatch):
         model.sampler("medium", seed=1)
 
 
-def test_sampler_call_is_fast(monkeypatch):
+def test_sampler_samples_the_pulses_once_a_code_set(monkeypatch):
+    # a call of the logic bench must not go back to the pulse responses; counted, not timed
     model = synthetic_model(monkeypatch, triangle(0.1, 100 * PS))
     sampler = model.sampler("long", seed=1)
     trial = codes(phase_ps=(CENTRE % M.PERIOD) / PS)
     bits = pattern.prbs(7, 32)
-    sampler.data(trial, bits)
-    start = time.perf_counter()
+    calls = []
+    original = model.samples
+    monkeypatch.setattr(model, "samples", lambda *args, **kwargs: calls.append(args) or original(*args, **kwargs))
     for _ in range(200):
         sampler.data(trial, bits)
-    assert (time.perf_counter() - start) / 200 < 1e-3
+    assert len(calls) == 1
+    sampler.data({**trial, "ctle": trial["ctle"] ^ 1}, bits)
+    assert len(calls) == 2
 
 
 # ------------------------------------------------------------------------------------------
