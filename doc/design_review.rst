@@ -177,36 +177,39 @@ or the part of the design that it waits for.
      - serious
      - The gain from the pad to vrx is set so that the largest sampled vrx of either channel
        stays inside the slice's linear range at every corner.
-     - pending: the slice deck (gain and linear range), the frontend bench, and the lane's
-       linear-range row.
+     - slice bench (rows slice_gain and slice_linear_range at every corner), frontend bench
+       (largest sample at the chosen gain code), model bench (rows model_peak_long and
+       model_peak_short). The lane's own linear-range row waits for the lane trained on the
+       model (pending).
    * - R9
      - There was no gain control: the CTLE and TIA gave 3.57 V/V at DC at every CTLE code.
      - serious
      - A gain step ahead of the CTLE pair, chosen by the logic, with the data trims calibrated
        at every gain setting.
-     - pending: the ctle bench at every gain code and the logic bench on both channels.
+     - ctle bench (DC gain at every gain code), logic bench (gain adapted on both channels;
+       its rows are pending while the error offset cannot reach the linear limit).
    * - R10
      - The tap-1 loop was late at ss: a two-half slice applied 46 to 57 % of tap 1's static
        weight.
      - serious
      - Meet the loop at every corner, or unroll tap 1.
-     - pending: the loop bench (at least 95 % in every half and bit case) and lanes with
-       trained taps.
+     - loop bench (row loop_weight at every corner: met at tt and ff, 89.3 % at ss after
+       three recorded attempts, pending), and lanes with trained taps (pending).
    * - R11
      - At ss the error PD inputs lost edges behind lrx_eoff at code 255, and the error
        decisions landed after the deserialiser's capture.
      - serious
      - Keep the pulse width at the PD inputs over corners, bound lrx_eoff's delay at ss, and
        capture the error decisions where their timing closes.
-     - pending: the slice bench's edge counts and the lane's comparison of every captured eq
-       bit with its error PD.
+     - slice bench (rows slice_edge_faults and slice_hold_faults: one launch of 162 at ss,
+       pending) and loop bench (capture_setup, capture_hold). The lane's comparison of every
+       captured eq bit with its error PD waits for the lane trained on the model (pending).
    * - R12
      - The replica common-mode servo did not hold vrx under mismatch: 10 mV on the replica tail
        moved the vrx common mode by 87 to 167 mV.
      - serious
      - The servo senses the real vrx common mode.
-     - pending: the servo bench (+-20 mV on each servo, replica and reference device,
-       |vrx CM - vtrip| at most 30 mV).
+     - servo bench (rows servo_cm_error and servo_tia_current at every corner).
    * - R13
      - The lane's committed codes were stale against the TIA and their generator.
      - serious
@@ -219,22 +222,24 @@ or the part of the design that it waits for.
      - serious
      - Track the case, turn parse and shape errors into the measurement's own error, and give
        the tap deck stub-cell tests.
-     - pending: tests/test_lane.py and the tap deck's stub-cell tests.
+     - tests/test_lane.py (garbled, non-numeric and header-only waveform cases, tracked in
+       tests/cases) and tests/test_tap_bench.py (stub cells of the tap deck).
    * - L7
      - At ss the CTLE tail kept 8 mV above saturation and the servo tail was in triode.
      - lesser
      - Every tail and pair device keeps at least 40 mV at ss.
-     - pending: the frontend bench's headroom row.
+     - frontend bench (row frontend_headroom at ss) and servo bench (servo_pair_margin).
    * - L8
      - The ESD clamps were sized for capacitance, not for a stated current.
      - lesser
      - The clamps' current target is stated and return loss is kept with clamps sized for it.
-     - pending: the term bench (return_loss) with the new clamps.
+     - term bench (return_loss, esd_clamp_vdd, esd_clamp_vss, pad_load).
    * - L9
      - PRBS15 moved the coupling nodes by 14.4 mV over 254 bits at tt.
      - lesser
      - The model states the baseline wander.
-     - pending: the model bench.
+     - model bench (the wander term is stated in the LifelineRx model, section on noise and
+       wander, and applied in the eye and the sampler).
    * - L10
      - With the long channel's codes and phase the short channel closed with 4.2 ps at tt.
      - lesser
@@ -261,25 +266,27 @@ The plan as revised after section 3 was read once more for faults between its pa
      - serious
      - The gain step sits ahead of the pair, and headroom is budgeted at the largest pad
        swing.
-     - pending: the frontend bench (h0, h1, h2 within 5 % of the scaled small-swing run, and
-       headroom at ss).
+     - frontend bench (rows frontend_linearity and frontend_headroom).
    * - F2
      - A gain loop that centres dLev in lrx_eoff leaves the largest sample past the slice's
        linear range on the long channel.
      - serious
      - The gain adapts on the largest sample.
-     - pending: the lane's linear-range row and the logic bench's long-channel case.
+     - logic bench (long-channel case: trained largest sample at or below the limit code);
+       the lane's linear-range row waits for the lane trained on the model (pending).
    * - F3
      - The model had no sampling instant, so its phase and taps would not fit the
        transistors.
      - serious
      - An aperture bench gives each corner's sampling function, which the model applies.
-     - pending: the aperture bench and the lane's fit of offset, cursor, h-1, h1 and h2.
+     - aperture bench at every corner, applied by the model. The lane's fit of offset,
+       cursor, h-1, h1 and h2 waits for the lane trained on the model (pending).
    * - F4
      - An unrolled tap 1 cannot be trained with one error PD a half.
      - serious
      - If tap 1 is unrolled, its adaptation comes with it.
-     - pending: the loop bench decides whether tap 1 is unrolled.
+     - loop bench: tap 1 is not unrolled (the loop is met at tt and ff, 89.3 % at ss), so no
+       speculative path needs its own adaptation yet (tap1-unroll in signoff/pending).
    * - F5
      - The CI budget was three times short.
      - serious
