@@ -48,6 +48,17 @@ Figures are from schematic simulation in ngspice on the ASAP7 models, at the cor
    meets the specification with 1.07 dB to spare at ss (11.07 dB), so the budget, not the
    limit, is missed. It stays open in signoff/pending.
 
+1.8 Unequal TIA feedback capacitors
+   The n side of lrx_tia carried a 4 fF feedback capacitor where the p side carried 3 fF, which
+   unbalanced the two halves of the differential TIA at high frequency. Both are now 3 fF, and
+   the ctle bench gives 9.78 dB at code 15 and -0.35 dB at code 0 at tt.
+
+1.9 Block benches loaded by a replica
+   The ctle and term benches were first loaded by a replica of the delay-stage inputs (two
+   4-fin footer gates and 1 fF a side), written before lrx_vcdl existed. Both now load vrx with
+   the two halves' lrx_vcdl instances, clocks held low behind 100 ohm. The lighter real load
+   moved code-15 peaking at ss from 7.69 to 7.73 dB and left the return loss at 11.07 dB.
+
 1.10 Front end clipped on every bit
    The CTLE and TIA gave 3.2 to 3.6 V/V from the CTLE input to vrx at every CTLE code, with
    nothing ahead of them, so the +-400 mV differential that the pad delivers on runs drove vrx
@@ -415,17 +426,6 @@ Figures are from schematic simulation in ngspice on the ASAP7 models, at the cor
    asks lrx_eoff for about 26 ps, the top of its 28 ps range at tt, and the error code rails at
    255. The data path is not affected. The fix (a smaller bleeder or a gain step) waits for the
    model and the logic, and the item stays open in signoff/pending.
-
-1.8 Unequal TIA feedback capacitors
-   The n side of lrx_tia carried a 4 fF feedback capacitor where the p side carried 3 fF, which
-   unbalanced the two halves of the differential TIA at high frequency. Both are now 3 fF, and
-   the ctle bench gives 9.78 dB at code 15 and -0.35 dB at code 0 at tt.
-
-1.9 Block benches loaded by a replica
-   The ctle and term benches were first loaded by a replica of the delay-stage inputs (two
-   4-fin footer gates and 1 fF a side), written before lrx_vcdl existed. Both now load vrx with
-   the two halves' lrx_vcdl instances, clocks held low behind 100 ohm. The lighter real load
-   moved code-15 peaking at ss from 7.69 to 7.73 dB and left the return loss at 11.07 dB.
 
 5. Logic
 --------
