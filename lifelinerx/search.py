@@ -116,7 +116,7 @@ def search(workdir, jobs, settle, count):
 def input_files():
     """The files that decide the searched codes: cells, channels and the lane's generators."""
     files = sorted((ROOT / "spice").glob("lrx_*.sp")) + sorted((ROOT / "spice" / "channels").glob("*.sp"))
-    files += [ROOT / "lifelinerx" / name for name in ("lane.py", "search.py", "frontend.py", "pattern.py", "measure.py", "isi.py")]
+    files += [ROOT / "lifelinerx" / name for name in ("lane.py", "search.py", "frontend.py", "pattern.py")]
     return files
 
 

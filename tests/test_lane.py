@@ -260,7 +260,7 @@ def test_input_digest_follows_a_cell(tmp_path, monkeypatch):
         (tmp_path / folder).mkdir(parents=True)
     (tmp_path / "spice" / "lrx_a.sp").write_text("* a\n")
     (tmp_path / "spice" / "channels" / "c.sp").write_text("* c\n")
-    for name in ("lane.py", "search.py", "frontend.py", "pattern.py", "measure.py", "isi.py"):
+    for name in ("lane.py", "search.py", "frontend.py", "pattern.py"):
         (tmp_path / "lifelinerx" / name).write_text(f"# {name}\n")
     monkeypatch.setattr(search, "ROOT", tmp_path)
     before = search.input_digest()

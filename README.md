@@ -5,13 +5,16 @@ the ASAP7 predictive FinFET kit at 0.7 V. It contains an AC-coupled 50 ohm termi
 150 fF pad, a switched-degeneration CTLE with a common-mode servo, an inverter TIA and a 2-tap
 half-rate time-based DFE, in which the received voltage modulates the delay of a clock edge and
 a zero-offset phase detector takes the decision, followed by a 1:8 deserialiser. Every block
-is a hand-written transistor netlist (pre-layout). The training logic and the statistical model
-are not built yet.
+is a hand-written transistor netlist (pre-layout). A 3-bit gain step ahead of the CTLE pair keeps
+the chain from the pad to the slice linear. The training logic (SystemVerilog) and a statistical
+model built from block simulations at each corner are in place; the lane does not yet train
+itself through them (section 1).
 
 ```
  pad_p/n --> lrx_term --> lrx_ctle --> lrx_tia --> vrx_p/n --+--> half A (ck0)   --+
-  150 fF     50 ohm      16 codes     inverter               |                    +--> lrx_deser --> dq[7:0], eq[7:0], clk_1g5
-  ESD        2 pF, 2 us  CM servo     shunt R                +--> half B (ck180) --+     1:4 per half
+  150 fF     50 ohm      16 codes     inverter               |                    +--> lrx_deser --> dq[7:0], eq[7:0], clk_1g5 --> rtl/ 1:4, training
+  ESD        tapped, 8   R tails      shunt R                +--> half B (ck180) --+     1:4 per half
+             gain codes               CM servo
                                                                    ^
  ck0_in, ck180_in (6 GHz) --> lrx_clkbuf --> ck0, ck180 -----------+
 
@@ -27,38 +30,54 @@ the sign-off (section 2).
 
 ## 1. Results
 
-The table below holds the figures of the last sign-off runs (`bash .ci/run` on clean clones of
-commits 93accf3 and 5ebc861 on 2026-12-21, both SIGNOFF OPEN with the same figures, with the
-codes in benches/lane_codes.toml). Every figure comes from schematic simulation of the
-transistor netlists in ngspice 45 with the ASAP7 BSIM-CMG models. No figure comes from the model
-yet. The lane figures are for 254 counted PRBS7 bits, which prove no low error rate.
+The table below holds the figures of the runs named under it, on the merged design of
+2026-12-21. Transistor figures come from schematic simulation of the netlists in ngspice 45
+with the ASAP7 BSIM-CMG models; model figures come from the statistical model built from block
+simulations at the same corner. The lane figures are for 254 counted PRBS7 bits, which prove no
+low error rate, and the lane still runs on codes searched on transistors at tt
+(benches/lane_codes.toml), not on codes that the logic trained on the model.
 
-| Row | Limit | Figure | Corner of the figure | Source |
+| Row | Limit | tt | ss | ff | Source |
+|---|---|---|---|---|---|
+| prbs7_long_tt, prbs7_long: PRBS7 errors, long channel with aggressors | 0 | LANE_ERR | transistors |
+| prbs7_bits: bits compared after settling | at least 127 | 254 | 254 | 254 | transistors |
+| pd_margin_ss: minimum PD time difference (ps) | at least 2 at ss | LANE_DT | transistors |
+| energy (pJ/bit) | at most 1.0 at tt | LANE_E | transistors |
+| ctle_peak_max, ctle_peak_min (dB) | at least 5, at most 1.5 | 8.54, -0.43 | 7.40, -0.50 | 8.90, -0.33 | transistors |
+| return_loss (dB) | at least 10 | 14.99 | 13.86 | 15.58 | transistors |
+| tap_range (ps), 64 monotonic codes | at least 3 | 5.50 | 7.49 | 4.38 | transistors |
+| eye_long, eye_short (UI at 1e-12) | at least 0.25, 0.40 | MODEL_TT | MODEL_SS | MODEL_FF | model |
+| eye_long_4aggr (UI, stretch) | at least 0.20 | MODEL4_TT | MODEL4_SS | MODEL4_FF | model |
+| area_estimate (um2, reported) | | 5421 | | | model |
+| model_agreement | at most 20 % | not built | | | lane against model |
+| offset_residual | at most 12 mV | not built | | | transistors |
+| logic_bench, logic_reset | 0, 0 | 4 failures, 0 | | | RTL on the typical model |
+| flow rows | | not built | | | |
+
+The project rows of the front end and the slice are listed below at the same corners.
+
+| Project row | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| prbs7_long_tt, PRBS7 errors, long channel with aggressors | 0 | 0 of 254 bits | tt | transistors |
-| prbs7_long, the same at every corner | 0 | 0 of 254 bits at tt, ss and ff | all | transistors, codes searched at tt |
-| prbs7_bits, bits compared after settling | at least 127 | 254 | all | transistors |
-| pd_margin_ss, minimum PD time difference | at least 2 ps | 35.9 ps (tt 26.2, ff 17.9) | ss | transistors |
-| energy, with clock buffers | at most 1.0 pJ/bit | 0.240 pJ/bit (ss 0.184, ff 0.326) | tt | transistors |
-| ctle_peak_max, code 15 at 6 GHz | at least 5 dB | 7.73 dB | ss | transistors |
-| ctle_peak_min, code 0 at 6 GHz | at most 1.5 dB | -0.22 dB | ff | transistors |
-| return_loss, up to 6 GHz with the pad | at least 10 dB | 11.07 dB | ss | transistors |
-| tap_range | at least 3 ps | 8.87 ps | ff | transistors |
-| tap_codes, tap_monotonic | 64, 0 | 64, 0 | all | transistors |
-| pd_skew_lock, pd_decisions (project rows) | 0, 0 | 0, 0 | all | transistors |
-| eye_long, eye_short, model_agreement | 0.25 UI, 0.40 UI, 20 % | not built | | model |
-| offset_residual | at most 12 mV | not built | | transistors |
-| logic and flow rows | | not built | | |
+| frontend_linearity: h0..h2 at full swing against 5 % swing scaled (%) | at most 5 | 3.36 | 2.33 | 3.32 |
+| frontend_headroom: smallest Vds - Vdsat of a pair or tail (mV) | at least 40 at ss | 102 | 74.7 | 117 |
+| servo_cm_error: vrx CM under +-20 mV on any servo device (mV) | at most 30 | 19.8 | 19.6 | 19.9 |
+| slice_gain (ps/V) | at least 50 | 77.0 | 128.5 | 49.4 |
+| slice_linear_range (mV a side) | at least 100 | 280 | 300 | 160 |
+| loop_weight: tap 1 applied against static (%) | at least 95 | 99.2 | 89.3 | 98.9 |
+| slice_edge_faults (launches) | 0 | 0 | 1 | 0 |
+| model_peak_long, model_peak_short: largest sample over linear range | at most 1 | 0.94, 0.99 | PEAK_SS | PEAK_FF |
+| model_dlev_long, model_dlev_short: error offset above the data level (ps) | at least 0 | -3.2, -6.9 | DLEV_SS | DLEV_FF |
 
-The lanes of those runs took 807 and 857 CPU seconds at tt (788 and 822 s at ss, 859 and 860 s
-at ff), against 10 CPU minutes at tt, and the limit is listed as open. The lane's vrx
-common-mode error was 2.4 mV at tt, 11.2 mV at ss and 0.03 mV at ff, and the coupling nodes
-drifted by at most 0.3 mV over the counted bits.
+The lane figures come from `python3 -m lifelinerx.lane` at each corner with the codes of
+benches/lane_codes.toml; the model figures from `signoff sim signoff/lifelinerx.toml model` at
+each corner; the logic figures from `python3 -m lifelinerx.logic_bench --model
+benches/model_tt.json`; the block and project rows from `signoff sim` of their benches. The
+missed rows (slice_gain at ff, loop_weight and slice_edge_faults at ss, model_dlev and the logic
+bench, which wait for the error offset's range above its zero) are listed in signoff/pending
+with their reasons, as is every part not built yet.
 
-The PD time difference of every counted bit of that lane at tt is plotted in
-doc/lane_pd_dt.png, and the loss and crosstalk of both channels in doc/channel_loss.png. Every
-row that is not met yet, and every part of the specification that is not built yet, is listed
-in signoff/pending, which CI prints.
+The PD time difference of every counted bit of the lane at tt is plotted in
+doc/lane_pd_dt.png, and the loss and crosstalk of both channels in doc/channel_loss.png.
 
 ## 2. Getting started
 
@@ -79,7 +98,9 @@ Other targets are listed below.
 
 | Target | What it does |
 |---|---|
-| `make codes` | searches the CTLE code, taps, trims, error offsets and clock phase on short transistor lanes at tt and writes benches/lane_codes.toml |
+| `make codes` | searches the CTLE and gain codes, taps, trims, error offsets and clock phase on short transistor lanes at tt and writes benches/lane_codes.toml |
+| `make model-params` | characterises the blocks at tt and writes the typical model, benches/model_tt.json, that the logic bench trains on |
+| `make logic` | the logic bench: the RTL in Icarus with cocotb trained on the typical model, both channels, and its reset test |
 | `make channels` | computes both channels with scikit-rf, writes spice/channels/ and doc/channel_loss.png |
 | `make plots` | doc/lane_pd_dt.png from the last `make lane` |
 | `make lane CORNER=ss` | the lane at another corner |
@@ -89,8 +110,9 @@ Other targets are listed below.
 | Folder | Contents |
 |---|---|
 | spice/ | one subcircuit a block, lrx_half and lrx_rx above them, and the generated channels |
-| benches/ | ngspice decks of the block benches, and the lane codes |
-| lifelinerx/ | corners, channels, PRBS and measurements, the ngspice runner, the lane and the code search |
+| benches/ | ngspice decks of the block benches, the lane codes and the typical model |
+| rtl/, tb/ | the training logic in SystemVerilog, and its cocotb benches |
+| lifelinerx/ | corners, channels, PRBS and measurements, the ngspice runner, block benches, the model, the lane and the code search |
 | signoff/ | the sign-off configuration, the copy of the locked limits, and the pending list |
 | tests/ | pytest tests, with their inputs in tests/cases/ |
 | doc/ | review table, design notes, the logic's interface rules and plots |
