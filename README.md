@@ -39,16 +39,16 @@ low error rate, and the lane still runs on codes searched on transistors at tt
 
 | Row | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
-| prbs7_long_tt, prbs7_long: PRBS7 errors, long channel with aggressors | 0 | LANE_ERR | transistors |
+| prbs7_long_tt, prbs7_long: PRBS7 errors, long channel with aggressors | 0 | 0 of 254 | 0 of 254 | 0 of 254 | transistors |
 | prbs7_bits: bits compared after settling | at least 127 | 254 | 254 | 254 | transistors |
-| pd_margin_ss: minimum PD time difference (ps) | at least 2 at ss | LANE_DT | transistors |
-| energy (pJ/bit) | at most 1.0 at tt | LANE_E | transistors |
+| pd_margin_ss: minimum PD time difference (ps) | at least 2 at ss | 9.97 | 10.22 | 5.56 | transistors |
+| energy (pJ/bit) | at most 1.0 at tt | 0.210 | 0.164 | 0.279 | transistors |
 | ctle_peak_max, ctle_peak_min (dB) | at least 5, at most 1.5 | 8.54, -0.43 | 7.40, -0.50 | 8.90, -0.33 | transistors |
 | return_loss (dB) | at least 10 | 14.99 | 13.86 | 15.58 | transistors |
 | tap_range (ps), 64 monotonic codes | at least 3 | 5.50 | 7.49 | 4.38 | transistors |
-| eye_long, eye_short (UI at 1e-12) | at least 0.25, 0.40 | MODEL_TT | MODEL_SS | MODEL_FF | model |
-| eye_long_4aggr (UI, stretch) | at least 0.20 | MODEL4_TT | MODEL4_SS | MODEL4_FF | model |
-| area_estimate (um2, reported) | | 5421 | | | model |
+| eye_long, eye_short (UI at 1e-12) | at least 0.25, 0.40 | 0.711, 0.848 | not measured | 0.698, 0.827 | model |
+| eye_long_4aggr (UI, stretch) | at least 0.20 | 0.707 | not measured | 0.695 | model |
+| area_estimate (um2, reported) | | 5421 | not measured | 5421 | model |
 | model_agreement | at most 20 % | not built | | | lane against model |
 | offset_residual | at most 12 mV | not built | | | transistors |
 | logic_bench, logic_reset | 0, 0 | 4 failures, 0 | | | RTL on the typical model |
@@ -65,19 +65,24 @@ The project rows of the front end and the slice are listed below at the same cor
 | slice_linear_range (mV a side) | at least 100 | 280 | 300 | 160 |
 | loop_weight: tap 1 applied against static (%) | at least 95 | 99.2 | 89.3 | 98.9 |
 | slice_edge_faults (launches) | 0 | 0 | 1 | 0 |
-| model_peak_long, model_peak_short: largest sample over linear range | at most 1 | 0.94, 0.99 | PEAK_SS | PEAK_FF |
-| model_dlev_long, model_dlev_short: error offset above the data level (ps) | at least 0 | -3.2, -6.9 | DLEV_SS | DLEV_FF |
+| model_peak_long, model_peak_short: largest sample over linear range | at most 1 | 0.94, 0.99 | not measured | 0.99, 0.87 |
+| model_dlev_long, model_dlev_short: error offset above the data level (ps) | at least 0 | -3.2, -6.9 | not measured | 2.8, 3.6 |
 
 The lane figures come from `python3 -m lifelinerx.lane` at each corner with the codes of
 benches/lane_codes.toml; the model figures from `signoff sim signoff/lifelinerx.toml model` at
 each corner; the logic figures from `python3 -m lifelinerx.logic_bench --model
 benches/model_tt.json`; the block and project rows from `signoff sim` of their benches. The
 missed rows (slice_gain at ff, loop_weight and slice_edge_faults at ss, model_dlev and the logic
-bench, which wait for the error offset's range above its zero) are listed in signoff/pending
-with their reasons, as is every part not built yet.
+bench, which wait for the error offset's range above its zero, and the model rows at ss, where
+the model's characterisation loses the error edges) are listed in signoff/pending with their
+reasons, as is every part not built yet. At tt the searched tap 1 sits at code 63, because the
+post-cursor h1 of the linear long channel (3.8 ps) exceeds the tap's half range.
 
-The PD time difference of every counted bit of the lane at tt is plotted in
-doc/lane_pd_dt.png, and the loss and crosstalk of both channels in doc/channel_loss.png.
+The lanes took 997, 983 and 1041 CPU seconds at tt, ss and ff, run side by side with other
+simulations on an eight-core machine, so they do not compare with clean runs; the lane's CPU
+time stays listed as open. The PD time difference of every counted bit of the lane at tt is
+plotted in doc/lane_pd_dt.png (spread over 10 to 18 ps, as a linear front end gives), and the
+loss and crosstalk of both channels in doc/channel_loss.png.
 
 ## 2. Getting started
 
