@@ -292,4 +292,6 @@ The plan as revised after section 3 was read once more for faults between its pa
      - serious
      - One lane bench a corner characterises and trains once and runs both channels' decks,
        and its time-out follows the measured worst case.
-     - pending: the measured wall time of .ci/run, stated in the README.
+     - the README states the measured wall time of .ci/run (33 minutes on eight cores for a
+       lane a corner on the long channel). The two-core figure and the short-channel lanes are
+       pending.

@@ -31,7 +31,10 @@ the sign-off (section 2).
 ## 1. Results
 
 The table below holds the figures of the runs named under it, on the merged design of
-2026-12-21. Transistor figures come from schematic simulation of the netlists in ngspice 45
+2026-12-21. A clean-clone run of `bash .ci/run` on commit 2777e89 gave the same lane, block and
+logic figures (SIGNOFF OPEN, every failure listed in signoff/pending) and took 33 minutes of
+wall time on an eight-core machine, of which the sign-off took 21; its wall time on two cores
+has not been measured. Transistor figures come from schematic simulation of the netlists in ngspice 45
 with the ASAP7 BSIM-CMG models; model figures come from the statistical model built from block
 simulations at the same corner. The lane figures are for 254 counted PRBS7 bits, which prove no
 low error rate, and the lane still runs on codes searched on transistors at tt
