@@ -5,7 +5,7 @@ PYTHON ?= python3
 CORNER ?= tt
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all setup lane channels codes model-params test pytest signoff plots clean budget adapt eyescan wireload2x datasheet \
+.PHONY: all setup lane channels model-params test pytest signoff plots clean budget adapt eyescan wireload2x datasheet \
         logic logic-standin logic-lint
 
 all: test
@@ -14,24 +14,20 @@ all: test
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
 
-# ---- lane on transistors, default long channel ----
+# ---- lane: blocks, model, RTL training, transistor decks of both channels ----
 lane:
-	SIGNOFF_CORNER=$(CORNER) $(PYTHON) -m lifelinerx.lane --channel long --workdir build/lane_$(CORNER)
-	$(PYTHON) -m lifelinerx.plots --source build/lane_$(CORNER)/pd_dt.csv --target build/lane_$(CORNER)/pd_dt.png \
-	  --run "make lane CORNER=$(CORNER), long channel with aggressors (transistors)"
+	SIGNOFF_CORNER=$(CORNER) $(PYTHON) -m lifelinerx.lane --workdir build/lane_$(CORNER)
+	$(PYTHON) -m lifelinerx.plots --lane build/lane_$(CORNER) --target-dir build/lane_$(CORNER) --run "make lane CORNER=$(CORNER)"
 
 # ---- generated inputs ----
 channels:
 	$(PYTHON) -m lifelinerx.channel
 
-codes:
-	$(PYTHON) -m lifelinerx.search
-
 model-params:
 	$(PYTHON) -m lifelinerx.model --write benches/model_tt.json --workdir build/model_params
 
 plots:
-	$(PYTHON) -m lifelinerx.plots
+	$(PYTHON) -m lifelinerx.plots --lane build/lane_tt --target-dir doc --run "make lane CORNER=tt"
 
 # ---- training logic ----
 LOGIC_MODEL ?= benches/model_tt.json

@@ -427,6 +427,18 @@ Figures are from schematic simulation in ngspice on the ASAP7 models, at the cor
    255. The data path is not affected. The fix (a smaller bleeder or a gain step) waits for the
    model and the logic, and the item stays open in signoff/pending.
 
+4.4 Error bits at the error PD's zero
+   The first lane trained on the model (tt, 128 counted bits, codes from the RTL) captured 6
+   error bits on the long channel and 7 on the short one that disagreed with the sign of their
+   error PD's time difference. Every one of them lay between -0.4 and 0 ps. The time difference
+   is read where the two inputs cross vdd/2, while lrx_pd compares them at its own threshold,
+   and the output edge of lrx_eoff slows at high codes, so the two differ by a few tenths of a
+   ps. Because dLev puts half the ones within about 1 ps of the error PD's zero, such bits are
+   common. The lane now judges only bits with at least 0.5 ps of time difference
+   (eq_disagree), and prints the count over every bit (eq_disagree_all) and the bits not judged
+   (eq_unjudged). A late capture, as in finding R11, gives disagreements of any size and is
+   still caught.
+
 5. Logic
 --------
 

@@ -60,8 +60,9 @@ column names the test or run that now covers the case, or the part that it waits
      - serious
      - The lane bench trains on the model at its own corner and compares with the transistors
        in the same run.
-     - pending: the model and the logic. The lane reads codes from a generated transistor search
-       at tt, and the ss and ff lanes use them too (logic-trained-codes in signoff/pending).
+     - lane bench at every corner: it characterises the blocks, builds the model, trains the
+       RTL on it for each channel and runs both transistor decks with those codes
+       (rows model_agreement and model_agreement_short).
    * - R6
      - A trim found at CTLE code 0 left about 1.1 times the untrimmed offset at code 15, over
        12 mV for a one-sigma seed.
@@ -129,22 +130,23 @@ Each was run on the shortest bench that shows it where the part exists.
        first and a plain NAND arbiter re-grants the input still high, flipping the held decision
        before the deserialiser captures it.
      - lrx_pd accepts one decision per rising edge and locks it until both inputs are low.
-     - pd bench (row pd_skew_lock). Comparing the lane's error bits with the model at the
-       trained dLev waits for the model (pending).
+     - pd bench (row pd_skew_lock), and the lane's captured error bits against their error
+       PDs (rows lane_eq_long and lane_eq_short).
    * - S2
      - The second offset calibration runs on live data, so the cal_en switch passes half of each
        edge and the coupling capacitors keep the last bits' voltage (about 100 mV) for thousands
        of words.
      - The data trims are calibrated at all 16 CTLE codes before data starts, with the far end
        idle, stored, and selected by the frozen code.
-     - pending: the logic (the rule is part of the logic's interface rules, section 2).
+     - logic bench (calibration before data at every selectable setting, on the model), and
+       the lane, whose trims come from that calibration.
    * - S3
      - Bit order between the deserialiser and the logic was undefined, so the gearbox could read
        d[n-2] as d[n-1] and training could not converge on an assembled receiver.
      - dq[k] is the k-th bit of the word in time, even k from half A and odd k from half B, and
        the edge of clk_1g5 on which they change is defined in lrx_deser.
-     - lane (bits read at the deserialiser in that order). Replaying the lane's dq and eq into
-       the RTL gearbox and checker waits for the logic (pending).
+     - lane (bits read at the deserialiser in that order, and replayed into the RTL gearbox
+       and PRBS7 checker, rows lane_replay_long and lane_replay_short).
    * - S4
      - The parallel load of half B on the falling ck0 coincides with half B's shift on the
        rising ck180, so B's bits can slip by one place with supply, temperature or skew.
@@ -194,7 +196,7 @@ or the part of the design that it waits for.
      - serious
      - Meet the loop at every corner, or unroll tap 1.
      - loop bench (row loop_weight at every corner: met at tt and ff, 89.3 % at ss after
-       three recorded attempts, pending), and lanes with trained taps (pending).
+       three recorded attempts, pending), and the lanes with the taps that the RTL trained.
    * - R11
      - At ss the error PD inputs lost edges behind lrx_eoff at code 255, and the error
        decisions landed after the deserialiser's capture.
@@ -202,8 +204,8 @@ or the part of the design that it waits for.
      - Keep the pulse width at the PD inputs over corners, bound lrx_eoff's delay at ss, and
        capture the error decisions where their timing closes.
      - slice bench (rows slice_edge_faults and slice_hold_faults: one launch of 162 at ss,
-       pending) and loop bench (capture_setup, capture_hold). The lane's comparison of every
-       captured eq bit with its error PD waits for the lane trained on the model (pending).
+       pending), loop bench (capture_setup, capture_hold), and the lane's comparison of every
+       captured eq bit with its error PD (rows lane_eq_long and lane_eq_short).
    * - R12
      - The replica common-mode servo did not hold vrx under mismatch: 10 mV on the replica tail
        moved the vrx common mode by 87 to 167 mV.
@@ -214,8 +216,8 @@ or the part of the design that it waits for.
      - The lane's committed codes were stale against the TIA and their generator.
      - serious
      - The lane trains at its own corner in the same run, and reads no committed codes.
-     - pending: the lane trained by the logic on the model. Until then benches/lane_codes.toml
-       carries the hash of the files it was made from, and a test fails when they change.
+     - lane bench: the codes come from the RTL trained on the model built in the same run,
+       and benches/lane_codes.toml and its search are retired.
    * - R14
      - The garbled-waveform test read a case that git ignored, and benches/tap.sp had no
        known-answer test.
@@ -244,7 +246,8 @@ or the part of the design that it waits for.
      - With the long channel's codes and phase the short channel closed with 4.2 ps at tt.
      - lesser
      - Codes and clock phase come from the channel at hand.
-     - pending: the lane on both channels with its own training.
+     - lane bench: each channel is trained and run with its own codes and phase (rows
+       prbs7_short, pd_margin_short_ss).
 
 4. Findings of the review of the revised plan
 ---------------------------------------------
@@ -272,15 +275,16 @@ The plan as revised after section 3 was read once more for faults between its pa
        linear range on the long channel.
      - serious
      - The gain adapts on the largest sample.
-     - logic bench (long-channel case: trained largest sample at or below the limit code);
-       the lane's linear-range row waits for the lane trained on the model (pending).
+     - logic bench (long-channel case: trained largest sample at or below the limit code) and
+       the lane's linear-range rows (lane_linear_long, lane_linear_short).
    * - F3
      - The model had no sampling instant, so its phase and taps would not fit the
        transistors.
      - serious
      - An aperture bench gives each corner's sampling function, which the model applies.
-     - aperture bench at every corner, applied by the model. The lane's fit of offset,
-       cursor, h-1, h1 and h2 waits for the lane trained on the model (pending).
+     - aperture bench at every corner, applied by the model, and the lane's fit of offset,
+       cursor, h-1, h1 and h2 on the model and the transistors (rows lane_fit_long and
+       lane_fit_short, within 10 % of the cursor).
    * - F4
      - An unrolled tap 1 cannot be trained with one error PD a half.
      - serious

@@ -1,18 +1,19 @@
 # ------------------------------------------------------------------------------------------
-# lane.py   whole-receiver transistor lane bench
+# lane.py   lane bench: trained on the model, run on transistors
 # ------------------------------------------------------------------------------------------
 import argparse
+import json
 import os
 import resource
 import sys
-import tomllib
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
 
 from lifelinerx import corner as corners
-from lifelinerx import measure, pattern, spice
+from lifelinerx import isi, measure, pattern, spice
 
 ROOT = corners.ROOT
 UI = 1 / 12e9
@@ -24,7 +25,9 @@ TX_PAD = 150e-15
 IDLE = 0.5e-9
 # channel delay (5.4 ns long, 1.6 ns short) and deserialiser latency
 TAIL = {"long": 7.5e-9, "short": 4e-9}
-CODES = ROOT / "benches" / "lane_codes.toml"
+CHANNELS = ("long", "short")
+EQ_BAND = 0.5e-12        # error PD time differences closer to zero are not judged
+TRAINING_SEED = 1
 
 # probes inside the receiver
 PD_DATA = {"a": ("xrx.xha.data_a", "xrx.xha.data_b"), "b": ("xrx.xhb.data_a", "xrx.xhb.data_b")}
@@ -58,22 +61,16 @@ class Settings:
 CODE_FIELDS = {"ctle": 4, "gain": 3, "tap1": 6, "tap2": 6, "trim_a": 8, "trim_b": 8, "err_a": 8, "err_b": 8}
 
 
-def read_codes(path=CODES):
-    path = Path(path)
-    if not path.is_file():
-        raise FileNotFoundError(f"codes file {path} is missing; run make codes")
-    with open(path, "rb") as handle:
-        table = tomllib.load(handle)
-    codes = table.get("codes")
-    if not isinstance(codes, dict):
-        raise ValueError(f"{path} has no [codes] table")
+def check_codes(codes):
+    """Codes as the lane needs them: every field within its width, and a clock phase."""
     for name, width in CODE_FIELDS.items():
         value = codes.get(name)
-        if not isinstance(value, int) or not 0 <= value < 2 ** width:
-            raise ValueError(f"{path}: code {name} must be an integer of {width} bits")
-    if not isinstance(codes.get("phase_ps"), (int, float)):
-        raise ValueError(f"{path}: phase_ps is missing")
-    return codes
+        if isinstance(value, bool) or not isinstance(value, (int, np.integer)) or not 0 <= value < 2 ** width:
+            raise ValueError(f"code {name} must be an integer of {width} bits, not {value!r}")
+    phase = codes.get("phase_ps")
+    if isinstance(phase, bool) or not isinstance(phase, (int, float)) or not np.isfinite(phase):
+        raise ValueError(f"the clock phase {phase!r} is not a number of ps")
+    return {**{name: int(codes[name]) for name in CODE_FIELDS}, "phase_ps": float(phase)}
 
 
 def code_sources(codes):
@@ -219,7 +216,7 @@ def probe_vectors():
     vectors = []
     for half in ("a", "b"):
         vectors += [f"v({node})" for node in PD_DATA[half] + PD_ERROR[half]]
-    vectors += [f"v(dq{k})" for k in range(8)] + ["v(clk_1g5)"]
+    vectors += [f"v(dq{k})" for k in range(8)] + [f"v(eq{k})" for k in range(8)] + ["v(clk_1g5)"]
     vectors += ["v(xrx.in_p)", "v(xrx.in_n)", "v(xrx.vrx_p)", "v(xrx.vrx_n)", f"v({VTRIP})"]
     vectors += ["i(vdd_rx)"]
     return vectors
@@ -259,10 +256,13 @@ def read_wrdata(path):
 @dataclass
 class Result:
     figures: dict
-    differences: np.ndarray
-    sent: np.ndarray
+    differences: np.ndarray        # data PD time difference of each counted bit (s)
+    sent: np.ndarray               # the counted bits
     lag: int
-    error_differences: np.ndarray = None
+    error_differences: np.ndarray  # error PD time difference of each counted bit (s)
+    data: np.ndarray               # counted bits as the deserialiser captured them
+    error: np.ndarray              # error bits of the same words
+    instants: np.ndarray           # launch edge of each counted bit (s)
 
 
 def evaluate(waves, settings, sent, vdd, deser_delay):
@@ -270,32 +270,39 @@ def evaluate(waves, settings, sent, vdd, deser_delay):
     phase = settings.codes["phase_ps"] * 1e-12
     level = vdd / 2
     edges_a, edges_b = launches(phase, time[-1])
-    per_half = []
+    per_half, error_halves = [], []
     for half, edges in (("a", edges_a), ("b", edges_b)):
-        node_a, node_b = PD_DATA[half]
-        per_half.append(measure.pd_time_differences(time, waves[f"v({node_a})"], waves[f"v({node_b})"],
-                                                    edges, PERIOD, level))
+        for probes, found in ((PD_DATA, per_half), (PD_ERROR, error_halves)):
+            node_a, node_b = probes[half]
+            found.append(measure.pd_time_differences(time, waves[f"v({node_a})"], waves[f"v({node_b})"],
+                                                     edges, PERIOD, level))
     differences = measure.interleave(*per_half)
-    error_halves = []
-    for half, edges in (("a", edges_a), ("b", edges_b)):
-        node_a, node_b = PD_ERROR[half]
-        if f"v({node_a})" in waves:
-            error_halves.append(measure.pd_time_differences(time, waves[f"v({node_a})"],
-                                                            waves[f"v({node_b})"], edges, PERIOD, level))
+    error_all = measure.interleave(*error_halves)
+    edges = measure.interleave(edges_a, edges_b)
     decisions = np.where(np.isfinite(differences), (differences > 0).astype(float), np.nan)
     lag, _ = measure.align(decisions, sent, settings.settle, settings.count, range(0, 160))
     counted = slice(settings.settle, settings.bits)
-    at_pd = differences[settings.settle + lag:settings.bits + lag]
+    window = slice(settings.settle + lag, settings.bits + lag)
+    at_pd = differences[window]
     margins = measure.signed_margins(at_pd, sent[counted])
     wrong_pd = ~(margins > 0)
 
-    # deserialiser outputs
-    lanes = [waves[f"v(dq{k})"] for k in range(8)]
-    serial = measure.deserialise(time, lanes, waves["v(clk_1g5)"], level, deser_delay)
+    # deserialiser outputs, errors in the same words as the data
+    clock = waves["v(clk_1g5)"]
+    serial = measure.deserialise(time, [waves[f"v(dq{k})"] for k in range(8)], clock, level, deser_delay)
+    serial_error = measure.deserialise(time, [waves[f"v(eq{k})"] for k in range(8)], clock, level, deser_delay)
     deser_lag, _ = measure.align(serial, sent, settings.settle, settings.count, range(-32, 160))
     start = settings.settle + deser_lag
-    wrong_deser = serial[start:start + settings.count] != sent[counted]
+    captured = serial[start:start + settings.count]
+    captured_error = serial_error[start:start + settings.count]
+    if captured.size != settings.count or captured_error.size != settings.count:
+        raise measure.MeasureError("the deserialiser's words end before the counted bits")
+    wrong_deser = captured != sent[counted]
     wrong = wrong_pd | wrong_deser
+    error_dt = error_all[window]
+    # The PD compares its inputs at its own threshold, not at vdd/2 where the time difference is
+    # read, and the error stage's edge slows at high codes, so a bit within the band is not judged.
+    judged = ~(np.abs(error_dt) < EQ_BAND)
 
     # window of the counted bits at the receiver
     first = edges_a[0] + (settings.settle + lag) * UI
@@ -313,15 +320,111 @@ def evaluate(waves, settings, sent, vdd, deser_delay):
         "errors_deser": int(np.count_nonzero(wrong_deser)),
         "missing_edges": int(np.count_nonzero(~np.isfinite(at_pd))),
         "min_pd_dt_ps": float(np.nanmin(margins) * 1e12) if np.any(np.isfinite(margins)) else float("nan"),
+        "eq_disagree": measure.error_disagreements(captured_error[judged], error_dt[judged]),
+        "eq_disagree_all": measure.error_disagreements(captured_error, error_dt),
+        "eq_unjudged": int(np.count_nonzero(~judged)),
         "energy_pj_per_bit": energy * 1e12,
         "vrx_cm_err_mv": abs(measure.window_mean(time, cm, first, last)) * 1e3,
         "coupling_drift_mv": max(abs(value) for value in drifts) * 1e3,
         "latency_ui": lag,
     }
-    error_dt = None
-    if len(error_halves) == 2:
-        error_dt = measure.interleave(*error_halves)[settings.settle + lag:settings.bits + lag]
-    return Result(figures, at_pd, sent[counted], lag, error_dt)
+    return Result(figures, at_pd, sent[counted], lag, error_dt, captured, captured_error, edges[window])
+
+
+def sampled_vrx(waves, instants, delay):
+    """Largest differential vrx at the counted bits' sampling instants (V)."""
+    vrx = waves["v(xrx.vrx_p)"] - waves["v(xrx.vrx_n)"]
+    return measure.sampled_peak(waves["time"], vrx, np.asarray(instants) + delay)
+
+
+# ------------------------------------------------------------------------------------------
+# model against transistors
+# ------------------------------------------------------------------------------------------
+def compare(model, result, settings, sent, aggressors):
+    """The model's PD time differences for the lane's own bits against the lane's."""
+    from lifelinerx import model as models
+
+    codes = settings.codes
+    dt, _ = model.pd_times(sent, codes, settings.channel, codes["phase_ps"] * 1e-12, aggressors)
+    counted = slice(settings.settle, settings.bits)
+    model_margin = float(np.min(dt[counted] * (2.0 * sent[counted] - 1.0)))
+    lane_margin = result.figures["min_pd_dt_ps"] * 1e-12
+    figures = {"model_min_pd_dt_ps": model_margin * 1e12}
+    try:
+        figures["pd_margin_error_pct"] = models.margin_error_pct(model_margin, lane_margin)
+    except models.ModelError:
+        figures["pd_margin_error_pct"] = float("nan")
+
+    # offset, cursor, h-1, h1 and h2 of the same bits
+    fits = {"model": isi.fit(dt[counted][:-1] * 1e12, sent, settings.settle, posts=3, pre=1),
+            "lane": isi.fit(result.differences[:-1] * 1e12, sent, settings.settle, posts=3, pre=1)}
+    for source, fitted in fits.items():
+        for term, value in models.fit_terms(fitted).items():
+            figures[f"fit_{source}_{term}_ps"] = float(value)
+    worst, percent = models.fit_disagreement(fits["model"], fits["lane"])
+    figures["fit_error_pct"] = percent
+    figures["fit_worst_term"] = models.FIT_TERMS.index(worst)
+    return figures
+
+
+# ------------------------------------------------------------------------------------------
+# training on the model
+# ------------------------------------------------------------------------------------------
+def characterised_model(workdir):
+    """Characterises the blocks at the corner and saves the model with its own eye centres."""
+    from lifelinerx import characterise
+    from lifelinerx import model as models
+
+    found = characterise.characterise(Path(workdir) / "blocks")
+    model = models.Model(models.params_from(found))
+    model.params["trained"] = {name: model.train(name)[0] for name in CHANNELS}
+    path = model.save(Path(workdir) / "model.json", models.inputs_hash())
+    return model, path
+
+
+def train(model, model_path, channel, workdir):
+    """Codes that the RTL trains on the model, and the model's eye centre at those codes."""
+    from lifelinerx import logic_bench
+    from lifelinerx import model as models
+
+    start = model.params["trained"][channel]["phase_ps"]
+    try:
+        table = logic_bench.train(model_path, channel, Path(workdir) / f"train_{channel}",
+                                  phase_ps=start, seed=TRAINING_SEED)
+    except Exception as error:
+        # Icarus, cocotb and the record each raise their own kinds
+        raise ValueError(f"the {channel} channel's training stopped: {error}") from error
+    values = table["values"]
+    missing = [name for name in CODE_FIELDS if not isinstance(values.get(name), int)]
+    if missing:
+        raise ValueError(f"the {channel} channel's training left no codes {missing}")
+    codes = {name: values[name] for name in CODE_FIELDS}
+    failed = [entry["name"] for entry in table["checks"] if not entry["passed"]]
+    try:
+        codes["phase_ps"] = model.eye_centre(channel, codes)
+        eye = model.eye(channel, codes)["width_ui"]
+    except models.ModelError:
+        # a closed eye leaves the training's own phase, and shows as a zero eye
+        codes["phase_ps"], eye = start, 0.0
+    figures = {"trained": int(values.get("state_name") == "DONE" and not failed),
+               "train_failed_checks": len(failed), "train_words": int(values.get("words", -1)),
+               "train_status": int(values.get("status", -1)), "model_eye_ui": float(eye),
+               "train_start_phase_ps": float(start)}
+    figures.update({f"code_{name}": codes[name] for name in CODE_FIELDS})
+    figures["phase_ps"] = codes["phase_ps"]
+    return check_codes(codes), figures, table
+
+
+def replay(result, workdir):
+    """Captured dq and eq replayed into the RTL's gearbox and PRBS7 checker: failed checks."""
+    from lifelinerx import logic_bench
+
+    try:
+        record = logic_bench.replay(result.data, result.error, workdir)
+        table = logic_bench.records_module().read_record(record)
+    except Exception as error:
+        raise ValueError(f"the replay stopped: {error}") from error
+    return sum(1 for entry in table["checks"] if not entry["passed"])
 
 
 # ------------------------------------------------------------------------------------------
@@ -346,6 +449,7 @@ DESER_DELAY = 0.0
 
 
 def run(settings, workdir):
+    """One transistor deck; returns its result and waveforms."""
     corner = corners.from_environment()
     header, cells = sources_of_netlist()
     sent, aggressors = stream(settings)
@@ -362,27 +466,92 @@ def run(settings, workdir):
     result.figures["cpu_s"] = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
     np.savetxt(Path(workdir) / "pd_dt.csv", np.column_stack([result.sent, result.differences * 1e12]),
                fmt="%.4f", header="sent_bit pd_dt_ps", delimiter=",")
-    return result
+    return result, waves
+
+
+def channel_run(model, settings, workdir):
+    """Transistor deck of one channel, then its comparison with the model and its replay."""
+    sent, aggressors = stream(settings)
+    result, waves = run(settings, workdir)
+    figures = dict(result.figures)
+    centre = float(np.sum(model.tau * model.weight))
+    peak = sampled_vrx(waves, result.instants, centre)
+    figures["vrx_peak_mv"] = peak * 1e3
+    figures["vrx_limit_mv"] = model.limit * 1e3
+    figures["vrx_peak_ratio"] = peak / model.limit
+    figures.update(compare(model, result, settings, sent, aggressors))
+    figures["replay_failures"] = replay(result, Path(workdir) / "replay")
+    return figures
+
+
+def lane(workdir, channels=CHANNELS, settle=32, count=254, model_path=None):
+    """Every step of the lane at the signoff corner; returns figures by channel."""
+    from lifelinerx import model as models
+
+    workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    if model_path:
+        model = models.Model.load(model_path)
+        model.params.setdefault("trained", {name: model.train(name)[0] for name in CHANNELS})
+        model_path = model.save(workdir / "model.json", models.inputs_hash())
+    else:
+        model, model_path = characterised_model(workdir)
+
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        trainings = dict(zip(channels, pool.map(lambda name: train(model, model_path, name, workdir),
+                                                channels)))
+    traces = {name: (table["values"].get("trace_columns"), table["values"].get("trace"))
+              for name, (_, _, table) in trainings.items()}
+    (workdir / "training.json").write_text(json.dumps(traces))
+
+    def deck(name):
+        settings = Settings(channel=name, settle=settle, count=count, codes=trainings[name][0])
+        return channel_run(model, settings, workdir / f"deck_{name}")
+
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        decks = dict(zip(channels, pool.map(deck, channels)))
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    found = {name: {**trainings[name][1], **decks[name]} for name in channels}
+    total = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+    return found, total
+
+
+def printed(found, total):
+    """Figures as the bench prints them: the long channel bare, the short one prefixed."""
+    lines = []
+    for name, figures in found.items():
+        prefix = "" if name == "long" else f"{name}_"
+        for key, value in figures.items():
+            text = f"{value:.6g}" if isinstance(value, float) else f"{value}"
+            lines.append(f"{prefix}{key} = {text}")
+    lines.append(f"lane_cpu_s = {total:.6g}")
+    return lines
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="run the transistor lane at the signoff corner")
-    parser.add_argument("--channel", default="long", choices=["long", "short"])
-    parser.add_argument("--codes", default=str(CODES))
+    from lifelinerx import characterise, stateye
+    from lifelinerx import model as models
+
+    parser = argparse.ArgumentParser(description="train the lane on the model, then run it on transistors")
+    parser.add_argument("--channel", action="append", choices=CHANNELS, default=None,
+                        help="run only these channels (default: both)")
     parser.add_argument("--settle", type=int, default=32)
     parser.add_argument("--count", type=int, default=254)
     parser.add_argument("--workdir", default=None)
+    parser.add_argument("--model", default=None,
+                        help="a model file of this corner from an earlier run, in place of characterising again")
     args = parser.parse_args(argv)
     workdir = args.workdir or os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "lane"
+    channels = tuple(args.channel or CHANNELS)
     try:
-        settings = Settings(channel=args.channel, settle=args.settle, count=args.count,
-                            codes=read_codes(args.codes))
-        result = run(settings, workdir)
-    except (OSError, ValueError, KeyError, spice.SpiceError, measure.MeasureError) as error:
+        found, total = lane(workdir, channels, args.settle, args.count, args.model)
+    except (OSError, ValueError, KeyError, spice.SpiceError, measure.MeasureError, isi.FitError,
+            characterise.CharacteriseError, models.ModelError, stateye.EyeError) as error:
         print(f"lane: {error}", file=sys.stderr)
         return 1
-    for name, value in result.figures.items():
-        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    for line in printed(found, total):
+        print(line)
     return 0
 
 

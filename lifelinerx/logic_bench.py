@@ -45,10 +45,24 @@ def run_case(runner, build_dir, case, testcase, channel, sampler, model, seed=1,
            "LRX_PHASE_PS": "" if phase_ps is None else repr(float(phase_ps)),
            "PYTHONPATH": os.pathsep.join([str(ROOT), str(TB), os.environ.get("PYTHONPATH", "")]),
            **(extra_env or {})}
-    runner.test(test_module="test_lrx_logic", hdl_toplevel=TOP, testcase=testcase,
-                build_dir=build_dir, test_dir=TB, extra_env=env,
-                results_xml=str(build_dir / f"{case}.xml"), log_file=build_dir / f"{case}.log")
+    try:
+        runner.test(test_module="test_lrx_logic", hdl_toplevel=TOP, testcase=testcase,
+                    build_dir=build_dir, test_dir=TB, extra_env=env,
+                    results_xml=str(build_dir / f"{case}.xml"), log_file=build_dir / f"{case}.log")
+    except SystemExit:
+        # The runner exits when a case raises. The case's record still holds its failed
+        # checks, and a missing record fails wherever it is read.
+        pass
     return record
+
+
+def train(model, channel, workdir, phase_ps=None, seed=1):
+    """Trains the RTL on a model file for one channel; returns the case's record table."""
+    workdir = Path(workdir).resolve()
+    runner = build(workdir / "sim")
+    record = run_case(runner, workdir / "sim", f"training_{channel}", "training", channel, "model",
+                      Path(model).resolve(), seed=seed, phase_ps=phase_ps)
+    return records_module().read_record(record)
 
 
 def replay(data, error, workdir):

@@ -31,14 +31,14 @@ rsp6  pt5   pt6  {1.406*res_scale}           $ tap 6 at 0.177
 rsp7  pt6   pt7  {1.672*res_scale}           $ tap 7 at 0.210
 rsp8  pt7   pad_p {39.489*res_scale}          $ rest of the 50 ohm
 rsn0  ctap  nt0  {3.125*res_scale}           $ as rsp0
-rsn1  nt0   nt1  {0.591*res_scale}
-rsn2  nt1   nt2  {0.703*res_scale}
-rsn3  nt2   nt3  {0.836*res_scale}
-rsn4  nt3   nt4  {0.994*res_scale}
-rsn5  nt4   nt5  {1.183*res_scale}
-rsn6  nt5   nt6  {1.406*res_scale}
-rsn7  nt6   nt7  {1.672*res_scale}
-rsn8  nt7   pad_n {39.489*res_scale}
+rsn1  nt0   nt1  {0.591*res_scale}             $ as rsp1
+rsn2  nt1   nt2  {0.703*res_scale}             $ as rsp2
+rsn3  nt2   nt3  {0.836*res_scale}             $ as rsp3
+rsn4  nt3   nt4  {0.994*res_scale}             $ as rsp4
+rsn5  nt4   nt5  {1.183*res_scale}             $ as rsp5
+rsn6  nt5   nt6  {1.406*res_scale}             $ as rsp6
+rsn7  nt6   nt7  {1.672*res_scale}             $ as rsp7
+rsn8  nt7   pad_n {39.489*res_scale}           $ as rsp8
 cct   ctap  vss  {2p*cap_scale}                 $ 2 pF: common-mode decoupling of the centre tap
 
 * ---- tap selection ----
@@ -46,117 +46,117 @@ cct   ctap  vss  {2p*cap_scale}                 $ 2 pF: common-mode decoupling o
 * device alone is weak at ss.
 Nsnp0 pt0  sel0  mux_p vss nmos_slvt nfin=96   $ 90 ohm with its PMOS at ss, a 12 GHz corner with the mux node
 Nspp0 pt0  selb0 mux_p vdd pmos_slvt nfin=96   $ as Nsnp0
-Nsnp1 pt1  sel1  mux_p vss nmos_slvt nfin=96
-Nspp1 pt1  selb1 mux_p vdd pmos_slvt nfin=96
-Nsnp2 pt2  sel2  mux_p vss nmos_slvt nfin=96
-Nspp2 pt2  selb2 mux_p vdd pmos_slvt nfin=96
-Nsnp3 pt3  sel3  mux_p vss nmos_slvt nfin=96
-Nspp3 pt3  selb3 mux_p vdd pmos_slvt nfin=96
-Nsnp4 pt4  sel4  mux_p vss nmos_slvt nfin=96
-Nspp4 pt4  selb4 mux_p vdd pmos_slvt nfin=96
-Nsnp5 pt5  sel5  mux_p vss nmos_slvt nfin=96
-Nspp5 pt5  selb5 mux_p vdd pmos_slvt nfin=96
-Nsnp6 pt6  sel6  mux_p vss nmos_slvt nfin=96
-Nspp6 pt6  selb6 mux_p vdd pmos_slvt nfin=96
-Nsnp7 pt7  sel7  mux_p vss nmos_slvt nfin=96
-Nspp7 pt7  selb7 mux_p vdd pmos_slvt nfin=96
-Nsnn0 nt0  sel0  mux_n vss nmos_slvt nfin=96
-Nspn0 nt0  selb0 mux_n vdd pmos_slvt nfin=96
-Nsnn1 nt1  sel1  mux_n vss nmos_slvt nfin=96
-Nspn1 nt1  selb1 mux_n vdd pmos_slvt nfin=96
-Nsnn2 nt2  sel2  mux_n vss nmos_slvt nfin=96
-Nspn2 nt2  selb2 mux_n vdd pmos_slvt nfin=96
-Nsnn3 nt3  sel3  mux_n vss nmos_slvt nfin=96
-Nspn3 nt3  selb3 mux_n vdd pmos_slvt nfin=96
-Nsnn4 nt4  sel4  mux_n vss nmos_slvt nfin=96
-Nspn4 nt4  selb4 mux_n vdd pmos_slvt nfin=96
-Nsnn5 nt5  sel5  mux_n vss nmos_slvt nfin=96
-Nspn5 nt5  selb5 mux_n vdd pmos_slvt nfin=96
-Nsnn6 nt6  sel6  mux_n vss nmos_slvt nfin=96
-Nspn6 nt6  selb6 mux_n vdd pmos_slvt nfin=96
-Nsnn7 nt7  sel7  mux_n vss nmos_slvt nfin=96
-Nspn7 nt7  selb7 mux_n vdd pmos_slvt nfin=96
+Nsnp1 pt1  sel1  mux_p vss nmos_slvt nfin=96   $ as Nsnp0
+Nspp1 pt1  selb1 mux_p vdd pmos_slvt nfin=96   $ as Nspp0
+Nsnp2 pt2  sel2  mux_p vss nmos_slvt nfin=96   $ as Nsnp0
+Nspp2 pt2  selb2 mux_p vdd pmos_slvt nfin=96   $ as Nspp0
+Nsnp3 pt3  sel3  mux_p vss nmos_slvt nfin=96   $ as Nsnp0
+Nspp3 pt3  selb3 mux_p vdd pmos_slvt nfin=96   $ as Nspp0
+Nsnp4 pt4  sel4  mux_p vss nmos_slvt nfin=96   $ as Nsnp0
+Nspp4 pt4  selb4 mux_p vdd pmos_slvt nfin=96   $ as Nspp0
+Nsnp5 pt5  sel5  mux_p vss nmos_slvt nfin=96   $ as Nsnp0
+Nspp5 pt5  selb5 mux_p vdd pmos_slvt nfin=96   $ as Nspp0
+Nsnp6 pt6  sel6  mux_p vss nmos_slvt nfin=96   $ as Nsnp0
+Nspp6 pt6  selb6 mux_p vdd pmos_slvt nfin=96   $ as Nspp0
+Nsnp7 pt7  sel7  mux_p vss nmos_slvt nfin=96   $ as Nsnp0
+Nspp7 pt7  selb7 mux_p vdd pmos_slvt nfin=96   $ as Nspp0
+Nsnn0 nt0  sel0  mux_n vss nmos_slvt nfin=96   $ as Nsnp0
+Nspn0 nt0  selb0 mux_n vdd pmos_slvt nfin=96   $ as Nspp0
+Nsnn1 nt1  sel1  mux_n vss nmos_slvt nfin=96   $ as Nsnp0
+Nspn1 nt1  selb1 mux_n vdd pmos_slvt nfin=96   $ as Nspp0
+Nsnn2 nt2  sel2  mux_n vss nmos_slvt nfin=96   $ as Nsnp0
+Nspn2 nt2  selb2 mux_n vdd pmos_slvt nfin=96   $ as Nspp0
+Nsnn3 nt3  sel3  mux_n vss nmos_slvt nfin=96   $ as Nsnp0
+Nspn3 nt3  selb3 mux_n vdd pmos_slvt nfin=96   $ as Nspp0
+Nsnn4 nt4  sel4  mux_n vss nmos_slvt nfin=96   $ as Nsnp0
+Nspn4 nt4  selb4 mux_n vdd pmos_slvt nfin=96   $ as Nspp0
+Nsnn5 nt5  sel5  mux_n vss nmos_slvt nfin=96   $ as Nsnp0
+Nspn5 nt5  selb5 mux_n vdd pmos_slvt nfin=96   $ as Nspp0
+Nsnn6 nt6  sel6  mux_n vss nmos_slvt nfin=96   $ as Nsnp0
+Nspn6 nt6  selb6 mux_n vdd pmos_slvt nfin=96   $ as Nspp0
+Nsnn7 nt7  sel7  mux_n vss nmos_slvt nfin=96   $ as Nsnp0
+Nspn7 nt7  selb7 mux_n vdd pmos_slvt nfin=96   $ as Nspp0
 
 * ---- gain decoder ----
 * One NAND3 and inverter a tap, all of minimum size, because the code is static.
-Ngn0  gainb0 gain0 vss vss nmos_slvt nfin=1
-Ngp0  gainb0 gain0 vdd vdd pmos_slvt nfin=1
-Ngn1  gainb1 gain1 vss vss nmos_slvt nfin=1
-Ngp1  gainb1 gain1 vdd vdd pmos_slvt nfin=1
-Ngn2  gainb2 gain2 vss vss nmos_slvt nfin=1
-Ngp2  gainb2 gain2 vdd vdd pmos_slvt nfin=1
+Ngn0  gainb0 gain0 vss vss nmos_slvt nfin=1    $ minimum: the code is static
+Ngp0  gainb0 gain0 vdd vdd pmos_slvt nfin=1    $ minimum: the code is static
+Ngn1  gainb1 gain1 vss vss nmos_slvt nfin=1    $ minimum: the code is static
+Ngp1  gainb1 gain1 vdd vdd pmos_slvt nfin=1    $ minimum: the code is static
+Ngn2  gainb2 gain2 vss vss nmos_slvt nfin=1    $ minimum: the code is static
+Ngp2  gainb2 gain2 vdd vdd pmos_slvt nfin=1    $ minimum: the code is static
 * code 0
-Ndn0a selb0 gainb2 d0a   vss nmos_slvt nfin=1
-Ndn0b d0a   gainb1 d0b   vss nmos_slvt nfin=1
-Ndn0c d0b   gainb0 vss   vss nmos_slvt nfin=1
-Ndp00 selb0 gainb0 vdd   vdd pmos_slvt nfin=1
-Ndp01 selb0 gainb1 vdd   vdd pmos_slvt nfin=1
-Ndp02 selb0 gainb2 vdd   vdd pmos_slvt nfin=1
-Nin0  sel0  selb0  vss   vss nmos_slvt nfin=1
-Nip0  sel0  selb0  vdd   vdd pmos_slvt nfin=1
+Ndn0a selb0 gainb2 d0a   vss nmos_slvt nfin=1  $ minimum: the code is static
+Ndn0b d0a   gainb1 d0b   vss nmos_slvt nfin=1  $ minimum: the code is static
+Ndn0c d0b   gainb0 vss   vss nmos_slvt nfin=1  $ minimum: the code is static
+Ndp00 selb0 gainb0 vdd   vdd pmos_slvt nfin=1  $ minimum: the code is static
+Ndp01 selb0 gainb1 vdd   vdd pmos_slvt nfin=1  $ minimum: the code is static
+Ndp02 selb0 gainb2 vdd   vdd pmos_slvt nfin=1  $ minimum: the code is static
+Nin0  sel0  selb0  vss   vss nmos_slvt nfin=1  $ minimum: the code is static
+Nip0  sel0  selb0  vdd   vdd pmos_slvt nfin=1  $ minimum: the code is static
 * code 1
-Ndn1a selb1 gainb2 d1a   vss nmos_slvt nfin=1
-Ndn1b d1a   gainb1 d1b   vss nmos_slvt nfin=1
-Ndn1c d1b   gain0  vss   vss nmos_slvt nfin=1
-Ndp10 selb1 gain0  vdd   vdd pmos_slvt nfin=1
-Ndp11 selb1 gainb1 vdd   vdd pmos_slvt nfin=1
-Ndp12 selb1 gainb2 vdd   vdd pmos_slvt nfin=1
-Nin1  sel1  selb1  vss   vss nmos_slvt nfin=1
-Nip1  sel1  selb1  vdd   vdd pmos_slvt nfin=1
+Ndn1a selb1 gainb2 d1a   vss nmos_slvt nfin=1  $ minimum: the code is static
+Ndn1b d1a   gainb1 d1b   vss nmos_slvt nfin=1  $ minimum: the code is static
+Ndn1c d1b   gain0  vss   vss nmos_slvt nfin=1  $ minimum: the code is static
+Ndp10 selb1 gain0  vdd   vdd pmos_slvt nfin=1  $ minimum: the code is static
+Ndp11 selb1 gainb1 vdd   vdd pmos_slvt nfin=1  $ minimum: the code is static
+Ndp12 selb1 gainb2 vdd   vdd pmos_slvt nfin=1  $ minimum: the code is static
+Nin1  sel1  selb1  vss   vss nmos_slvt nfin=1  $ minimum: the code is static
+Nip1  sel1  selb1  vdd   vdd pmos_slvt nfin=1  $ minimum: the code is static
 * code 2
-Ndn2a selb2 gainb2 d2a   vss nmos_slvt nfin=1
-Ndn2b d2a   gain1  d2b   vss nmos_slvt nfin=1
-Ndn2c d2b   gainb0 vss   vss nmos_slvt nfin=1
-Ndp20 selb2 gainb0 vdd   vdd pmos_slvt nfin=1
-Ndp21 selb2 gain1  vdd   vdd pmos_slvt nfin=1
-Ndp22 selb2 gainb2 vdd   vdd pmos_slvt nfin=1
-Nin2  sel2  selb2  vss   vss nmos_slvt nfin=1
-Nip2  sel2  selb2  vdd   vdd pmos_slvt nfin=1
+Ndn2a selb2 gainb2 d2a   vss nmos_slvt nfin=1  $ minimum: the code is static
+Ndn2b d2a   gain1  d2b   vss nmos_slvt nfin=1  $ minimum: the code is static
+Ndn2c d2b   gainb0 vss   vss nmos_slvt nfin=1  $ minimum: the code is static
+Ndp20 selb2 gainb0 vdd   vdd pmos_slvt nfin=1  $ minimum: the code is static
+Ndp21 selb2 gain1  vdd   vdd pmos_slvt nfin=1  $ minimum: the code is static
+Ndp22 selb2 gainb2 vdd   vdd pmos_slvt nfin=1  $ minimum: the code is static
+Nin2  sel2  selb2  vss   vss nmos_slvt nfin=1  $ minimum: the code is static
+Nip2  sel2  selb2  vdd   vdd pmos_slvt nfin=1  $ minimum: the code is static
 * code 3
-Ndn3a selb3 gainb2 d3a   vss nmos_slvt nfin=1
-Ndn3b d3a   gain1  d3b   vss nmos_slvt nfin=1
-Ndn3c d3b   gain0  vss   vss nmos_slvt nfin=1
-Ndp30 selb3 gain0  vdd   vdd pmos_slvt nfin=1
-Ndp31 selb3 gain1  vdd   vdd pmos_slvt nfin=1
-Ndp32 selb3 gainb2 vdd   vdd pmos_slvt nfin=1
-Nin3  sel3  selb3  vss   vss nmos_slvt nfin=1
-Nip3  sel3  selb3  vdd   vdd pmos_slvt nfin=1
+Ndn3a selb3 gainb2 d3a   vss nmos_slvt nfin=1  $ minimum: the code is static
+Ndn3b d3a   gain1  d3b   vss nmos_slvt nfin=1  $ minimum: the code is static
+Ndn3c d3b   gain0  vss   vss nmos_slvt nfin=1  $ minimum: the code is static
+Ndp30 selb3 gain0  vdd   vdd pmos_slvt nfin=1  $ minimum: the code is static
+Ndp31 selb3 gain1  vdd   vdd pmos_slvt nfin=1  $ minimum: the code is static
+Ndp32 selb3 gainb2 vdd   vdd pmos_slvt nfin=1  $ minimum: the code is static
+Nin3  sel3  selb3  vss   vss nmos_slvt nfin=1  $ minimum: the code is static
+Nip3  sel3  selb3  vdd   vdd pmos_slvt nfin=1  $ minimum: the code is static
 * code 4
-Ndn4a selb4 gain2  d4a   vss nmos_slvt nfin=1
-Ndn4b d4a   gainb1 d4b   vss nmos_slvt nfin=1
-Ndn4c d4b   gainb0 vss   vss nmos_slvt nfin=1
-Ndp40 selb4 gainb0 vdd   vdd pmos_slvt nfin=1
-Ndp41 selb4 gainb1 vdd   vdd pmos_slvt nfin=1
-Ndp42 selb4 gain2  vdd   vdd pmos_slvt nfin=1
-Nin4  sel4  selb4  vss   vss nmos_slvt nfin=1
-Nip4  sel4  selb4  vdd   vdd pmos_slvt nfin=1
+Ndn4a selb4 gain2  d4a   vss nmos_slvt nfin=1  $ minimum: the code is static
+Ndn4b d4a   gainb1 d4b   vss nmos_slvt nfin=1  $ minimum: the code is static
+Ndn4c d4b   gainb0 vss   vss nmos_slvt nfin=1  $ minimum: the code is static
+Ndp40 selb4 gainb0 vdd   vdd pmos_slvt nfin=1  $ minimum: the code is static
+Ndp41 selb4 gainb1 vdd   vdd pmos_slvt nfin=1  $ minimum: the code is static
+Ndp42 selb4 gain2  vdd   vdd pmos_slvt nfin=1  $ minimum: the code is static
+Nin4  sel4  selb4  vss   vss nmos_slvt nfin=1  $ minimum: the code is static
+Nip4  sel4  selb4  vdd   vdd pmos_slvt nfin=1  $ minimum: the code is static
 * code 5
-Ndn5a selb5 gain2  d5a   vss nmos_slvt nfin=1
-Ndn5b d5a   gainb1 d5b   vss nmos_slvt nfin=1
-Ndn5c d5b   gain0  vss   vss nmos_slvt nfin=1
-Ndp50 selb5 gain0  vdd   vdd pmos_slvt nfin=1
-Ndp51 selb5 gainb1 vdd   vdd pmos_slvt nfin=1
-Ndp52 selb5 gain2  vdd   vdd pmos_slvt nfin=1
-Nin5  sel5  selb5  vss   vss nmos_slvt nfin=1
-Nip5  sel5  selb5  vdd   vdd pmos_slvt nfin=1
+Ndn5a selb5 gain2  d5a   vss nmos_slvt nfin=1  $ minimum: the code is static
+Ndn5b d5a   gainb1 d5b   vss nmos_slvt nfin=1  $ minimum: the code is static
+Ndn5c d5b   gain0  vss   vss nmos_slvt nfin=1  $ minimum: the code is static
+Ndp50 selb5 gain0  vdd   vdd pmos_slvt nfin=1  $ minimum: the code is static
+Ndp51 selb5 gainb1 vdd   vdd pmos_slvt nfin=1  $ minimum: the code is static
+Ndp52 selb5 gain2  vdd   vdd pmos_slvt nfin=1  $ minimum: the code is static
+Nin5  sel5  selb5  vss   vss nmos_slvt nfin=1  $ minimum: the code is static
+Nip5  sel5  selb5  vdd   vdd pmos_slvt nfin=1  $ minimum: the code is static
 * code 6
-Ndn6a selb6 gain2  d6a   vss nmos_slvt nfin=1
-Ndn6b d6a   gain1  d6b   vss nmos_slvt nfin=1
-Ndn6c d6b   gainb0 vss   vss nmos_slvt nfin=1
-Ndp60 selb6 gainb0 vdd   vdd pmos_slvt nfin=1
-Ndp61 selb6 gain1  vdd   vdd pmos_slvt nfin=1
-Ndp62 selb6 gain2  vdd   vdd pmos_slvt nfin=1
-Nin6  sel6  selb6  vss   vss nmos_slvt nfin=1
-Nip6  sel6  selb6  vdd   vdd pmos_slvt nfin=1
+Ndn6a selb6 gain2  d6a   vss nmos_slvt nfin=1  $ minimum: the code is static
+Ndn6b d6a   gain1  d6b   vss nmos_slvt nfin=1  $ minimum: the code is static
+Ndn6c d6b   gainb0 vss   vss nmos_slvt nfin=1  $ minimum: the code is static
+Ndp60 selb6 gainb0 vdd   vdd pmos_slvt nfin=1  $ minimum: the code is static
+Ndp61 selb6 gain1  vdd   vdd pmos_slvt nfin=1  $ minimum: the code is static
+Ndp62 selb6 gain2  vdd   vdd pmos_slvt nfin=1  $ minimum: the code is static
+Nin6  sel6  selb6  vss   vss nmos_slvt nfin=1  $ minimum: the code is static
+Nip6  sel6  selb6  vdd   vdd pmos_slvt nfin=1  $ minimum: the code is static
 * code 7
-Ndn7a selb7 gain2  d7a   vss nmos_slvt nfin=1
-Ndn7b d7a   gain1  d7b   vss nmos_slvt nfin=1
-Ndn7c d7b   gain0  vss   vss nmos_slvt nfin=1
-Ndp70 selb7 gain0  vdd   vdd pmos_slvt nfin=1
-Ndp71 selb7 gain1  vdd   vdd pmos_slvt nfin=1
-Ndp72 selb7 gain2  vdd   vdd pmos_slvt nfin=1
-Nin7  sel7  selb7  vss   vss nmos_slvt nfin=1
-Nip7  sel7  selb7  vdd   vdd pmos_slvt nfin=1
+Ndn7a selb7 gain2  d7a   vss nmos_slvt nfin=1  $ minimum: the code is static
+Ndn7b d7a   gain1  d7b   vss nmos_slvt nfin=1  $ minimum: the code is static
+Ndn7c d7b   gain0  vss   vss nmos_slvt nfin=1  $ minimum: the code is static
+Ndp70 selb7 gain0  vdd   vdd pmos_slvt nfin=1  $ minimum: the code is static
+Ndp71 selb7 gain1  vdd   vdd pmos_slvt nfin=1  $ minimum: the code is static
+Ndp72 selb7 gain2  vdd   vdd pmos_slvt nfin=1  $ minimum: the code is static
+Nin7  sel7  selb7  vss   vss nmos_slvt nfin=1  $ minimum: the code is static
+Nip7  sel7  selb7  vdd   vdd pmos_slvt nfin=1  $ minimum: the code is static
 
 * ---- AC coupling ----
 * The bottom plate sits on the mux node, behind the string, where it loads the pad far less
@@ -191,6 +191,7 @@ cwmn  mux_n  vss {2f*wire_scale*cap_scale}      $ 10 um along the taps
 cwip  in_p   vss {0.15f*wire_scale*cap_scale}
 cwin  in_n   vss {0.15f*wire_scale*cap_scale}
 cwcm  vcm_in vss {1f*wire_scale*cap_scale}      $ 5 um to both bias resistors
+cwsr  srep   vss {0.15f*wire_scale*cap_scale}
 cwce  cal_en vss {0.15f*wire_scale*cap_scale}
 cwcb  cal_b  vss {0.15f*wire_scale*cap_scale}
 cwtp0 pt0    vss {0.4f*wire_scale*cap_scale}     $ 2 um to the tap's gate

@@ -137,11 +137,28 @@ async def words(dut, count):
         await RisingEdge(dut.clk_word)
 
 
-async def run_until(dut, states, max_words, poll=64):
-    """Waits, bounded by words, until the sequencer is in one of states; returns the state."""
+TRACE_PORTS = ("ctle_code", "gain_code", "tap1_w", "tap2_w", "err_a", "err_b")
+
+
+def traced(dut, waited, state):
+    """Words, state and the code outputs, one row of the training trace."""
+    row = [waited, STATES.index(state)]
+    for port in TRACE_PORTS:
+        value = getattr(dut, port).value
+        row.append(int(value) if value.is_resolvable else -1)
+    return row
+
+
+async def run_until(dut, states, max_words, poll=64, trace=None):
+    """Waits, bounded by words, until the sequencer is in one of states; returns the state.
+
+    With a list as trace, each poll appends a row of traced().
+    """
     waited = 0
     while waited < max_words:
         state = STATES[await read(dut, "state")]
+        if trace is not None:
+            trace.append(traced(dut, waited, state))
         if state in states:
             return state, waited
         await words(dut, poll)

@@ -128,7 +128,10 @@ async def training(dut):
     record = checks.Record(config["results"], f"training_{config['channel']}")
     try:
         model, sampler, feed = await train(dut, record)
-        state, waited = await link.run_until(dut, ("DONE", "FAIL"), total_timeout())
+        trace = []
+        state, waited = await link.run_until(dut, ("DONE", "FAIL"), total_timeout(), trace=trace)
+        record.values["trace_columns"] = ["words", "state", *link.TRACE_PORTS]
+        record.values["trace"] = trace
         record.check("trained", state == "DONE", state, "DONE")
         await link.words(dut, CHECK_WORDS)
         values = await link.snapshot(dut)
@@ -365,7 +368,7 @@ async def replay(dut):
     try:
         stream = np.load(os.environ["LRX_REPLAY"])
         data, error = np.asarray(stream["data"], dtype=np.int8), np.asarray(stream["error"], dtype=np.int8)
-        if data.ndim != 1 or data.shape != error.shape or data.size < 8 * 32:
+        if data.ndim != 1 or data.shape != error.shape or data.size < 8 * 16:
             raise checks.CheckError(f"replay streams of {data.shape} and {error.shape} bits unusable")
         usable = data.size - data.size % 8
         # The recording is followed by its own PRBS7 continuation, so that the checker's count

@@ -56,19 +56,6 @@ def test_fit_rejects_short_or_early_input():
         isi.fit(values[:5], sent, first)
 
 
-def test_half_offsets_follow_the_launch_parity():
-    from lifelinerx import search
-    first, count = 8, 200
-    values, sent, first = synthetic(6.0, [1.0], first=first, count=count)
-    fitted = isi.fit(values, sent, first)
-    for lag, half_a, half_b in ((65, 0.7, -0.4), (64, -0.4, 0.7)):
-        launch = first + lag + np.arange(count)
-        shifted = values + np.where(launch % 2 == 0, half_a, half_b)
-        found = search.half_offsets(shifted, sent, first, fitted, lag)
-        assert found["a"] == pytest.approx(half_a, abs=0.05)
-        assert found["b"] == pytest.approx(half_b, abs=0.05)
-
-
 def test_fit_with_a_pre_cursor():
     sent = pattern.prbs(7, 140)
     symbols = 2.0 * sent - 1.0

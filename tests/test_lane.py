@@ -51,22 +51,31 @@ def test_clock_phases_share_their_corners(phase_ps):
     assert corners180[0] - corners0[0] == pytest.approx(lane.PERIOD / 2, abs=1e-22)
 
 
-def test_codes_read_and_checked():
-    codes = lane.read_codes(CASES / "codes_mid.toml")
+MID_CODES = {"ctle": 8, "gain": 4, "tap1": 32, "tap2": 32, "trim_a": 128, "trim_b": 128,
+             "err_a": 128, "err_b": 128, "phase_ps": 40.0}
+
+
+def test_codes_checked_and_driven():
+    codes = lane.check_codes(MID_CODES)
     assert codes["tap1"] == 32 and codes["phase_ps"] == 40.0
     lines = lane.code_sources(codes)
     assert "vw1_5 w1_5 0 {vdd}" in lines and "vw1_4 w1_4 0 0" in lines
     assert "vtrim_a7 trim_a7 0 {vdd}" in lines and "vtrim_a0 trim_a0 0 0" in lines
-    assert codes["gain"] == 4
     assert {"vgain0 gain0 0 0", "vgain1 gain1 0 0", "vgain2 gain2 0 {vdd}"} <= set(lines)
+
+
+@pytest.mark.parametrize("change", [{"tap1": 64}, {"gain": 8}, {"err_a": -1}, {"ctle": 3.0},
+                                    {"phase_ps": None}, {"phase_ps": float("nan")}, {"trim_b": True}])
+def test_codes_out_of_range_fail(change):
     with pytest.raises(ValueError):
-        lane.read_codes(CASES / "codes_bad_width.toml")
+        lane.check_codes({**MID_CODES, **change})
+
+
+def test_codes_missing_a_field_fail():
+    codes = dict(MID_CODES)
+    del codes["gain"]
     with pytest.raises(ValueError):
-        lane.read_codes(CASES / "codes_bad_gain.toml")
-    with pytest.raises(ValueError):
-        lane.read_codes(CASES / "codes_no_gain.toml")
-    with pytest.raises(FileNotFoundError):
-        lane.read_codes(CASES / "no_such_codes.toml")
+        lane.check_codes(codes)
 
 
 @pytest.mark.parametrize("name", ["wrdata_garbled.dat", "wrdata_not_numeric.dat",
@@ -93,8 +102,12 @@ def edge(time, start, width=8 * PS):
     return np.clip((time - start) / width, 0, 1) * VDD
 
 
-def synthetic(settings, sent, lag, lead=3 * PS, flip=(), drop=(), deser_slip=0):
-    """PD inputs and deserialiser outputs of a lane that resolves sent[k] at launch k + lag."""
+def synthetic(settings, sent, lag, lead=3 * PS, flip=(), drop=(), deser_slip=0, error_flip=()):
+    """PD inputs and deserialiser outputs of a lane that resolves sent[k] at launch k + lag.
+
+    The error PDs see the data PDs' time difference less 2 ps, and decide as they do;
+    error_flip lists counted bits whose captured error bit is inverted.
+    """
     phase = settings.codes["phase_ps"] * PS
     stop = lane.stop_time(settings)
     time = np.arange(0, stop, 0.5 * PS)
@@ -118,6 +131,9 @@ def synthetic(settings, sent, lag, lead=3 * PS, flip=(), drop=(), deser_slip=0):
                 input_b = np.where(window, edge(time, rise + shift), input_b)
         waves[f"v({node_a})"] = input_a
         waves[f"v({node_b})"] = input_b
+        error_a, error_b = lane.PD_ERROR[half]
+        waves[f"v({error_a})"] = np.roll(input_a, 40)
+        waves[f"v({error_b})"] = np.roll(input_b, 36)
     word_period = 4 * lane.PERIOD
     clock = ((time % word_period) < word_period / 2).astype(float) * VDD
     clock = np.clip(clock, 0, VDD)
@@ -132,6 +148,14 @@ def synthetic(settings, sent, lag, lead=3 * PS, flip=(), drop=(), deser_slip=0):
             value = stream[index] if index < stream.size else 0
             lane_wave[(time >= word * word_period) & (time < (word + 1) * word_period)] = value * VDD
         waves[f"v(dq{k})"] = lane_wave
+        error_wave = lane_wave.copy()
+        for bit in error_flip:
+            index = 16 + settings.settle + bit
+            if index % 8 == k:
+                word = index // 8
+                inside = (time >= word * word_period) & (time < (word + 1) * word_period)
+                error_wave[inside] = VDD - error_wave[inside]
+        waves[f"v(eq{k})"] = error_wave
     waves["v(clk_1g5)"] = np.roll(clock, -1)
     for node in ("vrx_p", "vrx_n", "in_p", "in_n"):
         waves[f"v(xrx.{node})"] = np.full_like(time, 0.35)
@@ -142,8 +166,7 @@ def synthetic(settings, sent, lag, lead=3 * PS, flip=(), drop=(), deser_slip=0):
 
 @pytest.fixture
 def settings():
-    return lane.Settings(settle=32, count=254, tail=6e-9,
-                         codes=lane.read_codes(CASES / "codes_mid.toml"))
+    return lane.Settings(settle=32, count=254, tail=6e-9, codes=lane.check_codes(MID_CODES))
 
 
 def test_clean_lane_has_no_errors(settings):
@@ -180,6 +203,123 @@ def test_half_b_slipped_in_deserialiser_fails(settings):
     assert figures["errors_deser"] > 20
 
 
+def test_error_bits_against_their_pd(settings):
+    sent, _ = lane.stream(settings)
+    clean = lane.evaluate(synthetic(settings, sent, lag=9), settings, sent, VDD, 50 * PS)
+    assert clean.figures["eq_disagree"] == 0
+    assert np.array_equal(clean.error, clean.data)
+    flipped = lane.evaluate(synthetic(settings, sent, lag=9, error_flip=(10, 100)), settings, sent, VDD, 50 * PS)
+    assert flipped.figures["eq_disagree"] == 2
+    assert flipped.figures["errors"] == 0
+
+
+def test_error_bits_near_zero_are_not_judged(settings):
+    sent, _ = lane.stream(settings)
+    waves = synthetic(settings, sent, lag=9)
+    # error PD time differences of 1 ps for ones and -5 ps for zeros; moving error_b's edges
+    # 0.75 ps earlier puts the ones at 0.25 ps, inside the band
+    for half in ("a", "b"):
+        node = lane.PD_ERROR[half][1]
+        waves[f"v({node})"] = np.interp(waves["time"] + 0.75 * PS, waves["time"], waves[f"v({node})"])
+    figures = lane.evaluate(waves, settings, sent, VDD, 50 * PS).figures
+    ones = int(np.count_nonzero(sent[settings.settle:settings.bits]))
+    assert figures["eq_unjudged"] == ones
+    flipped = synthetic(settings, sent, lag=9, error_flip=(10, 100))
+    for half in ("a", "b"):
+        node = lane.PD_ERROR[half][1]
+        flipped[f"v({node})"] = np.interp(flipped["time"] + 0.75 * PS, flipped["time"], flipped[f"v({node})"])
+    figures = lane.evaluate(flipped, settings, sent, VDD, 50 * PS).figures
+    wrong_zeros = sum(1 for bit in (10, 100) if sent[settings.settle + bit] == 0)
+    assert figures["eq_disagree"] == wrong_zeros
+    assert figures["eq_disagree_all"] == 2
+
+
+def test_error_pd_without_an_edge_disagrees(settings):
+    sent, _ = lane.stream(settings)
+    figures = lane.evaluate(synthetic(settings, sent, lag=9, drop={150}), settings, sent, VDD, 50 * PS).figures
+    assert figures["eq_disagree"] >= 1
+
+
+def test_counted_bits_keep_their_launch_edges(settings):
+    sent, _ = lane.stream(settings)
+    result = lane.evaluate(synthetic(settings, sent, lag=9), settings, sent, VDD, 50 * PS)
+    edges_a, _ = lane.launches(settings.codes["phase_ps"] * PS, 10e-9)
+    assert result.instants.size == settings.count
+    assert result.instants[0] == pytest.approx(edges_a[0] + (settings.settle + 9) * lane.UI)
+    assert np.allclose(np.diff(result.instants), lane.UI)
+
+
+def test_sampled_vrx_reads_the_differential_peak():
+    time = np.arange(0, 2e-9, 1e-12)
+    vrx = 0.2 * np.sin(2 * np.pi * 1e9 * time)
+    waves = {"time": time, "v(xrx.vrx_p)": 0.35 + vrx / 2, "v(xrx.vrx_n)": 0.35 - vrx / 2}
+    # a quarter period after zero the sine is at its peak, at zero it is not
+    assert lane.sampled_vrx(waves, [0.0, 0.5e-9], 0.25e-9) == pytest.approx(0.2, rel=1e-3)
+    assert lane.sampled_vrx(waves, [0.0, 0.5e-9], 0.0) == pytest.approx(0.0, abs=1e-3)
+    with pytest.raises(measure.MeasureError):
+        lane.sampled_vrx(waves, [1.9e-9], 0.25e-9)
+
+
+class StubModel:
+    """pd_times from a known cursor set: offset, c0, h-1, h1, h2 in ps."""
+
+    def __init__(self, terms):
+        self.terms = terms
+
+    def pd_times(self, bits, codes, channel, phase, aggressors):
+        return known_differences(bits, *self.terms) * PS, None
+
+
+def known_differences(bits, offset, cursor, pre, post1, post2):
+    symbols = 2.0 * np.asarray(bits) - 1.0
+    padded = np.concatenate([[1.0, 1.0], symbols, [1.0]])
+    return (offset + cursor * padded[2:-1] + pre * padded[3:] + post1 * padded[1:-2]
+            + post2 * padded[:-3])
+
+
+def compared(settings, model_terms, lane_terms):
+    sent, aggressors = lane.stream(settings)
+    counted = slice(settings.settle, settings.bits)
+    lane_dt = known_differences(sent, *lane_terms)[counted] * PS
+    margins = lane_dt * (2.0 * sent[counted] - 1.0)
+    result = lane.Result({"min_pd_dt_ps": float(np.min(margins)) / PS}, lane_dt, sent[counted], 0,
+                         None, None, None, None)
+    return lane.compare(StubModel(model_terms), result, settings, sent, aggressors)
+
+
+def test_model_against_the_lane_known_answer(settings):
+    figures = compared(settings, (0.0, 12.0, 0.5, 3.0, 1.0), (0.0, 10.0, 0.5, 3.0, 1.0))
+    # minimum margin: cursor less every other term, 7.5 ps against 5.5 ps
+    assert figures["model_min_pd_dt_ps"] == pytest.approx(7.5, abs=1e-6)
+    assert figures["pd_margin_error_pct"] == pytest.approx(100 * 2.0 / 5.5, rel=1e-6)
+    assert figures["fit_lane_cursor_ps"] == pytest.approx(10.0, abs=1e-6)
+    assert figures["fit_model_post1_ps"] == pytest.approx(3.0, abs=1e-6)
+    assert figures["fit_lane_pre1_ps"] == pytest.approx(0.5, abs=1e-6)
+    assert figures["fit_error_pct"] == pytest.approx(20.0, rel=1e-6)
+    assert figures["fit_worst_term"] == 1
+
+
+def test_model_against_the_lane_worst_term_in_both_orders(settings):
+    one = compared(settings, (0.0, 10.0, 0.5, 4.0, 1.0), (0.0, 10.0, 0.5, 3.0, 1.5))
+    other = compared(settings, (0.0, 10.0, 0.5, 3.0, 1.5), (0.0, 10.0, 0.5, 4.0, 1.0))
+    assert one["fit_error_pct"] == pytest.approx(10.0, rel=1e-6) and one["fit_worst_term"] == 3
+    assert other["fit_error_pct"] == pytest.approx(10.0, rel=1e-6) and other["fit_worst_term"] == 3
+    assert one["fit_model_post2_ps"] == pytest.approx(1.0, abs=1e-6)
+    assert other["fit_model_post2_ps"] == pytest.approx(1.5, abs=1e-6)
+
+
+def test_model_error_of_a_closed_lane_is_not_a_number(settings):
+    figures = compared(settings, (0.0, 10.0, 0.5, 3.0, 1.0), (0.0, 3.0, 0.5, 3.0, 1.0))
+    assert np.isnan(figures["pd_margin_error_pct"])
+
+
+def test_printed_figures_name_the_short_channel():
+    lines = lane.printed({"long": {"errors": 0, "min_pd_dt_ps": 5.25},
+                          "short": {"errors": 1, "min_pd_dt_ps": 7.5}}, 1234.5)
+    assert lines == ["errors = 0", "min_pd_dt_ps = 5.25", "short_errors = 1", "short_min_pd_dt_ps = 7.5",
+                     "lane_cpu_s = 1234.5"]
+
+
 # ------------------------------------------------------------------------------------------
 # failures of the run must fail the bench
 # ------------------------------------------------------------------------------------------
@@ -187,7 +327,9 @@ def test_missing_signoff_netlist_fails(monkeypatch, tmp_path):
     monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
     monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
     (tmp_path / "header.spice").write_text("* header\n")
-    code = lane.main(["--codes", str(CASES / "codes_mid.toml"), "--workdir", str(tmp_path)])
+    code = lane.main(["--model", str(CASES / "model_garbled.json"), "--workdir", str(tmp_path)])
+    assert code != 0
+    code = lane.main(["--workdir", str(tmp_path)])
     assert code != 0
 
 
@@ -216,6 +358,29 @@ def test_plot_input_must_exist_and_parse(tmp_path):
     assert list(sent) == [1, 0] and list(differences) == [2.5, -3.0]
 
 
+def test_training_trace_must_exist_and_parse(tmp_path):
+    import json
+
+    from lifelinerx import plots
+    columns = ["words", "state", "ctle_code", "gain_code", "tap1_w", "tap2_w", "err_a", "err_b"]
+    good = tmp_path / "training.json"
+    good.write_text(json.dumps({"long": [columns, [[0, 1, 8, 7, 32, 32, 128, 128],
+                                                   [66, 4, 9, 5, 40, 30, 150, 151]]]}))
+    traces = plots.read_traces(good)
+    assert list(traces["long"]["gain_code"]) == [7, 5] and list(traces["long"]["words"]) == [0, 66]
+    plots.training_plot(good, tmp_path / "training.png", "test")
+    assert (tmp_path / "training.png").stat().st_size > 1000
+    with pytest.raises(FileNotFoundError):
+        plots.read_traces(tmp_path / "missing.json")
+    for text in ("{not json", json.dumps({"long": [columns, [[0, 1, 8]]]}),
+                 json.dumps({"long": [columns[:-1], [[0, 1, 8, 7, 32, 32, 128]]]}),
+                 json.dumps({"long": [columns, []]})):
+        bad = tmp_path / "bad.json"
+        bad.write_text(text)
+        with pytest.raises(ValueError):
+            plots.read_traces(bad)
+
+
 # ------------------------------------------------------------------------------------------
 # receiver ports
 # ------------------------------------------------------------------------------------------
@@ -238,31 +403,3 @@ def test_lane_instance_matches_the_receiver_ports(settings):
     assert ports[ports.index("ctle3") + 1:ports.index("ctle3") + 4] == ["gain0", "gain1", "gain2"]
     term = subckt_ports(lane.ROOT / "spice" / "lrx_term.sp", "lrx_term")
     assert term == ["pad_p", "pad_n", "in_p", "in_n", "cal_en", "gain0", "gain1", "gain2", "vdd", "vss"]
-
-
-# ------------------------------------------------------------------------------------------
-# committed codes against the files they were searched from
-# ------------------------------------------------------------------------------------------
-def test_lane_codes_match_their_inputs():
-    import tomllib
-    from lifelinerx import search
-
-    with open(lane.CODES, "rb") as handle:
-        table = tomllib.load(handle)
-    assert table.get("inputs_sha256") == search.input_digest(), \
-        "benches/lane_codes.toml is stale: run make codes"
-
-
-def test_input_digest_follows_a_cell(tmp_path, monkeypatch):
-    from lifelinerx import search
-
-    for folder in ("spice/channels", "lifelinerx"):
-        (tmp_path / folder).mkdir(parents=True)
-    (tmp_path / "spice" / "lrx_a.sp").write_text("* a\n")
-    (tmp_path / "spice" / "channels" / "c.sp").write_text("* c\n")
-    for name in ("lane.py", "search.py", "frontend.py", "pattern.py"):
-        (tmp_path / "lifelinerx" / name).write_text(f"# {name}\n")
-    monkeypatch.setattr(search, "ROOT", tmp_path)
-    before = search.input_digest()
-    (tmp_path / "spice" / "lrx_a.sp").write_text("* a, one device more\n")
-    assert search.input_digest() != before

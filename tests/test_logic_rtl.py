@@ -82,15 +82,27 @@ def test_training_on_the_standin(simulator, channel):
     table, failed = run(simulator, f"training_{channel}", "training", channel)
     assert not failed, failed
     assert table["values"]["state_name"] == "DONE"
+    columns, trace = table["values"]["trace_columns"], table["values"]["trace"]
+    assert columns[:3] == ["words", "state", "ctle_code"] and len(trace) > 10
+    assert all(len(row) == len(columns) for row in trace)
+    assert [row[0] for row in trace] == sorted(row[0] for row in trace)
+    assert trace[-1][1] == 9 and trace[-1][2] == table["values"]["ctle"]
+
+
+def test_replay_too_short_fails(tmp_path):
+    data = pattern.prbs(7, 120, 0x35)
+    record = logic_bench.replay(data, data, tmp_path)
+    table = checks.read_record(record)
+    assert [entry["name"] for entry in table["checks"] if not entry["passed"]]
 
 
 @pytest.mark.parametrize("flips, errors", [((), 0), ((200,), 3)])
 def test_replay_of_recorded_decisions(tmp_path, flips, errors):
-    # 286 bits, as the lane records: 32 settling bits and two PRBS7 periods
-    data = pattern.prbs(7, 286, 0x35).copy()
+    # 254 bits, as the lane records: two PRBS7 periods after the settling bits
+    data = pattern.prbs(7, 254, 0x35).copy()
     for index in flips:
         data[index] ^= 1
-    error = pattern.prbs(15, 286)
+    error = pattern.prbs(15, 254)
     record = logic_bench.replay(data, error, tmp_path)
     table = checks.read_record(record)
     assert table["values"]["prbs7_errors"] == errors

@@ -1,11 +1,0 @@
-# test input: lane codes at mid scale
-[codes]
-ctle     = 8
-gain     = 4
-tap1     = 32
-tap2     = 32
-trim_a   = 128
-trim_b   = 128
-err_a    = 160
-err_b    = 160
-phase_ps = 40.0
