@@ -31,19 +31,6 @@ class CharacteriseError(RuntimeError):
 # ------------------------------------------------------------------------------------------
 # netlists and ports
 # ------------------------------------------------------------------------------------------
-def sources_of_netlist():
-    """Corner header and cells as signoff hands them over, or built here when run by hand."""
-    header_path = os.environ.get("SIGNOFF_HEADER")
-    netlist_path = os.environ.get("SIGNOFF_NETLIST")
-    if header_path or netlist_path:
-        for label, path in (("header", header_path), ("netlist", netlist_path)):
-            if not path or not Path(path).is_file():
-                raise CharacteriseError(f"signoff {label} {path!r} is missing")
-        return Path(header_path).read_text(), Path(netlist_path).read_text()
-    corner = corners.from_environment()
-    return corner.header(), spice.cells_text(CELLS)
-
-
 def joined_lines(text):
     """Netlist lines with '+' continuations folded in and comments dropped."""
     lines = []
@@ -573,7 +560,7 @@ def clock_load(header, cells, ports, workdir):
 
 def characterise(workdir, corner=None):
     corner = corner or corners.from_environment()
-    header, cells = sources_of_netlist()
+    header, cells = spice.sources_of_netlist(CELLS)
     ports = subcircuit_ports(cells)
     workdir = Path(workdir)
     codes = front_end_codes(ports)
@@ -703,7 +690,7 @@ def main(argv=None):
     workdir = Path(args.workdir or os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "aperture")
     corner = corners.from_environment()
     try:
-        header, cells = sources_of_netlist()
+        header, cells = spice.sources_of_netlist(CELLS)
         ports = subcircuit_ports(cells)
         log = spice.run(front_end_netlist(header, cells, ports, corner.vdd, []), workdir / "op", "op")
         figures = spice.figures(log)

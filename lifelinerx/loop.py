@@ -96,18 +96,7 @@ def netlist(header, cells, mode):
         codes += [f"r{half}w1_{bit} w1_{bit} {half}w1_{bit} 1" for bit in range(6)]
     lines = [
         f"* LifelineRx tap-1 loop, {mode}",
-        header,
-        ".param wire_scale=1",
-        "* switched-off bank plates and dynamic flip-flop nodes float at DC",
-        ".options rshunt=1e9",
-        cells,
-        f".include {ROOT / 'spice' / 'lrx_half.sp'}",
-        "",
-        "vdd vdd 0 {vdd}",
-        *slicebench.clock_sources(),
-        "xclk ck0_in ck180_in ck0 ck180 vdd 0 lrx_clkbuf",
-        "cw_ck0   ck0   0 {6f*wire_scale*cap_scale}   $ 30 um spine",
-        "cw_ck180 ck180 0 {6f*wire_scale*cap_scale}   $ 30 um spine",
+        *spice.slice_preamble(header, cells, slicebench.clock_sources()),
         "",
         *slicebench.vrx_sources(slicebench.pwl(vrx_points(bits))),
         "",
@@ -325,7 +314,7 @@ def main(argv=None):
     workdir = Path(args.workdir or os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "loop")
     try:
         corner = corners.from_environment()
-        header, cells = slicebench.sources_of_netlist(CELLS)
+        header, cells = spice.sources_of_netlist(CELLS)
         dt_by_mode, latency, delays = run(workdir, header, cells, corner.vdd)
         figures = figures_of(dt_by_mode, latency, delays)
     except (OSError, ValueError, KeyError, spice.SpiceError, LoopError) as error:

@@ -148,18 +148,7 @@ def netlist(header, cells):
         err_lines.append(f"vaerr{bit} aerr{bit} 0 pwl({text})")
     lines = [
         "* LifelineRx slice: static vrx-to-PD-time transfer of one half",
-        header,
-        ".param wire_scale=1",
-        "* switched-off bank plates and dynamic flip-flop nodes float at DC",
-        ".options rshunt=1e9",
-        cells,
-        f".include {ROOT / 'spice' / 'lrx_half.sp'}",
-        "",
-        "vdd vdd 0 {vdd}",
-        *clock_sources(),
-        "xclk ck0_in ck180_in ck0 ck180 vdd 0 lrx_clkbuf",
-        "cw_ck0   ck0   0 {6f*wire_scale*cap_scale}   $ 30 um spine",
-        "cw_ck180 ck180 0 {6f*wire_scale*cap_scale}   $ 30 um spine",
+        *spice.slice_preamble(header, cells, clock_sources()),
         "",
         *vrx_sources(pwl(stepped(list(levels), SETTLE, PER_LEVEL))),
         "",
@@ -344,17 +333,6 @@ def evaluate(waves, vdd):
 # ------------------------------------------------------------------------------------------
 # command
 # ------------------------------------------------------------------------------------------
-def sources_of_netlist(cells):
-    header_path = os.environ.get("SIGNOFF_HEADER")
-    netlist_path = os.environ.get("SIGNOFF_NETLIST")
-    if header_path or netlist_path:
-        for label, path in (("header", header_path), ("netlist", netlist_path)):
-            if not path or not Path(path).is_file():
-                raise FileNotFoundError(f"signoff {label} {path!r} is missing")
-        return Path(header_path).read_text(), Path(netlist_path).read_text()
-    return corners.from_environment().header(), spice.cells_text(cells)
-
-
 def run(workdir, header, cells, vdd):
     text, stop = netlist(header, cells)
     log = spice.run(text, workdir, "slice")
@@ -379,7 +357,7 @@ def main(argv=None):
     workdir = Path(args.workdir or os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "slice")
     try:
         corner = corners.from_environment()
-        header, cells = sources_of_netlist(CELLS)
+        header, cells = spice.sources_of_netlist(CELLS)
         figures, curve = run(workdir, header, cells, corner.vdd)
         write_curve(curve, workdir / "slice_curve.csv", corner.name)
     except (OSError, ValueError, KeyError, spice.SpiceError, SliceError) as error:

@@ -32,6 +32,42 @@ def cells_text(names=None):
     return "\n".join(path.read_text() for path in files)
 
 
+def sources_of_netlist(cells):
+    """Corner header and cells as signoff hands them over, or built from the corner by hand.
+
+    cells names the cells to read from spice/ when no signoff netlist is given.
+    """
+    header_path = os.environ.get("SIGNOFF_HEADER")
+    netlist_path = os.environ.get("SIGNOFF_NETLIST")
+    if header_path or netlist_path:
+        for label, path in (("header", header_path), ("netlist", netlist_path)):
+            if not path or not Path(path).is_file():
+                raise FileNotFoundError(f"signoff {label} {path!r} is missing")
+        return Path(header_path).read_text(), Path(netlist_path).read_text()
+    return corners.from_environment().header(), cells_text(cells)
+
+
+def slice_preamble(header, cells, clocks):
+    """Opening lines of a transient deck of the slice: corner, cells, supply and clock buffer.
+
+    clocks holds the lines of the bench's two clock sources into ck0_in and ck180_in.
+    """
+    return [
+        header,
+        ".param wire_scale=1",
+        "* switched-off bank plates and dynamic flip-flop nodes float at DC",
+        ".options rshunt=1e9",
+        cells,
+        f".include {ROOT / 'spice' / 'lrx_half.sp'}",
+        "",
+        "vdd vdd 0 {vdd}",
+        *clocks,
+        "xclk ck0_in ck180_in ck0 ck180 vdd 0 lrx_clkbuf",
+        "cw_ck0   ck0   0 {6f*wire_scale*cap_scale}   $ 30 um spine",
+        "cw_ck180 ck180 0 {6f*wire_scale*cap_scale}   $ 30 um spine",
+    ]
+
+
 def run(netlist, workdir, name="run", timeout_steps=None):
     """Run one netlist in batch mode, one thread, and return its log."""
     workdir = Path(workdir)
