@@ -309,7 +309,8 @@ def slice_netlist(header, cells, ports, vdd, vrx_cm, vrx_p, vrx_n, codes, period
     """
     half_file = ROOT / "spice" / "lrx_half.sp"
     ports = {**ports, **subcircuit_ports(half_file.read_text())}
-    stop = launch_a(periods) + 10e-12
+    # one launch more, whose data edges bound the search for the last error edges
+    stop = launch_a(periods + 1) + 10e-12
     lines = [
         f"LifelineRx model characterisation: {title}",
         header,
@@ -420,18 +421,58 @@ def static_stimulus():
     return levels, codes, all_levels.size, p_points, n_points
 
 
+def stage_delays(time, source, target, launches, period, level):
+    """Delay from each launch's rising edge at a stage's input to the edge it causes at its output.
+
+    The input edge of a launch is its first rising edge within one period of the launch. The
+    output edge is searched from there up to the input edge of the next launch (or the end of
+    that launch's period when its input edge is missing), so the stage may take any part of the
+    period. A launch with no output edge there, or with more than one, gives nan, because an
+    output edge that arrives after the next input edge cannot be told from the next launch's.
+    """
+    launches = np.asarray(launches, dtype=float)
+    if launches.ndim != 1 or launches.size == 0 or not period > 0:
+        raise measure.MeasureError("no launch edges or no period")
+    if np.any(np.diff(launches) <= 0):
+        raise measure.MeasureError("the launch edges must rise")
+    inputs = measure.crossings(time, source, level, rising=True)
+    outputs = measure.crossings(time, target, level, rising=True)
+    following = np.append(launches, launches[-1] + period)
+    starts = np.array([measure.first_in_window(inputs, moment, moment + period) for moment in following])
+    delays = np.full(launches.size, np.nan)
+    for index in range(launches.size):
+        start = starts[index]
+        if not np.isfinite(start):
+            continue
+        bound = starts[index + 1]
+        if not np.isfinite(bound):
+            bound = following[index + 1] + period
+        caused = outputs[(outputs > start) & (outputs < bound)]
+        if caused.size == 1:
+            delays[index] = caused[0] - start
+    return delays
+
+
 def pd_times(waves, periods, vdd):
     """Per-launch data PD time difference (t_b - t_a) of half A, and its error offset.
 
     The error offset is the delay of the error stage at its code less that of the fixed
     reference stage, so that the error PD sees the data time difference less this offset.
+    Each error edge is taken from the data edge of its own launch, not from the launch, because
+    after the delayed reset the error edges at ss arrive close to the next launch.
     """
+    missing = [name for name in ["time", *(f"v({node})" for node in PD_NODES["a"])] if name not in waves]
+    if missing:
+        raise CharacteriseError(f"the slice waveform lacks {', '.join(missing)}")
     launches = np.array([launch_a(k) for k in range(periods)])
     data_a, data_b, error_a, error_b = (waves[f"v({node})"] for node in PD_NODES["a"])
     time = waves["time"]
-    data = measure.pd_time_differences(time, data_a, data_b, launches, PERIOD, vdd / 2)
-    delay_a = measure.pd_time_differences(time, data_a, error_a, launches, PERIOD, vdd / 2)
-    delay_b = measure.pd_time_differences(time, data_b, error_b, launches, PERIOD, vdd / 2)
+    try:
+        data = measure.pd_time_differences(time, data_a, data_b, launches, PERIOD, vdd / 2)
+        delay_a = stage_delays(time, data_a, error_a, launches, PERIOD, vdd / 2)
+        delay_b = stage_delays(time, data_b, error_b, launches, PERIOD, vdd / 2)
+    except measure.MeasureError as error:
+        raise CharacteriseError(f"slice waveform: {error}") from None
     return data, delay_a - delay_b
 
 
@@ -488,9 +529,9 @@ def read_aperture(workdir, vdd):
 def read_slice(workdir, vdd):
     """Aperture, static curve and steps of half A.
 
-    An error code whose edge misses the error PD within its period is left out of the
-    error-offset curve and listed, because lrx_eoff at its top codes can swallow the edge at
-    ss (review finding R11); every data edge must be there.
+    An error code whose edge misses the error PD is left out of the error-offset curve and
+    listed, because lrx_eoff at its top codes can swallow the edge at ss (review finding R11),
+    and so is a code whose offset does not rise with the code. Every data edge must be there.
     """
     found = read_aperture(workdir, vdd)
     levels, codes, periods, _, _ = static_stimulus()
@@ -509,32 +550,43 @@ def read_slice(workdir, vdd):
         window = slice(first, first + PERIODS_PER_SET - 1)
         name = ",".join(f"{key}={value}" for key, value in sorted(entry.items())) or "mid"
         found.step_dt[name] = float(np.mean(data[window]))
-        if "trim_a" not in entry:
+        # code 128 from the mid set alone, at the taps and trim of the other error codes
+        if not set(entry) - {"err_a"}:
             measured[entry.get("err_a", 128)] = offset[window]
-    found.error_offset, lost = usable_error_offsets(measured)
+    found.error_offset, lost, unordered = usable_error_offsets(measured)
     found.extra["error_codes_lost"] = lost
+    found.extra["error_codes_unordered"] = unordered
     return found
 
 
 def usable_error_offsets(measured):
-    """Error offsets that belong to their own launch and rise with the code.
+    """Error offsets that belong to their own launch and rise with the code about code 128.
 
-    A code whose error edge is missing, lies a UI or more from the data edge, or does not
-    rise above the codes below it is dropped and listed. Code 128 must stay.
+    Returns the kept offsets by code, the codes whose error edge is missing or lies a UI or
+    more from the data edge, and the codes whose offset does not rise with the code. Code 128
+    is the zero of the error offset and must be there; the others are taken outwards from it,
+    so one stray code cannot drop the codes between it and 128.
     """
-    kept, lost = {}, []
-    previous = -np.inf
+    values, lost = {}, []
     for code in sorted(measured):
-        values = np.asarray(measured[code], dtype=float)
-        value = float(np.mean(values)) if values.size else np.nan
-        if not np.all(np.isfinite(values)) or abs(value) >= UI or value <= previous:
+        samples = np.asarray(measured[code], dtype=float)
+        value = float(np.mean(samples)) if samples.size else np.nan
+        if samples.size == 0 or not np.all(np.isfinite(samples)) or abs(value) >= UI:
             lost.append(code)
-            continue
-        kept[code] = value
-        previous = value
-    if 128 not in kept:
+        else:
+            values[code] = value
+    if 128 not in values:
         raise CharacteriseError(f"the error offset at code 128 is not usable; codes lost: {lost}")
-    return kept, lost
+    kept, unordered = {128: values[128]}, []
+    for codes, rising in ((sorted(c for c in values if c > 128), True),
+                          (sorted((c for c in values if c < 128), reverse=True), False)):
+        last = values[128]
+        for code in codes:
+            if (values[code] > last) == rising and values[code] != last:
+                kept[code] = last = values[code]
+            else:
+                unordered.append(code)
+    return dict(sorted(kept.items())), lost, sorted(unordered)
 
 
 # ------------------------------------------------------------------------------------------

@@ -161,6 +161,7 @@ def params_from(found):
         "error_offset": [cut.error_offset[c] for c in errors],
         "clock_load": cut.clock_load,
         "error_codes_lost": list(cut.extra.get("error_codes_lost", [])),
+        "error_codes_unordered": list(cut.extra.get("error_codes_unordered", [])),
         "area": found.area,
     }
 
@@ -859,6 +860,9 @@ def bench_figures(model, found=None):
     figures["error_offset_max_ps"] = model.error_offset(255) * 1e12
     figures["error_code_max"] = int(model.error_codes.max())
     figures["error_codes_lost"] = len(model.params.get("error_codes_lost", []))
+    figures["error_codes_unordered"] = len(model.params.get("error_codes_unordered", []))
+    for code, value in zip(model.error_codes, model.error_dt):
+        figures[f"error_offset_{int(code)}_ps"] = value * 1e12
     figures["slice_gain_ps_per_v"] = model.gain_zero * 1e12
     figures["tap1_step_ps"] = model.k1 * 1e12
     figures["tap2_step_ps"] = model.k2 * 1e12

@@ -8,7 +8,7 @@ import pytest
 
 from lifelinerx import characterise as ch
 from lifelinerx import corner as corners
-from lifelinerx import spice
+from lifelinerx import measure, spice
 
 CASES = Path(__file__).parent / "cases"
 
@@ -184,18 +184,177 @@ def test_area_fails_on_an_unknown_cell_or_value(monkeypatch):
     assert ch.value_of("{0.15f*wire_scale*cap_scale}") is None
 
 
+# ------------------------------------------------------------------------------------------
+# error offsets from PD input waveforms
+# ------------------------------------------------------------------------------------------
+PS = 1e-12
+VDD = 0.7
+PULSE = 60 * PS
+
+
+def pulse_wave(time, rises, width=PULSE, edge=4 * PS):
+    signal = np.zeros_like(time)
+    for rise in rises:
+        up = np.clip((time - rise + edge / 2) / edge, 0, 1)
+        down = np.clip((time - rise - width + edge / 2) / edge, 0, 1)
+        signal = np.maximum(signal, (up - down) * VDD)
+    return signal
+
+
+def slice_waves(periods, data_a, data_b, delay_a, delay_b, drop=(), extra=()):
+    """PD inputs of half A with edges at fixed latencies after each launch (s).
+
+    drop holds (node, launch) pairs left without a pulse, extra holds (node, time) pulses of
+    20 ps added. The run holds one launch more than the periods, as the deck does.
+    """
+    launches = np.array([ch.launch_a(k) for k in range(periods + 1)])
+    time = np.arange(0, ch.launch_a(periods + 1) + 10 * PS, 0.5 * PS)
+    rises = {"data_a": launches + data_a, "data_b": launches + data_b,
+             "error_a": launches + data_a + delay_a, "error_b": launches + data_b + delay_b}
+    waves = {"time": time}
+    for node, edges in rises.items():
+        kept = [edge for index, edge in enumerate(edges) if (node, index) not in drop]
+        added = [moment for name, moment in extra if name == node]
+        waves[f"v(xha.{node})"] = np.maximum(pulse_wave(time, kept), pulse_wave(time, added, 20 * PS))
+    return waves
+
+
+@pytest.mark.parametrize("delay_a, delay_b", [(30 * PS, 40 * PS), (40 * PS, 30 * PS)])
+def test_error_offset_inside_the_launch_period(delay_a, delay_b):
+    data, offset = ch.pd_times(slice_waves(6, 100 * PS, 110 * PS, delay_a, delay_b), 6, VDD)
+    assert data == pytest.approx(np.full(6, 10 * PS), abs=0.05 * PS)
+    assert offset == pytest.approx(np.full(6, delay_a - delay_b), abs=0.05 * PS)
+
+
+@pytest.mark.parametrize("delay_a, delay_b", [(75 * PS, 45 * PS), (45 * PS, 75 * PS)])
+def test_error_offset_of_edges_beyond_the_launch_period(delay_a, delay_b):
+    # error edges 165 to 200 ps after launch, past the next launch at 166.7 ps
+    waves = slice_waves(6, 120 * PS, 125 * PS, delay_a, delay_b)
+    data, offset = ch.pd_times(waves, 6, VDD)
+    assert data == pytest.approx(np.full(6, 5 * PS), abs=0.05 * PS)
+    assert offset == pytest.approx(np.full(6, delay_a - delay_b), abs=0.05 * PS)
+
+
+@pytest.mark.parametrize("delay_a, delay_b", [(40 * PS, 45 * PS), (50 * PS, 35 * PS)])
+def test_error_offset_with_one_edge_on_each_side_of_the_next_launch(delay_a, delay_b):
+    # one error edge at 160 ps after launch and the other at 170 ps, as at ss
+    waves = slice_waves(6, 120 * PS, 125 * PS, delay_a, delay_b)
+    _, offset = ch.pd_times(waves, 6, VDD)
+    assert offset == pytest.approx(np.full(6, delay_a - delay_b), abs=0.05 * PS)
+    # a window of one period from the launch pairs one of them with the wrong launch
+    launches = [ch.launch_a(k) for k in range(6)]
+    old = [measure.pd_time_differences(waves["time"], waves[f"v(xha.data_{side})"],
+                                       waves[f"v(xha.error_{side})"], launches, ch.PERIOD, VDD / 2)
+           for side in "ab"]
+    wrong = np.abs(old[0] - old[1] - (delay_a - delay_b))
+    assert not np.any(wrong < 1 * PS)
+
+
+def test_missing_error_edge_gives_nan_for_its_launch_alone():
+    waves = slice_waves(6, 120 * PS, 125 * PS, 75 * PS, 45 * PS, drop=[("error_a", 3)])
+    _, offset = ch.pd_times(waves, 6, VDD)
+    assert np.isnan(offset[3])
+    others = np.delete(offset, 3)
+    assert others == pytest.approx(np.full(5, 30 * PS), abs=0.05 * PS)
+
+
+def test_missing_reference_edge_gives_nan():
+    waves = slice_waves(6, 100 * PS, 110 * PS, 30 * PS, 40 * PS, drop=[("error_b", 0)])
+    _, offset = ch.pd_times(waves, 6, VDD)
+    assert np.isnan(offset[0]) and np.all(np.isfinite(offset[1:]))
+
+
+def test_error_edge_after_the_next_data_edge_is_not_paired():
+    # launch 2's error edge slips past launch 3's data edge: neither launch takes it
+    late = ch.launch_a(3) + 125 * PS
+    waves = slice_waves(6, 120 * PS, 125 * PS, 45 * PS, 45 * PS, drop=[("error_a", 2)],
+                        extra=[("error_a", late)])
+    _, offset = ch.pd_times(waves, 6, VDD)
+    assert np.isnan(offset[2]) and np.isnan(offset[3])
+    assert offset[[0, 1, 4, 5]] == pytest.approx(np.zeros(4), abs=0.05 * PS)
+
+
+def test_doubled_error_edge_gives_nan():
+    extra = ch.launch_a(1) + 100 * PS + 10 * PS
+    waves = slice_waves(4, 100 * PS, 110 * PS, 70 * PS, 40 * PS, extra=[("error_a", extra)])
+    _, offset = ch.pd_times(waves, 4, VDD)
+    assert np.isnan(offset[1])
+    assert offset[[0, 2, 3]] == pytest.approx(np.full(3, 30 * PS), abs=0.05 * PS)
+
+
+def test_last_launch_bounded_by_the_extra_launch():
+    waves = slice_waves(3, 130 * PS, 130 * PS, 80 * PS, 50 * PS)
+    _, offset = ch.pd_times(waves, 3, VDD)
+    assert offset[-1] == pytest.approx(30 * PS, abs=0.05 * PS)
+
+
+def test_garbled_waveforms_fail():
+    waves = slice_waves(3, 100 * PS, 110 * PS, 30 * PS, 40 * PS)
+    broken = dict(waves)
+    broken["v(xha.error_b)"] = waves["v(xha.error_b)"].copy()
+    broken["v(xha.error_b)"][40] = np.nan
+    with pytest.raises(ch.CharacteriseError):
+        ch.pd_times(broken, 3, VDD)
+    short = dict(waves)
+    short["v(xha.error_a)"] = waves["v(xha.error_a)"][:-5]
+    with pytest.raises(ch.CharacteriseError):
+        ch.pd_times(short, 3, VDD)
+    lacking = {name: value for name, value in waves.items() if name != "v(xha.error_a)"}
+    with pytest.raises(ch.CharacteriseError, match="error_a"):
+        ch.pd_times(lacking, 3, VDD)
+
+
+def test_stage_delays_reject_bad_launches():
+    time = np.arange(0, 1e-9, 1e-12)
+    flat = np.zeros_like(time)
+    with pytest.raises(measure.MeasureError):
+        ch.stage_delays(time, flat, flat, [], ch.PERIOD, VDD / 2)
+    with pytest.raises(measure.MeasureError):
+        ch.stage_delays(time, flat, flat, [2e-10, 1e-10], ch.PERIOD, VDD / 2)
+
+
+def test_static_deck_runs_one_launch_past_the_last():
+    header = corners.get("tt").header()
+    text = ch.slice_netlist(header, "", {"lrx_clkbuf": ["ck0_in", "ck180_in", "ck0", "ck180", "vdd", "vss"]},
+                            0.7, 0.3, [(0.0, 0.0)], [(0.0, 0.0)], [dict(ch.MID)] * 4, 4, "test", 1e-15)
+    stop = float(next(line for line in text.splitlines() if line.startswith("tran")).split()[2])
+    assert stop > ch.launch_a(5)
+
+
+# ------------------------------------------------------------------------------------------
+# error offsets kept for the model
+# ------------------------------------------------------------------------------------------
 def test_error_offsets_keep_codes_that_rise_with_the_code():
-    ps = 1e-12
-    kept, lost = ch.usable_error_offsets({0: [-24 * ps] * 2, 64: [-11 * ps] * 2, 128: [-1 * ps] * 2,
-                                          192: [3 * ps] * 2, 255: [6 * ps] * 2})
-    assert sorted(kept) == [0, 64, 128, 192, 255] and lost == []
+    kept, lost, unordered = ch.usable_error_offsets({0: [-24 * PS] * 2, 64: [-11 * PS] * 2, 128: [-1 * PS] * 2,
+                                                     192: [3 * PS] * 2, 255: [6 * PS] * 2})
+    assert list(kept) == [0, 64, 128, 192, 255] and lost == [] and unordered == []
+    assert kept[64] == pytest.approx(-11 * PS)
 
 
 def test_error_offsets_drop_swallowed_and_foreign_edges():
-    ps = 1e-12
-    kept, lost = ch.usable_error_offsets({0: [136 * ps] * 2, 64: [-11 * ps] * 2, 128: [-7 * ps] * 2,
-                                          192: [np.nan, 3 * ps], 255: [-9 * ps] * 2})
-    assert sorted(kept) == [64, 128]
-    assert lost == [0, 192, 255]
+    kept, lost, unordered = ch.usable_error_offsets({0: [136 * PS] * 2, 64: [-11 * PS] * 2, 128: [-7 * PS] * 2,
+                                                     192: [np.nan, 3 * PS], 255: [-9 * PS] * 2})
+    assert list(kept) == [64, 128]
+    assert lost == [0, 192] and unordered == [255]
     with pytest.raises(ch.CharacteriseError):
-        ch.usable_error_offsets({128: [np.nan, 1 * ps]})
+        ch.usable_error_offsets({128: [np.nan, 1 * PS]})
+    with pytest.raises(ch.CharacteriseError):
+        ch.usable_error_offsets({128: []})
+
+
+@pytest.mark.parametrize("low, high, kept_codes, unordered_codes", [
+    (-20, 10, [0, 128, 255], []),
+    (10, -20, [128], [0, 255]),
+    (-20, -10, [0, 128], [255]),
+    (5, 10, [128, 255], [0]),
+])
+def test_error_offsets_ordered_about_code_128_in_both_orders(low, high, kept_codes, unordered_codes):
+    kept, lost, unordered = ch.usable_error_offsets({0: [low * PS], 128: [0.0], 255: [high * PS]})
+    assert list(kept) == kept_codes and unordered == unordered_codes and lost == []
+
+
+def test_stray_low_code_does_not_drop_code_128():
+    # a code far above code 128's offset drops itself, not 128 and the codes between
+    kept, _, unordered = ch.usable_error_offsets({0: [40 * PS], 64: [-12 * PS], 128: [-8 * PS],
+                                                  192: [-4 * PS]})
+    assert list(kept) == [64, 128, 192] and unordered == [0]
