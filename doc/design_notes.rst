@@ -498,3 +498,46 @@ Figures are from schematic simulation in ngspice on the ASAP7 models, at the cor
    a fitted cursor of 26.43 ps, against 26.20 ps and 26.43 ps from the transistor lane and
    its code search. Both sit on the clipped plateau of the slice (section 6.5), so this checks
    the model's timing and phase conventions, not its linear response.
+
+6.9 Error edges paired with the wrong launch at ss
+   After the delayed reset of note 2.9 the error edges of the characterisation deck at ss
+   (static run, vrx at +100 mV) reach the error PD 135 to 144 ps after the launch on the
+   error-code path and 165 to 172 ps after it on the reference path, against the next launch
+   at 166.7 ps. The one-period window from each launch then took the previous launch's
+   reference edge whenever the reference edge slipped past the window (tap 2 at code 0, error
+   code 0). Error code 0 gave 137.0 ps in one launch and -28.2 ps in the next, and their mean
+   of 54 ps lay inside a UI, so the ordering rule dropped every code above it, code 128 too,
+   and the model bench stopped at ss. The aperture bench was not affected, because it reads
+   only the data edges. Each stage delay is now taken from the data edge at the stage's input
+   to the first output edge after it, before the data edge of the next launch on the same
+   path, and a launch with no edge there, or two, gives no value. The deck runs one launch
+   longer, so that the last launch has its bound. The codes are ordered outwards from code
+   128, so that a stray code drops only itself, and code 128 is read from the mid-code set
+   rather than from the last tap set (E(128) at tt moved from -2.19 to -2.17 ps). With these
+   changes the model bench ran at ss (`signoff sim signoff/lifelinerx.toml model --corner ss`),
+   with no error code lost. The tt bench gave the same codes and eyes as before.
+
+6.10 Error offset and trim folding back at ss
+   In the same ss run every error edge is present, but lrx_eoff's delay falls above code 128.
+   The table gives the error offset E from the ss and tt model benches, and the data trim's
+   step, the mean PD time difference against mid code, from the static runs of the tt bench and
+   of a run of the same ss deck by hand (its error offsets agree with the bench's within
+   0.01 ps).
+
+   ======  =====================================  =====================================
+   Code    E at ss / tt (ps)                      Trim step at ss / tt (ps)
+   ======  =====================================  =====================================
+   0       -28.2 / -27.3                          -17.1 / -16.0
+   64      -13.2 / -13.9                          -6.8 / -7.8
+   128     -8.6 / -2.2                            0 / 0
+   192     -11.4 / +6.5                           +2.2 / +5.7
+   255     -16.9 / +12.3                          +1.7 / +9.2
+   ======  =====================================  =====================================
+
+   The model keeps codes 0 to 128 of E at ss and lists 192 and 255 as unordered
+   (error_codes_unordered = 2), so the highest error offset at ss is -8.6 ps and model_dlev
+   misses by 31.5 ps on the long channel and 34.7 ps on the short one. Note 2.11 traces the
+   loss of lrx_eoff's range at ss to its bank, which no longer recharges between launches at
+   the top codes. The data trim, a stage of the same kind, also gives less delay at code 255
+   than at 192 at ss, and its range above mid code there is +2.2 ps; its cause was not traced
+   further. Both stay open in signoff/pending (eoff-range, trim-range-ss).

@@ -93,11 +93,20 @@ The PD time difference of bit n, sampled by half h, is
 where d are the previous decisions as +-1 and t_n the clock source edge of bit n. The data
 decision is dt_n > 0 (the arbiter's own offset is taken as zero; the pd bench resolves leads of
 0.2 ps) and the error decision is dt_n - E(err_h) + n_e > 0, where E(code) is the delay of
-lrx_eoff at that code less that of the reference stage at code 128. T and E are interpolated
-linearly between the measured codes. An error code whose edge does not reach the error PD
-within its clock period (lrx_eoff at its top codes at ss, review finding R11) is left out of E,
-and E above the highest measured code is taken as that code's value. The linear range of the slice is the largest |u| at which
-the slope of F0 stays within 20 % of its slope at zero.
+lrx_eoff at that code less that of the reference stage at code 128, with E(128) taken from the
+same code set as the mid-code trim. T and E are interpolated linearly between the measured
+codes. The linear range of the slice is the largest |u| at which the slope of F0 stays within
+20 % of its slope at zero.
+
+Each stage delay of E runs from the data edge at the stage's input to the first rising edge at
+its output after it, and that edge must come before the data edge of the next launch on the
+same path. No fixed window from the launch is used, because the error edges at ss arrive
+within a few ps of the next launch and their distance from the launch changes with the code.
+A launch with no output edge in that span, or with two, gives no delay. An error code is left
+out of E when a launch of its set gives no delay or its offset lies a UI or more from zero
+(listed as error_codes_lost), or when its offset does not rise with the code away from code 128
+(listed as error_codes_unordered, as lrx_eoff above mid code at ss). Code 128 must be kept, and
+E above the highest kept code is taken as that code's value.
 
 4. Statistical eye
 ------------------
@@ -137,7 +146,8 @@ The model assumes the random terms below. Each is Gaussian and independent of th
      - Value
      - Source
    * - Front-end noise at vrx
-     - sigma_front, by code (3.5 mV rms at tt, about 1.0 mV at the pad)
+     - sigma_front, by code (3.8 mV rms at vrx at tt with the long channel's trained codes,
+       5.9 mV referred to the pad; section 11)
      - ngspice .noise of lrx_term, lrx_ctle and lrx_tia with the 50 ohm driver resistors, at
        each code, integrated from 1 MHz to 100 GHz through abs(W(f))^2 of the aperture weight.
        It is referred to the pad through abs(H_fe) at 100 MHz, at the trained gain code.
@@ -154,7 +164,7 @@ The model assumes the random terms below. Each is Gaussian and independent of th
      - 0.8 V abs(H_pad) sqrt(UI / 2 tau) at the pad (1.7 mV rms at tt, long channel), times
        abs(H_fe) at 100 MHz at vrx
      - random data through the AC coupling; tau from the -3 dB corner of H_fe at low
-       frequency (1.99 us at tt), against the 2 mV budget of the LifelineRx architecture,
+       frequency (2.00 us at tt), against the 2 mV budget of the LifelineRx architecture,
        section 4
 
 6. Codes as training settles them
@@ -175,8 +185,9 @@ order below, for each channel.
    time difference of the ones less d0 and the trim.
 
 The bench also prints the eye with both taps at code 32, so that the DFE's share is seen, the
-data level in ps, the largest sample against the linear range, and the error offset at code
-255 less the data level.
+data level in ps, the largest sample against the linear range, the error offset E(255) less the
+data level (E of the highest kept code when code 255 is left out), E at every kept code, and
+the counts of lost and unordered error codes.
 
 7. Four aggressors
 ------------------
@@ -246,10 +257,13 @@ The limits below are those of the model as built. Each is listed in signoff/pend
 -----------
 
 The table below holds the model bench's figures at each corner, from ``signoff sim
-signoff/lifelinerx.toml model --corner`` tt, ss and ff at commit 4b0cc0b, before the front end
-had a gain step. Every figure comes from the model built from schematic block simulations.
-The largest sample lies 4.3 to 6.7 times beyond the slice's linear range at every corner, so
-the model's linear front end does not hold there and the eye rows stay pending (section 10).
+signoff/lifelinerx.toml model --corner`` tt, ss and ff at commit c2e8fc7, with the gain step in
+the front end. Every figure comes from the model built from schematic block simulations. The
+largest sample lies inside the slice's linear range at every corner on both channels. The
+error offset falls short of the data level at tt and ss (rows model_dlev_long and
+model_dlev_short), and at ss lrx_eoff gives less offset at codes 192 and 255 than at 128, so
+those codes are left out (section 3). The three runs shared the machine with other
+simulations, so their CPU times do not compare.
 
 .. list-table::
    :header-rows: 1
@@ -260,82 +274,90 @@ the model's linear front end does not hold there and the eye rows stay pending (
      - ss
      - ff
    * - Eye at 1e-12, long channel (UI)
-     - 0.791
-     - 0.788
-     - 0.777
+     - 0.711
+     - 0.725
+     - 0.698
    * - Eye at 1e-12, short channel (UI)
-     - 0.898
-     - 0.894
-     - 0.906
+     - 0.848
+     - 0.836
+     - 0.827
    * - Eye at 1e-12, long channel, four aggressors (UI)
-     - 0.782
-     - 0.779
-     - 0.765
+     - 0.707
+     - 0.719
+     - 0.695
    * - Eye with both taps at code 32, long / short (UI)
-     - 0.790 / 0.896
-     - 0.787 / 0.893
-     - 0.777 / 0.907
+     - 0.689 / 0.830
+     - 0.686 / 0.835
+     - 0.653 / 0.789
    * - CTLE and gain codes, long / short
-     - 7, 0 / 3, 0
-     - 8, 0 / 2, 0
-     - 10, 0 / 3, 0
+     - 11, 4 / 2, 4
+     - 9, 5 / 2, 4
+     - 14, 5 / 2, 4
    * - Tap codes, long (tap1, tap2)
-     - 31, 32
-     - 32, 31
-     - 31, 32
+     - 60, 25
+     - 63, 26
+     - 51, 23
    * - Eye-centre clock phase, long / short (ps)
-     - 118.3 / 73.2
-     - 116.2 / 70.0
-     - 116.8 / 74.4
-   * - Data level, either channel (ps)
-     - 26.4
-     - 41.5
-     - 18.1
-   * - Error offset at code 255 (ps)
-     - 6.4
-     - -7.1 (code 128 only)
-     - 11.0
-   * - Largest sample, long / short (mV)
-     - 1251 / 1730
-     - 1241 / 1332
-     - 1289 / 1564
+     - 123.8 / 84.7
+     - 124.5 / 81.3
+     - 123.5 / 84.8
+   * - Data level, long / short (ps)
+     - 15.5 / 19.2
+     - 22.9 / 26.1
+     - 12.9 / 12.1
+   * - Error codes, long / short
+     - 255 / 255
+     - 128 / 128
+     - 230 / 223
+   * - Error offset E at codes 0, 64, 128 (ps)
+     - -27.3, -13.9, -2.2
+     - -28.2, -13.2, -8.6
+     - -22.2, -11.5, -1.3
+   * - Error offset E at codes 192, 255 (ps)
+     - 6.5, 12.3
+     - left out (unordered)
+     - 8.6, 15.7
+   * - Largest sample over the linear range, long / short
+     - 0.94 / 0.99
+     - 0.98 / 0.85
+     - 0.99 / 0.87
    * - Linear range of the slice (mV)
      - 260
-     - 220
+     - 260
      - 300
    * - Slice gain at zero (ps/V)
-     - 65.2
-     - 134.8
-     - 44.6
+     - 80.9
+     - 123.3
+     - 43.9
    * - Aperture centre from the source edge (ps)
-     - 36.3
-     - 48.2
-     - 33.2
+     - 35.1
+     - 48.7
+     - 29.8
    * - Tap steps, tap1 / tap2 (ps a code)
-     - 0.180 / 0.195
-     - 0.226 / 0.253
-     - 0.140 / 0.082
+     - 0.090 / 0.095
+     - 0.114 / 0.130
+     - 0.070 / 0.074
    * - PD offset d0 (ps)
-     - -0.37
-     - -0.30
-     - -0.31
+     - 0.12
+     - 0.83
+     - -0.07
    * - Front-end noise at the pad, long channel codes (mV rms)
-     - 0.98
-     - 0.92
-     - 1.09
+     - 5.88
+     - 4.89
+     - 5.56
    * - Baseline wander at the pad, long / short (mV rms)
      - 1.71 / 1.79
-     - 1.64 / 1.71
-     - 1.80 / 1.89
+     - 1.63 / 1.71
+     - 1.79 / 1.88
    * - Coupling time constant (us)
-     - 1.99
-     - 2.40
+     - 2.00
+     - 2.41
      - 1.62
    * - Area estimate (um2)
-     - 6746
-     - 6746
-     - 6746
+     - 5421
+     - 5421
+     - 5421
    * - ngspice CPU time of the bench (s)
-     - 149
-     - 157
-     - 149
+     - 395
+     - 364
+     - 511
