@@ -580,8 +580,7 @@ def headroom_figures(waves, stop):
 
 def run(workdir):
     corner = corners.from_environment()
-    header, cells = lane.sources_of_netlist() if os.environ.get("SIGNOFF_NETLIST") else (
-        corner.header(), spice.cells_text(CELLS))
+    header, cells = spice.sources_of_netlist(CELLS)
     workdir = Path(workdir)
     figures, notes = {}, []
 

@@ -430,19 +430,6 @@ def replay(result, workdir):
 # ------------------------------------------------------------------------------------------
 # command
 # ------------------------------------------------------------------------------------------
-def sources_of_netlist():
-    """Header and cells as signoff hands them over, or built here when run by hand."""
-    header_path = os.environ.get("SIGNOFF_HEADER")
-    netlist_path = os.environ.get("SIGNOFF_NETLIST")
-    if header_path or netlist_path:
-        for label, path in (("header", header_path), ("netlist", netlist_path)):
-            if not path or not Path(path).is_file():
-                raise FileNotFoundError(f"signoff {label} {path!r} is missing")
-        return Path(header_path).read_text(), Path(netlist_path).read_text()
-    corner = corners.from_environment()
-    return corner.header(), spice.cells_text(CELLS)
-
-
 CELLS = ["lrx_term", "lrx_ctle", "lrx_tia", "lrx_vcdl", "lrx_tap", "lrx_trim", "lrx_eoff", "lrx_pd",
          "lrx_deser", "lrx_clkbuf"]
 DESER_DELAY = 0.0
@@ -451,7 +438,7 @@ DESER_DELAY = 0.0
 def run(settings, workdir):
     """One transistor deck; returns its result and waveforms."""
     corner = corners.from_environment()
-    header, cells = sources_of_netlist()
+    header, cells = spice.sources_of_netlist(CELLS)
     sent, aggressors = stream(settings)
     text = netlist(settings, header, cells, sent, aggressors, corner.vdd)
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
