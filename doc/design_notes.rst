@@ -439,6 +439,19 @@ Figures are from schematic simulation in ngspice on the ASAP7 models, at the cor
    (eq_unjudged). A late capture, as in finding R11, gives disagreements of any size and is
    still caught.
 
+4.5 Model and transistors apart on the smallest margin
+   On the first trained lane at tt (long channel, 128 counted bits, RTL codes CTLE 15, gain 0,
+   taps 49 and 25), offset, cursor, h-1, h1 and h2 fitted to the same bits agreed within 4.4 %
+   of the cursor (8.28 ps on the model, 8.14 ps on the transistors), but the smallest PD time
+   difference was 6.95 ps on the model and 5.24 ps on the transistors, 32.5 % apart. The
+   transistor times scatter about the model's by 0.99 ps rms. A shift of the model's clock
+   phase lowers that to 0.90 ps at +5 ps, separate phases for the two halves do no better, and
+   no victim or aggressor term up to 10 UI, no product of neighbouring bits and no half offset
+   explains more than a tenth of it. A run with a 1 ps maximum step moved the PD times by at
+   most 0.09 ps, so the scatter is not numerical. The smallest margin is set by bits that lie
+   about two standard deviations of this scatter below the model, so model_agreement stays
+   open in signoff/pending until the model carries the missing term.
+
 5. Logic
 --------
 

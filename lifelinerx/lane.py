@@ -12,8 +12,8 @@ from pathlib import Path
 
 import numpy as np
 
+from lifelinerx import characterise, isi, measure, pattern, spice
 from lifelinerx import corner as corners
-from lifelinerx import isi, measure, pattern, spice
 
 ROOT = corners.ROOT
 UI = 1 / 12e9
@@ -272,10 +272,15 @@ def evaluate(waves, settings, sent, vdd, deser_delay):
     edges_a, edges_b = launches(phase, time[-1])
     per_half, error_halves = [], []
     for half, edges in (("a", edges_a), ("b", edges_b)):
-        for probes, found in ((PD_DATA, per_half), (PD_ERROR, error_halves)):
-            node_a, node_b = probes[half]
-            found.append(measure.pd_time_differences(time, waves[f"v({node_a})"], waves[f"v({node_b})"],
-                                                     edges, PERIOD, level))
+        data_a, data_b = (waves[f"v({node})"] for node in PD_DATA[half])
+        error_a, error_b = (waves[f"v({node})"] for node in PD_ERROR[half])
+        data = measure.pd_time_differences(time, data_a, data_b, edges, PERIOD, level)
+        # Each error edge is taken from its own data edge, because at ss the error edges of
+        # the high codes arrive after the next launch.
+        delay_a = characterise.stage_delays(time, data_a, error_a, edges, PERIOD, level)
+        delay_b = characterise.stage_delays(time, data_b, error_b, edges, PERIOD, level)
+        per_half.append(data)
+        error_halves.append(data + delay_b - delay_a)
     differences = measure.interleave(*per_half)
     error_all = measure.interleave(*error_halves)
     edges = measure.interleave(edges_a, edges_b)
@@ -372,7 +377,6 @@ def compare(model, result, settings, sent, aggressors):
 # ------------------------------------------------------------------------------------------
 def characterised_model(workdir):
     """Characterises the blocks at the corner and saves the model with its own eye centres."""
-    from lifelinerx import characterise
     from lifelinerx import model as models
 
     found = characterise.characterise(Path(workdir) / "blocks")
@@ -517,7 +521,7 @@ def printed(found, total):
 
 
 def main(argv=None):
-    from lifelinerx import characterise, stateye
+    from lifelinerx import stateye
     from lifelinerx import model as models
 
     parser = argparse.ArgumentParser(description="train the lane on the model, then run it on transistors")

@@ -102,7 +102,8 @@ def edge(time, start, width=8 * PS):
     return np.clip((time - start) / width, 0, 1) * VDD
 
 
-def synthetic(settings, sent, lag, lead=3 * PS, flip=(), drop=(), deser_slip=0, error_flip=()):
+def synthetic(settings, sent, lag, lead=3 * PS, flip=(), drop=(), deser_slip=0, error_flip=(),
+              error_delay=20 * PS):
     """PD inputs and deserialiser outputs of a lane that resolves sent[k] at launch k + lag.
 
     The error PDs see the data PDs' time difference less 2 ps, and decide as they do;
@@ -132,8 +133,9 @@ def synthetic(settings, sent, lag, lead=3 * PS, flip=(), drop=(), deser_slip=0, 
         waves[f"v({node_a})"] = input_a
         waves[f"v({node_b})"] = input_b
         error_a, error_b = lane.PD_ERROR[half]
-        waves[f"v({error_a})"] = np.roll(input_a, 40)
-        waves[f"v({error_b})"] = np.roll(input_b, 36)
+        steps = int(round(error_delay / (0.5 * PS)))
+        waves[f"v({error_a})"] = np.roll(input_a, steps)
+        waves[f"v({error_b})"] = np.roll(input_b, steps - 4)
     word_period = 4 * lane.PERIOD
     clock = ((time % word_period) < word_period / 2).astype(float) * VDD
     clock = np.clip(clock, 0, VDD)
@@ -211,6 +213,14 @@ def test_error_bits_against_their_pd(settings):
     flipped = lane.evaluate(synthetic(settings, sent, lag=9, error_flip=(10, 100)), settings, sent, VDD, 50 * PS)
     assert flipped.figures["eq_disagree"] == 2
     assert flipped.figures["errors"] == 0
+
+
+def test_error_edges_after_the_next_launch(settings):
+    # 150 ps of error stage: each error edge lands after the next launch of its half
+    sent, _ = lane.stream(settings)
+    result = lane.evaluate(synthetic(settings, sent, lag=9, error_delay=150 * PS), settings, sent, VDD, 50 * PS)
+    assert result.figures["eq_disagree"] == 0
+    assert np.allclose(result.error_differences, result.differences - 2 * PS, atol=0.05 * PS)
 
 
 def test_error_bits_near_zero_are_not_judged(settings):
