@@ -498,3 +498,28 @@ Figures are from schematic simulation in ngspice on the ASAP7 models, at the cor
    a fitted cursor of 26.43 ps, against 26.20 ps and 26.43 ps from the transistor lane and
    its code search. Both sit on the clipped plateau of the slice (section 6.5), so this checks
    the model's timing and phase conventions, not its linear response.
+
+8. Crossed corners
+------------------
+
+8.1 ESD clamps at slow and cold
+   The termination bench at ss with 0 C (0.665 V, passives at 1.1) gives 8.69 mA through the
+   clamp to vdd and 9.30 mA through the clamp to vss with the pad 0.4 V beyond its rail,
+   against the project's own target of 10 mA, where ss at 105 C gives 10.32 and 10.21 mA. A
+   gate-off clamp conducts with 0.4 V between its gate and the pad, which acts as its source,
+   so it works close to its threshold, and the threshold rises as the temperature falls. The
+   clamps of note 1.15 were sized at ss and 105 C, which is not their weakest point. No fix has
+   been made, and both rows are listed as open items.
+
+8.2 Error edges lost at slow and cold
+   The slice bench at ss with 0 C loses the error_a edge in both launches at vrx = -700 mV with
+   error code 255, where ss at 105 C loses it in one of them (note 2.9). The starved stages
+   work nearer their threshold at 0 C (small-signal gain 147.8 ps/V against 128.5 ps/V at ss),
+   so the slowest error edge, at the rail of vrx and the top of lrx_eoff's range, arrives later
+   still. No fix has been made, and the rows are listed as open items.
+
+8.3 Slow transistors with low passives
+   At ss with passives at 0.9 the slice bench loses the same launch as ss (one of 162), and the
+   tap-1 loop applies 90.7 % of its static weight for a current bit of 1, against 89.3 % at ss.
+   Both are the failures of the slow corner that notes 2.9 and 2.10 describe, and lower
+   passives move neither to its limit. Both are listed as open items.
