@@ -89,7 +89,9 @@ def check(text, returncode, log="log"):
         raise SpiceError(f"ngspice exited with {returncode}; see {log}")
     for line in text.splitlines():
         low = line.lower()
-        if FAILURE.match(low) or "timestep too small" in low or "simulation(s) aborted" in low:
+        # ngspice drops a malformed device line with only a warning and runs on without it
+        if (FAILURE.match(low) or "timestep too small" in low or "simulation(s) aborted" in low
+                or "is not a valid" in low):
             raise SpiceError(f"ngspice failed: {line.strip()} ({log})")
     return True
 

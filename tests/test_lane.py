@@ -350,6 +350,9 @@ def test_ngspice_error_lines_fail():
         spice.check("all good\n", 1)
     with pytest.raises(spice.SpiceError):
         spice.check("doAnalyses: TRAN:  Timestep too small; time = 1e-9\n", 0)
+    with pytest.raises(spice.SpiceError):
+        spice.check("Warning: r1 is not a valid resistor instance line, ignored!\n", 0)
+    assert spice.check("unrecognized parameter (capmod) - ignored\ntran done\n", 0)
     assert spice.check("tran done\n", 0)
 
 
