@@ -149,10 +149,14 @@ Every failure at a crossing is listed as an open item of the project, and the de
 
 The failures are listed below with their likely cause.
 
-- term at ss-cold: esd_clamp_vdd and esd_clamp_vss give 8.69 and 9.30 mA against the
+- term at ss-cold: esd_clamp_vdd and esd_clamp_vss gave 8.69 and 9.30 mA against the
   project's own 10 mA. The gate-off clamps conduct close to their threshold with the pad 0.4 V
-  beyond the rail, the threshold rises at 0 C, and the clamps were sized at ss and 105 C
-  (crossed-ss-cold-esd_clamp_vdd, crossed-ss-cold-esd_clamp_vss).
+  beyond the rail, the threshold rises at 0 C, and the clamps were sized at ss and 105 C.
+  The clamps are now sized at ss and 0 C (1950 PMOS and 1420 NMOS fins a pad, from 1600 and
+  1250). `signoff sim signoff/lifelinerx.toml term --corner ss --at temp=0` then gives 10.59
+  and 10.57 mA with return loss 13.64 dB and a pad load of 211.7 fF, and the locked corners
+  give 14.74, 13.65 and 15.32 dB of return loss and 198.4, 211.7 and 185.2 fF (tt, ss, ff).
+  The table above holds the figures before the change.
 - slice at ss-cold: slice_edge_faults and slice_hold_faults are 2 launches of 162, both at
   vrx = -700 mV with error code 255, where ss loses one of them. The starved stages work nearer
   their threshold at 0 C (147.8 against 128.5 ps/V at ss), so the slowest error edge arrives

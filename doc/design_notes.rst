@@ -576,8 +576,9 @@ Figures are from schematic simulation in ngspice on the ASAP7 models, at the cor
    against the project's own target of 10 mA, where ss at 105 C gives 10.32 and 10.21 mA. A
    gate-off clamp conducts with 0.4 V between its gate and the pad, which acts as its source,
    so it works close to its threshold, and the threshold rises as the temperature falls. The
-   clamps of note 1.15 were sized at ss and 105 C, which is not their weakest point. No fix has
-   been made, and both rows are listed as open items.
+   clamps of note 1.15 were sized at ss and 105 C, which is not their weakest point. They are
+   now sized at ss and 0 C, 1950 PMOS and 1420 NMOS fins a pad, which gives 10.59 and 10.57 mA
+   there, 13.65 dB of return loss and 211.7 fF of pad load at ss.
 
 8.2 Error edges lost at slow and cold
    The slice bench at ss with 0 C loses the error_a edge in both launches at vrx = -700 mV with

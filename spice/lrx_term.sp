@@ -6,13 +6,14 @@
 * ---- pads and ESD clamps ----
 * Clamp target, the project's own: 10 mA a clamp with the pad 0.4 V beyond its rail at ss,
 * carried by the channel of the gate-off device. Junction and snapback conduction are not in
-* the models, so nothing more is claimed.
+* the models, so nothing more is claimed. The clamps are sized at ss and 0 C, where their
+* threshold is highest.
 cpadp pad_p vss {150f*cap_scale}                $ 150 fF bond pad
 cpadn pad_n vss {150f*cap_scale}                $ 150 fF bond pad
-Nedp  pad_p vdd vdd vdd pmos_lvt nfin=1600    $ gate-tied clamp to vdd, 6.4 uA a fin at ss; LVT for current at low capacitance
-Nesp  pad_p vss vss vss nmos_lvt nfin=1250    $ gate-grounded clamp to vss, 8.2 uA a fin at ss
-Nedn  pad_n vdd vdd vdd pmos_lvt nfin=1600    $ as Nedp
-Nesn  pad_n vss vss vss nmos_lvt nfin=1250    $ as Nesp
+Nedp  pad_p vdd vdd vdd pmos_lvt nfin=1950    $ gate-tied clamp to vdd, 5.4 uA a fin at ss and 0 C; LVT for current at low capacitance
+Nesp  pad_p vss vss vss nmos_lvt nfin=1420    $ gate-grounded clamp to vss, 7.4 uA a fin at ss and 0 C
+Nedn  pad_n vdd vdd vdd pmos_lvt nfin=1950    $ as Nedp
+Nesn  pad_n vss vss vss nmos_lvt nfin=1420    $ as Nesp
 
 * ---- tapped termination ----
 * Each side is one 50 ohm string from the pad to the decoupled centre tap, so the pad sees
