@@ -31,6 +31,11 @@ GRID_MV = np.concatenate([np.arange(-700, -20, 20), [-20, -10, -5, 0, 5, 10, 20]
 # error-offset extremes, checked for lost edges after the sweep
 EXTREME_MV = (-700, 0, 700)
 EXTREME_CODES = (255, 0)
+# error offset at vrx 0, every 16th code and both sides of each major carry
+EOFF_CODES = tuple(sorted({*range(0, 256, 16), 63, 64, 127, 128, 191, 192, 255}))
+# The codes step in the low clock phase, while the error edges of the launch before are still
+# in flight, so each code gets three launches and the middle one is measured.
+EOFF_LAUNCHES = 3
 
 CELLS = ["lrx_vcdl", "lrx_tap", "lrx_trim", "lrx_eoff", "lrx_pd", "lrx_deser", "lrx_clkbuf"]
 PD_INPUTS = ("data_a", "data_b", "error_a", "error_b")
@@ -125,25 +130,51 @@ def decision_loads(d, d_b, e, ck, tag):
 # netlist
 # ------------------------------------------------------------------------------------------
 def schedule():
-    """Levels (V) and error codes of every step, and the launch measured for each."""
+    """Levels (V), error codes and kinds of every step, their first launches and the measured ones.
+
+    The kinds are "sweep" (the transfer curve at error code 128), "extreme" (lost edges at the
+    error-offset extremes) and "eoff" (the error offset curve at vrx 0).
+    """
     levels = [value / 1000 for value in GRID_MV]
     errs = [128] * len(levels)
+    kinds = ["sweep"] * len(levels)
     for code in EXTREME_CODES:
         for value in EXTREME_MV:
             levels.append(value / 1000)
             errs.append(code)
-    measured = SETTLE + PER_LEVEL * np.arange(len(levels)) + PER_LEVEL - 1
-    return np.array(levels), np.array(errs), measured
+            kinds.append("extreme")
+    for code in EOFF_CODES:
+        levels.append(0.0)
+        errs.append(code)
+        kinds.append("eoff")
+    kinds = np.array(kinds)
+    counts = np.where(kinds == "eoff", EOFF_LAUNCHES, PER_LEVEL)
+    firsts = SETTLE + np.concatenate([[0], np.cumsum(counts)[:-1]])
+    measured = np.where(kinds == "eoff", firsts + 1, firsts + counts - 1)
+    return np.array(levels), np.array(errs), kinds, firsts, measured
+
+
+def held(values, firsts, delay=CLOCK_DELAY):
+    """PWL points holding values[i] from launch firsts[i] on."""
+    points = [(0.0, values[0])]
+    for index in range(1, len(values)):
+        moment = delay + (firsts[index] - 1 + STEP_AT) * PERIOD
+        points += [(moment, values[index - 1]), (moment + STEP_EDGE, values[index])]
+    return points
+
+
+def launch_count():
+    levels, _, kinds, firsts, _ = schedule()
+    return int(firsts[-1] + (EOFF_LAUNCHES if kinds[-1] == "eoff" else PER_LEVEL))
 
 
 def netlist(header, cells):
-    levels, errs, measured = schedule()
-    launches = SETTLE + PER_LEVEL * len(levels) + TAIL
-    stop = CLOCK_DELAY + launches * PERIOD
+    levels, errs, _, firsts, _ = schedule()
+    stop = CLOCK_DELAY + (launch_count() + TAIL) * PERIOD
     err_lines = []
     for bit in range(8):
         values = [float((code >> bit) & 1) for code in errs]
-        points = [(time, value) for time, value in stepped(values, SETTLE, PER_LEVEL)]
+        points = held(values, firsts)
         text = " ".join(f"{float(time)!r} {{{value:g}*vdd}}" for time, value in points)
         err_lines.append(f"vaerr{bit} aerr{bit} 0 pwl({text})")
     lines = [
@@ -161,7 +192,7 @@ def netlist(header, cells):
         "cw_ck0   ck0   0 {6f*wire_scale*cap_scale}   $ 30 um spine",
         "cw_ck180 ck180 0 {6f*wire_scale*cap_scale}   $ 30 um spine",
         "",
-        *vrx_sources(pwl(stepped(list(levels), SETTLE, PER_LEVEL))),
+        *vrx_sources(pwl(held(list(levels), firsts))),
         "",
         "* half A, the other half's decision held low",
         *half_line("xha", "ck0", "xo", "xo_b", "d", "d_b", "e", "e_b", "a"),
@@ -294,6 +325,7 @@ def transfer(levels_mv, dt_ps):
         lower -= 1
     return {
         "gain_ps_per_v": float(gain),
+        "linear_pos_ps": float(dt_ps[upper]),
         "linear_pos_mv": float(levels_mv[upper]),
         "linear_neg_mv": float(-levels_mv[lower]),
         "linear_mv": float(min(levels_mv[upper], -levels_mv[lower])),
@@ -302,17 +334,56 @@ def transfer(levels_mv, dt_ps):
     }
 
 
+def error_offsets(found, codes):
+    """E of each launch: the error stage's delay at its code less the reference stage's.
+
+    The error PD sees the data PD's time difference less E, so E is the threshold that the
+    error code sets on the data time difference. Returns the mean E per code (s) and the
+    codes whose error edge is missing in a measured launch.
+    """
+    delay_a = found["error_a"][:, 0] - found["data_a"][:, 0]
+    delay_b = found["error_b"][:, 0] - found["data_b"][:, 0]
+    offsets = delay_a - delay_b
+    result, lost = {}, []
+    for code in sorted(set(int(c) for c in codes)):
+        values = offsets[np.asarray(codes) == code]
+        if values.size == 0 or not np.all(np.isfinite(values)):
+            lost.append(code)
+            continue
+        result[code] = float(np.mean(values))
+    return result, lost
+
+
+def eoff_figures(offsets, lost):
+    """Error offset figures: E at each code, range, largest step and reversals.
+
+    A code that lost its error edge is counted (and in edge_faults), not printed.
+    """
+    codes = sorted(offsets)
+    if len(codes) < 3:
+        raise SliceError(f"the error offset curve needs three codes or more; codes lost: {lost}")
+    values = np.array([offsets[c] for c in codes]) * 1e12
+    steps = np.diff(values) / np.diff(codes)
+    figures = {f"eoff_ps_c{code:03d}": float(value) for code, value in zip(codes, values)}
+    figures["eoff_min_ps"] = float(values.min())
+    figures["eoff_max_ps"] = float(values.max())
+    figures["eoff_reversals"] = int(np.count_nonzero(np.diff(values) <= 0))
+    figures["eoff_step_max_ps"] = float(steps.max())
+    figures["eoff_codes_lost"] = len(lost)
+    return figures
+
+
 def evaluate(waves, vdd):
-    levels, errs, measured = schedule()
+    levels, errs, kinds, _, measured = schedule()
     for name in ["time", *saved()]:
         if name not in waves:
             raise measure.MeasureError(f"the waveform lacks {name}")
     time = waves["time"]
-    launches = launch_times(SETTLE + PER_LEVEL * len(levels) + TAIL)
+    launches = launch_times(launch_count() + TAIL)
     half = vdd / 2
 
     # pulses of every launch after settling, data and error alike
-    counted = launches[SETTLE:SETTLE + PER_LEVEL * len(levels)]
+    counted = launches[SETTLE:launch_count()]
     reference = rise_phase(time, waves["v(xha.data_b)"], counted, half)
     found = {}
     for node in PD_INPUTS:
@@ -321,7 +392,7 @@ def evaluate(waves, vdd):
 
     # transfer curve from the last launch of each level
     dt = (found["data_b"][:, 0] - found["data_a"][:, 0])[measured - SETTLE]
-    sweep = errs == 128
+    sweep = kinds == "sweep"
     order = np.argsort(levels[sweep])
     levels_mv = np.round(levels[sweep][order] * 1000, 6)
     dt_ps = dt[sweep][order] * 1e12
@@ -338,6 +409,10 @@ def evaluate(waves, vdd):
     figures["hold_faults"] = int(np.count_nonzero(~(margins > 0)))
     figures["min_pulse_ps"] = float(np.nanmin(widths) * 1e12) if np.any(np.isfinite(widths)) else 0.0
     figures["min_overlap_ps"] = float(np.nanmin(margins) * 1e12) if np.any(np.isfinite(margins)) else 0.0
+
+    # error offset curve at vrx 0, from the last launch of each code
+    picked = {node: values[measured - SETTLE][kinds == "eoff"] for node, values in found.items()}
+    figures.update(eoff_figures(*error_offsets(picked, errs[kinds == "eoff"])))
     return figures, np.column_stack([levels_mv, dt_ps])
 
 

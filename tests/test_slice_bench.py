@@ -139,6 +139,75 @@ def test_evaluate_needs_every_probe():
 
 
 # ------------------------------------------------------------------------------------------
+# error offset curve
+# ------------------------------------------------------------------------------------------
+def stage_delays(codes, per_code=0.2 * PS, base=30 * PS):
+    """Rise times of the four PD inputs of one launch per code, reference at 255 - code."""
+    codes = np.asarray(codes)
+    data = 100 * PS + np.zeros(codes.size)
+    pulses = lambda rises: np.column_stack([rises, rises + 60 * PS])
+    return {"data_a": pulses(data), "data_b": pulses(data + 1 * PS),
+            "error_a": pulses(data + base + per_code * codes),
+            "error_b": pulses(data + 1 * PS + base + per_code * (255 - codes))}
+
+
+def test_error_offset_known_answer():
+    codes = [0, 64, 128, 192, 255]
+    offsets, lost = slicebench.error_offsets(stage_delays(codes), codes)
+    assert lost == []
+    for code in codes:
+        assert offsets[code] == pytest.approx(0.2 * PS * (2 * code - 255), abs=1e-16)
+    figures = slicebench.eoff_figures(offsets, lost)
+    assert figures["eoff_ps_c000"] == pytest.approx(-51.0)
+    assert figures["eoff_ps_c255"] == pytest.approx(51.0)
+    assert figures["eoff_step_max_ps"] == pytest.approx(0.4)
+    assert figures["eoff_reversals"] == 0 and figures["eoff_codes_lost"] == 0
+
+
+def test_error_offset_with_swapped_stages_falls():
+    codes = [0, 128, 255]
+    found = stage_delays(codes)
+    found["error_a"], found["error_b"] = found["error_b"] - 1 * PS, found["error_a"] + 1 * PS
+    offsets, _ = slicebench.error_offsets(found, codes)
+    figures = slicebench.eoff_figures(offsets, [])
+    assert figures["eoff_ps_c000"] == pytest.approx(51.0)
+    assert figures["eoff_reversals"] == 2
+
+
+@pytest.mark.parametrize("late", [False, True])
+def test_largest_step_and_reversal_in_both_orders(late):
+    values = {0: -10.0, 16: -6.0, 32: -2.0, 48: 2.0, 64: 6.0}
+    big = 48 if late else 16
+    values[big] += 8.0
+    figures = slicebench.eoff_figures({code: value * PS for code, value in values.items()}, [])
+    assert figures["eoff_reversals"] == 1
+    expected = (values[48] - values[32]) / 16 if late else (values[16] - values[0]) / 16
+    assert figures["eoff_step_max_ps"] == pytest.approx(expected)
+
+
+def test_lost_error_edge_is_counted_and_too_few_codes_fail():
+    codes = [0, 64, 128, 192, 255]
+    found = stage_delays(codes)
+    found["error_b"][2, 0] = np.nan
+    offsets, lost = slicebench.error_offsets(found, codes)
+    assert lost == [128] and 128 not in offsets
+    assert slicebench.eoff_figures(offsets, lost)["eoff_codes_lost"] == 1
+    with pytest.raises(slicebench.SliceError):
+        slicebench.eoff_figures({0: -1e-11, 255: 1e-11}, [128])
+
+
+def test_error_codes_measured_inside_their_own_span():
+    levels, errs, kinds, firsts, measured = slicebench.schedule()
+    eoff = kinds == "eoff"
+    assert sorted(errs[eoff]) == list(slicebench.EOFF_CODES)
+    assert np.all(levels[eoff] == 0)
+    assert np.all(measured[eoff] == firsts[eoff] + 1)
+    ends = np.append(firsts[1:], slicebench.launch_count())
+    assert np.all(measured[eoff] < ends[eoff] - 1)
+    assert np.all(measured[~eoff] == ends[~eoff] - 1)
+
+
+# ------------------------------------------------------------------------------------------
 # tap-1 loop
 # ------------------------------------------------------------------------------------------
 def loop_differences(applied):
