@@ -328,6 +328,127 @@ Figures are from schematic simulation in ngspice on the ASAP7 models, at the cor
    ff      0       19.5 ps              0.329 pJ/bit  692 s
    ======  ======  ===================  ============  ========
 
+2.13 Error offset reference at the complement code
+   The error PD compared lrx_eoff at the error code with a second lrx_eoff at the fixed code
+   128, so E, the error stage's delay less the reference stage's, spanned half a bank above
+   mid code, and the training could not reach the slice's linear limit (21.4 ps at tt). The
+   reference stage now runs at 255 - err, from eight minimum inverters in lrx_half, so that
+   E(err) = D(err) - D(255 - err). The range doubles with no longer delay in either stage,
+   the zero sits near code 128, and a curvature of D cancels to first order. On its own, on
+   a short slice run at ss (9 levels about zero, the extremes and the code sweep), it gave
+   -33.9 to +16.8 ps with three reversals and 4 launches that lost an error edge: probed, the
+   inner node of a stage at code 255 swung only between 0.06 and 0.42 V, because the bank
+   could not recharge through the 10-fin reset device in the 51 to 62 ps of low time at ss.
+
+2.14 Bank recharge against short input pulses at ss
+   At ss the slower PD input of a half is high for only 63 ps at 700 mV (the DFE input at
+   -700 mV, the reference input at +700 mV), while a stage that spans 45 ps needs about
+   70 ps from its input edge. A stage that recharges fully therefore swallows that edge, and
+   one that does not loses range and depends on the bits before. lrx_eoff now contains a
+   stretched evaluate and a precharge of the bit plates. The input and a copy delayed by two
+   minimum inverters (in_late) drive a NOR, whose inverted output ev drives the evaluate
+   device, the reset device and the plate precharge, so the bank keeps discharging for about
+   18 ps after the input falls and resets only when both are low. Bits 3 to 7 are precharged
+   from vdd through one fin for every 8 units, gated by ev, so mid recharges only itself and
+   bits 0 to 2. Each version below was run on the short slice run at ss.
+
+   ====================================================  ================  ======  ==========
+   Version                                               E at codes 0,     Lost    Largest
+                                                         255 (ps)          edges   step (ps)
+   ====================================================  ================  ======  ==========
+   complement reference alone (2.13)                     -33.9, +16.8      4       6.9
+   stretch and precharge, 6-fin evaluate, 0.045 fF       -70.2, +65.4      4       1.67
+   8-fin evaluate, stronger ev and reset drivers         -54.4, +50.1      0       0.94
+   as above, 0.04 fF units, 0.06 fF units in bits 0-2    -53.6, +49.3      0       0.43
+   ====================================================  ================  ======  ==========
+
+   The second version lost the edges at -700 mV with code 255 and at +700 mV with code 0,
+   because its stage at code 255 took 101 ps from its input edge. The 8-fin evaluate device
+   brings that to 82 ps and leaves 22 ps of high time on the error input in the worst launch.
+
+2.15 Steps at the major carries
+   The precharge fin of bits 3 to 7 adds its drain and gate overlap to every unit of those
+   bits, about 14 % at ss, and ev's rising edge couples charge onto the plates through it.
+   With equal unit capacitors E rose by 0.94 ps from code 127 to 128 at ss, against 0.41 ps a
+   code on average, because bits 0 to 2 were lighter. Their units are now 0.06 fF against
+   0.04 fF in the other bits. The step from 127 to 128 is then 0.40 ps at ss, 0.10 ps at tt
+   and 0.09 ps at ff (short runs), positive at every corner. With no correction it would be
+   0.32 ps at ff, so the correction is sized for ss, where the largest steps are.
+
+2.16 Error codes stepped under an edge in flight
+   The slice bench steps the error code 0.6 of a period after a launch, but the error edges
+   now arrive up to 230 ps after their launch at ss, so the last launch of a code evaluated
+   its bank while the code changed: the first sweep read a step of 19 ps at code 127. The
+   bench now holds every code of its error-offset sweep for three launches and measures the
+   middle one, whose bank is static from its input edge to its error edge.
+
+2.17 Input load of the error stage
+   The data PD inputs also drive the error stages, so the input devices of the NOR and of the
+   delay chain set the load on the data path. Three sizings were run with the full slice
+   bench and the loop bench, against the previous stage (16 fins of input, its evaluate and
+   reset devices), which gave 89.3 % of tap-1 weight at ss, 49.4 ps/V and 160 mV at ff.
+
+   =====================  ===========  ===========  ================  ===========================
+   Fins on the input      Loop weight  Linear       Gain and linear   Data PD time difference
+   (NOR n and p, chain)   (ss)         range (ss)   range (ff)        at 0 V (ss)
+   =====================  ===========  ===========  ================  ===========================
+   3, 4 and 2: 9          90.5 %       20 mV        not run           0.32 ps
+   4, 7 and 2: 13         88.8 %       300 mV       48.3 ps/V, 120    0.90 ps
+   5, 9 and 2: 16         88.4 %       300 mV       49.8 ps/V, 160    1.29 ps
+   =====================  ===========  ===========  ================  ===========================
+
+   The linear range of the lightest sizing ends at 20 mV because of one point. The data PD's
+   own zero lies near +2.5 ps at ss in this bench (trim at code 128), and the launch after a
+   decision that resolves slowly there is about 0.4 ps late. With the lightest load that
+   launch is the measured one at +20 mV, which ends a 20 mV segment, and the segment from 20
+   to 40 mV reads 21 % low. With the heavier loads it falls at +10 mV, which the segments
+   skip. The gain at ff is fitted within 20 mV of zero, and the 13-fin sizing reads 3 % lower
+   there, which also moves the expansion limit of its negative side from 160 to 120 mV. The
+   16-fin sizing was kept, because every slice row then stays at its previous figure or
+   better, apart from the gain at ss (128.0 against 128.5 ps/V). It costs 0.9 points of
+   tap-1 weight at ss, a row that stays open. The slow-decision shift is a property of the
+   data PD and tap 2 and is not changed here.
+
+2.18 Error path at three corners
+   The table below gives the slice bench (`signoff sim`, full sweep, one run a corner) with
+   the final lrx_eoff. E is read at vrx 0 against the data PD's time difference, and the limit
+   time is the PD time difference at the end of the slice's linear range.
+
+   ======  ======================================  ============  =====  ============  ======
+   Corner  E at codes 0, 64, 128, 192, 255 (ps)    Limit time,   Step   Gain, linear  Edge,
+                                                   +10 % (ps)    (ps)   range         hold
+                                                                        (ps/V, mV)    faults
+   ======  ======================================  ============  =====  ============  ======
+   tt      -42.7, -22.1, -1.4, +19.6, +39.9        23.1, 25.4    0.36   77.1, 280     0, 0
+   ss      -54.5, -28.3, -2.3, +24.2, +49.9        39.2, 43.2    0.44   128.0, 300    0, 0
+   ff      -33.8, -17.5, -1.0, +15.7, +31.8        8.4, 9.2      0.29   49.8, 160     0, 0
+   ======  ======================================  ============  =====  ============  ======
+
+   E is monotonic over the 23 codes of the sweep at every corner (every 16th code and both
+   sides of each major carry), and the step is the largest rise a code between two of them.
+   The loop bench (`signoff sim`, one run a corner) gave the figures below, against 99.2, 89.3
+   and 98.9 % of tap-1 weight before.
+
+   ======  ============  ==========  ======================  ==========================
+   Corner  Loop weight   Wrong       Error decision after    Capture slack, setup and
+                         decisions   launch, error code 128  hold
+   ======  ============  ==========  ======================  ==========================
+   tt      99.1 %        0           147 to 156 ps           75.8 and 33.6 ps
+   ss      88.4 %        0           185 to 197 ps           37.6 and 67.0 ps
+   ff      98.9 %        0           121 to 128 ps           90.6 and 10.5 ps
+   ======  ============  ==========  ======================  ==========================
+
+   The error decisions land about 10 ps later than before at ss (171 to 190 ps), because the
+   stretched evaluate adds two gates to the rising edge. The loop bench holds code 128. At
+   code 255 the error stage's edge reaches the PD about 81 ps after its data edge at ss (short
+   slice run), 25 ps later than at code 128, which by estimate leaves about 60 ps of setup
+   slack on the error decisions, against the 14 ps setup of the flip-flop. lrx_eoff
+   grows from 28 to 43 devices and lrx_half gains the 16 devices of the complement inverters,
+   46 devices a half and 92 a lane. On a short slice run at tt (one half with its clock buffer
+   and decision loads, the same stimulus for both) the supply current rose from 598.6 to
+   683.3 uA, which adds about 0.01 pJ/bit to the lane for its two halves. The lane has not
+   been run on the new error stage.
+
 3. Deserialiser and clocks
 --------------------------
 

@@ -11,7 +11,7 @@ Nlate1_n    in_mid   in       vss      vss  nmos_slvt  nfin=1    $ minimum: the 
 Nlate1_p    in_mid   in       vdd      vdd  pmos_slvt  nfin=1    $ as the nmos
 Nlate2_n    in_late  in_mid   vss      vss  nmos_slvt  nfin=1    $ as the first stage
 Nlate2_p    in_late  in_mid   vdd      vdd  pmos_slvt  nfin=1    $ as the first stage
-Nhold_na    hold_b   in       vss      vss  nmos_slvt  nfin=5    $ the timed edge; the input load stays 6 n and 10 p fins
+Nhold_na    hold_b   in       vss      vss  nmos_slvt  nfin=5    $ the timed edge; 16 fins on the data PD input in all
 Nhold_nb    hold_b   in_late  vss      vss  nmos_slvt  nfin=2    $ holds hold_b low through the stretch
 Nhold_pa    hold_s   in       vdd      vdd  pmos_slvt  nfin=9    $ series pair, releases when both inputs are low
 Nhold_pb    hold_b   in_late  hold_s   vdd  pmos_slvt  nfin=9    $ as the upper device
