@@ -364,7 +364,8 @@ Figures are from schematic simulation in ngspice on the ASAP7 models, at the cor
 
    The second version lost the edges at -700 mV with code 255 and at +700 mV with code 0,
    because its stage at code 255 took 101 ps from its input edge. The 8-fin evaluate device
-   brings that to 82 ps and leaves 22 ps of high time on the error input in the worst launch.
+   brings that to 82 ps. The final stage (2.17) keeps at least 17.9 ps of high time on every
+   error input at ss over the whole slice bench.
 
 2.15 Steps at the major carries
    The precharge fin of bits 3 to 7 adds its drain and gate overlap to every unit of those
