@@ -1,0 +1,257 @@
+# ------------------------------------------------------------------------------------------
+# test_offset.py   known answers for the offset bench's search and measurements
+# ------------------------------------------------------------------------------------------
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from lifelinerx import offset
+
+PS = 1e-12
+CASES = Path(__file__).parent / "cases"
+PERIOD = offset.PERIOD
+
+
+# ------------------------------------------------------------------------------------------
+# sign search
+# ------------------------------------------------------------------------------------------
+def test_data_search_ends_below_the_crossing():
+    # ones rise with the trim code; codes up to 121 decide 0
+    code, railed = offset.sign_search(lambda trial: int(trial > 121))
+    assert (code, railed) == (121, False)
+
+
+def test_error_search_ends_at_the_last_one():
+    # ones fall with the error code; codes up to 87 decide 1
+    code, railed = offset.sign_search(lambda trial: int(trial <= 87), descending=True)
+    assert (code, railed) == (87, False)
+
+
+@pytest.mark.parametrize("always, expected", [(1, 0), (0, 255)])
+def test_search_without_a_change_of_sign_rails(always, expected):
+    code, railed = offset.sign_search(lambda trial: always)
+    assert (code, railed) == (expected, True)
+
+
+def synthetic(codes, crossing, slope=0.1 * PS, threshold=0.0, repeat=1):
+    """A data PD whose time difference crosses its threshold at a known fractional code."""
+    search = offset.Search()
+    codes = [code for code in codes for _ in range(repeat)]
+    dt = [slope * (code - crossing) + threshold for code in codes]
+    search.add(codes, dt, [int(value > threshold) for value in dt])
+    return search
+
+
+def test_window_search_picks_the_code_and_its_residual():
+    search = synthetic([96, 128, 160] + list(range(118, 126)), crossing=121.4, repeat=2)
+    code, railed = search.search()
+    assert (code, railed) == (121, False)
+    # threshold bracket from the codes beside the crossing: -0.04 ps (121) to +0.06 ps (122)
+    assert search.threshold() == pytest.approx((-0.04 * PS, 0.06 * PS))
+    assert search.offset(code) == pytest.approx(0.10 * PS)
+    assert search.step(code) == pytest.approx(0.10 * PS)
+    assert offset.to_read(search) == []
+
+
+def test_threshold_of_the_arbiter_moves_the_picked_code():
+    # a PD that decides 1 only 1.2 ps past a zero time difference ends 12 codes higher
+    late = offset.Search()
+    codes = [96, 128, 160] + list(range(129, 137))
+    dt = [0.1 * PS * (code - 121.4) for code in codes]
+    late.add(codes, dt, [int(value > 1.2 * PS) for value in dt])
+    assert late.search()[0] == 133
+    assert late.offset(133) == pytest.approx(0.10 * PS)
+
+
+def test_codes_near_the_threshold_must_be_read():
+    search = synthetic([96, 128, 160], crossing=121.4)
+    with pytest.raises(offset.Unmeasured):
+        search.search()
+    needed = offset.to_read(search)
+    # every code whose interpolated difference lies within the bracket and its margin
+    assert min(needed) <= 120 and max(needed) >= 123
+    assert 96 not in needed and 160 not in needed
+
+
+def test_alternating_reads_count_as_the_density_search():
+    search = offset.Search()
+    search.add([120, 120, 121, 121], [-0.1 * PS, -0.1 * PS, 0.05 * PS, 0.05 * PS], [1, 0, 1, 0])
+    # one one in two reads is not more than half
+    assert search.decision(120) == 0 and search.decision(121) == 0
+
+
+def test_probes_spread_a_wide_gap_and_read_a_narrow_one_twice():
+    assert offset.probes(list(range(100, 140)), 8, 4) == [100, 106, 111, 117, 122, 128, 133, 139]
+    assert offset.probes([121, 122, 123], 8, 4) == [121, 121, 122, 122, 123, 123]
+    with pytest.raises(offset.OffsetError):
+        offset.probes([], 8, 4)
+
+
+def test_bad_points_fail():
+    search = offset.Search()
+    with pytest.raises(offset.OffsetError):
+        search.add([300], [0.0], [1])
+    with pytest.raises(offset.OffsetError):
+        search.add([120], [float("nan")], [1])
+    with pytest.raises(offset.OffsetError):
+        search.add([120, 121], [0.0], [1])
+    with pytest.raises(offset.OffsetError):
+        synthetic([96, 128], crossing=300).threshold()
+
+
+# ------------------------------------------------------------------------------------------
+# referral to the pad and worst cases
+# ------------------------------------------------------------------------------------------
+def test_input_referred_offset():
+    # 0.1 ps at 80 ps/V and 0.32 V/V is 3.906 mV at the pad
+    assert offset.input_referred_mv(0.1 * PS, 80.0, 0.32) == pytest.approx(3.90625)
+    assert offset.input_referred_mv(-0.1 * PS, 40.0, 0.32) == pytest.approx(7.8125)
+    with pytest.raises(offset.OffsetError):
+        offset.input_referred_mv(0.1 * PS, 0.0, 0.32)
+
+
+def test_slice_gain_from_the_pattern_reads():
+    levels = np.array([1, -1, 1, -1])
+    vrx = np.array([0.010, -0.022, 0.010, -0.022])
+    dt = 80.0 * vrx * PS + 0.3 * PS
+    assert offset.slice_gain(dt, vrx, levels) == pytest.approx(80.0)
+    # swapped PD inputs give a negative gain, which must fail
+    with pytest.raises(offset.OffsetError):
+        offset.slice_gain(-dt, vrx, levels)
+    with pytest.raises(offset.OffsetError):
+        offset.slice_gain(dt, vrx, np.ones(4))
+
+
+@pytest.mark.parametrize("rows", [[(3.0, "a"), (5.0, "b")], [(5.0, "b"), (3.0, "a")]])
+def test_worst_in_both_orders(rows):
+    assert offset.worst(rows) == (5.0, "b")
+
+
+def test_worst_of_nothing_or_nan_fails():
+    with pytest.raises(offset.OffsetError):
+        offset.worst([])
+    with pytest.raises(offset.OffsetError):
+        offset.worst([(float("nan"), "a"), (1.0, "b")])
+
+
+def test_disagreements():
+    assert offset.disagreements([1, 0, 1, 0], [1, 1, 1, 0]) == 1
+    with pytest.raises(offset.OffsetError):
+        offset.disagreements([1, 0], [1])
+
+
+# ------------------------------------------------------------------------------------------
+# waveform reading
+# ------------------------------------------------------------------------------------------
+def edges(times, rise=10 * PS, high=0.7, length=2 * PERIOD, step=PS):
+    """A pulse train rising at the given times, 50 ps high."""
+    time = np.arange(0, length, step)
+    wave = np.zeros_like(time)
+    for start in times:
+        wave += np.clip((time - start) / rise, 0, 1) * high
+        wave -= np.clip((time - start - 50 * PS) / rise, 0, 1) * high
+    return time, np.clip(wave, 0, high)
+
+
+@pytest.mark.parametrize("lead", [3 * PS, -3 * PS])
+def test_pd_difference_sign(lead):
+    launches = np.array([10 * PS, 10 * PS + PERIOD])
+    time, a = edges(launches + 60 * PS)
+    _, b = edges(launches + 60 * PS + lead)
+    found = offset.pd_differences(time, a, b, launches, 0.7)
+    assert found == pytest.approx([lead, lead], abs=0.01 * PS)
+
+
+def test_missing_pd_edge_fails():
+    launches = np.array([10 * PS, 10 * PS + PERIOD])
+    time, a = edges(launches[:1] + 60 * PS)
+    _, b = edges(launches + 60 * PS)
+    with pytest.raises(offset.OffsetError):
+        offset.pd_differences(time, a, b, launches, 0.7)
+
+
+def test_decision_is_read_at_the_next_launch():
+    launch = np.array([10 * PS])
+    time, a = edges([70 * PS, 70 * PS + PERIOD])
+    _, b = edges([72 * PS, 72 * PS + PERIOD])
+    decision = np.where(time > 130 * PS, 0.7, 0.0)
+    assert offset.decisions(time, decision, a, b, launch, 0.7).tolist() == [1]
+    middle = np.full_like(time, 0.35)
+    with pytest.raises(offset.OffsetError):
+        offset.decisions(time, middle, a, b, launch, 0.7)
+    with pytest.raises(offset.OffsetError):
+        offset.decisions(time, decision, a, b, launch + PERIOD, 0.7)
+
+
+def test_missing_or_garbled_waveform_fails(tmp_path):
+    with pytest.raises(offset.OffsetError):
+        offset.read_waves(tmp_path / "none.dat", [], 1e-9)
+    for name in ("offset_wave_garbled.dat", "offset_wave_header_only.dat"):
+        with pytest.raises(offset.OffsetError):
+            offset.read_waves(CASES / name, [], 1e-9)
+
+
+def test_short_or_incomplete_waveform_fails(tmp_path):
+    path = tmp_path / "run.dat"
+    path.write_text("time v(x)\n0 0\n1e-10 0.1\n")
+    assert offset.read_waves(path, ["v(x)"], 1e-10)["v(x)"].tolist() == [0, 0.1]
+    with pytest.raises(offset.OffsetError):
+        offset.read_waves(path, ["v(y)"], 1e-10)
+    with pytest.raises(offset.OffsetError):
+        offset.read_waves(path, ["v(x)"], 1e-9)
+
+
+# ------------------------------------------------------------------------------------------
+# mismatch copies and stimulus
+# ------------------------------------------------------------------------------------------
+NETLIST = """
+.subckt leaf a y vdd vss
+Nn y a vss vss nmos_slvt nfin=4   $ comment
+Np y a vdd vdd pmos_slvt nfin=16
+Cw y vss {0.15f*wire_scale*cap_scale}
+.ends leaf
+.subckt top a y vdd vss
+x1 a m vdd vss leaf
+x2 m y vdd
++ vss leaf
+.ends top
+"""
+
+
+def test_every_device_of_every_instance_gets_its_own_offset():
+    cells = offset.library(NETLIST)
+    draw = offset.Mismatch(cells, seed=3)
+    assert draw.copy("top", "top_r3") == "top_r3"
+    text = "\n".join(draw.blocks)
+    assert ".subckt top_r3_x1 a y vdd vss" in text and ".subckt top_r3_x2 a y vdd vss" in text
+    assert "x2 m y vdd vss top_r3_x2" in text
+    assert len(draw.drawn) == 4 and len({value for *_, value in draw.drawn}) == 4
+    assert text.count("delvtrand=") == 4
+    rng = np.random.default_rng(3)
+    expected = [rng.normal(0, 0.030 / np.sqrt(4)), rng.normal(0, 0.030 / np.sqrt(16))]
+    assert [value for *_, value in draw.drawn[:2]] == pytest.approx(expected)
+    again = offset.Mismatch(cells, seed=3)
+    again.copy("top", "top_r3")
+    assert again.drawn == draw.drawn
+
+
+def test_bad_device_lines_fail():
+    with pytest.raises(offset.OffsetError):
+        offset.Mismatch(offset.library(".subckt c a\nNn a a 0 0 nmos_slvt nfin={n}\n.ends c\n"), 1).copy("c", "d")
+    with pytest.raises(offset.OffsetError):
+        offset.library(".subckt c a\nNn a a 0 0 nmos_slvt nfin=1\n")
+    with pytest.raises(offset.OffsetError):
+        offset.Mismatch(offset.library(NETLIST), 1).copy("nocell", "d")
+
+
+def test_codes_move_between_the_launches_that_read_them():
+    text = offset.stepped_pwl([128, 129], "b", at=offset.TRIM_AT)
+    moment = offset.DELAY + PERIOD / 2 + offset.TRIM_AT * PERIOD
+    assert f"{moment!r} {{128.0*vdd}}" in text
+    assert f"{moment + offset.LEVEL_EDGE!r} {{129.0*vdd}}" in text
+    # a trim settles within 10 ps of its launch, long before the edge reaches lrx_trim; an
+    # error offset moves after the launch before it
+    assert offset.TRIM_AT * PERIOD + offset.LEVEL_EDGE < PERIOD + 10 * PS
+    assert offset.TRIM_AT * PERIOD > PERIOD / 2
+    assert (offset.ERROR_AT - 1) * PERIOD > 0
