@@ -498,3 +498,80 @@ Figures are from schematic simulation in ngspice on the ASAP7 models, at the cor
    a fitted cursor of 26.43 ps, against 26.20 ps and 26.43 ps from the transistor lane and
    its code search. Both sit on the clipped plateau of the slice (section 6.5), so this checks
    the model's timing and phase conventions, not its linear response.
+
+7. Offset and mismatch
+----------------------
+
+The offset bench (``python3 -m lifelinerx.offset``) places one receiver for each fixed seed,
+from the pads to the decisions, with the bench driver idling at its common mode behind 50 ohm
+and 150 fF a side, lrx_term with cal_en set at gain code 0, lrx_ctle at the code under test,
+lrx_tia, lrx_clkbuf fed by pulse sources behind 100 ohm, both halves with the taps at code 32,
+and a deserialiser flip-flop on each decision. Every block of every receiver is a renamed copy
+in which each FinFET carries its own ``delvtrand``. Its settings are listed below.
+
+============================  ===============================================================
+Setting                       Value
+============================  ===============================================================
+Threshold offset              normal, sigma 30 mV / sqrt(nfin), one draw a device
+Seeds                         1 to 12, one die each, the same die at both CTLE codes
+CTLE codes                    0 and 15, each searched at its own code
+Gain code                     0, where the input-referred trim step is largest
+Reset codes                   trim_a, trim_b, err_a and err_b at 128
+Search                        the sign search of the logic (MSB first, a data trim keeps its
+                              bit on a decision of 0, an error offset on a decision of 1)
+Slow pattern                  +-100 mV open circuit (about +-50 mV at the pad), two launches a
+                              level, cal_en cleared
+Front-end gain                AC, pad to vrx at 10 MHz with cal_en cleared
+Slice gain                    PD time difference over vrx between the two pattern levels
+============================  ===============================================================
+
+The codes are not searched by feedback in the deck. Each run steps the codes through a list,
+one code a launch, and the search of the logic is replayed offline on the decisions read. A
+code that the search asks for and that was not read decides by its time difference,
+interpolated between the codes read, when that lies more than 0.05 ps outside the bracket of
+the PD's own threshold; otherwise the next run reads it. A run at CTLE code 0 reads the reset
+code and the codes 32 above and below it, the following runs spread ten reads over the open
+codes, and five codes or fewer are read twice each. Code 15 starts from the trims of code 0.
+The error offsets are searched at code 0 with the data trims settled, and the slow pattern
+follows in the same run. The offset of a PD at a code is the largest distance from its mean
+time difference to the bracket of its threshold, divided by the slice gain and the front-end
+gain. The residual is that offset at the searched code, and the offset before trim is that at
+code 128.
+
+7.1 First launch after the operating point
+   The first launch after the operating point read 0.19 ps where the same code read 0.69 ps
+   on the next launch (seed 1, half A, tt), because the hold latches and the taps start from
+   the DC solution. Every run now begins with one launch at its first code that is not read.
+
+7.2 Codes that moved while an edge was in the stage
+   In the first runs every code moved 100 ps after its launch. The error edge passes lrx_eoff
+   until about 134 ps at tt, so each error read mixed two codes, and the error offset read
+   -6.2 ps at code 119 and -0.4 ps at code 133 on the same PD. A trim now moves 17 ps before
+   the launch that reads it, well before its edge reaches lrx_trim, and an error offset 33 ps
+   after that launch, once the previous error edge has passed lrx_eoff at ss and before the new
+   one arrives.
+
+7.3 The PD's own threshold
+   The arbiter of lrx_pd has its own threshold under mismatch. In a two-seed run at tt, half A
+   of seed 2 decided 0 up to a PD time difference of 1.18 ps and 1 from 1.24 ps, so a search on
+   the time difference alone would have left about 50 mV at the pad. The search therefore runs
+   on the decisions, as the logic's does, and the residual is taken against the bracket of the
+   threshold that the decisions give.
+
+7.4 Decisions that alternate at the threshold
+   Near its threshold a half's decisions alternated from launch to launch. At trim 150, half A
+   of seed 2 read 1.33, 1.06, 1.30, 1.06 and 1.30 ps with decisions 1, 0, 1, 0 and 1 (the same
+   run). The own decision reaches the next launch through tap 2 (d_b) and the other half's
+   through tap 1, and at code 32 each bank is one unit out of balance, so the time difference
+   moves by about 0.13 ps either way with the decision. A single read after a change of code
+   then decides by the previous decision. Codes near the threshold are now read twice, a code
+   decides 1 only when more than half its reads are ones (a tie counts as zeros, as in the
+   ones-density search), and its time difference is the mean of its reads.
+
+7.5 Pad level moved inside half B's aperture
+   The pattern first moved the pad 42 ps after half B's launch and read the second launch of
+   each level in both halves. Half B's second launch then integrated the start of the next
+   move, and the total gain of its reads differed by up to 27 % from the product of the slice
+   gain and the AC front-end gain (15 % with the move 58 ps after the launch). The pad now
+   moves 58 ps after half B's launch, half A reads the second launch of each level and half B
+   the first.

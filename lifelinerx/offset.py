@@ -17,7 +17,6 @@ from lifelinerx import slice as slicebench
 
 ROOT = corners.ROOT
 PERIOD = slicebench.PERIOD
-EDGE = slicebench.EDGE
 DELAY = slicebench.CLOCK_DELAY
 # A code must hold while its stage passes the rising edge of the launch that reads it. The
 # trim moves just before its launch; the error offset, whose edge passes up to 190 ps after
@@ -41,10 +40,6 @@ GAIN_CODE = 0            # lowest gain step, where the input-referred trim step 
 TAP_CODE = 32
 RESET_CODE = 128
 HALVES = ("a", "b")
-
-CELLS = ["lrx_term", "lrx_ctle", "lrx_tia", "lrx_vcdl", "lrx_tap", "lrx_trim", "lrx_eoff",
-         "lrx_pd", "lrx_deser", "lrx_clkbuf"]
-LOADED = ["lrx_term", "lrx_ctle", "lrx_tia", "lrx_clkbuf", "lrx_half", "lrx_deser_flop"]
 
 
 class OffsetError(RuntimeError):
@@ -605,14 +600,6 @@ def window(centre, width):
     return list(range(first, first + width))
 
 
-def crossing(code_one, dt_one, code_two, dt_two):
-    """Code at which a straight line through two points crosses zero, within 0 to 255."""
-    if code_one == code_two or dt_one == dt_two:
-        raise OffsetError("the slope of a PD against its code is not measurable")
-    slope = (dt_two - dt_one) / (code_two - code_one)
-    return int(np.clip(np.floor(code_one - dt_one / slope), 0, 255))
-
-
 def value_at(known, code):
     """Piecewise-linear value at a code from measured codes, extended by the end slopes."""
     codes = np.array(sorted(known), dtype=float)
@@ -672,6 +659,16 @@ def next_aim(search, aim):
     return codes, codes[len(codes) // 2]
 
 
+def pattern_reads(first, half):
+    """Launches of the slow pattern that each half reads.
+
+    The pad moves 58 ps after half B's launch, so half A's first launch of a level sees vrx
+    still moving and its second is read, while half B's first launch is clean and its second
+    sees the next move.
+    """
+    return [first + index + (1 if half == "a" else 0) for index in range(0, len(PATTERN), 2)]
+
+
 def input_referred_mv(seconds, slice_ps_per_v, front_end_gain):
     if not slice_ps_per_v > 0 or not front_end_gain > 0:
         raise OffsetError(f"gains {slice_ps_per_v} ps/V and {front_end_gain} V/V cannot refer an offset")
@@ -719,7 +716,7 @@ THRESHOLD_PS = 2.0       # reach of a PD's own threshold beyond its reads on one
 MARGIN = 0.05e-12        # an unread code decides by its time difference this far from the bracket
 ERROR_WIDTH = 4          # error codes of the final window, each read twice
 PATTERN_MV = 100         # open-circuit differential of the slow pattern, about 50 mV at the pad
-PATTERN = (1, 1, -1, -1)  # each level held two launches; the second of each is read
+PATTERN = (1, 1, -1, -1)  # each level held two launches, one of them read in each half
 PASSES = 6
 
 
@@ -896,9 +893,9 @@ class Bench:
     def absorb_error(self, results, job, errors, reads):
         schedule = job[2]
         last = 1 + 2 * ERROR_WIDTH
-        picked = [last + 1 + 2 * k for k in range(len(PATTERN) // 2)]
-        levels = np.array(PATTERN)[[index - last for index in picked]]
         for (seed, half), entry in results.items():
+            picked = pattern_reads(last, half)
+            levels = np.array(PATTERN)[[index - last for index in picked]]
             errs = schedule.codes[seed][f"err_{half}"]
             errors[(seed, half)].add(errs[1:last], entry["dt_err"][1:last], entry["e"][1:last])
             reads[(seed, half)] = (int(errs[last]), {name: values[picked] for name, values in entry.items()}, levels)

@@ -255,3 +255,11 @@ def test_codes_move_between_the_launches_that_read_them():
     assert offset.TRIM_AT * PERIOD + offset.LEVEL_EDGE < PERIOD + 10 * PS
     assert offset.TRIM_AT * PERIOD > PERIOD / 2
     assert (offset.ERROR_AT - 1) * PERIOD > 0
+
+
+def test_pattern_reads_avoid_the_pad_moves():
+    assert offset.PATTERN == (1, 1, -1, -1)
+    assert offset.pattern_reads(7, "a") == [8, 10]
+    assert offset.pattern_reads(7, "b") == [7, 9]
+    # the pad moves after half B's launch and before half A's next one
+    assert 0.5 < offset.PAD_STEP_AT < 1.0
