@@ -575,3 +575,23 @@ code 128.
    gain and the AC front-end gain (15 % with the move 58 ps after the launch). The pad now
    moves 58 ps after half B's launch, half A reads the second launch of each level and half B
    the first.
+
+7.6 Operating point under KLU
+   The twelfth run of the bench at tt (error offsets and pattern, twelve receivers) stopped at
+   its transient operating point under KLU ("Timestep too small; initial timepoint", at the CTLE
+   input of seed 10), after an identical deck with other error codes had solved. A deck that
+   fails is now run once more with the default sparse solver.
+
+7.7 CPU time
+   The bench was aimed at about 12 CPU minutes a corner. One receiver from the pads to the
+   decisions holds 733 FinFETs and costs about 21 CPU s a simulated ns at tt (52 CPU s for a
+   2.2 ns run of one receiver, of which 5 s is the operating point), so 12 CPU minutes buy
+   about 34 receiver-ns, or eight launches for each of the 24 searches. The searches need
+   more: the PD's own threshold reaches 1.2 ps (note 7.3), so a data trim needs a run at the
+   reset code, one that spreads ten codes over the open gap and one that reads the last codes
+   twice (note 7.4), and the error offsets and code 15 need a run each. The first full run at
+   tt took 4875 CPU s and 49 minutes of wall time on two processes, beside other runs on the
+   machine, before its twelfth deck stopped (note 7.6). Seeds were not cut. The remaining
+   cost is in the retries: in that run nine of the twelve seeds needed a second run at code 15,
+   and the slow pattern ran a second time for every seed whose error code moved after the
+   first window.

@@ -281,7 +281,7 @@ def saved(seeds):
     return vectors
 
 
-def netlist(header, cells, ctle_code, schedule, name, ac=True):
+def netlist(header, cells, ctle_code, schedule, name, ac=True, klu=True):
     """One deck of every seed of the schedule at one CTLE code, gain code 0, taps at 32."""
     blocks, lines, probes = [], [], []
     for seed in schedule.seeds:
@@ -310,7 +310,7 @@ def netlist(header, cells, ctle_code, schedule, name, ac=True):
         header,
         ".param wire_scale=1",
         "* switched-off bank plates and dynamic flip-flop nodes float at DC",
-        ".options rshunt=1e9 klu",
+        ".options rshunt=1e9" + (" klu" if klu else ""),
         *blocks,
         "",
         "vdd vdd 0 {vdd}",
@@ -733,8 +733,14 @@ class Bench:
     # ---- decks ----
     def deck(self, job):
         name, ctle_code, schedule, ac = job
-        text = netlist(self.header, self.cells, ctle_code, schedule, name, ac=ac)
-        log = spice.run(text, self.workdir, name)
+        try:
+            log = spice.run(netlist(self.header, self.cells, ctle_code, schedule, name, ac=ac),
+                            self.workdir, name)
+        except spice.SpiceError:
+            # An operating point can fail under KLU (tran op of twelve receivers at tt); the
+            # deck is run once more with the default solver.
+            log = spice.run(netlist(self.header, self.cells, ctle_code, schedule, name, ac=ac, klu=False),
+                            self.workdir, name)
         if f"{name}_complete = 1" not in log:
             raise spice.SpiceError(f"run {name} did not reach its end; see {self.workdir}/{name}.log")
         waves = read_waves(self.workdir / f"{name}.dat", saved(schedule.seeds), schedule.stop())

@@ -263,3 +263,24 @@ def test_pattern_reads_avoid_the_pad_moves():
     assert offset.pattern_reads(7, "b") == [7, 9]
     # the pad moves after half B's launch and before half A's next one
     assert 0.5 < offset.PAD_STEP_AT < 1.0
+
+
+def test_failed_deck_runs_once_more_without_klu(monkeypatch, tmp_path):
+    bench = offset.Bench.__new__(offset.Bench)
+    bench.workdir, bench.header, bench.cells, bench.vdd = tmp_path, "", {}, 0.7
+    decks = []
+
+    def fake_netlist(header, cells, code, schedule, name, ac=True, klu=True):
+        return f"klu={klu}"
+
+    def fake_run(text, workdir, name):
+        decks.append(text)
+        if text == "klu=True":
+            raise offset.spice.SpiceError("Timestep too small; initial timepoint")
+        raise offset.spice.SpiceError("stop here")
+
+    monkeypatch.setattr(offset, "netlist", fake_netlist)
+    monkeypatch.setattr(offset.spice, "run", fake_run)
+    with pytest.raises(offset.spice.SpiceError, match="stop here"):
+        bench.deck(("run1", 0, None, False))
+    assert decks == ["klu=True", "klu=False"]
