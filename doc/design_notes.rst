@@ -580,7 +580,11 @@ code 128.
    The twelfth run of the bench at tt (error offsets and pattern, twelve receivers) stopped at
    its transient operating point under KLU ("Timestep too small; initial timepoint", at the CTLE
    input of seed 10), after an identical deck with other error codes had solved. A deck that
-   fails is now run once more with the default sparse solver.
+   fails is now run once more with the default sparse solver. That rerun of the twelve-receiver
+   deck passed its operating point but had not ended after 44 CPU minutes, against about 12
+   minutes of wall time for the same deck under KLU, and it was stopped, so the bench has no
+   figure at any corner yet. The next step is to split a failing deck into single receivers
+   under KLU, or to start it from the operating point of the deck before it (.nodeset).
 
 7.7 CPU time
    The bench was aimed at about 12 CPU minutes a corner. One receiver from the pads to the
@@ -594,4 +598,7 @@ code 128.
    machine, before its twelfth deck stopped (note 7.6). Seeds were not cut. The remaining
    cost is in the retries: in that run nine of the twelve seeds needed a second run at code 15,
    and the slow pattern ran a second time for every seed whose error code moved after the
-   first window.
+   first window. A development run of seeds 1 and 2 at tt, on an earlier revision whose half-B
+   slice gain read up to 15 % off (note 7.5), gave a worst residual of 6.5 mV (seed 2, code 0,
+   half A), an offset before trim of up to 147 mV, a largest trim step of 6.4 mV and no error
+   decision against its data decision; it took 797 CPU s.
