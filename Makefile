@@ -5,7 +5,7 @@ PYTHON ?= python3
 CORNER ?= tt
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all setup lane channels model-params test pytest signoff plots clean budget adapt eyescan wireload2x datasheet \
+.PHONY: all setup lane offset channels model-params test pytest signoff plots clean budget adapt eyescan wireload2x datasheet \
         logic logic-standin logic-lint
 
 all: test
@@ -25,6 +25,9 @@ channels:
 
 model-params:
 	$(PYTHON) -m lifelinerx.model --write benches/model_tt.json --workdir build/model_params
+
+offset:
+	SIGNOFF_CORNER=$(CORNER) $(PYTHON) -m lifelinerx.offset --workdir build/offset_$(CORNER)
 
 plots:
 	$(PYTHON) -m lifelinerx.plots --lane build/lane_tt --target-dir doc --run "make lane CORNER=tt"

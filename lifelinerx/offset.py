@@ -968,7 +968,7 @@ def main(argv=None):
     workdir = Path(args.workdir or os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "offset")
     try:
         corner = corners.from_environment()
-        header, cells = characterise.sources_of_netlist()
+        header, cells = spice.sources_of_netlist(characterise.CELLS)
         bench = Bench(workdir, header, cells, corner.vdd, seeds=args.seeds)
         figures, rows = bench.run()
     except (OSError, ValueError, KeyError, spice.SpiceError, characterise.CharacteriseError,
