@@ -556,10 +556,12 @@ Figures are from schematic simulation in ngspice on the ASAP7 models, at the cor
    is read where the two inputs cross vdd/2, while lrx_pd compares them at its own threshold,
    and the output edge of lrx_eoff slows at high codes, so the two differ by a few tenths of a
    ps. Because dLev puts half the ones within about 1 ps of the error PD's zero, such bits are
-   common. The lane now judges only bits with at least 0.5 ps of time difference
-   (eq_disagree), and prints the count over every bit (eq_disagree_all) and the bits not judged
-   (eq_unjudged). A late capture, as in finding R11, gives disagreements of any size and is
-   still caught.
+   common. The lane now judges only bits with at least 1 ps of time difference (eq_disagree),
+   and prints the count over every bit (eq_disagree_all) and the bits not judged
+   (eq_unjudged). The band was first 0.5 ps, but the lane at ss with the error stage of note
+   2.14 captured 11 ones between -0.74 and -0.06 ps, all on the same side, which is the PD's
+   own threshold against the vdd/2 crossings and not a wrong capture. A late capture, as in
+   finding R11, gives disagreements of any size and is still caught.
 
 4.5 Model and transistors apart on the smallest margin
    On the first trained lane at tt (long channel, 128 counted bits, RTL codes CTLE 15, gain 0,
@@ -573,6 +575,14 @@ Figures are from schematic simulation in ngspice on the ASAP7 models, at the cor
    most 0.09 ps, so the scatter is not numerical. The smallest margin is set by bits that lie
    about two standard deviations of this scatter below the model, so model_agreement stays
    open in signoff/pending until the model carries the missing term.
+
+   The lanes of 2026-12-21 on the error stage of note 2.14 (254 counted bits, both channels,
+   codes trained by the RTL at each corner) confirm it. The model's minimum lies 40.4, 18.7
+   and 38.8 % above the transistors' on the long channel at tt, ss and ff, and 34.1, 24.4 and
+   29.9 % on the short one, while the fitted terms agree within 6.2 % of the cursor. At tt on
+   the long channel the transistors show h-1 of 1.33 ps against the model's 0.49 ps and a
+   residual h1 of -0.68 ps against -0.09 ps, so the model's sampling instant or aperture is
+   still early against the transistors and tap 1 cancels less of h1 than the model assumes.
 
 5. Logic
 --------

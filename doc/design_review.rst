@@ -28,8 +28,9 @@ column names the test or run that now covers the case, or the part that it waits
      - serious
      - Every stage is non-inverting (starved inverter plus plain inverter, two inverters around
        each bank) and lrx_pd decides on rising edges.
-     - lane, row prbs7_long_tt. The check that error and data decisions agree at dLev 0 waits
-       for the offset bench (pending).
+     - lane, row prbs7_long_tt, and the lane's captured error bits against their error PDs
+       (lane_eq_long, lane_eq_short). The offset bench checks that error and data decisions
+       agree at dLev 0, but has not run to its end at any corner (pending).
    * - R2
      - The TIA multiplied the CTLE's common-mode error about six times, moving the vrx common
        mode by 120 to 210 mV at ss, where the starving devices cut off or stop starving.
@@ -37,23 +38,24 @@ column names the test or run that now covers the case, or the part that it waits
      - A common-mode servo in lrx_ctle, referenced to a replica TIA inverter, holds the DC into
        each TIA input below 20 uA and vrx within 30 mV of the trip point.
      - ctle bench (vrx_cm_err_mv at every corner, 8.8 mV at ss), lane (vrx_cm_err_mv, 11.2 mV
-       at ss). The servo's sensitivity to mismatch waits for the offset bench (pending).
+       at ss), and the servo bench (servo_cm_error under +-20 mV on any servo device).
    * - R3
      - A 20 ns coupling time constant let PRBS15 wander by about 60 mV at 1e-12 after the CTLE,
        against a 30 mV inner half-eye.
      - serious
      - 2 pF with 1 Mohm bias (2 us), a bench transmitter that idles at its common mode before
        data, and baseline wander stated in the model.
-     - lane (coupling_drift_mv over the counted bits). The model's wander term waits for the
-       model (pending).
+     - lane (coupling_drift_mv over the counted bits) and the model's stated wander term
+       (model bench, wander_pad figures).
    * - R4
      - A 6-bit error offset of +-11 ps could not reach a data level of 15 to 30 ps, so dLev railed
        and sign-sign LMS random-walked the taps and the CTLE code.
      - serious
      - lrx_eoff, an 8-bit stage of at least +-20 ps at ff, above the largest data level that the
        model predicts, and a 2-bit CTLE gain step if the short channel still exceeds it.
-     - pending: the model bench (data level in ps per channel) and the logic bench's
-       short-channel case.
+     - model bench (model_dlev_long, model_dlev_short at every corner) on the error stage at
+       the complement code (design notes 2.13 and 2.14), the logic bench's short-channel case,
+       and the lane's RTL training at every corner (lane_trained_long, lane_trained_short).
    * - R5
      - Codes committed from one corner made the ss and ff lanes and the agreement use trims, taps
        and a phase found elsewhere, stale after any block edit.
@@ -69,15 +71,17 @@ column names the test or run that now covers the case, or the part that it waits
      - serious
      - The CTLE code is frozen and the data PDs are calibrated again at that code before the
        final tap adaptation.
-     - pending: the offset bench (residual at codes 0 and 15, each calibrated at its own code).
+     - the offset bench (python3 -m lifelinerx.offset, residual at codes 0 and 15, each
+       calibrated at its own code) is built, but has not run to its end at any corner and is
+       not in the sign-off (pending).
    * - R7
      - A trim fixed at four tap units with the corner spread of delay per fF gave a 0.86 ps trim
        step at ss, and banks switched as w AND x could not give a negative tap.
      - serious
      - Each tap bank switches between the weight and its complement, and the trim is its own
        8-bit stage.
-     - tap bench at every corner (tap_range, tap_codes, tap_monotonic). The offset bench and
-       pd_margin_ss are pending.
+     - tap bench at every corner (tap_range, tap_codes, tap_monotonic) and the lane
+       (pd_margin_ss). The offset bench is pending.
    * - L1
      - The deserialiser's parallel load raced the half-A shift on the same ck0 edge.
      - lesser
@@ -102,7 +106,7 @@ column names the test or run that now covers the case, or the part that it waits
      - The error PDs' zeros were searched before the data trims settled.
      - lesser
      - Training order fixed.
-     - pending: the logic bench.
+     - logic bench (calibration order checked in its training case).
    * - L6
      - A fixed 0.15 fF on every bank bit's net made the mid-code step negative unless the unit
        capacitor was above about 0.9 fF.
@@ -181,15 +185,15 @@ or the part of the design that it waits for.
        stays inside the slice's linear range at every corner.
      - slice bench (rows slice_gain and slice_linear_range at every corner), frontend bench
        (largest sample at the chosen gain code), model bench (rows model_peak_long and
-       model_peak_short). The lane's own linear-range row waits for the lane trained on the
-       model (pending).
+       model_peak_short), and the lane's linear-range rows (lane_linear_long,
+       lane_linear_short).
    * - R9
      - There was no gain control: the CTLE and TIA gave 3.57 V/V at DC at every CTLE code.
      - serious
      - A gain step ahead of the CTLE pair, chosen by the logic, with the data trims calibrated
        at every gain setting.
-     - ctle bench (DC gain at every gain code), logic bench (gain adapted on both channels;
-       its rows are pending while the error offset cannot reach the linear limit).
+     - ctle bench (DC gain at every gain code), logic bench and the lane's RTL training (gain
+       adapted on both channels at every corner).
    * - R10
      - The tap-1 loop was late at ss: a two-half slice applied 46 to 57 % of tap 1's static
        weight.
@@ -203,8 +207,9 @@ or the part of the design that it waits for.
      - serious
      - Keep the pulse width at the PD inputs over corners, bound lrx_eoff's delay at ss, and
        capture the error decisions where their timing closes.
-     - slice bench (rows slice_edge_faults and slice_hold_faults: one launch of 162 at ss,
-       pending), loop bench (capture_setup, capture_hold), and the lane's comparison of every
+     - slice bench (rows slice_edge_faults and slice_hold_faults, 0 at every corner with the
+       error stage of design notes 2.14), loop bench (capture_setup, capture_hold), and the
+       lane's comparison of every
        captured eq bit with its error PD (rows lane_eq_long and lane_eq_short).
    * - R12
      - The replica common-mode servo did not hold vrx under mismatch: 10 mV on the replica tail
@@ -296,6 +301,31 @@ The plan as revised after section 3 was read once more for faults between its pa
      - serious
      - One lane bench a corner characterises and trains once and runs both channels' decks,
        and its time-out follows the measured worst case.
-     - the README states the measured wall time of .ci/run (33 minutes on eight cores for a
-       lane a corner on the long channel). The two-core figure and the short-channel lanes are
-       pending.
+     - lane bench: one run a corner took about 3000 CPU seconds and 30 minutes of wall time
+       with both channels, beside two other lanes; its time-out is 60 minutes. The README
+       states the measured wall time of .ci/run on eight cores; the two-core figure has not
+       been measured.
+
+5. Planted faults
+-----------------
+
+The sign-off applies each patch of faults/ to a copy of the project and expects the named row
+to fail. Each slip below is one that a designer could make.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 46 32
+
+   * - Fault
+     - Slip
+     - Row that fails, with the figure under the fault
+   * - ctle_bank_one_side
+     - The n-side capacitors of every CTLE degeneration bit are tied to the p-side source.
+     - eye_long: 0.167 UI at tt and 0.151 UI at ff against 0.25 (0.706 UI clean at tt).
+   * - tap_bits_3_4_swapped
+     - The bank switches of tap bits 3 and 4 take each other's gate nets.
+     - tap_monotonic: 2 reversed steps at tt, ss and ff.
+   * - lms_tap1_sign
+     - The sign of the tap-1 vote in lrx_lms is inverted.
+     - logic_bench: 15 failures on the previous typical model, tap 1 at code 0 on the long
+       channel and 63 on the short one, and the training times out.

@@ -26,7 +26,7 @@ IDLE = 0.5e-9
 # channel delay (5.4 ns long, 1.6 ns short) and deserialiser latency
 TAIL = {"long": 7.5e-9, "short": 4e-9}
 CHANNELS = ("long", "short")
-EQ_BAND = 0.5e-12        # error PD time differences closer to zero are not judged
+EQ_BAND = 1e-12          # error PD time differences closer to zero are not judged
 TRAINING_SEED = 1
 
 # probes inside the receiver

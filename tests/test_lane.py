@@ -106,7 +106,7 @@ def synthetic(settings, sent, lag, lead=3 * PS, flip=(), drop=(), deser_slip=0, 
               error_delay=20 * PS):
     """PD inputs and deserialiser outputs of a lane that resolves sent[k] at launch k + lag.
 
-    The error PDs see the data PDs' time difference less 2 ps, and decide as they do;
+    The error PDs see the data PDs' time difference less 1 ps, and decide as they do;
     error_flip lists counted bits whose captured error bit is inverted.
     """
     phase = settings.codes["phase_ps"] * PS
@@ -135,7 +135,7 @@ def synthetic(settings, sent, lag, lead=3 * PS, flip=(), drop=(), deser_slip=0, 
         error_a, error_b = lane.PD_ERROR[half]
         steps = int(round(error_delay / (0.5 * PS)))
         waves[f"v({error_a})"] = np.roll(input_a, steps)
-        waves[f"v({error_b})"] = np.roll(input_b, steps - 4)
+        waves[f"v({error_b})"] = np.roll(input_b, steps - 2)
     word_period = 4 * lane.PERIOD
     clock = ((time % word_period) < word_period / 2).astype(float) * VDD
     clock = np.clip(clock, 0, VDD)
@@ -220,24 +220,24 @@ def test_error_edges_after_the_next_launch(settings):
     sent, _ = lane.stream(settings)
     result = lane.evaluate(synthetic(settings, sent, lag=9, error_delay=150 * PS), settings, sent, VDD, 50 * PS)
     assert result.figures["eq_disagree"] == 0
-    assert np.allclose(result.error_differences, result.differences - 2 * PS, atol=0.05 * PS)
+    assert np.allclose(result.error_differences, result.differences - 1 * PS, atol=0.05 * PS)
 
 
 def test_error_bits_near_zero_are_not_judged(settings):
     sent, _ = lane.stream(settings)
     waves = synthetic(settings, sent, lag=9)
-    # error PD time differences of 1 ps for ones and -5 ps for zeros; moving error_b's edges
-    # 0.75 ps earlier puts the ones at 0.25 ps, inside the band
+    # error PD time differences of 2 ps for ones and -4 ps for zeros; moving error_b's edges
+    # 1.75 ps earlier puts the ones at 0.25 ps, inside the band
     for half in ("a", "b"):
         node = lane.PD_ERROR[half][1]
-        waves[f"v({node})"] = np.interp(waves["time"] + 0.75 * PS, waves["time"], waves[f"v({node})"])
+        waves[f"v({node})"] = np.interp(waves["time"] + 1.75 * PS, waves["time"], waves[f"v({node})"])
     figures = lane.evaluate(waves, settings, sent, VDD, 50 * PS).figures
     ones = int(np.count_nonzero(sent[settings.settle:settings.bits]))
     assert figures["eq_unjudged"] == ones
     flipped = synthetic(settings, sent, lag=9, error_flip=(10, 100))
     for half in ("a", "b"):
         node = lane.PD_ERROR[half][1]
-        flipped[f"v({node})"] = np.interp(flipped["time"] + 0.75 * PS, flipped["time"], flipped[f"v({node})"])
+        flipped[f"v({node})"] = np.interp(flipped["time"] + 1.75 * PS, flipped["time"], flipped[f"v({node})"])
     figures = lane.evaluate(flipped, settings, sent, VDD, 50 * PS).figures
     wrong_zeros = sum(1 for bit in (10, 100) if sent[settings.settle + bit] == 0)
     assert figures["eq_disagree"] == wrong_zeros
