@@ -5,7 +5,6 @@ import argparse
 import os
 import re
 import sys
-from pathlib import Path
 
 from lifelinerx import corner as corners
 from lifelinerx import measure, spice
@@ -164,17 +163,6 @@ def worst_case(found, labels):
 # ------------------------------------------------------------------------------------------
 # command
 # ------------------------------------------------------------------------------------------
-def sources():
-    header_path = os.environ.get("SIGNOFF_HEADER")
-    netlist_path = os.environ.get("SIGNOFF_NETLIST")
-    if header_path or netlist_path:
-        for label, path in (("header", header_path), ("netlist", netlist_path)):
-            if not path or not Path(path).is_file():
-                raise FileNotFoundError(f"signoff {label} {path!r} is missing")
-        return Path(header_path).read_text(), Path(netlist_path).read_text()
-    return corners.from_environment().header(), spice.cells_text(CELLS)
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(description="CM servo with one offset device at a time")
     parser.add_argument("--workdir", default=None)
@@ -182,7 +170,7 @@ def main(argv=None):
     workdir = args.workdir or os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "servo"
     table = cases()
     try:
-        header, netlist = sources()
+        header, netlist = spice.sources_of_netlist(CELLS)
         log = spice.run(deck(header, netlist, table), workdir, "servo")
         worst = worst_case(spice.figures(log), [row[0] for row in table])
     except (OSError, ServoError, spice.SpiceError, measure.MeasureError) as error:
