@@ -157,13 +157,15 @@ The failures are listed below with their likely cause.
   and 10.57 mA with return loss 13.64 dB and a pad load of 211.7 fF, and the locked corners
   give 14.74, 13.65 and 15.32 dB of return loss and 198.4, 211.7 and 185.2 fF (tt, ss, ff).
   The table above holds the figures before the change.
-- slice at ss-cold: slice_edge_faults and slice_hold_faults are 2 launches of 162, both at
-  vrx = -700 mV with error code 255, where ss loses one of them. The starved stages work nearer
-  their threshold at 0 C (147.8 against 128.5 ps/V at ss), so the slowest error edge arrives
-  later still (crossed-ss-cold-slice_edge_faults, crossed-ss-cold-slice_hold_faults).
-- slice at ss-rc-low: 1 launch, the one that ss loses. This is the listed failure of the slow
-  corner, which lower passives do not mend (crossed-ss-rc-low-slice_edge_faults,
-  crossed-ss-rc-low-slice_hold_faults).
+- slice at ss-cold: slice_edge_faults and slice_hold_faults were 2 launches of 162, both at
+  vrx = -700 mV with error code 255, where ss lost one of them. The starved stages work nearer
+  their threshold at 0 C (147.8 against 128.5 ps/V at ss), so the slowest error edge arrived
+  later still. With the error stage of LifelineRx design notes, note 2.14, `signoff sim
+  signoff/lifelinerx.toml slice --corner ss --at temp=0` loses no edge in 222 launches
+  (146.7 ps/V, 220 mV of linear range).
+- slice at ss-rc-low: 1 launch, the one that ss lost. With the same error stage, `signoff sim
+  signoff/lifelinerx.toml slice --corner ss --at res_scale=0.9 --at cap_scale=0.9` loses no
+  edge in 222 launches (108.5 ps/V, 300 mV).
 - loop at ss-rc-low: loop_weight is 90.7 % for a current bit of 1, against 89.3 % at ss. This
   is the listed late tap-1 loop of the slow corner, and lower passives gain 1.4 points of it
   (crossed-ss-rc-low-loop_weight).

@@ -821,10 +821,12 @@ code 128.
    error code 255, where ss at 105 C loses it in one of them (note 2.9). The starved stages
    work nearer their threshold at 0 C (small-signal gain 147.8 ps/V against 128.5 ps/V at ss),
    so the slowest error edge, at the rail of vrx and the top of lrx_eoff's range, arrives later
-   still. No fix has been made, and the rows are listed as open items.
+   still. The error stage of note 2.14 loses no edge there (222 launches, slice bench at ss
+   and 0 C).
 
 8.3 Slow transistors with low passives
    At ss with passives at 0.9 the slice bench loses the same launch as ss (one of 162), and the
    tap-1 loop applies 90.7 % of its static weight for a current bit of 1, against 89.3 % at ss.
    Both are the failures of the slow corner that notes 2.9 and 2.10 describe, and lower
-   passives move neither to its limit. Both are listed as open items.
+   passives move neither to its limit. With the error stage of note 2.14 the slice bench loses
+   no edge there; the loop weight is listed as an open item.
