@@ -302,9 +302,9 @@ The plan as revised after section 3 was read once more for faults between its pa
      - One lane bench a corner characterises and trains once and runs both channels' decks,
        and its time-out follows the measured worst case.
      - lane bench: one run a corner took about 3000 CPU seconds and 30 minutes of wall time
-       with both channels, beside two other lanes; its time-out is 60 minutes. The README
-       states the measured wall time of .ci/run on eight cores; the two-core figure has not
-       been measured.
+       with both channels, beside two other lanes; its time-out is 60 minutes. A clean-clone
+       .ci/run took 55 minutes on eight cores and 279 CPU minutes, more than two hours on two
+       cores (not measured, pending as ci-two-cores).
 
 5. Planted faults
 -----------------

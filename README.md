@@ -97,7 +97,11 @@ its end at any corner, and too slow for the sign-off) and the OpenROAD flow, whi
 built. Tap 1 trains to its rail at ss on the long channel.
 
 Each lane bench took about 3000 CPU seconds (both channels' decks, the block runs and two RTL
-trainings) and about 30 minutes of wall time. The PD time difference of every counted bit is
+trainings) and about 30 minutes of wall time. A clean-clone run of `bash .ci/run` on commit
+2e65662 passed (SIGNOFF OPEN, every failure listed in signoff/pending, the three planted
+faults caught) in 55 minutes of wall time on an eight-core machine: pytest 9 minutes, the
+benches 33 and the faults 14. It used 279 CPU minutes, so a two-core machine would need well
+over two hours; that figure was not measured, and the item stays open in signoff/pending. The PD time difference of every counted bit is
 plotted in doc/lane_pd_dt.png and doc/lane_pd_dt_short.png, the codes over the training in
 doc/lane_training.png, and the loss and crosstalk of both channels in doc/channel_loss.png.
 
