@@ -277,8 +277,8 @@ def evaluate(waves, settings, sent, vdd, deser_delay):
         data = measure.pd_time_differences(time, data_a, data_b, edges, PERIOD, level)
         # Each error edge is taken from its own data edge, because at ss the error edges of
         # the high codes arrive after the next launch.
-        delay_a = characterise.stage_delays(time, data_a, error_a, edges, PERIOD, level)
-        delay_b = characterise.stage_delays(time, data_b, error_b, edges, PERIOD, level)
+        delay_a = measure.stage_delays(time, data_a, error_a, edges, PERIOD, level)
+        delay_b = measure.stage_delays(time, data_b, error_b, edges, PERIOD, level)
         per_half.append(data)
         error_halves.append(data + delay_b - delay_a)
     differences = measure.interleave(*per_half)

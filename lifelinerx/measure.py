@@ -70,6 +70,38 @@ def pd_time_differences(time, input_a, input_b, launches, window, level):
     return result
 
 
+def stage_delays(time, source, target, launches, period, level):
+    """Delay from each launch's rising edge at a stage's input to the edge it causes at its output.
+
+    The input edge of a launch is its first rising edge within one period of the launch. The
+    output edge is searched from there up to the input edge of the next launch (or the end of
+    that launch's period when its input edge is missing), so the stage may take any part of the
+    period. A launch with no output edge there, or with more than one, gives nan, because an
+    output edge that arrives after the next input edge cannot be told from the next launch's.
+    """
+    launches = np.asarray(launches, dtype=float)
+    if launches.ndim != 1 or launches.size == 0 or not period > 0:
+        raise MeasureError("no launch edges or no period")
+    if np.any(np.diff(launches) <= 0):
+        raise MeasureError("the launch edges must rise")
+    inputs = crossings(time, source, level, rising=True)
+    outputs = crossings(time, target, level, rising=True)
+    following = np.append(launches, launches[-1] + period)
+    starts = np.array([first_in_window(inputs, moment, moment + period) for moment in following])
+    delays = np.full(launches.size, np.nan)
+    for index in range(launches.size):
+        start = starts[index]
+        if not np.isfinite(start):
+            continue
+        bound = starts[index + 1]
+        if not np.isfinite(bound):
+            bound = following[index + 1] + period
+        caused = outputs[(outputs > start) & (outputs < bound)]
+        if caused.size == 1:
+            delays[index] = caused[0] - start
+    return delays
+
+
 def interleave(first, second):
     """Merge two halves' per-launch values into time order, first half leading."""
     first, second = np.asarray(first, dtype=float), np.asarray(second, dtype=float)

@@ -49,26 +49,10 @@ class OffsetError(RuntimeError):
 # ------------------------------------------------------------------------------------------
 # subcircuit library and mismatch copies
 # ------------------------------------------------------------------------------------------
-def folded_lines(text):
-    """Netlist lines with '+' continuations joined, comments and blank lines dropped."""
-    lines = []
-    for raw in text.splitlines():
-        line = raw.split("$")[0].rstrip()
-        if not line.strip() or line.lstrip().startswith("*"):
-            continue
-        if line.lstrip().startswith("+"):
-            if not lines:
-                raise OffsetError("a continuation line opens the netlist")
-            lines[-1] += " " + line.lstrip()[1:].strip()
-        else:
-            lines.append(line.strip())
-    return lines
-
-
 def library(text):
     """Every .subckt of the text: name -> (header tokens, body lines)."""
     found, current = {}, None
-    for line in folded_lines(text):
+    for line in characterise.joined_lines(text):
         words = line.split()
         key = words[0].lower()
         if key == ".subckt":

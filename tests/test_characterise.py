@@ -308,9 +308,9 @@ def test_stage_delays_reject_bad_launches():
     time = np.arange(0, 1e-9, 1e-12)
     flat = np.zeros_like(time)
     with pytest.raises(measure.MeasureError):
-        ch.stage_delays(time, flat, flat, [], ch.PERIOD, VDD / 2)
+        measure.stage_delays(time, flat, flat, [], ch.PERIOD, VDD / 2)
     with pytest.raises(measure.MeasureError):
-        ch.stage_delays(time, flat, flat, [2e-10, 1e-10], ch.PERIOD, VDD / 2)
+        measure.stage_delays(time, flat, flat, [2e-10, 1e-10], ch.PERIOD, VDD / 2)
 
 
 def test_static_deck_runs_one_launch_past_the_last():
