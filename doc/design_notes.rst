@@ -584,6 +584,15 @@ Figures are from schematic simulation in ngspice on the ASAP7 models, at the cor
    residual h1 of -0.68 ps against -0.09 ps, so the model's sampling instant or aperture is
    still early against the transistors and tap 1 cancels less of h1 than the model assumes.
 
+4.6 Fewer counted bits for the CI time
+   A lane of 128 counted bits, one PRBS7 period and one bit, ran at tt, ss and ff on
+   2026-12-21 (``python3 -m lifelinerx.lane --count`` at its default changed to 128, three
+   lanes beside the offset bench at each corner). Each took 2177 to 2319 CPU s against 2900 to
+   3100 s for 254 bits, with 0 errors on both channels and the same minimum PD time difference
+   at tt and ff (8.80 and 7.23 ps long, 6.25 and 4.80 ps short). It is not kept: review finding
+   L2 asks that every PRBS7 pattern reach both halves, and with an odd period that takes two
+   periods, so the lane keeps 254 counted bits and the CPU time stays open (ci-two-cores).
+
 5. Logic
 --------
 
@@ -729,11 +738,15 @@ The codes are not searched by feedback in the deck. Each run steps the codes thr
 one code a launch, and the search of the logic is replayed offline on the decisions read. A
 code that the search asks for and that was not read decides by its time difference,
 interpolated between the codes read, when that lies more than 0.05 ps outside the bracket of
-the PD's own threshold; otherwise the next run reads it. A run at CTLE code 0 reads the reset
-code and the codes 32 above and below it, the following runs spread ten reads over the open
-codes, and five codes or fewer are read twice each. Code 15 starts from the trims of code 0.
-The error offsets are searched at code 0 with the data trims settled, and the slow pattern
-follows in the same run. The offset of a PD at a code is the largest distance from its mean
+the PD's own threshold; otherwise the next run reads it. Each run holds one receiver (note
+7.8), and the runs go in rounds, two at a time. The first round reads the reset code and the
+codes 32 above and below it at CTLE code 0. In each later round a seed runs a data deck at
+code 0 while that search is open: ten reads spread over the open codes, or a window of five
+codes read twice each (note 7.10). Once its code-0 trims have ended, the seed reads the reset
+code and a window of five codes about those trims at code 15, twice each, and searches code 15
+on from its own reads (note 7.11); in the same rounds it runs its error window under the
+calibration short with the code-0 trims, and then the slow pattern at the found trims and
+error codes in a run of its own. The offset of a PD at a code is the largest distance from its mean
 time difference to the bracket of its threshold, divided by the slice gain and the front-end
 gain. The residual is that offset at the searched code, and the offset before trim is that at
 code 128.
@@ -802,6 +815,81 @@ code 128.
    slice gain read up to 15 % off (note 7.5), gave a worst residual of 6.5 mV (seed 2, code 0,
    half A), an offset before trim of up to 147 mV, a largest trim step of 6.4 mV and no error
    decision against its data decision; it took 797 CPU s.
+
+7.8 One receiver a deck
+   A deck of one receiver at tt, reading eight launches, took 36 CPU s, and a deck of three
+   receivers with the same codes 142 CPU s, 1.3 times the cost a receiver, because every
+   receiver's edges set the time steps of all of them (decks of lifelinerx.offset.netlist run
+   by hand on 2026-12-21, seed 1 and seeds 1 to 3, reset code and seven more). 90 % of the time is the loading of the BSIM-CMG devices (ngspice
+   rusage: 28.9 of 31.7 s), with 1079 time points for 1.62 ns under the 2 ps step of the lane;
+   a 5 ps step stopped on a time step too small at 180 ps. Each deck now holds one receiver,
+   and a deck that fails its operating point under KLU (note 7.6) is run again alone without
+   it, which for one receiver costs seconds rather than the 44 minutes of the twelve-receiver
+   deck.
+
+7.9 Error edges after the next launch at ss
+   The first run at ss stopped in its first deck: at ss the error PD inputs of half A rose
+   about 180 ps after their launch, after the next launch of the half, and the window of one
+   period from each launch took the previous launch's edge and left the last one without any.
+   Each error edge is now found after the data edge that caused it (measure.stage_delays, as
+   the lane does), and each decision is read at the first rising PD input of its half from
+   half a period after its own edge, since the last error edge of half B comes after the error
+   edges of the tail launch leave the run. A test puts the error edges 180 ps after their
+   launch.
+
+7.10 Searches that moved one code a round
+   In the second run at tt, seed 5 needed six data decks at code 0, each reading one new code
+   ten times. Both halves alternated over several codes near the threshold (half B of seed 5
+   from trim 187 to beyond 193, 0.5 to 0.9 ps, note 7.4), every such code decided 0 on a tie,
+   and the search asked for the next code up, alone. The bench stopped after eight rounds with
+   the search still open. A search that asks for five codes or fewer now reads a window of five
+   codes from one below the lowest, twice each, and the error windows likewise.
+
+7.11 Code 15 from the code-0 trims
+   The reset decks of seed 6 at ss gave the same data time differences at CTLE codes 0 and 15
+   within 0.01 ps (-2.13 ps at trim 128, -0.72 ps at 160 for half B): the CTLE code switches
+   only the degeneration capacitors, so it moves the offset at DC by almost nothing. Code 15
+   is still searched on its own decisions, but it starts from the reset code and a window of
+   five codes about the code-0 trims instead of from reset decks of its own.
+
+7.12 Error edges lost at the top of the trim at ss
+   In the same ss run, half B of seed 6 needed more trim than lrx_trim gives at ss: its time
+   difference was -2.13 ps at trim 128 and -0.72 ps at 160, and fell back to -5.45 ps at 255
+   (trim-range-ss). At trim 255, with error codes near 64, the error PD input b of that half
+   stopped rising after the second launch, so the deck had no error edges and the bench
+   stopped. In a data deck the error reads only aim the error search, so a launch whose error
+   edge is lost now leaves its data reads standing and aims nothing, and the bench prints the
+   count (search_error_edges_lost); in the error and pattern decks a lost edge still fails.
+
+7.13 Runs of the bench at three corners
+   The bench ran at tt, ss and ff side by side on eight cores on 2026-12-21
+   (``python3 -m lifelinerx.offset`` with SIGNOFF_CORNER set, two processes each, on the code of
+   notes 7.8 to 7.12).
+
+   ======  ==============  ==============  =========================  ===================
+   Corner  Residual, worst Offset before   Searches over 12 mV        CPU time, wall time
+           of 48 (mV)      trim (mV)       (median of 48)
+   ======  ==============  ==============  =========================  ===================
+   tt      30.9            up to 245       3 (4.1 mV)                 4051 s, 37 min
+   ss      no figure       no figure       the bench stopped          4087 s, 35 min
+   ff      11.7            up to 246       0 (4.8 mV)                 3744 s, 32 min
+   ======  ==============  ==============  =========================  ===================
+
+   No error decision disagreed with its data decision on the slow pattern, every data decision
+   followed the pattern's sign, no search ended at a code limit, and the pattern's gain from
+   the pad agreed with the slice gain times the AC front-end gain within 0.06 %.
+
+   The misses at tt sit where a half needs more than about 60 codes of trim: seed 11, half B
+   at code 0 ends at trim 223 and seed 5, half B at code 15 at trim 193, where one code of the
+   trim moves the time difference by up to 2.6 ps under mismatch (30.9 and 25.7 mV at the
+   input), against about 0.07 ps a code near 128. The trim is far from monotonic in its upper
+   codes once its devices carry their own offsets, and the offsets before trim reach 245 mV at
+   the input at gain code 0, where the pad-to-vrx gain is 0.32 V/V. At ss, half B of seed 6
+   needs trim above 249 (note 7.12), where its error PD input b stops rising, so its error
+   window cannot be read and the bench stops. Both point at lrx_trim: a segmented upper half,
+   or a smaller offset to trim (more front-end gain at the lowest gain code), is the next
+   step. The bench is not in the sign-off configuration yet, because its three corners cost
+   about 200 CPU minutes (offset-cpu) and it stops at ss; offset_residual stays open.
 
 8. Crossed corners
 ------------------

@@ -30,7 +30,8 @@ column names the test or run that now covers the case, or the part that it waits
        each bank) and lrx_pd decides on rising edges.
      - lane, row prbs7_long_tt, and the lane's captured error bits against their error PDs
        (lane_eq_long, lane_eq_short). The offset bench checks that error and data decisions
-       agree at dLev 0, but has not run to its end at any corner (pending).
+       agree at dLev 0: none disagreed on 12 fixed seeds at tt and ff (design notes 7.13); it
+       runs outside the sign-off and stops at ss (pending).
    * - R2
      - The TIA multiplied the CTLE's common-mode error about six times, moving the vrx common
        mode by 120 to 210 mV at ss, where the starving devices cut off or stop starving.
@@ -72,8 +73,8 @@ column names the test or run that now covers the case, or the part that it waits
      - The CTLE code is frozen and the data PDs are calibrated again at that code before the
        final tap adaptation.
      - the offset bench (python3 -m lifelinerx.offset, residual at codes 0 and 15, each
-       calibrated at its own code) is built, but has not run to its end at any corner and is
-       not in the sign-off (pending).
+       calibrated at its own code), run outside the sign-off: 30.9 mV at tt and 11.7 mV at ff,
+       and it stops at ss (design notes 7.13; offset_residual pending).
    * - R7
      - A trim fixed at four tap units with the corner spread of delay per fF gave a 0.86 ps trim
        step at ss, and banks switched as w AND x could not give a negative tap.
@@ -81,7 +82,8 @@ column names the test or run that now covers the case, or the part that it waits
      - Each tap bank switches between the weight and its complement, and the trim is its own
        8-bit stage.
      - tap bench at every corner (tap_range, tap_codes, tap_monotonic) and the lane
-       (pd_margin_ss). The offset bench is pending.
+       (pd_margin_ss). Under mismatch the offset bench finds the trim's upper codes far from
+       monotonic, up to 2.6 ps a code at tt (trim-dnl, pending).
    * - L1
      - The deserialiser's parallel load raced the half-A shift on the same ck0 edge.
      - lesser

@@ -5,6 +5,7 @@ import argparse
 import os
 import re
 import sys
+import threading
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -339,43 +340,88 @@ def read_waves(path, vectors, stop):
     return waves
 
 
+def checked_differences(result, tail=0):
+    """Time differences, each launch with both of its edges but the last tail ones."""
+    result = np.asarray(result, dtype=float)
+    read = result[:result.size - tail]
+    if not np.all(np.isfinite(read)):
+        raise OffsetError(f"{int(np.count_nonzero(~np.isfinite(read)))} launches lack a PD input edge")
+    return result
+
+
 def pd_differences(time, input_a, input_b, launches, vdd):
     """t_b - t_a of each launch's first rising edges, in s; a missing edge fails."""
     try:
         result = measure.pd_time_differences(time, input_a, input_b, launches, PERIOD, vdd / 2)
     except measure.MeasureError as error:
         raise OffsetError(str(error)) from None
-    if not np.all(np.isfinite(result)):
-        missing = int(np.count_nonzero(~np.isfinite(result)))
-        raise OffsetError(f"{missing} launches lack a PD input edge")
-    return result
+    return checked_differences(result)
 
 
-def decisions(time, decision, input_a, input_b, launches, vdd):
-    """The held decision of each launch, read when an input of the next launch rises.
+def edge_times(time, signal, launches, vdd):
+    """First rising edge of a PD input within one period of each launch, in s (nan if none)."""
+    try:
+        rises = measure.crossings(time, signal, vdd / 2)
+    except measure.MeasureError as error:
+        raise OffsetError(str(error)) from None
+    return np.array([measure.first_in_window(rises, start, start + PERIOD) for start in launches])
 
-    The hold latch keeps a decision until its half decides again, and a decision lands
-    before the next launch's edges reach the PD, so each read sees its own launch. The
-    launches must be followed by one more launch of the same half.
+
+def error_edges(time, data, error, launches, vdd):
+    """Error PD input edge of each launch, taken from its own data PD input edge.
+
+    At ss an error edge at the top of lrx_eoff's range arrives up to 190 ps after its launch,
+    after the next launch of the half, so it is found after the data edge that caused it, as
+    in the lane.
+    """
+    try:
+        delays = measure.stage_delays(time, data, error, launches, PERIOD, vdd / 2)
+    except measure.MeasureError as error_text:
+        raise OffsetError(str(error_text)) from None
+    return edge_times(time, data, launches, vdd) + delays
+
+
+def decisions(time, decision, inputs, own, vdd):
+    """The held decision of each launch, read at the next rising PD input of its half.
+
+    own holds each launch's PD input edges (the later of the two), and inputs the half's four
+    PD inputs. The hold latch keeps a decision until its half decides again, which happens only
+    after the next launch's edges reach that PD, so the first input edge of the half from half
+    a period after the own edge reads the launch's own decision. At ss an error edge comes
+    after the next launch's data edge, and the last error edge of half B after the tail
+    launch's error edges leave the run, so every input of the half counts. The launches must
+    be followed by one more launch of the half.
     """
     level = vdd / 2
+    own = np.asarray(own, dtype=float)
+    if not np.all(np.isfinite(own)):
+        raise OffsetError(f"{int(np.count_nonzero(~np.isfinite(own)))} launches lack a PD input edge")
     try:
-        rises = np.sort(np.concatenate([measure.crossings(time, input_a, level),
-                                        measure.crossings(time, input_b, level)]))
+        rises = np.sort(np.concatenate([measure.crossings(time, wave, level) for wave in inputs]))
         values = np.asarray(decision, dtype=float)
         if values.shape != np.asarray(time).shape:
             raise measure.MeasureError("a decision does not match its time axis")
     except measure.MeasureError as error:
         raise OffsetError(str(error)) from None
-    result = np.zeros(len(launches), dtype=int)
-    for index, start in enumerate(launches):
-        later = rises[rises >= start + PERIOD]
-        if later.size == 0 or later[0] >= start + 2 * PERIOD:
-            raise OffsetError(f"no launch after {start:.4g} s to read the decision at")
+    result = np.zeros(own.size, dtype=int)
+    for index, edge in enumerate(own):
+        later = rises[rises >= edge + PERIOD / 2]
+        if later.size == 0 or later[0] >= edge + 1.5 * PERIOD:
+            raise OffsetError(f"no launch after the edge at {edge:.4g} s to read the decision at")
         held = float(np.interp(later[0], time, values))
         if abs(held - level) < 0.25 * vdd:
             raise OffsetError(f"decision at {later[0]:.4g} s sits at {held:.3g} V, between the levels")
         result[index] = int(held > level)
+    return result
+
+
+def error_decisions(time, decision, inputs, own, vdd):
+    """Error decisions of the launches whose error edges arrived, -1 for the others."""
+    own = np.asarray(own, dtype=float)
+    result = np.full(own.size, -1, dtype=int)
+    arrived = np.isfinite(own)
+    if np.any(arrived):
+        result[arrived] = decisions(time, decision, inputs, own[arrived], vdd)
     return result
 
 
@@ -392,8 +438,13 @@ def aperture(time, input_a, input_b, launches, vdd):
     return result
 
 
-def evaluate(waves, schedule, vdd):
-    """Per seed and half: PD time differences (s), decisions, vrx and pad over each aperture (V)."""
+def evaluate(waves, schedule, vdd, errors_required=True):
+    """Per seed and half: PD time differences (s), decisions, vrx and pad over each aperture (V).
+
+    In a data deck the error reads only aim the error search, so with errors_required False a
+    launch whose error edge is lost gives a nan error time difference and an error decision of
+    -1, and the data reads stand; in an error or pattern deck a lost edge fails.
+    """
     time = waves["time"]
     found = {}
     for seed in schedule.seeds:
@@ -408,11 +459,19 @@ def evaluate(waves, schedule, vdd):
             try:
                 # the starved stages integrate vrx from the launch to the PD input edge
                 edges = launches + aperture(time, data_a, data_b, launches, vdd)
+                inputs = (data_a, data_b, error_a, error_b)
+                data_edges = [edge_times(time, wave, following, vdd) for wave in (data_a, data_b)]
+                error_edges_ab = [error_edges(time, data, error, following, vdd)
+                                  for data, error in ((data_a, error_a), (data_b, error_b))]
                 found[(seed, half)] = {
                     "dt": pd_differences(time, data_a, data_b, following, vdd)[:-1],
-                    "d": decisions(time, waves[f"v({k}_d_{half})"], data_a, data_b, launches, vdd),
-                    "dt_err": pd_differences(time, error_a, error_b, following, vdd)[:-1],
-                    "e": decisions(time, waves[f"v({k}_e_{half})"], error_a, error_b, launches, vdd),
+                    "d": decisions(time, waves[f"v({k}_d_{half})"], inputs,
+                                   np.maximum(*data_edges)[:-1], vdd),
+                    # the tail launch's error edges of half B may lie past the end of the run
+                    "dt_err": (checked_differences(error_edges_ab[1] - error_edges_ab[0], tail=1)[:-1]
+                               if errors_required else (error_edges_ab[1] - error_edges_ab[0])[:-1]),
+                    "e": error_decisions(time, waves[f"v({k}_e_{half})"], inputs,
+                                         np.maximum(*error_edges_ab)[:-1], vdd),
                     "vrx": np.array([measure.window_mean(time, vrx, start, stop)
                                      for start, stop in zip(launches, edges)]),
                     "pad": np.array([measure.window_mean(time, pad, start, stop)
@@ -557,7 +616,19 @@ def to_read(search):
             search.step(code)
         return []
     except Unmeasured as missing:
-        return search.uncertain() or [missing.code]
+        return sorted(set(search.uncertain()) | {missing.code})
+
+
+def asked(search):
+    """The code whose decision the search needs next, or None when it has ended."""
+    try:
+        code, railed = search.search()
+        search.difference(code)
+        if not railed:
+            search.step(code)
+        return None
+    except Unmeasured as missing:
+        return missing.code
 
 
 def probes(codes, count, fine):
@@ -578,10 +649,38 @@ def probes(codes, count, fine):
     return [codes[int(round(index))] for index in np.linspace(0, len(codes) - 1, count)]
 
 
+def including(plan, code):
+    """The plan with the code in it: where the spread left it out, it takes the nearest read.
+
+    On a trim whose time difference is not monotonic (trim-range-ss) the open codes can move
+    from round to round, and a spread that missed the code the search needs next would leave
+    the search where it was.
+    """
+    plan = list(plan)
+    if code is None or code in plan:
+        return plan
+    plan[int(np.argmin([abs(value - code) for value in plan]))] = code
+    return plan
+
+
 def window(centre, width):
     """width codes from one below the centre, kept inside the 8-bit range."""
     first = int(np.clip(centre - 1, 0, 256 - width))
     return list(range(first, first + width))
+
+
+def widened(codes, width):
+    """A few codes to read, filled up to a window of width codes from one below the lowest.
+
+    Where a half's decisions alternate near its threshold (note 7.4 of the design notes), each
+    read of a code can leave the search one code further on, so a run that read only the codes
+    asked for would move one code a round; the window reads the codes the search can ask next.
+    """
+    codes = sorted(set(int(code) for code in codes))
+    if not codes or len(codes) > width:
+        return codes
+    filled = sorted(set(codes) | set(window(codes[0], width)))
+    return filled if len(filled) <= width else codes
 
 
 def value_at(known, code):
@@ -639,7 +738,7 @@ def next_aim(search, aim):
     codes = to_read(search)
     if not codes:
         return aim[0], search.search()[0]
-    codes = probes(codes, ERROR_WIDTH * 2, ERROR_WIDTH)
+    codes = including(probes(widened(codes, ERROR_WIDTH), ERROR_WIDTH * 2, ERROR_WIDTH), asked(search))
     return codes, codes[len(codes) // 2]
 
 
@@ -701,7 +800,8 @@ MARGIN = 0.05e-12        # an unread code decides by its time difference this fa
 ERROR_WIDTH = 4          # error codes of the final window, each read twice
 PATTERN_MV = 100         # open-circuit differential of the slow pattern, about 50 mV at the pad
 PATTERN = (1, 1, -1, -1)  # each level held two launches, one of them read in each half
-PASSES = 6
+ROUNDS = 16            # rounds of decks after the reset decks; a straggler runs alone
+LEAD = (RESET_CODE, RESET_CODE)  # opening launches of the first deck at code 15
 
 
 class Bench:
@@ -713,6 +813,8 @@ class Bench:
         self.seeds = tuple(seeds)
         self.processes = processes
         self.runs = 0
+        self.lost_error_edges = 0
+        self.lock = threading.Lock()
 
     # ---- decks ----
     def deck(self, job):
@@ -736,16 +838,15 @@ class Bench:
                 if key not in found or not found[key] > 0:
                     raise OffsetError(f"run {name} printed no front-end gain for seed {seed}")
                 gains[seed] = found[key]
-        return evaluate(waves, schedule, self.vdd), gains
+        found = evaluate(waves, schedule, self.vdd, errors_required=not name.startswith(("reset", "trim")))
+        with self.lock:
+            for entry in found.values():
+                self.lost_error_edges += int(np.count_nonzero(~np.isfinite(entry["dt_err"][1:])))
+        return found, gains
 
     def decks(self, jobs):
         with ThreadPoolExecutor(max_workers=self.processes) as pool:
             return list(pool.map(self.deck, jobs))
-
-    def split(self, seeds):
-        seeds = list(seeds)
-        middle = (len(seeds) + 1) // 2
-        return [part for part in (seeds[:middle], seeds[middle:]) if part]
 
     def name(self, label):
         self.runs += 1
@@ -776,8 +877,10 @@ class Bench:
             read = [index for index in range(schedule.count) if index not in (0, lead)]
             searches[(code, seed, half)].add(trims[read], entry["dt"][read], entry["d"][read])
             if error_reads is not None:
-                error_reads[(seed, half)] += list(zip(entry["dt_err"][read], entry["e"][read]))
-                for index in read:
+                # launches whose error edge was lost aim nothing
+                arrived = [index for index in read if np.isfinite(entry["dt_err"][index])]
+                error_reads[(seed, half)] += list(zip(entry["dt_err"][arrived], entry["e"][arrived]))
+                for index in arrived:
                     error_map[(seed, half)].setdefault(int(errs[index]), []).append(
                         entry["dt_err"][index] - entry["dt"][index])
 
@@ -792,103 +895,122 @@ class Bench:
         return codes
 
     def run(self):
+        """Every seed's searches, one receiver a deck, in rounds of decks run side by side.
+
+        The first round reads the reset code and one code on each side at CTLE code 0. In each
+        later round a seed runs a data deck at code 0 while that search is open. Once it has
+        ended, the seed searches code 15 from a window about the code-0 trims (the CTLE code
+        moves only capacitors, so the offset at DC barely moves), and runs its error window
+        and then its slow pattern.
+        """
         searches = {(code, seed, half): Search() for code in CTLE_CODES for seed in self.seeds for half in HALVES}
         error_reads = {(seed, half): [] for seed in self.seeds for half in HALVES}
         error_map = {(seed, half): {} for seed in self.seeds for half in HALVES}
-        gains = {}
+        errors = {(seed, half): Search(descending=True) for seed in self.seeds for half in HALVES}
+        gains, aims, reads = {}, {}, {}
 
-        # reset trim at CTLE code 0, then one code on each side for the slopes
         first = [RESET_CODE, RESET_CODE, RESET_CODE + 32, RESET_CODE - 32]
         jobs = []
-        for part in self.split(self.seeds):
-            schedule = Schedule(part, len(first))
-            for seed in part:
-                for field in Schedule.FIELDS:
-                    schedule.codes[seed][field][:] = first
-            jobs.append((self.name("reset"), 0, schedule, True))
+        for seed in self.seeds:
+            schedule = Schedule([seed], len(first))
+            for field in Schedule.FIELDS:
+                schedule.codes[seed][field][:] = first
+            jobs.append((self.name("reset0_"), 0, schedule, True))
         for (results, part_gains), job in zip(self.decks(jobs), jobs):
             gains.update({(0, seed): value for seed, value in part_gains.items()})
             self.absorb_data(results, job, searches, error_reads, error_map)
 
-        # data trims at CTLE code 0
-        self.search_trims(0, searches, error_reads, error_map)
-        found = {key: searches[key].search()[0] for key in searches if key[0] == 0}
-
-        # CTLE code 15 from code 0's trims, and the error offsets, side by side
-        plans15 = {(15, seed, half): [code for code in window(found[(0, seed, half)], FINE) for _ in range(2)]
-                   for seed in self.seeds for half in HALVES}
-        errors = {(seed, half): Search(descending=True) for seed in self.seeds for half in HALVES}
-        aims = {key: aim_error(searches[(0,) + key], found[(0,) + key], error_reads[key], error_map[key])
-                for key in errors}
-        reads, lead15 = {}, [RESET_CODE, RESET_CODE]
-        for attempt in range(PASSES):
+        for attempt in range(ROUNDS):
             jobs = []
-            if plans15:
-                jobs.append(self.data_job("trim15_", 15, searches, plans15, lead=lead15, ac=not lead15 == []))
-            stale = {key for key in errors if key not in reads or reads[key][0] != aims[key][1]}
-            if stale:
-                jobs.append(self.error_job(found, aims, {seed for seed, _ in stale}))
+            errs = self.error_codes(searches, error_reads, error_map)
+            plans = {code: self.plans(searches, code) for code in CTLE_CODES}
+            for seed in self.seeds:
+                mine = {code: {key: value for key, value in plans[code].items() if key[1] == seed}
+                        for code in CTLE_CODES}
+                if mine[0]:
+                    jobs.append(self.data_job("trim0_", 0, searches, mine[0], errs=errs))
+                    continue
+                keys = [(seed, half) for half in HALVES]
+                found = {(0,) + key: searches[(0,) + key].search()[0] for key in keys}
+                if not any(searches[(15,) + key].points for key in keys):
+                    start = {(15,) + key: [code for code in window(found[(0,) + key], FINE) for _ in range(2)]
+                             for key in keys}
+                    # two launches at the reset code first: a settling one and the read of the
+                    # offset before trim
+                    jobs.append(self.data_job("trim15_", 15, searches, start, lead=LEAD, ac=True))
+                elif mine[15]:
+                    jobs.append(self.data_job("trim15_", 15, searches, mine[15]))
+                for key in keys:
+                    if key not in aims:
+                        aims[key] = aim_error(searches[(0,) + key], found[(0,) + key],
+                                              error_reads[key], error_map[key])
+                if any(not errors[key].points or to_read(errors[key]) for key in keys):
+                    jobs.append(self.error_job(found, aims, seed))
+                elif any(key not in reads for key in keys):
+                    jobs.append(self.pattern_job(found, {key: errors[key].search()[0] for key in keys}, seed))
             if not jobs:
                 break
             for (results, part_gains), job in zip(self.decks(jobs), jobs):
-                if job[0].startswith("trim15_"):
-                    gains.update({(15, seed): value for seed, value in part_gains.items()})
-                    self.absorb_data(results, job, searches, lead=len(lead15))
+                gains.update({(job[1], seed): value for seed, value in part_gains.items()})
+                if job[0].startswith("error"):
+                    self.absorb_error(results, job, errors)
+                    for key in results:
+                        aims[key] = next_aim(errors[key], aims[key])
+                elif job[0].startswith("pattern"):
+                    self.absorb_pattern(results, job, reads)
+                elif job[1] == 0:
+                    self.absorb_data(results, job, searches, error_reads, error_map)
                 else:
-                    self.absorb_error(results, job, errors, reads)
-            lead15 = []
-            plans15 = self.plans(searches, 15)
-            for key in errors:
-                aims[key] = next_aim(errors[key], aims[key])
+                    first15 = job[3]
+                    self.absorb_data(results, job, searches, lead=len(LEAD) if first15 else 0)
         else:
-            raise OffsetError(f"the searches did not end in {PASSES} passes")
+            raise OffsetError(f"the searches did not end in {ROUNDS} rounds after the reset decks")
         trims = {key: searches[key].search() for key in searches}
         return figures_of(searches, trims, {key: errors[key].search() for key in errors}, reads, gains, self.seeds)
 
     def plans(self, searches, code):
         plans = {}
         for key, search in searches.items():
-            codes = to_read(search) if key[0] == code else []
+            # a search not started yet has nothing to ask
+            codes = to_read(search) if key[0] == code and search.points else []
             if codes:
-                plans[key] = probes(codes, PROBES, FINE)
+                plans[key] = including(probes(widened(codes, FINE), PROBES, FINE), asked(search))
         return plans
 
-    def search_trims(self, code, searches, error_reads, error_map):
-        for attempt in range(PASSES):
-            plans = self.plans(searches, code)
-            if not plans:
-                return
-            errs = self.error_codes(searches, error_reads, error_map)
-            jobs = [self.data_job(f"trim{code}_", code, searches,
-                                  {key: value for key, value in plans.items() if key[1] in part}, errs=errs)
-                    for part in self.split(sorted({key[1] for key in plans}))]
-            for (results, _), job in zip(self.decks(jobs), jobs):
-                self.absorb_data(results, job, searches, error_reads, error_map)
-        raise OffsetError(f"the trim search at CTLE code {code} did not end in {PASSES} passes")
-
-    def error_job(self, found, aims, seeds):
-        seeds = sorted(seeds)
-        count = 1 + 2 * ERROR_WIDTH + len(PATTERN)
-        schedule = Schedule(seeds, count)
-        schedule.cal[1 + 2 * ERROR_WIDTH:] = False
-        schedule.pad_mv[1 + 2 * ERROR_WIDTH:] = np.array(PATTERN) * PATTERN_MV
-        for seed in seeds:
-            for half in HALVES:
-                tried, pattern_code = aims[(seed, half)]
-                tried = list(tried) + [tried[-1]] * (2 * ERROR_WIDTH - len(tried))
-                schedule.codes[seed][f"trim_{half}"][:] = found[(0, seed, half)]
-                schedule.codes[seed][f"err_{half}"][:] = [tried[0]] + tried + [pattern_code] * len(PATTERN)
+    def error_job(self, found, aims, seed):
+        """The error window of one seed under the calibration short, the data trims found."""
+        schedule = Schedule([seed], 1 + 2 * ERROR_WIDTH)
+        for half in HALVES:
+            tried = list(aims[(seed, half)][0])
+            tried = tried + [tried[-1]] * (2 * ERROR_WIDTH - len(tried))
+            schedule.codes[seed][f"trim_{half}"][:] = found[(0, seed, half)]
+            schedule.codes[seed][f"err_{half}"][:] = [tried[0]] + tried
         return (self.name("error"), 0, schedule, False)
 
-    def absorb_error(self, results, job, errors, reads):
+    def absorb_error(self, results, job, errors):
         schedule = job[2]
-        last = 1 + 2 * ERROR_WIDTH
         for (seed, half), entry in results.items():
-            picked = pattern_reads(last, half)
-            levels = np.array(PATTERN)[[index - last for index in picked]]
             errs = schedule.codes[seed][f"err_{half}"]
-            errors[(seed, half)].add(errs[1:last], entry["dt_err"][1:last], entry["e"][1:last])
-            reads[(seed, half)] = (int(errs[last]), {name: values[picked] for name, values in entry.items()}, levels)
+            errors[(seed, half)].add(errs[1:], entry["dt_err"][1:], entry["e"][1:])
+
+    def pattern_job(self, found, error_found, seed):
+        """The slow pattern of one seed at its found trims and error codes, cal_en cleared."""
+        schedule = Schedule([seed], 1 + len(PATTERN))
+        schedule.cal[1:] = False
+        schedule.pad_mv[1:] = np.array(PATTERN) * PATTERN_MV
+        for half in HALVES:
+            schedule.codes[seed][f"trim_{half}"][:] = found[(0, seed, half)]
+            schedule.codes[seed][f"err_{half}"][:] = error_found[(seed, half)]
+        return (self.name("pattern"), 0, schedule, False)
+
+    def absorb_pattern(self, results, job, reads):
+        schedule = job[2]
+        for (seed, half), entry in results.items():
+            picked = pattern_reads(1, half)
+            levels = np.array(PATTERN)[[index - 1 for index in picked]]
+            errs = schedule.codes[seed][f"err_{half}"]
+            reads[(seed, half)] = (int(errs[1]), {name: values[picked] for name, values in entry.items()}, levels)
+
 
 def figures_of(searches, trims, errors, reads, gains, seeds):
     slice_gains, disagree, data_wrong, checks = {}, 0, 0, []
@@ -963,6 +1085,7 @@ def main(argv=None):
           f"gain code {GAIN_CODE}, CTLE codes {CTLE_CODES[0]} and {CTLE_CODES[1]}, {bench.runs} runs")
     for row in rows:
         print(row)
+    figures["search_error_edges_lost"] = bench.lost_error_edges
     for name, value in figures.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
     return 0

@@ -88,6 +88,28 @@ def test_probes_spread_a_wide_gap_and_read_a_narrow_one_twice():
         offset.probes([], 8, 4)
 
 
+def test_few_codes_are_widened_to_a_window():
+    assert offset.widened([194], 5) == [193, 194, 195, 196, 197]
+    assert offset.widened([166, 168], 5) == [165, 166, 167, 168, 169]
+    assert offset.widened([255], 5) == [251, 252, 253, 254, 255]
+    # spread codes, or more than a window, are left as asked
+    assert offset.widened([150, 160], 5) == [150, 160]
+    assert offset.widened(list(range(100, 107)), 5) == list(range(100, 107))
+
+
+def test_the_code_the_search_needs_is_always_read():
+    plan = offset.probes(list(range(100, 140)), 10, 5)
+    assert 116 not in plan
+    widened = offset.including(plan, 116)
+    assert 116 in widened and len(widened) == len(plan)
+    assert offset.including(plan, None) == plan
+    # a search that needs code 128 asks for it, and reads of it end that need
+    search = offset.Search()
+    search.add([96, 160], [-3 * PS, 3 * PS], [0, 1])
+    assert offset.asked(search) == 128
+    assert 128 in offset.to_read(search)
+
+
 def test_bad_points_fail():
     search = offset.Search()
     with pytest.raises(offset.OffsetError):
@@ -172,16 +194,66 @@ def test_missing_pd_edge_fails():
 
 
 def test_decision_is_read_at_the_next_launch():
-    launch = np.array([10 * PS])
+    # own edges at 72 ps; the decision lands at 130 ps and is read at the next edge, 70 ps + PERIOD
     time, a = edges([70 * PS, 70 * PS + PERIOD])
     _, b = edges([72 * PS, 72 * PS + PERIOD])
     decision = np.where(time > 130 * PS, 0.7, 0.0)
-    assert offset.decisions(time, decision, a, b, launch, 0.7).tolist() == [1]
+    assert offset.decisions(time, decision, (a, b), [72 * PS], 0.7).tolist() == [1]
+    # a decision that lands only after the next launch's edges is not its own
+    late = np.where(time > 80 * PS + PERIOD, 0.7, 0.0)
+    assert offset.decisions(time, late, (a, b), [72 * PS], 0.7).tolist() == [0]
     middle = np.full_like(time, 0.35)
     with pytest.raises(offset.OffsetError):
-        offset.decisions(time, middle, a, b, launch, 0.7)
+        offset.decisions(time, middle, (a, b), [72 * PS], 0.7)
+    # no edge of a next launch to read at, and an own edge that is missing
     with pytest.raises(offset.OffsetError):
-        offset.decisions(time, decision, a, b, launch + PERIOD, 0.7)
+        offset.decisions(time, decision, (a, b), [72 * PS + PERIOD], 0.7)
+    with pytest.raises(offset.OffsetError):
+        offset.decisions(time, decision, (a, b), [np.nan], 0.7)
+
+
+def test_error_edge_after_the_next_launch_is_its_own():
+    # error edges 180 ps after their launch, past the next launch, as at ss at code 255
+    launches = np.array([10 * PS, 10 * PS + PERIOD, 10 * PS + 2 * PERIOD])
+    time, data_a = edges(launches + 100 * PS, length=4 * PERIOD)
+    _, data_b = edges(launches + 101 * PS, length=4 * PERIOD)
+    _, error_a = edges(launches + 180 * PS, length=4 * PERIOD)
+    _, error_b = edges(launches + 177 * PS, length=4 * PERIOD)
+    found_a = offset.error_edges(time, data_a, error_a, launches, 0.7)
+    found_b = offset.error_edges(time, data_b, error_b, launches, 0.7)
+    # each pulse crosses half the supply 5 ps into its 10 ps rise
+    assert found_a == pytest.approx(launches + 185 * PS, abs=0.01 * PS)
+    assert (found_b - found_a) == pytest.approx([-3 * PS] * 3, abs=0.01 * PS)
+    # the last error decision of a half is read at the data edge of the tail launch
+    _, tail = edges([10 * PS + 3 * PERIOD + 100 * PS], length=4 * PERIOD)
+    decision = np.where(time > 200 * PS + 2 * PERIOD, 0.7, 0.0)
+    own = np.maximum(found_a, found_b)
+    assert offset.decisions(time, decision, (tail, error_a, error_b), own[2:], 0.7).tolist() == [1]
+    assert offset.checked_differences([1.0, np.nan], tail=1).size == 2
+    with pytest.raises(offset.OffsetError):
+        offset.checked_differences([np.nan, 1.0], tail=1)
+
+
+def test_lost_error_edge_leaves_the_data_reads_of_a_data_deck():
+    time, a = edges([70 * PS, 70 * PS + PERIOD])
+    _, b = edges([72 * PS, 72 * PS + PERIOD])
+    decision = np.where(time > 130 * PS, 0.7, 0.0)
+    found = offset.error_decisions(time, decision, (a, b), [72 * PS, np.nan], 0.7)
+    assert found.tolist() == [1, -1]
+    bench = offset.Bench.__new__(offset.Bench)
+    schedule = offset.Schedule([1], 3)
+    searches = {(0, 1, half): offset.Search() for half in offset.HALVES}
+    reads = {(1, half): [] for half in offset.HALVES}
+    steps = {(1, half): {} for half in offset.HALVES}
+    entry = {"dt": np.array([0.0, 1.0, 2.0]) * PS, "d": np.array([0, 1, 1]),
+             "dt_err": np.array([0.5, np.nan, 2.5]) * PS, "e": np.array([1, -1, 1])}
+    bench.absorb_data({(1, half): entry for half in offset.HALVES}, ("trim0_1", 0, schedule, False),
+                      searches, reads, steps)
+    # both data reads stand; the launch with the lost error edge aims nothing
+    assert sorted(searches[(0, 1, "a")].points) == [128]
+    assert len(searches[(0, 1, "a")].points[128]) == 2
+    assert reads[(1, "a")] == [(2.5 * PS, 1)]
+    assert steps[(1, "a")] == {128: [pytest.approx(0.5 * PS)]}
 
 
 def test_missing_or_garbled_waveform_fails(tmp_path):
@@ -284,3 +356,110 @@ def test_failed_deck_runs_once_more_without_klu(monkeypatch, tmp_path):
     with pytest.raises(offset.spice.SpiceError, match="stop here"):
         bench.deck(("run1", 0, None, False))
     assert decks == ["klu=True", "klu=False"]
+
+
+# ------------------------------------------------------------------------------------------
+# the bench's rounds on a synthetic receiver with known crossings
+# ------------------------------------------------------------------------------------------
+class SyntheticDie:
+    """Linear PDs: a data time difference that rises with the trim, an error one that falls
+    with the error code, each PD with its own threshold, and a linear front end and slice."""
+
+    SLOPE = 0.1 * PS
+    ERROR_SLOPE = 0.12 * PS
+    SLICE = 77.0             # ps/V
+    GAIN = {0: 0.32, 15: 0.30}
+
+    def __init__(self):
+        self.crossing = {(0, 1, "a"): 121.4, (0, 1, "b"): 140.7, (15, 1, "a"): 101.3, (15, 1, "b"): 150.6,
+                         (0, 2, "a"): 133.2, (0, 2, "b"): 94.6, (15, 2, "a"): 129.8, (15, 2, "b"): 88.3}
+        self.threshold = {(1, "a"): 0.33 * PS, (1, "b"): -0.81 * PS, (2, "a"): 1.07 * PS, (2, "b"): 0.0}
+        self.error_crossing = {(1, "a"): 111.3, (1, "b"): 150.55, (2, "a"): 140.35, (2, "b"): 99.7}
+        self.error_threshold = {(1, "a"): -0.42 * PS, (1, "b"): 0.58 * PS, (2, "a"): 0.0, (2, "b"): 0.21 * PS}
+        self.jobs = []
+
+    def data_dt(self, code, seed, half, trim):
+        return self.SLOPE * (np.asarray(trim, dtype=float) - self.crossing[(code, seed, half)])
+
+    def deck(self, job):
+        name, code, schedule, ac = job
+        self.jobs.append((name, code, tuple(schedule.seeds)))
+        found = {}
+        for seed in schedule.seeds:
+            pad = schedule.pad_mv / 2000 * np.where(schedule.cal, 0.0, 1.0)
+            vrx = pad * self.GAIN[code]
+            for half in offset.HALVES:
+                codes = schedule.codes[seed]
+                dt = self.data_dt(code, seed, half, codes[f"trim_{half}"]) + self.SLICE * vrx * PS
+                dt_err = dt + self.ERROR_SLOPE * (self.error_crossing[(seed, half)] - codes[f"err_{half}"])
+                found[(seed, half)] = {
+                    "dt": dt, "d": (dt > self.threshold[(seed, half)]).astype(int),
+                    "dt_err": dt_err, "e": (dt_err > self.error_threshold[(seed, half)]).astype(int),
+                    "vrx": vrx, "pad": pad}
+        return found, ({seed: self.GAIN[code] for seed in schedule.seeds} if ac else {})
+
+
+def test_rounds_find_every_code_one_receiver_a_deck(tmp_path):
+    die = SyntheticDie()
+    bench = offset.Bench(tmp_path, "", "", 0.7, seeds=(1, 2))
+    bench.deck = die.deck
+    figures, rows = bench.run()
+    assert all(len(seeds) == 1 for _, _, seeds in die.jobs)
+    for (code, seed, half), crossing in die.crossing.items():
+        expected = offset.sign_search(
+            lambda trial: int(die.data_dt(code, seed, half, trial) > die.threshold[(seed, half)]))[0]
+        assert f"# seed {seed:2d} code {code:2d} half {half}: trim {expected:3d}," in "\n".join(rows)
+    # each searched PD ends within one code of its threshold: the residual is one step at most
+    step_mv = offset.input_referred_mv(die.SLOPE, die.SLICE, die.GAIN[15])
+    assert 0 < figures["residual_mv"] <= step_mv * 1.01
+    assert figures["trim_step_mv"] == pytest.approx(step_mv, rel=0.01)
+    assert figures["slice_gain_min_ps_per_v"] == pytest.approx(die.SLICE, rel=1e-6)
+    assert figures["gain_check_pct"] == pytest.approx(0.0, abs=1e-6)
+    assert figures["search_limits"] == 0
+    assert figures["error_data_disagree"] == 0 and figures["pattern_data_errors"] == 0
+    # the untrimmed offset is the distance from code 128 to the worst crossing, less the threshold
+    worst = max(abs(die.SLOPE * (offset.RESET_CODE - crossing) - die.threshold[(seed, half)])
+                for (code, seed, half), crossing in die.crossing.items())
+    assert figures["untrimmed_mv"] == pytest.approx(offset.input_referred_mv(worst, die.SLICE, 0.30), rel=0.2)
+    per_seed = max(sum(1 for _, _, seeds in die.jobs if seeds == (seed,)) for seed in (1, 2))
+    assert per_seed <= 9
+
+
+class AlternatingDie(SyntheticDie):
+    """Each half's time difference moves by 0.13 ps with its own last decision, as through tap 2
+    and the other half's tap 1 at code 32, on a shallow trim of 0.03 ps a code: near its
+    threshold a half alternates over about nine codes (note 7.4 of the design notes)."""
+
+    SLOPE = 0.03 * PS
+    KICK = 0.13 * PS
+
+    def deck(self, job):
+        found, gains = super().deck(job)
+        for entry in found.values():
+            dt, last = entry["dt"].copy(), 0
+            threshold = None
+            for key, value in found.items():
+                if value is entry:
+                    threshold = self.threshold[key]
+            for index in range(dt.size):
+                dt[index] += self.KICK if last else -self.KICK
+                last = int(dt[index] > threshold)
+                entry["d"][index] = last
+            entry["dt"] = dt
+        return found, gains
+
+
+def test_alternating_halves_end_in_few_rounds(tmp_path):
+    die = AlternatingDie()
+    bench = offset.Bench(tmp_path, "", "", 0.7, seeds=(1, 2))
+    bench.deck = die.deck
+    figures, rows = bench.run()
+    per_seed = max(sum(1 for _, _, seeds in die.jobs if seeds == (seed,)) for seed in (1, 2))
+    assert per_seed <= 10
+    assert figures["search_limits"] == 0
+    # the residual holds the alternating band: above one step, and within the two kicks that
+    # bound the threshold, a step, and the kick by which a code's mean read can sit off its
+    # base (its reads alternate, or all decide 1)
+    step_mv = offset.input_referred_mv(die.SLOPE, die.SLICE, die.GAIN[15])
+    band_mv = offset.input_referred_mv(3 * die.KICK + die.SLOPE, die.SLICE, die.GAIN[15])
+    assert step_mv < figures["residual_mv"] <= band_mv * 1.01

@@ -51,7 +51,7 @@ error rate.
 | eye_long, eye_short (UI at 1e-12) | at least 0.25, 0.40 | 0.706, 0.847 | 0.721, 0.836 | 0.697, 0.821 | model |
 | eye_long_4aggr (UI, stretch) | at least 0.20 | 0.701 | 0.716 | 0.694 | model |
 | area_estimate (um2, reported) | | 5447 | | | model |
-| offset_residual (mV) | at most 12 | not measured, open | | | transistors |
+| offset_residual (mV), 12 fixed seeds | at most 12 | 30.9, open | bench stops, open | 11.7 | transistors, offset bench outside the sign-off |
 | logic_bench, logic_reset | 0, 0 | 0, 0 | | | RTL on the typical model |
 | flow rows | | not built | | | |
 
@@ -84,7 +84,8 @@ The project rows of the blocks are listed below at the same corners.
 | model_peak_long, model_peak_short: largest sample over linear range | at most 1 | 0.97, 0.99 | 0.98, 0.85 | 0.99, 0.89 |
 | model_dlev_long, model_dlev_short: error offset above the data level (ps) | at least 0 | 24.1, 20.9 | 25.5, 22.3 | 18.9, 18.8 |
 
-The lane figures and the model figures come from `python3 -m lifelinerx.lane` at each corner
+The offset figures come from `python3 -m lifelinerx.offset` at each corner, outside the
+sign-off (design notes 7.13). The lane figures and the model figures come from `python3 -m lifelinerx.lane` at each corner
 (three run side by side on an eight-core machine; the model figures from the model that each
 lane built, read by lifelinerx.model.bench_figures, the same code as the model bench). The
 logic figures come from `python3 -m lifelinerx.logic_bench --model benches/model_tt.json`, the
@@ -92,9 +93,10 @@ return loss from `signoff sim` of the term bench after the clamps were sized at 
 slice and loop rows from `signoff sim` of their benches on the error stage of design notes
 2.14, and the front-end and servo rows from `signoff sim` runs before the clamp change. The
 missed rows are listed in signoff/pending with their reasons: model_agreement on both channels
-at tt and ff, slice_gain at ff, loop_weight at ss, the offset bench (built, but not yet run to
-its end at any corner, and too slow for the sign-off) and the OpenROAD flow, which is not
-built. Tap 1 trains to its rail at ss on the long channel.
+at tt and ff, slice_gain at ff, loop_weight at ss, offset_residual (the offset bench, run
+outside the sign-off: 30.9 mV at tt where the trim's upper codes are far from monotonic under
+mismatch, 11.7 mV at ff, and at ss it stops on a seed that needs the top of the trim; design
+notes 7.13) and the OpenROAD flow, which is not built. Tap 1 trains to its rail at ss on the long channel.
 
 Each lane bench took about 3000 CPU seconds (both channels' decks, the block runs and two RTL
 trainings) and about 30 minutes of wall time. A clean-clone run of `bash .ci/run` on commit
@@ -128,7 +130,7 @@ Other targets are listed below.
 | `make lane CORNER=ss` | the lane at another corner |
 | `make model-params` | characterises the blocks at tt and writes the typical model, benches/model_tt.json, that the logic bench trains on |
 | `make logic` | the logic bench: the RTL in Icarus with cocotb trained on the typical model, both channels, and its reset test |
-| `make offset` | the offset bench: 12 fixed mismatch seeds, trims searched at CTLE codes 0 and 15 (several CPU hours a corner) |
+| `make offset` | the offset bench: 12 fixed mismatch seeds, one receiver a deck, trims searched at CTLE codes 0 and 15 (about 65 CPU minutes and 35 minutes of wall time a corner on two processes) |
 | `make channels` | computes both channels with scikit-rf, writes spice/channels/ and doc/channel_loss.png |
 | `make plots` | doc/lane_pd_dt.png, doc/lane_pd_dt_short.png and doc/lane_training.png from the last `make lane` at tt |
 
