@@ -859,7 +859,12 @@ code 128.
    stopped rising after the second launch, so the deck had no error edges and the bench
    stopped. In a data deck the error reads only aim the error search, so a launch whose error
    edge is lost now leaves its data reads standing and aims nothing, and the bench prints the
-   count (search_error_edges_lost); in the error and pattern decks a lost edge still fails.
+   count (search_error_edges_lost). In the third run at ss the same half, with its code-0 trim
+   at 249 or above, lost its error edges in its error window too, and the bench stopped there.
+   An error window whose edges are lost now ends that seed's error search: the bench prints the
+   seed and the reason and counts it (error_windows_lost), runs the slow pattern at the aimed
+   error code for the data path alone, and leaves the seed out of the error figures. A lost
+   data edge, and a lost edge in a pattern run, still stop the bench.
 
 7.13 Runs of the bench at three corners
    The bench ran at tt, ss and ff side by side on eight cores on 2026-12-21
@@ -871,25 +876,31 @@ code 128.
            of 48 (mV)      trim (mV)       (median of 48)
    ======  ==============  ==============  =========================  ===================
    tt      30.9            up to 245       3 (4.1 mV)                 4051 s, 37 min
-   ss      no figure       no figure       the bench stopped          4087 s, 35 min
+   ss      173.9           up to 210       27 (32.3 mV)               6219 s, 63 min
    ff      11.7            up to 246       0 (4.8 mV)                 3744 s, 32 min
    ======  ==============  ==============  =========================  ===================
 
-   No error decision disagreed with its data decision on the slow pattern, every data decision
-   followed the pattern's sign, no search ended at a code limit, and the pattern's gain from
-   the pad agreed with the slice gain times the AC front-end gain within 0.06 %.
+   At tt and ff no error decision disagreed with its data decision on the slow pattern, every
+   data decision followed the pattern's sign, no search ended at a code limit, and the
+   pattern's gain from the pad agreed with the slice gain times the AC front-end gain within
+   0.06 %. The ss figures come from a fourth run on the code of note 7.12 as amended, beside a
+   clean-clone CI run: 11 of the 48 data searches end at trim 255, the error windows of seeds 6
+   and 11 lose their edges, 11 error decisions disagree with their data decisions and 13 data
+   decisions miss the pattern's sign, and the gain check holds within 0.83 %.
 
    The misses at tt sit where a half needs more than about 60 codes of trim: seed 11, half B
    at code 0 ends at trim 223 and seed 5, half B at code 15 at trim 193, where one code of the
    trim moves the time difference by up to 2.6 ps under mismatch (30.9 and 25.7 mV at the
    input), against about 0.07 ps a code near 128. The trim is far from monotonic in its upper
    codes once its devices carry their own offsets, and the offsets before trim reach 245 mV at
-   the input at gain code 0, where the pad-to-vrx gain is 0.32 V/V. At ss, half B of seed 6
-   needs trim above 249 (note 7.12), where its error PD input b stops rising, so its error
-   window cannot be read and the bench stops. Both point at lrx_trim: a segmented upper half,
-   or a smaller offset to trim (more front-end gain at the lowest gain code), is the next
-   step. The bench is not in the sign-off configuration yet, because its three corners cost
-   about 200 CPU minutes (offset-cpu) and it stops at ss; offset_residual stays open.
+   the input at gain code 0, where the pad-to-vrx gain is 0.32 V/V. At ss the trim reaches
+   only about 2 ps above its mid code (trim-range-ss), while the slice gain of 98 to 261 ps/V
+   turns the same offsets into more picoseconds, so 11 searches rail at 255 and the seeds
+   that need the top of the trim lose their error edges (note 7.12). Both point at lrx_trim: a
+   wider upper range at ss with a segmented upper half, or a smaller offset to trim (more
+   front-end gain at the lowest gain code), is the next step. The bench is not in the sign-off
+   configuration yet, because its three corners cost about 230 CPU minutes (offset-cpu);
+   offset_residual stays open.
 
 8. Crossed corners
 ------------------

@@ -30,8 +30,9 @@ column names the test or run that now covers the case, or the part that it waits
        each bank) and lrx_pd decides on rising edges.
      - lane, row prbs7_long_tt, and the lane's captured error bits against their error PDs
        (lane_eq_long, lane_eq_short). The offset bench checks that error and data decisions
-       agree at dLev 0: none disagreed on 12 fixed seeds at tt and ff (design notes 7.13); it
-       runs outside the sign-off and stops at ss (pending).
+       agree at dLev 0: none disagreed on 12 fixed seeds at tt and ff, and 11 did at ss, where
+       the trim cannot reach the offsets (design notes 7.13); it runs outside the sign-off
+       (pending).
    * - R2
      - The TIA multiplied the CTLE's common-mode error about six times, moving the vrx common
        mode by 120 to 210 mV at ss, where the starving devices cut off or stop starving.
@@ -73,8 +74,8 @@ column names the test or run that now covers the case, or the part that it waits
      - The CTLE code is frozen and the data PDs are calibrated again at that code before the
        final tap adaptation.
      - the offset bench (python3 -m lifelinerx.offset, residual at codes 0 and 15, each
-       calibrated at its own code), run outside the sign-off: 30.9 mV at tt and 11.7 mV at ff,
-       and it stops at ss (design notes 7.13; offset_residual pending).
+       calibrated at its own code), run outside the sign-off: 30.9 mV at tt, 173.9 mV at ss
+       and 11.7 mV at ff (design notes 7.13; offset_residual pending).
    * - R7
      - A trim fixed at four tap units with the corner spread of delay per fF gave a 0.86 ps trim
        step at ss, and banks switched as w AND x could not give a negative tap.

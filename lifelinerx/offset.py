@@ -784,10 +784,12 @@ def slice_gain(dt, vrx, levels):
 
 
 def disagreements(data, error):
+    """Error decisions against data decisions, over the launches whose error edges arrived."""
     data, error = np.asarray(data), np.asarray(error)
     if data.shape != error.shape or data.size == 0:
         raise OffsetError("data and error decisions differ in count")
-    return int(np.count_nonzero(data != error))
+    arrived = error >= 0
+    return int(np.count_nonzero(data[arrived] != error[arrived]))
 
 
 # ------------------------------------------------------------------------------------------
@@ -838,7 +840,14 @@ class Bench:
                 if key not in found or not found[key] > 0:
                     raise OffsetError(f"run {name} printed no front-end gain for seed {seed}")
                 gains[seed] = found[key]
-        found = evaluate(waves, schedule, self.vdd, errors_required=not name.startswith(("reset", "trim")))
+        try:
+            found = evaluate(waves, schedule, self.vdd,
+                             errors_required=not name.startswith(("reset", "trim", "lost")))
+        except OffsetError as error:
+            if not name.startswith("error"):
+                raise
+            # an error window whose error edges are lost ends that seed's error search
+            return {"lost": f"{name}: {error}"}, gains
         with self.lock:
             for entry in found.values():
                 self.lost_error_edges += int(np.count_nonzero(~np.isfinite(entry["dt_err"][1:])))
@@ -907,7 +916,7 @@ class Bench:
         error_reads = {(seed, half): [] for seed in self.seeds for half in HALVES}
         error_map = {(seed, half): {} for seed in self.seeds for half in HALVES}
         errors = {(seed, half): Search(descending=True) for seed in self.seeds for half in HALVES}
-        gains, aims, reads = {}, {}, {}
+        gains, aims, reads, lost = {}, {}, {}, {}
 
         first = [RESET_CODE, RESET_CODE, RESET_CODE + 32, RESET_CODE - 32]
         jobs = []
@@ -944,7 +953,12 @@ class Bench:
                     if key not in aims:
                         aims[key] = aim_error(searches[(0,) + key], found[(0,) + key],
                                               error_reads[key], error_map[key])
-                if any(not errors[key].points or to_read(errors[key]) for key in keys):
+                if seed in lost:
+                    # no error code was found: the pattern reads the data path at the aimed code
+                    if any(key not in reads for key in keys):
+                        jobs.append(self.pattern_job(found, {key: aims[key][1] for key in keys}, seed,
+                                                     label="lostpattern"))
+                elif any(not errors[key].points or to_read(errors[key]) for key in keys):
                     jobs.append(self.error_job(found, aims, seed))
                 elif any(key not in reads for key in keys):
                     jobs.append(self.pattern_job(found, {key: errors[key].search()[0] for key in keys}, seed))
@@ -952,11 +966,13 @@ class Bench:
                 break
             for (results, part_gains), job in zip(self.decks(jobs), jobs):
                 gains.update({(job[1], seed): value for seed, value in part_gains.items()})
-                if job[0].startswith("error"):
+                if job[0].startswith("error") and "lost" in results:
+                    lost[job[2].seeds[0]] = results["lost"]
+                elif job[0].startswith("error"):
                     self.absorb_error(results, job, errors)
                     for key in results:
                         aims[key] = next_aim(errors[key], aims[key])
-                elif job[0].startswith("pattern"):
+                elif job[0].startswith(("pattern", "lostpattern")):
                     self.absorb_pattern(results, job, reads)
                 elif job[1] == 0:
                     self.absorb_data(results, job, searches, error_reads, error_map)
@@ -966,7 +982,12 @@ class Bench:
         else:
             raise OffsetError(f"the searches did not end in {ROUNDS} rounds after the reset decks")
         trims = {key: searches[key].search() for key in searches}
-        return figures_of(searches, trims, {key: errors[key].search() for key in errors}, reads, gains, self.seeds)
+        self.lost_error_windows = lost
+        ended = {key: errors[key].search() for key in errors if key[0] not in lost}
+        figures, rows = figures_of(searches, trims, ended, reads, gains, self.seeds)
+        figures["error_windows_lost"] = len(lost)
+        rows += [f"# seed {seed:2d}: error window lost, {text}" for seed, text in sorted(lost.items())]
+        return figures, rows
 
     def plans(self, searches, code):
         plans = {}
@@ -993,7 +1014,7 @@ class Bench:
             errs = schedule.codes[seed][f"err_{half}"]
             errors[(seed, half)].add(errs[1:], entry["dt_err"][1:], entry["e"][1:])
 
-    def pattern_job(self, found, error_found, seed):
+    def pattern_job(self, found, error_found, seed, label="pattern"):
         """The slow pattern of one seed at its found trims and error codes, cal_en cleared."""
         schedule = Schedule([seed], 1 + len(PATTERN))
         schedule.cal[1:] = False
@@ -1001,7 +1022,7 @@ class Bench:
         for half in HALVES:
             schedule.codes[seed][f"trim_{half}"][:] = found[(0, seed, half)]
             schedule.codes[seed][f"err_{half}"][:] = error_found[(seed, half)]
-        return (self.name("pattern"), 0, schedule, False)
+        return (self.name(label), 0, schedule, False)
 
     def absorb_pattern(self, results, job, reads):
         schedule = job[2]

@@ -463,3 +463,56 @@ def test_alternating_halves_end_in_few_rounds(tmp_path):
     step_mv = offset.input_referred_mv(die.SLOPE, die.SLICE, die.GAIN[15])
     band_mv = offset.input_referred_mv(3 * die.KICK + die.SLOPE, die.SLICE, die.GAIN[15])
     assert step_mv < figures["residual_mv"] <= band_mv * 1.01
+
+
+class LostErrorDie(SyntheticDie):
+    """Seed 2's error PD input b never rises in its error windows, as half B of seed 6 at ss
+    with its trim near the top (note 7.12 of the design notes)."""
+
+    def deck(self, job):
+        name, code, schedule, ac = job
+        if name.startswith("error") and schedule.seeds == (2,):
+            self.jobs.append((name, code, tuple(schedule.seeds)))
+            return {"lost": f"{name}: 8 launches lack a PD input edge"}, {}
+        found, gains = super().deck(job)
+        if name.startswith("lostpattern"):
+            for entry in found.values():
+                entry["e"] = np.full_like(entry["e"], -1)
+        return found, gains
+
+
+def test_lost_error_window_leaves_the_data_figures(tmp_path):
+    die = LostErrorDie()
+    bench = offset.Bench(tmp_path, "", "", 0.7, seeds=(1, 2))
+    bench.deck = die.deck
+    figures, rows = bench.run()
+    assert figures["error_windows_lost"] == 1
+    # one error window, then no more, and the slow pattern still runs for the data path
+    windows = [name for name, _, seeds in die.jobs if seeds == (2,) and name.startswith("error")]
+    assert len(windows) == 1
+    assert any(name.startswith("lostpattern") for name, _, seeds in die.jobs if seeds == (2,))
+    assert f"# seed  2: error window lost, {windows[0]}: 8 launches lack a PD input edge" in rows
+    # the data trims of the lost seed are still searched and referred to the input
+    assert figures["residual_mv"] <= offset.input_referred_mv(die.SLOPE, die.SLICE, die.GAIN[15]) * 1.01
+    assert figures["error_data_disagree"] == 0 and figures["pattern_data_errors"] == 0
+
+
+def test_a_lost_error_window_is_returned_and_a_lost_data_edge_fails(monkeypatch, tmp_path):
+    bench = offset.Bench.__new__(offset.Bench)
+    bench.workdir, bench.header, bench.cells, bench.vdd = tmp_path, "", {}, 0.7
+    bench.lock, bench.lost_error_edges = offset.threading.Lock(), 0
+    schedule = offset.Schedule([3], 2)
+    monkeypatch.setattr(offset, "netlist", lambda *args, **kwargs: "deck")
+    monkeypatch.setattr(offset.spice, "run", lambda text, workdir, name: f"{name}_complete = 1")
+    monkeypatch.setattr(offset, "read_waves", lambda *args: {})
+
+    def lost(*args, **kwargs):
+        raise offset.OffsetError("2 launches lack a PD input edge")
+
+    monkeypatch.setattr(offset, "evaluate", lost)
+    found, _ = bench.deck(("error7", 0, schedule, False))
+    assert found == {"lost": "error7: 2 launches lack a PD input edge"}
+    with pytest.raises(offset.OffsetError):
+        bench.deck(("trim0_8", 0, schedule, False))
+    with pytest.raises(offset.OffsetError):
+        bench.deck(("pattern9", 0, schedule, False))

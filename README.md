@@ -51,7 +51,7 @@ error rate.
 | eye_long, eye_short (UI at 1e-12) | at least 0.25, 0.40 | 0.706, 0.847 | 0.721, 0.836 | 0.697, 0.821 | model |
 | eye_long_4aggr (UI, stretch) | at least 0.20 | 0.701 | 0.716 | 0.694 | model |
 | area_estimate (um2, reported) | | 5447 | | | model |
-| offset_residual (mV), 12 fixed seeds | at most 12 | 30.9, open | bench stops, open | 11.7 | transistors, offset bench outside the sign-off |
+| offset_residual (mV), 12 fixed seeds | at most 12 | 30.9, open | 173.9, open | 11.7 | transistors, offset bench outside the sign-off |
 | logic_bench, logic_reset | 0, 0 | 0, 0 | | | RTL on the typical model |
 | flow rows | | not built | | | |
 
@@ -94,16 +94,18 @@ slice and loop rows from `signoff sim` of their benches on the error stage of de
 2.14, and the front-end and servo rows from `signoff sim` runs before the clamp change. The
 missed rows are listed in signoff/pending with their reasons: model_agreement on both channels
 at tt and ff, slice_gain at ff, loop_weight at ss, offset_residual (the offset bench, run
-outside the sign-off: 30.9 mV at tt where the trim's upper codes are far from monotonic under
-mismatch, 11.7 mV at ff, and at ss it stops on a seed that needs the top of the trim; design
-notes 7.13) and the OpenROAD flow, which is not built. Tap 1 trains to its rail at ss on the long channel.
+outside the sign-off: 30.9 mV at tt, where the trim's upper codes are far from monotonic under
+mismatch, 173.9 mV at ss, where the trim's range falls short, and 11.7 mV at ff; design notes
+7.13) and the OpenROAD flow, which is not built. Tap 1 trains to its rail at ss on the long channel.
 
 Each lane bench took about 3000 CPU seconds (both channels' decks, the block runs and two RTL
 trainings) and about 30 minutes of wall time. A clean-clone run of `bash .ci/run` on commit
 2e65662 passed (SIGNOFF OPEN, every failure listed in signoff/pending, the three planted
 faults caught) in 55 minutes of wall time on an eight-core machine: pytest 9 minutes, the
 benches 33 and the faults 14. It used 279 CPU minutes, so a two-core machine would need well
-over two hours; that figure was not measured, and the item stays open in signoff/pending. The PD time difference of every counted bit is
+over two hours; that figure was not measured, and the item stays open in signoff/pending. A
+clean-clone run on commit befe015 passed the same way in 55 minutes and 266 CPU minutes (spec
+36 minutes, faults 12), beside one offset bench run on two processes. The PD time difference of every counted bit is
 plotted in doc/lane_pd_dt.png and doc/lane_pd_dt_short.png, the codes over the training in
 doc/lane_training.png, and the loss and crosstalk of both channels in doc/channel_loss.png.
 
@@ -130,7 +132,7 @@ Other targets are listed below.
 | `make lane CORNER=ss` | the lane at another corner |
 | `make model-params` | characterises the blocks at tt and writes the typical model, benches/model_tt.json, that the logic bench trains on |
 | `make logic` | the logic bench: the RTL in Icarus with cocotb trained on the typical model, both channels, and its reset test |
-| `make offset` | the offset bench: 12 fixed mismatch seeds, one receiver a deck, trims searched at CTLE codes 0 and 15 (about 65 CPU minutes and 35 minutes of wall time a corner on two processes) |
+| `make offset` | the offset bench: 12 fixed mismatch seeds, one receiver a deck, trims searched at CTLE codes 0 and 15 (about 65 CPU minutes and 35 minutes of wall time a corner on two processes at tt and ff, 105 CPU minutes at ss) |
 | `make channels` | computes both channels with scikit-rf, writes spice/channels/ and doc/channel_loss.png |
 | `make plots` | doc/lane_pd_dt.png, doc/lane_pd_dt_short.png and doc/lane_training.png from the last `make lane` at tt |
 
