@@ -351,11 +351,7 @@ def checked_differences(result, tail=0):
 
 def pd_differences(time, input_a, input_b, launches, vdd):
     """t_b - t_a of each launch's first rising edges, in s; a missing edge fails."""
-    try:
-        result = measure.pd_time_differences(time, input_a, input_b, launches, PERIOD, vdd / 2)
-    except measure.MeasureError as error:
-        raise OffsetError(str(error)) from None
-    return checked_differences(result)
+    return checked_differences(edge_times(time, input_b, launches, vdd) - edge_times(time, input_a, launches, vdd))
 
 
 def edge_times(time, signal, launches, vdd):
@@ -367,7 +363,7 @@ def edge_times(time, signal, launches, vdd):
     return np.array([measure.first_in_window(rises, start, start + PERIOD) for start in launches])
 
 
-def error_edges(time, data, error, launches, vdd):
+def error_edges(time, data, error, launches, vdd, data_edges=None):
     """Error PD input edge of each launch, taken from its own data PD input edge.
 
     At ss an error edge at the top of lrx_eoff's range arrives up to 190 ps after its launch,
@@ -378,7 +374,9 @@ def error_edges(time, data, error, launches, vdd):
         delays = measure.stage_delays(time, data, error, launches, PERIOD, vdd / 2)
     except measure.MeasureError as error_text:
         raise OffsetError(str(error_text)) from None
-    return edge_times(time, data, launches, vdd) + delays
+    if data_edges is None:
+        data_edges = edge_times(time, data, launches, vdd)
+    return data_edges + delays
 
 
 def decisions(time, decision, inputs, own, vdd):
@@ -461,10 +459,11 @@ def evaluate(waves, schedule, vdd, errors_required=True):
                 edges = launches + aperture(time, data_a, data_b, launches, vdd)
                 inputs = (data_a, data_b, error_a, error_b)
                 data_edges = [edge_times(time, wave, following, vdd) for wave in (data_a, data_b)]
-                error_edges_ab = [error_edges(time, data, error, following, vdd)
-                                  for data, error in ((data_a, error_a), (data_b, error_b))]
+                error_edges_ab = [error_edges(time, data, error, following, vdd, edges_of_data)
+                                  for data, error, edges_of_data in ((data_a, error_a, data_edges[0]),
+                                                                     (data_b, error_b, data_edges[1]))]
                 found[(seed, half)] = {
-                    "dt": pd_differences(time, data_a, data_b, following, vdd)[:-1],
+                    "dt": checked_differences(data_edges[1] - data_edges[0])[:-1],
                     "d": decisions(time, waves[f"v({k}_d_{half})"], inputs,
                                    np.maximum(*data_edges)[:-1], vdd),
                     # the tail launch's error edges of half B may lie past the end of the run
@@ -603,8 +602,8 @@ class Search:
         return abs(self.difference(other) - self.difference(code))
 
 
-def to_read(search):
-    """Codes a search still needs read, none when it has ended.
+def asked(search):
+    """The code whose decision the search needs next, or None when it has ended.
 
     An ended search has its end code read and, unless it railed, the code above it, so that
     the step at the end code is known.
@@ -614,21 +613,16 @@ def to_read(search):
         search.difference(code)
         if not railed:
             search.step(code)
-        return []
-    except Unmeasured as missing:
-        return sorted(set(search.uncertain()) | {missing.code})
-
-
-def asked(search):
-    """The code whose decision the search needs next, or None when it has ended."""
-    try:
-        code, railed = search.search()
-        search.difference(code)
-        if not railed:
-            search.step(code)
         return None
     except Unmeasured as missing:
         return missing.code
+
+
+def to_read(search):
+    """Codes a search still needs read, none when it has ended: the code it asks for and the
+    unread codes whose decision the reads so far leave open."""
+    code = asked(search)
+    return [] if code is None else sorted(set(search.uncertain()) | {code})
 
 
 def probes(codes, count, fine):

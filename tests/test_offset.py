@@ -399,11 +399,18 @@ class SyntheticDie:
         return found, ({seed: self.GAIN[code] for seed in schedule.seeds} if ac else {})
 
 
-def test_rounds_find_every_code_one_receiver_a_deck(tmp_path):
-    die = SyntheticDie()
+def run_on(die, tmp_path):
+    """The bench's rounds for seeds 1 and 2 on a synthetic die, and the most decks a seed ran."""
     bench = offset.Bench(tmp_path, "", "", 0.7, seeds=(1, 2))
     bench.deck = die.deck
     figures, rows = bench.run()
+    per_seed = max(sum(1 for _, _, seeds in die.jobs if seeds == (seed,)) for seed in (1, 2))
+    return figures, rows, per_seed
+
+
+def test_rounds_find_every_code_one_receiver_a_deck(tmp_path):
+    die = SyntheticDie()
+    figures, rows, per_seed = run_on(die, tmp_path)
     assert all(len(seeds) == 1 for _, _, seeds in die.jobs)
     for (code, seed, half), crossing in die.crossing.items():
         expected = offset.sign_search(
@@ -421,7 +428,6 @@ def test_rounds_find_every_code_one_receiver_a_deck(tmp_path):
     worst = max(abs(die.SLOPE * (offset.RESET_CODE - crossing) - die.threshold[(seed, half)])
                 for (code, seed, half), crossing in die.crossing.items())
     assert figures["untrimmed_mv"] == pytest.approx(offset.input_referred_mv(worst, die.SLICE, 0.30), rel=0.2)
-    per_seed = max(sum(1 for _, _, seeds in die.jobs if seeds == (seed,)) for seed in (1, 2))
     assert per_seed <= 9
 
 
@@ -435,12 +441,8 @@ class AlternatingDie(SyntheticDie):
 
     def deck(self, job):
         found, gains = super().deck(job)
-        for entry in found.values():
-            dt, last = entry["dt"].copy(), 0
-            threshold = None
-            for key, value in found.items():
-                if value is entry:
-                    threshold = self.threshold[key]
+        for key, entry in found.items():
+            dt, last, threshold = entry["dt"].copy(), 0, self.threshold[key]
             for index in range(dt.size):
                 dt[index] += self.KICK if last else -self.KICK
                 last = int(dt[index] > threshold)
@@ -451,10 +453,7 @@ class AlternatingDie(SyntheticDie):
 
 def test_alternating_halves_end_in_few_rounds(tmp_path):
     die = AlternatingDie()
-    bench = offset.Bench(tmp_path, "", "", 0.7, seeds=(1, 2))
-    bench.deck = die.deck
-    figures, rows = bench.run()
-    per_seed = max(sum(1 for _, _, seeds in die.jobs if seeds == (seed,)) for seed in (1, 2))
+    figures, rows, per_seed = run_on(die, tmp_path)
     assert per_seed <= 10
     assert figures["search_limits"] == 0
     # the residual holds the alternating band: above one step, and within the two kicks that
@@ -483,9 +482,7 @@ class LostErrorDie(SyntheticDie):
 
 def test_lost_error_window_leaves_the_data_figures(tmp_path):
     die = LostErrorDie()
-    bench = offset.Bench(tmp_path, "", "", 0.7, seeds=(1, 2))
-    bench.deck = die.deck
-    figures, rows = bench.run()
+    figures, rows, _ = run_on(die, tmp_path)
     assert figures["error_windows_lost"] == 1
     # one error window, then no more, and the slow pattern still runs for the data path
     windows = [name for name, _, seeds in die.jobs if seeds == (2,) and name.startswith("error")]
