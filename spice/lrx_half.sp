@@ -10,7 +10,7 @@
 xvcdl     ck vrx_p vrx_n dfe_launch ref_launch vdd vss  lrx_vcdl
 
 * DFE path
-xbalance  dfe_launch dfe_tap  vss vss vss vss vss vss vss vdd  vdd vss  lrx_trim
+xbalance  dfe_launch dfe_tap  trim_b0 trim_b1 trim_b2 trim_b3 trim_b4 trim_b5 trim_b6 trim_b7  vdd vss  lrx_trim
 xtap1     dfe_tap data_a  xo xo_b w1_0 w1_1 w1_2 w1_3 w1_4 w1_5  vdd vss  lrx_tap
 xerror    data_a error_a  err0 err1 err2 err3 err4 err5 err6 err7  vdd vss  lrx_eoff
 
@@ -19,6 +19,26 @@ xerror    data_a error_a  err0 err1 err2 err3 err4 err5 err6 err7  vdd vss  lrx_
 xtap2     ref_launch ref_trim  d_b d w2_0 w2_1 w2_2 w2_3 w2_4 w2_5  vdd vss  lrx_tap
 xtrim     ref_trim data_b  trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7  vdd vss  lrx_trim
 xerrref   data_b error_b  err_b0 err_b1 err_b2 err_b3 err_b4 err_b5 err_b6 err_b7  vdd vss  lrx_eoff
+
+* complement of the trim code
+* The balance stage runs at 255 - trim, so the data time difference moves by two units a code
+* and the sum of the two delays stays near its value at mid code.
+Ntrim_b0_n  trim_b0  trim0  vss  vss  nmos_slvt  nfin=1    $ static, minimum
+Ntrim_b0_p  trim_b0  trim0  vdd  vdd  pmos_slvt  nfin=1    $ static, minimum
+Ntrim_b1_n  trim_b1  trim1  vss  vss  nmos_slvt  nfin=1    $ static, minimum
+Ntrim_b1_p  trim_b1  trim1  vdd  vdd  pmos_slvt  nfin=1    $ static, minimum
+Ntrim_b2_n  trim_b2  trim2  vss  vss  nmos_slvt  nfin=1    $ static, minimum
+Ntrim_b2_p  trim_b2  trim2  vdd  vdd  pmos_slvt  nfin=1    $ static, minimum
+Ntrim_b3_n  trim_b3  trim3  vss  vss  nmos_slvt  nfin=1    $ static, minimum
+Ntrim_b3_p  trim_b3  trim3  vdd  vdd  pmos_slvt  nfin=1    $ static, minimum
+Ntrim_b4_n  trim_b4  trim4  vss  vss  nmos_slvt  nfin=1    $ static, minimum
+Ntrim_b4_p  trim_b4  trim4  vdd  vdd  pmos_slvt  nfin=1    $ static, minimum
+Ntrim_b5_n  trim_b5  trim5  vss  vss  nmos_slvt  nfin=1    $ static, minimum
+Ntrim_b5_p  trim_b5  trim5  vdd  vdd  pmos_slvt  nfin=1    $ static, minimum
+Ntrim_b6_n  trim_b6  trim6  vss  vss  nmos_slvt  nfin=1    $ static, minimum
+Ntrim_b6_p  trim_b6  trim6  vdd  vdd  pmos_slvt  nfin=1    $ static, minimum
+Ntrim_b7_n  trim_b7  trim7  vss  vss  nmos_slvt  nfin=1    $ static, minimum
+Ntrim_b7_p  trim_b7  trim7  vdd  vdd  pmos_slvt  nfin=1    $ static, minimum
 
 * complement of the error code
 * The reference stage runs at 255 - err, so E(err) = D(err) - D(255 - err): twice the range of
@@ -63,6 +83,14 @@ Cwire_err_b4      err_b4      vss  {1f*wire_scale*cap_scale}     $ 5 um to the r
 Cwire_err_b5      err_b5      vss  {1f*wire_scale*cap_scale}     $ 5 um to the reference bank
 Cwire_err_b6      err_b6      vss  {1f*wire_scale*cap_scale}     $ 5 um to the reference bank
 Cwire_err_b7      err_b7      vss  {1f*wire_scale*cap_scale}     $ 5 um to the reference bank
+Cwire_trim_b0     trim_b0     vss  {1f*wire_scale*cap_scale}     $ 5 um to the balance bank
+Cwire_trim_b1     trim_b1     vss  {1f*wire_scale*cap_scale}     $ 5 um to the balance bank
+Cwire_trim_b2     trim_b2     vss  {1f*wire_scale*cap_scale}     $ 5 um to the balance bank
+Cwire_trim_b3     trim_b3     vss  {1f*wire_scale*cap_scale}     $ 5 um to the balance bank
+Cwire_trim_b4     trim_b4     vss  {1f*wire_scale*cap_scale}     $ 5 um to the balance bank
+Cwire_trim_b5     trim_b5     vss  {1f*wire_scale*cap_scale}     $ 5 um to the balance bank
+Cwire_trim_b6     trim_b6     vss  {1f*wire_scale*cap_scale}     $ 5 um to the balance bank
+Cwire_trim_b7     trim_b7     vss  {1f*wire_scale*cap_scale}     $ 5 um to the balance bank
 Cwire_e           e           vss  {2f*wire_scale*cap_scale}     $ 10 um to the deserialiser
 Cwire_e_b         e_b         vss  {2f*wire_scale*cap_scale}     $ 10 um to the deserialiser
 
