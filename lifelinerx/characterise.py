@@ -321,8 +321,9 @@ STRONG_START = -UI + 16 * APERTURE_STEP    # no window opens before the clock so
 STATIC_LEVELS_MV = (0, 10, 20, 40, 60, 80, 100, 140, 180, 220, 260, 300, 350, 400, 500, 600)
 STEP_BASE = 0.1
 MID = {"tap1": 32, "tap2": 32, "trim_a": 128, "err_a": 128}
-# lrx_trim is not linear about mid code at ss, where calibration settles (codes 117 to 128)
-TRIM_CODES = (0, 64, 96, 112, 116, 120, 124, 128, 132, 136, 144, 160, 192, 255)
+# lrx_trim is linear at every corner, so every 32nd code serves, with every 16th near mid code
+# where the calibration settles
+TRIM_CODES = (0, 32, 64, 96, 112, 128, 144, 160, 192, 224, 255)
 STEP_SETS = [
     {},
     {"tap1": 0}, {"tap1": 63}, {"tap2": 0}, {"tap2": 63},

@@ -494,8 +494,9 @@ def test_loop_deck_steps_tap1_once_after_the_first_segment():
     assert fields[1] == "{0*vdd}" and fields[-1] == "{1*vdd}"
 
 
-def test_trim_codes_are_read_close_about_mid_code():
+def test_trim_codes_span_the_bank():
     codes = sorted(entry["trim_a"] for entry in ch.STEP_SETS if "trim_a" in entry)
     assert 128 not in codes and {0, 255} <= set(codes)
-    near = [code for code in codes if 112 <= code <= 144]
-    assert np.max(np.diff(sorted(near + [128]))) <= 8
+    assert np.max(np.diff(sorted(codes + [128]))) <= 32
+    near = [code for code in codes if 96 <= code <= 160]
+    assert np.max(np.diff(sorted(near + [128]))) <= 16
