@@ -10,7 +10,7 @@ ROOT = Path(__file__).resolve().parent.parent
 RTL = ROOT / "rtl"
 TB = ROOT / "tb"
 TOP = "lrx_logic"
-SOURCES = ["lrx_gearbox.sv", "lrx_prbs_check.sv", "lrx_offset_search.sv", "lrx_trim_table.sv",
+SOURCES = ["lrx_gearbox.sv", "lrx_prbs_check.sv", "lrx_offset_search.sv",
            "lrx_lms_filter.sv", "lrx_lms.sv", "lrx_sequencer.sv", "lrx_regs.sv", "lrx_logic.sv"]
 
 # cases of the bench: (case, testcase, channel)

@@ -75,15 +75,13 @@ module lrx_logic (
     logic [15:0]      ctle_quiet;
     logic [7:0][15:0] timeout;
     logic [15:0]      lock_timeout;
-    logic [6:0]       table_read_index;
 
     logic [15:0]      status;
     logic [3:0]       state;
-    logic [6:0]       fail_setting;
+    logic [7:0]       data_trim_a;
+    logic [7:0]       data_trim_b;
     logic [7:0]       zero_a;
     logic [7:0]       zero_b;
-    logic [7:0]       table_a;
-    logic [7:0]       table_b;
 
     logic             prbs7_locked;
     logic             prbs7_never_locked;
@@ -104,10 +102,6 @@ module lrx_logic (
     logic [7:0]  search_b;
     logic        search_limit_a;
     logic        search_limit_b;
-    logic        table_write;
-    logic [6:0]  table_index;
-    logic [7:0]  table_read_a;
-    logic [7:0]  table_read_b;
 
     logic        lms_load;
     logic        lms_restart;
@@ -135,30 +129,24 @@ module lrx_logic (
         .settle_words(settle_words), .window_words(window_words),
         .threshold(threshold), .ctle_threshold(ctle_threshold),
         .reversals(reversals), .ctle_reversals(ctle_reversals), .ctle_quiet(ctle_quiet),
-        .timeout(timeout), .lock_timeout(lock_timeout), .table_read_index(table_read_index),
-        .status(status), .state(state), .fail_setting(fail_setting),
+        .timeout(timeout), .lock_timeout(lock_timeout),
+        .status(status), .state(state),
         .ctle_code(ctle_code), .gain_code(gain_code), .tap1_w(tap1_w), .tap2_w(tap2_w),
         .trim_a(trim_a), .trim_b(trim_b), .err_a(err_a), .err_b(err_b),
         .cal_en(cal_en), .err_en(err_en),
-        .dlev(lms_dlev), .zero_a(zero_a), .zero_b(zero_b),
-        .table_read_a(table_read_a), .table_read_b(table_read_b),
+        .dlev(lms_dlev), .data_trim_a(data_trim_a), .data_trim_b(data_trim_b),
+        .zero_a(zero_a), .zero_b(zero_b),
         .prbs7_flags({prbs7_zero_word, prbs7_never_locked, prbs7_locked}), .prbs7_errors(prbs7_errors),
         .prbs7_words(prbs7_words),
         .prbs15_flags({prbs15_zero_word, prbs15_never_locked, prbs15_locked}), .prbs15_errors(prbs15_errors),
         .prbs15_words(prbs15_words));
 
-    // ---- offset search and trim table ----
+    // ---- offset search ----
     lrx_offset_search search (
         .clk(clk_word), .rst_n(rst_local_n), .start(search_start),
         .descending(search_descending), .settle_words(settle_words), .bits(search_bits),
         .done(search_done), .code_a(search_a), .code_b(search_b),
         .limit_a(search_limit_a), .limit_b(search_limit_b));
-
-    lrx_trim_table trims (
-        .clk(clk_word), .write(table_write), .write_index(table_index),
-        .write_a(search_a), .write_b(search_b),
-        .read_index(table_index), .read_a(table_a), .read_b(table_b),
-        .peek_index(table_read_index), .peek_a(table_read_a), .peek_b(table_read_b));
 
     // ---- adaptation ----
     lrx_lms lms (
@@ -208,8 +196,6 @@ module lrx_logic (
         .search_bits(search_bits), .search_done(search_done),
         .search_a(search_a), .search_b(search_b),
         .search_limit_a(search_limit_a), .search_limit_b(search_limit_b),
-        .table_write(table_write), .table_index(table_index),
-        .table_a(table_a), .table_b(table_b),
         .lms_load(lms_load), .lms_restart(lms_restart), .lms_enable(lms_enable),
         .lms_ctle_enable(lms_ctle_enable), .lms_dlev_init(lms_dlev_init),
         .lms_dlev_max(lms_dlev_max), .lms_dlev(lms_dlev), .lms_tap1(lms_tap1),
@@ -219,7 +205,8 @@ module lrx_logic (
         .ctle_code(seq_ctle), .gain_code(seq_gain), .tap1_w(seq_tap1), .tap2_w(seq_tap2),
         .trim_a(seq_trim_a), .trim_b(seq_trim_b), .err_a(seq_err_a), .err_b(seq_err_b),
         .cal_en(seq_cal_en), .err_en(seq_err_en),
-        .state(state), .status(status), .fail_setting(fail_setting),
+        .state(state), .status(status),
+        .data_trim_a(data_trim_a), .data_trim_b(data_trim_b),
         .zero_a(zero_a), .zero_b(zero_b));
 
     // ---- outputs to the analog part ----

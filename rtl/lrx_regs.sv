@@ -39,12 +39,10 @@ module lrx_regs (
     output logic [15:0]     ctle_quiet,
     output logic [7:0][15:0] timeout,
     output logic [15:0]     lock_timeout,
-    output logic [6:0]      table_read_index,
 
     // read-back
     input  logic [15:0]     status,
     input  logic [3:0]      state,
-    input  logic [6:0]      fail_setting,
     input  logic [3:0]      ctle_code,
     input  logic [2:0]      gain_code,
     input  logic [5:0]      tap1_w,
@@ -56,10 +54,10 @@ module lrx_regs (
     input  logic            cal_en,
     input  logic            err_en,
     input  logic [7:0]      dlev,
+    input  logic [7:0]      data_trim_a,
+    input  logic [7:0]      data_trim_b,
     input  logic [7:0]      zero_a,
     input  logic [7:0]      zero_b,
-    input  logic [7:0]      table_read_a,
-    input  logic [7:0]      table_read_b,
     input  logic [2:0]      prbs7_flags,
     input  logic [23:0]     prbs7_errors,
     input  logic [23:0]     prbs7_words,
@@ -89,12 +87,10 @@ module lrx_regs (
     localparam logic [7:0] REVERSALS      = 8'h11;
     localparam logic [7:0] TIMEOUT_FIRST  = 8'h12;
     localparam logic [7:0] LOCK_TIMEOUT   = 8'h1a;
-    localparam logic [7:0] TABLE_INDEX    = 8'h1b;
     localparam logic [7:0] CTLE_QUIET     = 8'h1c;
 
     localparam logic [7:0] STATUS         = 8'h20;
     localparam logic [7:0] STATE          = 8'h21;
-    localparam logic [7:0] FAIL_SETTING   = 8'h22;
     localparam logic [7:0] CODE_CTLE      = 8'h23;
     localparam logic [7:0] CODE_GAIN      = 8'h24;
     localparam logic [7:0] CODE_TAP1      = 8'h25;
@@ -107,7 +103,7 @@ module lrx_regs (
     localparam logic [7:0] DLEV           = 8'h2c;
     localparam logic [7:0] ZERO_A         = 8'h2d;
     localparam logic [7:0] ZERO_B         = 8'h2e;
-    localparam logic [7:0] TABLE_DATA     = 8'h2f;
+    localparam logic [7:0] DATA_TRIMS     = 8'h2f;
     localparam logic [7:0] PRBS7_FLAGS    = 8'h30;
     localparam logic [7:0] PRBS7_ERR_LO   = 8'h31;
     localparam logic [7:0] PRBS7_ERR_HI   = 8'h32;
@@ -147,7 +143,9 @@ module lrx_regs (
             reversals        <= 3'd4;
             ctle_reversals   <= 3'd2;
             ctle_quiet       <= 16'd2048;
-            timeout[0]       <= 16'd24576;
+            // CAL_DATA and CAL_ERROR each run one search of eight steps of at most 32 words
+            // (SETTLE at 15), so 512 words are twice the longest search.
+            timeout[0]       <= 16'd512;
             timeout[1]       <= 16'd512;
             timeout[2]       <= 16'd1024;
             timeout[3]       <= 16'd16384;
@@ -156,7 +154,6 @@ module lrx_regs (
             timeout[6]       <= 16'd8192;
             timeout[7]       <= 16'd2048;
             lock_timeout     <= 16'd512;
-            table_read_index <= '0;
         end else begin
             counters_clear <= 1'b0;
             if (reg_we) begin
@@ -193,9 +190,8 @@ module lrx_regs (
                         reversals      <= reg_wdata[2:0];
                         ctle_reversals <= reg_wdata[6:4];
                     end
-                    LOCK_TIMEOUT: lock_timeout     <= reg_wdata;
-                    TABLE_INDEX:  table_read_index <= reg_wdata[6:0];
-                    CTLE_QUIET:   ctle_quiet       <= reg_wdata;
+                    LOCK_TIMEOUT: lock_timeout <= reg_wdata;
+                    CTLE_QUIET:   ctle_quiet   <= reg_wdata;
                     default: begin
                         if (reg_addr >= TIMEOUT_FIRST && reg_addr < LOCK_TIMEOUT)
                             timeout[reg_addr[2:0] - 3'd2] <= reg_wdata;
@@ -230,11 +226,9 @@ module lrx_regs (
                 CTLE_STEP:      reg_rdata <= {4'd0, ctle_threshold};
                 REVERSALS:      reg_rdata <= {9'd0, ctle_reversals, 1'b0, reversals};
                 LOCK_TIMEOUT:   reg_rdata <= lock_timeout;
-                TABLE_INDEX:    reg_rdata <= {9'd0, table_read_index};
                 CTLE_QUIET:     reg_rdata <= ctle_quiet;
                 STATUS:         reg_rdata <= status;
                 STATE:          reg_rdata <= {12'd0, state};
-                FAIL_SETTING:   reg_rdata <= {9'd0, fail_setting};
                 CODE_CTLE:      reg_rdata <= {12'd0, ctle_code};
                 CODE_GAIN:      reg_rdata <= {13'd0, gain_code};
                 CODE_TAP1:      reg_rdata <= {10'd0, tap1_w};
@@ -247,7 +241,7 @@ module lrx_regs (
                 DLEV:           reg_rdata <= {8'd0, dlev};
                 ZERO_A:         reg_rdata <= {8'd0, zero_a};
                 ZERO_B:         reg_rdata <= {8'd0, zero_b};
-                TABLE_DATA:     reg_rdata <= {table_read_b, table_read_a};
+                DATA_TRIMS:     reg_rdata <= {data_trim_b, data_trim_a};
                 PRBS7_FLAGS:    reg_rdata <= {13'd0, prbs7_flags};
                 PRBS7_ERR_LO:   reg_rdata <= prbs7_errors[15:0];
                 PRBS7_ERR_HI:   reg_rdata <= {8'd0, prbs7_errors[23:16]};

@@ -30,12 +30,6 @@ module lrx_sequencer (
     input  logic            search_limit_a,
     input  logic            search_limit_b,
 
-    // trim table
-    output logic            table_write,
-    output logic [6:0]      table_index,
-    input  logic [7:0]      table_a,
-    input  logic [7:0]      table_b,
-
     // adaptation
     output logic            lms_load,
     output logic            lms_restart,
@@ -70,7 +64,8 @@ module lrx_sequencer (
     // status
     output logic [3:0]      state,
     output logic [15:0]     status,
-    output logic [6:0]      fail_setting,
+    output logic [7:0]      data_trim_a,
+    output logic [7:0]      data_trim_b,
     output logic [7:0]      zero_a,
     output logic [7:0]      zero_b
 );
@@ -102,10 +97,7 @@ module lrx_sequencer (
     logic [15:0] words;
     logic [15:0] state_timeout;
     logic        timed_out;
-    logic [6:0]  setting;
     logic [2:0]  gain;
-    logic        table_valid;
-    logic        table_ready;
     logic        launch;
     logic        load_pending;
     logic        restart_pending;
@@ -130,8 +122,6 @@ module lrx_sequencer (
     logic [7:0]  limit_err_b;
     logic [7:0]  level_err_a;
     logic [7:0]  level_err_b;
-    logic [7:0]  table_trim_a;
-    logic [7:0]  table_trim_b;
 
     assign limit_a_sum  = {1'b0, zero_a} + {1'b0, limit_code};
     assign limit_b_sum  = {1'b0, zero_b} + {1'b0, limit_code};
@@ -143,10 +133,6 @@ module lrx_sequencer (
     assign level_err_b  = level_b_sum[8] ? 8'd255 : level_b_sum[7:0];
     assign lms_dlev_max = 8'd255 - ((zero_a > zero_b) ? zero_a : zero_b);
     assign lms_dlev_init = limit_code;
-
-    // the read port lags its index by a word, so the table is used one word after it is full
-    assign table_trim_a = table_ready ? table_a : 8'd128;
-    assign table_trim_b = table_ready ? table_b : 8'd128;
 
     assign exceed_now = exceed || (|(data_word & error_word));
     assign window_end = measuring && (count + 16'd1 >= window_words);
@@ -167,7 +153,7 @@ module lrx_sequencer (
         next_state = state;
         case (state)
             IDLE:      if (run) next_state = CAL_DATA;
-            CAL_DATA:  if (search_done && setting == 7'd127) next_state = CAL_ERROR;
+            CAL_DATA:  if (search_done) next_state = CAL_ERROR;
             CAL_ERROR: if (search_done) next_state = GAIN;
             GAIN:      if (window_end && !step_gain) next_state = ADAPT;
             ADAPT:     if (lms_settled && words >= 16'd8) next_state = PEAK;
@@ -195,25 +181,22 @@ module lrx_sequencer (
         if (!rst_n) begin
             state           <= IDLE;
             words           <= '0;
-            setting         <= '0;
             gain            <= 3'd7;
             ctle_max        <= 4'd15;
             ctle_lowered    <= 1'b0;
-            table_valid     <= 1'b0;
-            table_ready     <= 1'b0;
             launch          <= 1'b0;
             load_pending    <= 1'b0;
             restart_pending <= 1'b0;
             measuring       <= 1'b0;
             count           <= '0;
             exceed          <= 1'b0;
+            data_trim_a     <= 8'd128;
+            data_trim_b     <= 8'd128;
             zero_a          <= 8'd128;
             zero_b          <= 8'd128;
             status          <= '0;
-            fail_setting    <= '0;
         end else begin
             state           <= next_state;
-            table_ready     <= table_valid;
             // a CTLE step in PEAK restarts its time-out, as a new entry would
             words           <= (next_state != state || step_ctle) ? 16'd0
                                : ((words == 16'hffff) ? words : words + 16'd1);
@@ -229,15 +212,12 @@ module lrx_sequencer (
                 case (next_state)
                     IDLE: ;
                     CAL_DATA: begin
-                        setting     <= '0;
-                        table_valid <= 1'b0;
+                        data_trim_a <= 8'd128;
+                        data_trim_b <= 8'd128;
                         status      <= '0;
                         launch      <= 1'b1;
                     end
-                    CAL_ERROR: begin
-                        table_valid <= 1'b1;
-                        launch      <= 1'b1;
-                    end
+                    CAL_ERROR: launch <= 1'b1;
                     GAIN: begin
                         gain     <= gain_start;
                         ctle_max <= 4'd15;
@@ -259,16 +239,13 @@ module lrx_sequencer (
                     status[NEVER_LOCKED] <= 1'b1;
             end
 
-            // data trims of every setting
+            // One search at the start setting serves every code that adaptation chooses,
+            // because the CTLE and gain codes do not move the offset at vrx.
             if (state == CAL_DATA && search_done) begin
-                if ((search_limit_a || search_limit_b) && !status[DATA_LIMIT_A] && !status[DATA_LIMIT_B])
-                    fail_setting <= setting;
+                data_trim_a <= search_a;
+                data_trim_b <= search_b;
                 if (search_limit_a) status[DATA_LIMIT_A] <= 1'b1;
                 if (search_limit_b) status[DATA_LIMIT_B] <= 1'b1;
-                if (setting != 7'd127) begin
-                    setting <= setting + 7'd1;
-                    launch  <= 1'b1;
-                end
             end
 
             // zeros of the error PDs
@@ -317,8 +294,6 @@ module lrx_sequencer (
     assign search_start      = launch;
     assign search_descending = (state == CAL_ERROR);
     assign search_bits       = (state == CAL_ERROR) ? error_word : data_word;
-    assign table_write       = (state == CAL_DATA) && search_done;
-    assign table_index       = (state == CAL_DATA) ? setting : {ctle_code, gain_code};
     assign lms_load          = load_pending;
     assign lms_restart       = restart_pending;
     assign lms_enable        = (state == ADAPT || state == ADAPT2) && !load_pending && !restart_pending;
@@ -331,8 +306,8 @@ module lrx_sequencer (
         gain_code = gain_start;
         tap1_w    = 6'd32;
         tap2_w    = 6'd32;
-        trim_a    = table_trim_a;
-        trim_b    = table_trim_b;
+        trim_a    = data_trim_a;
+        trim_b    = data_trim_b;
         err_a     = 8'd128;
         err_b     = 8'd128;
         cal_en    = 1'b0;
@@ -343,11 +318,9 @@ module lrx_sequencer (
                 trim_b = 8'd128;
             end
             CAL_DATA: begin
-                ctle_code = setting[6:3];
-                gain_code = setting[2:0];
-                trim_a    = search_a;
-                trim_b    = search_b;
-                cal_en    = 1'b1;
+                trim_a = search_a;
+                trim_b = search_b;
+                cal_en = 1'b1;
             end
             CAL_ERROR: begin
                 err_a  = search_a;

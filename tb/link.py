@@ -21,10 +21,10 @@ REG = {
     "window": 0x0e, "step": 0x0f, "ctle_step": 0x10, "reversals": 0x11,
     "timeout_cal_data": 0x12, "timeout_cal_error": 0x13, "timeout_gain": 0x14,
     "timeout_adapt": 0x15, "timeout_peak": 0x16, "timeout_freeze": 0x17,
-    "timeout_adapt2": 0x18, "timeout_lock": 0x19, "lock_timeout": 0x1a, "table_index": 0x1b, "ctle_quiet": 0x1c,
-    "status": 0x20, "state": 0x21, "fail_setting": 0x22, "ctle": 0x23, "gain": 0x24,
+    "timeout_adapt2": 0x18, "timeout_lock": 0x19, "lock_timeout": 0x1a, "ctle_quiet": 0x1c,
+    "status": 0x20, "state": 0x21, "ctle": 0x23, "gain": 0x24,
     "tap1": 0x25, "tap2": 0x26, "trim_a": 0x27, "trim_b": 0x28, "err_a": 0x29, "err_b": 0x2a,
-    "enables": 0x2b, "dlev": 0x2c, "zero_a": 0x2d, "zero_b": 0x2e, "table_data": 0x2f,
+    "enables": 0x2b, "dlev": 0x2c, "zero_a": 0x2d, "zero_b": 0x2e, "data_trims": 0x2f,
     "prbs7_flags": 0x30, "prbs7_err_lo": 0x31, "prbs7_err_hi": 0x32, "prbs7_word_lo": 0x33,
     "prbs7_word_hi": 0x34, "prbs15_flags": 0x35, "prbs15_err_lo": 0x36, "prbs15_err_hi": 0x37,
     "prbs15_word_lo": 0x38, "prbs15_word_hi": 0x39,
@@ -182,8 +182,8 @@ def status_names(status):
 async def snapshot(dut):
     """Codes, counters and flags read through the register block."""
     values = {}
-    for name in ("status", "state", "fail_setting", "ctle", "gain", "tap1", "tap2", "trim_a",
-                 "trim_b", "err_a", "err_b", "enables", "dlev", "zero_a", "zero_b",
+    for name in ("status", "state", "ctle", "gain", "tap1", "tap2", "trim_a", "trim_b",
+                 "err_a", "err_b", "enables", "dlev", "data_trims", "zero_a", "zero_b",
                  "prbs7_flags", "prbs15_flags"):
         values[name] = await read(dut, name)
     values["prbs7_errors"] = await read_wide(dut, "prbs7_err_lo", "prbs7_err_hi")

@@ -87,7 +87,7 @@ class Stream:
 
 def total_timeout():
     # default time-outs of lrx_regs, every state once, and the PEAK loop back to ADAPT
-    return 24576 + 512 + 1024 + 8 * (16384 + 256) + 16 + 8192 + 2048
+    return 512 + 512 + 1024 + 8 * (16384 + 256) + 16 + 8192 + 2048
 
 
 # ------------------------------------------------------------------------------------------
@@ -178,6 +178,11 @@ async def training(dut):
                          round(dlev, 2))
         record.check("err_in_range", 0 < values["err_a"] < 255 and 0 < values["err_b"] < 255,
                      [values["err_a"], values["err_b"]], "inside 1 to 254")
+
+        # the data trims stay those of the one calibration at the start setting
+        calibrated = [values["data_trims"] & 0xff, values["data_trims"] >> 8]
+        record.check("trims_held", [values["trim_a"], values["trim_b"]] == calibrated,
+                     [values["trim_a"], values["trim_b"]], calibrated)
         record.done()
     except Exception as error:
         record.check("ran", False, repr(error))
@@ -200,7 +205,10 @@ async def calibration_limit(dut):
                      "data_limit_a")
         record.check("data_limit_b_clear", "data_limit_b" not in values["status_names"],
                      values["status_names"], "no data_limit_b")
-        record.check("fail_setting", values["fail_setting"] == 0, values["fail_setting"], 0)
+        # half A's search keeps no bit and ends at code 0, half B's finds its crossing
+        calibrated = [values["data_trims"] & 0xff, values["data_trims"] >> 8]
+        record.check("data_trim_a_rail", calibrated[0] == 0, calibrated[0], 0)
+        record.check("data_trim_b_inside", 0 < calibrated[1] < 255, calibrated[1], "inside 1 to 254")
         record.done()
     except Exception as error:
         record.check("ran", False, repr(error))
@@ -240,7 +248,7 @@ async def timeout(dut):
         sampler = model.sampler(channel=config["channel"], seed=config["seed"])
         await link.start(dut)
         await link.write(dut, "control", 0)
-        await link.write(dut, "timeout_cal_data", 300)
+        await link.write(dut, "timeout_cal_data", 100)
         await link.write(dut, "control", 1)
         cocotb.start_soon(link.Link(dut, sampler).run())
         state, _ = await link.run_until(dut, ("FAIL", "CAL_ERROR"), 600, poll=16)
@@ -467,6 +475,8 @@ async def overrides(dut):
         enables = await link.read(dut, "enables")
         record.check("enables", enables == 0b10 and int(dut.err_en.value) == 1
                      and int(dut.cal_en.value) == 0, enables, 2)
+        calibrated = await link.read(dut, "data_trims")
+        record.check("data_trims_untouched", calibrated == 0x8080, hex(calibrated), "0x8080")
 
         # released, the codes return to the sequencer's (IDLE: the start codes)
         await link.write(dut, "override", 0)

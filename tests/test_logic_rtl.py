@@ -16,6 +16,7 @@ STANDIN = ROOT / "tests" / "cases" / "standin_tt.toml"
 CEILING = ROOT / "tests" / "cases" / "standin_ceiling.toml"
 sys.path.insert(0, str(ROOT / "tb"))
 import checks  # noqa: E402
+import standin  # noqa: E402
 
 pytestmark = pytest.mark.skipif(shutil.which("iverilog") is None, reason="Icarus is not installed")
 
@@ -26,9 +27,10 @@ def simulator(tmp_path_factory):
     return logic_bench.build(build_dir), build_dir
 
 
-def run(simulator, case, testcase, channel="long", standin=STANDIN):
+def run(simulator, case, testcase, channel="long", parameters=STANDIN, seed=1):
     runner, build_dir = simulator
-    record = logic_bench.run_case(runner, build_dir, case, testcase, channel, "standin", standin)
+    record = logic_bench.run_case(runner, build_dir, case, testcase, channel, "standin", parameters,
+                                  seed=seed)
     table = checks.read_record(record)
     failed = [entry for entry in table["checks"] if not entry["passed"]]
     return table, failed
@@ -59,6 +61,7 @@ def test_calibration_at_a_code_limit_raises_its_status_bit(simulator):
     table, failed = run(simulator, "calibration_limit", "calibration_limit")
     assert not failed
     assert "data_limit_a" in table["values"]["status_names"]
+    assert table["values"]["data_trims"] & 0xff == 0
 
 
 def test_checker_that_never_locks_raises_its_status_bit(simulator):
@@ -89,6 +92,26 @@ def test_training_on_the_standin(simulator, channel):
     assert [row[0] for row in trace] == sorted(row[0] for row in trace)
     assert trace[-1][1] == 9 and trace[-1][2] == table["values"]["ctle"]
 
+    # START resets to CTLE code 7, and the trims stay those of that code after training
+    values = table["values"]
+    stored = [values["data_trims"] & 0xff, values["data_trims"] >> 8]
+    assert stored == pytest.approx(calibrated_trims(STANDIN, 7), abs=1.0)
+    assert [values["trim_a"], values["trim_b"]] == stored
+
+
+def calibrated_trims(parameters, ctle):
+    """Trim codes that cancel each half's stand-in offset at a CTLE code."""
+    model = standin.StandinModel.load(parameters)
+    sampler = model.sampler("long")
+    codes = {"ctle": ctle}
+    return [checks.MID - sampler.offset(codes, half) / model.trim_step_ps for half in (0, 1)]
+
+
+def test_calibrated_trims_known_answer():
+    # offsets of 3 and -2 ps grow by 5 % a CTLE code: 4.05 and -2.7 ps at the start code 7
+    assert calibrated_trims(STANDIN, 7) == pytest.approx([111.8, 138.8])
+    assert calibrated_trims(STANDIN, 15) == pytest.approx([107.0, 142.0])
+
 
 @pytest.fixture(scope="module")
 def ceiling(simulator):
@@ -107,11 +130,16 @@ def test_ctle_ceiling_keeps_the_largest_sample_linear(ceiling):
     assert values["largest_sample"] <= values["linear_limit"]
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: on this stand-in ADAPT does not settle "
-                   "within TIMEOUT_ADAPT at the lowered CTLE code, and training times out")
 def test_ctle_ceiling_training_reaches_done(ceiling):
     values, failed = ceiling
     assert values["state_name"] == "DONE" and not failed
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: on this stand-in at seed 3 ADAPT2 does not "
+                   "settle within TIMEOUT_ADAPT2 at the lowered CTLE code, and training times out")
+def test_ctle_ceiling_training_reaches_done_at_seed_3(simulator):
+    table, failed = run(simulator, "training_ceiling_3", "training", "short", CEILING, seed=3)
+    assert table["values"]["state_name"] == "DONE" and not failed
 
 
 @pytest.mark.parametrize("order", [7, 15])
