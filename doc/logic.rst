@@ -9,10 +9,10 @@ LifelineRx training logic
 The training logic (rtl/, synthesisable SystemVerilog, one module a file) takes the data and
 error decisions of the deserialiser and sets every code of the analog part. A 1:4 gearbox on
 clk_1g5 builds 32 data and 32 error bits a word and divides clk_1g5 by four into the 375 MHz
-word clock, on which everything else runs: the offset search and its trim table, sign-sign LMS,
-the training sequencer, the PRBS7 and PRBS15 checkers and the register block. Every code
-output is registered, every flip-flop but the trim table's is reset asynchronously, and the
-design has no latch (Yosys `synth` after `read_slang`, `make logic-lint`).
+word clock, on which everything else runs: the offset search, sign-sign LMS, the training
+sequencer, the PRBS7 and PRBS15 checkers and the register block. Every code output is
+registered, every flip-flop is reset asynchronously, and the design has no latch (Yosys `synth`
+after `read_slang`, `make logic-lint`).
 
 Each rule below names the case of the project's review table (LifelineRx design review) that it
 answers.
@@ -29,12 +29,21 @@ gearbox and the PRBS7 checker, which must lock on them and count them with no er
 
 2. Offset calibration of the data PDs (S2, R6)
 ----------------------------------------------
-The data trims trim_a and trim_b are calibrated once for each of the 128 settings of the CTLE
-code (16) and the gain code (8), with cal_en set and the far end idle at its common mode, before
-any data is sent. The 256 results are stored, and after adaptation the trims for the frozen
-CTLE and gain codes are selected from the table. No calibration runs on live data, so the
-coupling capacitors of lrx_term never carry the last bits' voltage into adaptation. The error
-PDs are calibrated after the data trims have settled.
+The data trims trim_a and trim_b are calibrated once per half, at the start setting (the CTLE
+and gain codes of START), with cal_en set and the far end idle at its common mode, before any
+data is sent. The two results are held in 8-bit registers of the sequencer, read back at
+DATA_TRIMS, and drive trim_a and trim_b in every state from CAL_ERROR on, whatever CTLE and
+gain codes adaptation chooses. No calibration runs on live data, so the coupling capacitors of
+lrx_term never carry the last bits' voltage into adaptation. The error PDs are calibrated next,
+with the data trims settled.
+
+One calibration serves every setting because the offset at vrx does not depend on the codes.
+DC operating points of eight mismatch seeds at tt, ss and ff give the same offset at CTLE codes
+0 and 15 and gain codes 0 and 7, since the CTLE code switches only degeneration capacitors and
+the gain code a tap of the termination's string, and neither carries DC current (LifelineRx
+design notes, note 1.19). A change of the front end that makes the offset depend on the codes
+again leaves a residual offset at every code but the start setting (LifelineRx design review,
+G2).
 
 3. Ports
 --------
@@ -79,7 +88,6 @@ Module              Function
 lrx_logic           top level, reset release, override and output registers
 lrx_gearbox         1:4 gearbox and the divide-by-4 word clock, on clk_1g5
 lrx_offset_search   successive search of both halves on the ones density
-lrx_trim_table      128 pairs of data trims, one read port for training and one for registers
 lrx_lms             correlation window, votes and codes of dLev, tap 1, tap 2 and CTLE
 lrx_lms_filter      vote integrator of one loop
 lrx_sequencer       training states, time-outs, gain search and status
@@ -99,10 +107,10 @@ state's number in the status register, and the sequencer stops in FAIL.
 State      #   Action                                             Next
 =========  ==  =================================================  =============================
 IDLE       0   codes at rest                                      CAL_DATA when run is set
-CAL_DATA   1   cal_en set, each of the 128 settings in turn:      CAL_ERROR after setting 127
-               search trim_a and trim_b, store them
+CAL_DATA   1   cal_en set at the start setting: search trim_a     CAL_ERROR
+               and trim_b, hold them
 CAL_ERROR  2   cal_en and err_en set at the start setting with    GAIN
-               its trims: search the zeros of err_a and err_b  
+               the held trims: search the zeros of err_a, err_b
 GAIN       3   taps at 32, err at zero + LIMIT, gain from its     ADAPT when a window has no
                start code, one step down after every window in    exceeding bit, or at gain 0
                which a bit with d = 1 exceeds the limit
@@ -111,7 +119,7 @@ PEAK       5   taps at 32 and err at zero + LIMIT at the adapted  ADAPT one gain
                CTLE code: the largest sample is checked again;    bit exceeds, ADAPT if the CTLE
                at gain 0 the CTLE code and its ceiling step down  code was lowered, else FREEZE
                while a bit exceeds
-FREEZE     6   CTLE and gain codes frozen, their trims selected   ADAPT2
+FREEZE     6   CTLE and gain codes frozen                         ADAPT2
 ADAPT2     7   dLev, tap 1 and tap 2 adapt again                  LOCK when every loop settled
 LOCK       8   PRBS7 checker enabled                              DONE on lock, FAIL when it
                                                                   never locks
@@ -119,9 +127,9 @@ DONE       9   codes held, err_en cleared, checker counting
 FAIL       10  adapted codes, cal_en and err_en cleared
 =========  ==  =================================================  =============================
 
-From CAL_ERROR on, the data trims always come from the table entry of the CTLE and gain codes
-in use, so a step of either code during adaptation takes its own trims with it. A window of the
-gain search starts after SETTLE words and lasts WINDOW words.
+From CAL_ERROR on, the data trims are the held ones, and a step of the CTLE or gain code during
+adaptation leaves them unchanged. A window of the gain search starts after SETTLE words and
+lasts WINDOW words.
 
 At gain code 0, PEAK lowers the CTLE code instead of the gain. Each window in which a bit
 exceeds the limit sets the CTLE loop's ceiling one below the adapted code, the code follows it,
@@ -140,7 +148,7 @@ each half over 16 words (256 decisions). A data trim keeps its bit when the ones
 128, because the ones density of a data PD rises with its trim code. An error offset keeps its
 bit when the ones are more than 128, because a larger err code delays the DFE edge at the error
 PD. A search in which every step went the same way ends at code 0 or 255 with no change of sign,
-and sets its calibration status bit. The setting that failed first is kept in FAIL_SETTING.
+and sets its calibration status bit.
 
 The loops of ADAPT and ADAPT2 score each word once its neighbours are known, and use only the
 bits with d[n] = 1. For each such bit, the votes below are +1 when the two signs agree and -1
@@ -200,7 +208,7 @@ Address  Name            Kind  Reset      Contents
 0x0f     STEP            rw    64         vote sum for a step of dLev, tap 1 and tap 2
 0x10     CTLE_STEP       rw    1024       vote sum for a step of the CTLE code
 0x11     REVERSALS       rw    0x0024     bits 2:0 REVERSALS, bits 6:4 CTLE_REVERSALS
-0x12     TIMEOUT_CAL     rw    24576      time-out of CAL_DATA, words
+0x12     TIMEOUT_CAL     rw    512        time-out of CAL_DATA, words
 0x13     TIMEOUT_ZERO    rw    512        time-out of CAL_ERROR
 0x14     TIMEOUT_GAIN    rw    1024       time-out of GAIN
 0x15     TIMEOUT_ADAPT   rw    16384      time-out of ADAPT
@@ -209,11 +217,9 @@ Address  Name            Kind  Reset      Contents
 0x18     TIMEOUT_ADAPT2  rw    8192       time-out of ADAPT2
 0x19     TIMEOUT_LOCK    rw    2048       time-out of LOCK
 0x1a     LOCK_TIMEOUT    rw    512        words a checker waits for lock before never_locked
-0x1b     TABLE_INDEX     rw    0          table entry read at TABLE_DATA, ctle * 8 + gain
 0x1c     CTLE_QUIET      rw    2048       words without a CTLE step after which it has settled
 0x20     STATUS          ro    0          section 8
 0x21     STATE           ro    0          state number of section 5
-0x22     FAIL_SETTING    ro    0          first setting whose data search ended at a limit
 0x23     CTLE            ro    0          ctle_code output
 0x24     GAIN            ro    0          gain_code output
 0x25     TAP1            ro    32         tap1_w output
@@ -226,7 +232,7 @@ Address  Name            Kind  Reset      Contents
 0x2c     DLEV            ro    0          dLev, error-offset codes above the zeros
 0x2d     ZERO_A          ro    128        calibrated zero of err_a
 0x2e     ZERO_B          ro    128        calibrated zero of err_b
-0x2f     TABLE_DATA      ro               bits 7:0 trim_a, bits 15:8 trim_b of TABLE_INDEX
+0x2f     DATA_TRIMS      ro    0x8080     bits 7:0 calibrated trim_a, bits 15:8 trim_b
 0x30     PRBS7_FLAGS     ro    0          bit 0 locked, bit 1 never locked, bit 2 all-zero
                                           word after lock
 0x31     PRBS7_ERR_LO    ro    0          PRBS7 bit errors since lock, bits 15:0
@@ -241,8 +247,12 @@ Address  Name            Kind  Reset      Contents
 =======  ==============  ====  =========  =================================================
 
 The reset values of the code outputs are ctle 0, gain 0, taps 32, trims and error offsets 128,
-cal_en and err_en 0. TABLE_DATA is undefined until CAL_DATA has written the entry. The default
-time-outs hold the measured training on the stand-in sampler with margin (section 10).
+cal_en and err_en 0. DATA_TRIMS returns to 0x8080 when training restarts and holds the
+calibrated trims from the end of CAL_DATA, also while trim_a and trim_b are overridden.
+Addresses 0x1b and 0x22 are unused, so they read 0 and ignore writes. TIMEOUT_CAL and
+TIMEOUT_ZERO each hold one search of eight steps of at most 32 words (SETTLE at 15) twice over.
+The other default time-outs hold the measured training on the stand-in sampler with margin
+(section 11).
 
 8. Status register
 ------------------
@@ -252,7 +262,7 @@ The status bits are sticky and are cleared when training restarts.
 Bit   Name             Set when
 ====  ===============  ===============================================================
 0     timed_out        a state reached its time-out, its number is in bits 11:8
-1     data_limit_a     a search of trim_a ended at a code limit with no change of sign
+1     data_limit_a     the search of trim_a ended at a code limit with no change of sign
 2     data_limit_b     as data_limit_a, for trim_b
 3     error_limit_a    the search of the zero of err_a ended at a code limit
 4     error_limit_b    as error_limit_a, for err_b
@@ -294,10 +304,11 @@ training_long       LIMIT below error-offset code 255 (the error offset reaches 
                     limit), DONE reached, status holds only trained, PRBS7 locked with no error over
                     2048 words after training, tap 1 and tap 2 within 3 codes of the model's h1
                     and h2 in tap steps, largest sample at the trained codes at or below the
-                    linear limit (F2), dLev within 8 codes of h0, err codes inside 1 to 254
+                    linear limit (F2), dLev within 8 codes of h0, err codes inside 1 to 254,
+                    trim_a and trim_b equal to DATA_TRIMS
 training_short      as training_long on the short channel (R4)
 calibration_limit   half A's idle decisions held at 1: data_limit_a set, data_limit_b clear,
-                    FAIL_SETTING 0
+                    calibrated trim_a at code 0, calibrated trim_b inside 1 to 254
 reset               no output bit X or Z in reset without and with clk_1g5, and 16 cycles after
 ==================  ===========================================================================
 
@@ -338,31 +349,62 @@ parameters in tests/cases/standin_tt.toml) and seven more: the gearbox order on 
 streams, the PRBS15 checker with one flipped bit (3 mismatches) and the PRBS7 checker that never
 locks on PRBS15, the PRBS7 checker with one flipped bit, all-zero words after lock on each
 checker (the all-zero flag read through the register block, 32 errors a word, both cleared by
-CONTROL bit 2), a time-out of CAL_DATA, the sequencer's never_locked bit with PRBS15 sent during
-training, and the override and read-back of every code. A short channel of its own (tests/cases/standin_ceiling.toml), whose pre-cursor stays positive at every CTLE code, shows the ceiling of PEAK at gain code 0: the code falls from 15 to 10 and the largest sample stays inside the limit. On that stand-in ADAPT then does not settle within TIMEOUT_ADAPT at the lowered code and training times out, a miss that the test lists. It also runs Verilator lint and a Yosys synthesis that must hold no latch. The stand-in is a linear channel
-with a soft limit, an offset a half, Gaussian noise from a fixed seed, and steps of 0.14 ps a
-tap code, 0.25 ps a trim code and 0.2 ps an error-offset code. It gives the same figures by the
-same names as the model, in ps.
+CONTROL bit 2), a time-out of CAL_DATA written at 100 words (shorter than its search), the
+sequencer's never_locked bit with PRBS15 sent during training, and the override and read-back of
+every code, with DATA_TRIMS left at 0x8080. The stand-in training cases also compare
+DATA_TRIMS with the trims that cancel each half's stand-in offset at the start CTLE code 7
+(111.8 and 138.8), within one code.
+
+A short channel of its own (tests/cases/standin_ceiling.toml), whose pre-cursor stays positive
+at every CTLE code, shows the ceiling of PEAK at gain code 0. At seed 1 the code falls from 15
+to 8, the largest sample stays inside the limit and training reaches DONE. At seed 3 the code
+falls to 9 and ADAPT2 does not settle within TIMEOUT_ADAPT2, so training times out, a miss that
+the test lists. pytest also runs Verilator lint and a Yosys synthesis that must hold no latch.
+
+The stand-in is a linear channel with a soft limit, an offset a half, Gaussian noise from a
+fixed seed, and steps of 0.14 ps a tap code, 0.25 ps a trim code and 0.2 ps an error-offset
+code. It gives the same figures by the same names as the model, in ps. Unlike the model, its
+offset grows by 5 % a CTLE code (offset_per_ctle), so a trained code away from 7 leaves a
+residual offset. On the long channel, trained to code 9, that residual is 0.3 ps on half A
+(1.2 trim codes), and every check still passes. The model's offset is one figure for both
+halves that no code moves.
+
+11. Results
+-----------
+The results of the logic bench on the typical model
+(`python3 -m lifelinerx.logic_bench --model benches/model_tt.json --workdir build/logic`,
+seed 1) are below. It printed failures = 0 and reset_unknown_outputs = 0 in 103 s of wall time
+on one core. Both channels calibrated the data trims to 125 and 126 and the error zeros to 131
+and 132. The expected values are those of the model at the trained codes, and the largest
+sample is given against the linear limit of 260 mV.
+
+=======  ====  ====  ==========  ==========  ==========  ==========  =====
+Channel  CTLE  Gain  Tap 1       Tap 2       dLev        Largest     Words
+                     (expected)  (expected)  (expected)  sample, mV
+=======  ====  ====  ==========  ==========  ==========  ==========  =====
+long     15    3     57 (56)     20 (20)     39 (40)     222.1       9902
+short    12    0     0 (0)       17 (18)     44 (43)     240.2       11090
+=======  ====  ====  ==========  ==========  ==========  ==========  =====
 
 The results of `make logic-standin` (the logic bench on the stand-in sampler, seed 1) are below.
-It printed failures = 0 and reset_unknown_outputs = 0 in 110 s of wall time (one core, both
-channels trained). The expected values are those of
-the stand-in at the trained codes. The typical model (benches/model_tt.json) was made with one
-gain code, so on it calibration stops at gain code 1 with a model error, and both training cases
-fail their check `completed`. No trained figure on the model exists yet.
+It printed failures = 0 and reset_unknown_outputs = 0 in 24 s of wall time on one core. The
+data trims were calibrated to 111 and 139. The linear limit of the stand-in is 18 ps (LIMIT 90).
 
 =======  ====  ====  ==========  ==========  ==========  ==========  =====
 Channel  CTLE  Gain  Tap 1       Tap 2       dLev        Largest     Words
                      (expected)  (expected)  (expected)  sample, ps
 =======  ====  ====  ==========  ==========  ==========  ==========  =====
-long     8     3     52 (52)     39 (39)     55 (55)     14.7        30494
-short    7     1     40 (40)     35 (35)     69 (69)     15.3        30428
+long     9     3     49 (49)     39 (39)     55 (53)     14.1        9308
+short    7     1     40 (40)     35 (35)     69 (69)     15.3        8846
 =======  ====  ====  ==========  ==========  ==========  ==========  =====
 
 Two more runs of the same bench, on the long and short channels, also gave no failed check:
 seed 2 on the same stand-in, and seed 3 on tests/cases/standin_rough.toml (2.5 times the noise,
 a 12 ps offset on half A's data PD and -6 ps on half B's error PD), which trained the long
-channel to CTLE 8, gain 2 and taps 48 and 38 (expected 48 and 38).
+channel to CTLE 8, gain 2 and taps 48 and 38 (expected 48 and 38) and calibrated half A's trim
+to 63.
 
-The linear limit of the stand-in is 18 ps (LIMIT 90). Words count from reset to the end of the
-2048 words checked after training, of which about 21000 are calibration.
+Words count from reset to the end of the 2048 words checked after training. The two
+calibrations take about 340 of them (one search of about 170 words each at SETTLE 4). Yosys
+(`read_slang rtl/*.sv --top lrx_logic; synth -top lrx_logic; stat`) maps the logic to 7904
+cells, of which 1042 are flip-flops.
