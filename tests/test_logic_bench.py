@@ -2,6 +2,7 @@
 # test_logic_bench.py   records, expected codes, bit packing and the stand-in
 # ------------------------------------------------------------------------------------------
 import json
+import re
 import sys
 from pathlib import Path
 from types import SimpleNamespace
@@ -151,6 +152,34 @@ def test_first_bit_in_time_is_bit_zero():
     assert link.pack([1, 0, 0, 0, 0, 0, 0, 0]) == 1
     assert link.pack([0, 0, 0, 0, 0, 0, 0, 1]) == 128
     assert link.pack([0, 1, 0, 0, 0, 0, 0, 0]) == 2
+
+
+def decoded_addresses(text):
+    """Addresses that lrx_regs decodes: its named registers and the eight time-outs."""
+    named = {name: int(value, 16) for name, value in
+             re.findall(r"localparam logic \[7:0\] (\w+)\s*= 8'h([0-9a-fA-F]{2});", text)}
+    if "TIMEOUT_FIRST" not in named or "LOCK_TIMEOUT" not in named:
+        raise ValueError("no register addresses found")
+    first = named.pop("TIMEOUT_FIRST")
+    return set(named.values()) | set(range(first, named["LOCK_TIMEOUT"]))
+
+
+def test_driver_register_map_matches_the_rtl():
+    rtl = decoded_addresses((ROOT / "rtl" / "lrx_regs.sv").read_text())
+    assert set(link.REG.values()) == rtl
+    assert len(link.REG) == len(rtl)
+    # the table registers are gone, and 0x2f holds the calibrated trims
+    assert not {0x1b, 0x22} & rtl
+    assert link.REG["data_trims"] == 0x2f
+
+
+def test_register_map_known_answer_and_garbled_source():
+    text = ("localparam logic [7:0] TIMEOUT_FIRST  = 8'h12;\n"
+            "localparam logic [7:0] LOCK_TIMEOUT   = 8'h14;\n"
+            "localparam logic [7:0] STATUS         = 8'h20;\n")
+    assert decoded_addresses(text) == {0x12, 0x13, 0x14, 0x20}
+    with pytest.raises(ValueError):
+        decoded_addresses("localparam logic [7:0] STATUS = 8'h20;\n")
 
 
 def test_unknown_output_bits_are_counted():
