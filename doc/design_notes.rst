@@ -485,6 +485,48 @@ Figures are from schematic simulation in ngspice on the ASAP7 models, at the cor
    683.3 uA, which adds about 0.01 pJ/bit to the lane for its two halves. The lane has not
    been run on the new error stage.
 
+2.19 Data trim recharged from vdd
+   lrx_trim recharged its plates only through mid from Nmid_p, so at ss each added unit was
+   paid back by less swing. On the trim bench (every 8th code and both sides of each carry of
+   bit 3 and above, each code held three launches and read on the last two) the stage reached
+   -15.7 and -1.3 ps about code 128 at ss, with 22 falling steps and up to 0.54 ps between two
+   reads of one code. The stage now has a two-inverter input buffer whose output ev drives both
+   the delay stage and the vdd precharge of bits 3 to 7 (one fin for every 8 units), as in
+   lrx_eoff (note 2.14). A first version drove Nmid from the input and only the precharge from
+   the buffer. Its precharge then stayed on for the buffer's delay and fought Nmid_n harder
+   toward mid code, so the carry steps at ss rose from 0.15 ps at code 8 to 0.43 ps near mid
+   code, against 0.23 ps a code. With ev on both, the carries at ss lie between 0.22 and 0.26
+   ps against 0.27 ps a code, and the four 64-code segments agree within 4.4 to 5.3 %.
+
+   The balance stage of lrx_half runs at 255 - trim through static inverters, so the time
+   difference moves by two units a code and the sum of the two delays stays near its value at
+   mid code. The table below gives the trim bench (`signoff sim signoff/lifelinerx.toml trim`,
+   one run a corner) before and after.
+
+   ======  =====================  ===============  ============  =========  ===============
+   Corner  Reach about code 128   Reach at vrx     Step at vrx   Falling    data_b at codes
+           (ps)                   (mV)             (mV)          steps      0/128/255 (ps)
+   ======  =====================  ===============  ============  =========  ===============
+   tt      -15.5, +8.6 before     203.7, 112.2     1.76          0          43.9/59.5/68.0
+           -26.0, +25.7 after     373.8, 369.7     3.16          0          49.3/62.1/74.9
+   ss      -15.7, -1.3 before     119.3, -9.7      1.28          22         59.8/75.5/74.2
+           -33.5, +33.4 after     341.0, 340.1     2.91          0          66.9/83.6/100.1
+   ff      -13.2, +10.2 before    253.8, 197.2     2.17          0          34.1/47.3/57.5
+           -21.0, +21.0 after     401.4, 401.1     3.70          0          38.6/48.9/59.5
+   ======  =====================  ===============  ============  =========  ===============
+
+   The reach is held at 315 mV at vrx at every corner, 5 sigma of the offset at ff (2.8 ps rms
+   of the slice and 28.5 mV rms of the front end through 49.8 ps/V), so 8 bits give 2.9 to
+   3.7 mV a code against the 1.9 mV of the budget (trim_step, open). The buffer adds about
+   8 ps to both paths at ss at mid code. The slice gain fell at ss from 128.0 to 96.2 ps/V
+   (slice bench) and at tt from 76.3 to 69.5 ps/V (trim bench), and did not move at ff. The
+   old stage's incomplete recharge made each launch depend on the low time before it, which
+   the vrx-modulated edge shortens, and that probably added to the gain; this was not run
+   apart. On the loop bench at ss, tap 1 applies 84.4 % of its static weight (88.4 % before)
+   and the data decisions land 140.8 to 159.6 ps after the launch (134.5 to 163.9 ps before).
+   The model now reads the trim at 0, 32, 64, 96, 112, 144, 160, 192, 224 and 255 beside mid
+   code, because the curve is linear.
+
 3. Deserialiser and clocks
 --------------------------
 
@@ -706,6 +748,22 @@ Figures are from schematic simulation in ngspice on the ASAP7 models, at the cor
    code 12, gain code 0 and tap 1 at code 0, with every check passed. Tap 1 at its lower rail
    shows that the short channel is over-equalised at that code, so a CTLE criterion that looks
    past the pre-cursor is still needed (ctle-short-overpeak).
+
+5.5 One calibration per half
+   DC operating points of the front end under mismatch give the same offset at vrx at CTLE
+   codes 0 and 15 and gain codes 0 and 7 (note 1.19), so the data trims are calibrated once,
+   at the start setting, and the 128-setting trim table is removed. Yosys (`read_slang
+   rtl/*.sv --top lrx_logic; synth -top lrx_logic; stat`) counts 1042 flip-flops against 3129
+   before. Training on the typical model takes 9902 and 11090 words on the long and short
+   channels against 34454 and 34256, and the logic bench takes 103 s against 243 s, with no
+   failed check. TIMEOUT_CAL is 512 words, twice the longest single search.
+
+5.6 The ceiling stand-in trained at seed 1
+   With the shorter calibration, the stand-in's noise reaches adaptation in another order, so
+   the ceiling case (tests/cases/standin_ceiling.toml) reached DONE at seed 1 and its strict
+   listed miss failed. Over seeds 1 to 3 the case timed out at every seed before the change
+   and only at seed 3 after it, in ADAPT2, about 120 words past TIMEOUT_ADAPT2 at CTLE code 9.
+   The listed miss now runs at seed 3. A slow ADAPT2 at the lowered CTLE code remains.
 
 6. Model
 --------

@@ -370,8 +370,11 @@ yet stay open in signoff/pending.
    * - R20
      - lrx_trim's upper half folds back at ss.
      - serious
-     - Not built yet: plates recharged from vdd, balanced at the complement code.
-     - trim-range-ss, open in signoff/pending.
+     - lrx_trim's plates are precharged from vdd by a local input buffer, and the DFE path's
+       balance stage runs at the complement code (design notes 2.19). The trim reaches -33.5
+       and +33.4 ps about code 128 at ss with no falling step.
+     - trim bench rows trim_range and trim_monotonic, met at tt, ss and ff; trim_step, open
+       in signoff/pending (2.9 to 3.7 mV a code against 1.9 mV).
    * - R21
      - Tap 1 neither closes its loop nor reaches h1 at ss.
      - serious
@@ -439,10 +442,11 @@ yet stay open in signoff/pending.
      - One seed's offset did not depend on the codes, so the 128-setting trim table may buy
        nothing.
      - lesser
-     - DC operating points of eight seeds at tt, ss and ff give the same offset at vrx at CTLE
-       codes 0 and 15 and gain codes 0 and 7 on the current front end (note 1.19); the table is
-       kept until the offset bench confirms it.
-     - offset bench, open.
+     - The data PDs are calibrated once a half at the start setting and the trim table is
+       removed, 1042 flip-flops against 3129 (design notes 5.5). The offset bench reads the
+       front ends at CTLE codes 0 and 15 and gain codes 0 and 7 at every corner.
+     - logic bench (training_long, training_short, calibration_limit); the offset bench's code
+       sweep in the sign-off.
    * - L17
      - The lane printed the vrx common mode only as its window mean, which hid 8 to 11 mV rms.
      - lesser
