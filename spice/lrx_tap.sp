@@ -4,7 +4,7 @@
 .subckt lrx_tap in out x x_b w0 w1 w2 w3 w4 w5 vdd vss
 
 * delay stages
-Nmid_n      mid      in       vss      vss  nmos_slvt  nfin=10   $ fast stage for the tap-1 loop; 5 ps of range left at ff
+Nmid_n      mid      in       vss      vss  nmos_slvt  nfin=10   $ fast stage for the tap-1 loop; 4.39 ps of range left at ff
 Nmid_p      mid      in       vdd      vdd  pmos_slvt  nfin=10   $ reset edge as fast as the data edge keeps the duty cycle
 Nout_p      out      mid      vdd      vdd  pmos_slvt  nfin=6    $ rising output edge into the PD, fast for the tap-1 loop
 Nout_n      out      mid      vss      vss  nmos_slvt  nfin=6    $ as the pmos, for the duty cycle

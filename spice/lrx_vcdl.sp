@@ -26,7 +26,7 @@ Ndfe_foot   dfe_foot vrx_p    vss      vss  nmos_slvt  nfin=4    $ slvt still co
 Ndfe_bleed  dfe_foot vdd      vss      vss  nmos_sram  nfin=1    $ bounds the delay when vrx_p rails low: 55 ps at ss
 Ndfe_on     dfe      dfe_slow vss      vss  nmos_slvt  nfin=3    $ as the pmos, for the duty cycle
 Ndfe_op     dfe      dfe_slow vdd      vdd  pmos_slvt  nfin=3    $ rising edge into the next stage
-Cdfe_slow   dfe_slow vss      {0.8f*cap_scale}                      $ sets the starved ramp with the reset pair's drains: 47 ps/V at ff
+Cdfe_slow   dfe_slow vss      {0.8f*cap_scale}                      $ sets the starved ramp with the reset pair's drains: 49.8 ps/V at ff
 Cwire_dfe_slow dfe_slow vss   {0.15f*wire_scale*cap_scale}
 Cwire_dfe_foot dfe_foot vss   {0.15f*wire_scale*cap_scale}
 Cwire_dfe_rst  dfe_rst  vss   {0.15f*wire_scale*cap_scale}
