@@ -16,7 +16,15 @@ xerror    data_a error_a  err0 err1 err2 err3 err4 err5 err6 err7  vdd vss  lrx_
 
 * reference path
 * Tap 2 takes d_b of this half, which still holds bit n-2 when the edge of bit n passes.
-xtap2     ref_launch ref_trim  d_b d w2_0 w2_1 w2_2 w2_3 w2_4 w2_5  vdd vss  lrx_tap
+xtap2     ref_launch ref_trim  tap2_x tap2_x_b w2_0 w2_1 w2_2 w2_3 w2_4 w2_5  vdd vss  lrx_tap
+
+* tap-2 copies of the decision
+* Tap 2 reads the decision through one inverter a net, so that its bank stays off d and d_b,
+* which carry the other half's tap 1 inside the tap-1 loop. The inverse of d is the copy of d_b.
+Ntap2_x_n    tap2_x    d    vss  vss  nmos_slvt  nfin=4    $ 3.0 fF of tap-2 bank at fanout 4, 0.4 fF on d
+Ntap2_x_p    tap2_x    d    vdd  vdd  pmos_slvt  nfin=4    $ as the nmos
+Ntap2_x_b_n  tap2_x_b  d_b  vss  vss  nmos_slvt  nfin=4    $ as tap2_x
+Ntap2_x_b_p  tap2_x_b  d_b  vdd  vdd  pmos_slvt  nfin=4    $ as tap2_x
 xtrim     ref_trim data_b  trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7  vdd vss  lrx_trim
 xerrref   data_b error_b  err_b0 err_b1 err_b2 err_b3 err_b4 err_b5 err_b6 err_b7  vdd vss  lrx_eoff
 
@@ -53,8 +61,10 @@ Cwire_data_a      data_a      vss  {0.6f*wire_scale*cap_scale}   $ 3 um, PD and 
 Cwire_data_b      data_b      vss  {0.6f*wire_scale*cap_scale}   $ 3 um, PD and error stage
 Cwire_error_a     error_a     vss  {0.4f*wire_scale*cap_scale}   $ 2 um between stages
 Cwire_error_b     error_b     vss  {0.4f*wire_scale*cap_scale}   $ 2 um between stages
-Cwire_d           d           vss  {2f*wire_scale*cap_scale}     $ 10 um to the other half, own tap 2 and the deserialiser
-Cwire_d_b         d_b         vss  {2f*wire_scale*cap_scale}     $ 10 um to the other half and own tap 2
+Cwire_d           d           vss  {2f*wire_scale*cap_scale}     $ 10 um to the other half, the tap-2 copy and the deserialiser
+Cwire_d_b         d_b         vss  {2f*wire_scale*cap_scale}     $ 10 um to the other half and the tap-2 copy
+Cwire_tap2_x      tap2_x      vss  {0.4f*wire_scale*cap_scale}   $ 2 um along the tap-2 bank
+Cwire_tap2_x_b    tap2_x_b    vss  {0.4f*wire_scale*cap_scale}   $ 2 um along the tap-2 bank
 Cwire_err_b0      err_b0      vss  {1f*wire_scale*cap_scale}     $ 5 um to the reference bank
 Cwire_err_b1      err_b1      vss  {1f*wire_scale*cap_scale}     $ 5 um to the reference bank
 Cwire_err_b2      err_b2      vss  {1f*wire_scale*cap_scale}     $ 5 um to the reference bank

@@ -34,18 +34,40 @@ Nb4  d_b d   vdd vdd pmos_slvt nfin=2
 """
 
 
-def run_bench(cells, workdir):
+def cell(name):
+    return (ROOT / "spice" / f"{name}.sp").read_text()
+
+
+def run_bench(pd, workdir, tap=None):
     lines = (ROOT / "benches" / "pd.sp").read_text().splitlines()
     body = [line for line in lines[1:] if not re.match(r"^\s*\.include\b", line, re.I)]
-    netlist = "\n".join([lines[0], corners.get("tt").header(), cells, *body, ""])
+    cells = [pd, cell("lrx_tap") if tap is None else tap, cell("lrx_deser"), cell("lrx_clkbuf")]
+    netlist = "\n".join([lines[0], corners.get("tt").header(), *cells, *body, ""])
     return spice.figures(spice.run(netlist, workdir, "pd"))
 
 
 def test_real_pd_decides_and_holds(tmp_path):
-    found = run_bench((ROOT / "spice" / "lrx_pd.sp").read_text(), tmp_path)
+    found = run_bench(cell("lrx_pd"), tmp_path)
     assert found["decision_errors"] == 0
     assert found["lock_flips"] == 0
-    assert 5 < found["resolve_ps"] < 80
+    # 34.2 ps at tt under the loads of lrx_half
+    assert 25 < found["resolve_ps"] < 50
+
+
+def test_instants_follow_the_lane(tmp_path):
+    found = run_bench(cell("lrx_pd"), tmp_path)
+    # half a period less the tap's output inverter, and one period less the launch path at ss
+    assert 70 < found["tap1_instant_ps"] < 83.35
+    assert 75 < found["capture_instant_ps"] < 95
+
+
+@pytest.mark.parametrize("heavy_pass", ["on_set", "on_clear"])
+def test_heavy_load_in_either_pass_is_the_worst(tmp_path, heavy_pass):
+    light = run_bench(cell("lrx_pd"), tmp_path / "light")
+    tap = (ROOT / "tests" / "cases" / f"pd_tap_load_{heavy_pass}.sp").read_text()
+    heavy = run_bench(cell("lrx_pd"), tmp_path / "heavy", tap)
+    assert heavy["resolve_ps"] > 2 * light["resolve_ps"]
+    assert heavy["decision_errors"] >= 1
 
 
 def test_plain_arbiter_flips_on_skewed_fall(tmp_path):
@@ -54,7 +76,7 @@ def test_plain_arbiter_flips_on_skewed_fall(tmp_path):
 
 
 def test_swapped_inputs_give_every_decision_wrong(tmp_path):
-    swapped = (ROOT / "spice" / "lrx_pd.sp").read_text().replace(
+    swapped = cell("lrx_pd").replace(
         ".subckt lrx_pd a b d d_b vdd vss", ".subckt lrx_pd b a d d_b vdd vss")
     found = run_bench(swapped, tmp_path)
     assert found["decision_errors"] == 5
@@ -63,3 +85,8 @@ def test_swapped_inputs_give_every_decision_wrong(tmp_path):
 def test_missing_pd_cell_fails(tmp_path):
     with pytest.raises(spice.SpiceError):
         run_bench("", tmp_path)
+
+
+def test_missing_tap_cell_fails(tmp_path):
+    with pytest.raises(spice.SpiceError):
+        run_bench(cell("lrx_pd"), tmp_path, tap="")
