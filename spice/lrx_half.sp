@@ -21,7 +21,7 @@ xtap2     ref_launch ref_trim  tap2_x tap2_x_b w2_0 w2_1 w2_2 w2_3 w2_4 w2_5  vd
 * tap-2 copies of the decision
 * Tap 2 reads the decision through one inverter a net, so that its bank stays off d and d_b,
 * which carry the other half's tap 1 inside the tap-1 loop. The inverse of d is the copy of d_b.
-Ntap2_x_n    tap2_x    d    vss  vss  nmos_slvt  nfin=4    $ 3.0 fF of tap-2 bank at fanout 4, 0.4 fF on d
+Ntap2_x_n    tap2_x    d    vss  vss  nmos_slvt  nfin=4    $ 3.4 fF of tap-2 bank and wire at fanout 9, 0.4 fF on d
 Ntap2_x_p    tap2_x    d    vdd  vdd  pmos_slvt  nfin=4    $ as the nmos
 Ntap2_x_b_n  tap2_x_b  d_b  vss  vss  nmos_slvt  nfin=4    $ as tap2_x
 Ntap2_x_b_p  tap2_x_b  d_b  vdd  vdd  pmos_slvt  nfin=4    $ as tap2_x
