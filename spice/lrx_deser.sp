@@ -64,16 +64,18 @@ Xdivn div2 div1_d vdd vss lrx_deser_inv nfin=1   $ 1 fin: one flop input
 Xret  div1 ck0 ret vdd vss lrx_deser_flop
 
 * load clocks
-Xlda1 div1 lda_b vdd vss lrx_deser_inv nfin=1   $ 1 fin: drives Xlda2 and Xclk1
-Xlda2 lda_b lda  vdd vss lrx_deser_inv nfin=3   $ 3 fins: four flops and 10 um of wire
-Xldb1 ret  ldb_b vdd vss lrx_deser_inv nfin=1   $ 1 fin: drives Xldb2
-Xldb2 ldb_b ldb  vdd vss lrx_deser_inv nfin=3   $ 3 fins: eight flops and 10 um of wire
-Xlde1 div2 lde_b vdd vss lrx_deser_inv nfin=1   $ 1 fin: drives Xlde2
-Xlde2 lde_b lde  vdd vss lrx_deser_inv nfin=2   $ 2 fins: four flops and 10 um of wire
+* Every driver sees a fanout of about 5, taking 0.25 fF for a flop's clock pin and 0.09 fF
+* for one fin pair at tt, so the three load clocks keep the same delay behind their sources.
+Xlda1 div1 lda_b vdd vss lrx_deser_inv nfin=2   $ 2 fins: Xlda2, Xclk1 and 0.15 fF, 0.9 fF at fanout 4.9
+Xlda2 lda_b lda  vdd vss lrx_deser_inv nfin=6   $ 6 fins: four flops and 10 um, 3.0 fF at fanout 5.4
+Xldb1 ret  ldb_b vdd vss lrx_deser_inv nfin=2   $ 2 fins: Xldb2 and 0.15 fF, 0.9 fF at fanout 4.9
+Xldb2 ldb_b ldb  vdd vss lrx_deser_inv nfin=8   $ 8 fins: eight flops and 10 um, 4.0 fF at fanout 5.4
+Xlde1 div2 lde_b vdd vss lrx_deser_inv nfin=2   $ 2 fins: Xlde2 and 0.15 fF, 0.7 fF at fanout 3.8
+Xlde2 lde_b lde  vdd vss lrx_deser_inv nfin=6   $ 6 fins: four flops and 10 um, 3.0 fF at fanout 5.4
 
 * word clock to the logic, inverted from the load clock of half A
-Xclk1 lda_b clk_mid vdd vss lrx_deser_inv nfin=1   $ 1 fin: drives Xclk2
-Xclk2 clk_mid clk_1g5 vdd vss lrx_deser_inv nfin=2   $ 2 fins: 20 um route and the clock root of the logic
+Xclk1 lda_b clk_mid vdd vss lrx_deser_inv nfin=2   $ 2 fins: Xclk2 and 0.15 fF, 0.9 fF at fanout 4.9
+Xclk2 clk_mid clk_1g5 vdd vss lrx_deser_inv nfin=8   $ 8 fins: 4 fF of 20 um route at fanout 5.4, before the logic's clock root
 
 * half A data shift on rising ck0
 Xsda0 da_a ck0 sda0 vdd vss lrx_deser_flop
