@@ -54,16 +54,17 @@ cwb     b  0 {0.6f*wire_scale*cap_scale}
 * tap stage edges
 * ------------------------------------------------------------------------------------------
 * The other half's edge reaches its tap-1 stage about half a period after this half's, less
-* its tap stage delay. This half's own edge reaches tap 2 ahead of the PD inputs by about
-* the tap-2 and trim stage delays. Both come through 100 ohm and the inverter pair that ends
-* a trim stage, so that the banks' gates see a stage switching as in the lane.
+* its tap stage delay. This half's next edge passes tap 2 125 ps after the PD inputs of a
+* 0.2 ps lead at ss, as in lrx_half at ss, where tap 2's inner node falls 42 ps before data_b
+* (trim 255). Both edges come through 100 ohm and the inverter pair that ends a trim stage,
+* so that the banks' gates see a stage switching as in the lane.
 vother  other_src 0 pulse(0 {vdd} 88.35p 25p 25p 58.35p 166.7p)
 rother  other_src other0 100
 No1     other1 other0 0   0   nmos_slvt nfin=2    $ as the end of a trim stage
 No2     other1 other0 vdd vdd pmos_slvt nfin=2    $ as the nmos
 No3     other  other1 0   0   nmos_slvt nfin=4    $ as the end of a trim stage
 No4     other  other1 vdd vdd pmos_slvt nfin=4    $ as the nmos
-vown    own_src 0 pulse(0 {vdd} 0 25p 25p 58.35p 166.7p)
+vown    own_src 0 pulse(0 {vdd} 133.6p 25p 25p 58.35p 166.7p)
 rown    own_src own0 100
 Nr1     own1 own0 0   0   nmos_slvt nfin=2    $ as the other half's
 Nr2     own1 own0 vdd vdd pmos_slvt nfin=2    $ as the other half's
@@ -77,11 +78,11 @@ cwr     own    0 {0.4f*wire_scale*cap_scale}
 * ------------------------------------------------------------------------------------------
 * capture clock
 * ------------------------------------------------------------------------------------------
-* The capture edge is placed 89 ps after the PD inputs of a 0.2 ps lead at ss: one period less
-* the 77.6 ps from ck0 to the later data PD input of lrx_half at ss (vrx at its trip point,
-* trim 255). At tt and ff that path is shorter and the lane's capture edge comes later, so the
+* The capture edge is placed 88.7 ps after the PD inputs of a 0.2 ps lead at ss: one period
+* less the 78.0 ps from ck0 to the later data PD input of lrx_half at ss (vrx at its trip
+* point, trim 255). At tt and ff that path is shorter and the lane's capture edge comes later, so the
 * bench is stricter there.
-vck     ck_src 0 pulse(0 {vdd} 100.4p 25p 25p 58.35p 166.7p)
+vck     ck_src 0 pulse(0 {vdd} 100.1p 25p 25p 58.35p 166.7p)
 rck     ck_src ck_in 100
 xclk    ck_in 0 ck ck_unused vdd 0 lrx_clkbuf
 cwck    ck 0 {6f*wire_scale*cap_scale}   $ 30 um spine
@@ -138,11 +139,11 @@ vw2_5   w2_5 0 0
 * Each decision is read where the lane uses it: at the other half's next edge as it passes
 * its tap-1 stage, at the deserialiser's capture edge (d, d_b and the flip-flop's output),
 * and at this half's next edge as it passes tap 2, which takes the held decision from its
-* own copies. The tap-1
-* instant is half a period after the mean of the PD inputs, less the delay of the tap's
-* output inverter measured on the same edge. Run 0 puts the heaviest load on d (tap 1 at
-* code 0, tap 2 at 63) and run 1 on d_b (tap 1 at 63, tap 2 at 0). Every figure is the
-* worst of the two runs. A reading that finds no edge counts as a wrong decision.
+* own copies. The tap-1 instant is half a period after the mean of the PD inputs, less the
+* delay of the tap's output inverter measured on the same edge. Run 0 puts the other half's
+* bank on d (tap 1 at code 0, tap 2 at 63) and run 1 on d_b (tap 1 at 63, tap 2 at 0), and
+* every figure is the worst of the two. A reading that finds no edge counts as a wrong
+* decision.
 .control
 set num_threads=1
 op
@@ -157,6 +158,7 @@ let worst_flips = 0
 let worst_resolve = 0
 let tap1_min = 1
 let capture_min = 1
+let tap2_min = 1
 let pass = 0
 
 while pass < 2
@@ -212,6 +214,10 @@ while pass < 2
       if to_cap < const.capture_min
         let const.capture_min = to_cap
       end
+      let to_tap2 = t_own - t_in
+      if to_tap2 < const.tap2_min
+        let const.tap2_min = to_tap2
+      end
 
 * readings at the three instants
       meas tran d_tap1 find v(d) at=$&t_tap1
@@ -226,7 +232,7 @@ while pass < 2
       let wrong_high = (d_tap1 lt const.half) | (db_tap1 gt const.half) | (d_cap lt const.half) | (db_cap gt const.half) | (q_cap lt const.half) | (d_own lt const.half) | (db_own gt const.half)
       let wrong_low = (d_tap1 gt const.half) | (db_tap1 lt const.half) | (d_cap gt const.half) | (db_cap lt const.half) | (q_cap gt const.half) | (d_own gt const.half) | (db_own lt const.half)
       let bad = (high & wrong_high) | (low & wrong_low)
-      echo cycle $&cycle in $&t_in tap1 $&to_tap1 capture $&to_cap d $&d_tap1 $&d_cap $&d_own q $&q_cap bad $&bad
+      echo cycle $&cycle in $&t_in tap1 $&to_tap1 capture $&to_cap tap2 $&to_tap2 d $&d_tap1 $&d_cap $&d_own q $&q_cap bad $&bad
     end
     if cycle < 5
       let errors = errors + bad
@@ -268,10 +274,12 @@ end
 let resolve_ps = const.worst_resolve * 1e12
 let tap1_instant_ps = const.tap1_min * 1e12
 let capture_instant_ps = const.capture_min * 1e12
+let tap2_instant_ps = const.tap2_min * 1e12
 echo lock_flips = $&const.worst_flips
 echo decision_errors = $&const.worst_errors
 echo resolve_ps = $&resolve_ps
 echo tap1_instant_ps = $&tap1_instant_ps
 echo capture_instant_ps = $&capture_instant_ps
+echo tap2_instant_ps = $&tap2_instant_ps
 .endc
 .end

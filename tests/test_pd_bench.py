@@ -56,9 +56,11 @@ def test_real_pd_decides_and_holds(tmp_path):
 
 def test_instants_follow_the_lane(tmp_path):
     found = run_bench(cell("lrx_pd"), tmp_path)
-    # half a period less the tap's output inverter, and one period less the launch path at ss
+    # half a period less the tap's output inverter, one period less the launch path at ss, and
+    # one period less the time from tap 2 to data_b
     assert 70 < found["tap1_instant_ps"] < 83.35
     assert 75 < found["capture_instant_ps"] < 95
+    assert 100 < found["tap2_instant_ps"] < 130
 
 
 @pytest.mark.parametrize("heavy_pass", ["on_set", "on_clear"])
