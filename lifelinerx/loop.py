@@ -1,9 +1,10 @@
 # ------------------------------------------------------------------------------------------
-# loop.py   tap-1 loop between the halves against a static decision
+# loop.py   tap-1 and tap-2 loops of both halves against held decisions
 # ------------------------------------------------------------------------------------------
 import argparse
 import os
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -19,62 +20,147 @@ DELAY = slicebench.CLOCK_DELAY
 AMPLITUDE = 0.25         # differential vrx of a bit, V: a strong bit inside the linear range
 BIT_LEAD = -25e-12       # vrx settles on a bit this long before its launch edge (here after it),
                          # so that the starved stages sample its middle at every corner
-SEGMENT = 5              # launches of each half a segment
-MEASURED = 2             # launches of each half measured, before the last one of the segment
+SEGMENT = 5              # launches of each half in a segment of the strong tap-1 set
+LEAD = 4                 # launches after a code step before the first measured one
+TAIL = 2                 # launches left out before the next code step (half B's last edge)
 MAX_STEP = 2e-12         # as the lane (design notes, 4.1)
 # the previous bit alternates in every half: A and B both see 1100 or both 0110
 PATTERNS = ((1, 1, 0, 0), (0, 1, 1, 0))
 TAPS = (0, 63)
+MID = 32
 MODES = ("loop", "held0", "held1")
 CELLS = slicebench.CELLS
 HALVES = ("a", "b")
+
+# deserialiser flip-flop at ss, subtracted from the capture slack
+FLOP_SETUP = 14e-12
+FLOP_HOLD = 0.0
+
+# weak previous decisions
+WEAK_MARGIN = 2e-12      # PD time difference of a weak bit, s
+# The judged half covers every (bit, previous bit) case while the weak half alternates, so
+# that every previous decision toggles.
+WEAK_PATTERNS = {"a": (0, 1, 1, 0, 1, 1, 0, 0), "b": (1, 0, 0, 1, 1, 1, 0, 0)}
+WEAK_LAUNCHES = 14
+
+# tap 2: each half runs 001011, where four of six launches see their decision of two bits
+# before toggle, one in each (bit, bit n-2) case
+TAP2_PATTERN = (0, 0, 0, 0, 1, 1, 0, 0, 1, 1, 1, 1)
+TAP2_LAUNCHES = 18
+
+# extreme trim and error codes, and the decision latency budget
+CODE_PAIRS = ((0, 0), (0, 255), (255, 0), (255, 255))
+CODE_LAUNCHES = 14
+TOP = 255
+SLICE_SIGMA = 2.8e-12                                   # slice's own offset, rms at the PD
+FRONT_END_SIGMA_MV = {"tt": 21.6, "ss": 16.3, "ff": 28.5}  # front end's offset at vrx, rms
+OFFSET_SIGMAS = 2.5                                     # half of the offset's 5 sigma
+
+# static transfer of both halves, for the weak levels and the gain
+STATIC_MV = (-80, -60, -40, -20, -10, -5, 0, 5, 10, 20, 40, 60, 80)
+STATIC_SETTLE = 2        # periods before the first level
+STATIC_PERIODS = 2       # periods a level; the last launch of each half is measured
 
 
 class LoopError(RuntimeError):
     pass
 
 
+@dataclass(frozen=True)
+class Segment:
+    kind: str                 # strong, weak, tap2, codes or offset
+    pattern: tuple
+    launches: int = 2 * SEGMENT
+    tap1: tuple = (MID, MID)  # half A, half B
+    tap2: int = MID
+    trim: int = 128
+    err: int = 128
+    weak: str = ""            # half whose bits are weak
+    offset: int = 0           # sign of the static vrx offset
+
+
 # ------------------------------------------------------------------------------------------
 # stimulus
 # ------------------------------------------------------------------------------------------
-def segments():
-    """(tap code, pattern) of each segment, in time order."""
-    return [(tap, pattern) for tap in TAPS for pattern in PATTERNS]
+def segments(mode="loop"):
+    """Segments in time order; the held runs stop after the tap-2 set."""
+    found = [Segment("strong", pattern, tap1=(tap, tap)) for tap in TAPS for pattern in PATTERNS]
+    for judged, weak in (("a", "b"), ("b", "a")):
+        for tap in TAPS:
+            codes = (tap, MID) if judged == "a" else (MID, tap)
+            found.append(Segment("weak", WEAK_PATTERNS[judged], WEAK_LAUNCHES, tap1=codes, weak=weak))
+    found += [Segment("tap2", TAP2_PATTERN, TAP2_LAUNCHES, tap2=tap) for tap in TAPS]
+    if mode != "loop":
+        return found
+    found += [Segment("codes", PATTERNS[0], CODE_LAUNCHES, tap1=(TAPS[-1], TAPS[-1]), trim=trim, err=err)
+              for trim, err in CODE_PAIRS]
+    found += [Segment("offset", PATTERNS[0], CODE_LAUNCHES, tap1=(TAPS[-1], TAPS[-1]), trim=TOP, err=TOP,
+                      offset=sign) for sign in (1, -1)]
+    return found
 
 
-def bit_stream():
-    """The bit that each launch resolves, in launch order (even launches half A), and its tap code."""
-    bits, taps = [], []
-    for tap, pattern in segments():
-        for index in range(2 * SEGMENT):
-            bits.append(pattern[index % len(pattern)])
-            taps.append(tap)
-    return np.array(bits), np.array(taps)
+def stream(mode="loop"):
+    """Bit, segment index and position in the segment of every launch (even launches half A)."""
+    bits, owner, position = [], [], []
+    for index, segment in enumerate(segments(mode)):
+        if segment.launches % 2 or segment.launches <= LEAD + TAIL:
+            raise LoopError(f"segment {index} has {segment.launches} launches")
+        for step in range(segment.launches):
+            bits.append(segment.pattern[step % len(segment.pattern)])
+            owner.append(index)
+            position.append(step)
+    return np.array(bits), np.array(owner), np.array(position)
+
+
+def measured(mode="loop"):
+    """Launches read in every segment: after the code has settled, before the next step."""
+    _, owner, position = stream(mode)
+    lengths = np.array([segment.launches for segment in segments(mode)])[owner]
+    return (position >= LEAD) & (position < lengths - TAIL)
 
 
 def launch_times(count):
     return DELAY + UI * np.arange(count)
 
 
-def vrx_points(bits):
-    """Differential vrx in V, each bit settled BIT_LEAD before its launch, 25 ps edges."""
-    points = [(0.0, AMPLITUDE * (2 * bits[0] - 1))]
-    for index in range(1, len(bits)):
+def levels_of(mode, weak_levels, offset):
+    """Differential vrx of every launch in V: strong bits, weak bits and the static offset."""
+    bits, owner, _ = stream(mode)
+    table = segments(mode)
+    values = AMPLITUDE * (2 * bits - 1.0)
+    for index in range(bits.size):
+        segment = table[owner[index]]
+        if segment.weak and HALVES[index % 2] == segment.weak:
+            values[index] = weak_levels[(segment.weak, int(bits[index]))]
+        values[index] += segment.offset * offset
+    return values
+
+
+def level_points(levels):
+    """PWL points of vrx, each level settled BIT_LEAD before its launch, 25 ps edges."""
+    points = [(0.0, levels[0])]
+    for index in range(1, len(levels)):
         moment = DELAY + index * UI - BIT_LEAD - slicebench.EDGE
-        before, after = AMPLITUDE * (2 * bits[index - 1] - 1), AMPLITUDE * (2 * bits[index] - 1)
-        if after != before:
-            points += [(moment, before), (moment + slicebench.EDGE, after)]
+        if levels[index] != levels[index - 1]:
+            points += [(moment, levels[index - 1]), (moment + slicebench.EDGE, levels[index])]
     return points
 
 
-def tap_sources(taps):
-    """Tap-1 code bits, stepped in the low clock phase of half A at each segment start."""
+def vrx_points(bits):
+    """Differential vrx in V of strong bits, as level_points."""
+    return level_points([AMPLITUDE * (2 * bit - 1) for bit in bits])
+
+
+def code_lines(mode):
+    """Tap, trim and error codes of both halves, stepped in the low phase of half A."""
+    table = segments(mode)
+    firsts = np.concatenate([[0], np.cumsum([segment.launches for segment in table])[:-1]]) // 2
     lines = []
-    for bit in range(6):
-        values = [float((tap >> bit) & 1) for tap in taps[::2 * SEGMENT]]
-        points = slicebench.stepped(values, 0, SEGMENT)
-        text = " ".join(f"{float(time)!r} {{{value:g}*vdd}}" for time, value in points)
-        lines.append(f"vw1_{bit} w1_{bit} 0 pwl({text})")
+    for side, half in enumerate(HALVES):
+        lines += slicebench.code_sources(half, "w1_", [s.tap1[side] for s in table], firsts, width=6)
+        lines += slicebench.code_sources(half, "w2_", [s.tap2 for s in table], firsts, width=6)
+        lines += slicebench.code_sources(half, "trim", [s.trim for s in table], firsts)
+        lines += slicebench.code_sources(half, "err", [s.err for s in table], firsts)
     return lines
 
 
@@ -90,11 +176,47 @@ def half_codes():
     return codes
 
 
-def halves(from_b=("db", "db_b"), from_a=("da", "da_b")):
+def halves(from_b=("db", "db_b"), from_a=("da", "da_b"), held=False):
     """Half A on ck0 and half B on ck180, each tap 1 fed from the given decision pair."""
-    return ["* half A on ck0 and half B on ck180, as in lrx_rx",
-            *slicebench.half_line("xha", "ck0", *from_b, "da", "da_b", "ea", "ea_b", "a"),
-            *slicebench.half_line("xhb", "ck180", *from_a, "db", "db_b", "eb", "eb_b", "b")]
+    lines = ["* half A on ck0 and half B on ck180, as in lrx_rx",
+             *slicebench.half_line("xha", "ck0", *from_b, "da", "da_b", "ea", "ea_b", "a"),
+             *slicebench.half_line("xhb", "ck180", *from_a, "db", "db_b", "eb", "eb_b", "b")]
+    if held:
+        lines = [line.replace(" vdd 0 lrx_half", " vdd 0 held_x held_x_b lrx_half_held") for line in lines]
+    return lines
+
+
+def held_half(path=None):
+    """lrx_half with tap 2's decision on two new ports, its own decision still loading a copy.
+
+    Made from the half's netlist in every run. The copy of tap 2 keeps the bank gates of the
+    real stage on the decision nets, so that d and d_b are loaded as in lrx_half.
+    """
+    lines = Path(path or ROOT / "spice" / "lrx_half.sp").read_text().splitlines()
+    out, taps, header = [], 0, False
+    for line in lines:
+        words = line.split("$")[0].split()
+        if words[:2] == [".subckt", "lrx_half"]:
+            out.append(line.replace("lrx_half", "lrx_half_held", 1))
+            header = True
+            continue
+        if header and not line.startswith("+"):
+            out.append("+ held_x held_x_b")
+            header = False
+        if words[:1] == ["xtap2"]:
+            if len(words) != 14 or words[-1] != "lrx_tap":
+                raise LoopError(f"tap 2 of lrx_half is not one lrx_tap line: {line.strip()}")
+            taps += 1
+            out.append(" ".join(words[:3] + ["held_x", "held_x_b"] + words[5:]))
+            out.append(" ".join(["xtap2_load", "vss", "tap2_load_out"] + words[3:]))
+            continue
+        if words[:2] == [".ends", "lrx_half"]:
+            out.append(".ends lrx_half_held")
+            continue
+        out.append(line)
+    if taps != 1 or not any(line.startswith(".ends lrx_half_held") for line in out):
+        raise LoopError("lrx_half has no single tap-2 stage to hold")
+    return out
 
 
 def flop_lines():
@@ -107,40 +229,50 @@ def flop_lines():
             *[f"cw_{net} {net} 0 {{0.15f*wire_scale*cap_scale}}" for net in ("q_da", "q_ea", "q_db", "q_eb")]]
 
 
-def netlist(header, cells, mode):
-    bits, taps = bit_stream()
-    stop = DELAY + len(bits) * UI + UI
-    if mode == "loop":
-        from_b, from_a, held = ("db", "db_b"), ("da", "da_b"), []
-    else:
-        high = mode == "held1"
-        from_b = from_a = ("xo", "xo_b")
-        held = [f"vxo   xo   0 {'{vdd}' if high else '0'}", f"vxo_b xo_b 0 {'0' if high else '{vdd}'}"]
-    codes = half_codes()
-    lines = [
-        f"* LifelineRx tap-1 loop, {mode}",
-        *spice.slice_preamble(header, cells, slicebench.clock_sources()),
-        "",
-        *slicebench.vrx_sources(slicebench.pwl(vrx_points(bits))),
-        "",
-        *halves(from_b, from_a),
-        *held,
-        *codes,
-        *tap_sources(taps),
-        "",
-        *flop_lines(),
-        "",
+def control(name, stop, nodes):
+    return [
         ".control",
         "set num_threads=1",
-        "save " + " ".join(saved()),
-        f"tran 0.5p {stop!r} 0 {MAX_STEP!r}",
+        "save " + " ".join(nodes),
+        f"tran 0.5p {float(stop)!r} 0 {MAX_STEP!r}",
         "set wr_singlescale",
         "set wr_vecnames",
         "option numdgt=7",
-        f"wrdata loop_{mode}.dat " + " ".join(saved()),
+        f"wrdata {name}.dat " + " ".join(nodes),
         "echo loop_run_complete = 1",
         ".endc",
         ".end",
+    ]
+
+
+def netlist(header, cells, mode, weak_levels, offset):
+    bits, _, _ = stream(mode)
+    stop = DELAY + len(bits) * UI + UI
+    if mode == "loop":
+        from_b, from_a, held, variant = ("db", "db_b"), ("da", "da_b"), [], []
+    else:
+        high = mode == "held1"
+        from_b = from_a = ("xo", "xo_b")
+        held = [f"vxo       xo       0 {'{vdd}' if high else '0'}",
+                f"vxo_b     xo_b     0 {'0' if high else '{vdd}'}",
+                "* tap 2 takes the complement of the decision",
+                f"vheld_x   held_x   0 {'0' if high else '{vdd}'}",
+                f"vheld_x_b held_x_b 0 {'{vdd}' if high else '0'}"]
+        variant = ["* lrx_half with tap 2 held", *held_half()]
+    lines = [
+        f"* LifelineRx tap-1 and tap-2 loops, {mode}",
+        *spice.slice_preamble(header, cells, slicebench.clock_sources()),
+        *variant,
+        "",
+        *slicebench.vrx_sources(slicebench.pwl(level_points(levels_of(mode, weak_levels, offset)))),
+        "",
+        *halves(from_b, from_a, held=mode != "loop"),
+        *held,
+        *code_lines(mode),
+        "",
+        *flop_lines(),
+        "",
+        *control(f"loop_{mode}", stop, saved()),
     ]
     return "\n".join(lines), stop
 
@@ -149,85 +281,202 @@ def saved():
     nodes = []
     for half in HALVES:
         nodes += [f"v(xh{half}.{node})" for node in slicebench.PD_INPUTS]
-        nodes += [f"v(xh{half}.xtap1.gate5)", f"v(xh{half}.dfe_tap)"]
+        nodes += [f"v(xh{half}.xtap1.gate5)", f"v(xh{half}.dfe_tap)",
+                  f"v(xh{half}.xtap2.gate5)", f"v(xh{half}.ref_launch)"]
+        nodes += [f"v(xh{half}.{pd}.grant_{side})" for pd in ("xdata", "xerrpd") for side in ("a", "b")]
     return nodes + ["v(da)", "v(db)", "v(ea)", "v(eb)", "v(level)", "v(ck0)", "v(ck180)"]
 
 
+def static_netlist(header, cells):
+    """Both halves at taps 32 and mid codes, the other half's decision held low, vrx stepped."""
+    firsts = STATIC_SETTLE + STATIC_PERIODS * np.arange(len(STATIC_MV))
+    stop = DELAY + (firsts[-1] + STATIC_PERIODS + 1) * PERIOD
+    levels = [value / 1000 for value in STATIC_MV]
+    lines = [
+        "* LifelineRx static transfer of both halves",
+        *spice.slice_preamble(header, cells, slicebench.clock_sources()),
+        "",
+        *slicebench.vrx_sources(slicebench.pwl(slicebench.held(levels, firsts))),
+        "",
+        *halves(("xo", "xo_b"), ("xo", "xo_b")),
+        "vxo   xo   0 0",
+        "vxo_b xo_b 0 {vdd}",
+        *[line for half in HALVES for line in slicebench.static_codes(half)],
+        "",
+        *flop_lines(),
+        "",
+        *control("loop_static", stop, [f"v(xh{half}.{node})" for half in HALVES for node in ("data_a", "data_b")]),
+    ]
+    return "\n".join(lines), stop
+
+
 # ------------------------------------------------------------------------------------------
-# evaluation
+# static transfer
 # ------------------------------------------------------------------------------------------
-def differences(waves, vdd):
+def static_differences(waves, vdd):
+    """PD time difference of each half at each static level, from its last launch there."""
+    firsts = STATIC_SETTLE + STATIC_PERIODS * np.arange(len(STATIC_MV))
+    result = {}
+    for side, half in enumerate(HALVES):
+        for name in (f"v(xh{half}.data_a)", f"v(xh{half}.data_b)"):
+            if name not in waves:
+                raise LoopError(f"the static run lacks {name}")
+        # A level steps in half A's low phase, which is inside half B's aperture, so B's last
+        # launch of a level already sees the next one and its first is read instead.
+        picked = firsts + (STATIC_PERIODS - 1 if half == "a" else 0)
+        launches = DELAY + side * UI + PERIOD * picked
+        result[half] = measure.pd_time_differences(waves["time"], waves[f"v(xh{half}.data_a)"],
+                                                   waves[f"v(xh{half}.data_b)"], launches, PERIOD, vdd / 2)
+    return result
+
+
+def weak_levels(levels_mv, dt, margin=WEAK_MARGIN):
+    """vrx (V) of a weak 0 and a weak 1 of one half, and its small-signal gain (ps/V).
+
+    Each level is interpolated on the static transfer, where the PD time difference is
+    -margin and +margin.
+    """
+    levels_mv = np.asarray(levels_mv, dtype=float)
+    dt = np.asarray(dt, dtype=float)
+    if levels_mv.shape != dt.shape or levels_mv.size < 3 or not np.all(np.isfinite(dt)):
+        raise LoopError("the static transfer needs a PD time difference at every level")
+    if np.any(np.diff(levels_mv) <= 0) or np.any(np.diff(dt) <= 0):
+        raise LoopError("the static transfer must rise with vrx over the weak levels")
+    near = np.abs(levels_mv) <= slicebench.SMALL_SIGNAL_MV
+    gain = float(np.polyfit(levels_mv[near], dt[near], 1)[0] * 1e15)
+    found = {}
+    for bit, target in ((0, -margin), (1, margin)):
+        if not dt[0] <= target <= dt[-1]:
+            raise LoopError(f"the static levels do not reach {target * 1e12:+.1f} ps")
+        found[bit] = float(np.interp(target, dt, levels_mv)) / 1000
+    return found, gain
+
+
+def offset_at_vrx(gain_ps_per_v, process):
+    """Half of the offset's 5 sigma at vrx in V: slice and front end in quadrature."""
+    if not gain_ps_per_v > 0:
+        raise LoopError(f"the gain {gain_ps_per_v:.3g} ps/V is not positive")
+    if process not in FRONT_END_SIGMA_MV:
+        raise LoopError(f"no front-end offset for corner {process}")
+    slice_mv = SLICE_SIGMA * 1e12 / gain_ps_per_v * 1000
+    return OFFSET_SIGMAS * float(np.hypot(slice_mv, FRONT_END_SIGMA_MV[process])) / 1000
+
+
+# ------------------------------------------------------------------------------------------
+# weights
+# ------------------------------------------------------------------------------------------
+def differences(waves, vdd, count):
     """PD data time difference of every launch, in launch order."""
-    bits, _ = bit_stream()
-    launches = launch_times(len(bits))
+    launches = launch_times(count)
     time = waves["time"]
-    result = np.full(len(bits), np.nan)
+    result = np.full(count, np.nan)
     for parity, half in enumerate(HALVES):
-        picked = launches[parity::2]
         result[parity::2] = measure.pd_time_differences(
-            time, waves[f"v(xh{half}.data_a)"], waves[f"v(xh{half}.data_b)"], picked, PERIOD, vdd / 2)
+            time, waves[f"v(xh{half}.data_a)"], waves[f"v(xh{half}.data_b)"], launches[parity::2], PERIOD, vdd / 2)
     return result
 
 
 def cases(dt_by_mode):
-    """Mean time difference per (mode, tap, half, current bit, previous bit) over the measured launches."""
-    bits, taps = bit_stream()
-    per_segment = 2 * SEGMENT
-    # The tap code steps in half A's low phase, while half B's last edge of the segment is
-    # still on its way through the taps, so that launch is left out.
-    first, last = per_segment - 2 * MEASURED - 2, per_segment - 2
-    table = {}
+    """Mean time difference per (mode, kind, code, half, bit, earlier bit) over the measured launches.
+
+    The code is the judged tap's, and the earlier bit the other half's previous one for tap 1
+    and the own half's of two bits before for tap 2. Tap 2 counts only the launches whose
+    decision toggled, and a weak segment only the launches of its judged half.
+    """
+    bits, owner, _ = stream("held0")
+    table = segments("held0")
+    read = measured("held0")
+    found = {}
     for mode, dt in dt_by_mode.items():
-        for index in range(len(bits)):
-            if not first <= index % per_segment < last:
-                continue
-            key = (mode, int(taps[index]), HALVES[index % 2], int(bits[index]), int(bits[index - 1]))
-            table.setdefault(key, []).append(dt[index])
-    return {key: float(np.mean(values)) for key, values in table.items()}
+        for index in np.nonzero(read)[0]:
+            segment, half = table[owner[index]], HALVES[index % 2]
+            if segment.kind == "tap2":
+                if index < 4 or bits[index - 2] == bits[index - 4]:
+                    continue
+                key = (mode, "tap2", segment.tap2, half, int(bits[index]), int(bits[index - 2]))
+            else:
+                if segment.kind == "weak" and half == segment.weak:
+                    continue
+                code = segment.tap1[HALVES.index(half)]
+                key = (mode, segment.kind, code, half, int(bits[index]), int(bits[index - 1]))
+            found.setdefault(key, []).append(dt[index])
+    return {key: float(np.mean(values)) for key, values in found.items()}
 
 
-def applied_weights(dt_by_mode):
-    """Tap-1 weight applied in the loop as a percentage of the held decision's, every half and bit case."""
+def applied_weights(dt_by_mode, kind="strong"):
+    """Weight applied live as a percentage of the held one, every half and bit case of a kind."""
+    count = stream("held0")[0].size
     for mode in MODES:
         if mode not in dt_by_mode:
             raise LoopError(f"no run of mode {mode}")
-        if not np.all(np.isfinite(dt_by_mode[mode])):
+        if dt_by_mode[mode].size < count or not np.all(np.isfinite(dt_by_mode[mode][:count])):
             raise LoopError(f"a launch of mode {mode} has no PD time difference")
-    table = cases(dt_by_mode)
+    table = cases({mode: dt[:count] for mode, dt in dt_by_mode.items()})
     percents = {}
     for half in HALVES:
         for current in (0, 1):
-            for previous in (0, 1):
-                held = f"held{previous}"
+            for earlier in (0, 1):
+                held = f"held{earlier}"
                 try:
-                    moved = table[("loop", 63, half, current, previous)] - table[("loop", 0, half, current, previous)]
-                    static = table[(held, 63, half, current, previous)] - table[(held, 0, half, current, previous)]
+                    moved = table[("loop", kind, 63, half, current, earlier)] - table[("loop", kind, 0, half, current, earlier)]
+                    static = table[(held, kind, 63, half, current, earlier)] - table[(held, kind, 0, half, current, earlier)]
                 except KeyError:
-                    raise LoopError(f"no launch of half {half} with bits {current}, {previous}") from None
+                    raise LoopError(f"no {kind} launch of half {half} with bits {current}, {earlier}") from None
                 if abs(static) < 0.5e-12:
-                    raise LoopError(f"tap 1 moves half {half} by only {static * 1e12:.3g} ps when held")
-                percents[(half, current, previous)] = 100 * moved / static
+                    raise LoopError(f"the {kind} tap moves half {half} by only {static * 1e12:.3g} ps when held")
+                percents[(half, current, earlier)] = 100 * moved / static
     return percents
 
 
-def decisions_right(dt_by_mode):
-    """Launches whose PD time difference disagrees with the sent bit, every mode."""
-    bits, _ = bit_stream()
-    wrong = 0
-    for dt in dt_by_mode.values():
-        sign = np.where(bits == 1, 1, -1)
-        wrong += int(np.count_nonzero(~(dt[1:] * sign[1:] > 0)))
-    return wrong
+def wrong_decisions(dt_by_mode):
+    """Launches whose PD time difference disagrees with the sent bit, every mode.
 
-
-def decision_latency(waves, vdd, half, pair, decision):
-    """Earliest and latest time from a launch source edge to the change of its decision.
-
-    Each change is taken after the earlier rising input of its own launch, so that a decision
-    landing after the next launch edge is still paired with its own launch.
+    The code and offset segments are left out: there the extreme trims move the PD's zero by
+    more than a strong bit at some corners, which no trained lane does without the matching
+    offset. So is the last launch of each segment, half B's, whose codes step while its edge
+    is in the taps.
     """
-    bits, _ = bit_stream()
-    launches = launch_times(len(bits))[HALVES.index(half)::2]
+    count = 0
+    for mode, dt in dt_by_mode.items():
+        bits, owner, position = stream(mode)
+        table = segments(mode)
+        kinds = np.array([segment.kind for segment in table])[owner]
+        lengths = np.array([segment.launches for segment in table])[owner]
+        judged = np.isin(kinds, ("strong", "weak", "tap2")) & (position < lengths - 1)
+        judged[0] = False
+        sign = np.where(bits == 1, 1, -1)
+        count += int(np.count_nonzero(judged & ~(dt[:bits.size] * sign > 0)))
+    return count
+
+
+def weak_margins(dt):
+    """|PD time difference| of the weak half's measured launches in the loop run."""
+    _, owner, _ = stream("loop")
+    table = segments("loop")
+    read = measured("loop")
+    picked = [abs(dt[index]) for index in np.nonzero(read)[0]
+              if table[owner[index]].weak == HALVES[index % 2]]
+    if not picked:
+        raise LoopError("no weak launch")
+    return float(min(picked)), float(max(picked))
+
+
+# ------------------------------------------------------------------------------------------
+# timing
+# ------------------------------------------------------------------------------------------
+def decision_latency(waves, vdd, half, pair, decision, count, grants=None):
+    """Latency from each launch source edge of a half to its latched decision, and lost changes.
+
+    A change is expected where the PD's input order differs from that of the half's launch
+    before, and is searched from the earlier input's rise of its own launch to that of the
+    next, so that a decision landing after the next launch edge is still paired with its own
+    launch. A change that is expected and not found, or a launch with a missing input edge,
+    counts as lost. Returns the latency of each change (nan elsewhere), the lost launches and
+    the latched time of every launch. A decision that keeps its value leaves no edge on its
+    output, so its latched time is the rise of its grant (the PD's output driver input, given
+    by grants) plus the median grant-to-output delay of the changes.
+    """
+    launches = launch_times(count)[HALVES.index(half)::2]
     time = waves["time"]
     level = vdd / 2
     inputs = [waves[f"v(xh{half}.{node})"] for node in pair]
@@ -236,17 +485,41 @@ def decision_latency(waves, vdd, half, pair, decision):
     found = [slicebench.pulses(time, wave, launches, level,
                                slicebench.rise_phase(time, wave, launches, level, reference)) for wave in inputs]
     early = np.fmin(found[0][:, 0], found[1][:, 0])
+    order = found[0][:, 0] > found[1][:, 0]
+    complete = np.isfinite(found[0][:, 0]) & np.isfinite(found[1][:, 0])
     moves = np.sort(np.concatenate([measure.crossings(time, waves[decision], level, rising=True),
                                     measure.crossings(time, waves[decision], level, rising=False)]))
-    latencies = []
-    for start, rise in zip(launches, early):
-        if np.isfinite(rise):
-            inside = moves[(moves >= rise) & (moves < rise + PERIOD / 2)]
-            if inside.size:
-                latencies.append(inside[0] - start)
-    if not latencies:
-        raise LoopError(f"{decision} never moves after its PD inputs rise")
-    return min(latencies), max(latencies)
+    granted = np.array([])
+    if grants:
+        granted = np.sort(np.concatenate([measure.crossings(time, waves[node], level, rising=True) for node in grants]))
+    latency = np.full(launches.size, np.nan)
+    grant = np.full(launches.size, np.nan)
+    lost = np.zeros(launches.size, dtype=bool)
+    for index in range(1, launches.size):
+        if not (complete[index] and complete[index - 1]):
+            lost[index] = True
+            continue
+        end = early[index + 1] if index + 1 < launches.size and np.isfinite(early[index + 1]) else early[index] + PERIOD
+        rises = granted[(granted >= early[index]) & (granted < end)]
+        if rises.size:
+            grant[index] = rises[0] - launches[index]
+        if order[index] == order[index - 1]:
+            continue
+        inside = moves[(moves >= early[index]) & (moves < end)]
+        if inside.size:
+            latency[index] = inside[0] - launches[index]
+        else:
+            lost[index] = True
+    latched = latency.copy()
+    if grants:
+        both = np.isfinite(latency) & np.isfinite(grant)
+        if not both.any():
+            raise LoopError(f"{decision} never changes after its grant")
+        kept = np.isnan(latency) & ~lost
+        kept[0] = False
+        lost |= kept & np.isnan(grant)
+        latched = np.where(kept, grant + np.median(latency[both] - grant[both]), latency)
+    return latency, lost, latched
 
 
 def clock_delay(waves, vdd, node, launches):
@@ -275,65 +548,213 @@ def capture_slack(latency, delays):
     return slack
 
 
+def spread(values):
+    values = np.asarray(values, dtype=float)
+    values = values[np.isfinite(values)]
+    if values.size == 0:
+        raise LoopError("no decision changed in the launches read")
+    return float(values.min()), float(values.max())
+
+
+def tap2_settle(waves, vdd, half, count):
+    """Time from tap 2's MSB bank gate reaching 90 % of its swing to the next reference edge
+    of the half, for each launch; nan where the gate does not move in that launch."""
+    launches = launch_times(count)[HALVES.index(half)::2]
+    time = waves["time"]
+    gate = waves[f"v(xh{half}.xtap2.gate5)"]
+    settled = np.sort(np.concatenate([measure.crossings(time, gate, 0.9 * vdd, rising=True),
+                                      measure.crossings(time, gate, 0.1 * vdd, rising=False)]))
+    starts = measure.crossings(time, gate, 0.5 * vdd, rising=True)
+    starts = np.sort(np.concatenate([starts, measure.crossings(time, gate, 0.5 * vdd, rising=False)]))
+    edges = measure.crossings(time, waves[f"v(xh{half}.ref_launch)"], vdd / 2, rising=True)
+    result = np.full(launches.size, np.nan)
+    for index, start in enumerate(launches):
+        after = edges[edges >= start]
+        if not after.size:
+            continue
+        moved = starts[(starts >= start - PERIOD / 2) & (starts < after[0] + PERIOD / 2)]
+        if moved.size:
+            done = settled[settled >= moved[0]]
+            result[index] = after[0] - (done[0] if done.size else np.inf)
+    return result
+
+
 # ------------------------------------------------------------------------------------------
 # command
 # ------------------------------------------------------------------------------------------
-def run(workdir, header, cells, vdd, modes=MODES):
-    dt_by_mode, latency, delays = {}, {}, {}
-    for mode in modes:
-        text, stop = netlist(header, cells, mode)
-        log = spice.run(text, workdir, f"loop_{mode}")
-        if "loop_run_complete = 1" not in log:
-            raise spice.SpiceError(f"the {mode} run did not reach its end; see {workdir}/loop_{mode}.log")
-        waves = slicebench.read_wrdata(Path(workdir) / f"loop_{mode}.dat")
-        if waves["time"][-1] < 0.999 * stop:
-            raise spice.SpiceError(f"the {mode} run stopped at {waves['time'][-1]:.4g} s")
-        dt_by_mode[mode] = differences(waves, vdd)
-        if mode == "loop":
-            for half in HALVES:
-                latency[f"data_{half}"] = decision_latency(waves, vdd, half, ("data_b", "data_a"), f"v(d{half})")
-                latency[f"error_{half}"] = decision_latency(waves, vdd, half, ("error_b", "error_a"), f"v(e{half})")
-            bits, _ = bit_stream()
-            launches = launch_times(len(bits))
-            delays = {"a": clock_delay(waves, vdd, "v(ck0)", launches[0::2]),
-                      "b": clock_delay(waves, vdd, "v(ck180)", launches[1::2])}
-    return dt_by_mode, latency, delays
+def read_run(workdir, name, stop):
+    waves = slicebench.read_wrdata(Path(workdir) / f"{name}.dat")
+    if waves["time"][-1] < 0.999 * stop:
+        raise spice.SpiceError(f"the {name} run stopped at {waves['time'][-1]:.4g} s")
+    return waves
 
 
-def figures_of(dt_by_mode, latency, delays):
-    percents = applied_weights(dt_by_mode)
-    figures = {"weight_min_pct": min(percents.values()), "weight_max_pct": max(percents.values())}
-    for (half, current, previous), value in percents.items():
-        figures[f"weight_{half}{current}{previous}_pct"] = value
-    table = cases(dt_by_mode)
+def simulate(text, stop, workdir, name):
+    log = spice.run(text, workdir, name)
+    if "loop_run_complete = 1" not in log:
+        raise spice.SpiceError(f"the {name} run did not reach its end; see {workdir}/{name}.log")
+    return read_run(workdir, name, stop)
+
+
+def timing(waves, vdd):
+    """Per-launch latencies, lost changes and tap-2 settling of the loop run, and clock delays."""
+    count = stream("loop")[0].size
+    found = {}
     for half in HALVES:
-        static = [table[(f"held{p}", 63, half, c, p)] - table[(f"held{p}", 0, half, c, p)]
-                  for c in (0, 1) for p in (0, 1)]
-        figures[f"static_weight_{half}_ps"] = float(np.mean(np.abs(static)) * 1e12)
-    figures["wrong_decisions"] = decisions_right(dt_by_mode)
-    for name, (earliest, latest) in latency.items():
-        figures[f"latency_{name}_min_ps"] = earliest * 1e12
-        figures[f"latency_{name}_max_ps"] = latest * 1e12
-    if latency:
-        slack = capture_slack(latency, delays)
-        for name, value in slack.items():
-            figures[f"slack_{name}_ps"] = value * 1e12
-        figures["capture_setup_min_ps"] = min(v for k, v in slack.items() if k.endswith("setup")) * 1e12
-        figures["capture_hold_min_ps"] = min(v for k, v in slack.items() if k.endswith("hold")) * 1e12
+        for kind, pair, pd, output in (("data", ("data_b", "data_a"), "xdata", "d"),
+                                        ("error", ("error_b", "error_a"), "xerrpd", "e")):
+            grants = [f"v(xh{half}.{pd}.grant_{side})" for side in ("a", "b")]
+            found[f"{kind}_{half}"] = decision_latency(waves, vdd, half, pair, f"v({output}{half})", count, grants)
+        found[f"tap2_{half}"] = tap2_settle(waves, vdd, half, count)
+    launches = launch_times(count)
+    delays = {"a": clock_delay(waves, vdd, "v(ck0)", launches[0::2]),
+              "b": clock_delay(waves, vdd, "v(ck180)", launches[1::2])}
+    return found, delays
+
+
+def run(workdir, header, cells, vdd, process):
+    static = static_netlist(header, cells)
+    waves = simulate(*static, workdir, "loop_static")
+    levels, gains = {}, {}
+    for half, dt in static_differences(waves, vdd).items():
+        found, gains[half] = weak_levels(STATIC_MV, dt)
+        for bit, value in found.items():
+            levels[(half, bit)] = value
+    offset = offset_at_vrx(min(gains.values()), process)
+    dt_by_mode, timed = {}, None
+    for mode in MODES:
+        text, stop = netlist(header, cells, mode, levels, offset)
+        waves = simulate(text, stop, workdir, f"loop_{mode}")
+        dt_by_mode[mode] = differences(waves, vdd, stream(mode)[0].size)
+        if mode == "loop":
+            timed = timing(waves, vdd)
+    return {"dt": dt_by_mode, "timing": timed, "levels": levels, "gains": gains, "offset": offset}
+
+
+def timing_figures(timed):
+    """Latency, capture slack, lost decisions and tap-2 settling from the loop run."""
+    found, delays = timed
+    bits, owner, _ = stream("loop")
+    table = segments("loop")
+    read = measured("loop")
+    kinds = np.array([segment.kind for segment in table])[owner]
+    half_of = np.array([HALVES[index % 2] for index in range(bits.size)])
+    weak_half = np.array([table[index].weak for index in owner]) == half_of
+    figures = {}
+
+    def picked(name, mask, which=0):
+        half = name[-1]
+        return found[name][which][(mask & (half_of == half))[HALVES.index(half)::2]]
+
+    # capture at every code, weak data decisions included
+    captured = read & (kinds != "offset")
+    latency = {}
+    for name in found:
+        if name.startswith("tap2"):
+            continue
+        mask = captured & ~weak_half if name.startswith("error") else captured
+        latency[name] = spread(picked(name, mask))
+        figures[f"latency_{name}_min_ps"] = latency[name][0] * 1e12
+        figures[f"latency_{name}_max_ps"] = latency[name][1] * 1e12
+    slack = capture_slack(latency, delays)
+    for name, value in slack.items():
+        figures[f"slack_{name}_ps"] = value * 1e12
+    setup = min(value for name, value in slack.items() if name.endswith("setup"))
+    hold = min(value for name, value in slack.items() if name.endswith("hold"))
+    figures["capture_setup_min_ps"] = setup * 1e12
+    figures["capture_hold_min_ps"] = hold * 1e12
+    figures["capture_setup_margin_ps"] = (setup - FLOP_SETUP) * 1e12
+    figures["capture_hold_margin_ps"] = (hold - FLOP_HOLD) * 1e12
+
+    # latency at each pair of extreme codes
+    for index, segment in enumerate(table):
+        if segment.kind != "codes":
+            continue
+        mask = read & (owner == index)
+        for kind in ("data", "error"):
+            values = np.concatenate([picked(f"{kind}_{half}", mask, 2) for half in HALVES])
+            figures[f"latency_{kind}_t{segment.trim:03d}_e{segment.err:03d}_max_ps"] = spread(values)[1] * 1e12
+
+    # budget: top codes and half of 5 sigma, the worse offset direction
+    worst = {}
+    for kind in ("data", "error"):
+        for sign in (1, -1):
+            mask = read & (kinds == "offset") & np.array([table[index].offset == sign for index in owner])
+            values = np.concatenate([picked(f"{kind}_{half}", mask, 2) for half in HALVES])
+            value = spread(values)[1] * 1e12
+            figures[f"decision_latency_{kind}_{'pos' if sign > 0 else 'neg'}_ps"] = value
+            worst[kind] = max(worst.get(kind, -np.inf), value)
+        figures[f"decision_latency_{kind}_ps"] = worst[kind]
+    figures["decision_latency_ps"] = max(worst.values())
+
+    # lost changes over every launch read, weak error decisions aside
+    lost = 0
+    for name, value in found.items():
+        if name.startswith("tap2"):
+            continue
+        missing = value[1]
+        mask = read & ~weak_half if name.startswith("error") else read
+        half = name[-1]
+        lost += int(np.count_nonzero(missing & (mask & (half_of == half))[HALVES.index(half)::2]))
+    figures["lost_decisions"] = lost
+
+    # tap 2's bank gates against the next reference edge, where its decision toggled
+    toggled = read & (kinds == "tap2") & np.array([index >= 4 and bits[index - 2] != bits[index - 4]
+                                                   for index in range(bits.size)])
+    settle = []
+    for half in HALVES:
+        values = found[f"tap2_{half}"][(toggled & (half_of == half))[HALVES.index(half)::2]]
+        if values.size == 0 or not np.all(np.isfinite(values)):
+            raise LoopError(f"tap 2's gate of half {half} does not move where its decision toggles")
+        settle.append(values.min())
+    figures["tap2_settle_min_ps"] = float(min(settle)) * 1e12
+    return figures
+
+
+def figures_of(result):
+    dt_by_mode = result["dt"]
+    strong = applied_weights(dt_by_mode, "strong")
+    weak = applied_weights(dt_by_mode, "weak")
+    tap2 = applied_weights(dt_by_mode, "tap2")
+    figures = {"weight_min_pct": min(min(strong.values()), min(weak.values())),
+               "weight_strong_min_pct": min(strong.values()), "weight_strong_max_pct": max(strong.values()),
+               "weight_weak_min_pct": min(weak.values()), "weight_weak_max_pct": max(weak.values()),
+               "tap2_weight_min_pct": min(tap2.values()), "tap2_weight_max_pct": max(tap2.values())}
+    for prefix, percents in (("weight", strong), ("weak_weight", weak), ("tap2_weight", tap2)):
+        for (half, current, earlier), value in percents.items():
+            figures[f"{prefix}_{half}{current}{earlier}_pct"] = value
+    count = stream("held0")[0].size
+    table = cases({mode: dt[:count] for mode, dt in dt_by_mode.items()})
+    for kind, prefix in (("strong", "static_weight"), ("tap2", "tap2_static")):
+        for half in HALVES:
+            static = [table[(f"held{p}", kind, 63, half, c, p)] - table[(f"held{p}", kind, 0, half, c, p)]
+                      for c in (0, 1) for p in (0, 1)]
+            figures[f"{prefix}_{half}_ps"] = float(np.mean(np.abs(static)) * 1e12)
+    figures["wrong_decisions"] = wrong_decisions(dt_by_mode)
+    low, high = weak_margins(dt_by_mode["loop"])
+    figures["weak_margin_min_ps"], figures["weak_margin_max_ps"] = low * 1e12, high * 1e12
+    for (half, bit), value in result.get("levels", {}).items():
+        figures[f"weak_level_{half}{bit}_mv"] = value * 1000
+    for half, value in result.get("gains", {}).items():
+        figures[f"static_gain_{half}_ps_per_v"] = value
+    if "offset" in result:
+        figures["vrx_offset_mv"] = result["offset"] * 1000
+    if result.get("timing"):
+        figures.update(timing_figures(result["timing"]))
+        figures["wrong_decisions"] += figures["lost_decisions"]
     return figures
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="tap-1 loop of the two halves against a held decision")
+    parser = argparse.ArgumentParser(description="tap-1 and tap-2 loops of the two halves against held decisions")
     parser.add_argument("--workdir", default=None)
     args = parser.parse_args(argv)
     workdir = Path(args.workdir or os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "loop")
     try:
         corner = corners.from_environment()
         header, cells = spice.sources_of_netlist(CELLS)
-        dt_by_mode, latency, delays = run(workdir, header, cells, corner.vdd)
-        figures = figures_of(dt_by_mode, latency, delays)
-    except (OSError, ValueError, KeyError, spice.SpiceError, LoopError) as error:
+        figures = figures_of(run(workdir, header, cells, corner.vdd, corner.process))
+    except (OSError, ValueError, KeyError, spice.SpiceError, LoopError, measure.MeasureError) as error:
         print(f"loop: {error}", file=sys.stderr)
         return 1
     for name, value in figures.items():

@@ -28,9 +28,13 @@ TAIL = 3                 # launches of the last level after the last measured on
 
 # differential levels of vrx in mV; fine about zero for the small-signal gain
 GRID_MV = np.concatenate([np.arange(-700, -20, 20), [-20, -10, -5, 0, 5, 10, 20], np.arange(40, 720, 20)])
-# error-offset extremes, checked for lost edges after the sweep
+# vrx common mode about the trip point that the servo leaves, mV; the offset sweeps skip the
+# saturated ends, which set neither the gain nor the linear range
+COMMON_MODES_MV = (0, -30, 30)
+CM_SPAN_MV = 400
+# lost edges at the rails of vrx and at 0, every pair of extreme trim and error codes
 EXTREME_MV = (-700, 0, 700)
-EXTREME_CODES = (255, 0)
+EXTREME_CODES = (255, 0, 128)
 # error offset at vrx 0, every 16th code and both sides of each major carry
 EOFF_CODES = tuple(sorted({*range(0, 256, 16), 63, 64, 127, 128, 191, 192, 255}))
 # The codes step in the low clock phase, while the error edges of the launch before are still
@@ -81,14 +85,19 @@ def code_bits(value, width):
     return [(value >> bit) & 1 for bit in range(width)]
 
 
-def vrx_sources(level_pwl):
-    """vrx_p and vrx_n about the trip point of a replica TIA inverter, behind the TIA's impedance."""
+def vrx_sources(level_pwl, cm_pwl=None):
+    """vrx_p and vrx_n about the trip point of a replica TIA inverter, behind the TIA's impedance.
+
+    cm_pwl, where given, moves the common mode of both lines away from the trip point.
+    """
+    centre = "v(trip)" if cm_pwl is None else "v(trip) + v(cm)"
     return [
         "Ntrip_n  trip trip 0   0   nmos_slvt nfin=4   $ TIA inverter at 1/16 scale, sets the trip point",
         "Ntrip_p  trip trip vdd vdd pmos_slvt nfin=4   $ as the nmos",
         f"vlevel   level 0 {level_pwl}",
-        "bvrx_p   vrx_p_src 0 v = v(trip) + v(level) / 2",
-        "bvrx_n   vrx_n_src 0 v = v(trip) - v(level) / 2",
+        *([] if cm_pwl is None else [f"vcm      cm 0 {cm_pwl}"]),
+        f"bvrx_p   vrx_p_src 0 v = {centre} + v(level) / 2",
+        f"bvrx_n   vrx_n_src 0 v = {centre} - v(level) / 2",
         f"rvrx_p   vrx_p_src vrx_p {SOURCE_OHMS}",
         f"rvrx_n   vrx_n_src vrx_n {SOURCE_OHMS}",
         "cw_vrx_p vrx_p 0 {4f*wire_scale*cap_scale}    $ 20 um to both halves",
@@ -130,28 +139,44 @@ def decision_loads(d, d_b, e, ck, tag):
 # netlist
 # ------------------------------------------------------------------------------------------
 def schedule():
-    """Levels (V), error codes and kinds of every step, their first launches and the measured ones.
+    """Level (V), common mode (V), trim and error codes and kind of every step, its first
+    launch and its measured one.
 
-    The kinds are "sweep" (the transfer curve at error code 128), "extreme" (lost edges at the
-    error-offset extremes) and "eoff" (the error offset curve at vrx 0).
+    The kinds are "sweep" (the transfer curve at codes 128, once at each common mode),
+    "extreme" (lost edges at the rails of vrx and the extreme codes) and "eoff" (the error
+    offset curve at vrx 0).
     """
-    levels = [value / 1000 for value in GRID_MV]
-    errs = [128] * len(levels)
-    kinds = ["sweep"] * len(levels)
-    for code in EXTREME_CODES:
-        for value in EXTREME_MV:
-            levels.append(value / 1000)
-            errs.append(code)
-            kinds.append("extreme")
+    levels, cms, trims, errs, kinds = [], [], [], [], []
+
+    def add(level_mv, cm_mv, trim, err, kind):
+        levels.append(level_mv / 1000)
+        cms.append(cm_mv / 1000)
+        trims.append(trim)
+        errs.append(err)
+        kinds.append(kind)
+
+    # transfer curves
+    for cm in COMMON_MODES_MV:
+        grid = GRID_MV if cm == 0 else GRID_MV[np.abs(GRID_MV) <= CM_SPAN_MV]
+        for value in grid:
+            add(value, cm, 128, 128, "sweep")
+
+    # extreme codes
+    for trim in EXTREME_CODES:
+        for err in EXTREME_CODES:
+            for value in EXTREME_MV:
+                add(value, 0, trim, err, "extreme")
+
+    # error offset curve
     for code in EOFF_CODES:
-        levels.append(0.0)
-        errs.append(code)
-        kinds.append("eoff")
+        add(0, 0, 128, code, "eoff")
+
     kinds = np.array(kinds)
     counts = np.where(kinds == "eoff", EOFF_LAUNCHES, PER_LEVEL)
     firsts = SETTLE + np.concatenate([[0], np.cumsum(counts)[:-1]])
     measured = np.where(kinds == "eoff", firsts + 1, firsts + counts - 1)
-    return np.array(levels), np.array(errs), kinds, firsts, measured
+    return {"level": np.array(levels), "cm": np.array(cms), "trim": np.array(trims),
+            "err": np.array(errs), "kind": kinds, "first": firsts, "measured": measured}
 
 
 def held(values, firsts, delay=CLOCK_DELAY):
@@ -164,31 +189,37 @@ def held(values, firsts, delay=CLOCK_DELAY):
 
 
 def launch_count():
-    levels, _, kinds, firsts, _ = schedule()
-    return int(firsts[-1] + (EOFF_LAUNCHES if kinds[-1] == "eoff" else PER_LEVEL))
+    steps = schedule()
+    return int(steps["first"][-1] + (EOFF_LAUNCHES if steps["kind"][-1] == "eoff" else PER_LEVEL))
+
+
+def code_sources(prefix, field, codes, firsts, width=8):
+    """One PWL source a code bit, each code held from its first launch on."""
+    lines = []
+    for bit in range(width):
+        values = [float((int(code) >> bit) & 1) for code in codes]
+        text = " ".join(f"{float(time)!r} {{{value:g}*vdd}}" for time, value in held(values, firsts))
+        lines.append(f"v{prefix}{field}{bit} {prefix}{field}{bit} 0 pwl({text})")
+    return lines
 
 
 def netlist(header, cells):
-    levels, errs, _, firsts, _ = schedule()
+    steps = schedule()
+    firsts = steps["first"]
     stop = CLOCK_DELAY + (launch_count() + TAIL) * PERIOD
-    err_lines = []
-    for bit in range(8):
-        values = [float((code >> bit) & 1) for code in errs]
-        points = held(values, firsts)
-        text = " ".join(f"{float(time)!r} {{{value:g}*vdd}}" for time, value in points)
-        err_lines.append(f"vaerr{bit} aerr{bit} 0 pwl({text})")
     lines = [
         "* LifelineRx slice: static vrx-to-PD-time transfer of one half",
         *spice.slice_preamble(header, cells, clock_sources()),
         "",
-        *vrx_sources(pwl(held(list(levels), firsts))),
+        *vrx_sources(pwl(held(list(steps["level"]), firsts)), pwl(held(list(steps["cm"]), firsts))),
         "",
         "* half A, the other half's decision held low",
         *half_line("xha", "ck0", "xo", "xo_b", "d", "d_b", "e", "e_b", "a"),
         "vxo   xo   0 0",
         "vxo_b xo_b 0 {vdd}",
-        *static_codes("a", skip=("err",)),
-        *err_lines,
+        *static_codes("a", skip=("trim", "err")),
+        *code_sources("a", "trim", steps["trim"], firsts),
+        *code_sources("a", "err", steps["err"], firsts),
         *decision_loads("d", "d_b", "e", "ck0", "a"),
         "",
         ".control",
@@ -362,8 +393,78 @@ def eoff_figures(offsets, lost):
     return figures
 
 
+def worst_transfer(curves):
+    """Transfer figures at each common mode, and the worst gain and linear range over them.
+
+    curves maps the common mode in mV to its levels (mV) and PD time differences (ps). The
+    saturated and positive-side figures are those at the trip point.
+    """
+    if 0 not in curves:
+        raise SliceError("no transfer curve at the trip point")
+    figures, found = {}, {}
+    for cm in sorted(curves):
+        found[cm] = transfer(*curves[cm])
+        tag = f"cm_{'m' if cm < 0 else 'p'}{abs(cm):02.0f}"
+        figures[f"gain_ps_per_v_{tag}"] = found[cm]["gain_ps_per_v"]
+        figures[f"linear_mv_{tag}"] = found[cm]["linear_mv"]
+    figures.update(found[0])
+    figures["gain_ps_per_v"] = min(entry["gain_ps_per_v"] for entry in found.values())
+    figures["linear_mv"] = min(entry["linear_mv"] for entry in found.values())
+    return figures
+
+
+def launch_faults(found):
+    """Lost or doubled PD edges, and pairs whose later input rises after the earlier one fell, each launch."""
+    missing = np.zeros(found["data_a"].shape[0], dtype=bool)
+    for node in PD_INPUTS:
+        missing |= ~np.isfinite(found[node][:, 0])
+    late = ~(pair_margins(found["data_a"], found["data_b"]) > 0) | ~(pair_margins(found["error_a"], found["error_b"]) > 0)
+    return missing, late
+
+
+def figures_of(steps, found):
+    """Every figure of the run from the pulses of the counted launches (rows from SETTLE on)."""
+    kinds, measured = steps["kind"], steps["measured"] - SETTLE
+    for node in PD_INPUTS:
+        if node not in found or found[node].shape != (launch_count() - SETTLE, 2):
+            raise SliceError(f"no pulses of {node} for every counted launch")
+
+    # transfer curve at each common mode from the last launch of each level
+    dt = (found["data_b"][:, 0] - found["data_a"][:, 0])[measured]
+    curves = {}
+    for cm in COMMON_MODES_MV:
+        picked = (kinds == "sweep") & np.isclose(steps["cm"] * 1000, cm)
+        order = np.argsort(steps["level"][picked])
+        curves[cm] = (np.round(steps["level"][picked][order] * 1000, 6), dt[picked][order] * 1e12)
+    figures = worst_transfer(curves)
+
+    # faults over every counted launch
+    missing, late = launch_faults(found)
+    margins = np.concatenate([pair_margins(found["data_a"], found["data_b"]),
+                              pair_margins(found["error_a"], found["error_b"])])
+    widths = np.concatenate([found[node][:, 1] - found[node][:, 0] for node in PD_INPUTS])
+    figures["launches"] = int(missing.size)
+    figures["edge_faults"] = int(np.count_nonzero(missing))
+    figures["hold_faults"] = int(np.count_nonzero(~(margins > 0)))
+    figures["min_pulse_ps"] = float(np.nanmin(widths) * 1e12) if np.any(np.isfinite(widths)) else 0.0
+    figures["min_overlap_ps"] = float(np.nanmin(margins) * 1e12) if np.any(np.isfinite(margins)) else 0.0
+
+    # faulty launches of each pair of extreme codes
+    owner = np.repeat(np.arange(kinds.size), np.diff(np.append(steps["first"], launch_count())))
+    for trim in EXTREME_CODES:
+        for err in EXTREME_CODES:
+            mine = (kinds == "extreme") & (steps["trim"] == trim) & (steps["err"] == err)
+            inside = np.isin(owner, np.nonzero(mine)[0])
+            figures[f"faults_t{trim:03d}_e{err:03d}"] = int(np.count_nonzero((missing | late) & inside))
+
+    # error offset curve at vrx 0, from the measured launch of each code
+    eoff = kinds == "eoff"
+    picked = {node: values[measured][eoff] for node, values in found.items()}
+    figures.update(eoff_figures(*error_offsets(picked, steps["err"][eoff])))
+    return figures, np.column_stack(curves[0])
+
+
 def evaluate(waves, vdd):
-    levels, errs, kinds, _, measured = schedule()
     for name in ["time", *saved()]:
         if name not in waves:
             raise measure.MeasureError(f"the waveform lacks {name}")
@@ -378,31 +479,7 @@ def evaluate(waves, vdd):
     for node in PD_INPUTS:
         wave = waves[f"v(xha.{node})"]
         found[node] = pulses(time, wave, counted, half, rise_phase(time, wave, counted, half, reference))
-
-    # transfer curve from the last launch of each level
-    dt = (found["data_b"][:, 0] - found["data_a"][:, 0])[measured - SETTLE]
-    sweep = kinds == "sweep"
-    order = np.argsort(levels[sweep])
-    levels_mv = np.round(levels[sweep][order] * 1000, 6)
-    dt_ps = dt[sweep][order] * 1e12
-    figures = transfer(levels_mv, dt_ps)
-
-    missing = np.zeros(counted.size, dtype=bool)
-    for node in PD_INPUTS:
-        missing |= ~np.isfinite(found[node][:, 0])
-    margins = np.concatenate([pair_margins(found["data_a"], found["data_b"]),
-                              pair_margins(found["error_a"], found["error_b"])])
-    widths = np.concatenate([found[node][:, 1] - found[node][:, 0] for node in PD_INPUTS])
-    figures["launches"] = int(counted.size)
-    figures["edge_faults"] = int(np.count_nonzero(missing))
-    figures["hold_faults"] = int(np.count_nonzero(~(margins > 0)))
-    figures["min_pulse_ps"] = float(np.nanmin(widths) * 1e12) if np.any(np.isfinite(widths)) else 0.0
-    figures["min_overlap_ps"] = float(np.nanmin(margins) * 1e12) if np.any(np.isfinite(margins)) else 0.0
-
-    # error offset curve at vrx 0, from the last launch of each code
-    picked = {node: values[measured - SETTLE][kinds == "eoff"] for node, values in found.items()}
-    figures.update(eoff_figures(*error_offsets(picked, errs[kinds == "eoff"])))
-    return figures, np.column_stack([levels_mv, dt_ps])
+    return figures_of(schedule(), found)
 
 
 # ------------------------------------------------------------------------------------------
@@ -421,7 +498,7 @@ def run(workdir, header, cells, vdd):
 
 def write_curve(curve, path, corner_name):
     header = (f"static vrx-to-PD-time transfer of one half at {corner_name} (transistors), "
-              "taps 32, trims and error offset 128\nvrx_mv,pd_dt_ps")
+              "taps 32, trims and error offset 128, vrx common mode at the trip point\nvrx_mv,pd_dt_ps")
     np.savetxt(path, curve, fmt="%.4f", delimiter=",", header=header)
 
 

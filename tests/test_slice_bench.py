@@ -197,74 +197,110 @@ def test_lost_error_edge_is_counted_and_too_few_codes_fail():
 
 
 def test_error_codes_measured_inside_their_own_span():
-    levels, errs, kinds, firsts, measured = slicebench.schedule()
+    steps = slicebench.schedule()
+    kinds, firsts, measured = steps["kind"], steps["first"], steps["measured"]
     eoff = kinds == "eoff"
-    assert sorted(errs[eoff]) == list(slicebench.EOFF_CODES)
-    assert np.all(levels[eoff] == 0)
+    assert sorted(steps["err"][eoff]) == list(slicebench.EOFF_CODES)
+    assert np.all(steps["level"][eoff] == 0) and np.all(steps["trim"][eoff] == 128)
     assert np.all(measured[eoff] == firsts[eoff] + 1)
     ends = np.append(firsts[1:], slicebench.launch_count())
     assert np.all(measured[eoff] < ends[eoff] - 1)
     assert np.all(measured[~eoff] == ends[~eoff] - 1)
 
 
+def test_schedule_holds_every_common_mode_and_code_pair():
+    steps = slicebench.schedule()
+    sweep = steps["kind"] == "sweep"
+    assert sorted(set(np.round(steps["cm"][sweep] * 1000))) == [-30, 0, 30]
+    for cm in (-30, 30):
+        levels = np.round(steps["level"][sweep & np.isclose(steps["cm"], cm / 1000)] * 1000)
+        assert levels.min() == -400 and levels.max() == 400 and {-5, 0, 5, 20}.issubset(levels)
+    assert np.all(steps["trim"][sweep] == 128) and np.all(steps["err"][sweep] == 128)
+    extreme = steps["kind"] == "extreme"
+    pairs = set(zip(steps["trim"][extreme], steps["err"][extreme], np.round(steps["level"][extreme] * 1000)))
+    assert pairs == {(t, e, v) for t in (0, 128, 255) for e in (0, 128, 255) for v in (-700, 0, 700)}
+
+
 # ------------------------------------------------------------------------------------------
-# tap-1 loop
+# common mode and extreme codes
 # ------------------------------------------------------------------------------------------
-def loop_differences(applied):
-    """PD time differences of every launch and mode with a known applied fraction per half.
-
-    The cursor is 10 ps; tap 1 at code 63 adds +4 ps for a previous 1 and -4 ps for a previous
-    0 when held, and applied[half] of that in the loop. Code 0 is the mirror image.
-    """
-    bits, taps = loop.bit_stream()
-    result = {}
-    for mode in loop.MODES:
-        dt = np.zeros(len(bits))
-        for index in range(len(bits)):
-            half = loop.HALVES[index % 2]
-            previous = bits[index - 1] if index else 0
-            if mode == "loop":
-                tap_x, scale = previous, applied[half]
-            else:
-                tap_x, scale = int(mode[-1]), 1.0
-            sign = 1 if taps[index] == 63 else -1
-            weight = sign * (4 if tap_x else -4) * scale
-            dt[index] = (10 if bits[index] else -10) * PS + weight * PS
-        result[mode] = dt
-    return result
+def cm_curves(gains):
+    levels = slicebench.GRID_MV.astype(float)
+    return {cm: (levels, clipped(levels, gain, limit, limit)) for cm, (gain, limit) in gains.items()}
 
 
-@pytest.mark.parametrize("applied", [{"a": 0.5, "b": 0.9}, {"a": 0.9, "b": 0.5}])
-def test_applied_weight_per_half_in_both_orders(applied):
-    percents = loop.applied_weights(loop_differences(applied))
-    for (half, current, previous), value in percents.items():
-        assert value == pytest.approx(100 * applied[half], abs=1e-6)
-    figures = loop.figures_of(loop_differences(applied), {}, {})
-    assert figures["weight_min_pct"] == pytest.approx(50.0)
-    assert figures["weight_max_pct"] == pytest.approx(90.0)
-    assert figures["wrong_decisions"] == 0
+@pytest.mark.parametrize("low", [-30, 30])
+def test_worst_common_mode_in_both_orders(low):
+    gains = {0: (80.0, 300), -30: (70.0, 300), 30: (70.0, 300)}
+    gains[low] = (35.0, 160)
+    found = slicebench.worst_transfer(cm_curves(gains))
+    assert found["gain_ps_per_v"] == pytest.approx(35.0, rel=1e-6)
+    assert found["linear_mv"] == 160
+    tag = f"cm_{'m' if low < 0 else 'p'}30"
+    assert found[f"gain_ps_per_v_{tag}"] == pytest.approx(35.0, rel=1e-6)
+    assert found["gain_ps_per_v_cm_p00"] == pytest.approx(80.0, rel=1e-6)
+    assert found["linear_pos_mv"] == 300 and found["sat_pos_ps"] == pytest.approx(24.0)
 
 
-def test_missing_launch_or_mode_fails():
-    found = loop_differences({"a": 1.0, "b": 1.0})
-    broken = dict(found)
-    broken["loop"] = found["loop"].copy()
-    broken["loop"][-3] = np.nan
-    with pytest.raises(loop.LoopError):
-        loop.applied_weights(broken)
-    del found["held1"]
-    with pytest.raises(loop.LoopError):
-        loop.applied_weights(found)
+def test_common_mode_curves_need_the_trip_point_and_a_rising_curve():
+    with pytest.raises(slicebench.SliceError):
+        slicebench.worst_transfer(cm_curves({-30: (70.0, 300), 30: (70.0, 300)}))
+    curves = cm_curves({0: (80.0, 300), 30: (70.0, 300)})
+    curves[30] = (curves[30][0], -curves[30][1])
+    with pytest.raises(slicebench.SliceError):
+        slicebench.worst_transfer(curves)
 
 
-def test_capture_slack_known_answer():
-    latency = {"data_a": (100 * PS, 140 * PS), "data_b": (110 * PS, 150 * PS),
-               "error_a": (130 * PS, 200 * PS), "error_b": (120 * PS, 190 * PS)}
-    slack = loop.capture_slack(latency, {"a": 20 * PS, "b": 22 * PS})
-    assert slack["data_a_setup"] == pytest.approx(PERIOD + 20 * PS - 140 * PS)
-    assert slack["data_a_hold"] == pytest.approx(100 * PS - 20 * PS)
-    assert slack["error_a_setup"] == pytest.approx(1.5 * PERIOD + 22 * PS - 200 * PS)
-    assert slack["error_b_hold"] == pytest.approx(PERIOD + 120 * PS - 1.5 * PERIOD - 20 * PS)
-    figures = loop.figures_of(loop_differences({"a": 1.0, "b": 1.0}), latency, {"a": 20 * PS, "b": 22 * PS})
-    assert figures["capture_setup_min_ps"] == pytest.approx((PERIOD + 22 * PS - 150 * PS) * 1e12)
-    assert figures["capture_hold_min_ps"] == pytest.approx((PERIOD + 120 * PS - 1.5 * PERIOD - 20 * PS) * 1e12)
+def schedule_pulses(steps, gain=0.08 * PS):
+    """Pulses of every counted launch with the data time difference of its level (gain ps/mV)."""
+    counts = np.diff(np.append(steps["first"], slicebench.launch_count()))
+    owner = np.repeat(np.arange(steps["kind"].size), counts)
+    dt = steps["level"][owner] * 1000 * gain
+    data = 100 * PS + np.zeros(owner.size)
+    make = lambda rises: np.column_stack([rises, rises + 60 * PS])
+    return {"data_a": make(data - dt / 2), "data_b": make(data + dt / 2),
+            "error_a": make(data + 40 * PS), "error_b": make(data + 41 * PS)}, owner
+
+
+def test_figures_of_the_schedule_known_answer():
+    steps = slicebench.schedule()
+    found, _ = schedule_pulses(steps)
+    figures, curve = slicebench.figures_of(steps, found)
+    assert figures["gain_ps_per_v"] == pytest.approx(80.0, rel=1e-6)
+    assert figures["linear_mv"] == 400
+    assert figures["edge_faults"] == 0 and figures["hold_faults"] == 0
+    assert curve[:, 0].min() == -700 and curve[:, 0].max() == 700
+
+
+@pytest.mark.parametrize("trim, err", [(255, 0), (0, 255)])
+def test_lost_edge_charged_to_its_own_code_pair_in_both_orders(trim, err):
+    steps = slicebench.schedule()
+    found, owner = schedule_pulses(steps)
+    step = np.nonzero((steps["kind"] == "extreme") & (steps["trim"] == trim) & (steps["err"] == err)
+                      & np.isclose(steps["level"], -0.7))[0][0]
+    launch = np.nonzero(owner == step)[0][-1]
+    found["error_a"][launch] = np.nan
+    figures, _ = slicebench.figures_of(steps, found)
+    assert figures["edge_faults"] == 1 and figures["hold_faults"] == 1
+    assert figures[f"faults_t{trim:03d}_e{err:03d}"] == 1
+    assert figures[f"faults_t{err:03d}_e{trim:03d}"] == 0 and figures["faults_t128_e128"] == 0
+
+
+def test_figures_of_needs_every_launch():
+    steps = slicebench.schedule()
+    found, _ = schedule_pulses(steps)
+    found["data_b"] = found["data_b"][:-1]
+    with pytest.raises(slicebench.SliceError):
+        slicebench.figures_of(steps, found)
+    del found["data_b"]
+    with pytest.raises(slicebench.SliceError):
+        slicebench.figures_of(steps, found)
+
+
+def test_common_mode_source_only_where_asked():
+    plain = slicebench.vrx_sources("pwl(0 0)")
+    moved = slicebench.vrx_sources("pwl(0 0)", "pwl(0 0.03)")
+    assert not any("v(cm)" in line for line in plain)
+    assert "vcm      cm 0 pwl(0 0.03)" in moved
+    assert "bvrx_p   vrx_p_src 0 v = v(trip) + v(cm) + v(level) / 2" in moved
+    assert "bvrx_n   vrx_n_src 0 v = v(trip) + v(cm) - v(level) / 2" in moved
