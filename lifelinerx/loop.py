@@ -56,10 +56,12 @@ SLICE_SIGMA = 2.8e-12                                   # slice's own offset, rm
 FRONT_END_SIGMA_MV = {"tt": 21.6, "ss": 16.3, "ff": 28.5}  # front end's offset at vrx, rms
 OFFSET_SIGMAS = 2.5                                     # half of the offset's 5 sigma
 
-# static transfer of both halves, for the weak levels and the gain
-STATIC_MV = (-80, -60, -40, -20, -10, -5, 0, 5, 10, 20, 40, 60, 80)
+# static transfer and decisions of both halves, for the weak levels and the gain
+STATIC_MV = (-80, -60, -40, -30, -20, -15, -10, -7.5, -5, -2.5, 0, 2.5, 5, 7.5, 10, 12.5, 15, 17.5, 20, 25,
+             30, 40, 60, 80)
 STATIC_SETTLE = 2        # periods before the first level
 STATIC_PERIODS = 2       # periods a level; the last launch of each half is measured
+DECISION_READ = 230e-12  # decision read this long after its launch
 
 
 class LoopError(RuntimeError):
@@ -305,7 +307,8 @@ def static_netlist(header, cells):
         "",
         *flop_lines(),
         "",
-        *control("loop_static", stop, [f"v(xh{half}.{node})" for half in HALVES for node in ("data_a", "data_b")]),
+        *control("loop_static", stop, [f"v(xh{half}.{node})" for half in HALVES for node in ("data_a", "data_b")]
+                 + ["v(da)", "v(db)"]),
     ]
     return "\n".join(lines), stop
 
@@ -314,27 +317,42 @@ def static_netlist(header, cells):
 # static transfer
 # ------------------------------------------------------------------------------------------
 def static_differences(waves, vdd):
-    """PD time difference of each half at each static level, from its last launch there."""
+    """PD time difference and decision of each half at each static level, from its last launch there."""
     firsts = STATIC_SETTLE + STATIC_PERIODS * np.arange(len(STATIC_MV))
     result = {}
     for side, half in enumerate(HALVES):
-        for name in (f"v(xh{half}.data_a)", f"v(xh{half}.data_b)"):
+        for name in (f"v(xh{half}.data_a)", f"v(xh{half}.data_b)", f"v(d{half})"):
             if name not in waves:
                 raise LoopError(f"the static run lacks {name}")
         # A level steps in half A's low phase, which is inside half B's aperture, so B's last
         # launch of a level already sees the next one and its first is read instead.
         picked = firsts + (STATIC_PERIODS - 1 if half == "a" else 0)
         launches = DELAY + side * UI + PERIOD * picked
-        result[half] = measure.pd_time_differences(waves["time"], waves[f"v(xh{half}.data_a)"],
-                                                   waves[f"v(xh{half}.data_b)"], launches, PERIOD, vdd / 2)
+        dt = measure.pd_time_differences(waves["time"], waves[f"v(xh{half}.data_a)"],
+                                         waves[f"v(xh{half}.data_b)"], launches, PERIOD, vdd / 2)
+        # a slow decision lands up to 180 ps after its launch at ss, the next one 290 ps after it
+        decided = np.interp(launches + DECISION_READ, waves["time"], waves[f"v(d{half})"]) > vdd / 2
+        result[half] = (dt, decided.astype(int))
     return result
 
 
-def weak_levels(levels_mv, dt, margin=WEAK_MARGIN):
+def pd_zero(dt, decided):
+    """PD time difference at which the half's decision turns from 0 to 1 over the rising levels."""
+    dt = np.asarray(dt, dtype=float)
+    decided = np.asarray(decided)
+    if dt.shape != decided.shape or not np.all(np.isfinite(dt)):
+        raise LoopError("the static transfer needs a time difference and a decision at every level")
+    flips = np.nonzero(np.diff(decided) != 0)[0]
+    if flips.size != 1 or decided[0] != 0 or decided[-1] != 1:
+        raise LoopError(f"the decisions over the static levels are not one step from 0 to 1: {decided.tolist()}")
+    return float((dt[flips[0]] + dt[flips[0] + 1]) / 2)
+
+
+def weak_levels(levels_mv, dt, zero=0.0, margin=WEAK_MARGIN):
     """vrx (V) of a weak 0 and a weak 1 of one half, and its small-signal gain (ps/V).
 
-    Each level is interpolated on the static transfer, where the PD time difference is
-    -margin and +margin.
+    Each level is interpolated on the static transfer where the PD time difference lies margin
+    below and above the PD's own zero.
     """
     levels_mv = np.asarray(levels_mv, dtype=float)
     dt = np.asarray(dt, dtype=float)
@@ -345,7 +363,7 @@ def weak_levels(levels_mv, dt, margin=WEAK_MARGIN):
     near = np.abs(levels_mv) <= slicebench.SMALL_SIGNAL_MV
     gain = float(np.polyfit(levels_mv[near], dt[near], 1)[0] * 1e15)
     found = {}
-    for bit, target in ((0, -margin), (1, margin)):
+    for bit, target in ((0, zero - margin), (1, zero + margin)):
         if not dt[0] <= target <= dt[-1]:
             raise LoopError(f"the static levels do not reach {target * 1e12:+.1f} ps")
         found[bit] = float(np.interp(target, dt, levels_mv)) / 1000
@@ -449,12 +467,13 @@ def wrong_decisions(dt_by_mode):
     return count
 
 
-def weak_margins(dt):
-    """|PD time difference| of the weak half's measured launches in the loop run."""
+def weak_margins(dt, zeros=None):
+    """|PD time difference - PD zero| of the weak half's measured launches in the loop run."""
+    zeros = zeros or {half: 0.0 for half in HALVES}
     _, owner, _ = stream("loop")
     table = segments("loop")
     read = measured("loop")
-    picked = [abs(dt[index]) for index in np.nonzero(read)[0]
+    picked = [abs(dt[index] - zeros[HALVES[index % 2]]) for index in np.nonzero(read)[0]
               if table[owner[index]].weak == HALVES[index % 2]]
     if not picked:
         raise LoopError("no weak launch")
@@ -615,9 +634,10 @@ def timing(waves, vdd):
 def run(workdir, header, cells, vdd, process):
     static = static_netlist(header, cells)
     waves = simulate(*static, workdir, "loop_static")
-    levels, gains = {}, {}
-    for half, dt in static_differences(waves, vdd).items():
-        found, gains[half] = weak_levels(STATIC_MV, dt)
+    levels, gains, zeros = {}, {}, {}
+    for half, (dt, decided) in static_differences(waves, vdd).items():
+        zeros[half] = pd_zero(dt, decided)
+        found, gains[half] = weak_levels(STATIC_MV, dt, zeros[half])
         for bit, value in found.items():
             levels[(half, bit)] = value
     offset = offset_at_vrx(min(gains.values()), process)
@@ -628,7 +648,8 @@ def run(workdir, header, cells, vdd, process):
         dt_by_mode[mode] = differences(waves, vdd, stream(mode)[0].size)
         if mode == "loop":
             timed = timing(waves, vdd)
-    return {"dt": dt_by_mode, "timing": timed, "levels": levels, "gains": gains, "offset": offset}
+    return {"dt": dt_by_mode, "timing": timed, "levels": levels, "gains": gains, "zeros": zeros,
+            "offset": offset}
 
 
 def timing_figures(timed):
@@ -731,12 +752,14 @@ def figures_of(result):
                       for c in (0, 1) for p in (0, 1)]
             figures[f"{prefix}_{half}_ps"] = float(np.mean(np.abs(static)) * 1e12)
     figures["wrong_decisions"] = wrong_decisions(dt_by_mode)
-    low, high = weak_margins(dt_by_mode["loop"])
+    low, high = weak_margins(dt_by_mode["loop"], result.get("zeros"))
     figures["weak_margin_min_ps"], figures["weak_margin_max_ps"] = low * 1e12, high * 1e12
     for (half, bit), value in result.get("levels", {}).items():
         figures[f"weak_level_{half}{bit}_mv"] = value * 1000
     for half, value in result.get("gains", {}).items():
         figures[f"static_gain_{half}_ps_per_v"] = value
+    for half, value in result.get("zeros", {}).items():
+        figures[f"pd_zero_{half}_ps"] = value * 1e12
     if "offset" in result:
         figures["vrx_offset_mv"] = result["offset"] * 1000
     if result.get("timing"):

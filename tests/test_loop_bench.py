@@ -192,6 +192,34 @@ def test_weak_levels_known_answer():
     found, gain = loop.weak_levels(levels, (0.1 * levels + 1) * PS)
     assert gain == pytest.approx(100.0)
     assert found[1] == pytest.approx(0.010) and found[0] == pytest.approx(-0.030)
+    found, _ = loop.weak_levels(levels, (0.1 * levels + 1) * PS, zero=2.5 * PS)
+    assert found[1] == pytest.approx(0.035) and found[0] == pytest.approx(-0.005)
+
+
+@pytest.mark.parametrize("zero", [-1.25 * PS, 2.25 * PS])
+def test_pd_zero_between_the_levels_that_flip(zero):
+    levels = np.array(loop.STATIC_MV, dtype=float)
+    dt = 0.1 * levels * PS
+    decided = (dt > zero).astype(int)
+    found = loop.pd_zero(dt, decided)
+    step = np.nonzero(np.diff(decided))[0][0]
+    assert found == pytest.approx((dt[step] + dt[step + 1]) / 2)
+    assert abs(found - zero) <= 0.13 * PS
+
+
+def test_pd_zero_fails_on_decisions_that_do_not_step_once():
+    dt = 0.1 * np.array(loop.STATIC_MV, dtype=float) * PS
+    decided = (dt > 0).astype(int)
+    with pytest.raises(loop.LoopError):
+        loop.pd_zero(dt, 1 - decided)
+    flicker = decided.copy()
+    flicker[2] = 1
+    with pytest.raises(loop.LoopError):
+        loop.pd_zero(dt, flicker)
+    with pytest.raises(loop.LoopError):
+        loop.pd_zero(dt, np.zeros_like(decided))
+    with pytest.raises(loop.LoopError):
+        loop.pd_zero(dt[:-1], decided)
 
 
 def test_weak_levels_fail_on_a_falling_short_or_broken_transfer():
@@ -225,6 +253,20 @@ def test_static_run_needs_both_halves(tmp_path):
     time = np.linspace(0, 5e-9, 100)
     with pytest.raises(loop.LoopError):
         loop.static_differences({"time": time, "v(xha.data_a)": time, "v(xha.data_b)": time}, 0.7)
+    every = {"time": time, **{f"v(xh{half}.{node})": time for half in loop.HALVES for node in ("data_a", "data_b")}}
+    with pytest.raises(loop.LoopError):
+        loop.static_differences({**every, "v(da)": time}, 0.7)
+
+
+def test_weak_margin_about_the_pd_zero():
+    bits, owner, _ = loop.stream("loop")
+    table = loop.segments("loop")
+    dt = np.where(bits == 1, 4.5, -0.5) * PS
+    for index in range(bits.size):
+        if table[owner[index]].weak != loop.HALVES[index % 2]:
+            dt[index] *= 10
+    low, high = loop.weak_margins(dt, {"a": 2.5 * PS, "b": 2.5 * PS})
+    assert low == pytest.approx(2 * PS) and high == pytest.approx(3 * PS)
 
 
 # ------------------------------------------------------------------------------------------
