@@ -687,14 +687,18 @@ def timing_figures(timed):
     figures["capture_setup_margin_ps"] = (setup - FLOP_SETUP) * 1e12
     figures["capture_hold_margin_ps"] = (hold - FLOP_HOLD) * 1e12
 
-    # latency at each pair of extreme codes
+    # latency and lost changes at each pair of extreme codes
     for index, segment in enumerate(table):
         if segment.kind != "codes":
             continue
         mask = read & (owner == index)
+        tag = f"t{segment.trim:03d}_e{segment.err:03d}"
         for kind in ("data", "error"):
             values = np.concatenate([picked(f"{kind}_{half}", mask, 2) for half in HALVES])
-            figures[f"latency_{kind}_t{segment.trim:03d}_e{segment.err:03d}_max_ps"] = spread(values)[1] * 1e12
+            if np.any(np.isfinite(values)):
+                figures[f"latency_{kind}_{tag}_max_ps"] = spread(values)[1] * 1e12
+        figures[f"lost_{tag}"] = int(sum(np.count_nonzero(picked(name, mask, 1)) for name in found
+                                         if not name.startswith("tap2")))
 
     # budget: top codes and half of 5 sigma, the worse offset direction
     worst = {}
