@@ -32,9 +32,12 @@ MODES = ("loop", "held0", "held1")
 CELLS = slicebench.CELLS
 HALVES = ("a", "b")
 
-# deserialiser flip-flop at ss, subtracted from the capture slack
+# deserialiser flip-flop, subtracted from the capture slack
+# The flop bench holds both in its rows flop_setup and flop_hold at every corner (11.8 ps and
+# 2.5 ps at ss, the largest of the three corners, measured in 1 ps steps), so a slower
+# flip-flop fails there.
 FLOP_SETUP = 14e-12
-FLOP_HOLD = 0.0
+FLOP_HOLD = 3e-12
 
 # weak previous decisions
 WEAK_MARGIN = 2e-12      # PD time difference of a weak bit, s

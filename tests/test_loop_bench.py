@@ -276,9 +276,11 @@ def test_held_half_moves_only_tap_2():
     lines = loop.held_half()
     taps = [line for line in lines if line.startswith("xtap2")]
     assert taps[0].split()[3:5] == ["held_x", "held_x_b"]
-    assert taps[1].split()[:5] == ["xtap2_load", "vss", "tap2_load_out", "d_b", "d"]
-    assert lines[[index for index, line in enumerate(lines) if line.startswith(".subckt")][0] + 4] == "+ held_x held_x_b"
     original = (loop.ROOT / "spice" / "lrx_half.sp").read_text().splitlines()
+    own = [line for line in original if line.startswith("xtap2")][0].split()
+    assert taps[1].split()[:5] == ["xtap2_load", "vss", "tap2_load_out", *own[3:5]]
+    assert own[3:5] != ["held_x", "held_x_b"]
+    assert lines[[index for index, line in enumerate(lines) if line.startswith(".subckt")][0] + 4] == "+ held_x held_x_b"
     assert len(lines) == len(original) + 2
 
 
