@@ -765,6 +765,19 @@ Figures are from schematic simulation in ngspice on the ASAP7 models, at the cor
    and only at seed 3 after it, in ADAPT2, about 120 words past TIMEOUT_ADAPT2 at CTLE code 9.
    The listed miss now runs at seed 3. A slow ADAPT2 at the lowered CTLE code remains.
 
+5.7 Loops that crept without turning back
+   The lane at ff on the merged trim, tap-2 copies and one calibration a half trained the short
+   channel's gain code only to 2 at CTLE code 7, and ADAPT then raised the CTLE code to 15 with
+   tap 1 at its lower rail. At that code tap 2 and dLev crept by one code every few thousand
+   words and never reversed, so ADAPT timed out at 17424 words (status 1025) and the largest
+   sample stayed at 0.368 against the limit of 0.30. The logic bench on that lane's model
+   (`python3 -m lifelinerx.logic_bench --model build/lane_ff/model.json`) failed the same five
+   checks. Every loop, not only the CTLE loop, now settles after CTLE_QUIET words without a
+   step. PEAK then runs, and both channels train on that model with no failed check (largest
+   sample 0.241 long, 0.261 short); the typical model's bench also gives no failed check. The
+   gain search now ends higher than with the trim table on both lanes' short channels (gain 1
+   at ss, 2 at ff), which was not traced further.
+
 6. Model
 --------
 

@@ -168,8 +168,11 @@ Each loop adds its votes every word and steps its code by one when the sum reach
 (CTLE_STEP for the CTLE loop), after which the sum restarts at zero. Codes stop at their rails,
 and dLev stops where zero + dLev reaches 255 in either half. A loop has settled when it has
 reversed direction REVERSALS times (the CTLE loop CTLE_REVERSALS times) or pushes against a
-rail. The pre-cursor vote is weak near the best CTLE code, so the CTLE loop has also settled
-after CTLE_QUIET words without a step. A CTLE step moves every level, so it restarts the count of the other loops. The state
+rail. A vote is weak near the loop's best code, so every loop has also settled after
+CTLE_QUIET words without a step of its own. With tap 1 held at its lower rail on an
+over-equalised short channel, tap 2 and dLev crept by a code every few thousand words and never
+reversed, so ADAPT timed out (design notes 5.7). A CTLE step moves every level, so it restarts
+the counts of the other loops. The state
 ends once every loop has settled and at least eight words have passed. dLev starts at LIMIT,
 so that the error threshold comes down onto the data level from above.
 
@@ -217,7 +220,7 @@ Address  Name            Kind  Reset      Contents
 0x18     TIMEOUT_ADAPT2  rw    8192       time-out of ADAPT2
 0x19     TIMEOUT_LOCK    rw    2048       time-out of LOCK
 0x1a     LOCK_TIMEOUT    rw    512        words a checker waits for lock before never_locked
-0x1c     CTLE_QUIET      rw    2048       words without a CTLE step after which it has settled
+0x1c     CTLE_QUIET      rw    2048       words without a step after which a loop has settled
 0x20     STATUS          ro    0          section 8
 0x21     STATE           ro    0          state number of section 5
 0x23     CTLE            ro    0          ctle_code output

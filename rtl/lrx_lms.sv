@@ -148,10 +148,12 @@ module lrx_lms (
     // ---- settling ----
     // A loop has settled once it has turned back often enough, or is held at a rail. A CTLE
     // step moves every level, so it restarts the count of the other loops. Near its best code
-    // the pre-cursor vote is weak, so the CTLE loop has also settled after ctle_quiet words
-    // without a step.
+    // a loop's vote is weak, so a loop has also settled after ctle_quiet words without a step:
+    // with tap 1 held at a rail, tap 2 and dLev can creep a code every few thousand words and
+    // never turn back.
     logic        ctle_moved;
     logic [15:0] since_ctle;
+    logic [2:0][15:0] since_step;
     logic [3:0] last_up;
     logic [3:0] has_stepped;
 
@@ -196,9 +198,23 @@ module lrx_lms (
             since_ctle <= since_ctle + 16'd1;
     end
 
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            for (int k = 0; k < 3; k++)
+                since_step[k] <= '0;
+        end else begin
+            for (int k = 0; k < 3; k++) begin
+                if (load || restart || ctle_moved || !enable || step_up[k] || step_down[k])
+                    since_step[k] <= '0;
+                else if (since_step[k] != 16'hffff)
+                    since_step[k] <= since_step[k] + 16'd1;
+            end
+        end
+    end
+
     always_comb begin
         for (int k = 0; k < 3; k++)
-            done_loop[k] = (turns[k] >= reversals) || pinned[k];
+            done_loop[k] = (turns[k] >= reversals) || pinned[k] || (since_step[k] >= ctle_quiet);
         done_loop[3] = !ctle_enable || (turns[3] >= ctle_reversals) || pinned[3]
                        || (since_ctle >= ctle_quiet);
     end
