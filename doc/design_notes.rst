@@ -527,6 +527,94 @@ Figures are from schematic simulation in ngspice on the ASAP7 models, at the cor
    The model now reads the trim at 0, 32, 64, 96, 112, 144, 160, 192, 224 and 255 beside mid
    code, because the curve is linear.
 
+2.20 Decision net under-loaded in the PD bench
+   The PD bench loaded d and d_b with 3.5 fF, while lrx_half hangs the other half's tap-1 bank
+   (4.9 fF at the rail codes), its own tap 2 (3.0 fF), a flip-flop and 10 um on them. The bench
+   now carries real tap stages, a flip-flop behind lrx_clkbuf and the wires of lrx_half, runs
+   tap 1 at codes 0 and 63, and reads each decision at the other half's next edge through its
+   tap-1 stage, at the capture edge, and at this half's next edge through tap 2. With tap 2 on
+   d, a 0.2 ps lead resolved in 55.8 ps at ss (46.0 ps under the former load). Tap 2 now takes
+   the decision through a 4-fin inverter on each net, which leaves 0.37 fF where its bank put
+   3.0 fF, and a 0.2 ps lead resolves in 34.2, 48.5 and 27.2 ps at tt, ss and ff (`signoff sim
+   signoff/lifelinerx.toml pd`), with no wrong decision or lost hold in any version. A 2-fin
+   copy gave more tap-1 weight, but its bank gates settled 83 ps after d at ss, against about
+   64 ps left before the next edge passes tap 2 on the latest decision, so 4 fins were kept.
+
+2.21 Weak previous decisions in the tap-1 loop
+   The loop bench also judges tap 1 after a weak previous decision, whose PD time difference
+   lies 2 ps either side of the data PD's own decision point. Both the vrx of a weak bit and
+   that point are read from a static run of both halves in the same bench run (24 levels from
+   -80 to +80 mV, taps 32, the other half's decision held low). The point is not at 0 ps,
+   because the trims stay at mid code where a trained lane's trim would cancel it. On the
+   former trim it lay at +2.1 ps at ss, and a first run with weak bits at +-2 ps about 0 ps
+   decided the weak ones (+1.8 to +2.0 ps) as zeros in 30 launches. Tap 2 is judged at codes 0
+   and 63 with the own half's decision of two bits before toggling, against a copy of lrx_half
+   in which only tap 2's decision is held. The table below gives the worst half and bit case on
+   the merged design (vdd-recharged trim and tap-2 copies, `signoff sim
+   signoff/lifelinerx.toml loop`, one run a corner).
+
+   ======  ===============  ==============  ===========  =====================
+   Corner  Strong previous  Weak previous   Tap 2 live   Capture setup, hold
+                                                         slack net of flop (ps)
+   ======  ===============  ==============  ===========  =====================
+   tt      100.5 %          100.2 %         100.7 %      61.7, 26.3
+   ss      90.8 %           85.8 %          98.5 %       28.0, 64.9
+   ff      100.3 %          100.2 %         98.1 %       80.9, 4.1
+   ======  ===============  ==============  ===========  =====================
+
+   At ss a weak previous decision lands later still and leaves 85.8 % of tap 1's weight, so
+   loop_weight stays open until tap 1 is unrolled. The tap-2 copies of note 2.20 took the
+   strong case at ss from 84.5 % (vdd-recharged trim alone) to 90.8 %.
+
+2.22 Slice over the vrx common mode
+   The slice bench sweeps the vrx common mode to -30, 0 and +30 mV about the trip point, with
+   the levels within +-400 mV away from the trip point. The stage current rises with the
+   common mode, so the gain falls as it rises. Gain (ps/V) and linear range (mV) at -30, 0 and
+   +30 mV are given below (`signoff sim signoff/lifelinerx.toml slice`; ss and ff on the merged
+   design, tt on the vdd-recharged trim before the tap-2 copies).
+
+   ======  =====================  ===================
+   Corner  Gain                   Linear range
+   ======  =====================  ===================
+   tt      99.4, 69.2, 51.5       200, 160, 120
+   ss      135.5, 96.3, 69.4      200, 320, 100
+   ff      66.0, 50.7, 29.7       200, 20, 40
+   ======  =====================  ===================
+
+   At ff the gain misses 50 ps/V at +30 mV. The linear range at ff is set by the scatter of
+   the 20 mV segments, each of which moves the time difference by only about 1 ps. At the trip
+   point they read 39.9 to 60.3 ps/V between -160 and +160 mV about a small-signal gain of
+   50.7 ps/V, with no trend toward compression, and the segment from -40 to -20 mV reads 20.7 %
+   low, which ends the range at 20 mV (160 mV on the former trim).
+
+2.23 Extreme trim and error codes
+   The slice bench reads lost edges at vrx -700, 0 and +700 mV for every pair of trim and
+   error codes 0, 128 and 255. The loop bench runs the pairs (0, 0), (0, 255), (255, 0) and
+   (255, 255) with tap 1 at 63 and vrx within +-250 mV. At ss the slower data input keeps only
+   about 40 ps of pulse at the rails of vrx behind a trim or balance stage at code 255, and the
+   error stage behind it loses its edge in 4 launches of the slice bench. The loop bench loses
+   12 error decisions with the trim and error codes at opposite extremes (4 at trim 0 and error
+   code 255, 8 at trim 255 and error code 0). At tt and ff no edge or decision is lost. At ss
+   the trim's reach of 340 mV is 2.5 times the 5 sigma of the offset there (136 mV), so a die
+   needs the outer 75 codes on either side only beyond 12 sigma.
+
+2.24 Decision latency budget
+   The loop bench runs the trims and error codes at 255 with a static vrx offset of half the
+   offset's 5 sigma in each direction. Sigma at vrx is the slice's 2.8 ps rms through the gain
+   measured in the same run and the front end's 21.6, 16.3 and 28.5 mV rms at tt, ss and ff,
+   in quadrature (83.4 mV at ss). A decision that keeps its value leaves no edge on d, so its
+   time is the rise of its PD grant plus the median grant-to-output delay of the changes. Data
+   decisions land within 121.4, 159.6 and 103.0 ps at tt, ss and ff, and error decisions within
+   164.9, 214.2 and 134.6 ps. The 140 ps budget is missed at ss, where the capture setup slack
+   is still 28.0 ps after the flip-flop's 14 ps.
+
+2.25 Bench cost
+   On the same machine, several runs side by side, the slice bench took 342 to 394 CPU s (2.1
+   to 2.4 times its former cost) and the loop bench 545 to 623 CPU s (4.7 to 5.5 times), about
+   6 and 9 to 11 minutes of wall time a corner. The loop bench grew from about 10 to 57
+   simulated ns: a static run of both halves, a loop run with code and offset segments, and two
+   held runs.
+
 3. Deserialiser and clocks
 --------------------------
 
@@ -549,6 +637,21 @@ Figures are from schematic simulation in ngspice on the ASAP7 models, at the cor
    and 105 ps at ff) put dq and eq in the same word with 0 errors in 48 bits at each corner.
    The error hold slack at ff is the smallest margin left (8.2 ps in the loop bench, 2.10); the
    run with errors at 105 ps at ff captured correctly with 13 ps less.
+
+3.4 Load clocks sized to their loads
+   Xldb2 drove eight flip-flops with the 3 fins that Xlda2 used for four, and Xlde2 four with
+   2 fins. Every load-clock and word-clock driver of lrx_deser is now sized to a fanout of about
+   5. In a run of lrx_deser behind lrx_clkbuf at ss, the delay to lda, ldb and lde fell from
+   35.0, 35.7 and 38.0 ps to 25.4, 23.0 and 22.3 ps, their rise times from up to 39.8 ps to
+   14.5 to 14.9 ps, and the word clock's delay from 54.8 to 36.3 ps.
+
+3.5 Flip-flop setup and hold
+   The flop bench (`python3 -m lifelinerx.flop`) drives the data through a PD-like driver into
+   the lane's decision load and clocks the flip-flop from lrx_clkbuf, sweeping the data against
+   the clock in 1 ps steps, each after a settling edge. It gives setup 9.2, 11.8 and 6.8 ps and
+   hold 2.2, 2.5 and 1.7 ps at tt, ss and ff (falling data sets the setup, rising data the
+   hold). The loop bench subtracts 14 ps of setup and 3 ps of hold from its capture slack, and
+   the flop bench holds the flip-flop to both in its rows flop_setup and flop_hold.
 
 4. Lane
 -------
