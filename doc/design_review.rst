@@ -386,13 +386,18 @@ yet stay open in signoff/pending.
    * - R22
      - The pd bench under-loads the decision net about 2.6 times.
      - serious
-     - Not built yet: d loaded as lrx_half loads it.
-     - pd-bench-load, open in signoff/pending.
+     - The pd bench loads d with real tap stages, a flip-flop and the wires of lrx_half, with
+       tap 1 at codes 0 and 63, and reads each decision where the lane uses it. Tap 2 takes the
+       decision through its own 4-fin inverters (design notes 2.20).
+     - pd bench rows pd_decisions and pd_skew_lock at every corner; a 0.2 ps lead resolves in
+       48.5 ps at ss (budget-pd-resolution-ss, open).
    * - R23
      - slice_gain is judged at an ideal common mode.
      - serious
-     - Not built yet: the slice bench sweeps the common mode over +-30 mV.
-     - slice_gain and slice-cm-sweep, open in signoff/pending.
+     - The slice bench sweeps the common mode to -30, 0 and +30 mV and slice_gain and
+       slice_linear_range take the worst (design notes 2.22). A stage current set by a replica
+       comes after the rest of the specification.
+     - slice_gain (29.7 ps/V at ff, open) and slice_linear_range (20 mV at ff, open).
    * - R24
      - The lane's run length was fixed per channel and its words aligned by a free search, so a
        longer channel was aligned on idle zeros.
@@ -431,13 +436,17 @@ yet stay open in signoff/pending.
      - lrx_deser's load-clock drivers are not sized to their loads, and the flip-flop's hold
        time is not characterised.
      - lesser
-     - Not built yet.
-     - deser-drivers, open in signoff/pending.
+     - Every load-clock and word-clock driver is sized to a fanout of about 5, the flip-flop's
+       setup and hold are characterised at every corner, and the stale size comments are
+       mended (design notes 3.4, 3.5).
+     - flop bench rows flop_setup and flop_hold (at most the 14 and 3 ps that capture_setup and
+       capture_hold subtract).
    * - L15
      - The loop bench judges tap 1 only after strong previous bits.
      - lesser
-     - Not built yet.
-     - loop-weak-bits, open in signoff/pending.
+     - The loop bench also judges tap 1 after previous decisions 2 ps either side of the data
+       PD's own decision point (design notes 2.21).
+     - loop_weight (85.8 % at ss after a weak bit, open).
    * - L16
      - One seed's offset did not depend on the codes, so the 128-setting trim table may buy
        nothing.
@@ -483,8 +492,12 @@ The plan as revised after section 5 was read once more for faults between its pa
    * - G3
      - The trim's added delay was judged only at mid code without mismatch.
      - serious
-     - Not built yet.
-     - trim-range-ss and offset bench, open.
+     - The slice and loop benches run the trims and error codes at 0, 128 and 255, tap 2 is
+       judged at its rail codes with its decision live, and the loop bench prints the decision
+       latency at the top codes with half of 5 sigma of offset (design notes 2.21, 2.23, 2.24).
+     - tap2_weight (98.5 % at ss), capture_setup and capture_hold at every corner;
+       slice_edge_faults, slice_hold_faults and loop_decisions at ss and
+       budget-data-latency-ss, open.
    * - G4
      - An aperture at the trained amplitude is circular.
      - lesser
