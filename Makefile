@@ -5,7 +5,7 @@ PYTHON ?= python3
 CORNER ?= tt
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all setup lane offset channels model-params test pytest signoff plots clean budget adapt eyescan wireload2x datasheet \
+.PHONY: all setup lane offset offset-errors channels model-params test pytest signoff plots clean budget adapt eyescan wireload2x datasheet \
         logic logic-standin logic-lint
 
 all: test
@@ -28,6 +28,9 @@ model-params:
 
 offset:
 	SIGNOFF_CORNER=$(CORNER) $(PYTHON) -m lifelinerx.offset --workdir build/offset_$(CORNER)
+
+offset-errors:
+	SIGNOFF_CORNER=$(CORNER) $(PYTHON) -m lifelinerx.offset --errors --workdir build/offset_errors_$(CORNER)
 
 plots:
 	$(PYTHON) -m lifelinerx.plots --lane build/lane_tt --target-dir doc --run "make lane CORNER=tt"

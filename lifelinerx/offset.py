@@ -4,9 +4,11 @@
 import argparse
 import os
 import re
+import resource
 import sys
 import threading
-from concurrent.futures import ThreadPoolExecutor
+import time as clock
+from concurrent.futures import FIRST_COMPLETED, ThreadPoolExecutor, wait
 from pathlib import Path
 
 import numpy as np
@@ -28,7 +30,7 @@ ERROR_AT = 1.2
 # integrated vrx; half A's next launch sees the move and is not read.
 PAD_STEP_AT = 0.85
 LEVEL_EDGE = 20e-12
-MAX_STEP = 2e-12         # as the lane (design notes, 4.1)
+MAX_STEP = 2e-12         # as the lane; 4 ps moved the time differences by up to 0.28 ps
 TX_CM = 0.35
 TX_PAD = 150e-15
 AC_HZ = 10e6             # low-frequency gain, as the ctle bench: far above the 80 kHz coupling corner
@@ -37,10 +39,21 @@ AC_HZ = 10e6             # low-frequency gain, as the ctle bench: far above the 
 SIGMA_V = 0.030
 SEEDS = tuple(range(1, 13))
 CTLE_CODES = (0, 15)
-GAIN_CODE = 0            # lowest gain step, where the input-referred trim step is largest
+GAIN_CODES = tuple(range(8))
+BASE = (0, 0)            # CTLE and gain code of the calibration; gain 0 has the largest input step
+EXTREMES = ((0, 0), (15, 0), (0, 7), (15, 7))
+# Every AC analysis solves its own operating point (about 5 CPU s for twelve front ends), so the
+# gain is read at every gain code at CTLE code 0 and at the extremes only.
+GAIN_SETTINGS = tuple((0, gain) for gain in GAIN_CODES) + ((15, 0), (15, 7))
 TAP_CODE = 32
 RESET_CODE = 128
 HALVES = ("a", "b")
+LIMIT_MV = 12.0          # offset_residual
+MOVE_MV = LIMIT_MV / 10  # largest code move at vrx that one calibration a half may ignore
+
+# A bank keeps charge from the code before, so the first launch after a change reads up to
+# 2 ps off. Every code is held three launches and only launches after the first are read.
+HOLD = 3
 
 
 class OffsetError(RuntimeError):
@@ -86,7 +99,7 @@ class Mismatch:
     """Renamed copies of a subcircuit tree with delvtrand drawn on every FinFET.
 
     Draws follow the order of the devices in the tree, so a seed gives the same die in every
-    deck that places the same tree.
+    deck that copies the same blocks in the same order.
     """
 
     def __init__(self, cells, seed, sigma=SIGMA_V):
@@ -149,6 +162,43 @@ class Schedule:
         return DELAY + (self.count + 1.5) * PERIOD
 
 
+def held(codes, hold=HOLD):
+    """Each code of the list for hold launches."""
+    return [int(code) for code in codes for _ in range(hold)]
+
+
+def settled(codes, calibrating=None, hold=HOLD):
+    """Launches that read a settled code: every launch of a run but its first.
+
+    Every run of one code must last hold launches or more, and a read needs the calibration
+    short over its whole run, so that no read follows a change of code or of input.
+    """
+    codes = np.asarray(codes, dtype=int)
+    calibrating = np.ones(codes.size, dtype=bool) if calibrating is None else np.asarray(calibrating, dtype=bool)
+    if codes.size == 0 or calibrating.shape != codes.shape:
+        raise OffsetError("a schedule without launches, or codes and short of unequal length")
+    reads, start = [], 0
+    for index in range(1, codes.size + 1):
+        if index < codes.size and codes[index] == codes[start] and calibrating[index] == calibrating[start]:
+            continue
+        if index - start < hold:
+            raise OffsetError(f"code {codes[start]} is held {index - start} launches from launch {start}, "
+                              f"fewer than {hold}")
+        if calibrating[start]:
+            reads += list(range(start + 1, index))
+        start = index
+    return reads
+
+
+def require_settled(codes, reads, calibrating=None, hold=HOLD):
+    """Fails on a read that is not a settled launch of its code."""
+    allowed = set(settled(codes, calibrating, hold))
+    bad = sorted(set(int(read) for read in reads) - allowed)
+    if bad:
+        raise OffsetError(f"launches {bad} read a code before it has settled")
+    return list(reads)
+
+
 def launch_times(count, half):
     return DELAY + PERIOD * np.arange(count) + (PERIOD / 2 if half == "b" else 0.0)
 
@@ -192,16 +242,45 @@ def driver_sources(schedule):
 
 
 def cal_source(schedule):
-    """cal_en as scheduled; 0 at DC, so that the AC analysis sees the open input."""
+    """cal_en as scheduled; 0 at DC, so that an AC analysis sees the open input."""
     values = [1.0 if value else 0.0 for value in schedule.cal]
     return [f"vcal cal_en 0 dc 0 {stepped_pwl(values, 'a', at=PAD_STEP_AT)}"]
 
 
+def static_codes(setting):
+    ctle_code, gain_code = setting
+    lines = [f"vctle{bit} ctle{bit} 0 {'{vdd}' if (ctle_code >> bit) & 1 else '0'}" for bit in range(4)]
+    lines += [f"vgain{bit} gain{bit} 0 {'{vdd}' if (gain_code >> bit) & 1 else '0'}" for bit in range(3)]
+    for bit in range(6):
+        lines.append(f"vw1_{bit} w1_{bit} 0 {'{vdd}' if (TAP_CODE >> bit) & 1 else '0'}")
+        lines.append(f"vw2_{bit} w2_{bit} 0 {'{vdd}' if (TAP_CODE >> bit) & 1 else '0'}")
+    return lines
+
+
 # ------------------------------------------------------------------------------------------
-# netlist
+# netlists
 # ------------------------------------------------------------------------------------------
 def half_nodes(seed, half):
     return {node: f"xr{seed}h{half}.{node}" for node in slicebench.PD_INPUTS}
+
+
+def front_end(seed, names):
+    """Bench driver, pads and front end of one receiver as in lrx_rx, up to vrx."""
+    k = f"r{seed}"
+    lines = [
+        f"* receiver of seed {seed}",
+        f"rtxp{k} tx_p {k}_pad_p 50",
+        f"rtxn{k} tx_n {k}_pad_n 50",
+        f"ctxp{k} {k}_pad_p 0 {TX_PAD!r}",
+        f"ctxn{k} {k}_pad_n 0 {TX_PAD!r}",
+        f"x{k}term {k}_pad_p {k}_pad_n {k}_in_p {k}_in_n cal_en gain0 gain1 gain2 vdd 0 {names['lrx_term']}",
+        f"x{k}ctle {k}_in_p {k}_in_n {k}_ctle_p {k}_ctle_n ctle0 ctle1 ctle2 ctle3 vdd 0 {names['lrx_ctle']}",
+        f"x{k}tia {k}_ctle_p {k}_ctle_n {k}_vrx_p {k}_vrx_n vdd 0 {names['lrx_tia']}",
+    ]
+    for net, load, note in (("in_p", 0.6, "3 um"), ("in_n", 0.6, "3 um"), ("ctle_p", 0.6, "3 um"),
+                            ("ctle_n", 0.6, "3 um"), ("vrx_p", 4, "20 um"), ("vrx_n", 4, "20 um")):
+        lines.append(f"cw{k}{net} {k}_{net} 0 {{{load}f*wire_scale*cap_scale}}   $ {note}, as lrx_rx")
+    return lines
 
 
 def receiver(seed, names):
@@ -212,17 +291,9 @@ def receiver(seed, names):
     """
     k = f"r{seed}"
     taps = " ".join(f"w1_{bit}" for bit in range(6)) + " " + " ".join(f"w2_{bit}" for bit in range(6))
-    lines = [
-        f"* receiver of seed {seed}",
-        f"rtxp{k} tx_p {k}_pad_p 50",
-        f"rtxn{k} tx_n {k}_pad_n 50",
-        f"ctxp{k} {k}_pad_p 0 {TX_PAD!r}",
-        f"ctxn{k} {k}_pad_n 0 {TX_PAD!r}",
+    lines = front_end(seed, names) + [
         f"rck0{k} ck0_src {k}_ck0_in 100",
         f"rck180{k} ck180_src {k}_ck180_in 100",
-        f"x{k}term {k}_pad_p {k}_pad_n {k}_in_p {k}_in_n cal_en gain0 gain1 gain2 vdd 0 {names['lrx_term']}",
-        f"x{k}ctle {k}_in_p {k}_in_n {k}_ctle_p {k}_ctle_n ctle0 ctle1 ctle2 ctle3 vdd 0 {names['lrx_ctle']}",
-        f"x{k}tia {k}_ctle_p {k}_ctle_n {k}_vrx_p {k}_vrx_n vdd 0 {names['lrx_tia']}",
         f"x{k}clk {k}_ck0_in {k}_ck180_in {k}_ck0 {k}_ck180 vdd 0 {names['lrx_clkbuf']}",
     ]
     for half, ck, other in (("a", "ck0", "b"), ("b", "ck180", "a")):
@@ -236,18 +307,26 @@ def receiver(seed, names):
             f"cw{k}qd{half} {k}_qd_{half} 0 {{0.15f*wire_scale*cap_scale}}",
             f"cw{k}qe{half} {k}_qe_{half} 0 {{0.15f*wire_scale*cap_scale}}",
         ]
-    for net, load, note in (("in_p", 0.6, "3 um"), ("in_n", 0.6, "3 um"), ("ctle_p", 0.6, "3 um"),
-                            ("ctle_n", 0.6, "3 um"), ("vrx_p", 4, "20 um"), ("vrx_n", 4, "20 um"),
-                            ("ck0", 6, "30 um"), ("ck180", 6, "30 um")):
-        lines.append(f"cw{k}{net} {k}_{net} 0 {{{load}f*wire_scale*cap_scale}}   $ {note}, as lrx_rx")
+    for net in ("ck0", "ck180"):
+        lines.append(f"cw{k}{net} {k}_{net} 0 {{6f*wire_scale*cap_scale}}   $ 30 um, as lrx_rx")
     return lines
 
 
-def mismatch_copies(cells, seed):
-    """Renamed copies of every block of one receiver, with the seed's threshold offsets."""
+FRONT_END = ("lrx_term", "lrx_ctle", "lrx_tia")
+
+
+def mismatch_copies(cells, seed, blocks="receiver"):
+    """Renamed copies of the blocks of one receiver, with the seed's threshold offsets.
+
+    The front end is copied first, so its draws are the same in the DC deck of the front ends
+    and in the receiver's transient deck.
+    """
     draw = Mismatch(cells, seed)
     k = f"r{seed}"
-    names = {name: draw.copy(name, f"{name}_{k}") for name in ("lrx_term", "lrx_ctle", "lrx_tia", "lrx_clkbuf")}
+    names = {name: draw.copy(name, f"{name}_{k}") for name in FRONT_END}
+    if blocks == "front end":
+        return names, draw
+    names["lrx_clkbuf"] = draw.copy("lrx_clkbuf", f"lrx_clkbuf_{k}")
     for half in HALVES:
         names[f"lrx_half_{half}"] = draw.copy("lrx_half", f"lrx_half_{k}{half}")
         names[f"flop_d{half}"] = draw.copy("lrx_deser_flop", f"lrx_flop_{k}d{half}")
@@ -266,9 +345,9 @@ def saved(seeds):
     return vectors
 
 
-def netlist(header, cells, ctle_code, schedule, name, ac=True, klu=True):
-    """One deck of every seed of the schedule at one CTLE code, gain code 0, taps at 32."""
-    blocks, lines, probes = [], [], []
+def netlist(header, cells, setting, schedule, name, klu=True):
+    """One transient deck of every seed of the schedule at one CTLE and gain code, taps at 32."""
+    blocks, lines = [], []
     for seed in schedule.seeds:
         names, draw = mismatch_copies(cells, seed)
         blocks += draw.blocks
@@ -277,20 +356,8 @@ def netlist(header, cells, ctle_code, schedule, name, ac=True, klu=True):
         for half in HALVES:
             lines += code_sources(f"{k}_trim_{half}", schedule.codes[seed][f"trim_{half}"], half, TRIM_AT)
             lines += code_sources(f"{k}_err_{half}", schedule.codes[seed][f"err_{half}"], half, ERROR_AT)
-        probes += [
-            f"let g{k} = mag((v({k}_vrx_p) - v({k}_vrx_n)) / (v({k}_pad_p) - v({k}_pad_n)))",
-            f'echo "{k}.fe_gain = $&g{k}"',
-        ]
-    codes = []
-    for bit in range(4):
-        codes.append(f"vctle{bit} ctle{bit} 0 {'{vdd}' if (ctle_code >> bit) & 1 else '0'}")
-    for bit in range(3):
-        codes.append(f"vgain{bit} gain{bit} 0 {'{vdd}' if (GAIN_CODE >> bit) & 1 else '0'}")
-    for bit in range(6):
-        codes.append(f"vw1_{bit} w1_{bit} 0 {'{vdd}' if (TAP_CODE >> bit) & 1 else '0'}")
-        codes.append(f"vw2_{bit} w2_{bit} 0 {'{vdd}' if (TAP_CODE >> bit) & 1 else '0'}")
-    text = "\n".join([
-        f"* LifelineRx offset bench, CTLE code {ctle_code}, gain code {GAIN_CODE}, seeds "
+    return "\n".join([
+        f"* LifelineRx offset bench, CTLE code {setting[0]}, gain code {setting[1]}, seeds "
         + " ".join(str(seed) for seed in schedule.seeds),
         header,
         ".param wire_scale=1",
@@ -302,14 +369,13 @@ def netlist(header, cells, ctle_code, schedule, name, ac=True, klu=True):
         *slicebench.clock_sources(),
         *driver_sources(schedule),
         *cal_source(schedule),
-        *codes,
+        *static_codes(setting),
         "",
         *lines,
         "",
         ".control",
         "set num_threads=1",
         "save " + " ".join(saved(schedule.seeds)),
-        *([f"ac lin 1 {AC_HZ!r} {AC_HZ!r}", *probes] if ac else []),
         f"tran 0.5p {schedule.stop()!r} 0 {MAX_STEP!r}",
         "set wr_singlescale",
         "set wr_vecnames",
@@ -320,7 +386,102 @@ def netlist(header, cells, ctle_code, schedule, name, ac=True, klu=True):
         ".end",
         "",
     ])
-    return text
+
+
+def selector(setting):
+    """Sweep value of the code selector: eight gain codes at CTLE code 0, then at 15."""
+    return CTLE_CODES.index(setting[0]) * len(GAIN_CODES) + setting[1]
+
+
+def selector_sources():
+    """Code bits decoded from the swept selector, so that one DC sweep visits every setting
+    and each point starts from the solution of the one before."""
+    lines = []
+    for bit in range(3):
+        lines.append(f"bgain{bit} gain{bit} 0 v = {{vdd}} * (floor((v(sel) + 0.5) / {2 ** bit}) "
+                     f"- 2 * floor((v(sel) + 0.5) / {2 ** (bit + 1)}))")
+    # CTLE code 15 sets every bit
+    lines += [f"bctle{bit} ctle{bit} 0 v = {{vdd}} * floor((v(sel) + 0.5) / {len(GAIN_CODES)})" for bit in range(4)]
+    return lines
+
+
+def dc_netlist(header, cells, seeds, vdd, name="frontends"):
+    """The front ends of the seeds in one deck: vrx under the calibration short at every CTLE code
+    of CTLE_CODES and gain code in one DC sweep, and the gain from the pad at 10 MHz with the
+    input open at the settings of GAIN_SETTINGS.
+
+    vrx carries only the gates of the slice, which draw no DC current, and its wire load.
+    """
+    blocks, lines = [], []
+    for seed in seeds:
+        names, draw = mismatch_copies(cells, seed, blocks="front end")
+        blocks += draw.blocks
+        lines += front_end(seed, names)
+    control = ["set num_threads=1", f"dc vsel 0 {len(CTLE_CODES) * len(GAIN_CODES) - 1} 1"]
+    for seed in seeds:
+        k = f"r{seed}"
+        control.append(f"let o{k} = 1000 * (v({k}_vrx_p) - v({k}_vrx_n))")
+        for ctle_code in CTLE_CODES:
+            for gain_code in GAIN_CODES:
+                index = selector((ctle_code, gain_code))
+                tag = f"c{ctle_code}g{gain_code}.{k}"
+                control += [f"let p = o{k}[{index}]", f'echo "{tag}.vrx_mv = $&p"',
+                            f"let p = v({k}_vrx_p)[{index}]", f'echo "{tag}.vrx_p = $&p"',
+                            f"let p = v({k}_vrx_n)[{index}]", f'echo "{tag}.vrx_n = $&p"']
+    control.append("alter vcal dc = 0")
+    for setting in GAIN_SETTINGS:
+        control += [f"alter vsel dc = {selector(setting)}", f"ac lin 1 {AC_HZ!r} {AC_HZ!r}"]
+        for seed in seeds:
+            k = f"r{seed}"
+            control += [f"let g{k} = mag((v({k}_vrx_p) - v({k}_vrx_n)) / (v({k}_pad_p) - v({k}_pad_n)))",
+                        f'echo "c{setting[0]}g{setting[1]}.{k}.gain = $&g{k}"']
+    return "\n".join([
+        "* LifelineRx offset bench, front ends at DC, seeds " + " ".join(str(seed) for seed in seeds),
+        header,
+        ".param wire_scale=1",
+        ".options rshunt=1e9",
+        *blocks,
+        "",
+        "vdd vdd 0 {vdd}",
+        f"vtx_p tx_p 0 dc {TX_CM} ac 0.5",
+        f"vtx_n tx_n 0 dc {TX_CM} ac -0.5",
+        f"vcal cal_en 0 dc {vdd:g}",
+        "vsel sel 0 dc 0",
+        "rsel sel 0 1k",
+        *selector_sources(),
+        "",
+        *lines,
+        "",
+        ".control",
+        *control,
+        f"echo {name}_complete = 1",
+        ".endc",
+        ".end",
+        "",
+    ])
+
+
+def front_end_figures(log, seeds):
+    """vrx offset (mV), vrx_p and vrx_n (V) of every seed and setting, and the pad-to-vrx
+    gain at the settings of GAIN_SETTINGS."""
+    found = spice.figures(log)
+    table = {}
+    for ctle_code in CTLE_CODES:
+        for gain_code in GAIN_CODES:
+            setting = (ctle_code, gain_code)
+            fields = ("vrx_mv", "vrx_p", "vrx_n") + (("gain",) if setting in GAIN_SETTINGS else ())
+            for seed in seeds:
+                entry = {}
+                for field in fields:
+                    key = f"c{ctle_code}g{gain_code}.r{seed}.{field}"
+                    if key not in found or not np.isfinite(found[key]):
+                        raise OffsetError(f"the front-end deck printed no {key}")
+                    entry[field] = found[key]
+                if "gain" in entry and not entry["gain"] > 0:
+                    raise OffsetError(f"front-end gain {entry['gain']} of seed {seed} at "
+                                      f"CTLE {ctle_code}, gain {gain_code}")
+                table[(setting, seed)] = entry
+    return table
 
 
 # ------------------------------------------------------------------------------------------
@@ -590,91 +751,24 @@ class Search:
             raise OffsetError("the decisions never change, so the threshold is not bracketed")
         return low, high
 
-    def offset(self, code):
-        """Largest distance in s from the code's time difference to the threshold bracket."""
-        dt = self.difference(code)
+    def offset(self, code, shift=0.0):
+        """Largest distance in s from the code's time difference, moved by shift, to the
+        threshold bracket."""
+        dt = self.difference(code) + shift
         low, high = self.threshold()
         return max(abs(dt - low), abs(dt - high))
+
+    def centre(self):
+        """Middle of the threshold bracket in s, 0 where the decisions never change."""
+        low, high = self.bracket()
+        if low is None or high is None:
+            return 0.0
+        return (low + high) / 2
 
     def step(self, code):
         """Time-difference step from the code to its upper neighbour (lower one at 255)."""
         other = code + 1 if code < 255 else code - 1
         return abs(self.difference(other) - self.difference(code))
-
-
-def asked(search):
-    """The code whose decision the search needs next, or None when it has ended.
-
-    An ended search has its end code read and, unless it railed, the code above it, so that
-    the step at the end code is known.
-    """
-    try:
-        code, railed = search.search()
-        search.difference(code)
-        if not railed:
-            search.step(code)
-        return None
-    except Unmeasured as missing:
-        return missing.code
-
-
-def to_read(search):
-    """Codes a search still needs read, none when it has ended: the code it asks for and the
-    unread codes whose decision the reads so far leave open."""
-    code = asked(search)
-    return [] if code is None else sorted(set(search.uncertain()) | {code})
-
-
-def probes(codes, count, fine):
-    """Codes to read next: a wide gap gets count codes spread over it and read once, a
-    narrow one up to fine codes read twice each.
-
-    Each half's own decision moves its next time difference through tap 2 and the other
-    half's tap 1, so near the threshold the decisions can alternate; two reads of a code
-    then count as the ones-density search would.
-    """
-    codes = sorted(codes)
-    if not codes:
-        raise OffsetError("no code to read")
-    if len(codes) <= fine:
-        return [code for code in codes for _ in range(2)]
-    if len(codes) <= count:
-        return codes
-    return [codes[int(round(index))] for index in np.linspace(0, len(codes) - 1, count)]
-
-
-def including(plan, code):
-    """The plan with the code in it: where the spread left it out, it takes the nearest read.
-
-    On a trim whose time difference is not monotonic (trim-range-ss) the open codes can move
-    from round to round, and a spread that missed the code the search needs next would leave
-    the search where it was.
-    """
-    plan = list(plan)
-    if code is None or code in plan:
-        return plan
-    plan[int(np.argmin([abs(value - code) for value in plan]))] = code
-    return plan
-
-
-def window(centre, width):
-    """width codes from one below the centre, kept inside the 8-bit range."""
-    first = int(np.clip(centre - 1, 0, 256 - width))
-    return list(range(first, first + width))
-
-
-def widened(codes, width):
-    """A few codes to read, filled up to a window of width codes from one below the lowest.
-
-    Where a half's decisions alternate near its threshold (note 7.4 of the design notes), each
-    read of a code can leave the search one code further on, so a run that read only the codes
-    asked for would move one code a round; the window reads the codes the search can ask next.
-    """
-    codes = sorted(set(int(code) for code in codes))
-    if not codes or len(codes) > width:
-        return codes
-    filled = sorted(set(codes) | set(window(codes[0], width)))
-    return filled if len(filled) <= width else codes
 
 
 def value_at(known, code):
@@ -688,52 +782,6 @@ def value_at(known, code):
     if code > codes[-1]:
         return float(values[-1] + (code - codes[-1]) * (values[-1] - values[-2]) / (codes[-1] - codes[-2]))
     return float(np.interp(code, codes, values))
-
-
-def code_for(known, target):
-    """Code (0 to 255) at which a straight line fitted to the measured values meets the target."""
-    if len(known) < 2:
-        raise OffsetError("two measured codes are needed to aim a code")
-    codes = np.array(sorted(known), dtype=float)
-    values = np.array([known[int(value)] for value in codes])
-    slope, intercept = np.polyfit(codes, values, 1)
-    if slope == 0:
-        raise OffsetError("the measured values do not move with the code")
-    return int(np.clip(np.round((target - intercept) / slope), 0, 255))
-
-
-def threshold_targets(reads, count, reach):
-    """Time differences (s) spread over the still-open bracket of a PD's own threshold."""
-    zeros = [dt for dt, value in reads if value == 0]
-    ones = [dt for dt, value in reads if value == 1]
-    low = max(max(zeros, default=-reach), -reach)
-    high = min(min(ones, default=reach), reach)
-    if low > high:
-        low, high = high, low
-    return list(np.linspace(low, high, count + 2)[1:-1])
-
-
-def aim_error(data_search, trim, reads, steps):
-    """First error window and pattern code from the threshold bracket and the error steps.
-
-    The error PD's time difference is the data PD's at the found trim plus the error stage's
-    own difference, which the probes of the data passes measured at several error codes.
-    """
-    zeros = [dt for dt, value in reads if value == 0]
-    ones = [dt for dt, value in reads if value == 1]
-    threshold = (max(zeros) + min(ones)) / 2 if zeros and ones else 0.0
-    known = {code: float(np.mean(values)) for code, values in steps.items()}
-    centre = code_for(known, threshold - data_search.difference(trim))
-    return [code for code in window(centre, ERROR_WIDTH) for _ in range(2)], centre
-
-
-def next_aim(search, aim):
-    """The next error window and pattern code once a window has been read."""
-    codes = to_read(search)
-    if not codes:
-        return aim[0], search.search()[0]
-    codes = including(probes(widened(codes, ERROR_WIDTH), ERROR_WIDTH * 2, ERROR_WIDTH), asked(search))
-    return codes, codes[len(codes) // 2]
 
 
 def pattern_reads(first, half):
@@ -787,295 +835,462 @@ def disagreements(data, error):
 
 
 # ------------------------------------------------------------------------------------------
+# search planning
+# ------------------------------------------------------------------------------------------
+def needed(search, assumed=None):
+    """The next code the search needs read, given assumed decisions, or None once it has ended.
+
+    An ended search has every trial decided, its end code read and, unless it railed, the
+    code above it, so that the step at the end code is known.
+    """
+    assumed = assumed or {}
+
+    def decide(code):
+        return assumed[code] if code in assumed else search.decision(code)
+
+    try:
+        code, railed = sign_search(decide, search.descending)
+    except Unmeasured as missing:
+        return missing.code
+    for wanted in [code] + ([] if railed else [code + 1]):
+        if wanted not in search.points and wanted not in assumed:
+            return wanted
+    return None
+
+
+def chance_of_one(search, code):
+    """Chance that an unread code decides 1, with the PD's own threshold spread evenly over its
+    bracket, or THRESHOLD_PS beyond the reads where the decisions never changed."""
+    try:
+        dt = search.estimate(code)
+    except Unmeasured:
+        return 0.5
+    low, high = search.bracket()
+    reach = THRESHOLD_PS * 1e-12
+    low = high - reach if low is None else low
+    high = low + reach if high is None else high
+    if high <= low:
+        return float(dt > low)
+    return float(np.clip((dt - low) / (high - low), 0.0, 1.0))
+
+
+def plan(search, width):
+    """Up to width codes to read next: the codes the search asks for, most likely path first.
+
+    Each unread code that the search meets splits it on its decision. The paths are followed in
+    order of their chance, so that one deck settles the next two or three trials of the
+    successive search where the decisions are most likely to take it.
+    """
+    wanted, paths = [], [(1.0, {})]
+    while paths and len(wanted) < width:
+        paths.sort(key=lambda path: -path[0])
+        chance, assumed = paths.pop(0)
+        code = needed(search, assumed)
+        if code is None:
+            continue
+        if code not in wanted:
+            wanted.append(code)
+        one = chance_of_one(search, code)
+        paths += [(chance * one, {**assumed, code: 1}), (chance * (1 - one), {**assumed, code: 0})]
+    return sorted(wanted)
+
+
+def first_launch_error(codes, differences, calibrating):
+    """Largest distance in s of a first launch after a change of code from its settled reads."""
+    codes = np.asarray(codes)
+    reads = set(settled(codes, calibrating))
+    worst_error, start = 0.0, 0
+    for index in range(1, codes.size + 1):
+        if index < codes.size and codes[index] == codes[start] and calibrating[index] == calibrating[start]:
+            continue
+        inside = [read for read in range(start + 1, index) if read in reads]
+        # the first launch of a deck follows the operating point, not a code
+        if start > 0 and inside:
+            worst_error = max(worst_error, abs(differences[start] - np.mean(differences[inside])))
+        start = index
+    return worst_error
+
+
+# ------------------------------------------------------------------------------------------
+# referral to vrx and to the pad
+# ------------------------------------------------------------------------------------------
+def code_moves(front_ends, seeds):
+    """Largest move of the front ends' offset at vrx in mV, between CTLE codes 0 and 15 at
+    gain codes 0 and 7, and between gain codes 0 and 7 at CTLE codes 0 and 15."""
+    ctle = max(abs(front_ends[((15, gain), seed)]["vrx_mv"] - front_ends[((0, gain), seed)]["vrx_mv"])
+               for gain in (0, 7) for seed in seeds)
+    gain = max(abs(front_ends[((code, 7), seed)]["vrx_mv"] - front_ends[((code, 0), seed)]["vrx_mv"])
+               for code in CTLE_CODES for seed in seeds)
+    return ctle, gain
+
+
+def base_of(setting, searched):
+    """The searched setting whose calibration serves a setting: its own, or the one of the
+    same CTLE code and nearest gain code, or BASE."""
+    if setting in searched:
+        return setting
+    same = [entry for entry in searched if entry[0] == setting[0]]
+    if not same:
+        return BASE
+    return min(same, key=lambda entry: abs(entry[1] - setting[1]))
+
+
+def shifted_residual(search, code, railed, shift):
+    """Residual in s at the end code with the offset at vrx moved by shift (in s at the PD).
+
+    The slice sees the front end only through vrx at idle, so a code that moves only the front
+    end's DC offset moves the PD time difference by the slice gain times that move.
+    """
+    if railed:
+        return abs(search.difference(code) + shift)
+    return search.offset(code, shift)
+
+
+def sigma(values):
+    values = np.asarray(values, dtype=float)
+    if values.size < 2 or not np.all(np.isfinite(values)):
+        raise OffsetError("a spread needs two finite values or more")
+    return float(np.std(values, ddof=1))
+
+
+def figures_of(searches, front_ends, slice_gains, searched, seeds):
+    """Residual and untrimmed offset at the pad, per gain code and at the extreme codes, and the
+    untrimmed offset at vrx split into the front end's part and the slice's part."""
+    per_setting, untrimmed, steps, rows, limits = {}, [], [], [], 0
+    total_vrx, front_vrx, slice_vrx, total_ps, front_ps, slice_ps = [], [], [], [], [], []
+    for seed in seeds:
+        for half in HALVES:
+            gain_ps = slice_gains[(seed, half)]
+            for setting in searched:
+                search = searches[(setting, seed, half)]
+                code, railed = search.search()
+                limits += int(railed)
+                scale = (gain_ps, front_ends[(setting, seed)]["gain"])
+                if not railed:
+                    steps.append((input_referred_mv(search.step(code), *scale), (seed, half, setting)))
+                rows.append(f"# seed {seed:2d} half {half} CTLE {setting[0]:2d} gain {setting[1]}: trim {code:3d}"
+                            f"{' (limit)' if railed else ''}, slice {gain_ps:.1f} ps/V, "
+                            f"front end {scale[1]:.4f} V/V")
+            for setting in GAIN_SETTINGS:
+                base = base_of(setting, searched)
+                search = searches[(base, seed, half)]
+                code, railed = search.search()
+                move_mv = front_ends[(setting, seed)]["vrx_mv"] - front_ends[(base, seed)]["vrx_mv"]
+                shift = gain_ps * move_mv * 1e-15
+                value = input_referred_mv(shifted_residual(search, code, railed, shift), gain_ps,
+                                          front_ends[(setting, seed)]["gain"])
+                per_setting.setdefault(setting, []).append((value, (seed, half)))
+                if setting[1] == 0:
+                    before = input_referred_mv(shifted_residual(search, RESET_CODE, railed, shift), gain_ps,
+                                               front_ends[(setting, seed)]["gain"])
+                    untrimmed.append((before, (seed, half, setting[0])))
+            base_search = searches[(BASE, seed, half)]
+            at_vrx = (base_search.difference(RESET_CODE) - base_search.centre()) * 1e12 / gain_ps * 1000
+            front = front_ends[(BASE, seed)]["vrx_mv"]
+            total_vrx.append(at_vrx)
+            front_vrx.append(front)
+            slice_vrx.append(at_vrx - front)
+            total_ps.append(at_vrx * gain_ps / 1000)
+            front_ps.append(front * gain_ps / 1000)
+            slice_ps.append((at_vrx - front) * gain_ps / 1000)
+            base_code = base_search.search()[0]
+            rows.append(f"# seed {seed:2d} half {half}: untrimmed {at_vrx:7.2f} mV at vrx ({front:6.2f} front end), "
+                        f"residual at gain 0 {worst(per_setting[(0, 0)][-1:])[0]:5.2f} mV, trim {base_code:3d}")
+    worst_residual = max((worst(per_setting[(code, 0)]) for code in CTLE_CODES), key=lambda row: row[0])
+    figures = {"residual_mv": worst_residual[0]}
+    figures["untrimmed_mv"] = worst(untrimmed)[0]
+    for gain_code in GAIN_CODES:
+        figures[f"residual_mv_gain{gain_code}"] = max(worst(per_setting[setting])[0] for setting in GAIN_SETTINGS
+                                                      if setting[1] == gain_code)
+    for setting in EXTREMES:
+        label = "residual" if setting in searched else "residual_dcshift"
+        figures[f"{label}_mv_c{setting[0]}g{setting[1]}"] = worst(per_setting[setting])[0]
+    figures.update({
+        "worst_seed": worst_residual[1][0],
+        "worst_half_b": int(worst_residual[1][1] == "b"),
+        "trim_step_mv": worst(steps)[0] if steps else float("nan"),
+        "search_limits": limits,
+        "untrimmed_sigma_vrx_mv": sigma(total_vrx),
+        "untrimmed_front_end_sigma_vrx_mv": sigma(front_vrx),
+        "untrimmed_slice_sigma_vrx_mv": sigma(slice_vrx),
+        "untrimmed_sigma_ps": sigma(total_ps),
+        "untrimmed_front_end_sigma_ps": sigma(front_ps),
+        "untrimmed_slice_sigma_ps": sigma(slice_ps),
+    })
+    return figures, rows
+
+
+# ------------------------------------------------------------------------------------------
 # bench
 # ------------------------------------------------------------------------------------------
-PROBES = 10              # reads a search pass makes for each PD, after one settling launch
-FINE = 5                 # a gap of this many codes or fewer is read twice a code
+WIDTH = 4                # codes a search deck reads for each PD, each held HOLD launches
+FIRST = (100, 170, RESET_CODE)     # reset code last, so that the slow pattern reads at it
+ERROR_FIRST = (104, 152, RESET_CODE)
 THRESHOLD_PS = 2.0       # reach of a PD's own threshold beyond its reads on one side only
 MARGIN = 0.05e-12        # an unread code decides by its time difference this far from the bracket
-ERROR_WIDTH = 4          # error codes of the final window, each read twice
 PATTERN_MV = 100         # open-circuit differential of the slow pattern, about 50 mV at the pad
 PATTERN = (1, 1, -1, -1)  # each level held two launches, one of them read in each half
-ROUNDS = 16            # rounds of decks after the reset decks; a straggler runs alone
-LEAD = (RESET_CODE, RESET_CODE)  # opening launches of the first deck at code 15
+ROUNDS = 8               # search decks of one PD after its first
+
+
+class Job:
+    def __init__(self, name, setting, schedule, kind, pattern_at=None):
+        self.name = name
+        self.setting = setting
+        self.schedule = schedule
+        self.kind = kind
+        self.pattern_at = pattern_at
+        self.seed = schedule.seeds[0]
 
 
 class Bench:
-    def __init__(self, workdir, header, cells, vdd, seeds=SEEDS, processes=2):
+    def __init__(self, workdir, header, cells, vdd, seeds=SEEDS, processes=2, errors=False):
         self.workdir = Path(workdir)
         self.header = header
         self.cells = library(cells + "\n" + (ROOT / "spice" / "lrx_half.sp").read_text())
         self.vdd = vdd
         self.seeds = tuple(seeds)
         self.processes = processes
+        self.errors = errors
         self.runs = 0
         self.lost_error_edges = 0
         self.lock = threading.Lock()
 
     # ---- decks ----
+    def front_end(self, seed):
+        name = f"frontend_s{seed}"
+        log = spice.run(dc_netlist(self.header, self.cells, [seed], self.vdd, name), self.workdir, name)
+        if f"{name}_complete = 1" not in log:
+            raise spice.SpiceError(f"run {name} did not reach its end; see {self.workdir}/{name}.log")
+        return front_end_figures(log, [seed])
+
+    def front_ends(self):
+        """Each seed's front end in a deck of its own. Every point of the sweep and every AC
+        analysis needs gmin stepping, whose cost grows faster than the deck: twelve front ends in
+        one deck took about 6 CPU s a point, one front end 0.2 s."""
+        table = {}
+        with ThreadPoolExecutor(max_workers=self.processes) as pool:
+            for part in pool.map(self.front_end, self.seeds):
+                table.update(part)
+        return table
+
     def deck(self, job):
-        name, ctle_code, schedule, ac = job
+        name, schedule = job.name, job.schedule
         try:
-            log = spice.run(netlist(self.header, self.cells, ctle_code, schedule, name, ac=ac),
-                            self.workdir, name)
+            log = spice.run(netlist(self.header, self.cells, job.setting, schedule, name), self.workdir, name)
         except spice.SpiceError:
-            # An operating point can fail under KLU (tran op of twelve receivers at tt); the
-            # deck is run once more with the default solver.
-            log = spice.run(netlist(self.header, self.cells, ctle_code, schedule, name, ac=ac, klu=False),
+            # an operating point can fail under KLU (tran op of twelve receivers at tt); the
+            # deck is run once more with the default solver
+            log = spice.run(netlist(self.header, self.cells, job.setting, schedule, name, klu=False),
                             self.workdir, name)
         if f"{name}_complete = 1" not in log:
             raise spice.SpiceError(f"run {name} did not reach its end; see {self.workdir}/{name}.log")
         waves = read_waves(self.workdir / f"{name}.dat", saved(schedule.seeds), schedule.stop())
-        gains = {}
-        if ac:
-            found = spice.figures(log)
-            for seed in schedule.seeds:
-                key = f"r{seed}.fe_gain"
-                if key not in found or not found[key] > 0:
-                    raise OffsetError(f"run {name} printed no front-end gain for seed {seed}")
-                gains[seed] = found[key]
         try:
-            found = evaluate(waves, schedule, self.vdd,
-                             errors_required=not name.startswith(("reset", "trim", "lost")))
+            found = evaluate(waves, schedule, self.vdd, errors_required=job.kind in ("error", "pattern"))
         except OffsetError as error:
-            if not name.startswith("error"):
+            if job.kind != "error":
                 raise
             # an error window whose error edges are lost ends that seed's error search
-            return {"lost": f"{name}: {error}"}, gains
+            return {"lost": f"{name}: {error}"}
         with self.lock:
             for entry in found.values():
                 self.lost_error_edges += int(np.count_nonzero(~np.isfinite(entry["dt_err"][1:])))
-        return found, gains
-
-    def decks(self, jobs):
-        with ThreadPoolExecutor(max_workers=self.processes) as pool:
-            return list(pool.map(self.deck, jobs))
+        return found
 
     def name(self, label):
         self.runs += 1
         return f"{label}{self.runs}"
 
-    # ---- passes ----
-    def data_job(self, label, code, searches, plans, lead=(), errs=None, ac=False):
-        """A deck trying each planned code list; halves without a plan hold their found code."""
-        seeds = sorted({seed for (c, seed, _) in plans if c == code})
-        count = len(lead) + 1 + PROBES
-        schedule = Schedule(seeds, count)
-        for seed in seeds:
-            for half in HALVES:
-                key = (code, seed, half)
-                tried = plans.get(key) or [searches[key].search()[0]]
-                tried = list(tried) + [tried[-1]] * (PROBES - len(tried))
-                schedule.codes[seed][f"trim_{half}"][:] = list(lead) + [tried[0]] + tried
-                if errs is not None:
-                    schedule.codes[seed][f"err_{half}"][:] = errs(seed, half, schedule.codes[seed][f"trim_{half}"])
-        return (self.name(label), code, schedule, ac)
+    # ---- jobs ----
+    def data_job(self, setting, seed, plans, pattern=False):
+        """A deck holding each planned code of both halves HOLD launches, then the slow
+        pattern at the last code where asked."""
+        length = max(len(codes) for codes in plans.values())
+        extra = len(PATTERN) if pattern else 0
+        schedule = Schedule([seed], length * HOLD + extra)
+        for half in HALVES:
+            codes = list(plans[half]) + [plans[half][-1]] * (length - len(plans[half]))
+            schedule.codes[seed][f"trim_{half}"][:] = held(codes) + [codes[-1]] * extra
+        if pattern:
+            schedule.cal[length * HOLD:] = False
+            schedule.pad_mv[length * HOLD:] = np.array(PATTERN) * PATTERN_MV
+        label = f"trim_c{setting[0]}g{setting[1]}_s{seed}_"
+        return Job(self.name(label), setting, schedule, "data", length * HOLD if pattern else None)
 
-    def absorb_data(self, results, job, searches, error_reads=None, error_map=None, lead=0):
-        _, code, schedule, _ = job
-        for (seed, half), entry in results.items():
+    def error_job(self, seed, trims, plans):
+        """An error window of one seed under the calibration short, the data trims found."""
+        length = max(len(codes) for codes in plans.values())
+        schedule = Schedule([seed], length * HOLD)
+        for half in HALVES:
+            codes = list(plans[half]) + [plans[half][-1]] * (length - len(plans[half]))
+            schedule.codes[seed][f"trim_{half}"][:] = trims[half]
+            schedule.codes[seed][f"err_{half}"][:] = held(codes)
+        return Job(self.name(f"error_s{seed}_"), BASE, schedule, "error")
+
+    def pattern_job(self, seed, trims, errors, lost=False):
+        """The slow pattern of one seed at its found trims and error codes, cal_en cleared."""
+        schedule = Schedule([seed], HOLD + len(PATTERN))
+        schedule.cal[HOLD:] = False
+        schedule.pad_mv[HOLD:] = np.array(PATTERN) * PATTERN_MV
+        for half in HALVES:
+            schedule.codes[seed][f"trim_{half}"][:] = trims[half]
+            schedule.codes[seed][f"err_{half}"][:] = errors[half]
+        return Job(self.name(f"{'lost' if lost else ''}pattern_s{seed}_"), BASE, schedule,
+                   "lostpattern" if lost else "pattern", HOLD)
+
+    # ---- reads ----
+    def absorb_data(self, found, job, searches):
+        schedule = job.schedule
+        for (seed, half), entry in found.items():
             trims = schedule.codes[seed][f"trim_{half}"]
-            errs = schedule.codes[seed][f"err_{half}"]
-            # the first launch of a deck, and of the probes after a lead, settles latches and taps
-            read = [index for index in range(schedule.count) if index not in (0, lead)]
-            searches[(code, seed, half)].add(trims[read], entry["dt"][read], entry["d"][read])
-            if error_reads is not None:
-                # launches whose error edge was lost aim nothing
-                arrived = [index for index in read if np.isfinite(entry["dt_err"][index])]
-                error_reads[(seed, half)] += list(zip(entry["dt_err"][arrived], entry["e"][arrived]))
-                for index in arrived:
-                    error_map[(seed, half)].setdefault(int(errs[index]), []).append(
-                        entry["dt_err"][index] - entry["dt"][index])
+            reads = require_settled(trims, settled(trims, schedule.cal), schedule.cal)
+            searches[(job.setting, seed, half)].add(trims[reads], entry["dt"][reads], entry["d"][reads])
+            self.first_launch = max(self.first_launch, first_launch_error(trims, entry["dt"], schedule.cal))
+            self.vrx_reads.setdefault((job.setting, seed), []).extend(entry["vrx"][reads])
+            if job.pattern_at is not None:
+                self.absorb_gain(entry, job, seed, half)
 
-    def error_codes(self, searches, error_reads, error_map):
-        """Error codes for the probes of a data pass, aimed to bracket each error PD's threshold."""
-        def codes(seed, half, trims):
-            search = searches[(0, seed, half)]
-            known = {code: search.difference(code) for code in search.points}
-            targets = threshold_targets(error_reads[(seed, half)], len(trims), THRESHOLD_PS * 1e-12)
-            steps = {code: float(np.mean(values)) for code, values in error_map[(seed, half)].items()}
-            return [code_for(steps, target - value_at(known, trim)) for trim, target in zip(trims, targets)]
-        return codes
+    def absorb_gain(self, entry, job, seed, half):
+        picked = pattern_reads(job.pattern_at, half)
+        levels = np.array(PATTERN)[[index - job.pattern_at for index in picked]]
+        gain = slice_gain(entry["dt"][picked], entry["vrx"][picked], levels)
+        total = (entry["dt"][picked][levels > 0].mean() - entry["dt"][picked][levels < 0].mean()) * 1e12 / (
+            entry["pad"][picked][levels > 0].mean() - entry["pad"][picked][levels < 0].mean())
+        self.slice_gains[(seed, half)] = gain
+        self.gain_checks.append(abs(total / (gain * self.front[(job.setting, seed)]["gain"]) - 1) * 100)
+        return picked, levels
 
+    def absorb_error(self, found, job, errors):
+        schedule = job.schedule
+        for (seed, half), entry in found.items():
+            codes = schedule.codes[seed][f"err_{half}"]
+            reads = require_settled(codes, settled(codes, schedule.cal), schedule.cal)
+            errors[(seed, half)].add(codes[reads], entry["dt_err"][reads], entry["e"][reads])
+
+    def absorb_pattern(self, found, job):
+        for (seed, half), entry in found.items():
+            picked, levels = self.absorb_gain(entry, job, seed, half)
+            self.disagree += disagreements(entry["d"][picked], entry["e"][picked])
+            self.data_wrong += int(np.count_nonzero(entry["d"][picked] != (levels > 0)))
+
+    # ---- searches ----
     def run(self):
-        """Every seed's searches, one receiver a deck, in rounds of decks run side by side.
+        """Front ends at DC, then every seed's searches, one receiver a deck, two decks at once.
 
-        The first round reads the reset code and one code on each side at CTLE code 0. In each
-        later round a seed runs a data deck at code 0 while that search is open. Once it has
-        ended, the seed searches code 15 from a window about the code-0 trims (the CTLE code
-        moves only capacitors, so the offset at DC barely moves), and runs its error window
-        and then its slow pattern.
+        Each seed moves on as soon as its own deck has been read: a first deck of three spread
+        codes and the slow pattern, then decks of the codes that the successive search may ask
+        for next, until every search has ended.
         """
-        searches = {(code, seed, half): Search() for code in CTLE_CODES for seed in self.seeds for half in HALVES}
-        error_reads = {(seed, half): [] for seed in self.seeds for half in HALVES}
-        error_map = {(seed, half): {} for seed in self.seeds for half in HALVES}
+        self.started = clock.time()
+        self.first_launch, self.vrx_reads, self.slice_gains, self.gain_checks = 0.0, {}, {}, []
+        self.disagree, self.data_wrong = 0, 0
+        self.front = self.front_ends()
+        moves = code_moves(self.front, self.seeds)
+        self.one_calibration = max(moves) <= MOVE_MV
+        searched = (BASE,) if self.one_calibration else EXTREMES
+        searches = {(setting, seed, half): Search() for setting in searched for seed in self.seeds
+                    for half in HALVES}
         errors = {(seed, half): Search(descending=True) for seed in self.seeds for half in HALVES}
-        gains, aims, reads, lost = {}, {}, {}, {}
+        decks = {(setting, seed): 0 for setting in searched for seed in self.seeds}
+        error_decks = {seed: 0 for seed in self.seeds}
+        lost, patterns = {}, set()
 
-        first = [RESET_CODE, RESET_CODE, RESET_CODE + 32, RESET_CODE - 32]
-        jobs = []
-        for seed in self.seeds:
-            schedule = Schedule([seed], len(first))
-            for field in Schedule.FIELDS:
-                schedule.codes[seed][field][:] = first
-            jobs.append((self.name("reset0_"), 0, schedule, True))
-        for (results, part_gains), job in zip(self.decks(jobs), jobs):
-            gains.update({(0, seed): value for seed, value in part_gains.items()})
-            self.absorb_data(results, job, searches, error_reads, error_map)
+        def following(job, found):
+            seed = job.seed
+            if job.kind == "data":
+                plans = {half: plan(searches[(job.setting, seed, half)], WIDTH) for half in HALVES}
+                if any(plans.values()):
+                    decks[(job.setting, seed)] += 1
+                    if decks[(job.setting, seed)] > ROUNDS:
+                        raise OffsetError(f"seed {seed} at CTLE {job.setting[0]}, gain {job.setting[1]} "
+                                          f"did not end in {ROUNDS} decks after its first")
+                    for half in HALVES:
+                        plans[half] = plans[half] or [searches[(job.setting, seed, half)].search()[0]]
+                    return [self.data_job(job.setting, seed, plans)]
+                if not self.errors or job.setting != BASE:
+                    return []
+                trims = {half: searches[(BASE, seed, half)].search()[0] for half in HALVES}
+                return [self.error_job(seed, trims, {half: list(ERROR_FIRST) for half in HALVES})]
+            trims = {half: searches[(BASE, seed, half)].search()[0] for half in HALVES}
+            if job.kind == "error":
+                if "lost" in found:
+                    lost[seed] = found["lost"]
+                    aimed = {half: int(job.schedule.codes[seed][f"err_{half}"][-1]) for half in HALVES}
+                    return [self.pattern_job(seed, trims, aimed, lost=True)]
+                plans = {half: plan(errors[(seed, half)], WIDTH) for half in HALVES}
+                if any(plans.values()):
+                    error_decks[seed] += 1
+                    if error_decks[seed] > ROUNDS:
+                        raise OffsetError(f"the error search of seed {seed} did not end in {ROUNDS} decks")
+                    for half in HALVES:
+                        plans[half] = plans[half] or [errors[(seed, half)].search()[0]]
+                    return [self.error_job(seed, trims, plans)]
+                return [self.pattern_job(seed, trims, {half: errors[(seed, half)].search()[0] for half in HALVES})]
+            return []
 
-        for attempt in range(ROUNDS):
-            jobs = []
-            errs = self.error_codes(searches, error_reads, error_map)
-            plans = {code: self.plans(searches, code) for code in CTLE_CODES}
+        first = [self.data_job(setting, seed, {half: list(FIRST) for half in HALVES}, pattern=setting == BASE)
+                 for seed in self.seeds for setting in searched]
+        with ThreadPoolExecutor(max_workers=self.processes) as pool:
+            running = {pool.submit(self.deck, job): job for job in first}
+            while running:
+                done = next(iter(wait_first(running)))
+                job = running.pop(done)
+                found = done.result()
+                if job.kind == "data":
+                    self.absorb_data(found, job, searches)
+                elif job.kind == "error" and "lost" not in found:
+                    self.absorb_error(found, job, errors)
+                elif job.kind in ("pattern", "lostpattern"):
+                    self.absorb_pattern(found, job)
+                    patterns.add(job.seed)
+                for next_job in following(job, found):
+                    running[pool.submit(self.deck, next_job)] = next_job
+
+        figures, rows = figures_of(searches, self.front, self.slice_gains, searched, self.seeds)
+        moves_mv = code_moves(self.front, self.seeds)
+        gain_zero = min(self.front[(BASE, seed)]["gain"] for seed in self.seeds)
+        agreement = max(abs(np.mean(values) * 1000 - self.front[(setting, seed)]["vrx_mv"])
+                        for (setting, seed), values in self.vrx_reads.items())
+        figures.update({
+            "code_move_ctle_vrx_mv": moves_mv[0],
+            "code_move_gain_vrx_mv": moves_mv[1],
+            "code_move_ctle_input_mv": moves_mv[0] / gain_zero,
+            "code_move_gain_input_mv": moves_mv[1] / gain_zero,
+            "one_calibration": int(self.one_calibration),
+            "dc_against_transient_vrx_mv": agreement,
+            "first_launch_error_ps": self.first_launch * 1e12,
+            "slice_gain_min_ps_per_v": min(self.slice_gains.values()),
+            "front_end_gain_g0": float(np.median([self.front[(BASE, seed)]["gain"] for seed in self.seeds])),
+            "front_end_gain_g7": float(np.median([self.front[((0, 7), seed)]["gain"] for seed in self.seeds])),
+            "gain_check_pct": max(self.gain_checks),
+            "search_error_edges_lost": self.lost_error_edges,
+        })
+        if self.errors:
+            if patterns != set(self.seeds):
+                raise OffsetError(f"the slow pattern did not run for seeds {sorted(set(self.seeds) - patterns)}")
+            ended = [errors[(seed, half)].search() for seed in self.seeds if seed not in lost for half in HALVES]
+            figures.update({
+                "error_data_disagree": self.disagree,
+                "pattern_data_errors": self.data_wrong,
+                "error_limits": sum(1 for _, railed in ended if railed),
+                "error_windows_lost": len(lost),
+            })
+            rows += [f"# seed {seed:2d}: error window lost, {text}" for seed, text in sorted(lost.items())]
             for seed in self.seeds:
-                mine = {code: {key: value for key, value in plans[code].items() if key[1] == seed}
-                        for code in CTLE_CODES}
-                if mine[0]:
-                    jobs.append(self.data_job("trim0_", 0, searches, mine[0], errs=errs))
-                    continue
-                keys = [(seed, half) for half in HALVES]
-                found = {(0,) + key: searches[(0,) + key].search()[0] for key in keys}
-                if not any(searches[(15,) + key].points for key in keys):
-                    start = {(15,) + key: [code for code in window(found[(0,) + key], FINE) for _ in range(2)]
-                             for key in keys}
-                    # two launches at the reset code first: a settling one and the read of the
-                    # offset before trim
-                    jobs.append(self.data_job("trim15_", 15, searches, start, lead=LEAD, ac=True))
-                elif mine[15]:
-                    jobs.append(self.data_job("trim15_", 15, searches, mine[15]))
-                for key in keys:
-                    if key not in aims:
-                        aims[key] = aim_error(searches[(0,) + key], found[(0,) + key],
-                                              error_reads[key], error_map[key])
-                if seed in lost:
-                    # no error code was found: the pattern reads the data path at the aimed code
-                    if any(key not in reads for key in keys):
-                        jobs.append(self.pattern_job(found, {key: aims[key][1] for key in keys}, seed,
-                                                     label="lostpattern"))
-                elif any(not errors[key].points or to_read(errors[key]) for key in keys):
-                    jobs.append(self.error_job(found, aims, seed))
-                elif any(key not in reads for key in keys):
-                    jobs.append(self.pattern_job(found, {key: errors[key].search()[0] for key in keys}, seed))
-            if not jobs:
-                break
-            for (results, part_gains), job in zip(self.decks(jobs), jobs):
-                gains.update({(job[1], seed): value for seed, value in part_gains.items()})
-                if job[0].startswith("error") and "lost" in results:
-                    lost[job[2].seeds[0]] = results["lost"]
-                elif job[0].startswith("error"):
-                    self.absorb_error(results, job, errors)
-                    for key in results:
-                        aims[key] = next_aim(errors[key], aims[key])
-                elif job[0].startswith(("pattern", "lostpattern")):
-                    self.absorb_pattern(results, job, reads)
-                elif job[1] == 0:
-                    self.absorb_data(results, job, searches, error_reads, error_map)
-                else:
-                    first15 = job[3]
-                    self.absorb_data(results, job, searches, lead=len(LEAD) if first15 else 0)
-        else:
-            raise OffsetError(f"the searches did not end in {ROUNDS} rounds after the reset decks")
-        trims = {key: searches[key].search() for key in searches}
-        self.lost_error_windows = lost
-        ended = {key: errors[key].search() for key in errors if key[0] not in lost}
-        figures, rows = figures_of(searches, trims, ended, reads, gains, self.seeds)
-        figures["error_windows_lost"] = len(lost)
-        rows += [f"# seed {seed:2d}: error window lost, {text}" for seed, text in sorted(lost.items())]
+                if seed not in lost:
+                    rows.append(f"# seed {seed:2d}: error codes " + ", ".join(
+                        f"{half} {errors[(seed, half)].search()[0]:3d}" for half in HALVES))
+        usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+        own = resource.getrusage(resource.RUSAGE_SELF)
+        figures["decks"] = self.runs + 1
+        figures["cpu_s"] = usage.ru_utime + usage.ru_stime + own.ru_utime + own.ru_stime
+        figures["wall_s"] = clock.time() - self.started
         return figures, rows
 
-    def plans(self, searches, code):
-        plans = {}
-        for key, search in searches.items():
-            # a search not started yet has nothing to ask
-            codes = to_read(search) if key[0] == code and search.points else []
-            if codes:
-                plans[key] = including(probes(widened(codes, FINE), PROBES, FINE), asked(search))
-        return plans
 
-    def error_job(self, found, aims, seed):
-        """The error window of one seed under the calibration short, the data trims found."""
-        schedule = Schedule([seed], 1 + 2 * ERROR_WIDTH)
-        for half in HALVES:
-            tried = list(aims[(seed, half)][0])
-            tried = tried + [tried[-1]] * (2 * ERROR_WIDTH - len(tried))
-            schedule.codes[seed][f"trim_{half}"][:] = found[(0, seed, half)]
-            schedule.codes[seed][f"err_{half}"][:] = [tried[0]] + tried
-        return (self.name("error"), 0, schedule, False)
-
-    def absorb_error(self, results, job, errors):
-        schedule = job[2]
-        for (seed, half), entry in results.items():
-            errs = schedule.codes[seed][f"err_{half}"]
-            errors[(seed, half)].add(errs[1:], entry["dt_err"][1:], entry["e"][1:])
-
-    def pattern_job(self, found, error_found, seed, label="pattern"):
-        """The slow pattern of one seed at its found trims and error codes, cal_en cleared."""
-        schedule = Schedule([seed], 1 + len(PATTERN))
-        schedule.cal[1:] = False
-        schedule.pad_mv[1:] = np.array(PATTERN) * PATTERN_MV
-        for half in HALVES:
-            schedule.codes[seed][f"trim_{half}"][:] = found[(0, seed, half)]
-            schedule.codes[seed][f"err_{half}"][:] = error_found[(seed, half)]
-        return (self.name(label), 0, schedule, False)
-
-    def absorb_pattern(self, results, job, reads):
-        schedule = job[2]
-        for (seed, half), entry in results.items():
-            picked = pattern_reads(1, half)
-            levels = np.array(PATTERN)[[index - 1 for index in picked]]
-            errs = schedule.codes[seed][f"err_{half}"]
-            reads[(seed, half)] = (int(errs[1]), {name: values[picked] for name, values in entry.items()}, levels)
-
-
-def figures_of(searches, trims, errors, reads, gains, seeds):
-    slice_gains, disagree, data_wrong, checks = {}, 0, 0, []
-    for seed in seeds:
-        for half in HALVES:
-            _, entry, levels = reads[(seed, half)]
-            slice_gains[(seed, half)] = slice_gain(entry["dt"], entry["vrx"], levels)
-            disagree += disagreements(entry["d"], entry["e"])
-            data_wrong += int(np.count_nonzero(entry["d"] != (levels > 0)))
-            total = (entry["dt"][levels > 0].mean() - entry["dt"][levels < 0].mean()) * 1e12 / (
-                entry["pad"][levels > 0].mean() - entry["pad"][levels < 0].mean())
-            checks.append(abs(total / (slice_gains[(seed, half)] * gains[(0, seed)]) - 1) * 100)
-    residual, untrimmed, steps, rows = [], [], [], []
-    limits = 0
-    for (code, seed, half), search in sorted(searches.items()):
-        code_found, railed = trims[(code, seed, half)]
-        scale = (slice_gains[(seed, half)], gains[(code, seed)])
-        label = (seed, code, half)
-        if railed:
-            limits += 1
-            value = input_referred_mv(search.difference(code_found), *scale)
-        else:
-            value = input_referred_mv(search.offset(code_found), *scale)
-            steps.append((input_referred_mv(search.step(code_found), *scale), label))
-        residual.append((value, label))
-        before = input_referred_mv(search.difference(RESET_CODE) if railed else search.offset(RESET_CODE), *scale)
-        untrimmed.append((before, label))
-        rows.append(f"# seed {seed:2d} code {code:2d} half {half}: trim {code_found:3d}, "
-                    f"untrimmed {before:6.2f} mV, residual {value:5.2f} mV, slice {scale[0]:.1f} ps/V, "
-                    f"front end {scale[1]:.3f} V/V")
-    error_limits = sum(1 for _, railed in errors.values() if railed)
-    worst_residual = worst(residual)
-    figures = {
-        "residual_mv": worst_residual[0],
-        "untrimmed_mv": worst(untrimmed)[0],
-        "trim_step_mv": worst(steps)[0] if steps else float("nan"),
-        "worst_seed": worst_residual[1][0],
-        "worst_code": worst_residual[1][1],
-        "worst_half_b": int(worst_residual[1][2] == "b"),
-        "error_data_disagree": disagree,
-        "pattern_data_errors": data_wrong,
-        "search_limits": limits + error_limits,
-        "trim_limits": limits,
-        "error_limits": error_limits,
-        "slice_gain_min_ps_per_v": min(slice_gains.values()),
-        "front_end_gain_c0": float(np.median([gains[(0, seed)] for seed in seeds])),
-        "front_end_gain_c15": float(np.median([gains[(15, seed)] for seed in seeds])),
-        "gain_check_pct": max(checks),
-    }
-    return figures, rows
+def wait_first(running):
+    return wait(list(running), return_when=FIRST_COMPLETED)[0]
 
 
 # ------------------------------------------------------------------------------------------
@@ -1085,22 +1300,26 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="fixed-seed offset, trim search and residual offset")
     parser.add_argument("--workdir", default=None)
     parser.add_argument("--seeds", type=int, nargs="*", default=list(SEEDS))
+    parser.add_argument("--processes", type=int, default=2, help="ngspice runs at once, one thread each")
+    parser.add_argument("--errors", action="store_true",
+                        help="also calibrate the error PDs and check error against data decisions")
     args = parser.parse_args(argv)
     workdir = Path(args.workdir or os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "offset")
     try:
         corner = corners.from_environment()
         header, cells = spice.sources_of_netlist(characterise.CELLS)
-        bench = Bench(workdir, header, cells, corner.vdd, seeds=args.seeds)
+        bench = Bench(workdir, header, cells, corner.vdd, seeds=args.seeds, processes=args.processes,
+                      errors=args.errors)
         figures, rows = bench.run()
     except (OSError, ValueError, KeyError, spice.SpiceError, characterise.CharacteriseError,
             measure.MeasureError, OffsetError) as error:
         print(f"offset: {error}", file=sys.stderr)
         return 1
     print(f"# seeds {' '.join(str(seed) for seed in args.seeds)}, sigma {SIGMA_V * 1000:g} mV / sqrt(nfin), "
-          f"gain code {GAIN_CODE}, CTLE codes {CTLE_CODES[0]} and {CTLE_CODES[1]}, {bench.runs} runs")
+          f"calibrated at CTLE {BASE[0]} and gain {BASE[1]}"
+          f"{'' if bench.one_calibration else ' and at every extreme code'}, {bench.runs + 1} runs")
     for row in rows:
         print(row)
-    figures["search_error_edges_lost"] = bench.lost_error_edges
     for name, value in figures.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
     return 0

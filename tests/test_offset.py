@@ -51,7 +51,7 @@ def test_window_search_picks_the_code_and_its_residual():
     assert search.threshold() == pytest.approx((-0.04 * PS, 0.06 * PS))
     assert search.offset(code) == pytest.approx(0.10 * PS)
     assert search.step(code) == pytest.approx(0.10 * PS)
-    assert offset.to_read(search) == []
+    assert offset.needed(search) is None
 
 
 def test_threshold_of_the_arbiter_moves_the_picked_code():
@@ -64,50 +64,11 @@ def test_threshold_of_the_arbiter_moves_the_picked_code():
     assert late.offset(133) == pytest.approx(0.10 * PS)
 
 
-def test_codes_near_the_threshold_must_be_read():
-    search = synthetic([96, 128, 160], crossing=121.4)
-    with pytest.raises(offset.Unmeasured):
-        search.search()
-    needed = offset.to_read(search)
-    # every code whose interpolated difference lies within the bracket and its margin
-    assert min(needed) <= 120 and max(needed) >= 123
-    assert 96 not in needed and 160 not in needed
-
-
 def test_alternating_reads_count_as_the_density_search():
     search = offset.Search()
     search.add([120, 120, 121, 121], [-0.1 * PS, -0.1 * PS, 0.05 * PS, 0.05 * PS], [1, 0, 1, 0])
     # one one in two reads is not more than half
     assert search.decision(120) == 0 and search.decision(121) == 0
-
-
-def test_probes_spread_a_wide_gap_and_read_a_narrow_one_twice():
-    assert offset.probes(list(range(100, 140)), 8, 4) == [100, 106, 111, 117, 122, 128, 133, 139]
-    assert offset.probes([121, 122, 123], 8, 4) == [121, 121, 122, 122, 123, 123]
-    with pytest.raises(offset.OffsetError):
-        offset.probes([], 8, 4)
-
-
-def test_few_codes_are_widened_to_a_window():
-    assert offset.widened([194], 5) == [193, 194, 195, 196, 197]
-    assert offset.widened([166, 168], 5) == [165, 166, 167, 168, 169]
-    assert offset.widened([255], 5) == [251, 252, 253, 254, 255]
-    # spread codes, or more than a window, are left as asked
-    assert offset.widened([150, 160], 5) == [150, 160]
-    assert offset.widened(list(range(100, 107)), 5) == list(range(100, 107))
-
-
-def test_the_code_the_search_needs_is_always_read():
-    plan = offset.probes(list(range(100, 140)), 10, 5)
-    assert 116 not in plan
-    widened = offset.including(plan, 116)
-    assert 116 in widened and len(widened) == len(plan)
-    assert offset.including(plan, None) == plan
-    # a search that needs code 128 asks for it, and reads of it end that need
-    search = offset.Search()
-    search.add([96, 160], [-3 * PS, 3 * PS], [0, 1])
-    assert offset.asked(search) == 128
-    assert 128 in offset.to_read(search)
 
 
 def test_bad_points_fail():
@@ -234,28 +195,6 @@ def test_error_edge_after_the_next_launch_is_its_own():
         offset.checked_differences([np.nan, 1.0], tail=1)
 
 
-def test_lost_error_edge_leaves_the_data_reads_of_a_data_deck():
-    time, a = edges([70 * PS, 70 * PS + PERIOD])
-    _, b = edges([72 * PS, 72 * PS + PERIOD])
-    decision = np.where(time > 130 * PS, 0.7, 0.0)
-    found = offset.error_decisions(time, decision, (a, b), [72 * PS, np.nan], 0.7)
-    assert found.tolist() == [1, -1]
-    bench = offset.Bench.__new__(offset.Bench)
-    schedule = offset.Schedule([1], 3)
-    searches = {(0, 1, half): offset.Search() for half in offset.HALVES}
-    reads = {(1, half): [] for half in offset.HALVES}
-    steps = {(1, half): {} for half in offset.HALVES}
-    entry = {"dt": np.array([0.0, 1.0, 2.0]) * PS, "d": np.array([0, 1, 1]),
-             "dt_err": np.array([0.5, np.nan, 2.5]) * PS, "e": np.array([1, -1, 1])}
-    bench.absorb_data({(1, half): entry for half in offset.HALVES}, ("trim0_1", 0, schedule, False),
-                      searches, reads, steps)
-    # both data reads stand; the launch with the lost error edge aims nothing
-    assert sorted(searches[(0, 1, "a")].points) == [128]
-    assert len(searches[(0, 1, "a")].points[128]) == 2
-    assert reads[(1, "a")] == [(2.5 * PS, 1)]
-    assert steps[(1, "a")] == {128: [pytest.approx(0.5 * PS)]}
-
-
 def test_missing_or_garbled_waveform_fails(tmp_path):
     with pytest.raises(offset.OffsetError):
         offset.read_waves(tmp_path / "none.dat", [], 1e-9)
@@ -337,12 +276,20 @@ def test_pattern_reads_avoid_the_pad_moves():
     assert 0.5 < offset.PAD_STEP_AT < 1.0
 
 
+def test_lost_error_edge_gives_no_error_decision():
+    time, a = edges([70 * PS, 70 * PS + PERIOD])
+    _, b = edges([72 * PS, 72 * PS + PERIOD])
+    decision = np.where(time > 130 * PS, 0.7, 0.0)
+    found = offset.error_decisions(time, decision, (a, b), [72 * PS, np.nan], 0.7)
+    assert found.tolist() == [1, -1]
+
+
 def test_failed_deck_runs_once_more_without_klu(monkeypatch, tmp_path):
     bench = offset.Bench.__new__(offset.Bench)
     bench.workdir, bench.header, bench.cells, bench.vdd = tmp_path, "", {}, 0.7
     decks = []
 
-    def fake_netlist(header, cells, code, schedule, name, ac=True, klu=True):
+    def fake_netlist(header, cells, setting, schedule, name, klu=True):
         return f"klu={klu}"
 
     def fake_run(text, workdir, name):
@@ -354,12 +301,191 @@ def test_failed_deck_runs_once_more_without_klu(monkeypatch, tmp_path):
     monkeypatch.setattr(offset, "netlist", fake_netlist)
     monkeypatch.setattr(offset.spice, "run", fake_run)
     with pytest.raises(offset.spice.SpiceError, match="stop here"):
-        bench.deck(("run1", 0, None, False))
+        bench.deck(offset.Job("run1", offset.BASE, offset.Schedule([1], 3), "data"))
     assert decks == ["klu=True", "klu=False"]
 
 
 # ------------------------------------------------------------------------------------------
-# the bench's rounds on a synthetic receiver with known crossings
+# settled reads
+# ------------------------------------------------------------------------------------------
+def test_only_launches_after_the_first_at_a_code_are_read():
+    codes = offset.held([128, 223])
+    assert codes == [128, 128, 128, 223, 223, 223]
+    assert offset.settled(codes) == [1, 2, 4, 5]
+    # the pattern's launches, with the short open, are never search reads
+    calibrating = np.array([True] * 6 + [False] * 4)
+    assert offset.settled(codes + [223] * 4, calibrating) == [1, 2, 4, 5]
+
+
+def test_a_code_read_on_its_first_launch_is_refused():
+    codes = offset.held([128, 223])
+    # launch 3 is the first at code 223, where a bank still holds the charge of code 128
+    with pytest.raises(offset.OffsetError, match="settled"):
+        offset.require_settled(codes, [1, 3])
+    with pytest.raises(offset.OffsetError, match="settled"):
+        offset.require_settled(codes, [0])
+    assert offset.require_settled(codes, [2, 5]) == [2, 5]
+
+
+@pytest.mark.parametrize("codes", [[128, 128, 223], [128, 223, 223, 223], [], [128, 128, 128, 130, 130]])
+def test_a_code_held_fewer_than_three_launches_fails(codes):
+    with pytest.raises(offset.OffsetError):
+        offset.settled(codes)
+
+
+class SettlingDie:
+    """One read of a code right after a change carries the charge of the code before, as half
+    B of seed 11 at code 223 (+1.33 ps after code 128, -0.69 ps settled)."""
+
+    def deck(self, job):
+        found = {}
+        for half in offset.HALVES:
+            trims = job.schedule.codes[job.seed][f"trim_{half}"]
+            dt = 0.02 * PS * (trims - 188.0)
+            for index in range(1, trims.size):
+                if trims[index] != trims[index - 1]:
+                    dt[index] += 2.02 * PS * np.sign(trims[index - 1] - trims[index])
+            dt[0] += 1 * PS
+            found[(job.seed, half)] = {"dt": dt, "d": (dt > 0).astype(int), "dt_err": dt, "e": (dt > 0).astype(int),
+                                       "vrx": np.zeros(trims.size), "pad": np.zeros(trims.size)}
+        return found
+
+
+def test_the_search_holds_only_settled_reads():
+    bench = offset.Bench.__new__(offset.Bench)
+    bench.runs, bench.first_launch, bench.vrx_reads = 0, 0.0, {}
+    job = bench.data_job(offset.BASE, 11, {half: [223, 128] for half in offset.HALVES})
+    searches = {(offset.BASE, 11, half): offset.Search() for half in offset.HALVES}
+    bench.absorb_data(SettlingDie().deck(job), job, searches)
+    search = searches[(offset.BASE, 11, "b")]
+    assert sorted(search.points) == [128, 223]
+    assert [dt for dt, _ in search.points[223]] == pytest.approx([0.7 * PS, 0.7 * PS])
+    assert [dt for dt, _ in search.points[128]] == pytest.approx([-1.2 * PS, -1.2 * PS])
+    # the first launch at code 128 read 2.02 ps below its settled value
+    assert bench.first_launch == pytest.approx(2.02 * PS)
+
+
+# ------------------------------------------------------------------------------------------
+# planning the next deck
+# ------------------------------------------------------------------------------------------
+def test_plan_reads_the_codes_the_search_may_ask_for_next():
+    # reads at 100, 128 and 170 put the threshold between -2.22 and +1.98 ps; code 128 decides
+    # 0 and 192 decides 1 by its difference, so the search asks for 160 (+0.98 ps, a 1 with a
+    # chance of 0.76). After a 1 it asks for 144 (-0.62 ps, a 1 with a chance of 0.38), and
+    # after a 0 there for 152 (0.76 * 0.62 = 0.47); the path through a 0 at 160 (0.24) and the
+    # one through a 1 at 144 (0.29) come later
+    search = synthetic([100, 128, 170], crossing=150.2)
+    assert offset.needed(search) == 160
+    assert offset.chance_of_one(search, 160) == pytest.approx(3.2 / 4.2)
+    assert offset.plan(search, 3) == [144, 152, 160]
+    assert offset.plan(search, 4) == [136, 144, 152, 160]
+    assert offset.plan(search, 1) == [160]
+    # once its end code and the code above are read, a search asks for nothing
+    ended = synthetic([100, 128, 170, 148, 149, 150, 151, 152], crossing=150.2, repeat=2)
+    assert offset.needed(ended) is None and offset.plan(ended, 5) == []
+
+
+def test_plan_of_a_search_without_reads_starts_at_the_reset_code():
+    assert offset.plan(offset.Search(), 3) == [64, 128, 192]
+
+
+# ------------------------------------------------------------------------------------------
+# front ends at DC
+# ------------------------------------------------------------------------------------------
+def front_end_log(seeds, offsets, gains, drop=None):
+    """A log of the front-end deck: offsets and gains as functions of the setting and seed."""
+    lines = ["Circuit: front ends"]
+    for ctle_code in offset.CTLE_CODES:
+        for gain_code in offset.GAIN_CODES:
+            for seed in seeds:
+                tag = f"c{ctle_code}g{gain_code}.r{seed}"
+                values = {"vrx_mv": offsets((ctle_code, gain_code), seed), "vrx_p": 0.35, "vrx_n": 0.35}
+                if (ctle_code, gain_code) in offset.GAIN_SETTINGS:
+                    values["gain"] = gains((ctle_code, gain_code), seed)
+                lines += [f"{tag}.{field} = {value!r}" for field, value in values.items()
+                          if f"{tag}.{field}" != drop]
+    return "\n".join(lines + ["frontends_complete = 1", ""])
+
+
+def test_front_end_table_reads_every_setting():
+    log = front_end_log([1, 2], lambda setting, seed: seed * 10.0 + setting[1] * 0.01,
+                        lambda setting, seed: 0.32 * 2 ** (setting[1] / 4))
+    table = offset.front_end_figures(log, [1, 2])
+    assert table[((0, 0), 2)]["vrx_mv"] == pytest.approx(20.0)
+    assert table[((15, 7), 1)]["vrx_mv"] == pytest.approx(10.07)
+    assert table[((0, 4), 1)]["gain"] == pytest.approx(0.64)
+
+
+def test_missing_or_garbled_front_end_log_fails():
+    with pytest.raises(offset.OffsetError, match="c15g7.r2.gain"):
+        offset.front_end_figures(front_end_log([1, 2], lambda s, k: 1.0, lambda s, k: 0.3, drop="c15g7.r2.gain"),
+                                 [1, 2])
+    with pytest.raises(offset.OffsetError):
+        offset.front_end_figures(front_end_log([1], lambda s, k: 1.0, lambda s, k: -0.3), [1])
+    with pytest.raises(offset.OffsetError):
+        offset.front_end_figures((CASES / "offset_frontends_garbled.log").read_text(), [1])
+
+
+@pytest.mark.parametrize("order", [(1, 2), (2, 1)])
+def test_code_moves_are_the_worst_seed_in_either_order(order):
+    moves = {1: (0.3, -0.8), 2: (-0.5, 0.2)}
+
+    def vrx(setting, seed):
+        ctle_move, gain_move = moves[seed]
+        return 5.0 + ctle_move * (setting[0] == 15) + gain_move * (setting[1] == 7)
+
+    table = offset.front_end_figures(front_end_log(order, vrx, lambda s, k: 0.3), order)
+    assert offset.code_moves(table, order) == pytest.approx((0.5, 0.8))
+
+
+def test_front_end_deck_draws_the_receivers_front_end():
+    cells = offset.library(NETLIST.replace("leaf", "lrx_term", 1).replace(".ends leaf\n", ".ends lrx_term\n", 1)
+                           .replace("leaf\n", "lrx_term\n"))
+    cells["lrx_ctle"] = cells["lrx_term"]
+    cells["lrx_tia"] = cells["lrx_term"]
+    names, draw = offset.mismatch_copies(cells, 5, blocks="front end")
+    assert names == {"lrx_term": "lrx_term_r5", "lrx_ctle": "lrx_ctle_r5", "lrx_tia": "lrx_tia_r5"}
+    reference = offset.Mismatch(cells, 5)
+    for name in offset.FRONT_END:
+        reference.copy(name, f"{name}_r5")
+    assert draw.drawn == reference.drawn
+    text = offset.dc_netlist("* corner", cells, [5], 0.7)
+    assert "\ndc vsel 0 15 1\n" in text
+    assert text.count("\nac lin 1 ") == len(offset.GAIN_SETTINGS)
+    assert "let p = or5[13]\necho \"c15g5.r5.vrx_mv = $&p\"" in text
+    assert "alter vsel dc = 15\nac lin" in text and 'echo "c15g7.r5.gain = $&gr5"' in text
+
+
+@pytest.mark.parametrize("setting", [(0, 0), (0, 5), (15, 0), (15, 6)])
+def test_selector_decodes_every_setting(setting):
+    value = offset.selector(setting)
+    gain = sum(((int(value + 0.5) // 2 ** bit) % 2) << bit for bit in range(3))
+    ctle = 15 * (int(value + 0.5) // 8)
+    assert (ctle, gain) == setting
+
+
+# ------------------------------------------------------------------------------------------
+# residual at other codes and the spread of the untrimmed offset
+# ------------------------------------------------------------------------------------------
+def test_a_code_that_moves_vrx_moves_the_residual_by_the_slice_gain():
+    # bracket -0.04 to +0.06 ps, end code 121 at -0.04 ps; 1 mV at vrx at 80 ps/V is 0.08 ps
+    search = synthetic([96, 128, 160] + list(range(118, 126)), crossing=121.4, repeat=2)
+    assert offset.shifted_residual(search, 121, False, 0.0) == pytest.approx(0.10 * PS)
+    assert offset.shifted_residual(search, 121, False, 80.0 * 1.0 * 1e-15) == pytest.approx(0.18 * PS)
+    assert offset.shifted_residual(search, 121, False, -80.0 * 1.0 * 1e-15) == pytest.approx(0.14 * PS)
+    assert offset.shifted_residual(search, 121, True, -0.5 * PS) == pytest.approx(0.54 * PS)
+
+
+def test_sigma_needs_values():
+    assert offset.sigma([1.0, -1.0]) == pytest.approx(np.sqrt(2))
+    with pytest.raises(offset.OffsetError):
+        offset.sigma([1.0])
+    with pytest.raises(offset.OffsetError):
+        offset.sigma([1.0, np.nan])
+
+
+# ------------------------------------------------------------------------------------------
+# the bench on a synthetic receiver with known crossings
 # ------------------------------------------------------------------------------------------
 class SyntheticDie:
     """Linear PDs: a data time difference that rises with the trim, an error one that falls
@@ -367,68 +493,125 @@ class SyntheticDie:
 
     SLOPE = 0.1 * PS
     ERROR_SLOPE = 0.12 * PS
-    SLICE = 77.0             # ps/V
-    GAIN = {0: 0.32, 15: 0.30}
+    SLICE = {"a": 77.0, "b": 93.0}                       # ps/V
+    FRONT_MV = {1: 12.0, 2: -7.0}                         # offset at vrx, the same at every code
 
     def __init__(self):
-        self.crossing = {(0, 1, "a"): 121.4, (0, 1, "b"): 140.7, (15, 1, "a"): 101.3, (15, 1, "b"): 150.6,
-                         (0, 2, "a"): 133.2, (0, 2, "b"): 94.6, (15, 2, "a"): 129.8, (15, 2, "b"): 88.3}
+        self.crossing = {(1, "a"): 121.4, (1, "b"): 140.7, (2, "a"): 133.2, (2, "b"): 94.6}
         self.threshold = {(1, "a"): 0.33 * PS, (1, "b"): -0.81 * PS, (2, "a"): 1.07 * PS, (2, "b"): 0.0}
         self.error_crossing = {(1, "a"): 111.3, (1, "b"): 150.55, (2, "a"): 140.35, (2, "b"): 99.7}
         self.error_threshold = {(1, "a"): -0.42 * PS, (1, "b"): 0.58 * PS, (2, "a"): 0.0, (2, "b"): 0.21 * PS}
         self.jobs = []
 
-    def data_dt(self, code, seed, half, trim):
-        return self.SLOPE * (np.asarray(trim, dtype=float) - self.crossing[(code, seed, half)])
+    @staticmethod
+    def gain(setting):
+        return 0.32 * 2 ** (setting[1] / 4)
+
+    def front_end_log(self, seeds):
+        return front_end_log(seeds, lambda setting, seed: self.FRONT_MV[seed], lambda setting, seed: self.gain(setting))
+
+    def data_dt(self, seed, half, trim):
+        # the front end's offset is part of the crossing: at the crossing the PD sees none
+        return self.SLOPE * (np.asarray(trim, dtype=float) - self.crossing[(seed, half)])
 
     def deck(self, job):
-        name, code, schedule, ac = job
-        self.jobs.append((name, code, tuple(schedule.seeds)))
+        schedule = job.schedule
+        self.jobs.append((job.name, job.kind, job.seed))
         found = {}
         for seed in schedule.seeds:
             pad = schedule.pad_mv / 2000 * np.where(schedule.cal, 0.0, 1.0)
-            vrx = pad * self.GAIN[code]
+            vrx = pad * self.gain(job.setting) + self.FRONT_MV[seed] / 1000
             for half in offset.HALVES:
                 codes = schedule.codes[seed]
-                dt = self.data_dt(code, seed, half, codes[f"trim_{half}"]) + self.SLICE * vrx * PS
+                dt = self.data_dt(seed, half, codes[f"trim_{half}"]) + self.SLICE[half] * (vrx - vrx[0]) * PS
                 dt_err = dt + self.ERROR_SLOPE * (self.error_crossing[(seed, half)] - codes[f"err_{half}"])
                 found[(seed, half)] = {
                     "dt": dt, "d": (dt > self.threshold[(seed, half)]).astype(int),
                     "dt_err": dt_err, "e": (dt_err > self.error_threshold[(seed, half)]).astype(int),
                     "vrx": vrx, "pad": pad}
-        return found, ({seed: self.GAIN[code] for seed in schedule.seeds} if ac else {})
+        return found
 
 
-def run_on(die, tmp_path):
-    """The bench's rounds for seeds 1 and 2 on a synthetic die, and the most decks a seed ran."""
-    bench = offset.Bench(tmp_path, "", "", 0.7, seeds=(1, 2))
+def run_on(die, tmp_path, errors=False, monkeypatch=None):
+    bench = offset.Bench(tmp_path, "", "", 0.7, seeds=(1, 2), errors=errors)
     bench.deck = die.deck
+    bench.front_ends = lambda: offset.front_end_figures(die.front_end_log((1, 2)), (1, 2))
     figures, rows = bench.run()
-    per_seed = max(sum(1 for _, _, seeds in die.jobs if seeds == (seed,)) for seed in (1, 2))
+    per_seed = max(sum(1 for _, kind, seed in die.jobs if seed == number and kind == "data") for number in (1, 2))
     return figures, rows, per_seed
 
 
-def test_rounds_find_every_code_one_receiver_a_deck(tmp_path):
+def test_bench_finds_every_code_and_refers_it_to_the_pad(tmp_path):
     die = SyntheticDie()
     figures, rows, per_seed = run_on(die, tmp_path)
-    assert all(len(seeds) == 1 for _, _, seeds in die.jobs)
-    for (code, seed, half), crossing in die.crossing.items():
-        expected = offset.sign_search(
-            lambda trial: int(die.data_dt(code, seed, half, trial) > die.threshold[(seed, half)]))[0]
-        assert f"# seed {seed:2d} code {code:2d} half {half}: trim {expected:3d}," in "\n".join(rows)
-    # each searched PD ends within one code of its threshold: the residual is one step at most
-    step_mv = offset.input_referred_mv(die.SLOPE, die.SLICE, die.GAIN[15])
+    for (seed, half), crossing in die.crossing.items():
+        expected = offset.sign_search(lambda trial: int(die.data_dt(seed, half, trial) > die.threshold[(seed, half)]))[0]
+        assert f"# seed {seed:2d} half {half} CTLE  0 gain 0: trim {expected:3d}," in "\n".join(rows)
+    # each search ends within one code of its threshold: one step at the pad at most, and the
+    # step is largest on half A, whose slice gain is lowest
+    step_mv = offset.input_referred_mv(die.SLOPE, die.SLICE["a"], die.gain((0, 0)))
     assert 0 < figures["residual_mv"] <= step_mv * 1.01
-    assert figures["trim_step_mv"] == pytest.approx(step_mv, rel=0.01)
-    assert figures["slice_gain_min_ps_per_v"] == pytest.approx(die.SLICE, rel=1e-6)
+    assert figures["trim_step_mv"] == pytest.approx(step_mv, rel=1e-6)
+    # gain code 7 has 2^(7/4) times the gain of code 0, so its residual is smaller by as much
+    assert figures["residual_mv_gain7"] == pytest.approx(figures["residual_mv_gain0"] / 2 ** (7 / 4), rel=1e-6)
+    assert figures["residual_mv_gain0"] == figures["residual_mv"]
+    assert figures["residual_dcshift_mv_c15g0"] == pytest.approx(figures["residual_mv"], rel=1e-9)
+    assert figures["one_calibration"] == 1 and figures["code_move_ctle_vrx_mv"] == 0.0
+    assert figures["slice_gain_min_ps_per_v"] == pytest.approx(77.0, rel=1e-6)
     assert figures["gain_check_pct"] == pytest.approx(0.0, abs=1e-6)
     assert figures["search_limits"] == 0
-    assert figures["error_data_disagree"] == 0 and figures["pattern_data_errors"] == 0
-    # the untrimmed offset is the distance from code 128 to the worst crossing, less the threshold
-    worst = max(abs(die.SLOPE * (offset.RESET_CODE - crossing) - die.threshold[(seed, half)])
-                for (code, seed, half), crossing in die.crossing.items())
-    assert figures["untrimmed_mv"] == pytest.approx(offset.input_referred_mv(worst, die.SLICE, 0.30), rel=0.2)
-    assert per_seed <= 9
+    assert figures["dc_against_transient_vrx_mv"] == pytest.approx(0.0, abs=1e-9)
+    # untrimmed: the distance from code 128 to the worst crossing, less the threshold
+    worst = max(offset.input_referred_mv(abs(die.SLOPE * (128 - crossing) - die.threshold[key]), die.SLICE[key[1]],
+                                         die.gain((0, 0))) for key, crossing in die.crossing.items())
+    assert figures["untrimmed_mv"] == pytest.approx(worst, rel=0.05)
+    assert per_seed <= 4
+
+
+def test_untrimmed_spread_splits_into_front_end_and_slice(tmp_path):
+    die = SyntheticDie()
+    figures, _, _ = run_on(die, tmp_path)
+    # the front end carries +12 mV on seed 1 and -7 mV on seed 2, both halves alike
+    assert figures["untrimmed_front_end_sigma_vrx_mv"] == pytest.approx(offset.sigma([12, 12, -7, -7]))
+    total = []
+    for (seed, half), crossing in sorted(die.crossing.items()):
+        total.append((die.SLOPE * (128 - crossing) - die.threshold[(seed, half)]) * 1e12 / die.SLICE[half] * 1000)
+    assert figures["untrimmed_sigma_vrx_mv"] == pytest.approx(offset.sigma(total), rel=0.05)
+    slice_part = [value - die.FRONT_MV[seed] for value, (seed, _) in zip(total, sorted(die.crossing))]
+    assert figures["untrimmed_slice_sigma_vrx_mv"] == pytest.approx(offset.sigma(slice_part), rel=0.05)
+
+
+class MovingDie(SyntheticDie):
+    """A front end whose offset at vrx moves 3 mV at CTLE code 15, more than a tenth of the limit."""
+
+    def front_end_log(self, seeds):
+        return front_end_log(seeds, lambda setting, seed: self.FRONT_MV[seed] + 3.0 * (setting[0] == 15),
+                             lambda setting, seed: self.gain(setting))
+
+    def data_dt(self, seed, half, trim):
+        return super().data_dt(seed, half, trim)
+
+    def deck(self, job):
+        found = super().deck(job)
+        if job.setting[0] == 15:
+            for (seed, half), entry in found.items():
+                moved = self.SLICE[half] * 3.0e-15
+                entry["dt"] = entry["dt"] + moved
+                entry["d"] = (entry["dt"] > self.threshold[(seed, half)]).astype(int)
+        return found
+
+
+def test_a_moving_front_end_is_searched_at_every_extreme_code(tmp_path):
+    die = MovingDie()
+    figures, rows, _ = run_on(die, tmp_path)
+    assert figures["one_calibration"] == 0
+    assert figures["code_move_ctle_vrx_mv"] == pytest.approx(3.0)
+    assert figures["code_move_ctle_input_mv"] == pytest.approx(3.0 / 0.32)
+    searched = {line.split(":")[0] for line in rows if "CTLE 15 gain 7" in line}
+    assert len(searched) == 4
+    assert "residual_mv_c15g7" in figures and "residual_dcshift_mv_c15g7" not in figures
+    step_mv = offset.input_referred_mv(die.SLOPE, die.SLICE["a"], die.gain((0, 0)))
+    assert figures["residual_mv"] <= step_mv * 1.01
 
 
 class AlternatingDie(SyntheticDie):
@@ -440,7 +623,7 @@ class AlternatingDie(SyntheticDie):
     KICK = 0.13 * PS
 
     def deck(self, job):
-        found, gains = super().deck(job)
+        found = super().deck(job)
         for key, entry in found.items():
             dt, last, threshold = entry["dt"].copy(), 0, self.threshold[key]
             for index in range(dt.size):
@@ -448,20 +631,35 @@ class AlternatingDie(SyntheticDie):
                 last = int(dt[index] > threshold)
                 entry["d"][index] = last
             entry["dt"] = dt
-        return found, gains
+        return found
 
 
-def test_alternating_halves_end_in_few_rounds(tmp_path):
+def test_alternating_halves_end_in_few_decks(tmp_path):
     die = AlternatingDie()
-    figures, rows, per_seed = run_on(die, tmp_path)
-    assert per_seed <= 10
+    figures, _, per_seed = run_on(die, tmp_path)
+    assert per_seed <= 6
     assert figures["search_limits"] == 0
     # the residual holds the alternating band: above one step, and within the two kicks that
-    # bound the threshold, a step, and the kick by which a code's mean read can sit off its
-    # base (its reads alternate, or all decide 1)
-    step_mv = offset.input_referred_mv(die.SLOPE, die.SLICE, die.GAIN[15])
-    band_mv = offset.input_referred_mv(3 * die.KICK + die.SLOPE, die.SLICE, die.GAIN[15])
+    # bound the threshold, a step, and the kick by which a code's mean read can sit off its base
+    step_mv = offset.input_referred_mv(die.SLOPE, die.SLICE["a"], die.gain((0, 0)))
+    band_mv = offset.input_referred_mv(3 * die.KICK + die.SLOPE, die.SLICE["a"], die.gain((0, 0)))
     assert step_mv < figures["residual_mv"] <= band_mv * 1.01
+
+
+def test_error_bench_calibrates_the_error_pds(tmp_path):
+    die = SyntheticDie()
+    figures, rows, _ = run_on(die, tmp_path, errors=True)
+    for (seed, half), crossing in die.error_crossing.items():
+        trim = offset.sign_search(lambda trial: int(die.data_dt(seed, half, trial) > die.threshold[(seed, half)]))[0]
+
+        def decide(trial):
+            dt = die.data_dt(seed, half, trim) + die.ERROR_SLOPE * (crossing - trial)
+            return int(dt > die.error_threshold[(seed, half)])
+        assert f"{half} {offset.sign_search(decide, descending=True)[0]:3d}" in "\n".join(
+            line for line in rows if line.startswith(f"# seed {seed:2d}: error codes"))
+    assert figures["error_limits"] == 0 and figures["error_windows_lost"] == 0
+    assert figures["gain_check_pct"] == pytest.approx(0.0, abs=1e-6)
+    assert any(kind == "pattern" for _, kind, _ in die.jobs)
 
 
 class LostErrorDie(SyntheticDie):
@@ -469,36 +667,32 @@ class LostErrorDie(SyntheticDie):
     with its trim near the top (note 7.12 of the design notes)."""
 
     def deck(self, job):
-        name, code, schedule, ac = job
-        if name.startswith("error") and schedule.seeds == (2,):
-            self.jobs.append((name, code, tuple(schedule.seeds)))
-            return {"lost": f"{name}: 8 launches lack a PD input edge"}, {}
-        found, gains = super().deck(job)
-        if name.startswith("lostpattern"):
+        if job.kind == "error" and job.seed == 2:
+            self.jobs.append((job.name, job.kind, job.seed))
+            return {"lost": f"{job.name}: 8 launches lack a PD input edge"}
+        found = super().deck(job)
+        if job.kind == "lostpattern":
             for entry in found.values():
                 entry["e"] = np.full_like(entry["e"], -1)
-        return found, gains
+        return found
 
 
 def test_lost_error_window_leaves_the_data_figures(tmp_path):
     die = LostErrorDie()
-    figures, rows, _ = run_on(die, tmp_path)
+    figures, rows, _ = run_on(die, tmp_path, errors=True)
     assert figures["error_windows_lost"] == 1
-    # one error window, then no more, and the slow pattern still runs for the data path
-    windows = [name for name, _, seeds in die.jobs if seeds == (2,) and name.startswith("error")]
+    windows = [name for name, kind, seed in die.jobs if seed == 2 and kind == "error"]
     assert len(windows) == 1
-    assert any(name.startswith("lostpattern") for name, _, seeds in die.jobs if seeds == (2,))
+    assert any(kind == "lostpattern" for _, kind, seed in die.jobs if seed == 2)
     assert f"# seed  2: error window lost, {windows[0]}: 8 launches lack a PD input edge" in rows
-    # the data trims of the lost seed are still searched and referred to the input
-    assert figures["residual_mv"] <= offset.input_referred_mv(die.SLOPE, die.SLICE, die.GAIN[15]) * 1.01
-    assert figures["error_data_disagree"] == 0 and figures["pattern_data_errors"] == 0
+    assert figures["residual_mv"] <= offset.input_referred_mv(die.SLOPE, die.SLICE["a"], die.gain((0, 0))) * 1.01
 
 
 def test_a_lost_error_window_is_returned_and_a_lost_data_edge_fails(monkeypatch, tmp_path):
     bench = offset.Bench.__new__(offset.Bench)
     bench.workdir, bench.header, bench.cells, bench.vdd = tmp_path, "", {}, 0.7
     bench.lock, bench.lost_error_edges = offset.threading.Lock(), 0
-    schedule = offset.Schedule([3], 2)
+    schedule = offset.Schedule([3], 3)
     monkeypatch.setattr(offset, "netlist", lambda *args, **kwargs: "deck")
     monkeypatch.setattr(offset.spice, "run", lambda text, workdir, name: f"{name}_complete = 1")
     monkeypatch.setattr(offset, "read_waves", lambda *args: {})
@@ -507,9 +701,9 @@ def test_a_lost_error_window_is_returned_and_a_lost_data_edge_fails(monkeypatch,
         raise offset.OffsetError("2 launches lack a PD input edge")
 
     monkeypatch.setattr(offset, "evaluate", lost)
-    found, _ = bench.deck(("error7", 0, schedule, False))
+    found = bench.deck(offset.Job("error7", offset.BASE, schedule, "error"))
     assert found == {"lost": "error7: 2 launches lack a PD input edge"}
     with pytest.raises(offset.OffsetError):
-        bench.deck(("trim0_8", 0, schedule, False))
+        bench.deck(offset.Job("trim8", offset.BASE, schedule, "data"))
     with pytest.raises(offset.OffsetError):
-        bench.deck(("pattern9", 0, schedule, False))
+        bench.deck(offset.Job("pattern9", offset.BASE, schedule, "pattern"))
