@@ -203,11 +203,20 @@ def launch_times(count, half):
     return DELAY + PERIOD * np.arange(count) + (PERIOD / 2 if half == "b" else 0.0)
 
 
-def stepped_pwl(values, half, unit="vdd", at=TRIM_AT):
-    """PWL text holding values[k] at launch k of the half, moving at the given phase before it."""
+def stepped_pwl(values, half, unit="vdd", at=TRIM_AT, opening=None):
+    """PWL text holding values[k] at launch k of the half, moving at the given phase before it.
+
+    With an opening value the operating point is solved at it, and the first value follows
+    before the first launch's code change would be due.
+    """
     offset = PERIOD / 2 if half == "b" else 0.0
     values = [float(value) for value in values]
     points = [(0.0, values[0])]
+    if opening is not None and float(opening) != values[0]:
+        moment = DELAY + offset + (at - 1) * PERIOD
+        if not moment > 0:
+            raise OffsetError("the first code would move before the run starts")
+        points = [(0.0, float(opening)), (moment, float(opening)), (moment + LEVEL_EDGE, values[0])]
     for index in range(1, len(values)):
         if values[index] == values[index - 1]:
             continue
@@ -218,14 +227,20 @@ def stepped_pwl(values, half, unit="vdd", at=TRIM_AT):
     return "pwl(" + " ".join(f"{time!r} {value!r}" for time, value in points) + ")"
 
 
-def code_sources(name, codes, half, at):
+def code_sources(name, codes, half, at, opening=RESET_CODE):
+    """Bit sources of an 8-bit code, solved at the opening code at the operating point.
+
+    The transient operating point of a receiver failed with both trims at 200 (seed 6 at tt,
+    with and without KLU) and has always solved at the reset code, so every deck opens there.
+    """
     lines = []
     for bit in range(8):
         values = [float((int(code) >> bit) & 1) for code in codes]
-        if all(value == values[0] for value in values):
-            lines.append(f"v{name}{bit} {name}{bit} 0 {'{vdd}' if values[0] else '0'}")
+        start = float((int(opening) >> bit) & 1)
+        if all(value == start for value in values):
+            lines.append(f"v{name}{bit} {name}{bit} 0 {'{vdd}' if start else '0'}")
         else:
-            lines.append(f"v{name}{bit} {name}{bit} 0 {stepped_pwl(values, half, at=at)}")
+            lines.append(f"v{name}{bit} {name}{bit} 0 {stepped_pwl(values, half, at=at, opening=start)}")
     return lines
 
 

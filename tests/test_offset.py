@@ -268,6 +268,20 @@ def test_codes_move_between_the_launches_that_read_them():
     assert (offset.ERROR_AT - 1) * PERIOD > 0
 
 
+def test_every_deck_solves_its_operating_point_at_the_reset_code():
+    lines = offset.code_sources("r1_trim_a", [200] * 6, "a", offset.TRIM_AT)
+    # 200 = 0b11001000 against 128 = 0b10000000: bits 3 and 6 rise before the first launch
+    moment = offset.DELAY - (1 - offset.TRIM_AT) * PERIOD
+    assert lines[3] == (f"vr1_trim_a3 r1_trim_a3 0 pwl(0.0 {{0.0*vdd}} {moment!r} {{0.0*vdd}} "
+                        f"{moment + offset.LEVEL_EDGE!r} {{1.0*vdd}})")
+    assert lines[7] == "vr1_trim_a7 r1_trim_a7 0 {vdd}"
+    assert lines[0] == "vr1_trim_a0 r1_trim_a0 0 0"
+    assert 0 < moment < offset.DELAY
+    # error codes move after their launch, so the first one moves after the first launch
+    late = offset.code_sources("r1_err_b", [127] * 6, "b", offset.ERROR_AT)
+    assert f"{offset.DELAY + PERIOD / 2 + (offset.ERROR_AT - 1) * PERIOD!r} {{1.0*vdd}}" in late[7]
+
+
 def test_pattern_reads_avoid_the_pad_moves():
     assert offset.PATTERN == (1, 1, -1, -1)
     assert offset.pattern_reads(7, "a") == [8, 10]
