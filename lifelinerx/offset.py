@@ -360,7 +360,20 @@ def saved(seeds):
     return vectors
 
 
-def netlist(header, cells, setting, schedule, name, klu=True):
+def clock_lines(high_at_start=False):
+    """The bench clocks; with high_at_start, ck0 is held high for the operating point and falls
+    10 to 30 ps into the run, before its first rising edge."""
+    lines = slicebench.clock_sources()
+    if not high_at_start:
+        return lines
+    first = lines[0].split(" ", 3)
+    if first[:3] != ["vck0", "ck0_src", "0"]:
+        raise OffsetError(f"unexpected clock source: {lines[0]}")
+    return [f"vck0 ck0_src ck0_start {first[3]}", "vck0_start ck0_start 0 pwl(0 {vdd} 1e-11 {vdd} 3e-11 0)",
+            *lines[1:]]
+
+
+def netlist(header, cells, setting, schedule, name, klu=True, clock_high=False):
     """One transient deck of every seed of the schedule at one CTLE and gain code, taps at 32."""
     blocks, lines = [], []
     for seed in schedule.seeds:
@@ -381,7 +394,7 @@ def netlist(header, cells, setting, schedule, name, klu=True):
         *blocks,
         "",
         "vdd vdd 0 {vdd}",
-        *slicebench.clock_sources(),
+        *clock_lines(clock_high),
         *driver_sources(schedule),
         *cal_source(schedule),
         *static_codes(setting),
@@ -1091,13 +1104,18 @@ class Bench:
 
     def deck(self, job):
         name, schedule = job.name, job.schedule
-        try:
-            log = spice.run(netlist(self.header, self.cells, job.setting, schedule, name), self.workdir, name)
-        except spice.SpiceError:
-            # an operating point can fail under KLU (tran op of twelve receivers at tt); the
-            # deck is run once more with the default solver
-            log = spice.run(netlist(self.header, self.cells, job.setting, schedule, name, klu=False),
-                            self.workdir, name)
+        # The operating point can fail under KLU (twelve receivers at tt), and with either
+        # solver where a PD's hold latch and arbiter sit near their balance with ck0 low (seed 2
+        # at tt, half A's data PD); holding ck0 high for the operating point then solves it.
+        attempts = ((True, False), (True, True), (False, False), (False, True))
+        for attempt, (klu, clock_high) in enumerate(attempts):
+            try:
+                log = spice.run(netlist(self.header, self.cells, job.setting, schedule, name, klu=klu,
+                                        clock_high=clock_high), self.workdir, name)
+                break
+            except spice.SpiceError:
+                if attempt == len(attempts) - 1:
+                    raise
         if f"{name}_complete = 1" not in log:
             raise spice.SpiceError(f"run {name} did not reach its end; see {self.workdir}/{name}.log")
         waves = read_waves(self.workdir / f"{name}.dat", saved(schedule.seeds), schedule.stop())

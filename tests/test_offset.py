@@ -303,12 +303,12 @@ def test_failed_deck_runs_once_more_without_klu(monkeypatch, tmp_path):
     bench.workdir, bench.header, bench.cells, bench.vdd = tmp_path, "", {}, 0.7
     decks = []
 
-    def fake_netlist(header, cells, setting, schedule, name, klu=True):
-        return f"klu={klu}"
+    def fake_netlist(header, cells, setting, schedule, name, klu=True, clock_high=False):
+        return f"klu={klu} clock_high={clock_high}"
 
     def fake_run(text, workdir, name):
         decks.append(text)
-        if text == "klu=True":
+        if text != "klu=False clock_high=True":
             raise offset.spice.SpiceError("Timestep too small; initial timepoint")
         raise offset.spice.SpiceError("stop here")
 
@@ -316,7 +316,17 @@ def test_failed_deck_runs_once_more_without_klu(monkeypatch, tmp_path):
     monkeypatch.setattr(offset.spice, "run", fake_run)
     with pytest.raises(offset.spice.SpiceError, match="stop here"):
         bench.deck(offset.Job("run1", offset.BASE, offset.Schedule([1], 3), "data"))
-    assert decks == ["klu=True", "klu=False"]
+    assert decks == ["klu=True clock_high=False", "klu=True clock_high=True", "klu=False clock_high=False",
+                     "klu=False clock_high=True"]
+
+
+def test_clock_held_high_for_the_operating_point_falls_before_its_first_edge():
+    lines = offset.clock_lines(high_at_start=True)
+    assert lines[0].startswith("vck0 ck0_src ck0_start pulse(0 {vdd} 4e-11 ")
+    assert lines[1] == "vck0_start ck0_start 0 pwl(0 {vdd} 1e-11 {vdd} 3e-11 0)"
+    assert offset.clock_lines() == offset.slicebench.clock_sources()
+    # the series source has fallen to 0 before the pulse's first rising edge at DELAY
+    assert 3e-11 < offset.DELAY
 
 
 # ------------------------------------------------------------------------------------------
