@@ -161,6 +161,17 @@ class Schedule:
         # a tail launch of each half, whose PD inputs mark when the last decisions are read
         return DELAY + (self.count + 1.5) * PERIOD
 
+    def opened(self):
+        """The schedule with one more launch ahead of the first, at its settings."""
+        longer = Schedule(self.seeds, self.count + 1)
+        longer.cal[:] = np.concatenate([self.cal[:1], self.cal])
+        longer.pad_mv[:] = np.concatenate([self.pad_mv[:1], self.pad_mv])
+        for seed in self.seeds:
+            for field in self.FIELDS:
+                values = self.codes[seed][field]
+                longer.codes[seed][field][:] = np.concatenate([values[:1], values])
+        return longer
+
 
 def held(codes, hold=HOLD):
     """Each code of the list for hold launches."""
@@ -197,6 +208,11 @@ def require_settled(codes, reads, calibrating=None, hold=HOLD):
     if bad:
         raise OffsetError(f"launches {bad} read a code before it has settled")
     return list(reads)
+
+
+def opened_reads(codes, calibrating, opened):
+    """Settled reads of a deck; one opened early loses its first two launches."""
+    return [read for read in settled(codes, calibrating) if not (opened and read < 2)]
 
 
 def launch_times(count, half):
@@ -625,12 +641,13 @@ def aperture(time, input_a, input_b, launches, vdd):
     return result
 
 
-def evaluate(waves, schedule, vdd, errors_required=True):
+def evaluate(waves, schedule, vdd, errors_required=True, skip=0):
     """Per seed and half: PD time differences (s), decisions, vrx and pad over each aperture (V).
 
     In a data deck the error reads only aim the error search, so with errors_required False a
     launch whose error edge is lost gives a nan error time difference and an error decision of
-    -1, and the data reads stand; in an error or pattern deck a lost edge fails.
+    -1, and the data reads stand; in an error or pattern deck a lost edge fails. The first skip
+    launches are not measured and give nan and -1.
     """
     time = waves["time"]
     found = {}
@@ -640,8 +657,8 @@ def evaluate(waves, schedule, vdd, errors_required=True):
         pad = waves[f"v({k}_pad_p)"] - waves[f"v({k}_pad_n)"]
         for half in HALVES:
             nodes = half_nodes(seed, half)
-            launches = launch_times(schedule.count, half)
-            following = launch_times(schedule.count + 1, half)
+            launches = launch_times(schedule.count, half)[skip:]
+            following = launch_times(schedule.count + 1, half)[skip:]
             data_a, data_b, error_a, error_b = (waves[f"v({nodes[name]})"] for name in slicebench.PD_INPUTS)
             try:
                 # the starved stages integrate vrx from the launch to the PD input edge
@@ -667,6 +684,9 @@ def evaluate(waves, schedule, vdd, errors_required=True):
                 }
             except (OffsetError, measure.MeasureError) as error:
                 raise OffsetError(f"seed {seed}, half {half}: {error}") from None
+            for name, values in found[(seed, half)].items():
+                filler = -1 if name in ("d", "e") else np.nan
+                found[(seed, half)][name] = np.concatenate([np.full(skip, filler, dtype=values.dtype), values])
     return found
 
 
@@ -1069,6 +1089,14 @@ class Job:
         self.kind = kind
         self.pattern_at = pattern_at
         self.seed = schedule.seeds[0]
+        self.opened = False
+
+    def open(self):
+        """One launch more ahead of the deck, for an operating point with ck0 held high: its
+        launch is lost, and the launch after it is not read either."""
+        self.schedule = self.schedule.opened()
+        self.pattern_at = None if self.pattern_at is None else self.pattern_at + 1
+        self.opened = True
 
 
 class Bench:
@@ -1103,24 +1131,29 @@ class Bench:
         return table
 
     def deck(self, job):
-        name, schedule = job.name, job.schedule
+        name = job.name
         # The operating point can fail under KLU (twelve receivers at tt), and with either
         # solver where a PD's hold latch and arbiter sit near their balance with ck0 low (seed 2
-        # at tt, half A's data PD); holding ck0 high for the operating point then solves it.
+        # at tt, half A's data PD); holding ck0 high for the operating point then solves it,
+        # but leaves half A's first launch without its reset, so that deck opens one launch early.
         attempts = ((True, False), (True, True), (False, False), (False, True))
         for attempt, (klu, clock_high) in enumerate(attempts):
+            if clock_high and not job.opened:
+                job.open()
             try:
-                log = spice.run(netlist(self.header, self.cells, job.setting, schedule, name, klu=klu,
+                log = spice.run(netlist(self.header, self.cells, job.setting, job.schedule, name, klu=klu,
                                         clock_high=clock_high), self.workdir, name)
                 break
             except spice.SpiceError:
                 if attempt == len(attempts) - 1:
                     raise
+        schedule = job.schedule
         if f"{name}_complete = 1" not in log:
             raise spice.SpiceError(f"run {name} did not reach its end; see {self.workdir}/{name}.log")
         waves = read_waves(self.workdir / f"{name}.dat", saved(schedule.seeds), schedule.stop())
         try:
-            found = evaluate(waves, schedule, self.vdd, errors_required=job.kind in ("error", "pattern"))
+            found = evaluate(waves, schedule, self.vdd, errors_required=job.kind in ("error", "pattern"),
+                             skip=int(job.opened))
         except OffsetError as error:
             if job.kind != "error":
                 raise
@@ -1177,7 +1210,7 @@ class Bench:
         schedule = job.schedule
         for (seed, half), entry in found.items():
             trims = schedule.codes[seed][f"trim_{half}"]
-            reads = require_settled(trims, settled(trims, schedule.cal), schedule.cal)
+            reads = require_settled(trims, opened_reads(trims, schedule.cal, job.opened), schedule.cal)
             searches[(job.setting, seed, half)].add(trims[reads], entry["dt"][reads], entry["d"][reads])
             self.first_launch = max(self.first_launch, first_launch_error(trims, entry["dt"], schedule.cal))
             self.vrx_reads.setdefault((job.setting, seed), []).extend(entry["vrx"][reads])
@@ -1198,7 +1231,7 @@ class Bench:
         schedule = job.schedule
         for (seed, half), entry in found.items():
             codes = schedule.codes[seed][f"err_{half}"]
-            reads = require_settled(codes, settled(codes, schedule.cal), schedule.cal)
+            reads = require_settled(codes, opened_reads(codes, schedule.cal, job.opened), schedule.cal)
             errors[(seed, half)].add(codes[reads], entry["dt_err"][reads], entry["e"][reads])
 
     def absorb_pattern(self, found, job):

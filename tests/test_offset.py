@@ -731,3 +731,17 @@ def test_a_lost_error_window_is_returned_and_a_lost_data_edge_fails(monkeypatch,
         bench.deck(offset.Job("trim8", offset.BASE, schedule, "data"))
     with pytest.raises(offset.OffsetError):
         bench.deck(offset.Job("pattern9", offset.BASE, schedule, "pattern"))
+
+
+def test_a_deck_opened_early_reads_neither_of_its_first_two_launches():
+    bench = offset.Bench.__new__(offset.Bench)
+    bench.runs = 0
+    job = bench.data_job(offset.BASE, 2, {half: [120, 140] for half in offset.HALVES}, pattern=True)
+    assert job.pattern_at == 6
+    job.open()
+    trims = job.schedule.codes[2]["trim_a"]
+    assert trims.tolist() == [120] * 4 + [140] * 3 + [140] * 4
+    assert job.schedule.cal.tolist() == [True] * 7 + [False] * 4
+    assert job.pattern_at == 7 and job.schedule.pad_mv[7] == offset.PATTERN_MV
+    assert offset.opened_reads(trims, job.schedule.cal, True) == [2, 3, 5, 6]
+    assert offset.opened_reads(trims, job.schedule.cal, False) == [1, 2, 3, 5, 6]
