@@ -1110,6 +1110,7 @@ class Bench:
         self.errors = errors
         self.runs = 0
         self.lost_error_edges = 0
+        self.clock_high_seeds = set()
         self.lock = threading.Lock()
 
     # ---- decks ----
@@ -1136,13 +1137,19 @@ class Bench:
         # solver where a PD's hold latch and arbiter sit near their balance with ck0 low (seed 2
         # at tt, half A's data PD); holding ck0 high for the operating point then solves it,
         # but leaves half A's first launch without its reset, so that deck opens one launch early.
+        # A seed that needed it once needs it in every deck, so it starts there.
         attempts = ((True, False), (True, True), (False, False), (False, True))
+        if job.seed in self.clock_high_seeds:
+            attempts = ((True, True), (False, True), (True, False), (False, False))
         for attempt, (klu, clock_high) in enumerate(attempts):
             if clock_high and not job.opened:
                 job.open()
             try:
                 log = spice.run(netlist(self.header, self.cells, job.setting, job.schedule, name, klu=klu,
                                         clock_high=clock_high), self.workdir, name)
+                if clock_high:
+                    with self.lock:
+                        self.clock_high_seeds.add(job.seed)
                 break
             except spice.SpiceError:
                 if attempt == len(attempts) - 1:

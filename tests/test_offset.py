@@ -301,6 +301,7 @@ def test_lost_error_edge_gives_no_error_decision():
 def test_failed_deck_runs_once_more_without_klu(monkeypatch, tmp_path):
     bench = offset.Bench.__new__(offset.Bench)
     bench.workdir, bench.header, bench.cells, bench.vdd = tmp_path, "", {}, 0.7
+    bench.clock_high_seeds, bench.lock = set(), offset.threading.Lock()
     decks = []
 
     def fake_netlist(header, cells, setting, schedule, name, klu=True, clock_high=False):
@@ -318,6 +319,28 @@ def test_failed_deck_runs_once_more_without_klu(monkeypatch, tmp_path):
         bench.deck(offset.Job("run1", offset.BASE, offset.Schedule([1], 3), "data"))
     assert decks == ["klu=True clock_high=False", "klu=True clock_high=True", "klu=False clock_high=False",
                      "klu=False clock_high=True"]
+
+
+def test_a_seed_that_needed_ck0_high_starts_there(monkeypatch, tmp_path):
+    bench = offset.Bench.__new__(offset.Bench)
+    bench.workdir, bench.header, bench.cells, bench.vdd = tmp_path, "", {}, 0.7
+    bench.clock_high_seeds, bench.lock = set(), offset.threading.Lock()
+    decks = []
+
+    def fake_run(text, workdir, name):
+        decks.append((name, text))
+        if text != "True True":
+            raise offset.spice.SpiceError("Timestep too small; initial timepoint")
+        return f"{name}_complete = 1"
+
+    monkeypatch.setattr(offset, "netlist", lambda *args, klu=True, clock_high=False: f"{klu} {clock_high}")
+    monkeypatch.setattr(offset.spice, "run", fake_run)
+    monkeypatch.setattr(offset, "read_waves", lambda *args: {})
+    monkeypatch.setattr(offset, "evaluate", lambda *args, **kwargs: {})
+    for name in ("first", "second"):
+        bench.deck(offset.Job(name, offset.BASE, offset.Schedule([4], 3), "data"))
+    assert decks == [("first", "True False"), ("first", "True True"), ("second", "True True")]
+    assert bench.clock_high_seeds == {4}
 
 
 def test_clock_held_high_for_the_operating_point_falls_before_its_first_edge():
@@ -715,7 +738,7 @@ def test_lost_error_window_leaves_the_data_figures(tmp_path):
 def test_a_lost_error_window_is_returned_and_a_lost_data_edge_fails(monkeypatch, tmp_path):
     bench = offset.Bench.__new__(offset.Bench)
     bench.workdir, bench.header, bench.cells, bench.vdd = tmp_path, "", {}, 0.7
-    bench.lock, bench.lost_error_edges = offset.threading.Lock(), 0
+    bench.lock, bench.lost_error_edges, bench.clock_high_seeds = offset.threading.Lock(), 0, set()
     schedule = offset.Schedule([3], 3)
     monkeypatch.setattr(offset, "netlist", lambda *args, **kwargs: "deck")
     monkeypatch.setattr(offset.spice, "run", lambda text, workdir, name: f"{name}_complete = 1")
