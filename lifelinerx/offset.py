@@ -376,20 +376,22 @@ def saved(seeds):
     return vectors
 
 
-def clock_lines(high_at_start=False):
-    """The bench clocks; with high_at_start, ck0 is held high for the operating point and falls
-    10 to 30 ps into the run, before its first rising edge."""
+def clock_lines(held_high=()):
+    """The bench clocks; those named in held_high are held high for the operating point and
+    fall 10 to 30 ps into the run, before their first rising edge."""
     lines = slicebench.clock_sources()
-    if not high_at_start:
-        return lines
-    first = lines[0].split(" ", 3)
-    if first[:3] != ["vck0", "ck0_src", "0"]:
-        raise OffsetError(f"unexpected clock source: {lines[0]}")
-    return [f"vck0 ck0_src ck0_start {first[3]}", "vck0_start ck0_start 0 pwl(0 {vdd} 1e-11 {vdd} 3e-11 0)",
-            *lines[1:]]
+    for name in held_high:
+        index = next((number for number, line in enumerate(lines) if line.startswith(f"v{name} {name}_src 0 ")),
+                     None)
+        if index is None:
+            raise OffsetError(f"no clock source {name}")
+        source = lines[index].split(" ", 3)[3]
+        lines[index:index + 1] = [f"v{name} {name}_src {name}_start {source}",
+                                  f"v{name}_start {name}_start 0 pwl(0 {{vdd}} 1e-11 {{vdd}} 3e-11 0)"]
+    return lines
 
 
-def netlist(header, cells, setting, schedule, name, klu=True, clock_high=False):
+def netlist(header, cells, setting, schedule, name, klu=True, clock_high=()):
     """One transient deck of every seed of the schedule at one CTLE and gain code, taps at 32."""
     blocks, lines = [], []
     for seed in schedule.seeds:
@@ -1110,7 +1112,7 @@ class Bench:
         self.errors = errors
         self.runs = 0
         self.lost_error_edges = 0
-        self.clock_high_seeds = set()
+        self.clock_high_seeds = {}
         self.lock = threading.Lock()
 
     # ---- decks ----
@@ -1137,10 +1139,13 @@ class Bench:
         # solver where a PD's hold latch and arbiter sit near their balance with ck0 low (seed 2
         # at tt, half A's data PD); holding ck0 high for the operating point then solves it,
         # but leaves half A's first launch without its reset, so that deck opens one launch early.
-        # A seed that needed it once needs it in every deck, so it starts there.
-        attempts = ((True, False), (True, True), (False, False), (False, True))
+        # Seed 5 at ff needed both clocks held high. A seed that needed a clock held high once
+        # needs it in every deck, so it starts there.
+        attempts = [(True, ()), (True, ("ck0",)), (False, ()), (False, ("ck0",)), (True, ("ck0", "ck180")),
+                    (False, ("ck0", "ck180"))]
         if job.seed in self.clock_high_seeds:
-            attempts = ((True, True), (False, True), (True, False), (False, False))
+            held = self.clock_high_seeds[job.seed]
+            attempts = [(True, held), (False, held)] + [entry for entry in attempts if entry[1] != held]
         for attempt, (klu, clock_high) in enumerate(attempts):
             if clock_high and not job.opened:
                 job.open()
@@ -1149,7 +1154,7 @@ class Bench:
                                         clock_high=clock_high), self.workdir, name)
                 if clock_high:
                     with self.lock:
-                        self.clock_high_seeds.add(job.seed)
+                        self.clock_high_seeds[job.seed] = clock_high
                 break
             except spice.SpiceError:
                 if attempt == len(attempts) - 1:

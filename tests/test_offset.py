@@ -301,15 +301,15 @@ def test_lost_error_edge_gives_no_error_decision():
 def test_failed_deck_runs_once_more_without_klu(monkeypatch, tmp_path):
     bench = offset.Bench.__new__(offset.Bench)
     bench.workdir, bench.header, bench.cells, bench.vdd = tmp_path, "", {}, 0.7
-    bench.clock_high_seeds, bench.lock = set(), offset.threading.Lock()
+    bench.clock_high_seeds, bench.lock = {}, offset.threading.Lock()
     decks = []
 
-    def fake_netlist(header, cells, setting, schedule, name, klu=True, clock_high=False):
-        return f"klu={klu} clock_high={clock_high}"
+    def fake_netlist(header, cells, setting, schedule, name, klu=True, clock_high=()):
+        return f"klu={klu} high={'+'.join(clock_high)}"
 
     def fake_run(text, workdir, name):
         decks.append(text)
-        if text != "klu=False clock_high=True":
+        if text != "klu=False high=ck0+ck180":
             raise offset.spice.SpiceError("Timestep too small; initial timepoint")
         raise offset.spice.SpiceError("stop here")
 
@@ -317,37 +317,42 @@ def test_failed_deck_runs_once_more_without_klu(monkeypatch, tmp_path):
     monkeypatch.setattr(offset.spice, "run", fake_run)
     with pytest.raises(offset.spice.SpiceError, match="stop here"):
         bench.deck(offset.Job("run1", offset.BASE, offset.Schedule([1], 3), "data"))
-    assert decks == ["klu=True clock_high=False", "klu=True clock_high=True", "klu=False clock_high=False",
-                     "klu=False clock_high=True"]
+    assert decks == ["klu=True high=", "klu=True high=ck0", "klu=False high=", "klu=False high=ck0",
+                     "klu=True high=ck0+ck180", "klu=False high=ck0+ck180"]
 
 
 def test_a_seed_that_needed_ck0_high_starts_there(monkeypatch, tmp_path):
     bench = offset.Bench.__new__(offset.Bench)
     bench.workdir, bench.header, bench.cells, bench.vdd = tmp_path, "", {}, 0.7
-    bench.clock_high_seeds, bench.lock = set(), offset.threading.Lock()
+    bench.clock_high_seeds, bench.lock = {}, offset.threading.Lock()
     decks = []
 
     def fake_run(text, workdir, name):
         decks.append((name, text))
-        if text != "True True":
+        if text != "True ('ck0',)":
             raise offset.spice.SpiceError("Timestep too small; initial timepoint")
         return f"{name}_complete = 1"
 
-    monkeypatch.setattr(offset, "netlist", lambda *args, klu=True, clock_high=False: f"{klu} {clock_high}")
+    monkeypatch.setattr(offset, "netlist", lambda *args, klu=True, clock_high=(): f"{klu} {clock_high}")
     monkeypatch.setattr(offset.spice, "run", fake_run)
     monkeypatch.setattr(offset, "read_waves", lambda *args: {})
     monkeypatch.setattr(offset, "evaluate", lambda *args, **kwargs: {})
     for name in ("first", "second"):
         bench.deck(offset.Job(name, offset.BASE, offset.Schedule([4], 3), "data"))
-    assert decks == [("first", "True False"), ("first", "True True"), ("second", "True True")]
-    assert bench.clock_high_seeds == {4}
+    assert decks == [("first", "True ()"), ("first", "True ('ck0',)"), ("second", "True ('ck0',)")]
+    assert bench.clock_high_seeds == {4: ("ck0",)}
 
 
 def test_clock_held_high_for_the_operating_point_falls_before_its_first_edge():
-    lines = offset.clock_lines(high_at_start=True)
+    lines = offset.clock_lines(held_high=("ck0",))
     assert lines[0].startswith("vck0 ck0_src ck0_start pulse(0 {vdd} 4e-11 ")
     assert lines[1] == "vck0_start ck0_start 0 pwl(0 {vdd} 1e-11 {vdd} 3e-11 0)"
     assert offset.clock_lines() == offset.slicebench.clock_sources()
+    both = offset.clock_lines(held_high=("ck0", "ck180"))
+    assert "vck180_start ck180_start 0 pwl(0 {vdd} 1e-11 {vdd} 3e-11 0)" in both
+    assert len(both) == len(offset.slicebench.clock_sources()) + 2
+    with pytest.raises(offset.OffsetError):
+        offset.clock_lines(held_high=("ck90",))
     # the series source has fallen to 0 before the pulse's first rising edge at DELAY
     assert 3e-11 < offset.DELAY
 
@@ -738,7 +743,7 @@ def test_lost_error_window_leaves_the_data_figures(tmp_path):
 def test_a_lost_error_window_is_returned_and_a_lost_data_edge_fails(monkeypatch, tmp_path):
     bench = offset.Bench.__new__(offset.Bench)
     bench.workdir, bench.header, bench.cells, bench.vdd = tmp_path, "", {}, 0.7
-    bench.lock, bench.lost_error_edges, bench.clock_high_seeds = offset.threading.Lock(), 0, set()
+    bench.lock, bench.lost_error_edges, bench.clock_high_seeds = offset.threading.Lock(), 0, {}
     schedule = offset.Schedule([3], 3)
     monkeypatch.setattr(offset, "netlist", lambda *args, **kwargs: "deck")
     monkeypatch.setattr(offset.spice, "run", lambda text, workdir, name: f"{name}_complete = 1")
