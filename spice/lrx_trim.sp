@@ -6,30 +6,29 @@
 * range and step
 * The stage is used in pairs, the data trim at code t and the balance stage at 255 - t, so
 * the PD time difference moves by two units a code. It must reach 5 sigma of the offset at
-* vrx on either side of mid code, sigma being 2.8 ps rms of the slice and the front end's
-* offset at vrx combined through the slice gain.
+* vrx on either side of mid code with a step of at most 1.9 mV at vrx. Sigma is that of the
+* offset bench over 24 halves, untrimmed, at vrx.
 *
-*   corner   front end   gain     5 sigma   5 sigma   1.9 mV step
-*            (mV rms)    (ps/V)   (mV)      (ps)      (ps)
-*   tt       21.6         77.1    211       16.3      0.146
-*   ss       16.3        128.0    136       17.5      0.243
-*   ff       28.5         49.8    315       15.7      0.095
+*   corner   sigma    5 sigma   reach    step
+*            (mV)     (mV)      (mV)     (mV)
+*   tt       36.3     182       220      1.83
+*   ss       37.1     186       196      1.67
+*   ff       39.8     199       240      2.23
 *
-* The bank is sized for 315 mV, the ff figure, at every corner. That needs at least
-* 315 / 127 = 2.5 mV a code, so 8 bits cannot also give a 1.9 mV step, and the range is kept.
+* ss sets the reach and ff the step, so 8 bits cannot give both at ff, and the reach is kept.
 
 * input buffer
 * The buffer drives the delay stage and the precharge gates from one net, so the precharge
 * is off exactly when the discharge starts and never fights it.
 Nbuf_n      in_b     in       vss      vss  nmos_slvt  nfin=6    $ timed edge; light load on the previous stage
 Nbuf_p      in_b     in       vdd      vdd  pmos_slvt  nfin=4    $ reset edge
-Nev_p       ev       in_b     vdd      vdd  pmos_slvt  nfin=16   $ timed edge into 19 delay fins and 31 precharge fins
-Nev_n       ev       in_b     vss      vss  nmos_slvt  nfin=10   $ starts the reset and precharge
+Nev_p       ev       in_b     vdd      vdd  pmos_slvt  nfin=19   $ timed edge into 27 delay fins and 31 precharge fins
+Nev_n       ev       in_b     vss      vss  nmos_slvt  nfin=12   $ starts the reset and precharge
 Cwire_in_b  in_b     vss      {0.15f*wire_scale*cap_scale}
 Cwire_ev    ev       vss      {1.2f*wire_scale*cap_scale}           $ spans the bank, 6 um
 
 * delay stages
-Nmid_n      mid      ev       vss      vss  nmos_slvt  nfin=11   $ 0.13 ps a unit at ss: +-340 mV at vrx for the pair, the least corner
+Nmid_n      mid      ev       vss      vss  nmos_slvt  nfin=19   $ 0.08 ps a unit at ss: +-196 mV at vrx for the pair, the least corner
 Nmid_p      mid      ev       vdd      vdd  pmos_slvt  nfin=8    $ the precharge fins help the reset edge
 Nout_p      out      mid      vdd      vdd  pmos_slvt  nfin=4    $ rising output edge into the next stage
 Nout_n      out      mid      vss      vss  nmos_slvt  nfin=4    $ as the pmos, for the duty cycle
