@@ -615,6 +615,18 @@ Figures are from schematic simulation in ngspice on the ASAP7 models, at the cor
    simulated ns: a static run of both halves, a loop run with code and offset segments, and two
    held runs.
 
+2.26 Trim step from the measured offset
+   The trim of note 2.19 was sized for a reach of 315 mV at vrx at every corner, 5 sigma of the
+   first-cut budget at ff, which left 2.9 to 3.7 mV a code. The offset bench then measured a
+   sigma of 36.3, 37.1 and 39.8 mV at vrx at tt, ss and ff (note 7.19), and one trim step set
+   its residual (18.9 mV at tt). The delay stage of lrx_trim now has 19 fins against 11, so
+   each unit of the bank moves the edge less, and its buffer was grown to match. The trim bench
+   (`python3 -m lifelinerx.trim`, one run a corner) gives a reach of 220, 196 and 240 mV
+   against 5 sigma of 182, 186 and 199 mV, a step of 1.83, 1.67 and 2.23 mV against 1.9 mV, no
+   falling step, and a slice gain of 68.4, 100.5 and 50.9 ps/V at tt, ss and ff. The reach at
+   ss and the step at ff cannot both be met in 8 bits, so the reach is kept and trim_step stays
+   open at ff. The trim's reach rows are now held to the 5 sigma of each corner.
+
 3. Deserialiser and clocks
 --------------------------
 
@@ -1045,45 +1057,45 @@ Figures are from schematic simulation in ngspice on the ASAP7 models, at the cor
 7. Offset and mismatch
 ----------------------
 
-The offset bench (``python3 -m lifelinerx.offset``) places one receiver for each fixed seed,
-from the pads to the decisions, with the bench driver idling at its common mode behind 50 ohm
-and 150 fF a side, lrx_term with cal_en set at gain code 0, lrx_ctle at the code under test,
-lrx_tia, lrx_clkbuf fed by pulse sources behind 100 ohm, both halves with the taps at code 32,
-and a deserialiser flip-flop on each decision. Every block of every receiver is a renamed copy
-in which each FinFET carries its own ``delvtrand``. Its settings are listed below.
+The offset bench (``python3 -m lifelinerx.offset``) draws one die for each of twelve fixed
+seeds, with a threshold offset of sigma 30 mV / sqrt(nfin) on every FinFET. It first solves
+each seed's front end in a DC deck of its own: the bench driver behind 50 ohm and 150 fF a side,
+lrx_term with cal_en set, lrx_ctle, lrx_tia and the wire loads of lrx_rx. One DC sweep visits
+CTLE codes 0 and 15 at every gain code and gives vrx_p, vrx_n and their difference, and AC
+analyses at 10 MHz with the input open give the pad-to-vrx gain at every gain code. The trims
+are then searched on whole receivers, one receiver a deck and two decks at once, and each seed
+moves on as soon as its own deck has been read. Its settings are listed below.
 
 ============================  ===============================================================
 Setting                       Value
 ============================  ===============================================================
-Threshold offset              normal, sigma 30 mV / sqrt(nfin), one draw a device
-Seeds                         1 to 12, one die each, the same die at both CTLE codes
-CTLE codes                    0 and 15, each searched at its own code
-Gain code                     0, where the input-referred trim step is largest
-Reset codes                   trim_a, trim_b, err_a and err_b at 128
-Search                        the sign search of the logic (MSB first, a data trim keeps its
-                              bit on a decision of 0, an error offset on a decision of 1)
+Threshold offset              normal, sigma 30 mV / sqrt(nfin), one draw a device; the front
+                              end is drawn first, so the DC deck and the receiver share a die
+Seeds                         1 to 12
+Calibration                   CTLE code 0, gain code 0
+Code hold                     every code three launches, read only after its first
+First deck                    trims 100, 170 and 128, then the slow pattern at 128
+Later decks                   four codes a PD, those that the search asks for next along its
+                              likeliest paths
+Search                        the sign search of the logic (MSB first, a code decides 1 when
+                              more than half its reads are ones, the PD's own threshold
+                              bracketed by the reads)
 Slow pattern                  +-100 mV open circuit (about +-50 mV at the pad), two launches a
                               level, cal_en cleared
-Front-end gain                AC, pad to vrx at 10 MHz with cal_en cleared
 Slice gain                    PD time difference over vrx between the two pattern levels
 ============================  ===============================================================
 
-The codes are not searched by feedback in the deck. Each run steps the codes through a list,
-one code a launch, and the search of the logic is replayed offline on the decisions read. A
-code that the search asks for and that was not read decides by its time difference,
-interpolated between the codes read, when that lies more than 0.05 ps outside the bracket of
-the PD's own threshold; otherwise the next run reads it. Each run holds one receiver (note
-7.8), and the runs go in rounds, two at a time. The first round reads the reset code and the
-codes 32 above and below it at CTLE code 0. In each later round a seed runs a data deck at
-code 0 while that search is open: ten reads spread over the open codes, or a window of five
-codes read twice each (note 7.10). Once its code-0 trims have ended, the seed reads the reset
-code and a window of five codes about those trims at code 15, twice each, and searches code 15
-on from its own reads (note 7.11); in the same rounds it runs its error window under the
-calibration short with the code-0 trims, and then the slow pattern at the found trims and
-error codes in a run of its own. The offset of a PD at a code is the largest distance from its mean
-time difference to the bracket of its threshold, divided by the slice gain and the front-end
-gain. The residual is that offset at the searched code, and the offset before trim is that at
-code 128.
+The offset of a PD at a code is the largest distance from its mean time difference to the
+bracket of its threshold, divided by the slice gain and the front-end gain of the setting. The
+residual is that offset at the searched code, and the offset before trim is that at code 128.
+The slice sees the front end only through vrx at idle, so the residual at another CTLE or gain
+code is the searched residual moved by the slice gain times that code's DC shift at vrx and
+referred through that code's gain (residual_mv_gain0 to residual_mv_gain7). A code that moved
+vrx by more than a tenth of the 12 mV limit would have every extreme code searched on its own.
+The error windows and the check of error against data decisions at dLev 0 run under
+``--errors`` (``make offset-errors``). Notes 7.1 to 7.13 describe the bench before this form,
+which searched each CTLE code by replaying the logic's search on codes read one launch after a
+change.
 
 7.1 First launch after the operating point
    The first launch after the operating point read 0.19 ps where the same code read 0.69 ps
@@ -1235,6 +1247,57 @@ code 128.
    front-end gain at the lowest gain code), is the next step. The bench is not in the sign-off
    configuration yet, because its three corners cost about 230 CPU minutes (offset-cpu);
    offset_residual stays open.
+
+7.14 Codes read on their first launch
+   A code read on the launch right after a change carries the charge of the code before. On
+   the trim of note 7.13, seed 11 at tt read 8.96 ps on half A at code 223 right after code 128,
+   and 7.18 and 7.17 ps on the next two launches, and half B read -0.07 ps against -1.96 and
+   -2.00 ps (one deck of codes 128, 223 and 128, each held three launches, 19.2 CPU s). Every
+   code is now held three launches and read only after its first, and a read of a first launch
+   is refused. The bench prints first_launch_error_ps, 0.18 ps at tt, 0.43 ps at ss and 0.16 ps
+   at ff on the vdd-recharged trim.
+
+7.15 Maximum time step
+   The same deck with a 4 ps maximum step took 14.3 CPU s instead of 19.2 s, but moved the
+   settled time differences by up to 0.28 ps, more than a trim step, so the lane's 2 ps step
+   stays.
+
+7.16 Front ends at DC
+   Twelve front ends in one DC deck needed gmin stepping at every sweep point and every AC
+   analysis, about 6 CPU s a point. One front end a deck needs 0.2 s a point, about 5 CPU s a
+   seed for the sweep and its AC analyses. The DC offset at vrx agrees with the mean transient
+   vrx under the calibration short within 13 uV at tt, 36 uV at ss and 1.4 uV at ff.
+
+7.17 Operating point with a PD near its balance
+   On the vdd-recharged trim the transient operating point of seed 2 at tt failed at trims 0,
+   128 and 255, under KLU and the default solver, through gmin and source stepping. With ck0
+   low the arbiter's inputs are low and its hold latch sits near its balance, and removing the
+   threshold offsets of half A's data PD alone let it solve. A transient operating point is no
+   DC solution here: 100 and 300 ps of it left vrx at +4.3 and -22.4 mV, against -15.0 mV from
+   the DC deck. A deck whose operating point fails is now run with ck0 held high for the
+   operating point, falling 10 to 30 ps into the run, or with both clocks held high where that
+   also fails (seed 5 at ff). Such a deck opens one launch early and reads neither of its first
+   two launches, and a seed that needed it once starts there in its later decks. A defined
+   reset state of the PD's hold latch would remove the fallback and is not built.
+
+7.18 Codes and one calibration a half
+   The front ends' offset at vrx moves by 20 nV or less between CTLE codes 0 and 15 and between
+   gain codes 0 and 7 at every corner, because at DC the codes switch only capacitors and taps
+   that carry no current. One calibration a half serves (note 5.5), and the bench searches CTLE
+   code 0 at gain code 0 only.
+
+7.19 Residual set by the trim step
+   On the vdd-recharged trim of note 2.19 no search ends at a code limit, but the residual at
+   gain code 0 still reaches 18.9 mV at tt (seed 7, half B, trim 129), 15.0 mV at ss (seed 8,
+   half A, trim 124) and 17.3 mV at ff (seed 7, half B, trim 132). That is one trim step: the
+   balance stage at the complement code moves the time difference by two units a code, 0.21 to
+   0.31 ps near mid code at tt, and half B of seed 7 has a slice gain of 54.8 ps/V at tt, so one
+   step is 5.7 mV at vrx, or 18.8 mV at the pad at 0.30 V/V. Two, two and six of the 24 halves
+   exceed 12 mV at tt, ss and ff (medians 7.8, 6.4 and 10.0 mV). The untrimmed offset at vrx has
+   a sigma over the 24 halves of 36.3, 37.1 and 39.8 mV at tt, ss and ff (front end 27.3, 22.0
+   and 34.8 mV, slice 36.5, 39.4 and 38.5 mV), against the 42, 27 and 63 mV of the first-cut
+   budget from which the trim's reach of 315 mV had been set. The bench took 1911, 1689 and
+   1808 CPU s in 47 to 49 decks.
 
 8. Crossed corners
 ------------------

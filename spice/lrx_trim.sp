@@ -7,7 +7,8 @@
 * The stage is used in pairs, the data trim at code t and the balance stage at 255 - t, so
 * the PD time difference moves by two units a code. It must reach 5 sigma of the offset at
 * vrx on either side of mid code with a step of at most 1.9 mV at vrx. Sigma is that of the
-* offset bench over 24 halves, untrimmed, at vrx.
+* offset bench over 24 halves, untrimmed, at vrx, with the 11-fin delay stage that this one
+* replaced; with 19 fins the stage's own mismatch falls and sigma is 29.3, 28.7 and 33.1 mV.
 *
 *   corner   sigma    5 sigma   reach    step
 *            (mV)     (mV)      (mV)     (mV)
