@@ -1299,6 +1299,28 @@ change.
    budget from which the trim's reach of 315 mV had been set. The bench took 1911, 1689 and
    1808 CPU s in 47 to 49 decks.
 
+7.20 Runs of the bench on the 19-fin trim
+   With the trim of note 2.26 the bench ran at tt, ss and ff side by side, two processes each
+   and beside two lane benches (``python3 -m lifelinerx.offset`` with SIGNOFF_CORNER set), on
+   the code that the sign-off runs. This is the third recorded attempt at offset_residual,
+   after the runs of notes 7.13 and 7.19, and the row is met at every corner. The results are
+   listed below.
+
+   ======  ==============  ============  ==========  ===============  ============  ===========
+   Corner  Residual, worst Median of 24  At gain 7   Offset before    Sigma at vrx  CPU time,
+           of 24 (mV)      (mV)          (mV)        trim (mV)        (mV)          wall time
+   ======  ==============  ============  ==========  ===============  ============  ===========
+   tt      7.92            4.74          2.36        219.9            29.3          2094 s, 18 min
+   ss      5.33            1.67          1.59        287.3            28.7          1987 s, 17 min
+   ff      11.20           5.34          3.33        252.2            33.1          2582 s, 22 min
+   ======  ==============  ============  ==========  ===============  ============  ===========
+
+   No search ends at a code limit, and the offset at vrx moves by 20 nV or less between the
+   extreme CTLE and gain codes. The slice's part of the sigma fell from 36.5, 39.4 and 38.5 mV
+   to 22.0, 24.6 and 21.5 mV at tt, ss and ff, because the 19-fin delay stage carries less of
+   its own mismatch. The worst half at ff has a slice gain of 33.0 ps/V, where one trim step is
+   the largest share of the residual.
+
 8. Crossed corners
 ------------------
 

@@ -365,8 +365,10 @@ yet stay open in signoff/pending.
    * - R19
      - The offset bench read each trim code on the first launch after it changed.
      - serious
-     - Not built yet: each code held three launches and read on the last ones.
-     - offset_residual, open in signoff/pending.
+     - Every code is held three launches and read only after its first, and a read of a first
+       launch is refused (design notes 7.14).
+     - tests/test_offset.py first-launch cases; offset_residual in the sign-off at every corner
+       (7.92, 5.33 and 11.20 mV at tt, ss and ff).
    * - R20
      - lrx_trim's upper half folds back at ss.
      - serious
@@ -425,13 +427,18 @@ yet stay open in signoff/pending.
    * - L12
      - The offset bench costs 60 to 104 CPU minutes a corner.
      - lesser
-     - Not built yet.
-     - offset-cpu, open in signoff/pending.
+     - Front ends at DC, one a deck, then receiver decks planned along the search's likeliest
+       path; error windows under --errors (design notes 7.16 to 7.20). The bench is in the
+       sign-off at every corner.
+     - offset bench; 2094 to 2582 CPU s a corner against about 600 s (offset-cpu, open), error
+       windows not in the sign-off (offset-errors, open).
    * - L13
      - Before trim the offset reaches 246 mV at the pad at the lowest gain code.
      - lesser
-     - Not built yet: the slice sized for mismatch.
-     - offset_residual, open.
+     - The trim's 19-fin delay stage took the slice's part of the untrimmed sigma from about 37
+       to 22 to 25 mV at vrx (design notes 7.20). The VCDL footers and stage inverters were not
+       resized.
+     - offset_residual and the offset bench's sigma figures.
    * - L14
      - lrx_deser's load-clock drivers are not sized to their loads, and the flip-flop's hold
        time is not characterised.
