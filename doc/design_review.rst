@@ -373,10 +373,11 @@ yet stay open in signoff/pending.
      - lrx_trim's upper half folds back at ss.
      - serious
      - lrx_trim's plates are precharged from vdd by a local input buffer, and the DFE path's
-       balance stage runs at the complement code (design notes 2.19). The trim reaches -33.5
-       and +33.4 ps about code 128 at ss with no falling step.
-     - trim bench rows trim_range and trim_monotonic, met at tt, ss and ff; trim_step, open
-       in signoff/pending (2.9 to 3.7 mV a code against 1.9 mV).
+       balance stage runs at the complement code, and its 19-fin delay stage sets the reach to
+       the measured 5 sigma (design notes 2.19, 2.26). It reaches 196 mV at vrx about code 128
+       at ss with no falling step.
+     - trim bench rows trim_range_tt, trim_range_ss, trim_range_ff and trim_monotonic;
+       trim_step, open at ff (2.23 mV against 1.9 mV); offset_residual at ss.
    * - R21
      - Tap 1 neither closes its loop nor reaches h1 at ss.
      - serious
@@ -494,8 +495,9 @@ The plan as revised after section 5 was read once more for faults between its pa
    * - G2
      - The offset work came before the front end that it calibrates.
      - serious
-     - The common-mode and model work landed first; the offset bench follows on this front end.
-     - offset bench, open.
+     - The common-mode and model work landed first, and the offset bench reads the front ends
+       at the extreme CTLE and gain codes on this front end (design notes 7.18).
+     - offset bench in the sign-off at every corner (code moves of 20 nV or less).
    * - G3
      - The trim's added delay was judged only at mid code without mismatch.
      - serious
