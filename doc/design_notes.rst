@@ -550,53 +550,57 @@ Figures are from schematic simulation in ngspice on the ASAP7 models, at the cor
    decided the weak ones (+1.8 to +2.0 ps) as zeros in 30 launches. Tap 2 is judged at codes 0
    and 63 with the own half's decision of two bits before toggling, against a copy of lrx_half
    in which only tap 2's decision is held. The table below gives the worst half and bit case on
-   the merged design (vdd-recharged trim and tap-2 copies, `signoff sim
+   the merged design (19-fin vdd-recharged trim and tap-2 copies, `signoff sim
    signoff/lifelinerx.toml loop`, one run a corner).
 
    ======  ===============  ==============  ===========  =====================
    Corner  Strong previous  Weak previous   Tap 2 live   Capture setup, hold
                                                          slack net of flop (ps)
    ======  ===============  ==============  ===========  =====================
-   tt      100.5 %          100.2 %         100.7 %      61.7, 26.3
-   ss      90.8 %           85.8 %          98.5 %       28.0, 64.9
-   ff      100.3 %          100.2 %         98.1 %       80.9, 4.1
+   tt      100.7 %          100.5 %         100.8 %      64.9, 22.9
+   ss      94.0 %           88.8 %          99.7 %       34.3, 48.9
+   ff      100.2 %          100.2 %         98.2 %       86.7, 1.0
    ======  ===============  ==============  ===========  =====================
 
-   At ss a weak previous decision lands later still and leaves 85.8 % of tap 1's weight, so
-   loop_weight stays open until tap 1 is unrolled. The tap-2 copies of note 2.20 took the
-   strong case at ss from 84.5 % (vdd-recharged trim alone) to 90.8 %.
+   At ss a weak previous decision lands later still and leaves 88.8 % of tap 1's weight, so
+   loop_weight stays open until tap 1 is unrolled. The strong case at ss was 84.5 % on the
+   11-fin vdd-recharged trim alone, 90.8 % with the tap-2 copies of note 2.20 and 94.0 % with
+   the 19-fin trim stage of note 2.26. The hold slack at ff is 1.0 ps after the flip-flop's
+   3 ps.
 
 2.22 Slice over the vrx common mode
    The slice bench sweeps the vrx common mode to -30, 0 and +30 mV about the trip point, with
    the levels within +-400 mV away from the trip point. The stage current rises with the
    common mode, so the gain falls as it rises. Gain (ps/V) and linear range (mV) at -30, 0 and
-   +30 mV are given below (`signoff sim signoff/lifelinerx.toml slice`; ss and ff on the merged
-   design, tt on the vdd-recharged trim before the tap-2 copies).
+   +30 mV are given below (`signoff sim signoff/lifelinerx.toml slice`, one run a corner on the
+   merged design with the 19-fin trim stage).
 
    ======  =====================  ===================
    Corner  Gain                   Linear range
    ======  =====================  ===================
-   tt      99.4, 69.2, 51.5       200, 160, 120
-   ss      135.5, 96.3, 69.4      200, 320, 100
-   ff      66.0, 50.7, 29.7       200, 20, 40
+   tt      99.6, 68.3, 50.3       200, 120, 120
+   ss      133.0, 95.2, 65.5      220, 160, 100
+   ff      66.6, 50.2, 29.6       200, 20, 40
    ======  =====================  ===================
 
    At ff the gain misses 50 ps/V at +30 mV. The linear range at ff is set by the scatter of
    the 20 mV segments, each of which moves the time difference by only about 1 ps. At the trip
-   point they read 39.9 to 60.3 ps/V between -160 and +160 mV about a small-signal gain of
-   50.7 ps/V, with no trend toward compression, and the segment from -40 to -20 mV reads 20.7 %
+   point they read 38.3 to 59.0 ps/V between -160 and +160 mV about a small-signal gain of
+   50.2 ps/V, with no trend toward compression, and the segment from -40 to -20 mV reads 23.6 %
    low, which ends the range at 20 mV (160 mV on the former trim).
 
 2.23 Extreme trim and error codes
    The slice bench reads lost edges at vrx -700, 0 and +700 mV for every pair of trim and
    error codes 0, 128 and 255. The loop bench runs the pairs (0, 0), (0, 255), (255, 0) and
-   (255, 255) with tap 1 at 63 and vrx within +-250 mV. At ss the slower data input keeps only
-   about 40 ps of pulse at the rails of vrx behind a trim or balance stage at code 255, and the
-   error stage behind it loses its edge in 4 launches of the slice bench. The loop bench loses
-   12 error decisions with the trim and error codes at opposite extremes (4 at trim 0 and error
-   code 255, 8 at trim 255 and error code 0). At tt and ff no edge or decision is lost. At ss
-   the trim's reach of 340 mV is 2.5 times the 5 sigma of the offset there (136 mV), so a die
-   needs the outer 75 codes on either side only beyond 12 sigma.
+   (255, 255) with tap 1 at 63 and vrx within +-250 mV. On the 11-fin trim of note 2.19 the
+   slower data input kept only about 40 ps of pulse at the rails of vrx behind a trim or
+   balance stage at code 255 at ss, and the error stage behind it lost its edge in 4 launches
+   of the slice bench. On the 19-fin stage of note 2.26 the slice bench loses no edge at any
+   corner, but the loop bench still loses 8 error decisions at ss with the trim and error codes
+   at opposite extremes (4 at trim 0 and error code 255, 4 at trim 255 and error code 0), and
+   none at tt and ff. At ss the trim's reach of 196 mV at vrx is 1.4 times the 5 sigma of the
+   offset there (144 mV on the 19-fin stage), so a die needs the outermost codes only beyond
+   about 7 sigma.
 
 2.24 Decision latency budget
    The loop bench runs the trims and error codes at 255 with a static vrx offset of half the
@@ -604,14 +608,14 @@ Figures are from schematic simulation in ngspice on the ASAP7 models, at the cor
    measured in the same run and the front end's 21.6, 16.3 and 28.5 mV rms at tt, ss and ff,
    in quadrature (83.4 mV at ss). A decision that keeps its value leaves no edge on d, so its
    time is the rise of its PD grant plus the median grant-to-output delay of the changes. Data
-   decisions land within 121.4, 159.6 and 103.0 ps at tt, ss and ff, and error decisions within
-   164.9, 214.2 and 134.6 ps. The 140 ps budget is missed at ss, where the capture setup slack
-   is still 28.0 ps after the flip-flop's 14 ps.
+   decisions land within 112.5, 153.5 and 89.7 ps at tt, ss and ff, and error decisions within
+   155.8, 203.4 and 124.3 ps (19-fin trim stage). The 140 ps budget is missed at ss, where the
+   capture setup slack is still 34.3 ps after the flip-flop's 14 ps.
 
 2.25 Bench cost
-   On the same machine, several runs side by side, the slice bench took 342 to 394 CPU s (2.1
-   to 2.4 times its former cost) and the loop bench 545 to 623 CPU s (4.7 to 5.5 times), about
-   6 and 9 to 11 minutes of wall time a corner. The loop bench grew from about 10 to 57
+   On the same machine, several runs side by side, the slice bench took 306 to 394 CPU s (2.1
+   to 2.4 times its former cost) and the loop bench 435 to 623 CPU s (4.4 to 5.5 times), about
+   5 to 6 and 7 to 11 minutes of wall time a corner. The loop bench grew from about 10 to 57
    simulated ns: a static run of both halves, a loop run with code and offset segments, and two
    held runs.
 
