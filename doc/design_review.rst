@@ -400,7 +400,7 @@ yet stay open in signoff/pending.
      - The slice bench sweeps the common mode to -30, 0 and +30 mV and slice_gain and
        slice_linear_range take the worst (design notes 2.22). A stage current set by a replica
        comes after the rest of the specification.
-     - slice_gain (29.7 ps/V at ff, open) and slice_linear_range (20 mV at ff, open).
+     - slice_gain (29.6 ps/V at ff, open) and slice_linear_range (20 mV at ff, open).
    * - R24
      - The lane's run length was fixed per channel and its words aligned by a free search, so a
        longer channel was aligned on idle zeros.
@@ -454,7 +454,7 @@ yet stay open in signoff/pending.
      - lesser
      - The loop bench also judges tap 1 after previous decisions 2 ps either side of the data
        PD's own decision point (design notes 2.21).
-     - loop_weight (85.8 % at ss after a weak bit, open).
+     - loop_weight (88.8 % at ss after a weak bit, open).
    * - L16
      - One seed's offset did not depend on the codes, so the 128-setting trim table may buy
        nothing.
@@ -504,9 +504,9 @@ The plan as revised after section 5 was read once more for faults between its pa
      - The slice and loop benches run the trims and error codes at 0, 128 and 255, tap 2 is
        judged at its rail codes with its decision live, and the loop bench prints the decision
        latency at the top codes with half of 5 sigma of offset (design notes 2.21, 2.23, 2.24).
-     - tap2_weight (98.5 % at ss), capture_setup and capture_hold at every corner;
-       slice_edge_faults, slice_hold_faults and loop_decisions at ss and
-       budget-data-latency-ss, open.
+     - tap2_weight (99.7 % at ss), capture_setup, capture_hold, slice_edge_faults and
+       slice_hold_faults at every corner; loop_decisions at ss (8 error decisions at opposite
+       extreme codes) and budget-data-latency-ss, open.
    * - G4
      - An aperture at the trained amplitude is circular.
      - lesser
