@@ -212,3 +212,94 @@ aperture   500                  357
 =========  ===================  ===================
 
 A single front-end run took 481 to 506 CPU seconds, the longest of any bench.
+
+6. Runs on the 19-fin trim
+--------------------------
+
+The trim (lrx_trim recharged from vdd through a local buffer, a 19-fin delay stage and a balance
+stage at the complement code), the PD's load in lrx_half (tap 2 on its own inverter copies of
+the decision) and the deserialiser's drivers changed after the runs above, and the pd, slice and
+loop benches now judge the slice as the lane loads and drives it. The pd, trim, flop, slice, loop
+and aperture benches were therefore run once more at the four crossings on 2026-12-22, on the
+cells of commit 6155436 (the pd and flop benches on the same lrx_pd, lrx_tap and lrx_deser cells
+in their own branch), with one thread a run. The command benches took the crossing from the
+environment, as signoff sets it:
+
+.. code-block:: text
+
+   SIGNOFF_CORNER=ss SIGNOFF_VDD=0.665 SIGNOFF_TEMP=0 SIGNOFF_RES_SCALE=1.1 SIGNOFF_CAP_SCALE=1.1 \
+       python3 -m lifelinerx.BENCH --workdir build/x19_BENCH_ss-cold
+
+and the pd deck ran through `python3 -m lifelinerx.crossed benches/pd.sp --corner NAME`. The
+term, CTLE, servo, front-end and tap cells did not change, so sections 3 and 4 stand for them.
+The lane and the model bench have still not been run at a crossing.
+
+The table below gives the rows of these benches at the locked corners (the sign-off's benches on
+the same cells) and at the crossings. A figure that misses its limit is marked with an asterisk.
+The trim's reach is held against the row of the process's locked corner (182, 186 and 199 mV at
+tt, ss and ff, 5 sigma of the offset at vrx that the offset bench measured with the former trim
+stage).
+
+========  ===============================  ======  =====  ======  ======  =======  ==========  =========  ==========
+Bench     Row                              Limit   tt     ss      ff      ss-cold  ff-hot-low  ss-rc-low  ff-rc-high
+========  ===============================  ======  =====  ======  ======  =======  ==========  =========  ==========
+pd        pd_skew_lock, pd_decisions       <= 0    0, 0   0, 0    0, 0    0, 0     0, 0        0, 0        0, 0
+pd        time to decide 0.2 ps (ps)       (30)    34.2   48.5    27.2    41.5     33.7        45.7       28.4
+trim      trim_range (mV)                  >= row  220    196     240     143.8 *  241.3       204.6      277.3
+trim      trim_step (mV)                   <= 1.9  1.83   1.67    2.23 *  1.26     2.16 *      1.76       2.44 *
+trim      trim_monotonic (steps)           <= 0    0      0       0       0        0           0          0
+flop      flop_setup (ps)                  <= 14   9.2    11.8    6.8     13.91    7.15        10.52      7.85
+flop      flop_hold (ps)                   <= 3    2.2    2.5     1.7     2.37     1.30        2.39       1.75
+slice     slice_gain (ps/V)                >= 50   50.3   65.5    29.6 *  89.5     40.6 *      58.9       36.1 *
+slice     slice_linear_range (mV)          >= 100  120    100     20 *    120      120         100        100
+slice     slice_edge_faults, hold_faults   <= 0    0, 0   0, 0    0, 0    0, 0     0, 0        0, 0        0, 0
+loop      loop_weight (%)                  >= 95   100.5  88.8 *  100.2   97.4     98.1        91.3 *     100.8
+loop      tap2_weight (%)                  >= 95   100.8  99.7    98.2    102.6    97.9        99.7       99.5
+loop      loop_decisions (launches)        <= 0    0      8 *     0       2 *      0           8 *        0
+loop      capture_setup (ps)               >= 0    64.9   34.3    86.7    44.1     68.9        42.8       82.6
+loop      capture_hold (ps)                >= 0    22.9   48.9    0.97    35.9     15.1        39.1       7.04
+========  ===============================  ======  =====  ======  ======  =======  ==========  =========  ==========
+
+The slice gain and linear range are the worst of the vrx common mode at -30, 0 and +30 mV about
+the trip point, and the loop's weight takes the previous decision both strong and 2 ps from the
+data PD's decision point, with the trims and error codes at 0, 128 and 255.
+
+The aperture bench (half A, p and n paths) gave the figures below, at the locked corners
+(`python3 -m lifelinerx.characterise` at tt, ss and ff on the same cells) and at the crossings.
+It has no row.
+
+==========  =============  ============  =============  =============  ============  =============
+Corner      Centre p (ps)  Width p (ps)  Gain p (ps/V)  Centre n (ps)  Width n (ps)  Gain n (ps/V)
+==========  =============  ============  =============  =============  ============  =============
+tt          37.12          13.35         37.56          37.80          14.04         100.62
+ss          40.24          15.96         64.94          44.13          21.29         146.42
+ff          40.93          26.41         34.10          37.30          12.46         64.48
+ss-cold     42.37          16.54         79.97          45.43          21.77         192.66
+ff-hot-low  42.77          14.81         38.50          40.82          14.02         82.24
+ss-rc-low   43.58          14.62         54.19          44.05          19.55         131.15
+ff-rc-high  41.22          14.26         33.51          38.15          13.84         76.81
+==========  =============  ============  =============  =============  ============  =============
+
+The failures at the crossings on these cells are listed below.
+
+- trim at ss-cold: the reach is 143.8 mV, against the 186 mV of the slow corner's row (196 mV
+  at ss). The cold slow stage is slower (slice gain 127.9 ps/V in the trim bench against
+  100.5 ps/V at ss), so each trim code's delay, referred to vrx through that gain, is smaller,
+  and 143.8 mV is 5.0 sigma of the offset at vrx that the offset bench measures at ss with this
+  trim (28.7 mV), but not 5 sigma of the former stage's 37.1 mV. The offset bench has not run
+  at ss-cold, so the residual there is not known (crossed-ss-cold-trim_range).
+- trim_step at ff-hot-low and ff-rc-high: 2.16 and 2.44 mV, beside the 2.23 mV at ff that
+  stands in signoff/pending as trim_step; the fast corners' larger step comes from their lower
+  slice gain, as at ff.
+- slice_gain at ff-hot-low and ff-rc-high: 40.6 and 36.1 ps/V, above the 29.6 ps/V at ff that
+  stands in signoff/pending as slice_gain, so ff stays the worst case; the linear range meets
+  its limit at every crossing (100 mV or more), where ff gives 20 mV.
+- loop at ss-cold and ss-rc-low: 2 and 8 error decisions lost with the trim and error codes at
+  opposite extremes, as the 8 at ss (loop_decisions), and loop_weight 91.3 % at ss-rc-low
+  against 88.8 % at ss (crossed-ss-rc-low-loop_weight). At ss-cold the cold stages weigh tap 1
+  at 97.4 %, inside the limit.
+
+The earlier failures of section 4 stand as follows: the ESD clamps at ss-cold are mended
+(resized at ss and 0 C); the slice's lost error edges at ss-cold and ss-rc-low are mended by the
+error stage of design notes 2.14 and stay at 0 on these cells at every crossing; loop_weight at
+ss-rc-low stays listed.

@@ -897,6 +897,17 @@ Figures are from schematic simulation in ngspice on the ASAP7 models, at the cor
    gain search now ends higher than with the trim table on both lanes' short channels (gain 1
    at ss, 2 at ff), which was not traced further.
 
+5.8 The ceiling stand-in after the loops settle
+   With every loop settling after CTLE_QUIET words without a step (note 5.7), the ceiling case
+   (tests/cases/standin_ceiling.toml) reached DONE at seed 3, in 12606 words, and its strict
+   listed miss failed; at seed 1 it timed out. At seed 1 PEAK leaves CTLE code 8, where tap 1
+   dithers between codes 38, 39 and 40 and the error codes between 185 and 187 through ADAPT2,
+   so no interval of CTLE_QUIET words passes without a step, and ADAPT2 times out at 18150
+   words. Seed 2 reaches DONE at code 9 in 16500 words. Both cases stay in
+   tests/test_logic_rtl.py: the seed-3 case now passes and the listed miss is the seed-1 case.
+   A slow ADAPT2 at the lowered CTLE code remains; a dither band around the quiet test is not
+   built.
+
 6. Model
 --------
 
@@ -1352,3 +1363,15 @@ change.
    Both are the failures of the slow corner that notes 2.9 and 2.10 describe, and lower
    passives move neither to its limit. With the error stage of note 2.14 the slice bench loses
    no edge there; the loop weight is listed as an open item.
+
+8.4 The 19-fin trim's reach at slow and cold
+   The trim bench at ss and 0 C (environment crossing, cells of commit 6155436) gives a reach of
+   143.8 mV at vrx from mid code, against the slow corner's row of 186 mV, with a step of
+   1.26 mV and no non-monotonic step. The delay range of the trim is the same order as at ss,
+   but the cold slow delay stage has more gain (127.9 ps/V against 100.5 ps/V at ss in the
+   trim bench), so each code's delay is referred to fewer mV at vrx. The reach is 5.0 sigma of
+   the 28.7 mV that the offset bench measures at ss with this trim; the offset bench has not
+   run at a crossing, so the residual at ss and 0 C is not known. Listed as
+   crossed-ss-cold-trim_range; a wider code is the fix, as for trim_step at ff (note 2.26).
+   The fast crossings give steps of 2.16 and 2.44 mV (ff at 105 C and 0.665 V, ff with
+   passives at 1.1), beside the 2.23 mV of ff.

@@ -360,9 +360,9 @@ DATA_TRIMS with the trims that cancel each half's stand-in offset at the start C
 
 A short channel of its own (tests/cases/standin_ceiling.toml), whose pre-cursor stays positive
 at every CTLE code, shows the ceiling of PEAK at gain code 0. At seed 1 the code falls from 15
-to 8, the largest sample stays inside the limit and training reaches DONE. At seed 3 the code
-falls to 9 and ADAPT2 does not settle within TIMEOUT_ADAPT2, so training times out, a miss that
-the test lists. pytest also runs Verilator lint and a Yosys synthesis that must hold no latch.
+to 8 and the largest sample stays inside the limit, but ADAPT2 does not settle within
+TIMEOUT_ADAPT2 (tap 1 and the error codes dither by one code), so training times out, a miss
+that the test lists. At seeds 2 and 3 the code falls to 9 and training reaches DONE. pytest also runs Verilator lint and a Yosys synthesis that must hold no latch.
 
 The stand-in is a linear channel with a soft limit, an offset a half, Gaussian noise from a
 fixed seed, and steps of 0.14 ps a tap code, 0.25 ps a trim code and 0.2 ps an error-offset

@@ -42,16 +42,18 @@ error rate.
 |---|---|---|---|---|---|
 | prbs7_long_tt, prbs7_long: PRBS7 errors, long channel with aggressors | 0 | 0 of 254 | 0 of 254 | 0 of 254 | transistors, RTL codes |
 | prbs7_bits: bits compared after settling | at least 127 | 254 | 254 | 254 | transistors |
-| pd_margin_ss: minimum PD time difference, long channel (ps) | at least 2 at ss | 10.07 | 12.84 | 8.08 | transistors |
-| energy (pJ/bit) | at most 1.0 at tt | 0.239 | 0.194 | 0.326 | transistors |
-| model_agreement: model against transistors on the minimum PD margin (%) | at most 20 | 5.05 | 7.27 | 0.54 | lane against model |
+| pd_margin_ss: minimum PD time difference, long channel (ps) | at least 2 at ss | 8.91 | 12.81 | 9.62 | transistors |
+| energy (pJ/bit) | at most 1.0 at tt | 0.248 | 0.204 | 0.336 | transistors |
+| model_agreement: model against transistors on the minimum PD margin (%) | at most 20 | 4.79 | 2.11 | 10.74 | lane against model |
 | ctle_peak_max, ctle_peak_min (dB) | at least 5, at most 1.5 | 8.45, -0.49 | 7.24, -0.64 | 8.83, -0.37 | transistors |
 | return_loss (dB) | at least 10 | 14.74 | 13.65 | 15.32 | transistors |
 | tap_range (ps), 64 monotonic codes | at least 3 | 5.50 | 7.49 | 4.38 | transistors |
-| eye_long, eye_short (UI at 1e-12) | at least 0.25, 0.40 | 0.692, 0.833 | 0.704, 0.842 | 0.674, 0.821 | model |
-| eye_long_4aggr (UI, stretch) | at least 0.20 | 0.675 | 0.684 | 0.657 | model |
-| area_estimate (um2, reported) | | 5462 | | | model |
-| offset_residual (mV), 12 fixed seeds | at most 12 | 30.9, open | 173.9, open | 11.7 | transistors, offset bench outside the sign-off, before the TIA's common-mode loads |
+| eye_long, eye_short (UI at 1e-12) | at least 0.25, 0.40 | 0.678, 0.824 | 0.714, 0.844 | 0.661, 0.805 | model |
+| eye_long_4aggr (UI, stretch) | at least 0.20 | 0.661 | 0.694 | 0.647 | model |
+| area_estimate (um2, reported) | | 5471 | | | model |
+| offset_residual: input-referred offset after trim, worst of 24 halves, lowest gain code (mV) | at most 12 | 7.92 | 5.33 | 11.20 | transistors, offset bench, 12 fixed seeds |
+| the same at the highest gain code (mV, reported) | | 2.36 | 1.59 | 3.33 | transistors, offset bench |
+| offset_untrimmed: input-referred offset before trim, worst seed (mV, reported) | | 219.9 | 287.3 | 252.2 | transistors, offset bench |
 | logic_bench, logic_reset | 0, 0 | 0, 0 | | | RTL on the typical model |
 | flow rows | | not built | | | |
 
@@ -60,16 +62,16 @@ The project rows of the lane are listed below for both channels (long, short).
 | Project row | Limit | tt | ss | ff |
 |---|---|---|---|---|
 | RTL training reaches DONE with every check passed | 1 | 1, 1 | 1, 1 | 1, 1 |
-| trained codes CTLE / gain / tap 1 / tap 2, long channel | | 15 / 3 / 56 / 20 | 15 / 4 / 63 / 21 | 15 / 4 / 48 / 23 |
-| trained codes CTLE / gain / tap 1 / tap 2, short channel | | 12 / 0 / 0 / 17 | 15 / 0 / 10 / 11 | 15 / 0 / 0 / 21 |
+| trained codes CTLE / gain / tap 1 / tap 2, long channel | | 15 / 3 / 53 / 20 | 15 / 5 / 63 / 20 | 15 / 5 / 46 / 22 |
+| trained codes CTLE / gain / tap 1 / tap 2, short channel | | 11 / 0 / 0 / 20 | 15 / 1 / 10 / 10 | 15 / 0 / 0 / 21 |
 | prbs7_short: PRBS7 errors, short channel | 0 | 0 of 254 | 0 of 254 | 0 of 254 |
-| minimum PD time difference, short channel (ps) | at least 2 at ss | 12.23 | 15.73 | 7.95 |
-| model_agreement_short (%) | at most 20 | 2.19 | 2.62 | 1.02 |
-| lane_residual: per-bit rms of model less transistors (ps) | at most 0.6 | 0.38, 0.39 | 0.96, 0.72, open | 0.21, 0.27 |
-| lane_cm: vrx common mode at the sampling instants, rms (mV) | at most 3 | 2.10, 2.37 | 1.87, 2.04 | 1.72, 1.96 |
-| vrx common mode at the sampling instants, peak (mV, reported) | | 5.00, 5.85 | 4.50, 5.15 | 4.03, 4.71 |
-| offset, cursor, h-1, h1 and h2 fitted on model and transistors (% of cursor) | at most 10 | 1.8, 2.5 | 3.5, 3.0 | 0.9, 1.9 |
-| largest sampled vrx over the slice's linear limit | at most 1 | 0.83, 0.91 | 0.88, 0.80 | 0.78, 0.86 |
+| minimum PD time difference, short channel (ps) | at least 2 at ss | 11.32 | 15.08 | 7.90 |
+| model_agreement_short (%) | at most 20 | 0.50 | 2.76 | 1.35 |
+| lane_residual: per-bit rms of model less transistors (ps) | at most 0.6 | 0.34, 0.21 | 0.91, 0.65, open | 0.75, 0.47, open |
+| lane_cm: vrx common mode at the sampling instants, rms (mV) | at most 3 | 2.09, 2.40 | 1.83, 2.01 | 1.70, 1.94 |
+| vrx common mode at the sampling instants, peak (mV, reported) | | 4.99, 6.00 | 4.40, 5.07 | 3.96, 4.65 |
+| offset, cursor, h-1, h1 and h2 fitted on model and transistors (% of cursor) | at most 10 | 1.9, 0.9 | 3.3, 2.5 | 5.3, 3.3 |
+| largest sampled vrx over the slice's linear limit | at most 1 | 0.84, 0.87 | 0.89, 0.80 | 0.91, 0.85 |
 | captured error bits against their error PD (bits) | 0 | 0, 0 | 0, 0 | 0, 0 |
 | dq and eq replayed into the RTL gearbox and PRBS7 checker (failed checks) | 0 | 0, 0 | 0, 0 | 0, 0 |
 
@@ -83,45 +85,51 @@ The project rows of the blocks are listed below at the same corners.
 | servo_cm_error: vrx CM under +-20 mV on any servo device (mV) | at most 30 | 18.9 | 18.0 | 18.4 |
 | servo_tia_current: DC into a TIA input under the same offsets (uA) | at most 20 | 17.75 | 17.51 | 19.46 |
 | tia_cm_loop_margin, servo_loop_margin: phase margin (degrees) | at least 45 | 123.9, 97.3 | 130.1, 102.0 | 118.1, 98.6 |
-| slice_gain (ps/V) | at least 50 | 77.1 | 128.0 | 49.8 |
-| slice_linear_range (mV a side) | at least 100 | 280 | 300 | 160 |
-| loop_weight: tap 1 applied against static (%) | at least 95 | 99.1 | 88.4 | 98.9 |
-| slice_edge_faults (launches) | 0 | 0 | 0 | 0 |
-| model_peak_long, model_peak_short: largest sample over linear range | at most 1 | 0.97, 0.90 | 0.93, 0.95 | 0.99, 0.92 |
-| model_dlev_long, model_dlev_short: error offset above the data level (ps) | at least 0 | 24.3, 22.6 | 26.9, 20.5 | 19.2, 18.6 |
+| slice_gain: worst of the vrx common mode at -30, 0 and +30 mV about the trip point (ps/V) | at least 50 | 50.3 | 65.5 | 29.6, open |
+| slice_linear_range: worst of the same three (mV a side) | at least 100 | 120 | 100 | 20, open |
+| slice_edge_faults, slice_hold_faults, trims and error codes at 0, 128 and 255 (launches) | 0 | 0, 0 | 0, 0 | 0, 0 |
+| trim_range_tt, _ss, _ff: data trim's reach from mid code, referred to vrx (mV) | at least 182, 186, 199 | 220 | 196 | 240 |
+| trim_step: largest step, referred to vrx (mV) | at most 1.9 | 1.83 | 1.67 | 2.23, open |
+| trim_monotonic (non-monotonic steps) | 0 | 0 | 0 | 0 |
+| loop_weight: tap 1 applied against static, previous decision strong or 2 ps from the decision point (%) | at least 95 | 100.5 | 88.8, open | 100.2 |
+| tap2_weight: tap 2 at its rail codes with its decision live (%) | at least 95 | 100.8 | 99.7 | 98.2 |
+| loop_decisions: decisions lost with trims and error codes at 0, 128 and 255 (launches) | 0 | 0 | 8, open | 0 |
+| capture_setup, capture_hold: deserialiser's slack after the flip-flop's own setup and hold (ps) | at least 0 | 64.9, 22.9 | 34.3, 48.9 | 86.7, 0.97 |
+| flop_setup, flop_hold: the flip-flop's own times under its load (ps) | at most 14, at most 3 | 9.2, 2.2 | 11.8, 2.5 | 6.8, 1.7 |
+| PD time to decide a 0.2 ps lead under lrx_half's load (ps, reported; plan 30) | | 34.2 | 48.5 | 27.2 |
+| model_peak_long, model_peak_short: largest sample over linear range | at most 1 | 0.97, 0.90 | 0.96, 0.98 | 0.99, 0.92 |
+| model_dlev_long, model_dlev_short: error offset above the data level (ps) | at least 0 | 26.0, 24.6 | 29.4, 23.0 | 20.6, 20.2 |
 
-The lane figures come from `python3 -m lifelinerx.lane` at tt on commit e5f27c5 and at ss and
-ff on commit 5b25bad, which holds the same cells, model and lane code, the model figures from
-`python3 -m lifelinerx.model` at each corner on commit e5f27c5, and the logic figures from
-`python3 -m lifelinerx.logic_bench --model benches/model_tt.json`. The front-end, term, CTLE
-and servo rows come from `signoff sim` of their benches on the TIA with its common-mode loads
-(design notes 1.18), and the slice, loop and tap rows from `signoff sim` of their benches on the
-error stage of design notes 2.14; none of those cells changed since. The offset figures come
-from `python3 -m lifelinerx.offset` outside the sign-off, on the TIA before its common-mode
-loads (design notes 7.13). The TIA's common-mode loads took the vrx common mode at the sampling
-instants from 10.0 and 11.9 mV rms (long, short, tt) to 2.1 and 2.4 mV. With them, the model's
-common-mode path, its whole near-end pulse, its sampling windows by line level and the tap-1
-loop weight took model_agreement from 40.4 % to 5.05 % at tt on the long channel and from 38.8 %
-to 0.54 % at ff. The eyes moved from 0.706 to 0.692 UI (long), 0.847 to 0.833 UI (short) and
-0.701 to 0.675 UI (four aggressors) at tt, because the model now carries the near-end crosstalk
-and the common mode that it used to drop.
+The lane figures come from `python3 -m lifelinerx.lane` at each corner, the offset figures from
+`python3 -m lifelinerx.offset` (the sign-off's offset bench), and the slice, loop, trim, model
+and pd figures from `signoff sim` of their benches, all on the cells of commit 6155436 (the
+19-fin trim; later commits change comments and documents only), and the logic figures from
+`python3 -m lifelinerx.logic_bench --model benches/model_tt.json` on the model regenerated from
+those cells. The front-end, term, CTLE, servo and tap rows come from `signoff sim` of their
+benches on cells that have not changed since (design notes 1.18 and 2.14). The flip-flop and PD
+figures come from the flop and pd benches, whose cells are those of commit 6155436 too.
 
-The missed rows are listed in signoff/pending with their reasons: lane_residual at ss,
-slice_gain at ff, loop_weight at ss, offset_residual (run outside the sign-off: 30.9 mV at tt,
-173.9 mV at ss and 11.7 mV at ff) and the OpenROAD flow, which is not built. Tap 1 trains to
-its rail at ss on the long channel, and the short channel trains to the CTLE code that the
-linear limit allows, with tap 1 at its lower rail at tt and ff (design notes 5.4).
+The offset bench runs 12 fixed mismatch seeds (24 halves), finds each half's trim by its own
+search from the front end's DC offset, and reads every code after holding it three launches.
+The offset at vrx moves by less than 0.1 mV between CTLE codes 0 and 15 and between gain codes
+0 and 7 at every corner, so the logic calibrates each half once, at the start setting. Sigma of
+the untrimmed offset at vrx is 29.3, 28.7 and 33.1 mV (tt, ss, ff), and the 19-fin trim reaches
+more than 5 sigma of it on both sides of mid code. Each offset bench took 2094, 1987 and 2582 CPU
+seconds and 18 to 22 minutes of wall time on two processes.
 
-Each lane bench took 1511 to 1742 CPU seconds (both channels' decks, the block runs and two RTL
-trainings) and about 17 minutes of wall time, three side by side. A clean-clone run of `bash .ci/run` on commit 0a8330e passed
-(SIGNOFF OPEN, 55 of 65 specification items met and every failure listed in signoff/pending, the
-three planted faults caught) in 35 minutes of wall time and 191 CPU minutes on an eight-core
-machine: pytest 5 minutes, the benches 23 and the faults 7. A two-core machine would need about
-an hour and a half at that CPU time; that was not measured, and the item stays open in
-signoff/pending. The PD time
+The missed rows are listed in signoff/pending with their reasons: slice_gain, slice_linear_range
+and trim_step at ff, loop_weight and loop_decisions at ss, lane_residual at ss and ff, and the
+OpenROAD flow, which is not built. Tap 1 trains to its rail at ss on the long channel, and the
+short channel trains to the CTLE code that the linear limit allows, with tap 1 at its lower rail
+at tt and ff (design notes 5.4).
+
+Each lane bench took 1179 to 1893 CPU seconds (both channels' decks, the block runs and two RTL
+trainings) and about 17 minutes of wall time, three side by side. A clean-clone run of `bash .ci/run` with the offset bench in the sign-off has not yet been timed on this design; the last timed run, on commit 0a8330e before the offset, trim and flop benches joined the sign-off, took 35 minutes of wall time and 191 CPU minutes on eight cores. The PD time
 difference of every counted bit, with the model's for the same bits, is plotted in
 doc/lane_pd_dt.png and doc/lane_pd_dt_short.png, the codes over the training in
-doc/lane_training.png, and the loss and crosstalk of both channels in doc/channel_loss.png.
+doc/lane_training.png, and the loss and crosstalk of both channels in doc/channel_loss.png. The
+block benches were also run once outside the sign-off at four crossed corners (LifelineRx
+crossed corners).
 
 
 ## 2. Getting started
@@ -146,7 +154,8 @@ Other targets are listed below.
 | `make lane CORNER=ss` | the lane at another corner |
 | `make model-params` | characterises the blocks at tt and writes the typical model, benches/model_tt.json, that the logic bench trains on |
 | `make logic` | the logic bench: the RTL in Icarus with cocotb trained on the typical model, both channels, and its reset test |
-| `make offset` | the offset bench: 12 fixed mismatch seeds, one receiver a deck, trims searched at CTLE codes 0 and 15 (about 65 CPU minutes and 35 minutes of wall time a corner on two processes at tt and ff, 105 CPU minutes at ss) |
+| `make offset` | the offset bench of the sign-off: 12 fixed mismatch seeds, the front ends' offsets at DC, each half's trim searched from its DC offset with every code held three launches (about 35 to 43 CPU minutes and 18 to 22 minutes of wall time a corner on two processes) |
+| `make offset-errors` | the offset bench with the error windows and the check of error against data decisions at dLev 0 (not in the sign-off; about 30 CPU minutes more a corner) |
 | `make channels` | computes both channels with scikit-rf, writes spice/channels/ and doc/channel_loss.png |
 | `make plots` | doc/lane_pd_dt.png, doc/lane_pd_dt_short.png and doc/lane_training.png from the last `make lane` at tt |
 
