@@ -164,7 +164,7 @@ def front_end_netlist(header, cells, ports, vdd, codes):
     lines = [
         "LifelineRx model characterisation: front end AC and noise at every code",
         header,
-        ".param wire_scale=1",
+        corners.wire_param(),
         cells,
         "",
         "* drivers, 50 ohm a side",
@@ -379,7 +379,7 @@ def slice_netlist(header, cells, ports, vdd, vrx_cm, vrx_p, vrx_n, codes, period
     lines = [
         f"LifelineRx model characterisation: {title}",
         header,
-        ".param wire_scale=1",
+        corners.wire_param(),
         "* switched-off bank plates float at DC",
         ".options rshunt=1e9 klu",
         cells,
@@ -443,7 +443,7 @@ def clock_load_netlist(header, cells, ports, vdd):
     nets.update({"vdd": "vdd", "vss": "0"})
     return "\n".join([
         "LifelineRx model characterisation: clock load of the deserialiser",
-        header, ".param wire_scale=1", ".options rshunt=1e9", cells,
+        header, corners.wire_param(), ".options rshunt=1e9", cells,
         "vdd vdd 0 {vdd}", "vck0 ck0 0 dc 0 ac 1", "vck180 ck180 0 0",
         *[f"v{port} {port} 0 0" for port in ("da_a", "ea_a", "da_b", "ea_b")],
         instance("xdes", "lrx_deser", ports, nets),

@@ -56,6 +56,23 @@ def get(name):
     return table[name]
 
 
+def wire_scale():
+    """The factor on every estimated wire load: 1, or what signoff sets with --at wire_scale=N."""
+    text = os.environ.get("SIGNOFF_WIRE_SCALE", "1")
+    try:
+        value = float(text)
+    except ValueError:
+        raise ValueError(f"SIGNOFF_WIRE_SCALE is not a number: {text!r}") from None
+    if not value > 0:
+        raise ValueError(f"SIGNOFF_WIRE_SCALE must be positive, got {text!r}")
+    return value
+
+
+def wire_param():
+    """The deck line that sets the wire-load factor of every block's wire capacitors."""
+    return f".param wire_scale={wire_scale():g}"
+
+
 def from_environment():
     """The corner that signoff runs a command bench at, or the typical one by hand."""
     name = os.environ.get("SIGNOFF_CORNER", "tt")

@@ -89,7 +89,7 @@ def netlist(header, cells):
     lines = [
         "* LifelineRx deserialiser flip-flop, setup and hold",
         header,
-        ".param wire_scale=1",
+        corners.wire_param(),
         "* dynamic flip-flop nodes float at DC",
         ".options rshunt=1e9",
         cells,

@@ -297,7 +297,7 @@ def ac_deck(header, cells, channel):
     return "\n".join([
         f"LifelineRx front-end transfer, {channel} channel",
         header,
-        ".param wire_scale=1",
+        corners.wire_param(),
         cells,
         f".include {path}",
         "vdd vdd 0 {vdd}",
@@ -382,7 +382,7 @@ def cm_deck(header, cells):
     lines = [
         "LifelineRx front-end common-mode transfer from the pad",
         header,
-        ".param wire_scale=1",
+        corners.wire_param(),
         cells,
         "vdd vdd 0 {vdd}",
         f"vpp pad_p 0 dc {lane.TX_CM:g} ac 1",
@@ -470,7 +470,7 @@ def sweep_deck(header, cells, vcm):
     return "\n".join([
         "LifelineRx slice transfer sweep",
         header,
-        ".param wire_scale=1",
+        corners.wire_param(),
         cells,
         "vdd vdd 0 {vdd}",
         f"vsp vrx_sp 0 pwl({lane.pwl_text(points_p)})",
@@ -499,7 +499,7 @@ def chain_deck(header, cells, vcm):
     return "\n".join([
         "LifelineRx CTLE and TIA static transfer",
         header,
-        ".param wire_scale=1",
+        corners.wire_param(),
         cells,
         "vdd vdd 0 {vdd}",
         f"vcm cm 0 {vcm:.6f}",
@@ -574,7 +574,7 @@ def transient_deck(header, cells, channel, codes, scale, phase):
     deck = "\n".join([
         f"LifelineRx front end, {channel} channel, swing {scale:g}",
         header,
-        ".param wire_scale=1",
+        corners.wire_param(),
         ".options klu",
         cells,
         f".include {path}",

@@ -198,7 +198,7 @@ def netlist(settings, header, cells, sent, aggressors, vdd):
     lines = [
         f"* LifelineRx lane, {settings.channel} channel",
         header,
-        ".param wire_scale=1",
+        corners.wire_param(),
         "* switched-off bank plates and dynamic flip-flop nodes float at DC",
         ".options rshunt=1e9 klu",
         cells,

@@ -406,7 +406,7 @@ def netlist(header, cells, setting, schedule, name, klu=True, clock_high=()):
         f"* LifelineRx offset bench, CTLE code {setting[0]}, gain code {setting[1]}, seeds "
         + " ".join(str(seed) for seed in schedule.seeds),
         header,
-        ".param wire_scale=1",
+        corners.wire_param(),
         "* switched-off bank plates and dynamic flip-flop nodes float at DC",
         ".options rshunt=1e9" + (" klu" if klu else ""),
         *blocks,
@@ -484,7 +484,7 @@ def dc_netlist(header, cells, seeds, vdd, name="frontends"):
     return "\n".join([
         "* LifelineRx offset bench, front ends at DC, seeds " + " ".join(str(seed) for seed in seeds),
         header,
-        ".param wire_scale=1",
+        corners.wire_param(),
         ".options rshunt=1e9",
         *blocks,
         "",

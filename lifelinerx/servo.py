@@ -125,7 +125,7 @@ def deck(header, netlist, table):
     return "\n".join([
         "LifelineRx servo bench: front ends at idle with one offset device each",
         header,
-        ".param wire_scale=1",
+        corners.wire_param(),
         netlist,
         *copies,
         "vdd vdd 0 {vdd}",
@@ -229,7 +229,7 @@ def loop_deck(header, netlist):
     return "\n".join([
         "LifelineRx servo bench: common-mode loop gains of the TIA in the loaded front end",
         header,
-        ".param wire_scale=1",
+        corners.wire_param(),
         netlist,
         copy,
         "vdd vdd 0 {vdd}",

@@ -54,7 +54,7 @@ def slice_preamble(header, cells, clocks):
     """
     return [
         header,
-        ".param wire_scale=1",
+        corners.wire_param(),
         "* switched-off bank plates and dynamic flip-flop nodes float at DC",
         ".options rshunt=1e9",
         cells,

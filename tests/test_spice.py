@@ -7,7 +7,7 @@ from lifelinerx import corner as corners
 from lifelinerx import spice
 
 SIGNOFF_VARIABLES = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER", "SIGNOFF_VDD",
-                     "SIGNOFF_TEMP", "SIGNOFF_RES_SCALE", "SIGNOFF_CAP_SCALE")
+                     "SIGNOFF_TEMP", "SIGNOFF_RES_SCALE", "SIGNOFF_CAP_SCALE", "SIGNOFF_WIRE_SCALE")
 
 
 @pytest.fixture
@@ -70,3 +70,24 @@ def test_slice_preamble_order():
     assert order == sorted(order)
     assert any(line.startswith(".include") and line.endswith("lrx_half.sp") for line in lines)
     assert lines.index("* CLOCK B") < lines.index("xclk ck0_in ck180_in ck0 ck180 vdd 0 lrx_clkbuf")
+
+
+def test_wire_scale_defaults_to_one(clean):
+    assert corners.wire_scale() == 1.0
+    assert corners.wire_param() == ".param wire_scale=1"
+
+
+@pytest.mark.parametrize("text, value, line", [("2", 2.0, ".param wire_scale=2"),
+                                               ("0.5", 0.5, ".param wire_scale=0.5")])
+def test_wire_scale_follows_signoff(clean, text, value, line):
+    clean.setenv("SIGNOFF_WIRE_SCALE", text)
+    assert corners.wire_scale() == value
+    assert corners.wire_param() == line
+    assert line in spice.slice_preamble("* HEADER", "* CELLS", [])
+
+
+@pytest.mark.parametrize("text", ["", "two", "0", "-1"])
+def test_bad_wire_scale_fails(clean, text):
+    clean.setenv("SIGNOFF_WIRE_SCALE", text)
+    with pytest.raises(ValueError):
+        corners.wire_scale()
