@@ -115,8 +115,12 @@ column names the test or run that now covers the case, or the part that it waits
        capacitor was above about 0.9 fF.
      - lesser
      - Bank bit k is 2^k units behind a switch of 2^k fins, with its wire load from a length of
-       2^k cell pitches.
-     - tap bench (tap_monotonic) at every corner. The wireload2x study is pending.
+       2^k cell pitches. Every wire load is written as {C*wire_scale*cap_scale}, and every net
+       but bank bits 0 and 1 carries at least 0.15 fF of it.
+     - tap bench (tap_monotonic) at every corner, and tests/test_wire_loads.py, which finds a
+       scaled wire load on every net of spice/ through the hierarchy, the static codes of
+       lrx_rx aside, and at least 0.15 fF on every net but bank bits 0 and 1 (planted fault
+       slice_wire_load_dropped). The wireload2x study is pending.
 
 2. Cases from a second review of the plan
 -----------------------------------------
@@ -523,7 +527,7 @@ The plan as revised after section 5 was read once more for faults between its pa
 -----------------
 
 The sign-off applies each patch of faults/ to a copy of the project and expects the named row
-to fail. Each slip below is one that a designer could make.
+or test to fail. Each slip below is one that a designer could make.
 
 .. list-table::
    :header-rows: 1
@@ -544,3 +548,7 @@ to fail. Each slip below is one that a designer could make.
      - The sign of the tap-1 vote in lrx_lms is inverted.
      - logic_bench: 15 failures on the previous typical model, tap 1 at code 0 on the long
        channel and 63 on the short one, and the training times out.
+   * - slice_wire_load_dropped
+     - The wire load of dfe_slow in lrx_vcdl is left out, with only the ramp capacitor on the net.
+     - tests/test_wire_loads.py, run as the fault's command: lrx_vcdl.dfe_slow has no wire load
+       and 0 fF against 0.15 fF (2 of 22 cases fail on a patched copy, none on the clean one).
