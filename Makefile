@@ -58,8 +58,15 @@ pytest:
 signoff:
 	signoff run signoff/lifelinerx.toml
 
+# ---- every sign-off bench with the wire loads doubled ----
+WIRELOAD_BASELINE ?= build/signoff/lifelinerx/spec/values.csv
+WIRELOAD_JOBS     ?= 6
+
+wireload2x:
+	$(PYTHON) -m lifelinerx.wireload --baseline $(WIRELOAD_BASELINE) --jobs $(WIRELOAD_JOBS) $(if $(WIRELOAD_BASELINE_RUN),--baseline-run "$(WIRELOAD_BASELINE_RUN)")
+
 # ---- not built yet ----
-budget adapt eyescan wireload2x datasheet:
+budget adapt eyescan datasheet:
 	@echo "make $@: not built yet, listed in signoff/pending" >&2; exit 1
 
 clean:
