@@ -255,7 +255,9 @@ def collect(outcome, stdout, returncode):
         outcome.values = read_values(outcome.folder / "out" / "spec" / "values.csv")
     except StudyError as error:
         outcome.error = str(error)
-    if returncode != 0 and not outcome.error:
+    # signoff sim exits 1 on a missed row, which is a finding of the study and not a failed run
+    missed = any(not status.startswith(("met", "measured")) for status in outcome.status.values())
+    if returncode != 0 and not outcome.error and not (returncode == 1 and missed):
         outcome.error = f"signoff sim exited with {returncode}"
     return outcome
 

@@ -175,3 +175,20 @@ def test_slots_hold_back_a_run_until_cores_are_free():
     assert slots.free == 3
     assert slots.take(5) == 3
     assert slots.free == 0
+
+
+@pytest.mark.parametrize("returncode, line, failed", [
+    (0, "row a, met on the schematic: 1 ps (at least 0) at tt wire_scale=2.0", False),
+    (1, "row a, missed on the schematic: -1 ps (at least 0) at tt wire_scale=2.0", False),
+    (1, "row a, met on the schematic: 1 ps (at least 0) at tt wire_scale=2.0", True),
+    (2, "row a, missed on the schematic: -1 ps (at least 0) at tt wire_scale=2.0", True)])
+def test_a_missed_row_is_a_finding_and_a_crash_a_failed_run(tmp_path, returncode, line, failed):
+    (tmp_path / "out" / "spec").mkdir(parents=True)
+    (tmp_path / "out" / "spec" / "values.csv").write_text("row,where,value,unit\na,tt wire_scale=2.0,1,ps\n")
+    outcome = wireload.collect(wireload.Outcome(wireload.Run("b", "tt", 2.0), tmp_path), line, returncode)
+    assert bool(outcome.error) == failed
+
+
+def test_a_run_without_values_failed(tmp_path):
+    outcome = wireload.collect(wireload.Outcome(wireload.Run("b", "tt", 2.0), tmp_path), "", 0)
+    assert outcome.error
