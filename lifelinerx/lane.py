@@ -42,6 +42,17 @@ PD_DATA = {"a": ("xrx.xha.data_a", "xrx.xha.data_b"), "b": ("xrx.xhb.data_a", "x
 PD_ERROR = {"a": ("xrx.xha.error_a", "xrx.xha.error_b"), "b": ("xrx.xhb.error_a", "xrx.xhb.error_b")}
 VTRIP = "xrx.xtia.vtrip"
 
+# supply meter of each lrx_rx instance
+SUPPLY_BLOCKS = {"xterm": "term", "xctle": "ctle", "xtia": "tia", "xclk": "clkbuf", "xha": "half_a",
+                 "xhb": "half_b", "xdes": "deser"}
+# The servo and its bleeds sit in lrx_tia but carry the CTLE pair's load current, so they get
+# a meter of their own, the vtrip replica included.
+SERVO_HOST = "xtia"
+SERVO_ELEMENTS = ("ntrp", "nma", "nmb", "rma", "rmb", "ccomp", "nbp", "nbn", "rbsp", "rbsn")
+METERS = ("term", "ctle", "servo", "tia", "clkbuf", "half_a", "half_b", "deser")
+METERED_RECEIVER = "lrx_rx_metered.sp"
+ENERGY_TOLERANCE = 1e-3
+
 
 @dataclass
 class Settings:
@@ -177,6 +188,148 @@ def launches(phase, stop):
 
 
 # ------------------------------------------------------------------------------------------
+# supply meters
+# ------------------------------------------------------------------------------------------
+class MeterError(ValueError):
+    pass
+
+
+def statements(text):
+    """SPICE statements with comments dropped and continuation lines joined.
+
+    A $ comment is cut from each physical line before the joining, so that a comment on a
+    line that is continued does not swallow the words that follow it.
+    """
+    found = []
+    for raw in text.splitlines():
+        line = raw.split("$", 1)[0].strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+"):
+            if not found:
+                raise MeterError(f"a continuation line has no statement to continue: {raw.strip()}")
+            found[-1] += " " + line[1:].strip()
+        else:
+            found.append(line)
+    return found
+
+
+def subcircuit(text, name):
+    """Header words and body statements of one subcircuit."""
+    lines = statements(text)
+    for start, line in enumerate(lines):
+        words = line.split()
+        if len(words) > 1 and words[0].lower() == ".subckt" and words[1].lower() == name:
+            for end in range(start + 1, len(lines)):
+                if lines[end].split()[0].lower() == ".ends":
+                    return words, lines[start + 1:end]
+            raise MeterError(f"subcircuit {name} has no .ends")
+    raise MeterError(f"no subcircuit {name}")
+
+
+def on_supply(words):
+    return [index for index, word in enumerate(words[1:], 1) if word.lower() == "vdd"]
+
+
+def metered_tia(text):
+    """lrx_tia_metered: lrx_tia with the servo's elements on a port of their own, vdd_servo."""
+    header, body = subcircuit(text, "lrx_tia")
+    lines = [".subckt lrx_tia_metered " + " ".join(header[2:] + ["vdd_servo"])]
+    moved = set()
+    for line in body:
+        words = line.split()
+        name = words[0].lower()
+        if name in SERVO_ELEMENTS:
+            touching = on_supply(words)
+            if not touching:
+                raise MeterError(f"servo element {words[0]} of lrx_tia is not on vdd")
+            for index in touching:
+                words[index] = "vdd_servo"
+            moved.add(name)
+        lines.append(" ".join(words))
+    missing = sorted(set(SERVO_ELEMENTS) - moved)
+    if missing:
+        raise MeterError(f"lrx_tia lacks the servo elements {missing}")
+    return lines + [".ends lrx_tia_metered"]
+
+
+def metered_receiver(receiver_text, tia_text):
+    """lrx_rx_metered: lrx_rx with every instance on its meter's supply port, vdd_<meter>.
+
+    Only instances may reach vdd, so that no current leaves the supply outside a meter.
+    """
+    header, body = subcircuit(receiver_text, "lrx_rx")
+    ports = header[2:]
+    if [port.lower() for port in ports].count("vdd") != 1:
+        raise MeterError("lrx_rx must have exactly one vdd port")
+    supplies = [f"vdd_{meter}" for meter in METERS]
+    index = [port.lower() for port in ports].index("vdd")
+    lines = [".subckt lrx_rx_metered " + " ".join(ports[:index] + supplies + ports[index + 1:])]
+    moved = set()
+    for line in body:
+        words = line.split()
+        name = words[0].lower()
+        touching = on_supply(words)
+        if not touching:
+            lines.append(line)
+            continue
+        if not name.startswith("x"):
+            raise MeterError(f"element {words[0]} of lrx_rx is on vdd outside every meter")
+        if name not in SUPPLY_BLOCKS:
+            raise MeterError(f"instance {words[0]} of lrx_rx is on vdd without a meter")
+        for position in touching:
+            words[position] = f"vdd_{SUPPLY_BLOCKS[name]}"
+        if name == SERVO_HOST:
+            cell = max(position for position, word in enumerate(words) if "=" not in word)
+            if words[cell].lower() != "lrx_tia":
+                raise MeterError(f"instance {words[0]} of lrx_rx is not an lrx_tia")
+            words[cell:cell + 1] = ["vdd_servo", "lrx_tia_metered"]
+        moved.add(name)
+        lines.append(" ".join(words))
+    missing = sorted(set(SUPPLY_BLOCKS) - moved)
+    if missing:
+        raise MeterError(f"lrx_rx has no instance on vdd named {missing}")
+    return lines + [".ends lrx_rx_metered"]
+
+
+def write_metered_receiver(workdir):
+    """The metered receiver and TIA for one run, made from the cells in spice/."""
+    receiver = ROOT / "spice" / "lrx_rx.sp"
+    tia = ROOT / "spice" / "lrx_tia.sp"
+    lines = [f"* generated by lifelinerx.lane for the lane run in {workdir}, from spice/{receiver.name} and "
+             f"spice/{tia.name}; do not edit",
+             *metered_tia(tia.read_text()), "", *metered_receiver(receiver.read_text(), tia.read_text()), ""]
+    path = Path(workdir) / METERED_RECEIVER
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("\n".join(lines))
+    return path
+
+
+def meter_sources():
+    return [f"vm_{meter} vdd vdd_{meter} 0" for meter in METERS]
+
+
+def block_energies(waves, vdd, start, stop, bits):
+    """Energy per bit of each meter and of the whole supply (J/bit).
+
+    The meters must add up to the supply within ENERGY_TOLERANCE, or current has reached a
+    block outside them.
+    """
+    for name in ["time", "i(vdd_rx)", *(f"i(vm_{meter})" for meter in METERS)]:
+        if name not in waves:
+            raise measure.MeasureError(f"the waveform lacks {name}")
+    time = waves["time"]
+    total = measure.energy_per_bit(time, -waves["i(vdd_rx)"], vdd, start, stop, bits)
+    blocks = {meter: measure.energy_per_bit(time, waves[f"i(vm_{meter})"], vdd, start, stop, bits)
+              for meter in METERS}
+    summed = sum(blocks.values())
+    if not abs(summed - total) <= ENERGY_TOLERANCE * abs(total):
+        raise measure.MeasureError(f"the meters add up to {summed * 1e12:.6g} pJ/bit, the supply gives "
+                                   f"{total * 1e12:.6g} pJ/bit")
+    return blocks, total
+
+
+# ------------------------------------------------------------------------------------------
 # netlist
 # ------------------------------------------------------------------------------------------
 def stream(settings):
@@ -203,7 +356,7 @@ def netlist(settings, header, cells, sent, aggressors, vdd):
         ".options rshunt=1e9 klu",
         cells,
         f".include {ROOT / 'spice' / 'lrx_half.sp'}",
-        f".include {ROOT / 'spice' / 'lrx_rx.sp'}",
+        f".include {METERED_RECEIVER}",
         f".include {channel}",
         "",
         "* bench transmitters",
@@ -217,13 +370,14 @@ def netlist(settings, header, cells, sent, aggressors, vdd):
         *code_sources(codes),
         "vcal cal_en 0 0",
         "vdd_rx vdd 0 {vdd}",
+        *meter_sources(),
         "",
         "* receiver",
         "xrx pad_p pad_n ck0_in ck180_in cal_en ctle0 ctle1 ctle2 ctle3 gain0 gain1 gain2",
         "+ " + " ".join(f"w1_{k}" for k in range(6)) + " " + " ".join(f"w2_{k}" for k in range(6)),
         "+ " + " ".join(f"trim_a{k}" for k in range(8)) + " " + " ".join(f"trim_b{k}" for k in range(8)),
         "+ " + " ".join(f"err_a{k}" for k in range(8)) + " " + " ".join(f"err_b{k}" for k in range(8)),
-        f"+ {ports} clk_1g5 vdd 0 lrx_rx",
+        f"+ {ports} clk_1g5 " + " ".join(f"vdd_{meter}" for meter in METERS) + " 0 lrx_rx_metered",
         "",
         "* word phase of the deserialiser's divider",
         f".ic v(xrx.xdes.xdiv1.qb)={vdd:g} v(xrx.xdes.xdiv2.qb)={vdd:g}",
@@ -249,7 +403,7 @@ def probe_vectors():
         vectors += [f"v({node})" for node in PD_DATA[half] + PD_ERROR[half]]
     vectors += [f"v(dq{k})" for k in range(8)] + [f"v(eq{k})" for k in range(8)] + ["v(clk_1g5)"]
     vectors += ["v(xrx.in_p)", "v(xrx.in_n)", "v(xrx.vrx_p)", "v(xrx.vrx_n)", f"v({VTRIP})"]
-    vectors += ["i(vdd_rx)"]
+    vectors += ["i(vdd_rx)"] + [f"i(vm_{meter})" for meter in METERS]
     return vectors
 
 
@@ -362,8 +516,7 @@ def evaluate(waves, settings, sent, vdd, deser_delay):
     first = edges_a[0] + (settings.settle + lag) * UI
     last = first + settings.count * UI
     half_count = settings.count // 2
-    current = -waves["i(vdd_rx)"]
-    energy = measure.energy_per_bit(time, current, vdd, first, last, settings.count)
+    blocks, energy = block_energies(waves, vdd, first, last, settings.count)
     cm = (waves["v(xrx.vrx_p)"] + waves["v(xrx.vrx_n)"]) / 2 - waves[f"v({VTRIP})"]
     early, late = (first, first + half_count * UI), (last - half_count * UI, last)
     drifts = [measure.drift(time, waves[f"v(xrx.{node})"], early, late) for node in ("in_p", "in_n")]
@@ -378,6 +531,7 @@ def evaluate(waves, settings, sent, vdd, deser_delay):
         "eq_disagree_all": measure.error_disagreements(captured_error, error_dt),
         "eq_unjudged": int(np.count_nonzero(~judged)),
         "energy_pj_per_bit": energy * 1e12,
+        **{f"energy_{meter}_pj_per_bit": value * 1e12 for meter, value in blocks.items()},
         "vrx_cm_err_mv": abs(measure.window_mean(time, cm, first, last)) * 1e3,
         "coupling_drift_mv": max(abs(value) for value in drifts) * 1e3,
         "latency_ui": lag,
@@ -391,6 +545,12 @@ def sampled_vrx(waves, instants, delay):
     """Largest differential vrx at the counted bits' sampling instants (V)."""
     vrx = waves["v(xrx.vrx_p)"] - waves["v(xrx.vrx_n)"]
     return measure.sampled_peak(waves["time"], vrx, np.asarray(instants) + delay)
+
+
+def sampled_inner_vrx(waves, instants, delay, bits):
+    """Smallest differential vrx in the direction of its counted bit at the sampling instants (V)."""
+    vrx = waves["v(xrx.vrx_p)"] - waves["v(xrx.vrx_n)"]
+    return measure.sampled_inner(waves["time"], vrx, np.asarray(instants) + delay, bits)
 
 
 def sampled_cm(waves, instants, delay):
@@ -511,6 +671,7 @@ def run(settings, workdir):
     header, cells = spice.sources_of_netlist(CELLS)
     sent, aggressors = stream(settings)
     text = netlist(settings, header, cells, sent, aggressors, corner.vdd)
+    write_metered_receiver(workdir)
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     log = spice.run(text, workdir, "lane")
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -536,6 +697,7 @@ def channel_run(model, settings, workdir):
     figures["vrx_peak_mv"] = peak * 1e3
     figures["vrx_limit_mv"] = model.limit * 1e3
     figures["vrx_peak_ratio"] = peak / model.limit
+    figures["vrx_inner_mv"] = sampled_inner_vrx(waves, result.instants, centre, result.sent) * 1e3
     rms, deviation = sampled_cm(waves, result.instants, centre)
     figures["vrx_cm_rms_mv"] = rms * 1e3
     figures["vrx_cm_peak_mv"] = deviation * 1e3

@@ -262,6 +262,23 @@ def sampled_peak(time, signal, instants):
     return float(np.max(np.abs(np.interp(instants, time, signal))))
 
 
+def sampled_inner(time, signal, instants, bits):
+    """Smallest sample taken in the direction of its bit: the inner eye at the instants.
+
+    A one counts its sample as it is and a zero the negative of its sample, so a sample on the
+    wrong side of zero makes the result negative.
+    """
+    time, signal = _checked(time, signal)
+    instants = np.asarray(instants, dtype=float)
+    bits = _bits(bits)
+    if instants.shape != bits.shape:
+        raise MeasureError("sampling instants and bits differ in length")
+    if not np.all(np.isfinite(instants)) or instants.min() < time[0] or instants.max() > time[-1]:
+        raise MeasureError("a sampling instant lies outside the run")
+    samples = np.interp(instants, time, signal)
+    return float(np.min(samples * (2.0 * bits - 1.0)))
+
+
 def sampled_spread(time, signal, instants):
     """Rms about the mean and largest deviation from it of the signal at the instants."""
     time, signal = _checked(time, signal)

@@ -102,6 +102,9 @@ def edge(time, start, width=8 * PS):
     return np.clip((time - start) / width, 0, 1) * VDD
 
 
+# supply meters, adding up to the 10 mA of the supply
+METER_CURRENTS = {"term": 0.1e-3, "ctle": 2.0e-3, "servo": 0.5e-3, "tia": 1.5e-3, "clkbuf": 2.4e-3,
+                  "half_a": 0.8e-3, "half_b": 0.7e-3, "deser": 2.0e-3}
 WORD_CLOCK_DELAY = 60 * PS   # ck180 edge to the clk_1g5 edge that it causes
 LOAD_DELAY = 30 * PS         # load clock edge to the new word on dq and eq
 
@@ -172,6 +175,8 @@ def synthetic(settings, sent, lag, lead=3 * PS, flip=(), drop=(), deser_slip=0, 
         waves[f"v(xrx.{node})"] = np.full_like(time, 0.35)
     waves[f"v({lane.VTRIP})"] = np.full_like(time, 0.34)
     waves["i(vdd_rx)"] = np.full_like(time, -10e-3)
+    for meter, current in METER_CURRENTS.items():
+        waves[f"i(vm_{meter})"] = np.full_like(time, current)
     return waves
 
 
@@ -189,6 +194,9 @@ def test_clean_lane_has_no_errors(settings):
     assert result.figures["latency_ui"] == 9
     assert result.figures["min_pd_dt_ps"] == pytest.approx(3.0, abs=0.05)
     assert result.figures["energy_pj_per_bit"] == pytest.approx(10e-3 * VDD * lane.UI * 1e12, rel=1e-3)
+    for meter, current in METER_CURRENTS.items():
+        assert result.figures[f"energy_{meter}_pj_per_bit"] == pytest.approx(current * VDD * lane.UI * 1e12,
+                                                                            rel=1e-6)
     assert result.figures["vrx_cm_err_mv"] == pytest.approx(10.0, abs=0.01)
 
 
@@ -545,8 +553,14 @@ def test_lane_instance_matches_the_receiver_ports(settings):
     text = lane.netlist(settings, "* header", "* cells", sent, aggressors, VDD).replace("\n+", " ")
     instance = next(line.split() for line in text.splitlines() if line.startswith("xrx "))
     ports = subckt_ports(lane.ROOT / "spice" / "lrx_rx.sp", "lrx_rx")
-    # the lane ties vss to ground
-    assert instance[-1] == "lrx_rx" and instance[1:-2] == ports[:-1] and len(instance) == len(ports) + 2
+    # the lane ties vss to ground, and every meter's supply replaces vdd
+    supplies = [f"vdd_{meter}" for meter in lane.METERS]
+    at = ports.index("vdd")
+    assert instance[-1] == "lrx_rx_metered"
+    assert instance[1:-2] == ports[:at] + supplies + ports[at + 1:-1]
+    assert f".include {lane.METERED_RECEIVER}" in text
+    for meter in lane.METERS:
+        assert f"vm_{meter} vdd vdd_{meter} 0" in text.splitlines()
     assert ports[ports.index("ctle3") + 1:ports.index("ctle3") + 4] == ["gain0", "gain1", "gain2"]
     term = subckt_ports(lane.ROOT / "spice" / "lrx_term.sp", "lrx_term")
     assert term == ["pad_p", "pad_n", "in_p", "in_n", "cal_en", "gain0", "gain1", "gain2", "vdd", "vss"]

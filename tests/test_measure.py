@@ -341,6 +341,62 @@ def test_sampled_peak_rejects_instants_outside_the_run():
         measure.sampled_peak(time, np.zeros(10), [0.5e-9])
 
 
+def held_levels(levels, ui=100e-12):
+    """A signal that holds each level for one ui, sampled every ps."""
+    time = np.arange(0, len(levels) * ui, 1e-12)
+    return time, np.asarray(levels, dtype=float)[np.minimum((time // ui).astype(int), len(levels) - 1)]
+
+
+def test_sampled_inner_reads_the_smallest_sample_of_its_bit():
+    time, signal = held_levels([0.30, -0.25, 0.12, -0.20, 0.28])
+    instants = 50e-12 + 100e-12 * np.arange(5)
+    bits = [1, 0, 1, 0, 1]
+    assert measure.sampled_inner(time, signal, instants, bits) == pytest.approx(0.12, rel=1e-9)
+    assert measure.sampled_inner(time, 2 * signal, instants, bits) == pytest.approx(0.24, rel=1e-9)
+    # the inner zero, once the inner one is larger
+    time, signal = held_levels([0.30, -0.08, 0.12, -0.20, 0.28])
+    assert measure.sampled_inner(time, signal, instants, bits) == pytest.approx(0.08, rel=1e-9)
+
+
+def test_sampled_inner_picks_the_worst_in_either_order():
+    time, signal = held_levels([0.15, 0.30])
+    forward = measure.sampled_inner(time, signal, [50e-12, 150e-12], [1, 1])
+    backward = measure.sampled_inner(time, signal[::-1], [50e-12, 150e-12], [1, 1])
+    assert forward == pytest.approx(0.15, rel=1e-9) and backward == pytest.approx(0.15, rel=1e-9)
+
+
+def test_sampled_inner_of_a_sample_on_the_wrong_side_is_negative():
+    time, signal = held_levels([0.30, 0.05, -0.20])
+    instants = [50e-12, 150e-12, 250e-12]
+    assert measure.sampled_inner(time, signal, instants, [1, 0, 0]) == pytest.approx(-0.05, rel=1e-9)
+    # every bit inverted turns the eye inside out
+    assert measure.sampled_inner(time, -signal, instants, [1, 0, 0]) == pytest.approx(-0.30, rel=1e-9)
+
+
+@pytest.mark.parametrize("case", ["short_signal", "not_finite", "outside", "nan_instant", "no_bits", "not_a_bit",
+                                  "length"])
+def test_sampled_inner_rejects_a_garbled_input(case):
+    time, signal = held_levels([0.3, -0.3, 0.3])
+    instants = np.array([50e-12, 150e-12, 250e-12])
+    bits = [1, 0, 1]
+    if case == "short_signal":
+        signal = signal[:-1]
+    elif case == "not_finite":
+        signal[120] = np.nan
+    elif case == "outside":
+        instants = instants + 100e-12
+    elif case == "nan_instant":
+        instants[1] = np.nan
+    elif case == "no_bits":
+        instants, bits = instants[:0], []
+    elif case == "not_a_bit":
+        bits = [1, 2, 1]
+    else:
+        bits = [1, 0]
+    with pytest.raises(MeasureError):
+        measure.sampled_inner(time, signal, instants, bits)
+
+
 def test_error_disagreements_count_wrong_and_missing():
     captured = [1, 0, 1, 0, 1]
     differences = [2 * PS, -1 * PS, -0.5 * PS, 3 * PS, np.nan]
