@@ -58,8 +58,12 @@ pytest:
 signoff:
 	signoff run signoff/lifelinerx.toml
 
+# ---- energy per block and the slow corner's margins ----
+budget:
+	$(PYTHON) -m lifelinerx.budget --workdir build/budget --write doc/budget.rst
+
 # ---- not built yet ----
-budget adapt eyescan wireload2x datasheet:
+adapt eyescan wireload2x datasheet:
 	@echo "make $@: not built yet, listed in signoff/pending" >&2; exit 1
 
 clean:
