@@ -158,7 +158,7 @@ Other targets are listed below.
 | `make offset-errors` | the offset bench with the error windows and the check of error against data decisions at dLev 0 (not in the sign-off; about 30 CPU minutes more a corner) |
 | `make channels` | computes both channels with scikit-rf, writes spice/channels/ and doc/channel_loss.png |
 | `make plots` | doc/lane_pd_dt.png, doc/lane_pd_dt_short.png and doc/lane_training.png from the last `make lane` at tt |
-| `make budget` | the lane on the long channel at tt and ss with every block on its own supply meter, and the slice, trim and loop benches at ss; writes doc/budget.rst, the energy of each block and the slow corner's margin chain against the plan's budgets (about 40 to 60 CPU minutes, at most three processes at once) |
+| `make budget` | the lane on the long channel at tt and ss with every block on its own supply meter, and the slice, trim and loop benches at ss; writes doc/budget.rst, the energy of each block and the slow corner's margin chain against the plan's budgets (43 CPU minutes and 25 minutes of wall time on commit 6a02b83, at most three processes at once) |
 
 ## 3. Source tree
 
