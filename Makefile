@@ -58,6 +58,10 @@ pytest:
 signoff:
 	signoff run signoff/lifelinerx.toml
 
+# ---- energy per block and the slow corner's margins ----
+budget:
+	$(PYTHON) -m lifelinerx.budget --workdir build/budget --write doc/budget.rst
+
 # ---- every sign-off bench with the wire loads doubled ----
 WIRELOAD_BASELINE ?= build/signoff/lifelinerx/spec/values.csv
 WIRELOAD_JOBS     ?= 6
@@ -66,7 +70,7 @@ wireload2x:
 	$(PYTHON) -m lifelinerx.wireload --baseline $(WIRELOAD_BASELINE) --jobs $(WIRELOAD_JOBS) $(if $(WIRELOAD_BASELINE_RUN),--baseline-run "$(WIRELOAD_BASELINE_RUN)")
 
 # ---- not built yet ----
-budget adapt eyescan datasheet:
+adapt eyescan datasheet:
 	@echo "make $@: not built yet, listed in signoff/pending" >&2; exit 1
 
 clean:
