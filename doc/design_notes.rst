@@ -1375,3 +1375,68 @@ change.
    crossed-ss-cold-trim_range; a wider code is the fix, as for trim_step at ff (note 2.26).
    The fast crossings give steps of 2.16 and 2.44 mV (ff at 105 C and 0.665 V, ff with
    passives at 1.1), beside the 2.23 mV of ff.
+
+9. Wire loads doubled
+---------------------
+
+No block is drawn on ASAP7, so the layout step is the study of LifelineRx wire loads doubled
+(doc/wireload2x.rst, make wireload2x). Every bench of the sign-off ran at every corner of its
+rows with wire_scale = 2, the lanes trained again at 2x, and the tap and trim benches also ran at
+wire_scale = 0.5. At tt and ff the lanes hold every row at 2x: 0 errors on both channels, a
+minimum PD time difference of 9.13 ps at tt (8.91 ps at 1x) and 7.88 ps at ff (9.62 ps), and
+0.276 and 0.365 pJ/bit. The slow corner does not. The failures below are listed in
+signoff/pending under wireload2x- keys and the two rows of the wireload2x bench. None was mended
+in the study: each fix below changes a cell that every corner's lane, model and offset figures
+rest on.
+
+9.1 Slice edges lost at ss
+   At ss with 2x wire the slice bench gives 13 edge faults and 13 hold faults in 444 launches,
+   two at every pair of extreme trim and error codes, and a linear range of 20 mV at a vrx
+   common mode 30 mV below the trip point (0 faults and 100 mV at 1x). The starved stage of
+   lrx_vcdl and the banks behind it carry about twice the capacitance, and in the failing
+   launches the later PD input rises after the earlier one has fallen or no pulse arrives. The
+   faults sit at the extreme codes, where the path is slowest. The lane and the model bench at
+   ss stop while characterising the slice (an edge is missing in the n aperture run at
+   300 mV), so none of their rows has a figure, and the same holds for the wireload2x bench
+   in the sign-off. The fix
+   is a faster starved stage at ss (more current, or less drawn capacitance on dfe_slow), which
+   moves the slice's gain at every corner.
+
+9.2 PD resolution at ss
+   The pd bench at ss with 2x wire needs 393 ps to decide a 0.2 ps lead and gets one case
+   wrong (pd_decisions 1), against 48.5 ps and none at 1x. The PD's regeneration nodes and its
+   decision net carry twice the wire, which slows the cross-coupled pair's time constant past
+   the point where the bench's smallest lead resolves within a half period.
+
+9.3 Tap-1 loop and decisions
+   The loop bench at tt with 2x wire loses 8 error decisions with the trim and error codes at
+   opposite extremes (none at 1x), as at ss at 1x (note 2.23); the tap-1 weight is still 98.0 %.
+   At ss the bench stops because no decision changes in the launches read, as the slice loses
+   its edges (note 9.1).
+
+9.4 Flip-flop setup and hold
+   The deserialiser's flip-flop needs 14.86 ps of setup at tt and 20.04 ps at ss with 2x wire,
+   against 14 ps, and 4.29 ps of hold at ss against 3 ps (9.19, 11.76 and 2.5 ps at 1x). Its
+   internal nodes and its load carry wire estimates that double, so the times grow. The loop bench's capture slack
+   after the flip-flop's 14 ps stays positive at 2x (47.95 and 51.73 ps of setup and hold slack
+   at tt, 70.97 and 20.87 ps at ff). A larger flip-flop would restore the rows at the cost of
+   clock load.
+
+9.5 Trim bank at 2x and 0.5x
+   Each trim unit is 0.016 fF drawn against 0.05 fF of wire, so the trim's weight follows the
+   wire. At 2x the largest step is 3.01 mV at tt, 8.57 mV at ss (with one non-monotonic step)
+   and 2.96 mV at ff, against 1.9 mV; at 0.5x the reach falls to 164.0 mV at tt, 149.6 mV at ss
+   and 187.8 mV at ff, against 182, 186 and 199 mV. No fixed split of drawn and wire
+   capacitance holds both ends with 8 bits, because the step at ff already misses at 1x (note
+   2.26). A bank whose unit is mostly drawn capacitance, with a wider code, is the fix.
+
+9.6 Offset residual
+   The offset bench at 2x gives 12.91 mV at ff against 12 mV (11.20 mV at 1x), from the larger
+   trim step of note 9.5. At ss two seeds' trims reach code 255 and the residual is 845.7 mV:
+   the slice's own offset at vrx rises from 24.6 to 56.9 mV rms, because its delay spread grows
+   from 2.47 to 6.09 ps while its smallest gain grows only from 83.3 to 92.2 ps/V, and 71 error
+   edges are lost in the search (note 9.1). At tt the residual holds.
+
+9.7 Banks at half the wire load
+   lrx_tap's range at 0.5x is 4.30 ps at tt, 5.71 ps at ss and 3.52 ps at ff, above the 3 ps
+   limit at every corner, with 64 monotonic codes. The trim's reach at 0.5x is note 9.5.

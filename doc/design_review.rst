@@ -120,7 +120,9 @@ column names the test or run that now covers the case, or the part that it waits
      - tap bench (tap_monotonic) at every corner, and tests/test_wire_loads.py, which finds a
        scaled wire load on every net of spice/ through the hierarchy, the static codes of
        lrx_rx aside, and at least 0.15 fF on every net but bank bits 0 and 1 (planted fault
-       slice_wire_load_dropped). The wireload2x study is pending.
+       slice_wire_load_dropped). The wireload2x study (doc/wireload2x.rst) gives
+       tap_range with 64 monotonic codes at 0.5x and 2x at every corner (3.52 ps at ff at
+       0.5x); the trim bank's reach at 0.5x and step at 2x miss (wireload2x-trim, open).
 
 2. Cases from a second review of the plan
 -----------------------------------------
@@ -520,8 +522,10 @@ The plan as revised after section 5 was read once more for faults between its pa
    * - G5
      - CI time grows with the offset bench, the 2x lane, lane16 and the flow.
      - lesser
-     - Each work item measures the clean-clone run.
-     - ci-two-cores, open.
+     - Each work item measures the clean-clone run. The sign-off runs the 2x lane at ss alone
+       (the wireload2x bench); the 2x lanes at tt and ff run in make wireload2x with their
+       results in doc/wireload2x.rst.
+     - the README's CI time line; ci-two-cores, open.
 
 7. Planted faults
 -----------------

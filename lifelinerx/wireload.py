@@ -36,6 +36,8 @@ BENCH_ORDER = ("offset", "lane", "loop", "model", "slice", "frontend", "servo", 
 ROW_LINE = re.compile(r"^row (?P<row>[A-Za-z0-9_]+), (?P<status>[^:]+): (?P<value>\S+) (?P<unit>.*?) "
                       r"\((?P<limit>[^)]*)\) at (?P<where>.+)$")
 
+STOP_LINE = re.compile(r"^row [A-Za-z0-9_]+, not measured: .*? exited with \d+: (?P<reason>.+?)(?:; see .*)?$")
+
 
 class StudyError(RuntimeError):
     pass
@@ -259,6 +261,9 @@ def collect(outcome, stdout, returncode):
     missed = any(not status.startswith(("met", "measured")) for status in outcome.status.values())
     if returncode != 0 and not outcome.error and not (returncode == 1 and missed):
         outcome.error = f"signoff sim exited with {returncode}"
+    reasons = [match["reason"] for match in map(STOP_LINE.match, stdout.splitlines()) if match]
+    if reasons and returncode != 0:
+        outcome.error = f"the bench stopped: {reasons[0]}"
     return outcome
 
 
@@ -443,8 +448,18 @@ def render(entries, outcomes, skipped, baseline_run, study_run, plot_name=None):
                   "The runs below gave no usable figures.", ""]
         lines += rst_table(("Run", "Error"), [(outcome.folder.name, outcome.error) for outcome in failed]) + [""]
     if plot_name:
-        lines += [f".. image:: {plot_name}", ""]
+        lines[lines.index("3. Findings at 2x"):lines.index("3. Findings at 2x")] = [
+            "The figure below gives the margin at 1x and 2x of every row that moved by 2 % of its",
+            "limit or more, or misses it at 2x.", "", f".. image:: {plot_name}", ""]
     return "\n".join(lines)
+
+
+def plotted(entries, least=2.0):
+    """Rows at 2x whose margin moved by at least least % of the limit, or which miss it."""
+    doubled = [entry for entry in entries if entry.scale == SCALE and entry.change is not None]
+    moved = {entry.row.name for entry in doubled
+             if abs(100 * entry.change / entry.row.scale()) >= least or entry.margin < 0}
+    return [entry for entry in doubled if entry.row.name in moved]
 
 
 def plot(entries, path, title):
@@ -452,25 +467,28 @@ def plot(entries, path, title):
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    doubled = [entry for entry in entries if entry.scale == SCALE and entry.change is not None]
-    labels = [f"{entry.row.name} {entry.corner}" for entry in doubled]
-    base = [100 * entry.base_margin / entry.row.scale() for entry in doubled]
-    moved = [100 * entry.margin / entry.row.scale() for entry in doubled]
-    height = max(4.0, 0.16 * len(doubled) + 1.2)
-    figure, axis = plt.subplots(figsize=(7.5, height), dpi=90)
-    positions = list(range(len(doubled)))
-    axis.scatter(base, positions, s=10, color="0.55", label="1x", zorder=3)
-    axis.scatter(moved, positions, s=10, color="tab:red", label="2x", zorder=3)
-    for y, (a, b) in enumerate(zip(base, moved)):
-        axis.plot([a, b], [y, y], color="0.7", linewidth=0.8)
-    axis.axvline(0, color="black", linewidth=0.8)
-    axis.set_yticks(positions)
-    axis.set_yticklabels(labels, fontsize=5)
-    axis.set_xscale("symlog", linthresh=10)
-    axis.set_xlabel("margin, % of the limit")
-    axis.set_title(title, fontsize=9)
-    axis.invert_yaxis()
-    axis.legend(fontsize=7, loc="lower right")
+    shown = plotted(entries)
+    names = list(dict.fromkeys(entry.row.name for entry in shown))
+    corners = sorted({entry.corner for entry in shown}, key=["tt", "ss", "ff"].index) or ["tt"]
+    height = max(3.0, 0.2 * len(names) + 1.2)
+    figure, axes = plt.subplots(1, len(corners), figsize=(8.0, height), dpi=80, sharey=True, squeeze=False)
+    for axis, corner in zip(axes[0], corners):
+        for entry in (entry for entry in shown if entry.corner == corner):
+            y = names.index(entry.row.name)
+            before = 100 * entry.base_margin / entry.row.scale()
+            after = 100 * entry.margin / entry.row.scale()
+            axis.plot([before, after], [y, y], color="0.7", linewidth=0.8)
+            axis.scatter([before], [y], s=12, color="0.5", zorder=3)
+            axis.scatter([after], [y], s=12, color="tab:red", zorder=3)
+        axis.axvline(0, color="black", linewidth=0.8)
+        axis.set_xscale("symlog", linthresh=10)
+        axis.set_title(corner, fontsize=9)
+        axis.set_xlabel("margin, % of limit", fontsize=8)
+        axis.tick_params(labelsize=7)
+    axes[0][0].set_yticks(range(len(names)))
+    axes[0][0].set_yticklabels(names, fontsize=7)
+    axes[0][0].set_ylim(len(names) - 0.5, -0.5)
+    figure.suptitle(title, fontsize=9)
     figure.tight_layout()
     figure.savefig(path)
     plt.close(figure)
@@ -499,6 +517,7 @@ def main(argv=None):
     parser.add_argument("--doc", default="doc/wireload2x.rst")
     parser.add_argument("--plot", default="doc/wireload2x.png")
     parser.add_argument("--only", nargs="*", default=None, help="benches to run, while working")
+    parser.add_argument("--study-run", default=None, help="words naming the runs, with --collect")
     parser.add_argument("--collect", action="store_true",
                         help="write the report from the runs left in the workdir, running nothing")
     args = parser.parse_args(argv)
@@ -530,10 +549,10 @@ def main(argv=None):
 
     baseline = read_values(args.baseline)
     entries = entries_of(rows, runs, outcomes, baseline)
-    study_run = f"make wireload2x on {git_commit()}"
+    study_run = args.study_run or f"make wireload2x on {git_commit()}"
     baseline_run = args.baseline_run or f"the sign-off run whose figures are in {args.baseline}"
     plot_path = ROOT / args.plot
-    plot(entries, plot_path, f"Margins at 1x and 2x wire load ({study_run})")
+    plot(entries, plot_path, "Margin at 1x (grey) and 2x (red) wire load, rows that moved by 2 % of their limit or more")
     text = render(entries, outcomes, skipped, baseline_run, study_run,
                   plot_name=os.path.relpath(plot_path, (ROOT / args.doc).parent))
     (ROOT / args.doc).write_text(text + "\n")

@@ -192,3 +192,22 @@ def test_a_missed_row_is_a_finding_and_a_crash_a_failed_run(tmp_path, returncode
 def test_a_run_without_values_failed(tmp_path):
     outcome = wireload.collect(wireload.Outcome(wireload.Run("b", "tt", 2.0), tmp_path), "", 0)
     assert outcome.error
+
+
+def test_a_stopped_bench_gives_its_reason(tmp_path):
+    (tmp_path / "out" / "spec").mkdir(parents=True)
+    (tmp_path / "out" / "spec" / "values.csv").write_text("row,where,value,unit\n")
+    line = ("row prbs7_long, not measured: 1 of 1 runs gave no value: at ss wire_scale=2.0, the command of "
+            "bench lane exited with 1: lane: an edge is missing at 300 mV; see build/x/command.log")
+    outcome = wireload.collect(wireload.Outcome(wireload.Run("lane", "ss", 2.0), tmp_path), line, 1)
+    assert outcome.error == "the bench stopped: lane: an edge is missing at 300 mV"
+    assert wireload.parse_rows(line) == {}
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_plot_shows_rows_that_moved_or_miss(order):
+    still = wireload.Entry(row("still", minimum=100), "tt", 2.0, 150.0, 149.0, "met", "x")
+    moved = wireload.Entry(row("moved", minimum=100), "tt", 2.0, 150.0, 140.0, "met", "x")
+    missed = wireload.Entry(row("missed", minimum=100), "ss", 2.0, 101.0, 99.5, "missed", "x")
+    entries = [still, moved, missed] if order else [missed, moved, still]
+    assert {entry.row.name for entry in wireload.plotted(entries)} == {"moved", "missed"}

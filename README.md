@@ -38,67 +38,67 @@ simulations at the same corner, with the noise, jitter and baseline wander that 
 states. The lane figures are for 254 counted PRBS7 bits on each channel, which prove no low
 error rate.
 
-| Row | Limit | tt | ss | ff | Source |
-|---|---|---|---|---|---|
-| prbs7_long_tt, prbs7_long: PRBS7 errors, long channel with aggressors | 0 | 0 of 254 | 0 of 254 | 0 of 254 | transistors, RTL codes |
-| prbs7_bits: bits compared after settling | at least 127 | 254 | 254 | 254 | transistors |
-| pd_margin_ss: minimum PD time difference, long channel (ps) | at least 2 at ss | 8.91 | 12.81 | 9.62 | transistors |
-| energy (pJ/bit) | at most 1.0 at tt | 0.248 | 0.204 | 0.336 | transistors |
-| model_agreement: model against transistors on the minimum PD margin (%) | at most 20 | 4.79 | 2.11 | 10.74 | lane against model |
-| ctle_peak_max, ctle_peak_min (dB) | at least 5, at most 1.5 | 8.45, -0.49 | 7.24, -0.64 | 8.83, -0.37 | transistors |
-| return_loss (dB) | at least 10 | 14.74 | 13.65 | 15.32 | transistors |
-| tap_range (ps), 64 monotonic codes | at least 3 | 5.50 | 7.49 | 4.38 | transistors |
-| eye_long, eye_short (UI at 1e-12) | at least 0.25, 0.40 | 0.678, 0.824 | 0.714, 0.844 | 0.661, 0.805 | model |
-| eye_long_4aggr (UI, stretch) | at least 0.20 | 0.661 | 0.694 | 0.647 | model |
-| area_estimate (um2, reported) | | 5471 | | | model |
-| offset_residual: input-referred offset after trim, worst of 24 halves, lowest gain code (mV) | at most 12 | 7.92 | 5.33 | 11.20 | transistors, offset bench, 12 fixed seeds |
-| the same at the highest gain code (mV, reported) | | 2.36 | 1.59 | 3.33 | transistors, offset bench |
-| offset_untrimmed: input-referred offset before trim, worst seed (mV, reported) | | 219.9 | 287.3 | 252.2 | transistors, offset bench |
-| logic_bench, logic_reset | 0, 0 | 0, 0 | | | RTL on the typical model |
-| flow rows | | not built | | | |
+| Row | Limit | tt | ss | ff | Source | 2x wire, tt / ss / ff |
+|---|---|---|---|---|---| --- |
+| prbs7_long_tt, prbs7_long: PRBS7 errors, long channel with aggressors | 0 | 0 of 254 | 0 of 254 | 0 of 254 | transistors, RTL codes | 0 / none / 0 |
+| prbs7_bits: bits compared after settling | at least 127 | 254 | 254 | 254 | transistors | 254 / none / 254 |
+| pd_margin_ss: minimum PD time difference, long channel (ps) | at least 2 at ss | 8.91 | 12.81 | 9.62 | transistors | 9.13 / none / 7.88 |
+| energy (pJ/bit) | at most 1.0 at tt | 0.248 | 0.204 | 0.336 | transistors | 0.276 / none / 0.365 |
+| model_agreement: model against transistors on the minimum PD margin (%) | at most 20 | 4.79 | 2.11 | 10.74 | lane against model | 3.56 / none / 4.01 |
+| ctle_peak_max, ctle_peak_min (dB) | at least 5, at most 1.5 | 8.45, -0.49 | 7.24, -0.64 | 8.83, -0.37 | transistors | 8.44, -0.34 / 7.15, -0.50 / 8.85, -0.26 |
+| return_loss (dB) | at least 10 | 14.74 | 13.65 | 15.32 | transistors | 14.56 / 13.48 / 15.16 |
+| tap_range (ps), 64 monotonic codes | at least 3 | 5.50 | 7.49 | 4.38 | transistors | 7.93 / 11.03 / 6.09; at 0.5x 4.30 / 5.71 / 3.52 |
+| eye_long, eye_short (UI at 1e-12) | at least 0.25, 0.40 | 0.678, 0.824 | 0.714, 0.844 | 0.661, 0.805 | model | 0.687, 0.824 / none / 0.671, 0.812 |
+| eye_long_4aggr (UI, stretch) | at least 0.20 | 0.661 | 0.694 | 0.647 | model | 0.671 / none / 0.655 |
+| area_estimate (um2, reported) | | 5471 | | | model | 5471 |
+| offset_residual: input-referred offset after trim, worst of 24 halves, lowest gain code (mV) | at most 12 | 7.92 | 5.33 | 11.20 | transistors, offset bench, 12 fixed seeds | 9.01 / 845.7 / 12.91 |
+| the same at the highest gain code (mV, reported) | | 2.36 | 1.59 | 3.33 | transistors, offset bench | 2.68 / 251.5 / 3.84 |
+| offset_untrimmed: input-referred offset before trim, worst seed (mV, reported) | | 219.9 | 287.3 | 252.2 | transistors, offset bench | 216.0 / 392.1 / 245.6 |
+| logic_bench, logic_reset | 0, 0 | 0, 0 | | | RTL on the typical model | not rerun (no corner) |
+| flow rows | | not built | | | |  |
 
 The project rows of the lane are listed below for both channels (long, short).
 
-| Project row | Limit | tt | ss | ff |
-|---|---|---|---|---|
-| RTL training reaches DONE with every check passed | 1 | 1, 1 | 1, 1 | 1, 1 |
-| trained codes CTLE / gain / tap 1 / tap 2, long channel | | 15 / 3 / 53 / 20 | 15 / 5 / 63 / 20 | 15 / 5 / 46 / 22 |
-| trained codes CTLE / gain / tap 1 / tap 2, short channel | | 11 / 0 / 0 / 20 | 15 / 1 / 10 / 10 | 15 / 0 / 0 / 21 |
-| prbs7_short: PRBS7 errors, short channel | 0 | 0 of 254 | 0 of 254 | 0 of 254 |
-| minimum PD time difference, short channel (ps) | at least 2 at ss | 11.32 | 15.08 | 7.90 |
-| model_agreement_short (%) | at most 20 | 0.50 | 2.76 | 1.35 |
-| lane_residual: per-bit rms of model less transistors (ps) | at most 0.6 | 0.34, 0.21 | 0.91, 0.65, open | 0.75, 0.47, open |
-| lane_cm: vrx common mode at the sampling instants, rms (mV) | at most 3 | 2.09, 2.40 | 1.83, 2.01 | 1.70, 1.94 |
-| vrx common mode at the sampling instants, peak (mV, reported) | | 4.99, 6.00 | 4.40, 5.07 | 3.96, 4.65 |
-| offset, cursor, h-1, h1 and h2 fitted on model and transistors (% of cursor) | at most 10 | 1.9, 0.9 | 3.3, 2.5 | 5.3, 3.3 |
-| largest sampled vrx over the slice's linear limit | at most 1 | 0.84, 0.87 | 0.89, 0.80 | 0.91, 0.85 |
-| captured error bits against their error PD (bits) | 0 | 0, 0 | 0, 0 | 0, 0 |
-| dq and eq replayed into the RTL gearbox and PRBS7 checker (failed checks) | 0 | 0, 0 | 0, 0 | 0, 0 |
+| Project row | Limit | tt | ss | ff | 2x wire, tt / ss / ff |
+|---|---|---|---|---| --- |
+| RTL training reaches DONE with every check passed | 1 | 1, 1 | 1, 1 | 1, 1 | 1, 1 / none / 1, 1 |
+| trained codes CTLE / gain / tap 1 / tap 2, long channel | | 15 / 3 / 53 / 20 | 15 / 5 / 63 / 20 | 15 / 5 / 46 / 22 | 15 / 3 / 49 / 23; none; 15 / 4 / 43 / 26 |
+| trained codes CTLE / gain / tap 1 / tap 2, short channel | | 11 / 0 / 0 / 20 | 15 / 1 / 10 / 10 | 15 / 0 / 0 / 21 | 11 / 0 / 5 / 23; none; 15 / 0 / 1 / 23 |
+| prbs7_short: PRBS7 errors, short channel | 0 | 0 of 254 | 0 of 254 | 0 of 254 | 0 / none / 0 |
+| minimum PD time difference, short channel (ps) | at least 2 at ss | 11.32 | 15.08 | 7.90 | 11.56 / none / 8.45 |
+| model_agreement_short (%) | at most 20 | 0.50 | 2.76 | 1.35 | 0.48 / none / 1.44 |
+| lane_residual: per-bit rms of model less transistors (ps) | at most 0.6 | 0.34, 0.21 | 0.91, 0.65, open | 0.75, 0.47, open | 0.38, 0.27 / none / 0.29, 0.25 |
+| lane_cm: vrx common mode at the sampling instants, rms (mV) | at most 3 | 2.09, 2.40 | 1.83, 2.01 | 1.70, 1.94 | 2.14, 2.37 / none / 1.76, 1.95 |
+| vrx common mode at the sampling instants, peak (mV, reported) | | 4.99, 6.00 | 4.40, 5.07 | 3.96, 4.65 | 5.07, 5.75 / none / 4.08, 4.72 |
+| offset, cursor, h-1, h1 and h2 fitted on model and transistors (% of cursor) | at most 10 | 1.9, 0.9 | 3.3, 2.5 | 5.3, 3.3 | 2.4, 1.1 / none / 2.4, 1.9 |
+| largest sampled vrx over the slice's linear limit | at most 1 | 0.84, 0.87 | 0.89, 0.80 | 0.91, 0.85 | 0.84, 0.88 / none / 0.78, 0.86 |
+| captured error bits against their error PD (bits) | 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 / none / 0, 0 |
+| dq and eq replayed into the RTL gearbox and PRBS7 checker (failed checks) | 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 / none / 0, 0 |
 
 The project rows of the blocks are listed below at the same corners.
 
-| Project row | Limit | tt | ss | ff |
-|---|---|---|---|---|
-| frontend_linearity: h0..h2 at full swing against 5 % swing scaled (%) | at most 5 | 2.23 | 2.25 | 3.25 |
-| frontend_headroom: smallest Vds - Vdsat of a pair or tail (mV) | at least 40 at ss | 114 | 78.4 | 124 |
-| common-mode gain from the pad to vrx at 1 GHz, CTLE 15 and gain 3 (reported; differential 0.709 at tt) | | 0.967 | 0.888 | 0.753 |
-| servo_cm_error: vrx CM under +-20 mV on any servo device (mV) | at most 30 | 18.9 | 18.0 | 18.4 |
-| servo_tia_current: DC into a TIA input under the same offsets (uA) | at most 20 | 17.75 | 17.51 | 19.46 |
-| tia_cm_loop_margin, servo_loop_margin: phase margin (degrees) | at least 45 | 123.9, 97.3 | 130.1, 102.0 | 118.1, 98.6 |
-| slice_gain: worst of the vrx common mode at -30, 0 and +30 mV about the trip point (ps/V) | at least 50 | 50.3 | 65.5 | 29.6, open |
-| slice_linear_range: worst of the same three (mV a side) | at least 100 | 120 | 100 | 20, open |
-| slice_edge_faults, slice_hold_faults, trims and error codes at 0, 128 and 255 (launches) | 0 | 0, 0 | 0, 0 | 0, 0 |
-| trim_range_tt, _ss, _ff: data trim's reach from mid code, referred to vrx (mV) | at least 182, 186, 199 | 220 | 196 | 240 |
-| trim_step: largest step, referred to vrx (mV) | at most 1.9 | 1.83 | 1.67 | 2.23, open |
-| trim_monotonic (non-monotonic steps) | 0 | 0 | 0 | 0 |
-| loop_weight: tap 1 applied against static, previous decision strong or 2 ps from the decision point (%) | at least 95 | 100.5 | 88.8, open | 100.2 |
-| tap2_weight: tap 2 at its rail codes with its decision live (%) | at least 95 | 100.8 | 99.7 | 98.2 |
-| loop_decisions: decisions lost with trims and error codes at 0, 128 and 255 (launches) | 0 | 0 | 8, open | 0 |
-| capture_setup, capture_hold: deserialiser's slack after the flip-flop's own setup and hold (ps) | at least 0 | 64.9, 22.9 | 34.3, 48.9 | 86.7, 0.97 |
-| flop_setup, flop_hold: the flip-flop's own times under its load (ps) | at most 14, at most 3 | 9.2, 2.2 | 11.8, 2.5 | 6.8, 1.7 |
-| PD time to decide a 0.2 ps lead under lrx_half's load (ps, reported; plan 30) | | 34.2 | 48.5 | 27.2 |
-| model_peak_long, model_peak_short: largest sample over linear range | at most 1 | 0.97, 0.90 | 0.96, 0.98 | 0.99, 0.92 |
-| model_dlev_long, model_dlev_short: error offset above the data level (ps) | at least 0 | 26.0, 24.6 | 29.4, 23.0 | 20.6, 20.2 |
+| Project row | Limit | tt | ss | ff | 2x wire, tt / ss / ff |
+|---|---|---|---|---| --- |
+| frontend_linearity: h0..h2 at full swing against 5 % swing scaled (%) | at most 5 | 2.23 | 2.25 | 3.25 | 2.36 / 2.33 / 2.81 |
+| frontend_headroom: smallest Vds - Vdsat of a pair or tail (mV) | at least 40 at ss | 114 | 78.4 | 124 | 114 / 77.3 / 124 |
+| common-mode gain from the pad to vrx at 1 GHz, CTLE 15 and gain 3 (reported; differential 0.709 at tt) | | 0.967 | 0.888 | 0.753 | 0.976 / 0.898 / 0.759 |
+| servo_cm_error: vrx CM under +-20 mV on any servo device (mV) | at most 30 | 18.9 | 18.0 | 18.4 | 18.9 / 18.0 / 18.4 |
+| servo_tia_current: DC into a TIA input under the same offsets (uA) | at most 20 | 17.75 | 17.51 | 19.46 | 17.75 / 17.51 / 19.46 |
+| tia_cm_loop_margin, servo_loop_margin: phase margin (degrees) | at least 45 | 123.9, 97.3 | 130.1, 102.0 | 118.1, 98.6 | 123.9, 97.3 / 130.1, 102.0 / 118.1, 98.6 |
+| slice_gain: worst of the vrx common mode at -30, 0 and +30 mV about the trip point (ps/V) | at least 50 | 50.3 | 65.5 | 29.6, open | 50.1 / 78.1 / 31.2 |
+| slice_linear_range: worst of the same three (mV a side) | at least 100 | 120 | 100 | 20, open | 100 / 20 / 60 |
+| slice_edge_faults, slice_hold_faults, trims and error codes at 0, 128 and 255 (launches) | 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 / 13, 13 / 0, 0 |
+| trim_range_tt, _ss, _ff: data trim's reach from mid code, referred to vrx (mV) | at least 182, 186, 199 | 220 | 196 | 240 | 303 / 246 / 340; at 0.5x 164 / 150 / 188 |
+| trim_step: largest step, referred to vrx (mV) | at most 1.9 | 1.83 | 1.67 | 2.23, open | 3.01 / 8.57 / 2.96; at 0.5x 1.52 / 1.37 / 1.98 |
+| trim_monotonic (non-monotonic steps) | 0 | 0 | 0 | 0 | 0 / 1 / 0 |
+| loop_weight: tap 1 applied against static, previous decision strong or 2 ps from the decision point (%) | at least 95 | 100.5 | 88.8, open | 100.2 | 98.0 / none / 100.9 |
+| tap2_weight: tap 2 at its rail codes with its decision live (%) | at least 95 | 100.8 | 99.7 | 98.2 | 101.8 / none / 101.2 |
+| loop_decisions: decisions lost with trims and error codes at 0, 128 and 255 (launches) | 0 | 0 | 8, open | 0 | 8 / none / 0 |
+| capture_setup, capture_hold: deserialiser's slack after the flip-flop's own setup and hold (ps) | at least 0 | 64.9, 22.9 | 34.3, 48.9 | 86.7, 0.97 | 48.0, 51.7 / none / 71.0, 20.9 |
+| flop_setup, flop_hold: the flip-flop's own times under its load (ps) | at most 14, at most 3 | 9.2, 2.2 | 11.8, 2.5 | 6.8, 1.7 | 14.9, 2.7 / 20.0, 4.3 / 10.1, 2.1 |
+| PD time to decide a 0.2 ps lead under lrx_half's load (ps, reported; plan 30) | | 34.2 | 48.5 | 27.2 | 43.1 / 393.4 / 33.1 |
+| model_peak_long, model_peak_short: largest sample over linear range | at most 1 | 0.97, 0.90 | 0.96, 0.98 | 0.99, 0.92 | 0.97, 0.90 / none / 0.995, 0.92 |
+| model_dlev_long, model_dlev_short: error offset above the data level (ps) | at least 0 | 26.0, 24.6 | 29.4, 23.0 | 20.6, 20.2 | 38.1, 36.2 / none / 29.6, 28.9 |
 
 The lane figures come from `python3 -m lifelinerx.lane` at each corner, the offset figures from
 `python3 -m lifelinerx.offset` (the sign-off's offset bench), and the slice, loop, trim, model
@@ -109,6 +109,14 @@ those cells. The front-end, term, CTLE, servo and tap rows come from `signoff si
 benches on cells that have not changed since (design notes 1.18 and 2.14). The flip-flop and PD
 figures come from the flop and pd benches, whose cells are those of commit 6155436 too.
 
+The 2x column gives each row with every estimated wire load doubled, from `make wireload2x`
+(doc/wireload2x.rst, runs of `python3 -m lifelinerx.wireload` on commit 26e656c, 225 CPU minutes),
+with the lanes trained again at 2x. The lanes at tt and ff hold every row at 2x. At ss the slice
+loses edges at its extreme codes, so the lane, the model bench and the loop bench stop there
+and their rows read none; the flip-flop, the PD, the trim step and the offset residual also miss
+at 2x, and the trim's reach misses at 0.5x. Each finding is in design notes, section 9, and
+in signoff/pending. The sign-off's wireload2x bench runs the long-channel lane at ss at 2x.
+
 The offset bench runs 12 fixed mismatch seeds (24 halves), finds each half's trim by its own
 search from the front end's DC offset, and reads every code after holding it three launches.
 The offset at vrx moves by less than 0.1 mV between CTLE codes 0 and 15 and between gain codes
@@ -118,8 +126,9 @@ more than 5 sigma of it on both sides of mid code. Each offset bench took 2094, 
 seconds and 18 to 22 minutes of wall time on two processes.
 
 The missed rows are listed in signoff/pending with their reasons: slice_gain, slice_linear_range
-and trim_step at ff, loop_weight and loop_decisions at ss, lane_residual at ss and ff, and the
-OpenROAD flow, which is not built. Tap 1 trains to its rail at ss on the long channel, and the
+and trim_step at ff, loop_weight and loop_decisions at ss, lane_residual at ss and ff, the two
+rows of the wireload2x bench (the 2x lane at ss stops while characterising), and the OpenROAD
+flow, which is not built. Tap 1 trains to its rail at ss on the long channel, and the
 short channel trains to the CTLE code that the linear limit allows, with tap 1 at its lower rail
 at tt and ff (design notes 5.4).
 
@@ -158,6 +167,7 @@ Other targets are listed below.
 | `make offset-errors` | the offset bench with the error windows and the check of error against data decisions at dLev 0 (not in the sign-off; about 30 CPU minutes more a corner) |
 | `make channels` | computes both channels with scikit-rf, writes spice/channels/ and doc/channel_loss.png |
 | `make plots` | doc/lane_pd_dt.png, doc/lane_pd_dt_short.png and doc/lane_training.png from the last `make lane` at tt |
+| `make wireload2x` | every bench of the sign-off at every corner of its rows with wire_scale = 2, and the tap and trim benches at 0.5, 45 runs of `signoff sim` on up to 6 cores (225 CPU minutes on commit 26e656c); writes doc/wireload2x.rst and doc/wireload2x.png against the 1x figures of a sign-off run (WIRELOAD_BASELINE, by default the last `make signoff`) |
 | `make budget` | the lane on the long channel at tt and ss with every block on its own supply meter, and the slice, trim and loop benches at ss; writes doc/budget.rst, the energy of each block and the slow corner's margin chain against the plan's budgets (43 CPU minutes and 25 minutes of wall time on commit 6a02b83, at most three processes at once) |
 
 ## 3. Source tree
