@@ -1336,6 +1336,14 @@ change.
    its own mismatch. The worst half at ff has a slice gain of 33.0 ps/V, where one trim step is
    the largest share of the residual.
 
+7.21 Models not loaded in one deck
+   In a clean-clone sign-off run the offset bench at tt stopped on seed 5: ngspice reported the
+   BSIM-CMG model type as unknown and found no pmos_lvt. Every deck rewrote the folder's
+   .spiceinit before it started, and two decks run at once in one folder, so an ngspice that
+   started while the other thread had just truncated the file read it empty and loaded no OSDI
+   model. The file is now written only when its text changes, and then through a staged copy
+   that replaces it whole (lifelinerx/spice.py, tests/test_spice.py).
+
 8. Crossed corners
 ------------------
 

@@ -6,6 +6,7 @@ import os
 import re
 import subprocess
 import sys
+import threading
 from pathlib import Path
 
 from lifelinerx import corner as corners
@@ -68,11 +69,30 @@ def slice_preamble(header, cells, clocks):
     ]
 
 
+def write_spiceinit(workdir):
+    """The folder's .spiceinit, swapped in whole.
+
+    Benches run several decks at once in one folder, and an ngspice that starts while the file
+    is being rewritten reads it empty and loads no models, so the file is never truncated.
+    """
+    path = Path(workdir) / ".spiceinit"
+    text = spiceinit()
+    try:
+        if path.read_text() == text:
+            return path
+    except OSError:
+        pass
+    staged = path.with_name(f".spiceinit.{os.getpid()}.{threading.get_ident()}")
+    staged.write_text(text)
+    os.replace(staged, path)
+    return path
+
+
 def run(netlist, workdir, name="run", timeout_steps=None):
     """Run one netlist in batch mode, one thread, and return its log."""
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
-    (workdir / ".spiceinit").write_text(spiceinit())
+    write_spiceinit(workdir)
     deck = workdir / f"{name}.sp"
     deck.write_text(netlist)
     log = workdir / f"{name}.log"

@@ -91,3 +91,22 @@ def test_bad_wire_scale_fails(clean, text):
     clean.setenv("SIGNOFF_WIRE_SCALE", text)
     with pytest.raises(ValueError):
         corners.wire_scale()
+
+
+def test_spiceinit_is_kept_when_unchanged(tmp_path):
+    path = spice.write_spiceinit(tmp_path)
+    assert path.read_text() == spice.spiceinit()
+    assert "bsimcmg.osdi" in path.read_text()
+    inode = path.stat().st_ino
+    spice.write_spiceinit(tmp_path)
+    assert path.stat().st_ino == inode
+
+
+def test_stale_spiceinit_is_swapped_whole(tmp_path):
+    path = tmp_path / ".spiceinit"
+    path.write_text("set num_threads=4\n")
+    inode = path.stat().st_ino
+    spice.write_spiceinit(tmp_path)
+    assert path.read_text() == spice.spiceinit()
+    assert path.stat().st_ino != inode
+    assert [item.name for item in tmp_path.iterdir()] == [".spiceinit"]
