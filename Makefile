@@ -6,7 +6,7 @@ CORNER ?= tt
 export PYTHONPATH := $(CURDIR)
 
 .PHONY: all setup lane offset offset-errors channels model-params test pytest signoff plots clean budget adapt eyescan wireload2x datasheet \
-        logic logic-standin logic-lint
+        logic logic-standin logic-lint flow flow-figures
 
 all: test
 
@@ -48,6 +48,16 @@ logic-standin:
 logic-lint:
 	verilator --lint-only -Wall --top-module lrx_logic $(RTL)
 	yosys -q -p 'read_slang $(RTL) --top lrx_logic; synth -top lrx_logic -flatten; check -assert; select -assert-none t:$$_DLATCH* t:$$dlatch* t:$$_SR*'
+
+# ---- OpenROAD flow of the logic, out of tree in build/flow ----
+FLOW_HOME ?= /opt/orfs/flow
+FLOW_JOBS ?= 2
+
+flow:
+	$(MAKE) -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/flow/config.mk WORK_HOME=$(CURDIR)/build/flow NUM_CORES=$(FLOW_JOBS)
+
+flow-figures:
+	$(PYTHON) -m lifelinerx.flow --workdir build/flow_bench
 
 # ---- tests and sign-off ----
 test: pytest signoff
