@@ -1440,3 +1440,74 @@ rest on.
 9.7 Banks at half the wire load
    lrx_tap's range at 0.5x is 4.30 ps at tt, 5.71 ps at ss and 3.52 ps at ff, above the 3 ps
    limit at every corner, with 64 monotonic codes. The trim's reach at 0.5x is note 9.5.
+
+10. Logic flow
+--------------
+
+The training logic (lrx_logic) goes through the stock OpenROAD flow on the ASAP7 standard cells
+from flow/config.mk (`make flow`, out of tree in build/flow). Synthesis maps to the slow
+Liberty corner, and the flow repairs timing at the slow and fast corners together with a hold
+margin of 20 ps. The sign-off's flow bench (`python3 -m lifelinerx.flow`) runs the whole flow
+in its own folder and then times the routed design in OpenROAD once for each corner, with only
+that corner's Liberty loaded, the extracted parasitics and flow/lrx_logic.sdc. Every
+constraint of that file is listed below.
+
+========================  ====================================================================
+Constraint                Value and reason
+========================  ====================================================================
+clk_1g5                   666.667 ps (1.5 GHz), from the deserialiser
+clk_word                  clk_1g5 divided by 4, created on the root buffer after the divider
+uncertainty               20 ps setup, 10 ps hold
+derates                   5 % early and late, on cells and nets
+dq, eq                    0 to 100 ps after the falling clk_1g5 (load flip-flop and load clock)
+reg_addr, reg_wdata,      0 to 60 % of the word period (1600 ps), the host's launch and wire
+reg_we, reg_rdata
+codes to the analog part  0 to 50 % of the word period (1333 ps), settled within one word
+rst_n                     at most 333 ps to the synchroniser, no hold check
+gearbox and reset into    setup two clk_1g5 cycles, hold against the next change two cycles
+the word domain           after the capture edge
+========================  ====================================================================
+
+The codes are static levels that the analog part reads only after SETTLE words, but they are
+still held to settle within one word period rather than left out of timing. No path is
+declared false except the hold check of rst_n, which the synchroniser makes safe.
+
+With the fixes below, `make flow` on commit de656c1 gives a worst slack of 57 ps (setup) and
+54 ps (hold) at the slow corner and 137 ps and 18 ps at the fast corner, no detailed-route
+violation, and 8983 cells of 1255 um2 with 1090 flip-flops, in 12.8 minutes of wall time and
+35 CPU minutes on four threads. The worst setup path at the slow corner ends at the gearbox's
+word register, within one clk_1g5 cycle.
+
+10.1 Word clock merged with the slot counter
+   Yosys merged the word clock register with bit 1 of the gearbox's slot counter, which holds
+   the same value, so the clock net also fed the slot logic, and a clock created at a
+   register's own output stops the tree builder. flow/word_clock.tcl now places a buffer
+   (word_clock_root) after the register in the synthesis step, with only the registers' clock
+   pins and the clk_word port behind it, and the generated clock is created on its output.
+
+10.2 Second clock on the word clock tree
+   The forwarded clock at the clk_word port stopped the tree builder (CTS-0114, a clock that
+   overlaps a previous one). It is now created only once the tree is built.
+
+10.3 Gearbox words timed in one clk_1g5 cycle
+   After the tree, 59 endpoints of the word domain missed setup by up to 377 ps at the slow
+   corner. Their paths started at the gearbox's word registers and were timed in one clk_1g5
+   cycle, while the word registers load on the edge on which clk_word falls, two cycles before
+   the capture edge. A multicycle of two clk_1g5 cycles now sets the setup check, and the hold
+   check is moved to the next load, two cycles after the capture edge. The reset release
+   from the synchroniser, which comes two clk_1g5 edges before the first word clock edge, has
+   the same exception for recovery and removal.
+
+10.4 Word clock tree not built
+   The tree builder skipped the word clock (CTS-0105, the net already has a clock buffer),
+   because the root buffer is marked as a timing-repair buffer. The word clock's 974 sinks
+   were then driven by placement buffers, with 1.9 ns of skew and hold misses of 1.5 ns.
+   flow/pre_cts.tcl marks the root as a netlist cell before the tree is built, which gives a
+   balanced tree.
+
+10.5 Hold repair stopped on a half adder
+   Hold repair after the tree stopped with ODB-1200 on an output pin of a half adder
+   (HAxp5). The slow and fast Liberty views of the half adder and the XOR gates split their
+   arcs differently (STA-1111 when both corners are loaded), so the resizer's view of the
+   cell is inconsistent. Adders are now left to ABC (ADDER_MAP_FILE empty), and the bench reads
+   each corner with its own Liberty alone.

@@ -55,7 +55,9 @@ error rate.
 | the same at the highest gain code (mV, reported) | | 2.36 | 1.59 | 3.33 | transistors, offset bench | 2.68 / 251.5 / 3.84 |
 | offset_untrimmed: input-referred offset before trim, worst seed (mV, reported) | | 219.9 | 287.3 | 252.2 | transistors, offset bench | 216.0 / 392.1 / 245.6 |
 | logic_bench, logic_reset | 0, 0 | 0, 0 | | | RTL on the typical model | not rerun (no corner) |
-| flow rows | | not built | | | |  |
+| flow_setup_slow, flow_hold_slow, flow_setup_fast, flow_hold_fast: worst slack of the routed logic, 5 % derate (ns) | at least 0 | 0.057, 0.054, 0.137, 0.018 | | | routed logic, slow and fast Liberty | not rerun (no corner) |
+| flow_route: detailed-route violations | 0 | 0 | | | routed logic | not rerun (no corner) |
+| logic cells, area (um2), flip-flops (reported) | | 8983, 1255, 1090 | | | routed logic | |
 
 The project rows of the lane are listed below for both channels (long, short).
 
@@ -109,6 +111,13 @@ those cells. The front-end, term, CTLE, servo and tap rows come from `signoff si
 benches on cells that have not changed since (design notes 1.18 and 2.14). The flip-flop and PD
 figures come from the flop and pd benches, whose cells are those of commit 6155436 too.
 
+The flow rows come from `make flow` on commit de656c1 (12.8 minutes of wall time and 35 CPU
+minutes on four threads), timed by the flow bench's reading in OpenROAD with one Liberty corner
+loaded at a time (slow: SS at 0.63 V and 100 C, fast: FF at 0.77 V and 25 C), the extracted
+parasitics and flow/lrx_logic.sdc. The tt column holds them because the flow reads no
+transistor corner. The cell count and area leave out fillers, decaps and tap cells, and the
+constraints are listed in design notes, section 10.
+
 The 2x column gives each row with every estimated wire load doubled, from `make wireload2x`
 (doc/wireload2x.rst, runs of `python3 -m lifelinerx.wireload` on commit 26e656c, 225 CPU minutes),
 with the lanes trained again at 2x. The lanes at tt and ff hold every row at 2x. At ss the slice
@@ -127,8 +136,7 @@ seconds and 18 to 22 minutes of wall time on two processes.
 
 The missed rows are listed in signoff/pending with their reasons: slice_gain, slice_linear_range
 and trim_step at ff, loop_weight and loop_decisions at ss, lane_residual at ss and ff, the two
-rows of the wireload2x bench (the 2x lane at ss stops while characterising), and the OpenROAD
-flow, which is not built. Tap 1 trains to its rail at ss on the long channel, and the
+rows of the wireload2x bench (the 2x lane at ss stops while characterising). Tap 1 trains to its rail at ss on the long channel, and the
 short channel trains to the CTLE code that the linear limit allows, with tap 1 at its lower rail
 at tt and ff (design notes 5.4).
 
@@ -168,6 +176,7 @@ Other targets are listed below.
 | `make channels` | computes both channels with scikit-rf, writes spice/channels/ and doc/channel_loss.png |
 | `make plots` | doc/lane_pd_dt.png, doc/lane_pd_dt_short.png and doc/lane_training.png from the last `make lane` at tt |
 | `make wireload2x` | every bench of the sign-off at every corner of its rows with wire_scale = 2, and the tap and trim benches at 0.5, 45 runs of `signoff sim` on up to 6 cores (225 CPU minutes on commit 26e656c); writes doc/wireload2x.rst and doc/wireload2x.png against the 1x figures of a sign-off run (WIRELOAD_BASELINE, by default the last `make signoff`) |
+| `make flow` | the logic's OpenROAD flow on ASAP7 from flow/config.mk, run out of tree in build/flow by the stock flow of `$FLOW_HOME` on two threads (`make flow-figures` runs the sign-off's flow bench, which repeats the flow in build/flow_bench and reads slack at the slow and fast corners) |
 | `make budget` | the lane on the long channel at tt and ss with every block on its own supply meter, and the slice, trim and loop benches at ss; writes doc/budget.rst, the energy of each block and the slow corner's margin chain against the plan's budgets (43 CPU minutes and 25 minutes of wall time on commit 6a02b83, at most three processes at once) |
 
 ## 3. Source tree
@@ -177,6 +186,7 @@ Other targets are listed below.
 | spice/ | one subcircuit a block, lrx_half and lrx_rx above them, and the generated channels |
 | benches/ | ngspice decks of the block benches and the typical model |
 | rtl/, tb/ | the training logic in SystemVerilog, and its cocotb benches |
+| flow/ | the logic's OpenROAD flow settings, timing constraints and flow hooks |
 | lifelinerx/ | corners, channels, PRBS and measurements, the ngspice runner, block benches, the model and the lane |
 | signoff/ | the sign-off configuration, the copy of the locked limits, and the pending list |
 | tests/ | pytest tests, with their inputs in tests/cases/ |
