@@ -116,7 +116,9 @@ minutes on four threads), timed by the flow bench's reading in OpenROAD with one
 loaded at a time (slow: SS at 0.63 V and 100 C, fast: FF at 0.77 V and 25 C), the extracted
 parasitics and flow/lrx_logic.sdc. The tt column holds them because the flow reads no
 transistor corner. The cell count and area leave out fillers, decaps and tap cells, and the
-constraints are listed in design notes, section 10.
+constraints are listed in design notes, section 10. `signoff sim` of the flow bench on commit
+60f76e2 ran the flow again on two threads in about 24 minutes of wall time and gave the same
+figures, with all five flow rows met.
 
 The 2x column gives each row with every estimated wire load doubled, from `make wireload2x`
 (doc/wireload2x.rst, runs of `python3 -m lifelinerx.wireload` on commit 26e656c, 225 CPU minutes),
