@@ -133,7 +133,7 @@ short channel trains to the CTLE code that the linear limit allows, with tap 1 a
 at tt and ff (design notes 5.4).
 
 Each lane bench took 1179 to 1893 CPU seconds (both channels' decks, the block runs and two RTL
-trainings) and about 17 minutes of wall time, three side by side. A clean-clone run of `bash .ci/run` on commit c773e10, with the offset, trim and flop benches in the sign-off, passed (SIGNOFF OPEN, 61 of 73 specification items met and every failure listed in signoff/pending, the three planted faults caught) in 53 minutes of wall time and 278 CPU minutes on an eight-core machine that was running other simulations beside it: pytest 4 minutes, the benches 42 and the faults 6. The PD time
+trainings) and about 17 minutes of wall time, three side by side. A clean-clone run of `bash .ci/run` on commit 5a8b2cf, with the offset bench and the wireload2x bench (the long-channel lane at ss with every wire load doubled) in the sign-off, passed (SIGNOFF OPEN, 61 of 75 specification items met and every failure listed in signoff/pending, the four planted faults caught) in 63 minutes of wall time and 323 CPU minutes on an eight-core machine that was running the logic's OpenROAD flow beside it: pytest 5 minutes, the benches 50 and the faults 8. The PD time
 difference of every counted bit, with the model's for the same bits, is plotted in
 doc/lane_pd_dt.png and doc/lane_pd_dt_short.png, the codes over the training in
 doc/lane_training.png, and the loss and crosstalk of both channels in doc/channel_loss.png. The
