@@ -138,12 +138,12 @@ seconds and 18 to 22 minutes of wall time on two processes.
 
 The missed rows are listed in signoff/pending with their reasons: slice_gain, slice_linear_range
 and trim_step at ff, loop_weight and loop_decisions at ss, lane_residual at ss and ff, the two
-rows of the wireload2x bench (the 2x lane at ss stops while characterising). Tap 1 trains to its rail at ss on the long channel, and the
-short channel trains to the CTLE code that the linear limit allows, with tap 1 at its lower rail
+rows of the wireload2x bench (the 2x lane at ss stops while characterising). Tap 1 trains to
+its rail at ss on the long channel, and the short channel trains to the CTLE code that the linear limit allows, with tap 1 at its lower rail
 at tt and ff (design notes 5.4).
 
 Each lane bench took 1179 to 1893 CPU seconds (both channels' decks, the block runs and two RTL
-trainings) and about 17 minutes of wall time, three side by side. A clean-clone run of `bash .ci/run` on commit 5a8b2cf, with the offset bench and the wireload2x bench (the long-channel lane at ss with every wire load doubled) in the sign-off, passed (SIGNOFF OPEN, 61 of 75 specification items met and every failure listed in signoff/pending, the four planted faults caught) in 63 minutes of wall time and 323 CPU minutes on an eight-core machine that was running the logic's OpenROAD flow beside it: pytest 5 minutes, the benches 50 and the faults 8. The PD time
+trainings) and about 17 minutes of wall time, three side by side. A clean-clone run of `bash .ci/run` on commit 9cecb2d, with the offset, wireload2x and flow benches in the sign-off, passed (SIGNOFF OPEN, 66 of 75 specification items met and every failure listed in signoff/pending, the four planted faults caught) in 52 minutes of wall time and 324 CPU minutes on an eight-core machine: pytest 5 minutes, the benches 40 and the faults 7. The PD time
 difference of every counted bit, with the model's for the same bits, is plotted in
 doc/lane_pd_dt.png and doc/lane_pd_dt_short.png, the codes over the training in
 doc/lane_training.png, and the loss and crosstalk of both channels in doc/channel_loss.png. The
