@@ -139,8 +139,8 @@ seconds and 18 to 22 minutes of wall time on two processes.
 The missed rows are listed in signoff/pending with their reasons: slice_gain, slice_linear_range
 and trim_step at ff, loop_weight and loop_decisions at ss, lane_residual at ss and ff, the two
 rows of the wireload2x bench (the 2x lane at ss stops while characterising). Tap 1 trains to
-its rail at ss on the long channel, and the short channel trains to the CTLE code that the linear limit allows, with tap 1 at its lower rail
-at tt and ff (design notes 5.4).
+its rail at ss on the long channel, and the short channel trains to the CTLE code that the
+linear limit allows, with tap 1 at its lower rail at tt and ff (design notes 5.4).
 
 Each lane bench took 1179 to 1893 CPU seconds (both channels' decks, the block runs and two RTL
 trainings) and about 17 minutes of wall time, three side by side. A clean-clone run of `bash .ci/run` on commit 9cecb2d, with the offset, wireload2x and flow benches in the sign-off, passed (SIGNOFF OPEN, 66 of 75 specification items met and every failure listed in signoff/pending, the four planted faults caught) in 52 minutes of wall time and 324 CPU minutes on an eight-core machine: pytest 5 minutes, the benches 40 and the faults 7. The PD time
