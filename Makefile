@@ -79,8 +79,12 @@ WIRELOAD_JOBS     ?= 6
 wireload2x:
 	$(PYTHON) -m lifelinerx.wireload --baseline $(WIRELOAD_BASELINE) --jobs $(WIRELOAD_JOBS) $(if $(WIRELOAD_BASELINE_RUN),--baseline-run "$(WIRELOAD_BASELINE_RUN)")
 
+# ---- training from the fixed and the table start at every corner ----
+adapt:
+	$(PYTHON) -m lifelinerx.adapt --workdir build/adapt
+
 # ---- not built yet ----
-adapt eyescan datasheet:
+eyescan datasheet:
 	@echo "make $@: not built yet, listed in signoff/pending" >&2; exit 1
 
 clean:

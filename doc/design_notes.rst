@@ -908,6 +908,26 @@ Figures are from schematic simulation in ngspice on the ASAP7 models, at the cor
    A slow ADAPT2 at the lowered CTLE code remains; a dither band around the quiet test is not
    built.
 
+5.9 Channel-dependent start
+   From the fixed start (CTLE 7, gain 7) the long channel spent about 1000 words stepping the
+   CTLE code to 15, and PEAK then found a bit over the linear limit at CTLE 15 and sent the
+   sequencer back to ADAPT one gain step lower, so DONE came at 8646 words at tt. The sequencer
+   now measures the channel before adaptation: PROBE counts the share of ones below three
+   eighths of the linear limit at CTLE code 0, after a gain search at that code, and a table
+   of four entries gives the CTLE and gain codes to start from. The estimate was 119 to 128 on
+   the long channel and 0 on the short one at tt, ss and ff (`make adapt`, doc/training.rst),
+   so the edges (24, 60, 96) leave wide bands on both sides. Both channels lock from both
+   starts at every corner, the table start in 4026 to 6006 words on the long channel against
+   7524 to 9240 from the fixed start, with the same codes within one step of tap 1, tap 2 and
+   dLev, except ff long, whose gain search at CTLE 15 ended one gain code lower (4 against 5)
+   because a 64-word window there held a bit over the limit.
+
+5.10 Listed miss of the ceiling stand-in kept on the fixed start
+   With the table start the ceiling case (tests/cases/standin_ceiling.toml) began at CTLE 12
+   and gain 2 and reached DONE at seed 1, so its strict listed miss failed. The case is kept as
+   it was, on the fixed start through LRX_START, and stays a listed miss. A new case trains the
+   same stand-in from the table start and passes at seed 1.
+
 6. Model
 --------
 

@@ -527,7 +527,170 @@ The plan as revised after section 5 was read once more for faults between its pa
        results in doc/wireload2x.rst.
      - the README's CI time line; ci-two-cores, open.
 
-7. Planted faults
+7. Findings of the review of the landed specification
+-----------------------------------------------------
+
+The design that carries the flow, the budget and the wire-load study was read as a whole: the
+slice's netlists with short decks of one half at ss and ff, the model against its own pulse
+data and the front end, and the tests and records against their runs. Every binding row was
+met at every corner. Findings that are not built yet stay open in signoff/pending under the
+keys named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - The starved stage's gain follows the ramp time of its slow node, which halves from ss to
+       ff while gm/I of the footer stays near 8 /V: 29.6 ps/V at ff with the common mode 30 mV
+       high, and a linear range of 20 mV.
+     - serious
+     - Not built: a slow-node bank in lrx_vcdl locked by a replica stage (lrx_ramp) that sees
+       the die's own vrx common mode.
+     - ramp-lock, lifelinerx:spec:slice_gain and lifelinerx:spec:slice_linear_range, open.
+   * - S2
+     - At ss with every wire load doubled both PD inputs are low together for only 30 to 36 ps at
+       the extreme codes, so the arbiter's reset and the error stage's recharge run out of time
+       and 13 of 444 launches lose edges.
+     - serious
+     - Not built: reset devices, the late-clock stretch and lrx_eoff's recharge sized for the
+       shortest low time at ss with 2x wire and 30 % margin.
+     - wireload2x-slice-ss, wireload2x-pd-ss, wireload2x-flop and the wireload2x rows, open.
+   * - S3
+     - The loop bench judged tap 1 with the trim at mid code, where the balance stage delays
+       the DFE edge most.
+     - serious
+     - Not built: the loop bench at trims 0, 128 and 255.
+     - loop-extreme-trims, open.
+   * - S4
+     - The trim's reach rows take the sigma of an earlier slice, and its unit is mostly wire
+       (8.6 mV steps at ss with 2x wire, 150 mV of reach at 0.5x).
+     - serious
+     - Not built: a segmented trim of drawn coarse units and an overlapping binary fine part.
+     - trim-segmented, lifelinerx:spec:trim_step and wireload2x-trim, open.
+   * - S5
+     - An error path moved ahead of tap 1 is 8 to 15 ps faster, against 1.0 ps of hold at ff.
+     - serious
+     - Not built: the error capture timed from its own load clock, or that delay added, with the
+       unrolled tap 1.
+     - tap1-unroll, open.
+   * - M1
+     - The eye rows are read at the model's own codes, not at those that the RTL trains (0.675
+       against 0.624 UI long and 0.823 against 0.710 UI short at tt).
+     - serious
+     - Not built: eye rows at the trained codes with the model's best printed beside them.
+     - model-eye-trained-codes, open.
+   * - M2
+     - The slice and clock jitter of the model are set by hand at every corner, and 0.5 ps would
+       cut the long eye from 0.675 to 0.565 UI.
+     - serious
+     - Not built: each path's jitter from a .noise run of the starved node over its ramp slope.
+     - model-jitter-noise, open.
+   * - M3
+     - The slice is characterised from a fixed 200 ohm source with the other half absent.
+     - serious
+     - Not built: vrx through the corner's TIA output impedance with the other half on vrx.
+     - model-slice-source and lifelinerx:spec:lane_residual_long, open.
+   * - M4
+     - The centre tap passes the pad's common mode almost whole (0.908 at 1 GHz at ss).
+     - lesser
+     - Not built: a low-impedance common-mode reference at the centre tap up to about 1 GHz.
+     - term-cm-reference, open.
+   * - M5
+     - The model document no longer matches the code (trim read every 16 codes, stale worked
+       figures, the ISI floor, tap 1's half weight counted twice).
+     - lesser
+     - Not built: the near-mid reads restored and the document corrected from a named run.
+     - model-doc, open.
+   * - H1
+     - RTL tests skipped when Icarus, Verilator or Yosys was missing, and .ci/run checked no
+       Verilator.
+     - serious
+     - The skips are gone: tests/test_logic_rtl.py fails when a tool is missing, and .ci/run
+       checks for Verilator.
+     - test_logic_tools_are_installed.
+   * - H2
+     - The configuration's fault text claimed second entries that had been removed, and two
+       patches claimed catches that no entry runs.
+     - lesser
+     - The text of signoff/lifelinerx.toml and of both patches now names only the row that
+       each entry judges.
+     - the fault entries (logic_bench: 6 failures under lms_tap1_sign on this design).
+   * - H3
+     - The channel-dependent start and the eye-scan logic were missing from the pending list
+       as named items.
+     - lesser
+     - The channel-dependent start and the eye-scan counters are built (doc/logic.rst,
+       sections 5 and 10); make eyescan stays listed until it is built.
+     - make adapt (doc/training.rst); make-targets, open.
+   * - H4
+     - make wireload2x --collect read earlier runs that store no commit and labelled them with
+       the current one.
+     - lesser
+     - Not built: each run records its commit, and a mixed collection is refused or named.
+     - wireload-collect-commit, open.
+   * - H5
+     - README sentences gave a lane cost, a pytest time and an unchanged-since claim that no run
+       supported.
+     - lesser
+     - The README's figures are restated from named runs when the specification's last parts
+       land.
+     - readme-claims, open.
+
+8. Findings of the review of the slice revision
+-----------------------------------------------
+
+The revised plan (ramp lock, reset sizing, segmented trim, unrolled tap 1, model read as the lane
+drives it) was read once for faults between its parts. None of it is built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - A static selector after the hold latches flips a decided bit when the other half's next
+       decision changes.
+     - serious
+     - The select gates the arbiters' set and reset outputs ahead of one hold latch per half.
+     - tap1-unroll, open.
+   * - P2
+     - Two data PDs behind one trim and one tap-1 code leave about 1.3 ps rms between the
+       speculative paths untrimmed.
+     - serious
+     - Calibration forces the select and searches each data PD alone, each speculative stage
+       with its own code.
+     - tap1-unroll, open.
+   * - P3
+     - A ramp code that tracks during data moves the offset that the fixed trims cancel (13.4 mV
+       at ss by hand).
+     - serious
+     - Coarse ramp bits locked at calibration, fine bits of at most 0.6 % a step tracking with a
+       dead band, and the offset read at one step either side.
+     - ramp-lock, open.
+   * - P4
+     - Tap 1's and the error stage's reach were sized for a gain that fell at ff.
+     - serious
+     - Both reaches sized at ff with 0.5x wire for the top of the locked gain plus 20 %, or a
+       range bit.
+     - tap1-unroll, ramp-lock, open.
+   * - P5
+     - The plan's CI figures were stale, and the revision adds 60 to 85 CPU minutes.
+     - lesser
+     - Short ramp decks, lane16 on the long channel only, the offset bench at its aim, and the
+       measured time in the plan.
+     - ci-two-cores and offset-cpu, open.
+
+9. Planted faults
 -----------------
 
 The sign-off applies each patch of faults/ to a copy of the project and expects the named row
@@ -550,8 +713,9 @@ or test to fail. Each slip below is one that a designer could make.
      - tap_monotonic: 2 reversed steps at tt, ss and ff.
    * - lms_tap1_sign
      - The sign of the tap-1 vote in lrx_lms is inverted.
-     - logic_bench: 15 failures on the previous typical model, tap 1 at code 0 on the long
-       channel and 63 on the short one, and the training times out.
+     - logic_bench: 6 failures on the typical model with the table and fixed starts (tap 1 at
+       code 0 on the long channel and 63 on the short one, tap 2 off by 7 to 9 codes from the
+       table start), logic bench on a patched copy of this design's RTL.
    * - slice_wire_load_dropped
      - The wire load of dfe_slow in lrx_vcdl is left out, with only the ramp capacitor on the net.
      - tests/test_wire_loads.py, run as the fault's command: lrx_vcdl.dfe_slow has no wire load

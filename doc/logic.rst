@@ -25,7 +25,7 @@ falling edge of clk_1g5 and the logic samples them on the next rising edge. The 
 four such words side by side, the first in time at bits 7:0, so that bit i of a 32-bit word is
 always followed in time by bit i+1. d[n-1] of tap 1 is then the other half's decision and
 d[n-2] of tap 2 the same half's. The lane replays the dq and eq that it recorded into the
-gearbox and the PRBS7 checker, which must lock on them and count them with no error (section 10).
+gearbox and the PRBS7 checker, which must lock on them and count them with no error (section 11).
 
 2. Offset calibration of the data PDs (S2, R6)
 ----------------------------------------------
@@ -93,6 +93,7 @@ lrx_lms_filter      vote integrator of one loop
 lrx_sequencer       training states, time-outs, gain search and status
 lrx_prbs_check      self-synchronising checker, PRBS7 and PRBS15 instances
 lrx_regs            register block
+lrx_eyescan         counters of error against data disagreements, per half
 ==================  ==========================================================================
 
 5. Training sequencer
@@ -111,9 +112,13 @@ CAL_DATA   1   cal_en set at the start setting: search trim_a     CAL_ERROR
                and trim_b, hold them
 CAL_ERROR  2   cal_en and err_en set at the start setting with    GAIN
                the held trims: search the zeros of err_a, err_b
-GAIN       3   taps at 32, err at zero + LIMIT, gain from its     ADAPT when a window has no
-               start code, one step down after every window in    exceeding bit, or at gain 0
-               which a bit with d = 1 exceeds the limit
+GAIN       3   taps at 32, err at zero + LIMIT, gain from its     PROBE the first time with
+               start code, one step down after every window in    the table start, else ADAPT,
+               which a bit with d = 1 exceeds the limit           when a window has no
+                                                                  exceeding bit, or at gain 0
+PROBE      11  taps at 32, CTLE at PROBE's code, err at zero +    GAIN at the table entry's
+               PROBE_LEVEL eighths of LIMIT: the share of ones    CTLE and gain codes
+               below it over 1024 ones gives the estimate
 ADAPT      4   dLev, tap 1, tap 2 and CTLE code adapt             PEAK when every loop settled
 PEAK       5   taps at 32 and err at zero + LIMIT at the adapted  ADAPT one gain step lower if a
                CTLE code: the largest sample is checked again;    bit exceeds, ADAPT if the CTLE
@@ -126,6 +131,23 @@ LOCK       8   PRBS7 checker enabled                              DONE on lock, 
 DONE       9   codes held, err_en cleared, checker counting
 FAIL       10  adapted codes, cal_en and err_en cleared
 =========  ==  =================================================  =============================
+
+With the table start (START bit 7, set at reset) the CTLE and gain codes that adaptation begins
+from follow the channel. The first GAIN state runs at PROBE's CTLE code (0, flat) and steps the
+gain down from START's gain code until the largest sample lies inside the linear limit. PROBE
+then counts, over 1024 ones, the ones whose error decision lies below PROBE_LEVEL eighths of
+LIMIT (three eighths at reset) and scales the count to 0 to 255. This estimate grows with the
+channel's loss, because a lossy channel spreads the unequalised levels of the ones below its
+largest sample. The three edges of EDGES sort it into one of four entries of the start table,
+and the second GAIN state and ADAPT begin from that entry's CTLE and gain codes. GAIN only
+steps the gain down, so each entry's gain code is the highest that the channels of its class
+train to at any corner, and one window settles it when the entry fits. The estimate, its entry
+and the codes that adaptation began from read back at ESTIMATE and BEGIN_CODES. With START bit 7
+clear, GAIN runs once at START's codes and ADAPT begins there, as the fixed start.
+
+The reset values place the short channel of the LifelineRx channels (estimate 0 to 1 at tt, ss
+and ff) in entry 0 and the long one (119 to 130) in entry 3, with the two middle entries for
+losses between them (doc/training.rst, `make adapt`).
 
 From CAL_ERROR on, the data trims are the held ones, and a step of the CTLE or gain code during
 adaptation leaves them unchanged. A window of the gain search starts after SETTLE words and
@@ -205,7 +227,8 @@ Address  Name            Kind  Reset      Contents
 0x09     OVR_ERR_B       rw    128        override value of err_b
 0x0a     OVR_ENABLES     rw    0          bit 0 cal_en, bit 1 err_en
 0x0b     LIMIT           rw    80         linear limit in error-offset codes above zero
-0x0c     START           rw    0x0077     bits 3:0 CTLE start code, bits 6:4 gain start code
+0x0c     START           rw    0x00f7     bits 3:0 CTLE start code, bits 6:4 gain start code,
+                                          bit 7 table start
 0x0d     SETTLE          rw    4          words skipped after a code change
 0x0e     WINDOW          rw    64         words of a window of the gain search
 0x0f     STEP            rw    64         vote sum for a step of dLev, tap 1 and tap 2
@@ -220,7 +243,13 @@ Address  Name            Kind  Reset      Contents
 0x18     TIMEOUT_ADAPT2  rw    8192       time-out of ADAPT2
 0x19     TIMEOUT_LOCK    rw    2048       time-out of LOCK
 0x1a     LOCK_TIMEOUT    rw    512        words a checker waits for lock before never_locked
+0x1b     TIMEOUT_PROBE   rw    512        time-out of PROBE
 0x1c     CTLE_QUIET      rw    2048       words without a step after which a loop has settled
+0x1d     PROBE           rw    0x0030     bits 3:0 CTLE code of PROBE, bits 6:4 PROBE_LEVEL in
+                                          eighths of LIMIT
+0x1e     EDGES_LO        rw    0x3c18     bits 7:0 first edge of the estimate (24), bits
+                                          15:8 second edge (60)
+0x1f     EDGES_HI        rw    0x0060     bits 7:0 third edge (96)
 0x20     STATUS          ro    0          section 8
 0x21     STATE           ro    0          state number of section 5
 0x23     CTLE            ro    0          ctle_code output
@@ -247,15 +276,33 @@ Address  Name            Kind  Reset      Contents
 0x37     PRBS15_ERR_HI   ro    0          as PRBS7_ERR_HI
 0x38     PRBS15_WORD_LO  ro    0          as PRBS7_WORD_LO
 0x39     PRBS15_WORD_HI  ro    0          as PRBS7_WORD_HI
+0x3a     ESTIMATE        ro    0          bits 7:0 channel estimate, bits 9:8 its table entry
+0x3b     BEGIN_CODES     ro    0x0070     codes adaptation begins from: bits 3:0 CTLE, bits
+                                          6:4 gain (before PROBE, those of the first GAIN)
+0x40     TABLE0          rw    0x002c     start entry 0: bits 3:0 CTLE code 12, bits 6:4 gain
+                                          code 2
+0x41     TABLE1          rw    0x003d     entry 1: CTLE 13, gain 3
+0x42     TABLE2          rw    0x005e     entry 2: CTLE 14, gain 5
+0x43     TABLE3          rw    0x006f     entry 3: CTLE 15, gain 6
+0x48     ES_CONTROL      wo    0          bit 0 starts a count of the eye-scan counters
+                                          (self-clearing, reads 0)
+0x49     ES_WINDOW       rw    4096       words of an eye-scan count
+0x4a     ES_STATUS       ro    0          bit 0 busy, bit 1 done
+0x4b     ES_WORDS        ro    0          words counted
+0x4c     ES_DIFF_A_LO    ro    0          half A's error decisions unlike their data
+                                          decisions, bits 15:0
+0x4d     ES_DIFF_A_HI    ro    0          bits 23:16
+0x4e     ES_DIFF_B_LO    ro    0          as ES_DIFF_A_LO, half B
+0x4f     ES_DIFF_B_HI    ro    0          bits 23:16
 =======  ==============  ====  =========  =================================================
 
 The reset values of the code outputs are ctle 0, gain 0, taps 32, trims and error offsets 128,
 cal_en and err_en 0. DATA_TRIMS returns to 0x8080 when training restarts and holds the
 calibrated trims from the end of CAL_DATA, also while trim_a and trim_b are overridden.
-Addresses 0x1b and 0x22 are unused, so they read 0 and ignore writes. TIMEOUT_CAL and
+Address 0x22 and the addresses not listed are unused, so they read 0 and ignore writes. TIMEOUT_CAL and
 TIMEOUT_ZERO each hold one search of eight steps of at most 32 words (SETTLE at 15) twice over.
 The other default time-outs hold the measured training on the stand-in sampler with margin
-(section 11).
+(section 12).
 
 8. Status register
 ------------------
@@ -288,7 +335,16 @@ LOCK_TIMEOUT words after it was enabled raises its never-locked flag. The flags 
 cleared by CONTROL bit 2 and when the checker is disabled. The PRBS7 checker is enabled in LOCK
 and DONE, or by CONTROL bit 3, and the PRBS15 checker by CONTROL bit 1.
 
-10. Verification
+10. Eye scan
+------------
+The eye-scan counters count, over ES_WINDOW words from a write of ES_CONTROL, the bits whose
+error decision differs from the data decision, for each half apart (even bits of a word for
+half A, odd bits for half B). With err_a and err_b overridden at a code k above or below the
+calibrated zero, a bit disagrees when its PD time difference lies between 0 and the error
+offset of k, so the count against k is the bathtub of the eye in time offset. Counts saturate
+at 2^24 - 1, and a count in progress reads busy.
+
+11. Verification
 ----------------
 The logic bench (`make logic`, signoff bench logic) builds the RTL in Icarus with cocotb and
 drives it from a sampler of the model through tb/link.py. On every clk_1g5 cycle the driver
@@ -308,8 +364,13 @@ training_long       LIMIT below error-offset code 255 (the error offset reaches 
                     2048 words after training, tap 1 and tap 2 within 3 codes of the model's h1
                     and h2 in tap steps, largest sample at the trained codes at or below the
                     linear limit (F2), dLev within 8 codes of h0, err codes inside 1 to 254,
-                    trim_a and trim_b equal to DATA_TRIMS
+                    trim_a and trim_b equal to DATA_TRIMS, adaptation begun from the table
+                    entry of the channel estimate (START bit 7 set, its reset value)
 training_short      as training_long on the short channel (R4)
+training_long_fixed as training_long from the fixed start (START written to 0x77: CTLE 7,
+                    gain 7, table start off), adaptation begun from START's codes
+training_short_     as training_long_fixed on the short channel
+fixed
 calibration_limit   half A's idle decisions held at 1: data_limit_a set, data_limit_b clear,
                     calibrated trim_a at code 0, calibrated trim_b inside 1 to 254
 reset               no output bit X or Z in reset without and with clk_1g5, and 16 cycles after
@@ -348,21 +409,28 @@ the lock words (lock held back, fewer words counted), with a PRBS15 recording (n
 its last word at zero (32 errors and the all-zero flag).
 
 pytest (tests/test_logic_rtl.py) runs the bench's cases on a stand-in sampler (tb/standin.py,
-parameters in tests/cases/standin_tt.toml) and seven more: the gearbox order on fixed PRBS
+parameters in tests/cases/standin_tt.toml) and ten more: the gearbox order on fixed PRBS
 streams, the PRBS15 checker with one flipped bit (3 mismatches) and the PRBS7 checker that never
 locks on PRBS15, the PRBS7 checker with one flipped bit, all-zero words after lock on each
 checker (the all-zero flag read through the register block, 32 errors a word, both cleared by
 CONTROL bit 2), a time-out of CAL_DATA written at 100 words (shorter than its search), the
 sequencer's never_locked bit with PRBS15 sent during training, and the override and read-back of
-every code, with DATA_TRIMS left at 0x8080. The stand-in training cases also compare
+every code, with DATA_TRIMS left at 0x8080, the eye-scan counters on fixed streams whose error
+bits differ from the data in 12 half-A and 4 half-B places a word (600 and 200 over a window of
+50 words, then 240 for half A over a second window of 20), the fixed start on the long stand-in
+channel (no PROBE state, adaptation begun at CTLE 7 and gain 7), and an unknown start mode,
+which fails. The stand-in training cases also compare
 DATA_TRIMS with the trims that cancel each half's stand-in offset at the start CTLE code 7
 (111.8 and 138.8), within one code.
 
 A short channel of its own (tests/cases/standin_ceiling.toml), whose pre-cursor stays positive
-at every CTLE code, shows the ceiling of PEAK at gain code 0. At seed 1 the code falls from 15
-to 8 and the largest sample stays inside the limit, but ADAPT2 does not settle within
-TIMEOUT_ADAPT2 (tap 1 and the error codes dither by one code), so training times out, a miss
-that the test lists. At seeds 2 and 3 the code falls to 9 and training reaches DONE. pytest also runs Verilator lint and a Yosys synthesis that must hold no latch.
+at every CTLE code, shows the ceiling of PEAK at gain code 0, trained from the fixed start. At
+seed 1 the code falls from 15 to 8 and the largest sample stays inside the limit, but ADAPT2
+does not settle within TIMEOUT_ADAPT2 (tap 1 and the error codes dither by one code), so
+training times out, a miss that the test lists. At seed 3 the code falls to 9 and training
+reaches DONE. From the table start (entry 0, CTLE 12 and gain 2) seed 1 reaches DONE at code 9.
+pytest also runs Verilator lint and a Yosys synthesis that must hold no latch, and fails when
+Icarus, Verilator or Yosys is missing.
 
 The stand-in is a linear channel with a soft limit, an offset a half, Gaussian noise from a
 fixed seed, and steps of 0.14 ps a tap code, 0.25 ps a trim code and 0.2 ps an error-offset
@@ -372,42 +440,54 @@ residual offset. On the long channel, trained to code 9, that residual is 0.3 ps
 (1.2 trim codes), and every check still passes. The model's offset is one figure for both
 halves that no code moves.
 
-11. Results
+12. Results
 -----------
 The results of the logic bench on the typical model
 (`python3 -m lifelinerx.logic_bench --model benches/model_tt.json --workdir build/logic`,
-seed 1) are below. It printed failures = 0 and reset_unknown_outputs = 0 in 103 s of wall time
-on one core. Both channels calibrated the data trims to 125 and 126 and the error zeros to 131
-and 132. The expected values are those of the model at the trained codes, and the largest
-sample is given against the linear limit of 260 mV.
+seed 1) are below for both starts. It printed failures = 0 and reset_unknown_outputs = 0 in
+162 s of wall time on one core. Every training calibrated the data trims to 114 and 114 and
+the error zeros to 130 and 130. The expected values are those of the model at the trained
+codes, and the largest sample is given against the linear limit of 260 mV. The table start
+estimated the long channel at 119 (entry 3, CTLE 15 and gain 6) and the short one at 0
+(entry 0, CTLE 12 and gain 2).
 
-=======  ====  ====  ==========  ==========  ==========  ==========  =====
-Channel  CTLE  Gain  Tap 1       Tap 2       dLev        Largest     Words
-                     (expected)  (expected)  (expected)  sample, mV
-=======  ====  ====  ==========  ==========  ==========  ==========  =====
-long     15    3     57 (56)     20 (20)     39 (40)     222.1       9902
-short    12    0     0 (0)       17 (18)     44 (43)     240.2       11090
-=======  ====  ====  ==========  ==========  ==========  ==========  =====
+=======  =====  ====  ====  ==========  ==========  ==========  ==========  ===========  =====
+Channel  Start  CTLE  Gain  Tap 1       Tap 2       dLev        Largest     Words to     Words
+                            (expected)  (expected)  (expected)  sample, mV  DONE
+=======  =====  ====  ====  ==========  ==========  ==========  ==========  ===========  =====
+long     table  15    3     52 (52)     20 (20)     36 (36)     221.9       4026         6074
+long     fixed  15    3     53 (52)     20 (20)     36 (36)     221.9       8646         10694
+short    table  12    0     0 (0)       19 (19)     40 (39)     239.4       7326         9374
+short    fixed  11    0     0 (0)       20 (21)     38 (38)     229.6       9834         11882
+=======  =====  ====  ====  ==========  ==========  ==========  ==========  ===========  =====
 
 The results of `make logic-standin` (the logic bench on the stand-in sampler, seed 1) are below.
-It printed failures = 0 and reset_unknown_outputs = 0 in 24 s of wall time on one core. The
+It printed failures = 0 and reset_unknown_outputs = 0 in 70 s of wall time on one core. The
 data trims were calibrated to 111 and 139. The linear limit of the stand-in is 18 ps (LIMIT 90).
+The stand-in's channels train to lower CTLE codes than the LifelineRx channels, and the table
+start placed its long channel in entry 2 (estimate 112, CTLE 13) and its short one in entry 0
+(CTLE 12), so the CTLE loop walked down from there and the table start took longer than the
+fixed one. The table's reset values are set for the LifelineRx channels (section 5).
 
-=======  ====  ====  ==========  ==========  ==========  ==========  =====
-Channel  CTLE  Gain  Tap 1       Tap 2       dLev        Largest     Words
-                     (expected)  (expected)  (expected)  sample, ps
-=======  ====  ====  ==========  ==========  ==========  ==========  =====
-long     9     3     49 (49)     39 (39)     55 (53)     14.1        9308
-short    7     1     40 (40)     35 (35)     69 (69)     15.3        8846
-=======  ====  ====  ==========  ==========  ==========  ==========  =====
+=======  =====  ====  ====  ==========  ==========  ==========  ==========  ===========  =====
+Channel  Start  CTLE  Gain  Tap 1       Tap 2       dLev        Largest     Words to     Words
+                            (expected)  (expected)  (expected)  sample, ps  DONE
+=======  =====  ====  ====  ==========  ==========  ==========  ==========  ===========  =====
+long     table  8     3     51 (52)     39 (39)     55 (55)     14.7        9174         11222
+long     fixed  9     3     49 (49)     39 (39)     55 (53)     14.1        7260         9308
+short    table  7     1     40 (40)     35 (35)     70 (69)     15.3        11616        13664
+short    fixed  7     1     40 (40)     35 (35)     69 (69)     15.3        6798         8846
+=======  =====  ====  ====  ==========  ==========  ==========  ==========  ===========  =====
 
-Two more runs of the same bench, on the long and short channels, also gave no failed check:
-seed 2 on the same stand-in, and seed 3 on tests/cases/standin_rough.toml (2.5 times the noise,
-a 12 ps offset on half A's data PD and -6 ps on half B's error PD), which trained the long
-channel to CTLE 8, gain 2 and taps 48 and 38 (expected 48 and 38) and calibrated half A's trim
-to 63.
+Earlier runs of the same bench from the fixed start, on the long and short channels, also gave
+no failed check: seed 2 on the same stand-in, and seed 3 on tests/cases/standin_rough.toml (2.5
+times the noise, a 12 ps offset on half A's data PD and -6 ps on half B's error PD), which
+trained the long channel to CTLE 8, gain 2 and taps 48 and 38 (expected 48 and 38) and
+calibrated half A's trim to 63. These were not run again with the table start.
 
-Words count from reset to the end of the 2048 words checked after training. The two
-calibrations take about 340 of them (one search of about 170 words each at SETTLE 4). Yosys
-(`read_slang rtl/*.sv --top lrx_logic; synth -top lrx_logic; stat`) maps the logic to 7904
-cells, of which 1042 are flip-flops.
+Words to DONE count from reset, in steps of 66 words (the poll of the training trace), and the
+last column adds the 2048 words checked after training. The two calibrations take about 340
+words (one search of about 170 words each at SETTLE 4), and PROBE about 70. `make adapt` trains
+both channels from both starts at tt, ss and ff on models characterised in the same run
+(doc/training.rst, doc/training.png). Yosys (`read_slang rtl/*.sv --top lrx_logic; synth -top
+lrx_logic; stat`) maps the logic to 10519 cells, of which 1282 are flip-flops.

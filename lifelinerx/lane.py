@@ -636,6 +636,9 @@ def train(model, model_path, channel, workdir):
                "train_failed_checks": len(failed), "train_words": int(values.get("words", -1)),
                "train_status": int(values.get("status", -1)), "model_eye_ui": float(eye),
                "train_start_phase_ps": float(start)}
+    # the channel estimate and the table's start setting that adaptation began from
+    for name in ("channel_estimate", "estimate_index", "begin_ctle", "begin_gain"):
+        figures[f"train_{name}"] = int(values.get(name, -1))
     figures.update({f"code_{name}": codes[name] for name in CODE_FIELDS})
     figures["phase_ps"] = codes["phase_ps"]
     return check_codes(codes), figures, table

@@ -11,13 +11,17 @@ RTL = ROOT / "rtl"
 TB = ROOT / "tb"
 TOP = "lrx_logic"
 SOURCES = ["lrx_gearbox.sv", "lrx_prbs_check.sv", "lrx_offset_search.sv",
-           "lrx_lms_filter.sv", "lrx_lms.sv", "lrx_sequencer.sv", "lrx_regs.sv", "lrx_logic.sv"]
+           "lrx_lms_filter.sv", "lrx_lms.sv", "lrx_sequencer.sv", "lrx_regs.sv", "lrx_eyescan.sv",
+           "lrx_logic.sv"]
 
-# cases of the bench: (case, testcase, channel)
-BENCH_CASES = [("training_long", "training", "long"),
-               ("training_short", "training", "short"),
-               ("calibration_limit", "calibration_limit", "long"),
-               ("reset", "reset", "long")]
+# cases of the bench: (case, testcase, channel, start)
+BENCH_CASES = [("training_long", "training", "long", "table"),
+               ("training_short", "training", "short", "table"),
+               ("training_long_fixed", "training", "long", "fixed"),
+               ("training_short_fixed", "training", "short", "fixed"),
+               ("calibration_limit", "calibration_limit", "long", "table"),
+               ("reset", "reset", "long", "table")]
+STARTS = ("table", "fixed")
 
 
 class BenchError(Exception):
@@ -34,15 +38,17 @@ def build(build_dir):
 
 
 def run_case(runner, build_dir, case, testcase, channel, sampler, model, seed=1, order=7,
-             phase_ps=None, extra_env=None):
+             phase_ps=None, extra_env=None, start="table"):
     """Runs one cocotb case; returns the path of its record of checks."""
+    if start not in STARTS:
+        raise ValueError(f"unknown training start {start!r}")
     build_dir = Path(build_dir)
     record = build_dir / "records" / f"{case}.json"
     if record.exists():
         record.unlink()
     env = {"LRX_SAMPLER": sampler, "LRX_MODEL": str(model), "LRX_CHANNEL": channel,
            "LRX_SEED": str(seed), "LRX_ORDER": str(order), "LRX_RESULTS": str(record),
-           "LRX_PHASE_PS": "" if phase_ps is None else repr(float(phase_ps)),
+           "LRX_PHASE_PS": "" if phase_ps is None else repr(float(phase_ps)), "LRX_START": start,
            "PYTHONPATH": os.pathsep.join([str(ROOT), str(TB), os.environ.get("PYTHONPATH", "")]),
            **(extra_env or {})}
     try:
@@ -56,12 +62,12 @@ def run_case(runner, build_dir, case, testcase, channel, sampler, model, seed=1,
     return record
 
 
-def train(model, channel, workdir, phase_ps=None, seed=1):
+def train(model, channel, workdir, phase_ps=None, seed=1, start="table"):
     """Trains the RTL on a model file for one channel; returns the case's record table."""
     workdir = Path(workdir).resolve()
     runner = build(workdir / "sim")
     record = run_case(runner, workdir / "sim", f"training_{channel}", "training", channel, "model",
-                      Path(model).resolve(), seed=seed, phase_ps=phase_ps)
+                      Path(model).resolve(), seed=seed, phase_ps=phase_ps, start=start)
     return records_module().read_record(record)
 
 
@@ -108,13 +114,13 @@ def main(argv=None):
     except Exception as error:
         print(f"logic_bench: the RTL did not build: {error}", file=sys.stderr)
         runner = None
-    for case, testcase, channel in cases:
+    for case, testcase, channel, start in cases:
         record = workdir / "sim" / "records" / f"{case}.json"
         if runner is not None:
             try:
                 record = run_case(runner, workdir / "sim", case, testcase, channel, args.sampler,
                                   Path(args.model).resolve(), seed=args.seed,
-                                  phase_ps=args.phase_ps)
+                                  phase_ps=args.phase_ps, start=start)
             except Exception as error:
                 print(f"logic_bench: case {case} stopped: {error}", file=sys.stderr)
         records.append(record)

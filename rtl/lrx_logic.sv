@@ -66,6 +66,14 @@ module lrx_logic (
     logic [7:0]       limit_code;
     logic [3:0]       ctle_start;
     logic [2:0]       gain_start;
+    logic             start_auto;
+    logic [3:0]       probe_ctle;
+    logic [2:0]       probe_level;
+    logic [2:0][7:0]  estimate_edges;
+    logic [3:0][6:0]  start_table;
+    logic [15:0]      timeout_probe;
+    logic             eyescan_start;
+    logic [15:0]      eyescan_window;
     logic [3:0]       settle_words;
     logic [15:0]      window_words;
     logic [11:0]      threshold;
@@ -82,6 +90,15 @@ module lrx_logic (
     logic [7:0]       data_trim_b;
     logic [7:0]       zero_a;
     logic [7:0]       zero_b;
+    logic [7:0]       estimate;
+    logic [1:0]       estimate_index;
+    logic [3:0]       begin_ctle;
+    logic [2:0]       begin_gain;
+    logic             eyescan_busy;
+    logic             eyescan_done;
+    logic [15:0]      eyescan_words;
+    logic [23:0]      eyescan_differ_a;
+    logic [23:0]      eyescan_differ_b;
 
     logic             prbs7_locked;
     logic             prbs7_never_locked;
@@ -108,6 +125,7 @@ module lrx_logic (
     logic        lms_enable;
     logic        lms_ctle_enable;
     logic [7:0]  lms_dlev_init;
+    logic [3:0]  lms_ctle_init;
     logic [7:0]  lms_dlev_max;
     logic [7:0]  lms_dlev;
     logic [5:0]  lms_tap1;
@@ -126,16 +144,23 @@ module lrx_logic (
         .override_err_a(override_err_a), .override_err_b(override_err_b),
         .override_cal_en(override_cal_en), .override_err_en(override_err_en),
         .limit_code(limit_code), .ctle_start(ctle_start), .gain_start(gain_start),
+        .start_auto(start_auto), .probe_ctle(probe_ctle), .probe_level(probe_level),
+        .estimate_edges(estimate_edges), .start_table(start_table), .timeout_probe(timeout_probe),
         .settle_words(settle_words), .window_words(window_words),
         .threshold(threshold), .ctle_threshold(ctle_threshold),
         .reversals(reversals), .ctle_reversals(ctle_reversals), .ctle_quiet(ctle_quiet),
         .timeout(timeout), .lock_timeout(lock_timeout),
+        .eyescan_start(eyescan_start), .eyescan_window(eyescan_window),
         .status(status), .state(state),
         .ctle_code(ctle_code), .gain_code(gain_code), .tap1_w(tap1_w), .tap2_w(tap2_w),
         .trim_a(trim_a), .trim_b(trim_b), .err_a(err_a), .err_b(err_b),
         .cal_en(cal_en), .err_en(err_en),
         .dlev(lms_dlev), .data_trim_a(data_trim_a), .data_trim_b(data_trim_b),
         .zero_a(zero_a), .zero_b(zero_b),
+        .estimate(estimate), .estimate_index(estimate_index),
+        .begin_ctle(begin_ctle), .begin_gain(begin_gain),
+        .eyescan_busy(eyescan_busy), .eyescan_done(eyescan_done), .eyescan_words(eyescan_words),
+        .eyescan_differ_a(eyescan_differ_a), .eyescan_differ_b(eyescan_differ_b),
         .prbs7_flags({prbs7_zero_word, prbs7_never_locked, prbs7_locked}), .prbs7_errors(prbs7_errors),
         .prbs7_words(prbs7_words),
         .prbs15_flags({prbs15_zero_word, prbs15_never_locked, prbs15_locked}), .prbs15_errors(prbs15_errors),
@@ -152,7 +177,7 @@ module lrx_logic (
     lrx_lms lms (
         .clk(clk_word), .rst_n(rst_local_n), .load(lms_load), .enable(lms_enable),
         .ctle_enable(lms_ctle_enable), .restart(lms_restart),
-        .dlev_init(lms_dlev_init), .ctle_init(ctle_start), .ctle_max(lms_ctle_max), .dlev_max(lms_dlev_max),
+        .dlev_init(lms_dlev_init), .ctle_init(lms_ctle_init), .ctle_max(lms_ctle_max), .dlev_max(lms_dlev_max),
         .threshold(threshold), .ctle_threshold(ctle_threshold),
         .reversals(reversals), .ctle_reversals(ctle_reversals), .ctle_quiet(ctle_quiet),
         .data_word(data_word), .error_word(error_word),
@@ -190,6 +215,8 @@ module lrx_logic (
     lrx_sequencer sequencer (
         .clk(clk_word), .rst_n(rst_local_n),
         .run(run), .ctle_start(ctle_start), .gain_start(gain_start), .limit_code(limit_code),
+        .start_auto(start_auto), .probe_ctle(probe_ctle), .probe_level(probe_level),
+        .estimate_edges(estimate_edges), .start_table(start_table), .timeout_probe(timeout_probe),
         .settle_words(settle_words), .window_words(window_words), .timeout(timeout),
         .data_word(data_word), .error_word(error_word),
         .search_start(search_start), .search_descending(search_descending),
@@ -197,7 +224,7 @@ module lrx_logic (
         .search_a(search_a), .search_b(search_b),
         .search_limit_a(search_limit_a), .search_limit_b(search_limit_b),
         .lms_load(lms_load), .lms_restart(lms_restart), .lms_enable(lms_enable),
-        .lms_ctle_enable(lms_ctle_enable), .lms_dlev_init(lms_dlev_init),
+        .lms_ctle_enable(lms_ctle_enable), .lms_dlev_init(lms_dlev_init), .lms_ctle_init(lms_ctle_init),
         .lms_dlev_max(lms_dlev_max), .lms_dlev(lms_dlev), .lms_tap1(lms_tap1),
         .lms_tap2(lms_tap2), .lms_ctle(lms_ctle), .lms_ctle_max(lms_ctle_max), .lms_settled(lms_settled),
         .check_enable(check_enable), .check_locked(prbs7_locked),
@@ -207,7 +234,16 @@ module lrx_logic (
         .cal_en(seq_cal_en), .err_en(seq_err_en),
         .state(state), .status(status),
         .data_trim_a(data_trim_a), .data_trim_b(data_trim_b),
-        .zero_a(zero_a), .zero_b(zero_b));
+        .zero_a(zero_a), .zero_b(zero_b),
+        .estimate(estimate), .estimate_index(estimate_index),
+        .begin_ctle(begin_ctle), .begin_gain(begin_gain));
+
+    // ---- eye scan ----
+    lrx_eyescan eyescan (
+        .clk(clk_word), .rst_n(rst_local_n), .start(eyescan_start), .window_words(eyescan_window),
+        .data_word(data_word), .error_word(error_word),
+        .busy(eyescan_busy), .done(eyescan_done), .words(eyescan_words),
+        .differ_a(eyescan_differ_a), .differ_b(eyescan_differ_b));
 
     // ---- outputs to the analog part ----
     always_ff @(posedge clk_word or negedge rst_local_n) begin

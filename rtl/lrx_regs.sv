@@ -30,6 +30,12 @@ module lrx_regs (
     output logic [7:0]      limit_code,
     output logic [3:0]      ctle_start,
     output logic [2:0]      gain_start,
+    output logic            start_auto,
+    output logic [3:0]      probe_ctle,
+    output logic [2:0]      probe_level,
+    output logic [2:0][7:0] estimate_edges,
+    output logic [3:0][6:0] start_table,
+    output logic [15:0]     timeout_probe,
     output logic [3:0]      settle_words,
     output logic [15:0]     window_words,
     output logic [11:0]     threshold,
@@ -39,6 +45,8 @@ module lrx_regs (
     output logic [15:0]     ctle_quiet,
     output logic [7:0][15:0] timeout,
     output logic [15:0]     lock_timeout,
+    output logic            eyescan_start,
+    output logic [15:0]     eyescan_window,
 
     // read-back
     input  logic [15:0]     status,
@@ -58,6 +66,15 @@ module lrx_regs (
     input  logic [7:0]      data_trim_b,
     input  logic [7:0]      zero_a,
     input  logic [7:0]      zero_b,
+    input  logic [7:0]      estimate,
+    input  logic [1:0]      estimate_index,
+    input  logic [3:0]      begin_ctle,
+    input  logic [2:0]      begin_gain,
+    input  logic            eyescan_busy,
+    input  logic            eyescan_done,
+    input  logic [15:0]     eyescan_words,
+    input  logic [23:0]     eyescan_differ_a,
+    input  logic [23:0]     eyescan_differ_b,
     input  logic [2:0]      prbs7_flags,
     input  logic [23:0]     prbs7_errors,
     input  logic [23:0]     prbs7_words,
@@ -87,7 +104,11 @@ module lrx_regs (
     localparam logic [7:0] REVERSALS      = 8'h11;
     localparam logic [7:0] TIMEOUT_FIRST  = 8'h12;
     localparam logic [7:0] LOCK_TIMEOUT   = 8'h1a;
+    localparam logic [7:0] TIMEOUT_PROBE  = 8'h1b;
     localparam logic [7:0] CTLE_QUIET     = 8'h1c;
+    localparam logic [7:0] PROBE          = 8'h1d;
+    localparam logic [7:0] EDGES_LO       = 8'h1e;
+    localparam logic [7:0] EDGES_HI       = 8'h1f;
 
     localparam logic [7:0] STATUS         = 8'h20;
     localparam logic [7:0] STATE          = 8'h21;
@@ -114,6 +135,19 @@ module lrx_regs (
     localparam logic [7:0] PRBS15_ERR_HI  = 8'h37;
     localparam logic [7:0] PRBS15_WORD_LO = 8'h38;
     localparam logic [7:0] PRBS15_WORD_HI = 8'h39;
+    localparam logic [7:0] ESTIMATE       = 8'h3a;
+    localparam logic [7:0] BEGIN_CODES    = 8'h3b;
+
+    localparam logic [7:0] TABLE_FIRST    = 8'h40;
+    localparam logic [7:0] TABLE_LAST     = 8'h43;
+    localparam logic [7:0] ES_CONTROL     = 8'h48;
+    localparam logic [7:0] ES_WINDOW      = 8'h49;
+    localparam logic [7:0] ES_STATUS      = 8'h4a;
+    localparam logic [7:0] ES_WORDS       = 8'h4b;
+    localparam logic [7:0] ES_DIFF_A_LO   = 8'h4c;
+    localparam logic [7:0] ES_DIFF_A_HI   = 8'h4d;
+    localparam logic [7:0] ES_DIFF_B_LO   = 8'h4e;
+    localparam logic [7:0] ES_DIFF_B_HI   = 8'h4f;
 
     // ---- writes ----
     always_ff @(posedge clk or negedge rst_n) begin
@@ -136,6 +170,14 @@ module lrx_regs (
             limit_code       <= 8'd80;
             ctle_start       <= 4'd7;
             gain_start       <= 3'd7;
+            start_auto       <= 1'b1;
+            probe_ctle       <= 4'd0;
+            probe_level      <= 3'd3;
+            estimate_edges   <= {8'd96, 8'd60, 8'd24};
+            start_table      <= {7'h6f, 7'h5e, 7'h3d, 7'h2c};
+            timeout_probe    <= 16'd512;
+            eyescan_start    <= 1'b0;
+            eyescan_window   <= 16'd4096;
             settle_words     <= 4'd4;
             window_words     <= 16'd64;
             threshold        <= 12'd64;
@@ -156,6 +198,7 @@ module lrx_regs (
             lock_timeout     <= 16'd512;
         end else begin
             counters_clear <= 1'b0;
+            eyescan_start  <= 1'b0;
             if (reg_we) begin
                 case (reg_addr)
                     CONTROL: begin
@@ -181,7 +224,20 @@ module lrx_regs (
                     START: begin
                         ctle_start <= reg_wdata[3:0];
                         gain_start <= reg_wdata[6:4];
+                        start_auto <= reg_wdata[7];
                     end
+                    PROBE: begin
+                        probe_ctle  <= reg_wdata[3:0];
+                        probe_level <= reg_wdata[6:4];
+                    end
+                    EDGES_LO: begin
+                        estimate_edges[0] <= reg_wdata[7:0];
+                        estimate_edges[1] <= reg_wdata[15:8];
+                    end
+                    EDGES_HI:      estimate_edges[2] <= reg_wdata[7:0];
+                    TIMEOUT_PROBE: timeout_probe     <= reg_wdata;
+                    ES_CONTROL:    eyescan_start     <= reg_wdata[0];
+                    ES_WINDOW:     eyescan_window    <= reg_wdata;
                     SETTLE:      settle_words   <= reg_wdata[3:0];
                     WINDOW:      window_words   <= reg_wdata;
                     STEP:        threshold      <= reg_wdata[11:0];
@@ -195,6 +251,8 @@ module lrx_regs (
                     default: begin
                         if (reg_addr >= TIMEOUT_FIRST && reg_addr < LOCK_TIMEOUT)
                             timeout[reg_addr[2:0] - 3'd2] <= reg_wdata;
+                        if (reg_addr >= TABLE_FIRST && reg_addr <= TABLE_LAST)
+                            start_table[reg_addr[1:0]] <= reg_wdata[6:0];
                     end
                 endcase
             end
@@ -219,7 +277,12 @@ module lrx_regs (
                 OVR_ERR_B:      reg_rdata <= {8'd0, override_err_b};
                 OVR_ENABLES:    reg_rdata <= {14'd0, override_err_en, override_cal_en};
                 LIMIT:          reg_rdata <= {8'd0, limit_code};
-                START:          reg_rdata <= {9'd0, gain_start, ctle_start};
+                START:          reg_rdata <= {8'd0, start_auto, gain_start, ctle_start};
+                PROBE:          reg_rdata <= {9'd0, probe_level, probe_ctle};
+                EDGES_LO:       reg_rdata <= {estimate_edges[1], estimate_edges[0]};
+                EDGES_HI:       reg_rdata <= {8'd0, estimate_edges[2]};
+                TIMEOUT_PROBE:  reg_rdata <= timeout_probe;
+                ES_WINDOW:      reg_rdata <= eyescan_window;
                 SETTLE:         reg_rdata <= {12'd0, settle_words};
                 WINDOW:         reg_rdata <= window_words;
                 STEP:           reg_rdata <= {4'd0, threshold};
@@ -252,9 +315,19 @@ module lrx_regs (
                 PRBS15_ERR_HI:  reg_rdata <= {8'd0, prbs15_errors[23:16]};
                 PRBS15_WORD_LO: reg_rdata <= prbs15_words[15:0];
                 PRBS15_WORD_HI: reg_rdata <= {8'd0, prbs15_words[23:16]};
+                ESTIMATE:       reg_rdata <= {6'd0, estimate_index, estimate};
+                BEGIN_CODES:    reg_rdata <= {9'd0, begin_gain, begin_ctle};
+                ES_STATUS:      reg_rdata <= {14'd0, eyescan_done, eyescan_busy};
+                ES_WORDS:       reg_rdata <= eyescan_words;
+                ES_DIFF_A_LO:   reg_rdata <= eyescan_differ_a[15:0];
+                ES_DIFF_A_HI:   reg_rdata <= {8'd0, eyescan_differ_a[23:16]};
+                ES_DIFF_B_LO:   reg_rdata <= eyescan_differ_b[15:0];
+                ES_DIFF_B_HI:   reg_rdata <= {8'd0, eyescan_differ_b[23:16]};
                 default: begin
                     if (reg_addr >= TIMEOUT_FIRST && reg_addr < LOCK_TIMEOUT)
                         reg_rdata <= timeout[reg_addr[2:0] - 3'd2];
+                    else if (reg_addr >= TABLE_FIRST && reg_addr <= TABLE_LAST)
+                        reg_rdata <= {9'd0, start_table[reg_addr[1:0]]};
                     else
                         reg_rdata <= '0;
                 end

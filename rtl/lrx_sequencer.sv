@@ -11,6 +11,12 @@ module lrx_sequencer (
     input  logic            run,
     input  logic [3:0]      ctle_start,
     input  logic [2:0]      gain_start,
+    input  logic            start_auto,
+    input  logic [3:0]      probe_ctle,
+    input  logic [2:0]      probe_level,
+    input  logic [2:0][7:0] estimate_edges,
+    input  logic [3:0][6:0] start_table,
+    input  logic [15:0]     timeout_probe,
     input  logic [7:0]      limit_code,
     input  logic [3:0]      settle_words,
     input  logic [15:0]     window_words,
@@ -36,6 +42,7 @@ module lrx_sequencer (
     output logic            lms_enable,
     output logic            lms_ctle_enable,
     output logic [7:0]      lms_dlev_init,
+    output logic [3:0]      lms_ctle_init,
     output logic [7:0]      lms_dlev_max,
     input  logic [7:0]      lms_dlev,
     input  logic [5:0]      lms_tap1,
@@ -67,7 +74,11 @@ module lrx_sequencer (
     output logic [7:0]      data_trim_a,
     output logic [7:0]      data_trim_b,
     output logic [7:0]      zero_a,
-    output logic [7:0]      zero_b
+    output logic [7:0]      zero_b,
+    output logic [7:0]      estimate,
+    output logic [1:0]      estimate_index,
+    output logic [3:0]      begin_ctle,
+    output logic [2:0]      begin_gain
 );
 
     // ---- states ----
@@ -82,6 +93,7 @@ module lrx_sequencer (
     localparam logic [3:0] LOCK      = 4'd8;
     localparam logic [3:0] DONE      = 4'd9;
     localparam logic [3:0] FAIL      = 4'd10;
+    localparam logic [3:0] PROBE     = 4'd11;
 
     // ---- status bits ----
     localparam int TIMED_OUT       = 0;
@@ -101,6 +113,25 @@ module lrx_sequencer (
     logic        launch;
     logic        load_pending;
     logic        restart_pending;
+
+    // channel estimate
+    logic        probed;
+    logic [10:0] probe_ones;
+    logic [10:0] probe_low;
+    logic        probe_end;
+    logic [5:0]  word_ones;
+    logic [5:0]  word_low;
+    logic [7:0]  estimate_now;
+    logic [1:0]  index_now;
+    logic [6:0]  table_entry;
+    /* verilator lint_off UNUSEDSIGNAL */
+    logic [6:0]  probe_entry;        // only its gain field is read, at the entry into GAIN
+    /* verilator lint_on UNUSEDSIGNAL */
+    logic [7:0]  probe_offset;
+    logic [8:0]  probe_sum_a;
+    logic [8:0]  probe_sum_b;
+    logic [7:0]  probe_err_a;
+    logic [7:0]  probe_err_b;
 
     // window of the peak search
     logic        measuring;
@@ -134,6 +165,36 @@ module lrx_sequencer (
     assign lms_dlev_max = 8'd255 - ((zero_a > zero_b) ? zero_a : zero_b);
     assign lms_dlev_init = limit_code;
 
+    // ---- channel estimate ----
+    // With the taps at 32 and the gain just inside the linear limit, the share of ones below
+    // PROBE_LEVEL eighths of the limit grows with the channel's loss. It is counted over 1024
+    // ones and scaled to 0..255, and the edges pick one of four start settings.
+    assign probe_offset = 8'(({3'd0, limit_code} * {8'd0, probe_level}) >> 3);
+    assign probe_sum_a  = {1'b0, zero_a} + {1'b0, probe_offset};
+    assign probe_sum_b  = {1'b0, zero_b} + {1'b0, probe_offset};
+    assign probe_err_a  = probe_sum_a[8] ? 8'd255 : probe_sum_a[7:0];
+    assign probe_err_b  = probe_sum_b[8] ? 8'd255 : probe_sum_b[7:0];
+
+    always_comb begin
+        word_ones = '0;
+        word_low  = '0;
+        for (int i = 0; i < 32; i++) begin
+            word_ones = word_ones + {5'd0, data_word[i]};
+            word_low  = word_low + {5'd0, data_word[i] & !error_word[i]};
+        end
+    end
+
+    assign probe_end    = measuring && (probe_ones >= 11'd1024);
+    assign estimate_now = (probe_low[10:2] > 9'd255) ? 8'd255 : probe_low[9:2];
+    assign index_now    = (estimate_now >= estimate_edges[2]) ? 2'd3
+                        : (estimate_now >= estimate_edges[1]) ? 2'd2
+                        : (estimate_now >= estimate_edges[0]) ? 2'd1 : 2'd0;
+    assign table_entry = start_table[estimate_index];
+    assign probe_entry = start_table[index_now];
+    assign begin_ctle  = probed ? table_entry[3:0] : (start_auto ? probe_ctle : ctle_start);
+    assign begin_gain  = probed ? table_entry[6:4] : gain_start;
+    assign lms_ctle_init = begin_ctle;
+
     assign exceed_now = exceed || (|(data_word & error_word));
     assign window_end = measuring && (count + 16'd1 >= window_words);
     assign step_gain  = window_end && exceed_now && (gain != 3'd0);
@@ -145,8 +206,9 @@ module lrx_sequencer (
     assign step_ctle    = window_end && exceed_now && (gain == 3'd0) && (lms_ctle != 4'd0) && (state == PEAK);
     assign lms_ctle_max = ctle_max;
 
-    assign state_timeout = (state >= CAL_DATA && state <= LOCK) ? timeout[state - 4'd1] : 16'hffff;
-    assign timed_out     = (state >= CAL_DATA && state <= LOCK) && (words >= state_timeout);
+    assign state_timeout = (state >= CAL_DATA && state <= LOCK) ? timeout[state - 4'd1]
+                         : (state == PROBE) ? timeout_probe : 16'hffff;
+    assign timed_out     = ((state >= CAL_DATA && state <= LOCK) || state == PROBE) && (words >= state_timeout);
 
     // ---- next state ----
     always_comb begin
@@ -155,7 +217,8 @@ module lrx_sequencer (
             IDLE:      if (run) next_state = CAL_DATA;
             CAL_DATA:  if (search_done) next_state = CAL_ERROR;
             CAL_ERROR: if (search_done) next_state = GAIN;
-            GAIN:      if (window_end && !step_gain) next_state = ADAPT;
+            GAIN:      if (window_end && !step_gain) next_state = (start_auto && !probed) ? PROBE : ADAPT;
+            PROBE:     if (probe_end) next_state = GAIN;
             ADAPT:     if (lms_settled && words >= 16'd8) next_state = PEAK;
             PEAK: begin
                 if (window_end && step_gain)                      next_state = ADAPT;
@@ -190,6 +253,11 @@ module lrx_sequencer (
             measuring       <= 1'b0;
             count           <= '0;
             exceed          <= 1'b0;
+            probed          <= 1'b0;
+            probe_ones      <= '0;
+            probe_low       <= '0;
+            estimate        <= '0;
+            estimate_index  <= '0;
             data_trim_a     <= 8'd128;
             data_trim_b     <= 8'd128;
             zero_a          <= 8'd128;
@@ -212,15 +280,22 @@ module lrx_sequencer (
                 case (next_state)
                     IDLE: ;
                     CAL_DATA: begin
-                        data_trim_a <= 8'd128;
-                        data_trim_b <= 8'd128;
-                        status      <= '0;
-                        launch      <= 1'b1;
+                        data_trim_a    <= 8'd128;
+                        data_trim_b    <= 8'd128;
+                        status         <= '0;
+                        launch         <= 1'b1;
+                        probed         <= 1'b0;
+                        estimate       <= '0;
+                        estimate_index <= '0;
                     end
                     CAL_ERROR: launch <= 1'b1;
                     GAIN: begin
-                        gain     <= gain_start;
+                        gain     <= (state == PROBE) ? probe_entry[6:4] : begin_gain;
                         ctle_max <= 4'd15;
+                    end
+                    PROBE: begin
+                        probe_ones <= '0;
+                        probe_low  <= '0;
                     end
                     PEAK:    ctle_lowered <= 1'b0;
                     ADAPT: begin
@@ -254,6 +329,26 @@ module lrx_sequencer (
                 zero_b <= search_b;
                 if (search_limit_a) status[ERROR_LIMIT_A] <= 1'b1;
                 if (search_limit_b) status[ERROR_LIMIT_B] <= 1'b1;
+            end
+
+            // share of ones below the probe level
+            if (state == PROBE && next_state == state) begin
+                if (!measuring) begin
+                    if (count >= {12'd0, settle_words}) begin
+                        measuring <= 1'b1;
+                        count     <= '0;
+                    end else begin
+                        count <= count + 16'd1;
+                    end
+                end else begin
+                    probe_ones <= probe_ones + {5'd0, word_ones};
+                    probe_low  <= probe_low + {5'd0, word_low};
+                end
+            end
+            if (state == PROBE && probe_end) begin
+                probed         <= 1'b1;
+                estimate       <= estimate_now;
+                estimate_index <= index_now;
             end
 
             // largest sample against the linear limit
@@ -329,9 +424,17 @@ module lrx_sequencer (
                 err_en = 1'b1;
             end
             GAIN: begin
+                ctle_code = begin_ctle;
                 gain_code = gain;
                 err_a     = limit_err_a;
                 err_b     = limit_err_b;
+                err_en    = 1'b1;
+            end
+            PROBE: begin
+                ctle_code = probe_ctle;
+                gain_code = gain;
+                err_a     = probe_err_a;
+                err_b     = probe_err_b;
                 err_en    = 1'b1;
             end
             PEAK: begin

@@ -21,16 +21,20 @@ REG = {
     "window": 0x0e, "step": 0x0f, "ctle_step": 0x10, "reversals": 0x11,
     "timeout_cal_data": 0x12, "timeout_cal_error": 0x13, "timeout_gain": 0x14,
     "timeout_adapt": 0x15, "timeout_peak": 0x16, "timeout_freeze": 0x17,
-    "timeout_adapt2": 0x18, "timeout_lock": 0x19, "lock_timeout": 0x1a, "ctle_quiet": 0x1c,
+    "timeout_adapt2": 0x18, "timeout_lock": 0x19, "lock_timeout": 0x1a, "timeout_probe": 0x1b,
+    "ctle_quiet": 0x1c, "probe": 0x1d, "edges_lo": 0x1e, "edges_hi": 0x1f,
     "status": 0x20, "state": 0x21, "ctle": 0x23, "gain": 0x24,
     "tap1": 0x25, "tap2": 0x26, "trim_a": 0x27, "trim_b": 0x28, "err_a": 0x29, "err_b": 0x2a,
     "enables": 0x2b, "dlev": 0x2c, "zero_a": 0x2d, "zero_b": 0x2e, "data_trims": 0x2f,
     "prbs7_flags": 0x30, "prbs7_err_lo": 0x31, "prbs7_err_hi": 0x32, "prbs7_word_lo": 0x33,
     "prbs7_word_hi": 0x34, "prbs15_flags": 0x35, "prbs15_err_lo": 0x36, "prbs15_err_hi": 0x37,
-    "prbs15_word_lo": 0x38, "prbs15_word_hi": 0x39,
+    "prbs15_word_lo": 0x38, "prbs15_word_hi": 0x39, "estimate": 0x3a, "begin": 0x3b,
+    "table0": 0x40, "table1": 0x41, "table2": 0x42, "table3": 0x43,
+    "es_control": 0x48, "es_window": 0x49, "es_status": 0x4a, "es_words": 0x4b,
+    "es_diff_a_lo": 0x4c, "es_diff_a_hi": 0x4d, "es_diff_b_lo": 0x4e, "es_diff_b_hi": 0x4f,
 }
 STATES = ["IDLE", "CAL_DATA", "CAL_ERROR", "GAIN", "ADAPT", "PEAK", "FREEZE", "ADAPT2", "LOCK",
-          "DONE", "FAIL"]
+          "DONE", "FAIL", "PROBE"]
 STATUS_BITS = {"timed_out": 0, "data_limit_a": 1, "data_limit_b": 2, "error_limit_a": 3,
                "error_limit_b": 4, "never_locked": 5, "gain_floor": 6, "trained": 7}
 
@@ -141,11 +145,13 @@ TRACE_PORTS = ("ctle_code", "gain_code", "tap1_w", "tap2_w", "err_a", "err_b")
 
 
 def traced(dut, waited, state):
-    """Words, state and the code outputs, one row of the training trace."""
+    """Words, state, the code outputs and dLev, one row of the training trace."""
     row = [waited, STATES.index(state)]
     for port in TRACE_PORTS:
         value = getattr(dut, port).value
         row.append(int(value) if value.is_resolvable else -1)
+    level = dut.lms.dlev.value
+    row.append(int(level) if level.is_resolvable else -1)
     return row
 
 
@@ -184,12 +190,17 @@ async def snapshot(dut):
     values = {}
     for name in ("status", "state", "ctle", "gain", "tap1", "tap2", "trim_a", "trim_b",
                  "err_a", "err_b", "enables", "dlev", "data_trims", "zero_a", "zero_b",
-                 "prbs7_flags", "prbs15_flags"):
+                 "prbs7_flags", "prbs15_flags", "start", "estimate", "begin"):
         values[name] = await read(dut, name)
     values["prbs7_errors"] = await read_wide(dut, "prbs7_err_lo", "prbs7_err_hi")
     values["prbs7_words"] = await read_wide(dut, "prbs7_word_lo", "prbs7_word_hi")
     values["prbs15_errors"] = await read_wide(dut, "prbs15_err_lo", "prbs15_err_hi")
     values["prbs15_words"] = await read_wide(dut, "prbs15_word_lo", "prbs15_word_hi")
     values["state_name"] = STATES[values["state"]] if values["state"] < len(STATES) else "?"
+    values["start_auto"] = values["start"] >> 7 & 1
+    values["channel_estimate"] = values["estimate"] & 0xff
+    values["estimate_index"] = values["estimate"] >> 8 & 0x3
+    values["begin_ctle"] = values["begin"] & 0xf
+    values["begin_gain"] = values["begin"] >> 4 & 0x7
     values["status_names"] = status_names(values["status"])
     return values

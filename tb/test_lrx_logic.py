@@ -33,6 +33,7 @@ def settings():
             "seed": int(os.environ.get("LRX_SEED", "1")),
             "order": int(os.environ.get("LRX_ORDER", "7")),
             "phase_ps": os.environ.get("LRX_PHASE_PS", ""),
+            "start": os.environ.get("LRX_START", "table"),
             "results": os.environ.get("LRX_RESULTS", "")}
 
 
@@ -86,8 +87,12 @@ class Stream:
 
 
 def total_timeout():
-    # default time-outs of lrx_regs, every state once, and the PEAK loop back to ADAPT
-    return 512 + 512 + 1024 + 8 * (16384 + 256) + 16 + 8192 + 2048
+    # default time-outs of lrx_regs, every state once, GAIN twice around PROBE, and the PEAK
+    # loop back to ADAPT
+    return 512 + 512 + 2 * 1024 + 512 + 8 * (16384 + 256) + 16 + 8192 + 2048
+
+
+START_FIXED = 0x77       # CTLE 7, gain 7, table start off
 
 
 # ------------------------------------------------------------------------------------------
@@ -104,6 +109,11 @@ async def train(dut, record, sampler_wrapper=None, order=None, check_limit=True)
     feed = link.Link(dut, driven, order=order or config["order"], phase_ps=phase)
     await link.start(dut)
     await link.write(dut, "control", 0)
+    if config["start"] == "fixed":
+        await link.write(dut, "start", START_FIXED)
+    elif config["start"] != "table":
+        raise checks.CheckError(f"unknown start {config['start']!r}")
+    record.values["start_mode"] = config["start"]
     # A model without its limit or step fails this check, and training still runs on the
     # register's reset value so that the other checks show how far it gets.
     limit = expect(record, "limit_code", lambda: checks.limit_code(model))
@@ -139,7 +149,7 @@ async def training(dut):
         model, sampler, feed = await train(dut, record)
         trace = []
         state, waited = await link.run_until(dut, ("DONE", "FAIL"), total_timeout(), trace=trace)
-        record.values["trace_columns"] = ["words", "state", *link.TRACE_PORTS]
+        record.values["trace_columns"] = ["words", "state", *link.TRACE_PORTS, "dlev"]
         record.values["trace"] = trace
         record.check("trained", state == "DONE", state, "DONE")
         await link.words(dut, CHECK_WORDS)
@@ -183,6 +193,16 @@ async def training(dut):
         calibrated = [values["data_trims"] & 0xff, values["data_trims"] >> 8]
         record.check("trims_held", [values["trim_a"], values["trim_b"]] == calibrated,
                      [values["trim_a"], values["trim_b"]], calibrated)
+
+        # adaptation began at the table's setting for the estimate, or at START
+        if config["start"] == "table":
+            entry = await link.read(dut, f"table{values['estimate_index']}")
+            expected = [entry & 0xf, entry >> 4 & 0x7]
+        else:
+            expected = [START_FIXED & 0xf, START_FIXED >> 4 & 0x7]
+        record.values["table_entry"] = expected
+        record.check("start_setting", [values["begin_ctle"], values["begin_gain"]] == expected,
+                     [values["begin_ctle"], values["begin_gain"]], expected)
         record.done()
     except Exception as error:
         record.check("ran", False, repr(error))
@@ -361,6 +381,50 @@ async def prbs7_checker(dut):
         values = await link.snapshot(dut)
         record.values.update(values)
         record.check("prbs7_one_error", values["prbs7_errors"] == 3, values["prbs7_errors"], 3)
+        record.done()
+    except Exception as error:
+        record.check("ran", False, repr(error))
+        raise
+    finally:
+        record.write()
+
+
+@cocotb.test()
+async def eyescan_counters(dut):
+    """Disagreements of error and data bits counted per half over a window of words."""
+    config = settings()
+    record = checks.Record(config["results"], "eyescan_counters")
+    try:
+        # In every byte, bits 0, 2 and 4 (half A) and bit 1 (half B) of the error stream
+        # differ from the data, so a word holds 12 and 4 disagreements.
+        sent = pattern.prbs(15, 32 * 400)
+        flips = np.zeros(sent.size, dtype=np.int8)
+        for bit in (0, 2, 4, 1):
+            flips[bit::8] = 1
+        await link.start(dut)
+        await link.write(dut, "control", 0)
+        cocotb.start_soon(Stream(dut, sent, sent ^ flips).run())
+        await link.write(dut, "es_window", 50)
+        await link.write(dut, "es_control", 1)
+        await link.words(dut, 60)
+        counted = {"status": await link.read(dut, "es_status"),
+                   "words": await link.read(dut, "es_words"),
+                   "a": await link.read_wide(dut, "es_diff_a_lo", "es_diff_a_hi"),
+                   "b": await link.read_wide(dut, "es_diff_b_lo", "es_diff_b_hi")}
+        record.values["counted"] = counted
+        record.check("done", counted["status"] == 0b10, counted["status"], 0b10)
+        record.check("words", counted["words"] == 50, counted["words"], 50)
+        record.check("differ_a", counted["a"] == 600, counted["a"], 600)
+        record.check("differ_b", counted["b"] == 200, counted["b"], 200)
+
+        # a new window restarts the counts and reads busy until its end
+        await link.write(dut, "es_window", 20)
+        await link.write(dut, "es_control", 1)
+        busy = await link.read(dut, "es_status")
+        await link.words(dut, 30)
+        again = await link.read_wide(dut, "es_diff_a_lo", "es_diff_a_hi")
+        record.check("busy", busy == 0b01, busy, 0b01)
+        record.check("restarted", again == 240, again, 240)
         record.done()
     except Exception as error:
         record.check("ran", False, repr(error))

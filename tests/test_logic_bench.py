@@ -155,22 +155,27 @@ def test_first_bit_in_time_is_bit_zero():
 
 
 def decoded_addresses(text):
-    """Addresses that lrx_regs decodes: its named registers and the eight time-outs."""
+    """Addresses that lrx_regs decodes: its named registers, the eight time-outs and the
+    start table."""
     named = {name: int(value, 16) for name, value in
              re.findall(r"localparam logic \[7:0\] (\w+)\s*= 8'h([0-9a-fA-F]{2});", text)}
     if "TIMEOUT_FIRST" not in named or "LOCK_TIMEOUT" not in named:
         raise ValueError("no register addresses found")
     first = named.pop("TIMEOUT_FIRST")
-    return set(named.values()) | set(range(first, named["LOCK_TIMEOUT"]))
+    found = set(named.values()) | set(range(first, named["LOCK_TIMEOUT"]))
+    if "TABLE_FIRST" in named:
+        found |= set(range(named.pop("TABLE_FIRST"), named["TABLE_LAST"] + 1))
+    return found
 
 
 def test_driver_register_map_matches_the_rtl():
     rtl = decoded_addresses((ROOT / "rtl" / "lrx_regs.sv").read_text())
     assert set(link.REG.values()) == rtl
     assert len(link.REG) == len(rtl)
-    # the table registers are gone, and 0x2f holds the calibrated trims
-    assert not {0x1b, 0x22} & rtl
+    # 0x22 is unused, 0x2f holds the calibrated trims, and the start table is four entries
+    assert 0x22 not in rtl
     assert link.REG["data_trims"] == 0x2f
+    assert {0x40, 0x41, 0x42, 0x43} <= rtl and 0x44 not in rtl
 
 
 def test_register_map_known_answer_and_garbled_source():
@@ -178,6 +183,9 @@ def test_register_map_known_answer_and_garbled_source():
             "localparam logic [7:0] LOCK_TIMEOUT   = 8'h14;\n"
             "localparam logic [7:0] STATUS         = 8'h20;\n")
     assert decoded_addresses(text) == {0x12, 0x13, 0x14, 0x20}
+    table = text + ("localparam logic [7:0] TABLE_FIRST    = 8'h40;\n"
+                    "localparam logic [7:0] TABLE_LAST     = 8'h42;\n")
+    assert decoded_addresses(table) == {0x12, 0x13, 0x14, 0x20, 0x40, 0x41, 0x42}
     with pytest.raises(ValueError):
         decoded_addresses("localparam logic [7:0] STATUS = 8'h20;\n")
 

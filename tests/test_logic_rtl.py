@@ -18,7 +18,12 @@ sys.path.insert(0, str(ROOT / "tb"))
 import checks  # noqa: E402
 import standin  # noqa: E402
 
-pytestmark = pytest.mark.skipif(shutil.which("iverilog") is None, reason="Icarus is not installed")
+
+
+def test_logic_tools_are_installed():
+    # a missing simulator or synthesis tool fails here rather than passing the cases below
+    missing = [tool for tool in ("iverilog", "vvp", "verilator", "yosys") if shutil.which(tool) is None]
+    assert not missing, f"missing tools: {missing}"
 
 
 @pytest.fixture(scope="module")
@@ -27,10 +32,10 @@ def simulator(tmp_path_factory):
     return logic_bench.build(build_dir), build_dir
 
 
-def run(simulator, case, testcase, channel="long", parameters=STANDIN, seed=1):
+def run(simulator, case, testcase, channel="long", parameters=STANDIN, seed=1, extra_env=None):
     runner, build_dir = simulator
     record = logic_bench.run_case(runner, build_dir, case, testcase, channel, "standin", parameters,
-                                  seed=seed)
+                                  seed=seed, extra_env=extra_env)
     table = checks.read_record(record)
     failed = [entry for entry in table["checks"] if not entry["passed"]]
     return table, failed
@@ -49,6 +54,12 @@ def test_prbs15_checker_locks_counts_and_prbs7_never_locks(simulator):
 def test_prbs7_checker_locks_and_counts(simulator):
     _, failed = run(simulator, "prbs7_checker", "prbs7_checker")
     assert not failed
+
+
+def test_eyescan_counts_each_half(simulator):
+    table, failed = run(simulator, "eyescan_counters", "eyescan_counters")
+    assert not failed, failed
+    assert table["values"]["counted"] == {"status": 2, "words": 50, "a": 600, "b": 200}
 
 
 def test_timeout_raises_its_status_bit(simulator):
@@ -92,8 +103,12 @@ def test_training_on_the_standin(simulator, channel):
     assert [row[0] for row in trace] == sorted(row[0] for row in trace)
     assert trace[-1][1] == 9 and trace[-1][2] == table["values"]["ctle"]
 
-    # START resets to CTLE code 7, and the trims stay those of that code after training
+    # the estimate picked a table entry, and adaptation began there
     values = table["values"]
+    assert values["start_mode"] == "table" and values["start_auto"] == 1
+    assert [values["begin_ctle"], values["begin_gain"]] == values["table_entry"]
+
+    # START resets to CTLE code 7, and the trims stay those of that code after training
     stored = [values["data_trims"] & 0xff, values["data_trims"] >> 8]
     assert stored == pytest.approx(calibrated_trims(STANDIN, 7), abs=1.0)
     assert [values["trim_a"], values["trim_b"]] == stored
@@ -116,8 +131,10 @@ def test_calibrated_trims_known_answer():
 @pytest.fixture(scope="module")
 def ceiling(simulator):
     # The pre-cursor vote alone takes this channel to CTLE code 15, where its largest sample
-    # lies above the linear limit even at gain code 0.
-    table, failed = run(simulator, "training_ceiling", "training", "short", CEILING)
+    # lies above the linear limit even at gain code 0. These cases start from the fixed
+    # setting of START (CTLE 7, gain 7), as training did before the table start.
+    table, failed = run(simulator, "training_ceiling", "training", "short", CEILING,
+                        extra_env={"LRX_START": "fixed"})
     return table["values"], failed
 
 
@@ -139,8 +156,30 @@ def test_ctle_ceiling_training_reaches_done(ceiling):
 
 
 def test_ctle_ceiling_training_reaches_done_at_seed_3(simulator):
-    table, failed = run(simulator, "training_ceiling_3", "training", "short", CEILING, seed=3)
+    table, failed = run(simulator, "training_ceiling_3", "training", "short", CEILING, seed=3,
+                        extra_env={"LRX_START": "fixed"})
     assert table["values"]["state_name"] == "DONE" and not failed
+
+
+def test_ctle_ceiling_training_from_the_table_start_reaches_done(simulator):
+    table, failed = run(simulator, "training_ceiling_table", "training", "short", CEILING)
+    values = table["values"]
+    assert values["state_name"] == "DONE" and not failed
+    assert values["gain"] == 0 and values["largest_sample"] <= values["linear_limit"]
+
+
+def test_fixed_start_begins_at_start_codes(simulator):
+    table, failed = run(simulator, "training_fixed", "training", "long", extra_env={"LRX_START": "fixed"})
+    values = table["values"]
+    assert not failed, failed
+    assert values["start_auto"] == 0 and values["estimate"] == 0
+    assert [values["begin_ctle"], values["begin_gain"]] == [7, 7]
+    assert not any(row[1] == 11 for row in values["trace"])
+
+
+def test_unknown_start_mode_fails(simulator):
+    table, failed = run(simulator, "training_nostart", "training", "long", extra_env={"LRX_START": "sideways"})
+    assert [entry["name"] for entry in failed] == ["ran", "completed"]
 
 
 @pytest.mark.parametrize("order", [7, 15])
@@ -216,7 +255,6 @@ def synthesise(sources, top):
     return subprocess.run(["yosys", "-q", "-p", script], capture_output=True, text=True)
 
 
-@pytest.mark.skipif(shutil.which("verilator") is None, reason="Verilator is not installed")
 def test_rtl_lints_clean():
     sources = [str(logic_bench.RTL / name) for name in logic_bench.SOURCES]
     result = subprocess.run(["verilator", "--lint-only", "-Wall", "--top-module", logic_bench.TOP,
@@ -224,7 +262,6 @@ def test_rtl_lints_clean():
     assert result.returncode == 0, result.stderr
 
 
-@pytest.mark.skipif(shutil.which("yosys") is None, reason="Yosys is not installed")
 def test_rtl_synthesises_without_latches(tmp_path):
     result = synthesise([logic_bench.RTL / name for name in logic_bench.SOURCES], logic_bench.TOP)
     assert result.returncode == 0, result.stderr + result.stdout

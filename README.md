@@ -172,7 +172,8 @@ Other targets are listed below.
 |---|---|
 | `make lane CORNER=ss` | the lane at another corner |
 | `make model-params` | characterises the blocks at tt and writes the typical model, benches/model_tt.json, that the logic bench trains on |
-| `make logic` | the logic bench: the RTL in Icarus with cocotb trained on the typical model, both channels, and its reset test |
+| `make logic` | the logic bench: the RTL in Icarus with cocotb trained on the typical model, both channels from the table and the fixed start, and its reset test |
+| `make adapt` | characterises the blocks at tt, ss and ff and trains the RTL on each corner's model, both channels, from the fixed start (CTLE 7, gain 7) and from the channel-dependent start; writes doc/training.rst (words to lock) and doc/training.png (codes and dLev against words); 14 minutes of wall time and 25 CPU minutes on commit 46cc291 with the logic of this change |
 | `make offset` | the offset bench of the sign-off: 12 fixed mismatch seeds, the front ends' offsets at DC, each half's trim searched from its DC offset with every code held three launches (about 35 to 43 CPU minutes and 18 to 22 minutes of wall time a corner on two processes) |
 | `make offset-errors` | the offset bench with the error windows and the check of error against data decisions at dLev 0 (not in the sign-off; about 30 CPU minutes more a corner) |
 | `make channels` | computes both channels with scikit-rf, writes spice/channels/ and doc/channel_loss.png |
