@@ -55,9 +55,9 @@ error rate.
 | the same at the highest gain code (mV, reported) | | 2.36 | 1.59 | 3.33 | transistors, offset bench | 2.68 / 251.5 / 3.84 |
 | offset_untrimmed: input-referred offset before trim, worst seed (mV, reported) | | 219.9 | 287.3 | 252.2 | transistors, offset bench | 216.0 / 392.1 / 245.6 |
 | logic_bench, logic_reset | 0, 0 | 0, 0 | | | RTL on the typical model | not rerun (no corner) |
-| flow_setup_slow, flow_hold_slow, flow_setup_fast, flow_hold_fast: worst slack of the routed logic, 5 % derate (ns) | at least 0 | 0.057, 0.054, 0.137, 0.018 | | | routed logic, slow and fast Liberty | not rerun (no corner) |
+| flow_setup_slow, flow_hold_slow, flow_setup_fast, flow_hold_fast: worst slack of the routed logic, 5 % derate (ns) | at least 0 | 0.048, 0.057, 0.134, 0.018 | | | routed logic, slow and fast Liberty | not rerun (no corner) |
 | flow_route: detailed-route violations | 0 | 0 | | | routed logic | not rerun (no corner) |
-| logic cells, area (um2), flip-flops (reported) | | 8983, 1255, 1090 | | | routed logic | |
+| logic cells, area (um2), flip-flops (reported) | | 10974, 1518, 1282 | | | routed logic | |
 
 The project rows of the lane are listed below for both channels (long, short).
 
@@ -111,14 +111,15 @@ those cells. The front-end, term, CTLE, servo and tap rows come from `signoff si
 benches on cells that have not changed since (design notes 1.18 and 2.14). The flip-flop and PD
 figures come from the flop and pd benches, whose cells are those of commit 6155436 too.
 
-The flow rows come from `make flow` on commit de656c1 (12.8 minutes of wall time and 35 CPU
-minutes on four threads), timed by the flow bench's reading in OpenROAD with one Liberty corner
-loaded at a time (slow: SS at 0.63 V and 100 C, fast: FF at 0.77 V and 25 C), the extracted
-parasitics and flow/lrx_logic.sdc. The tt column holds them because the flow reads no
-transistor corner. The cell count and area leave out fillers, decaps and tap cells, and the
-constraints are listed in design notes, section 10. `signoff sim` of the flow bench on commit
-60f76e2 ran the flow again on two threads in about 24 minutes of wall time and gave the same
-figures, with all five flow rows met.
+The flow rows come from the flow bench (`make flow-figures`, python3 -m lifelinerx.flow) on
+the logic of commit dfc7948, with the channel-dependent start and the eye-scan counters (27.1
+minutes of wall time and 50 CPU minutes on two threads beside other runs), timed in OpenROAD
+with one Liberty corner loaded at a time (slow: SS at 0.63 V and 100 C, fast: FF at 0.77 V and
+25 C), the extracted parasitics and flow/lrx_logic.sdc. The tt column holds them because the
+flow reads no transistor corner. The cell count and area leave out fillers, decaps and tap
+cells, and the constraints are listed in design notes, section 10. All five flow rows are met;
+the logic before these additions gave 8983 cells, 1255 um2 and 1090 flip-flops on commit
+de656c1.
 
 The 2x column gives each row with every estimated wire load doubled, from `make wireload2x`
 (doc/wireload2x.rst, runs of `python3 -m lifelinerx.wireload` on commit 26e656c, 225 CPU minutes),
@@ -173,7 +174,7 @@ Other targets are listed below.
 | `make lane CORNER=ss` | the lane at another corner |
 | `make model-params` | characterises the blocks at tt and writes the typical model, benches/model_tt.json, that the logic bench trains on |
 | `make logic` | the logic bench: the RTL in Icarus with cocotb trained on the typical model, both channels from the table and the fixed start, and its reset test |
-| `make adapt` | characterises the blocks at tt, ss and ff and trains the RTL on each corner's model, both channels, from the fixed start (CTLE 7, gain 7) and from the channel-dependent start; writes doc/training.rst (words to lock) and doc/training.png (codes and dLev against words); 14 minutes of wall time and 25 CPU minutes on commit 46cc291 with the logic of this change |
+| `make adapt` | characterises the blocks at tt, ss and ff and trains the RTL on each corner's model, both channels, from the fixed start (CTLE 7, gain 7) and from the channel-dependent start; writes doc/training.rst (words to lock) and doc/training.png (codes and dLev against words); 14 minutes of wall time and 25 CPU minutes on the logic of commit dfc7948 (`--reuse-models` takes each corner's model from an earlier run whose inputs hash matches, 2 minutes) |
 | `make offset` | the offset bench of the sign-off: 12 fixed mismatch seeds, the front ends' offsets at DC, each half's trim searched from its DC offset with every code held three launches (about 35 to 43 CPU minutes and 18 to 22 minutes of wall time a corner on two processes) |
 | `make offset-errors` | the offset bench with the error windows and the check of error against data decisions at dLev 0 (not in the sign-off; about 30 CPU minutes more a corner) |
 | `make channels` | computes both channels with scikit-rf, writes spice/channels/ and doc/channel_loss.png |
