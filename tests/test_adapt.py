@@ -75,6 +75,14 @@ def test_report_swapped_starts_show_swapped():
     assert long_row.split()[2:4] == ["4026", "9834"]
 
 
+def test_report_names_reused_models():
+    found = results()
+    assert "in the same run" in adapt.report(found, "test run")
+    for entry in found:
+        entry["model"] = "reused"
+    assert "models of tt are those of an earlier run" in adapt.report(found, "test run")
+
+
 def test_missing_start_fails():
     with pytest.raises(adapt.AdaptError):
         adapt.lock_table([entry for entry in results() if entry["start"] == "table"])
