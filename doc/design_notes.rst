@@ -917,10 +917,13 @@ Figures are from schematic simulation in ngspice on the ASAP7 models, at the cor
    of four entries gives the CTLE and gain codes to start from. The estimate was 119 to 128 on
    the long channel and 0 on the short one at tt, ss and ff (`make adapt`, doc/training.rst),
    so the edges (24, 60, 96) leave wide bands on both sides. Both channels lock from both
-   starts at every corner, the table start in 4026 to 6006 words on the long channel against
-   7524 to 9240 from the fixed start, with the same codes within one step of tap 1, tap 2 and
-   dLev, except ff long, whose gain search at CTLE 15 ended one gain code lower (4 against 5)
-   because a 64-word window there held a bit over the limit.
+   starts at every corner, the table start in 4026 to 5016 words on the long channel against
+   7524 to 9240 from the fixed start. The codes agree within two steps of tap 1 and tap 2,
+   except at ss and ff on the long channel, whose gain search at CTLE 15 ended one gain code
+   lower (4 against 5, dLev 36 against 43 at ss) because a 64-word window there held a bit over
+   the limit, which the fixed start's PEAK window at CTLE 15 did not. The first run of make
+   adapt, on freshly characterised models, gave gain 5 at ss, so the outcome turns on whether
+   a window sees the rare largest sample. Both are inside the linear limit.
 
 5.10 Listed miss of the ceiling stand-in kept on the fixed start
    With the table start the ceiling case (tests/cases/standin_ceiling.toml) began at CTLE 12
