@@ -923,7 +923,11 @@ Figures are from schematic simulation in ngspice on the ASAP7 models, at the cor
    lower (4 against 5, dLev 36 against 43 at ss) because a 64-word window there held a bit over
    the limit, which the fixed start's PEAK window at CTLE 15 did not. The first run of make
    adapt, on freshly characterised models, gave gain 5 at ss, so the outcome turns on whether
-   a window sees the rare largest sample. Both are inside the linear limit.
+   a window sees the rare largest sample. Both are inside the linear limit. The lane at ss
+   (`make lane CORNER=ss` on commit 08fe7d7, 1448 CPU s) trained the long channel from entry 3
+   to CTLE 15, gain 5, taps 63 and 21 and gave 0 errors in 254 bits with a minimum PD time
+   difference of 12.98 ps (12.81 ps from the fixed start), and the short channel 0 errors
+   with 15.02 ps.
 
 5.10 Listed miss of the ceiling stand-in kept on the fixed start
    With the table start the ceiling case (tests/cases/standin_ceiling.toml) began at CTLE 12
