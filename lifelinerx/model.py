@@ -383,6 +383,146 @@ def pulse_lags(phase, points):
 
 
 # ------------------------------------------------------------------------------------------
+# eye scan: samples near a threshold
+# ------------------------------------------------------------------------------------------
+CLASS_SYMBOLS = 4          # the bit and its three previous symbols, drawn apart from the ISI
+
+
+def read_levels(levels, table, estimate):
+    """Rows of table (level, phase, point) read at the estimated level of each (phase, point)."""
+    if levels.size == 1:
+        return table[0]
+    place = np.interp(estimate, levels, np.arange(levels.size))
+    low = np.minimum(np.floor(place).astype(int), levels.size - 2)
+    share = place - low
+    low_rows = np.take_along_axis(table, low[None], axis=0)[0]
+    high_rows = np.take_along_axis(table, low[None] + 1, axis=0)[0]
+    return low_rows * (1 - share) + high_rows * share
+
+
+class ScanReading:
+    """Samples of the bits about a threshold u, as pd_times reads them.
+
+    Lines x and y are read through the windows of +u/2 and -u/2, where u + ratio c is linear
+    in the symbols (amplitudes a) and its ISI has the distribution (grid, pdf). pd_times reads
+    each line of a bit through the windows of the level that the small-signal window gives
+    it. For the bits of one class whose ISI sums to d, every other symbol is taken at its
+    mean given d, tanh(lambda a) with lambda such that the means sum to d (the tilted
+    distribution of independent symbols), and the bit is read as pd_times reads it.
+    """
+
+    # Bits further than REACH from u take the move of a bit at REACH; their tails are far
+    # below any rate read.
+    REACH = 40e-3
+
+    def __init__(self, levels, theta, ratio, columns, others, grid, pdf):
+        self.levels, self.theta, self.ratio = levels, theta, ratio
+        self.columns = columns          # x, y: (level, phase, symbol); estimate_x, _y: (phase, symbol)
+        self.others = others            # the ISI's part of each at every d of the grid: (level, phase, d)
+        self.grid, self.pdf = grid, pdf
+
+    def tails(self, signs, thresholds, sigma):
+        """P(sample + N(0, sigma) below and above each threshold) of a class (bit, s1, s2, s3).
+
+        Both are (phases, thresholds), each summed from its own tail, so that a probability
+        near 1 does not cost the precision of its complement.
+        """
+        signs = np.asarray(signs, dtype=float)
+        part = {name: column @ signs for name, column in self.columns.items()}
+        phases = part["estimate_x"].size
+
+        def isi(name, distance):
+            table = self.others[name]
+            flat = table.reshape(-1, phases, self.grid.size)
+            found = np.stack([[np.interp(distance[phase], self.grid, flat[row, phase])
+                               for phase in range(phases)] for row in range(flat.shape[0])])
+            return found.reshape(table.shape[:-2] + distance.shape)
+
+        def line(name, distance, estimate):
+            return read_levels(self.levels, part[name][..., None] + isi(name, distance), estimate)
+
+        def sample(distance, x_level, y_level):
+            x, y = line("x", distance, x_level), line("y", distance, y_level)
+            return x - y + self.ratio * (x + y) / 2
+
+        zero = np.zeros((phases, 1))
+        level = sample(zero, zero + self.theta / 2, zero - self.theta / 2)
+        linear = level + self.grid[None, :]
+        held = np.clip(linear, self.theta - self.REACH, self.theta + self.REACH) - level
+        estimate_x = part["estimate_x"][:, None] + isi("estimate_x", held)
+        estimate_y = part["estimate_y"][:, None] + isi("estimate_y", held)
+        at_threshold = sample(held, np.full(held.shape, self.theta / 2), np.full(held.shape, -self.theta / 2))
+        read = linear + sample(held, estimate_x, estimate_y) - at_threshold
+        thresholds = np.asarray(thresholds, dtype=float)
+        sigma = np.broadcast_to(np.asarray(sigma, dtype=float), thresholds.shape)
+        below, above = np.empty((phases, thresholds.size)), np.empty((phases, thresholds.size))
+        for index, (threshold, spread) in enumerate(zip(thresholds, sigma)):
+            below[:, index] = np.sum(self.pdf * stateye.tail((read - threshold) / spread), axis=1)
+            above[:, index] = np.sum(self.pdf * stateye.tail((threshold - read) / spread), axis=1)
+        return below, above
+
+
+def tilted_weights(amplitudes, sums, strong, rounds=60, tolerance=1e-9):
+    """lambda of the tilted distribution of independent +-1 symbols for each sum d.
+
+    Given sum(s a) = d, each symbol's mean is tanh(lambda a). The weak amplitudes (strong
+    false) stay linear, lambda a, which holds while lambda a is small. Newton's method starts
+    from the linear estimate d / sum(a^2), which lies below the root because tanh(x) <= x.
+    """
+    amplitudes = np.asarray(amplitudes, dtype=float)
+    large, weak = amplitudes[strong], np.sum(amplitudes[~strong] ** 2)
+    reach = np.sum(np.abs(large)) + np.sqrt(weak) * 6
+    target = np.clip(np.asarray(sums, dtype=float), -0.999 * reach, 0.999 * reach)
+    power = np.sum(amplitudes ** 2)
+    if power <= 0:
+        return np.zeros(target.size)
+    weight = target / power
+    for _ in range(rounds):
+        means = np.tanh(weight[:, None] * large[None, :])
+        error = target - means @ large - weight * weak
+        weight = weight + error / ((1 - means ** 2) @ large ** 2 + weak)
+        if np.max(np.abs(error)) < tolerance * max(reach, 1e-30):
+            break
+    return weight
+
+
+def scan_reading(lines, levels, estimate, pre, theta, ratio, copies, step):
+    """ScanReading at threshold theta from lines {part: (x, y)}, each (phase, level, lag)."""
+    symbols = np.arange(pre, pre + CLASS_SYMBOLS)
+
+    def others(tables):
+        return np.concatenate([np.delete(tables["victim"], symbols, axis=-1),
+                               *[tables["next"], tables["fext"]] * copies], axis=-1)
+
+    def at(side, level):
+        return {part: read_levels(levels, np.moveaxis(pair[side], 1, 0),
+                                  np.full((pair[side].shape[0], pair[side].shape[2]), level))
+                for part, pair in lines.items()}
+
+    x, y = at(0, theta / 2), at(1, -theta / 2)
+    amplitudes = others({part: x[part] - y[part] + ratio * (x[part] + y[part]) / 2 for part in lines})
+    strong = np.max(np.abs(amplitudes), axis=0) > step / 4
+    grid, pdf = stateye.isi_pdf(amplitudes[:, strong], step)
+    weights = np.stack([tilted_weights(row, grid, strong) for row in amplitudes])      # (phase, d)
+    means = np.tanh(weights[:, :, None] * amplitudes[:, None, strong])                 # (phase, d, strong)
+    weak = amplitudes[:, ~strong]
+
+    columns, isi = {}, {}
+    for side, name in ((0, "x"), (1, "y")):
+        tables = {part: pair[side] for part, pair in lines.items()}                  # (phase, level, lag)
+        columns[name] = np.moveaxis(tables["victim"][..., symbols], 1, 0)
+        rows = others(tables)
+        isi[name] = (np.einsum("pln,pdn->lpd", rows[..., strong], means)
+                     + np.einsum("pln,pn->lp", rows[..., ~strong], weak)[..., None] * weights[None])
+        chosen = {part: table[:, estimate[side]] for part, table in tables.items()}  # (phase, lag)
+        columns[f"estimate_{name}"] = chosen["victim"][..., symbols]
+        rows = others(chosen)
+        isi[f"estimate_{name}"] = (np.einsum("pn,pdn->pd", rows[:, strong], means)
+                                   + np.sum(rows[:, ~strong] * weak, axis=1)[:, None] * weights)
+    return ScanReading(levels, theta, ratio, columns, isi, grid, pdf)
+
+
+# ------------------------------------------------------------------------------------------
 # the model of one corner
 # ------------------------------------------------------------------------------------------
 def remember(cache, key, value):
@@ -831,6 +971,114 @@ class Model:
         width, centre = stateye.eye_width(phases, rates, TARGET, CLOCK_JITTER)
         return {"width_ui": width / UI, "centre": centre, "phases": phases, "rates": rates,
                 "sigma_front": sigma_front, "sigma_wander": sigma_wander}
+
+    # ---- eye scan ----
+    def error_scan(self, name, codes, offsets, aggressor_copies=1, step=0.25e-3,
+                   clock_jitter=CLOCK_JITTER, jitter_points=7, level_step=2e-3):
+        """Each half's share of error decisions unlike their data decisions, against the error offset.
+
+        A bit disagrees when its PD time difference lies between 0 and the offset E (s), so the
+        rate is P(dt + j < E) - P(dt < 0) above zero and its negative below, with j the error
+        stage's own jitter. Bits that j alone carries across both thresholds are left out; they
+        need |j| > |E| and a data error at once. Noise, slice jitter, wander and the ISI of every
+        cursor and aggressor are those of eye(), at the clock phase of codes["phase_ps"] (the
+        lane's convention), and the clock jitter is an average over the sampling phase.
+
+        pd_times and the sampler read each bit through the windows of the levels that its
+        small-signal sample gives, so a threshold u (to level_step) takes its ISI distribution
+        through the windows of its own line levels, +u/2 on path a and -u/2 on path b, and
+        reads the bits about it as ScanReading does. Through the small-signal windows alone,
+        as eye() reads them, the walls came about 0.5 ps further out than in pd_times.
+        """
+        check_codes(codes, self.gains)
+        offsets = np.asarray(offsets, dtype=float)
+        if offsets.ndim != 1 or offsets.size == 0 or not np.all(np.isfinite(offsets)):
+            raise ModelError("the error offsets must be a non-empty vector of finite times")
+        phase = codes.get("phase_ps")
+        if isinstance(phase, bool) or not isinstance(phase, (int, float, np.floating)) or not np.isfinite(phase):
+            raise ModelError(f"the clock phase {phase!r} is not a number of ps")
+        if not clock_jitter >= 0:
+            raise ModelError("the clock jitter must not be negative")
+        ctle, gain = codes["ctle"], codes.get("gain", 0)
+        cursor = self.cursor_time(name, ctle, gain)
+        centre = phase * 1e-12 + np.round((cursor - phase * 1e-12) / UI) * UI
+        if clock_jitter > 0:
+            nodes, chances = np.polynomial.hermite_e.hermegauss(jitter_points)
+            chances = chances / chances.sum()
+        else:
+            nodes, chances = np.zeros(1), np.ones(1)
+        phases = centre + nodes * clock_jitter
+
+        # lines x and y of every phase, window and lag
+        levels = self.family(name, ctle, gain)[0]
+        points = self.pulses(name, ctle, gain)["victim"].size
+        lags = np.union1d(pulse_lags(phases.max(), points), pulse_lags(phases.min(), points))
+        rows = [self.samples(name, ctle, gain, moment, lags, by_level=True) for moment in phases]
+        pre = rows[0][1]
+        lines = {}
+        for part in ("victim", "next", "fext"):
+            v = np.array([row[0][part] for row in rows])
+            c = np.array([row[0][f"{part}_cm"] for row in rows])
+            lines[part] = (c + v / 2, c - v / 2)
+        estimate = small_pair(levels)
+        cursors = {}
+
+        def distribution(key):
+            """ScanReading at the threshold key * level_step."""
+            if key not in cursors:
+                cursors[key] = scan_reading(lines, levels, estimate, pre, key * level_step,
+                                            float(self.common_gain(key * level_step)
+                                                  / self.slope(key * level_step)),
+                                            aggressor_copies, step)
+            return cursors[key]
+
+        noise = self.noise_sigma(ctle, gain) ** 2 + (self.wander_sigma(name, ctle, gain)
+                                                     * self.low_gain(ctle, gain)) ** 2
+
+        def tails(dt, signs, jitter):
+            """P(PD time difference + jitter below and above each threshold dt) of one class."""
+            theta = np.atleast_1d(np.asarray(self.static_inverse(dt), dtype=float))
+            below = np.where(theta == np.inf, 1.0, 0.0)
+            above = np.where(theta == -np.inf, 1.0, 0.0)
+            finite = np.isfinite(theta)
+            slope = self.slope(np.where(finite, theta, 0.0))
+            keys = np.round(np.where(finite, theta, 0.0) / level_step).astype(int)
+            for key in np.unique(keys[finite]):
+                chosen = finite & (keys == key)
+                sigma = np.sqrt(noise + jitter / slope[chosen] ** 2)
+                low, high = distribution(int(key)).tails(signs, theta[chosen], sigma)
+                below[chosen], above[chosen] = chances @ low, chances @ high
+            return below, above
+
+        # P(dt + j < E) - P(dt < 0), from the lower tails for ones and the upper for zeros
+        rates = {}
+        for half, trim in (("a", codes["trim_a"]), ("b", codes["trim_b"])):
+            residual = self.offset + self.trim(trim)
+            share = np.zeros(offsets.size)
+            for signs in itertools.product((1.0, -1.0), repeat=CLASS_SYMBOLS):
+                bit, s1, s2, s3 = signs
+                taps = float(self.tap_terms(codes, s1, s2, s3, bit))
+                data = tails(np.array([-(taps + residual)]), signs, 2 * SLICE_JITTER ** 2)
+                error = tails(offsets - taps - residual, signs, 2 * SLICE_JITTER ** 2 + 2 * ERROR_JITTER ** 2)
+                if bit > 0:
+                    share += (error[0] - data[0][0]) / 2 ** CLASS_SYMBOLS
+                else:
+                    share += (data[1][0] - error[1]) / 2 ** CLASS_SYMBOLS
+            rates[half] = np.clip(np.sign(offsets) * share, 0.0, 1.0)
+        return {"offsets": offsets, "rates": rates, "phase": centre}
+
+    @staticmethod
+    def scan_opening(offsets, rate, target=TARGET):
+        """Offsets (s) where the walls of a scan cross the target rate, below and above zero."""
+        offsets = np.asarray(offsets, dtype=float)
+        rate = np.asarray(rate, dtype=float)
+        try:
+            low, high = stateye.eye_interval(offsets, rate, target)
+        except stateye.EyeError as error:
+            raise ModelError(f"the scan cannot be read: {error}") from None
+        if not np.isfinite(low) or low == offsets[0] or high == offsets[-1] or not low < 0 < high:
+            raise ModelError(f"the scan does not cross {target:g} on both sides of zero")
+        return low, high
 
     # ---- code choice ----
     def peak_sample(self, name, codes, phase, count=254):
