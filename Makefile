@@ -83,8 +83,12 @@ wireload2x:
 adapt:
 	$(PYTHON) -m lifelinerx.adapt --workdir build/adapt
 
+# ---- error-offset bathtub on the model and the transistor lane ----
+eyescan:
+	$(PYTHON) -m lifelinerx.eyescan --workdir build/eyescan --report doc/eyescan.rst --plot doc/bathtub.png
+
 # ---- not built yet ----
-eyescan datasheet:
+datasheet:
 	@echo "make $@: not built yet, listed in signoff/pending" >&2; exit 1
 
 clean:

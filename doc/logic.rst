@@ -342,7 +342,8 @@ error decision differs from the data decision, for each half apart (even bits of
 half A, odd bits for half B). With err_a and err_b overridden at a code k above or below the
 calibrated zero, a bit disagrees when its PD time difference lies between 0 and the error
 offset of k, so the count against k is the bathtub of the eye in time offset. Counts saturate
-at 2^24 - 1, and a count in progress reads busy.
+at 2^24 - 1, and a count in progress reads busy. `make eyescan` runs this scan on the model and
+on the transistor lane (doc/eyescan.rst).
 
 11. Verification
 ----------------

@@ -433,6 +433,143 @@ async def eyescan_counters(dut):
         record.write()
 
 
+async def eyescan_count(dut, words):
+    """One count of the eye-scan counters over the given words; returns what they read."""
+    await link.write(dut, "es_window", words)
+    await link.write(dut, "es_control", 1)
+    await link.words(dut, words + 2)
+    status = await link.read(dut, "es_status")
+    for _ in range(8):
+        if status == 0b10:
+            break
+        await link.words(dut, 4)
+        status = await link.read(dut, "es_status")
+    return {"status": status, "words": await link.read(dut, "es_words"),
+            "differ_a": await link.read_wide(dut, "es_diff_a_lo", "es_diff_a_hi"),
+            "differ_b": await link.read_wide(dut, "es_diff_b_lo", "es_diff_b_hi")}
+
+
+ERROR_OVERRIDES = (1 << 6) | (1 << 7) | (1 << 9)       # err_a, err_b and err_en
+
+
+class Blocks:
+    """Decisions of the sampler on the case's own PRBS15, taken a block at a time.
+
+    The sampler leaves out the pre-cursors of symbols after the end of a call. Called eight
+    bits at a time, the last bit of every byte (half B) lost h-1, and half B's counts came out
+    20 to 40 % below half A's, so each call here covers a block and only its last bits lose
+    them. New codes drop the rest of the block.
+    """
+
+    def __init__(self, sampler, size=8192):
+        self.sampler, self.size = sampler, size
+        self.pattern = pattern.prbs(15, (1 << 15) - 1)
+        self.position = 0
+        self.codes = None
+        self.decided = (np.zeros(0, dtype=np.int8), np.zeros(0, dtype=np.int8))
+        self.used = 0
+
+    def idle(self, codes, count):
+        self.codes = None
+        return self.sampler.idle(codes, count)
+
+    def data(self, codes, bits):
+        count = len(bits)
+        if codes != self.codes or self.used + count > self.decided[0].size:
+            sent = np.take(self.pattern, np.arange(self.position, self.position + self.size), mode="wrap")
+            self.position = (self.position + self.size) % self.pattern.size
+            self.decided = self.sampler.data(codes, sent)
+            self.codes, self.used = dict(codes), 0
+        d, e = (stream[self.used:self.used + count] for stream in self.decided)
+        self.used += count
+        return d, e
+
+
+@cocotb.test()
+async def eyescan_model(dut):
+    """Trained on the model, then err_a and err_b swept on one side of their zeros."""
+    config = settings()
+    side = os.environ.get("LRX_SCAN_SIDE", "above")
+    record = checks.Record(config["results"], f"eyescan_{config['channel']}_{side}")
+    try:
+        from lifelinerx import eyescan
+
+        model, sampler, feed = await train(dut, record)
+        state, waited = await link.run_until(dut, ("DONE", "FAIL"), total_timeout())
+        record.check("trained", state == "DONE", state, "DONE")
+        values = await link.snapshot(dut)
+        codes = {name: values[name] for name in link.CODE_PORTS}
+        record.values.update({"words": waited, "codes": dict(codes), "zero_a": values["zero_a"],
+                              "zero_b": values["zero_b"], "status": values["status"], "side": side})
+
+        # the lane's clock phase, the model's eye centre at the trained codes
+        codes["phase_ps"] = model.eye_centre(config["channel"], codes)
+        record.values["phase_ps"] = codes["phase_ps"]
+        plan = eyescan.model_plan(model, config["channel"], codes, side)
+
+        # PRBS7 repeats every 127 bits, and its own ISI distribution moved the counts by up to
+        # 40 % from those of random data, so the scan runs on PRBS15.
+        feed.sampler = Blocks(sampler)
+        feed.phase_ps = codes["phase_ps"]
+
+        counted = []
+        for index, point in enumerate(plan):
+            await link.write(dut, "ovr_err_a", point["err_a"])
+            await link.write(dut, "ovr_err_b", point["err_b"])
+            await link.write(dut, "ovr_enables", 0b10)
+            await link.write(dut, "override", ERROR_OVERRIDES)
+            await link.words(dut, eyescan.SCAN_SETTLE)
+            ports = [int(dut.err_a.value), int(dut.err_b.value), int(dut.err_en.value)]
+            found = await eyescan_count(dut, point["words"])
+            counted.append({**point, **found})
+            record.check(f"codes_{index}", ports == [point["err_a"], point["err_b"], 1], ports,
+                         [point["err_a"], point["err_b"], 1])
+            record.check(f"count_{index}", found["status"] == 0b10 and found["words"] == point["words"],
+                         [found["status"], found["words"]], [0b10, point["words"]])
+        record.values["points"] = counted
+        record.done()
+    except Exception as error:
+        record.check("ran", False, repr(error))
+        raise
+    finally:
+        record.write()
+
+
+@cocotb.test()
+async def eyescan_replay(dut):
+    """Recorded decisions replayed with the eye-scan counters running over all of them."""
+    config = settings()
+    record = checks.Record(config["results"], "eyescan_replay")
+    try:
+        stream = np.load(os.environ["LRX_REPLAY"])
+        data, error = np.asarray(stream["data"], dtype=np.int8), np.asarray(stream["error"], dtype=np.int8)
+        if data.ndim != 1 or data.shape != error.shape or data.size % 32 or data.size == 0:
+            raise checks.CheckError(f"replay streams of {data.shape} and {error.shape} bits unusable")
+        words = data.size // 32
+        await link.start(dut)
+        await link.write(dut, "control", 0)
+
+        # The count starts on idle words and ends on the stream's own idle word, which agree,
+        # so that the window holds every recorded word whatever the gearbox's latency.
+        window = words + 16
+        await link.write(dut, "es_window", window)
+        await link.write(dut, "es_control", 1)
+        await Stream(dut, data, error, aligned=True).run()
+        await link.words(dut, window)
+        found = {"status": await link.read(dut, "es_status"), "words": await link.read(dut, "es_words"),
+                 "differ_a": await link.read_wide(dut, "es_diff_a_lo", "es_diff_a_hi"),
+                 "differ_b": await link.read_wide(dut, "es_diff_b_lo", "es_diff_b_hi")}
+        record.values.update({**found, "bits": int(data.size), "window": window})
+        record.check("replay_count_done", found["status"] == 0b10 and found["words"] == window,
+                     [found["status"], found["words"]], [0b10, window])
+        record.done()
+    except Exception as error:
+        record.check("ran", False, repr(error))
+        raise
+    finally:
+        record.write()
+
+
 @cocotb.test()
 async def zero_words(dut):
     """All-zero words after lock raise the checker's zero-word bit and count 32 errors each."""
