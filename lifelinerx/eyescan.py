@@ -337,7 +337,14 @@ def paragraph(text, width=96):
 
 
 def rate_text(value):
+    if value == 0:
+        return "0"
     return f"{value:.3g}" if value >= 1e-3 else f"{value:.2e}"
+
+
+def number_text(count):
+    words = ("no", "one", "two", "three", "four", "five", "six", "seven", "eight", "nine", "ten")
+    return words[count] if 0 <= count < len(words) else str(count)
 
 
 def inside(point):
@@ -440,7 +447,7 @@ def report(results):
     lane_agreed = sum(1 for point in lane_points if inside(point))
     lines += ["", "4. Points on the transistor lane", "--------------------------------", ""]
     lines += paragraph(
-        f"Each of {len(lane_points) // 2} decks runs the whole transistor receiver on the "
+        f"Each of the {number_text(len(lane_points) // 2)} decks runs the whole transistor receiver on the "
         f"{results['channel']} channel with both aggressors, with the trained codes and one error code a half, "
         "half A on one side of the zero and half B on the other, and counts the captured dq and eq of its "
         f"{lane_points[0]['bits']} bits a half (PRBS7). The offset in ps is the model's for the code, and the "
@@ -464,7 +471,7 @@ def report(results):
     lines += ["", "5. Run", "------", ""]
     lines += paragraph(
         f"{COMMAND} took {results['wall_s'] / 60:.1f} minutes of wall time and {results['cpu_s'] / 60:.1f} CPU "
-        f"minutes on commit {results['commit']}, with at most {LANE_JOBS} ngspice processes at once (two while "
+        f"minutes on commit {results['commit']}, with at most {number_text(LANE_JOBS)} ngspice processes at once (two while "
         "the blocks are characterised) and the two cocotb scans beside the first deck.")
     return "\n".join(lines) + "\n"
 
@@ -489,7 +496,11 @@ def plot(results, target):
         for wall in (low, high):
             axis.axvline(wall, color=colours[half], linestyle=":", linewidth=0.8)
     axis.axhline(TARGET, color="grey", linestyle="--", linewidth=0.8)
-    axis.text(offsets[0] + 0.5, TARGET * 2, "1e-12", fontsize=7, color="grey")
+    low, high = (wall * 1e12 for wall in curve["walls"]["a"])
+    axis.annotate("", xy=(low, TARGET), xytext=(high, TARGET),
+                  arrowprops={"arrowstyle": "<->", "color": "black", "linewidth": 0.8})
+    axis.text((low + high) / 2, TARGET * 4, f"{high - low:.2f} ps at 1e-12 (half A)", fontsize=7,
+              ha="center")
 
     for key, marker, name in (("model_points", "o", "RTL on the model"), ("lane_points", "s", "transistor lane")):
         for half in HALVES:
@@ -511,10 +522,11 @@ def plot(results, target):
     reach = max(abs(wall) for half in HALVES for wall in curve["walls"][half]) * 1e12
     axis.set_xlim(-reach - 11, reach + 11)
     axis.set_ylim(floor, 1)
+    axis.text(-reach - 10.5, TARGET * 2, "1e-12", fontsize=7, color="grey")
     axis.set_xlabel("error offset (ps)")
     axis.set_ylabel("disagreements of error and data decisions a bit")
     axis.grid(alpha=0.3, which="both", linewidth=0.4)
-    axis.legend(fontsize=6.5, loc="lower left")
+    axis.legend(fontsize=6.5, loc="center")
     axis.set_title(f"LifelineRx eye scan, {results['channel']} channel with both aggressors at {results['corner']}\n"
                    f"{results['run']}", fontsize=9)
     figure.tight_layout()
@@ -566,6 +578,10 @@ def main(argv=None):
                         help="write the report and plot from the results.json of an earlier run")
     args = parser.parse_args(argv)
     os.environ["SIGNOFF_CORNER"] = "tt"
+    # The sampler's products ran on two BLAS threads in each cocotb process, one core more
+    # each than the run is allowed.
+    for name in ("OPENBLAS_NUM_THREADS", "OMP_NUM_THREADS", "MKL_NUM_THREADS"):
+        os.environ.setdefault(name, "1")
     workdir = Path(args.workdir)
     try:
         if args.results:
