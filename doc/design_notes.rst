@@ -1539,3 +1539,52 @@ word register, within one clk_1g5 cycle.
    arcs differently (STA-1111 when both corners are loaded), so the resizer's view of the
    cell is inconsistent. Adders are now left to ABC (ADDER_MAP_FILE empty), and the bench reads
    each corner with its own Liberty alone.
+
+11. Eye scan
+------------
+
+`make eyescan` characterises the blocks at tt, trains the RTL on that model from the table
+start, and sweeps the error offset of both halves on the long channel with both aggressors at
+the lane's clock phase. The model's statistical scan (Model.error_scan) gives each half's
+disagreement rate down to 1e-12, the RTL counts the disagreements of the model's sampler with
+its eye-scan counters at eight codes on each side of the zeros, and four transistor decks each
+carry half A at one offset and half B at another, with their captured dq and eq replayed into
+the same counters. On commit 94de110 the opening at 1e-12 is 11.27 ps (0.135 UI) in both halves,
+whose trims and zeros trained alike. All 32 RTL points lie inside the 99.73 % counting interval
+about the curve, and so do the eight transistor points of 127 bits a half, whose RTL and Python
+counts are equal (doc/eyescan.rst, doc/bathtub.png).
+
+11.1 Walls through the small-signal windows
+   The first scan read every sample through the small-signal windows, as the statistical eye
+   does. Between 1e-4 and 5e-2 its walls lay 0.25 to 0.44 ps further out than those of the
+   model's own PD times with the same noise (pd_times over 400 000 random bits), and the rates
+   of pd_times were 2.0 to 5.3 times the scan's. pd_times reads each line of a bit through the
+   windows of the level that its small-signal sample gives, and the window centres move by up to
+   13 ps between -150 and +150 mV, so a bit near a wall at 0.12 V is read through other windows
+   than the cursor's. The scan now takes the ISI distribution of each threshold through the
+   windows of its own line levels, and reads the bits about the threshold through the windows of
+   their estimates, with every other symbol at its mean given the ISI sum. A linear regression
+   for that mean put the symbols of the tails beyond +-1, left the scan 1.6 times high at 1e-4
+   and the opening at 10.7 ps. With the tilted distribution of independent symbols (means
+   tanh(lambda a)), pd_times over 1.2 million random bits gives 0.84 to 1.17 times the scan
+   between 1e-4 and 1e-3, and 1.03 to 1.09 times between 5e-3 and 0.1. The opening at 1e-12 is
+   11.27 ps, against 11.32 ps through the small-signal windows. The statistical eye of the eye
+   rows still reads the small-signal windows.
+
+11.2 Half B short of its pre-cursor
+   The sampler leaves out the pre-cursors of symbols after the end of each call, and the
+   logic's driver calls it with eight bits every clk_1g5 cycle, so the last bit of every byte,
+   always a half-B bit, lost h-1 (9.4 mV on the long channel at tt). In the first RTL scan half
+   B's counts came out 20 to 40 % below half A's at the same codes. The scan now asks the
+   sampler for blocks of 8192 bits and serves them eight at a time, dropping the rest of a
+   block when the codes change, and both halves then follow the curve. Training in the logic
+   bench and in the lane still calls the sampler eight bits at a time, so half B trains on a
+   narrower ISI distribution than half A; that is not changed here.
+
+11.3 PRBS7 against random data
+   Through the sampler with 2^18 bits a half, PRBS7 gave 1.16 to 1.59 times the PRBS15 rates
+   above zero (half A) and 0.67 to 0.88 times below (half B), between about 5e-4 and 0.1, while
+   PRBS15 and random data agreed within their counts. The 127-bit period holds its own ISI
+   distribution, which each half sees at its own phase, so the RTL's scan on the model runs on
+   PRBS15 after training. The transistor decks send PRBS7 as the lane does, and at their rates
+   of 1e-2 to 0.3 the difference lies inside the counting interval of 127 bits.
