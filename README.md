@@ -177,6 +177,7 @@ Other targets are listed below.
 | `make adapt` | characterises the blocks at tt, ss and ff and trains the RTL on each corner's model, both channels, from the fixed start (CTLE 7, gain 7) and from the channel-dependent start; writes doc/training.rst (words to lock) and doc/training.png (codes and dLev against words); 14 minutes of wall time and 25 CPU minutes on the logic of commit dfc7948 (`--reuse-models` takes each corner's model from an earlier run whose inputs hash matches, 2 minutes) |
 | `make offset` | the offset bench of the sign-off: 12 fixed mismatch seeds, the front ends' offsets at DC, each half's trim searched from its DC offset with every code held three launches (about 35 to 43 CPU minutes and 18 to 22 minutes of wall time a corner on two processes) |
 | `make offset-errors` | the offset bench with the error windows and the check of error against data decisions at dLev 0 (not in the sign-off; about 30 CPU minutes more a corner) |
+| `make eyescan` | characterises the blocks at tt, trains the RTL on that model, and sweeps the error offset of both halves through the logic's override registers, counting error against data disagreements with its eye-scan counters: on the model at eight codes a side, and on four transistor decks of the long channel with their captured decisions replayed into the logic; writes doc/eyescan.rst and doc/bathtub.png with the model's statistical bathtub to 1e-12 (opening 11.27 ps at tt); 23 minutes of wall time and 49 CPU minutes on commit 94de110 |
 | `make channels` | computes both channels with scikit-rf, writes spice/channels/ and doc/channel_loss.png |
 | `make plots` | doc/lane_pd_dt.png, doc/lane_pd_dt_short.png and doc/lane_training.png from the last `make lane` at tt |
 | `make wireload2x` | every bench of the sign-off at every corner of its rows with wire_scale = 2, and the tap and trim benches at 0.5, 45 runs of `signoff sim` on up to 6 cores (225 CPU minutes on commit 26e656c); writes doc/wireload2x.rst and doc/wireload2x.png against the 1x figures of a sign-off run (WIRELOAD_BASELINE, by default the last `make signoff`) |
