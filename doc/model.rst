@@ -18,7 +18,9 @@ that the model gives is an estimate under the noise and jitter stated in section
 
 A bit of symbol s = +-1 leaves the bench driver as an open-circuit differential level of
 0.8 s V with linear edges of 25 ps from 0 to 100 % (15 ps from 20 to 80 %), behind 100 ohm
-and a differential pad of 75 fF (150 fF a side). Bit k starts at k UI, UI = 83.33 ps.
+and a differential pad of 75 fF (150 fF a side). Bit k starts at k UI, where UI is 83.33 ps at
+12 Gb/s and 62.5 ps at 16 Gb/s. The model file holds its bit rate (rate_gbps), which is that
+of the characterisation it was built from, and a file without it is read at 12 Gb/s.
 
 The channel is the mixed-mode eight-port of the coupled stripline of lifelinerx/channel.py,
 with impedance matrix Z(f): the differential tx, rx, nxt and fxt in 100 ohm, then their common
@@ -63,10 +65,12 @@ window that differs by path and corner. The aperture runs measure it on half A b
 lrx_clkbuf, with the clock from the bench source (15 ps edges behind 100 ohm): vrx sits 50 mV
 above zero, so that every decision is 1, and a 20 mV step of one side (vrx_p for the DFE path,
 vrx_n for the reference path) is swept in 4 ps steps from -1 UI to +1 UI against the source
-edge, one step a clock period. vrx is driven through 200 ohm a side, near the TIA's own output
-resistance (177 ohm a side at tt and CTLE code 0, from an AC run of the front end). With
-S_x(tau) the PD time difference against the step time of path x, D_x = S_x(-UI) - S_x(+UI) its
-full step and g_x(tau) = (S_x(-UI) - S_x(tau)) / D_x its share, the sampling weight is
+edge, one step a clock period. The sweep keeps this span of 83.33 ps a side at 16 Gb/s,
+because the window follows the clock edge and not the bit period. vrx is driven through
+200 ohm a side, near the TIA's own output resistance (177 ohm a side at tt and CTLE code 0,
+from an AC run of the front end). With S_x(tau) the PD time difference against the step time
+of path x, D_x = S_x(-UI) - S_x(+UI) its full step and g_x(tau) = (S_x(-UI) - S_x(tau)) / D_x
+its share, the sampling weight is
 
 .. code-block:: text
 

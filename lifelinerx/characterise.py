@@ -12,10 +12,11 @@ from pathlib import Path
 import numpy as np
 
 from lifelinerx import corner as corners
-from lifelinerx import loop, measure, spice
+from lifelinerx import loop, measure, rate, spice
 from lifelinerx import slice as slicebench
 
 ROOT = corners.ROOT
+RATE_GBPS = rate.DEFAULT_GBPS
 UI = 1 / 12e9
 PERIOD = 2 * UI
 CLOCK_EDGE = 25e-12          # 0 to 100 %, so 15 ps from 20 to 80 %
@@ -27,6 +28,20 @@ CELLS = ["lrx_term", "lrx_ctle", "lrx_tia", "lrx_vcdl", "lrx_tap", "lrx_trim", "
 
 class CharacteriseError(RuntimeError):
     pass
+
+
+def use_rate(gbps):
+    """Clocks, launches and level changes of every later run at gbps Gb/s, the loop run's too.
+
+    The level changes keep their place in the clock period. The aperture sweeps keep their span
+    in time, because the sampling window does not scale with the bit period.
+    """
+    global RATE_GBPS, UI, PERIOD, LEVEL_CHANGE
+    RATE_GBPS = rate.check(gbps)
+    UI = rate.unit_interval(gbps)
+    PERIOD = 2 * UI
+    LEVEL_CHANGE = LEVEL_CHANGE_12G * (rate.DEFAULT_GBPS / RATE_GBPS)
+    loop.use_rate(gbps)
 
 
 # ------------------------------------------------------------------------------------------
@@ -310,14 +325,16 @@ def read_front_end(workdir, codes, log):
 # ------------------------------------------------------------------------------------------
 CLOCK_DELAY = 100e-12
 SETTLE_PERIODS = 2
-LEVEL_CHANGE = 160e-12       # after half B's aperture, before half A's next one
+LEVEL_CHANGE_12G = 160e-12   # after half B's aperture, before half A's next one
+LEVEL_CHANGE = LEVEL_CHANGE_12G
 VRX_EDGE = 2e-12
 APERTURE_STEP = 4e-12
+APERTURE_SPAN = 1 / 12e9     # each side of the launch edge, at every bit rate
 APERTURE_RETURN = 100e-12
 APERTURE_BASE = 0.05         # differential, keeps every decision at 1
 APERTURE_DELTA = 0.02
 STRONG_BASES = (0.15, 0.30)  # differential, the strong bits' windows
-STRONG_START = -UI + 16 * APERTURE_STEP    # no window opens before the clock source edge
+STRONG_START = -APERTURE_SPAN + 16 * APERTURE_STEP    # no window opens before the clock source edge
 STATIC_LEVELS_MV = (0, 10, 20, 40, 60, 80, 100, 140, 180, 220, 260, 300, 350, 400, 500, 600)
 STEP_BASE = 0.1
 MID = {"tap1": 32, "tap2": 32, "trim_a": 128, "err_a": 128}
@@ -455,10 +472,11 @@ def clock_load_netlist(header, cells, ports, vdd):
 def aperture_stimulus(path, base=APERTURE_BASE):
     """Half A's vrx step swept against its launch edge, one a period, about a held level.
 
-    The small-signal run sweeps from -1 UI to +1 UI, and the strong levels from STRONG_START.
+    The small-signal run sweeps from -APERTURE_SPAN to +APERTURE_SPAN, and the strong levels
+    from STRONG_START.
     """
-    start = -UI if base == APERTURE_BASE else STRONG_START
-    taus = np.arange(start, UI + 1e-15, APERTURE_STEP)
+    start = -APERTURE_SPAN if base == APERTURE_BASE else STRONG_START
+    taus = np.arange(start, APERTURE_SPAN + 1e-15, APERTURE_STEP)
     periods = SETTLE_PERIODS + taus.size
     base = base / 2
     step = APERTURE_DELTA if path == "p" else 0.0
@@ -786,6 +804,7 @@ class Characterisation:
     slice: Slice
     gain_ports: int
     area: dict
+    rate_gbps: int = rate.DEFAULT_GBPS
 
 
 def clock_load(header, cells, ports, workdir):
@@ -811,7 +830,8 @@ def characterise(workdir, corner=None):
     found.clock_load = load
     found.tap1_loop = read_loop(workdir / "loop", corner.vdd)
     return Characterisation(corner.name, corner.vdd, front_end, found, len(gain_ports(ports)),
-                            area_of(cells + "\n" + (ROOT / "spice" / "lrx_half.sp").read_text()))
+                            area_of(cells + "\n" + (ROOT / "spice" / "lrx_half.sp").read_text()),
+                            RATE_GBPS)
 
 
 # ------------------------------------------------------------------------------------------

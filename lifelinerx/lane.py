@@ -13,7 +13,7 @@ from pathlib import Path
 
 import numpy as np
 
-from lifelinerx import characterise, isi, measure, pattern, spice
+from lifelinerx import characterise, isi, measure, pattern, rate, spice
 from lifelinerx import corner as corners
 
 ROOT = corners.ROOT
@@ -52,6 +52,19 @@ SERVO_ELEMENTS = ("ntrp", "nma", "nmb", "rma", "rmb", "ccomp", "nbp", "nbn", "rb
 METERS = ("term", "ctle", "servo", "tia", "clkbuf", "half_a", "half_b", "deser")
 METERED_RECEIVER = "lrx_rx_metered.sp"
 ENERGY_TOLERANCE = 1e-3
+
+
+def use_rate(gbps):
+    """Bit period of the decks, the characterisation and the model of every later run.
+
+    The channel's delay stays that of its 12 Gb/s reference pulse, which only bounds the
+    search for the lane's latency and the length of the run.
+    """
+    global UI, PERIOD, DESER_LATENCY
+    characterise.use_rate(gbps)
+    UI = rate.unit_interval(gbps)
+    PERIOD = 2 * UI
+    DESER_LATENCY = 13 * UI
 
 
 @dataclass
@@ -162,7 +175,7 @@ def driver(name, bits, start, node_p, node_n):
 
 
 def clock_sources(phase):
-    """Two 6 GHz phases, 15 ps edges, behind 100 ohm.
+    """Two phases at half the bit rate, 15 ps edges, behind 100 ohm.
 
     The times are written to full double precision. Rounded to seven digits, each corner of
     ck0 lay about 0.03 fs from the coincident corner of ck180, too far apart for ngspice to
@@ -718,6 +731,9 @@ def lane(workdir, channels=CHANNELS, settle=32, count=254, model_path=None):
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     if model_path:
         model = models.Model.load(model_path)
+        if model.ui != UI:
+            raise ValueError(f"the model {model_path} is made for {model.rate_gbps} Gb/s, the lane "
+                             f"runs at {1e-9 / UI:.0f} Gb/s")
         model.params.setdefault("trained", {name: model.train(name)[0] for name in CHANNELS})
         model_path = model.save(workdir / "model.json", models.inputs_hash())
     else:
@@ -761,6 +777,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="train the lane on the model, then run it on transistors")
     parser.add_argument("--channel", action="append", choices=CHANNELS, default=None,
                         help="run only these channels (default: both)")
+    parser.add_argument("--rate", type=rate.check, default=rate.DEFAULT_GBPS, metavar="GBPS",
+                        help="bit rate in Gb/s: 12 or 16 (default 12)")
     parser.add_argument("--settle", type=int, default=32)
     parser.add_argument("--count", type=int, default=254)
     parser.add_argument("--workdir", default=None)
@@ -769,6 +787,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     workdir = args.workdir or os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "lane"
     channels = tuple(args.channel or CHANNELS)
+    use_rate(args.rate)
     try:
         found, total = lane(workdir, channels, args.settle, args.count, args.model)
     except (OSError, ValueError, KeyError, spice.SpiceError, measure.MeasureError, isi.FitError,

@@ -71,6 +71,14 @@ class LoopError(RuntimeError):
     pass
 
 
+def use_rate(gbps):
+    """Clock period and bit period of every later deck, the slice's sources included."""
+    global PERIOD, UI
+    slicebench.use_rate(gbps)
+    PERIOD = slicebench.PERIOD
+    UI = PERIOD / 2
+
+
 @dataclass(frozen=True)
 class Segment:
     kind: str                 # strong, weak, tap2, codes or offset

@@ -12,7 +12,7 @@ import numpy as np
 from scipy.signal import lfilter
 
 from lifelinerx import channel as channels
-from lifelinerx import isi, pattern, stateye
+from lifelinerx import isi, pattern, rate, stateye
 
 ROOT = Path(__file__).resolve().parent.parent
 UI = 1 / 12e9
@@ -212,6 +212,7 @@ def params_from(found):
     errors = sorted(cut.error_offset)
     return {
         "corner": found.corner,
+        "rate_gbps": found.rate_gbps,
         "vdd": found.vdd,
         "gain_codes": 2 ** found.gain_ports,
         "frequency": front.frequency.tolist(),
@@ -346,9 +347,9 @@ def pad_transfers(z, receiver, receiver_cm):
     return result
 
 
-def bit_spectrum(f):
+def bit_spectrum(f, ui=UI):
     """One bit of the driver, 1 UI with linear edges, starting at zero."""
-    return UI * np.sinc(f * UI) * np.sinc(f * TX_EDGE) * np.exp(-1j * np.pi * f * (UI + TX_EDGE))
+    return ui * np.sinc(f * ui) * np.sinc(f * TX_EDGE) * np.exp(-1j * np.pi * f * (ui + TX_EDGE))
 
 
 def small_pair(levels):
@@ -376,10 +377,10 @@ def single_family(waves):
     return np.array([0.0]), rows
 
 
-def pulse_lags(phase, points):
+def pulse_lags(phase, points, ui=UI):
     """Whole UIs k at which phase + k UI falls on a pulse of the given points."""
     span = (points - 1) * FFT_STEP
-    return np.arange(np.ceil(-phase / UI), np.floor((span - phase) / UI) + 1).astype(int)
+    return np.arange(np.ceil(-phase / ui), np.floor((span - phase) / ui) + 1).astype(int)
 
 
 # ------------------------------------------------------------------------------------------
@@ -401,6 +402,12 @@ def remember(cache, key, value):
 class Model:
     def __init__(self, params):
         self.params = params
+        try:
+            self.rate_gbps = rate.check(params.get("rate_gbps", rate.DEFAULT_GBPS))
+        except rate.RateError as error:
+            raise ModelError(f"model parameters: {error}") from None
+        self.ui = rate.unit_interval(self.rate_gbps)
+        self.period = 2 * self.ui
         try:
             self.corner = params["corner"]
             self.gains = int(params["gain_codes"])
@@ -531,7 +538,7 @@ class Model:
         samplers = np.conj(np.fft.rfft(kernels, axis=1))
         rows = {}
         for part, pad in pads.items():
-            spectrum = TX_OPEN * bit_spectrum(f) * pad * (front_cm if part.endswith("_cm") else front)
+            spectrum = TX_OPEN * bit_spectrum(f, self.ui) * pad * (front_cm if part.endswith("_cm") else front)
             wave = np.fft.irfft(spectrum, n=points) * points / FFT_SPAN
             rows[part] = np.fft.irfft(np.fft.rfft(wave)[None, :] * samplers, n=points, axis=1)
         return remember(self._families, key, (self.window_levels, rows))
@@ -574,8 +581,8 @@ class Model:
         waves = self.family(name, ctle, gain)[1] if by_level else self.pulses(name, ctle, gain)
         points = waves["victim"].shape[-1]
         if lags is None:
-            lags = pulse_lags(phase, points)
-        index = (phase + lags * UI) / FFT_STEP
+            lags = pulse_lags(phase, points, self.ui)
+        index = (phase + lags * self.ui) / FFT_STEP
         inside = (index >= 0) & (index < points - 1)
         low = np.clip(np.floor(index).astype(int), 0, points - 2)
         share = index - low
@@ -691,7 +698,7 @@ class Model:
         receiver_cm = self._front(self.impedance_cm, (ctle, gain), f)
         z = channel_impedance(name)[1:2]
         pad = float(np.abs(pad_transfers_single(z, receiver, receiver_cm, f))[0])
-        return float(TX_OPEN * pad * np.sqrt(UI / (2 * self.coupling_tau(ctle, gain))))
+        return float(TX_OPEN * pad * np.sqrt(self.ui / (2 * self.coupling_tau(ctle, gain))))
 
     # ---- per-bit PD times ----
     def pd_times(self, bits, codes, channel="long", phase=None, aggressors=None, start=TX_START,
@@ -716,8 +723,8 @@ class Model:
         levels, rows = self.family(channel, ctle, gain)
         cursor = self.cursor_time(channel, ctle, gain)
         # edge that samples bit k: the launch nearest to its cursor
-        lag = np.round((start + cursor - phase) / UI)
-        first_edge = phase + lag * UI
+        lag = np.round((start + cursor - phase) / self.ui)
+        first_edge = phase + lag * self.ui
         offset_in_pulse = first_edge - start
         sent = [("victim", 2.0 * bits - 1.0)]
         if aggressors is not None:
@@ -741,8 +748,7 @@ class Model:
             s1, s2, s3 = (1.0 if dt[k] > 0 else -1.0), s1, s2
         return dt, halves
 
-    @staticmethod
-    def _convolve(wave, symbols, offset):
+    def _convolve(self, wave, symbols, offset):
         """u of every bit: the sampled pulse of each sent symbol at offset + (n - j) UI.
 
         Symbol j is sent at j UI and bit n is sampled at offset + n UI, so later symbols
@@ -750,9 +756,9 @@ class Model:
         """
         count = symbols.size
         span = (wave.size - 1) * FFT_STEP
-        pre = int(max(np.ceil(offset / UI), 0))
-        lags = np.arange(-pre, int(np.floor((span - offset) / UI)) + 1)
-        index = (offset + lags * UI) / FFT_STEP
+        pre = int(max(np.ceil(offset / self.ui), 0))
+        lags = np.arange(-pre, int(np.floor((span - offset) / self.ui)) + 1)
+        index = (offset + lags * self.ui) / FFT_STEP
         inside = (index >= 0) & (index < wave.size - 1)
         low = np.floor(np.where(inside, index, 0)).astype(int)
         share = np.where(inside, index - low, 0)
@@ -782,10 +788,10 @@ class Model:
         ctle, gain = codes["ctle"], codes.get("gain", 0)
         cursor = self.cursor_time(name, ctle, gain)
         if phases is None:
-            phases = cursor + np.arange(-UI, UI + 0.5e-12, 1e-12)
+            phases = cursor + np.arange(-self.ui, self.ui + 0.5e-12, 1e-12)
         phases = np.asarray(phases, dtype=float)
         points = self.pulses(name, ctle, gain)["victim"].size
-        lags = np.union1d(pulse_lags(phases.max(), points), pulse_lags(phases.min(), points))
+        lags = np.union1d(pulse_lags(phases.max(), points, self.ui), pulse_lags(phases.min(), points, self.ui))
         rows = [self.samples(name, ctle, gain, phase, lags) for phase in phases]
         pre = rows[0][1]
         table = {part: np.array([row[0][part] for row in rows]) for part in rows[0][0]}
@@ -829,7 +835,7 @@ class Model:
                 errors += wrong / 16
             rates[half] = np.clip(errors, 0, 1)
         width, centre = stateye.eye_width(phases, rates, TARGET, CLOCK_JITTER)
-        return {"width_ui": width / UI, "centre": centre, "phases": phases, "rates": rates,
+        return {"width_ui": width / self.ui, "centre": centre, "phases": phases, "rates": rates,
                 "sigma_front": sigma_front, "sigma_wander": sigma_wander}
 
     # ---- code choice ----
@@ -881,7 +887,7 @@ class Model:
                      "trim_b": trim, "err_a": 128, "err_b": 128}
             codes["tap1"], codes["tap2"] = self.taps_for(name, codes, phase)
             found = self.eye(name, codes, aggressor_copies=aggressor_copies,
-                             phases=phase + np.arange(-UI, UI + 1e-12, 2e-12))
+                             phases=phase + np.arange(-self.ui, self.ui + 1e-12, 2e-12))
             score = (found["width_ui"], -peak)
             if best is None or score > best[0]:
                 best = (score, codes, found, peak)
@@ -890,7 +896,7 @@ class Model:
             codes["tap1"], codes["tap2"] = self.taps_for(name, codes, found["centre"])
             found = self.eye(name, codes, aggressor_copies=aggressor_copies)
         phase = found["centre"] if np.isfinite(found["centre"]) else self.cursor_time(name, codes["ctle"], codes["gain"])
-        codes["phase_ps"] = lane_phase(phase) * 1e12
+        codes["phase_ps"] = lane_phase(phase, self.period) * 1e12
         codes["err_a"] = codes["err_b"] = self.error_code(self.data_level(name, codes))
         return codes, found, peak
 
@@ -899,7 +905,7 @@ class Model:
         found = self.eye(name, codes)
         if not np.isfinite(found["centre"]):
             raise ModelError(f"the {name} channel's eye is closed at these codes")
-        return lane_phase(found["centre"]) * 1e12
+        return lane_phase(found["centre"], self.period) * 1e12
 
     def data_level(self, name, codes, count=254):
         """Mean PD time difference of the ones with the taps applied (dLev, s)."""
@@ -962,13 +968,13 @@ def fit_disagreement(model_fit, transistor_fit):
     return worst, differences[worst]
 
 
-def lane_phase(time):
+def lane_phase(time, period=PERIOD):
     """Clock source phase within one period for a cursor sampled at this time.
 
     The lane's driver starts at TX_START, a whole number of periods, so the phase of a bit
     sent at time zero carries over unchanged.
     """
-    return float(np.mod(time, PERIOD))
+    return float(np.mod(time, period))
 
 
 def pad_transfers_single(z, receiver, receiver_cm, f):
@@ -979,9 +985,6 @@ def pad_transfers_single(z, receiver, receiver_cm, f):
 # ------------------------------------------------------------------------------------------
 # sampler for the logic bench
 # ------------------------------------------------------------------------------------------
-HISTORY = int(FFT_SPAN / UI)       # symbols, the whole pulse span
-
-
 class Sampler:
     """Data and error decisions, one continuous stream; index 0 is half A."""
 
@@ -992,7 +995,8 @@ class Sampler:
         self.channel = channel
         self.random = np.random.default_rng(seed)
         self.aggressor_random = np.random.default_rng(seed + 0x5EED)
-        self.history = np.zeros((3, HISTORY))      # victim, next, fext symbols, newest last
+        self.depth = int(FFT_SPAN / model.ui)      # symbols, the whole pulse span
+        self.history = np.zeros((3, self.depth))   # victim, next, fext symbols, newest last
         self.decisions = [1.0, 1.0, 1.0]            # previous three decisions, newest first
         self.coupling = 0.0                         # filter state of the coupling's charge
         self.count = 0
@@ -1008,7 +1012,7 @@ class Sampler:
                 phase = model.cursor_time(self.channel, ctle, gain)
             else:
                 cursor = model.cursor_time(self.channel, ctle, gain)
-                phase = phase + np.round((cursor - phase) / UI) * UI
+                phase = phase + np.round((cursor - phase) / model.ui) * model.ui
             rows, pre = model.samples(self.channel, ctle, gain, phase, by_level=True)
             # The victim keeps PRE pre-cursors, because its later symbols are not sent yet.
             # Each aggressor keeps its whole pulse, and its stream is drawn as its crosstalk
@@ -1017,7 +1021,7 @@ class Sampler:
             first = {"victim": max(pre - PRE, 0), "next": 0, "fext": 0}
             levels = model.family(self.channel, ctle, gain)[0]
             self._cache[key] = (levels, [np.concatenate([rows[part], rows[f"{part}_cm"]])
-                                         [:, first[part]:first[part] + HISTORY][:, ::-1]
+                                         [:, first[part]:first[part] + self.depth][:, ::-1]
                                          for part in ("victim", "next", "fext")])
             if len(self._cache) > 64:
                 self._cache.pop(next(iter(self._cache)))
@@ -1030,7 +1034,7 @@ class Sampler:
         if key not in self._cache:
             self._cache[key] = (model.noise_sigma(ctle, gain),
                                 model.low_level(self.channel, ctle, gain) * model.low_gain(ctle, gain),
-                                float(np.exp(-UI / model.coupling_tau(ctle, gain))))
+                                float(np.exp(-model.ui / model.coupling_tau(ctle, gain))))
         front, level, decay = self._cache[key]
         return self.random.normal(0, front, count), level, decay
 
@@ -1046,7 +1050,7 @@ class Sampler:
             lead = PRE if row == 0 else 0
             width = response.shape[1]
             padded = np.concatenate([stream[row], np.zeros(lead)])
-            recent = padded[HISTORY + lead - width + 1:HISTORY + lead + count]
+            recent = padded[self.depth + lead - width + 1:self.depth + lead + count]
             rows = rows + response @ np.lib.stride_tricks.sliding_window_view(recent, width).T
         u, c = model.line_samples(levels, rows[:levels.size], rows[levels.size:])
         # The coupling capacitors charge towards the recent symbols, which pulls vrx back by
@@ -1075,7 +1079,7 @@ class Sampler:
             e[k] = dt - errors[half] + error_jitter[k] > 0
             s1, s2, s3 = (1.0 if d[k] else -1.0), s1, s2
         self.decisions = [s1, s2, s3]
-        self.history = stream[:, -HISTORY:]
+        self.history = stream[:, -self.depth:]
         self.count += count
         return d, e
 

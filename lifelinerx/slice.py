@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from lifelinerx import corner as corners
-from lifelinerx import measure, spice
+from lifelinerx import measure, rate, spice
 
 ROOT = corners.ROOT
 PERIOD = 1 / 6e9
@@ -47,6 +47,12 @@ PD_INPUTS = ("data_a", "data_b", "error_a", "error_b")
 
 class SliceError(RuntimeError):
     pass
+
+
+def use_rate(gbps):
+    """Clock period of every later deck: two phases at half the bit rate."""
+    global PERIOD
+    PERIOD = 2 * rate.unit_interval(gbps)
 
 
 # ------------------------------------------------------------------------------------------
