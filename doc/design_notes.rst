@@ -833,6 +833,48 @@ Figures are from schematic simulation in ngspice on the ASAP7 models, at the cor
    0.21 and 0.27 ps at ff, with model_agreement of 5.05 and 2.19 % at tt, 7.27 and 2.62 % at ss
    and 0.54 and 1.02 % at ff.
 
+4.11 Lane at 16 Gb/s
+   The bit period is a setting of the lane, its characterisation and its model
+   (``python3 -m lifelinerx.lane --rate 16``). The blocks are characterised on 8 GHz clocks,
+   the model is built and the RTL trained at a 62.5 ps UI, and the long channel's deck runs
+   with the trained codes. The static run's level and code changes keep their place in the
+   period (120 ps after a launch at 8 GHz, 160 ps at 6 GHz). The aperture sweeps keep their
+   span of 83.3 ps a side, because the window follows the clock edge. The channels are
+   unchanged. At 12 Gb/s every generated deck and the typical model's figures are the same as
+   before, byte for byte.
+
+   The lane16 bench ran once at tt (``signoff sim signoff/lifelinerx.toml lane16 --corner tt``
+   on commit 02a9bdc, alone on the machine). Its figures are given in the table below.
+
+   ==============================================  ==============================
+   Figure                                          lane16, tt
+   ==============================================  ==============================
+   PRBS7 errors, long channel with aggressors      0 of 254 counted bits
+   PD, deserialiser and missing-edge faults        0, 0, 0
+   minimum PD time difference                      5.91 ps (model 5.79 ps)
+   model_agreement, per-bit residual               2.15 %, 0.43 ps rms
+   fitted terms, model against transistors         3.1 % of the cursor (h1)
+   trained codes CTLE / gain / tap 1 / tap 2       15 / 3 / 63 / 25
+   trims, error codes, clock phase                 115 and 115, 159 and 159, 75.8 ps
+   model eye at the trained codes                  0.443 UI at 1e-12
+   largest sampled vrx over the linear limit       0.85
+   energy                                          0.207 pJ/bit
+   CPU time, wall time                             820 s (deck 487 s), 12.4 min
+   ==============================================  ==============================
+
+   Nothing failed, and no step of the lane was mended. The deck's waveforms, from a run by
+   hand with the same figures, were read first. The data PD inputs reset 33 to 36 ps after
+   their launch and rise 79 to 98 ps after it, at least 27 ps ahead of the half's next launch,
+   and no edge is lost. The error PD inputs rise 0 to 18 ps after that next launch, so each
+   error edge is taken from its own data edge, as at ss at 12 Gb/s (note 7.9), and no captured
+   error bit disagrees with its error PD. The words on the 2 GHz word clock match the PD
+   decisions, and the replay into the RTL passes.
+
+   The margin is smaller than the 8.91 ps of the 12 Gb/s lane at tt (lanes of 2026-12-22).
+   Tap 1's loop weight after the other half's decision toggles is 93.1 to 94.0 % at 8 GHz
+   clocks, against 99.4 to 99.9 % in the typical model at 6 GHz, and the RTL trains tap 1 to
+   its rail, 63 (tap-range-h1). Only tt has run at 16 Gb/s, as the row asks.
+
 5. Logic
 --------
 

@@ -50,6 +50,7 @@ error rate.
 | tap_range (ps), 64 monotonic codes | at least 3 | 5.50 | 7.49 | 4.38 | transistors | 7.93 / 11.03 / 6.09; at 0.5x 4.30 / 5.71 / 3.52 |
 | eye_long, eye_short (UI at 1e-12) | at least 0.25, 0.40 | 0.678, 0.824 | 0.714, 0.844 | 0.661, 0.805 | model | 0.687, 0.824 / none / 0.671, 0.812 |
 | eye_long_4aggr (UI, stretch) | at least 0.20 | 0.661 | 0.694 | 0.647 | model | 0.671 / none / 0.655 |
+| prbs7_16g: PRBS7 errors at 16 Gb/s, long channel with aggressors (stretch) | 0 at tt | 0 of 254 (minimum PD time difference 5.91 ps) | not run | not run | transistors, RTL codes trained at 16 Gb/s | not run |
 | area_estimate (um2, reported) | | 5471 | | | model | 5471 |
 | offset_residual: input-referred offset after trim, worst of 24 halves, lowest gain code (mV) | at most 12 | 7.92 | 5.33 | 11.20 | transistors, offset bench, 12 fixed seeds | 9.01 / 845.7 / 12.91 |
 | the same at the highest gain code (mV, reported) | | 2.36 | 1.59 | 3.33 | transistors, offset bench | 2.68 / 251.5 / 3.84 |
@@ -128,6 +129,13 @@ and their rows read none; the flip-flop, the PD, the trim step and the offset re
 at 2x, and the trim's reach misses at 0.5x. Each finding is in design notes, section 9, and
 in signoff/pending. The sign-off's wireload2x bench runs the long-channel lane at ss at 2x.
 
+The prbs7_16g row comes from the lane16 bench, `signoff sim signoff/lifelinerx.toml lane16
+--corner tt` on commit 02a9bdc: the blocks characterised on 8 GHz clocks, the model and the RTL's
+training at 16 Gb/s, and the long channel's deck with the trained codes (CTLE 15, gain 3, tap 1
+at its rail 63, tap 2 25). The model's minimum PD time difference is 5.79 ps (model_agreement
+2.15 %, per-bit residual 0.43 ps), and the bench took 820 CPU seconds and 12.4 minutes of wall
+time (design notes 4.11). It runs at tt only, as the row asks.
+
 The offset bench runs 12 fixed mismatch seeds (24 halves), finds each half's trim by its own
 search from the front end's DC offset, and reads every code after holding it three launches.
 The offset at vrx moves by less than 0.1 mV between CTLE codes 0 and 15 and between gain codes
@@ -171,6 +179,7 @@ Other targets are listed below.
 | Target | What it does |
 |---|---|
 | `make lane CORNER=ss` | the lane at another corner |
+| `python3 -m lifelinerx.lane --rate 16 --channel long` | the lane16 bench by hand: the long-channel lane at 16 Gb/s on 8 GHz clocks, characterised, modelled and trained at that rate (about 14 CPU minutes at tt) |
 | `make model-params` | characterises the blocks at tt and writes the typical model, benches/model_tt.json, that the logic bench trains on |
 | `make logic` | the logic bench: the RTL in Icarus with cocotb trained on the typical model, both channels, and its reset test |
 | `make offset` | the offset bench of the sign-off: 12 fixed mismatch seeds, the front ends' offsets at DC, each half's trim searched from its DC offset with every code held three launches (about 35 to 43 CPU minutes and 18 to 22 minutes of wall time a corner on two processes) |
