@@ -18,6 +18,7 @@ class OneLevel(M.Model):
 
     def __init__(self, amplitude=0.1, gain=70e-12 / 1.0, noise=5e-3, offset=1e-12):
         self.gains = 1
+        self.ui, self.period = M.UI, M.PERIOD
         self.amplitude, self.noise = amplitude, noise
         self.static_v = np.array([-1.0, 1.0])
         self.static_dt = gain * self.static_v
