@@ -79,8 +79,15 @@ WIRELOAD_JOBS     ?= 6
 wireload2x:
 	$(PYTHON) -m lifelinerx.wireload --baseline $(WIRELOAD_BASELINE) --jobs $(WIRELOAD_JOBS) $(if $(WIRELOAD_BASELINE_RUN),--baseline-run "$(WIRELOAD_BASELINE_RUN)")
 
+# ---- datasheet from the last sign-off report ----
+DATASHEET_REPORT     ?= build/signoff/lifelinerx/report.json
+DATASHEET_REPORT_RUN ?=
+
+datasheet:
+	$(PYTHON) -m lifelinerx.datasheet --report $(DATASHEET_REPORT) --write doc/datasheet.md $(if $(DATASHEET_REPORT_RUN),--report-run "$(DATASHEET_REPORT_RUN)")
+
 # ---- not built yet ----
-adapt eyescan datasheet:
+adapt eyescan:
 	@echo "make $@: not built yet, listed in signoff/pending" >&2; exit 1
 
 clean:
