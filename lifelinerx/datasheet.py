@@ -699,14 +699,14 @@ class RegisterBlock:
         if not conditions and re.search(r"<=", re.sub(r"reg_rdata\s*<=\s*'0\s*;", "", rest)):
             self.fail(f"cannot read the default branch {statements.strip()[:60]!r}")
         found = []
-        for number_, condition in enumerate(conditions):
+        for position, condition in enumerate(conditions):
             first, last = self.constants.get(condition[1]), self.constants.get(condition[3])
             if first is None or last is None:
                 self.fail(f"cannot read the address range {condition[1]} to {condition[3]}")
             last += 1 if condition[2] == "<=" else 0
             if last <= first:
                 self.fail(f"the address range {condition[1]} to {condition[3]} is empty")
-            stop = conditions[number_ + 1].start() if number_ + 1 < len(conditions) else len(statements)
+            stop = conditions[position + 1].start() if position + 1 < len(conditions) else len(statements)
             entries = [(self.register(condition[1] if address == first else f"{condition[1]} + {address - first}",
                                       address), address) for address in range(first, last)]
             found.append((entries, statements[condition.end():stop]))
@@ -864,8 +864,8 @@ def rst_tables(text):
 
             def cells(text_line):
                 values = []
-                for number_, (start, end) in enumerate(spans):
-                    stop = spans[number_ + 1][0] if number_ + 1 < len(spans) else len(text_line)
+                for column, (start, _) in enumerate(spans):
+                    stop = spans[column + 1][0] if column + 1 < len(spans) else len(text_line)
                     values.append(text_line[start:stop].strip())
                 return values
 
@@ -998,6 +998,7 @@ def plots(doc_dir, root=ROOT):
 def md_table(header, rows):
     rows = [[str(cell).replace("|", "\\|") for cell in row] for row in rows]
     widths = [max(len(str(cell)) for cell in column) for column in zip(header, *rows)]
+
     def line(cells):
         return "| " + " | ".join(str(cell).ljust(width) for cell, width in zip(cells, widths)) + " |"
     return [line(header), "|" + "|".join("-" * (width + 2) for width in widths) + "|", *map(line, rows)]
@@ -1158,11 +1159,12 @@ def power_section(lines, sources):
                      "um2", f"{area.row.name}, model bench at {measured[0].corner}" if measured
                      else f"{area.row.name}, not run"])
     flow = sources.flow or {}
+    absent = "not run" if sources.flow is None else "not printed"
     for key, label, unit in (("area_um2", "training logic, routed", "um2"),
                              ("cell_count", "training logic, standard cells", "cells"),
                              ("flip_flops", "training logic, flip-flops", "cells")):
-        rows.append([label, number(flow[key]) if key in flow else "not run", unit,
-                     "flow bench" if key in flow else "flow bench, not run"])
+        rows.append([label, number(flow[key]) if key in flow else absent, unit,
+                     "flow bench" if key in flow else f"flow bench, {absent}"])
     text += ["The area of the receiver is the model's estimate from the fins and capacitors of its netlists, and "
              "that of the logic is the area of the standard cells that the flow bench placed and routed. Both "
              "come from the report and are listed below.", ""]
