@@ -62,10 +62,6 @@ class Row:
         return self.figure.split(".", 1)[0]
 
     @property
-    def judged(self):
-        return self.minimum is not None or self.maximum is not None
-
-    @property
     def source(self):
         """What made the figure, from the closing parenthesis of the row's text."""
         match = re.search(r"\(([^()]*)\)\s*$", self.about)
@@ -82,22 +78,10 @@ class Row:
     def limit_text(self):
         parts = []
         if self.minimum is not None:
-            parts.append(f"at least {self.minimum:g}")
+            parts.append(f"at least {self.minimum}")
         if self.maximum is not None:
-            parts.append(f"at most {self.maximum:g}")
+            parts.append(f"at most {self.maximum}")
         return ", ".join(parts) or "reported"
-
-    def margin(self, value):
-        margins = []
-        if self.minimum is not None:
-            margins.append(value - self.minimum)
-        if self.maximum is not None:
-            margins.append(self.maximum - value)
-        return min(margins) if margins else None
-
-    def passes(self, value):
-        margin = self.margin(value)
-        return margin is None or margin >= 0
 
 
 @dataclass(frozen=True)
@@ -166,7 +150,6 @@ class Report:
     name: str
     verdict: str
     not_run: list
-    figures: dict
     items: dict
     other_items: dict
     stretch_notes: dict
@@ -213,22 +196,18 @@ def read_report(path):
 
     stretch = {}
     for note in spec.get("notes", []):
-        match = STRETCH_NOTE.match(str(note))
-        if match:
-            stretch[match["row"]] = Item("measured" if match["status"].startswith("measured") else "not measured",
-                                         match["text"])
-
-    figures = {}
-    for key, value in found.get("figures", {}).items():
-        if not key.startswith("spec."):
+        if not str(note).startswith("stretch row "):
             continue
-        if not isinstance(value, (int, float)) or isinstance(value, bool) or not math.isfinite(value):
-            raise DatasheetError(f"{path}: figure {key} is not a number: {value!r}")
-        figures[key[len("spec."):]] = float(value)
+        match = STRETCH_NOTE.match(str(note))
+        if not match:
+            raise DatasheetError(f"{path}: cannot read the stretch note {note!r}")
+        if match["row"] in stretch:
+            raise DatasheetError(f"{path}: the stretch row {match['row']} has two notes")
+        stretch[match["row"]] = Item(match["status"], match["text"])
 
     written = datetime.datetime.fromtimestamp(path.stat().st_mtime, datetime.timezone.utc)
     report = Report(path, str(found.get("version", "")), str(found.get("name", "")), str(found.get("verdict", "")),
-                    list(found.get("not_run", [])), figures, items, other, stretch, dict(found.get("inputs", {})),
+                    list(found.get("not_run", [])), items, other, stretch, dict(found.get("inputs", {})),
                     found.get("commit"), written)
     report.values = read_values(path.parent / "spec" / "values.csv")
     return report
@@ -237,7 +216,7 @@ def read_report(path):
 @dataclass(frozen=True)
 class Value:
     at: str
-    value: float
+    text: str
     unit: str
     netlist: str
 
@@ -265,7 +244,7 @@ def read_values(path):
                                      f"{record['value']!r}") from None
             if not math.isfinite(value):
                 raise DatasheetError(f"{path}, line {line}: row {record['row']} is {record['value']}")
-            point = Value(" ".join(words[1:]), value, record["unit"], record["netlist"])
+            point = Value(" ".join(words[1:]), record["value"].strip(), record["unit"], record["netlist"])
             key = (record["row"], words[0])
             if any(known.at == point.at for known in values.get(key, [])):
                 raise DatasheetError(f"{path}, line {line}: {record['row']} at {record['where']} appears twice")
@@ -303,20 +282,14 @@ def changed_inputs(report, root=ROOT):
 class Cell:
     corner: str
     held: bool
-    point: Value | None = None
-    points: int = 0
+    points: list
 
-    def text(self, row):
+    def text(self):
         if not self.held:
             return "n/a"
-        if self.point is None:
+        if not self.points:
             return "not run"
-        words = number(self.point.value)
-        if row.judged:
-            words += " pass" if row.passes(self.point.value) else " fail"
-        if self.points > 1 and self.point.at:
-            words += f" at {self.point.at}"
-        return words
+        return ", ".join(point.text + (f" at {point.at}" if point.at else "") for point in self.points)
 
 
 @dataclass
@@ -329,14 +302,7 @@ class Line:
 
     @property
     def figures(self):
-        return [cell.point for cell in self.cells if cell.point is not None]
-
-
-def worst(row, points):
-    """The point nearest its limit, or beyond it; the first where the row has no limit."""
-    if not row.judged:
-        return points[0]
-    return min(points, key=lambda point: row.margin(point.value))
+        return [point for cell in self.cells for point in cell.points]
 
 
 def number(value, digits=4):
@@ -345,6 +311,7 @@ def number(value, digits=4):
     return f"{value:.{digits}g}"
 
 
+# Statuses are taken from the sign-off report as it stands, and no figure is set against its limit here.
 def table_lines(rows, corners, report):
     known = set(rows)
     for row_name, _ in report.values:
@@ -354,6 +321,9 @@ def table_lines(rows, corners, report):
     for name in report.items:
         if name not in known:
             raise DatasheetError(f"{report.path}: spec item {name} is no row of the configuration")
+    for name in report.stretch_notes:
+        if name not in known:
+            raise DatasheetError(f"{report.path}: the stretch row {name} of the notes is no row of the configuration")
 
     lines = []
     for row in rows.values():
@@ -363,41 +333,19 @@ def table_lines(rows, corners, report):
             points = report.values.get((row.name, corner.name), [])
             if points and not held:
                 raise DatasheetError(f"{row.name} has a figure at {corner.name}, where the row does not hold")
-            cells.append(Cell(corner.name, held, worst(row, points) if points else None, len(points)))
+            cells.append(Cell(corner.name, held, points))
         unknown = {corner for name, corner in report.values if name == row.name} - {c.name for c in corners}
         if unknown:
             raise DatasheetError(f"{row.name} has a figure at an unknown corner {sorted(unknown)[0]}")
 
-        figures = [cell.point for cell in cells if cell.point is not None]
-        if figures and row.name in report.figures and row.judged:
-            overall = worst(row, figures).value
-            reported = report.figures[row.name]
-            if not math.isclose(overall, reported, rel_tol=1e-5, abs_tol=1e-9):
-                raise DatasheetError(f"{row.name}: the report's figure {reported:g} is not the worst of its "
-                                     f"values, {overall:g}")
-
         item = report.items.get(row.name)
-        if row.stretch:
-            note = report.stretch_notes.get(row.name)
-            if item is not None:
-                status, text, pending = ("not run" if not figures else item.status), item.text, item.pending
-            elif note is None:
-                status, text, pending = "not run", "not in the report", None
-            elif not figures:
-                status, text, pending = "not run", note.text, None
-            elif row.judged:
-                met = all(row.passes(point.value) for point in figures)
-                status, text, pending = ("pass" if met else "fail"), note.text, None
-            else:
-                status, text, pending = "reported", note.text, None
-        elif item is None:
-            status, text, pending = "not run", "not in the report", None
+        note = report.stretch_notes.get(row.name) if row.stretch else None
+        if note is not None:
+            status, text, pending = note.status, note.text, None
+        elif item is not None:
+            status, text, pending = item.status, item.text, item.pending
         else:
-            status = item.status if figures else "not run"
-            text, pending = item.text, item.pending
-            missed = [cell.corner for cell in cells if cell.point is not None and not row.passes(cell.point.value)]
-            if item.status == "pass" and missed:
-                raise DatasheetError(f"{row.name} passes in the report but misses its limit at {', '.join(missed)}")
+            status, text, pending = "not in the report", "not in the report", None
         lines.append(Line(row, cells, status, text, pending))
     return lines
 
@@ -1090,7 +1038,7 @@ def row_table(lines, corners):
         row = line.row
         table.append([row.name + (" (stretch)" if row.stretch else ""),
                       row.about + (f" at {row.at}" if row.at else ""),
-                      row.unit or "-", row.limit_text(), *[cell.text(row) for cell in line.cells],
+                      row.unit or "-", row.limit_text(), *[cell.text() for cell in line.cells],
                       line.status + (", pending" if line.pending else ""), f"{row.bench} bench, {row.source}"])
     return md_table(header, table)
 
@@ -1104,10 +1052,11 @@ def characteristics_section(lines, corners, provenance):
     text = ["## 5. Characteristics", "",
             f"Every figure in this section comes from {provenance.run}, read from {provenance.path} (written "
             f"{provenance.date}, {provenance.report_commit}) and the figures file beside it. " + netlist_words +
-            "Each corner gives the worst figure of the row there and whether it meets the limit. A corner "
-            "without a figure is marked not run, and n/a marks a corner at which the row is not held. The source "
-            "column names the bench and whether the figure comes from transistors, the model or the routed "
-            "logic. A stretch row gates nothing.", "",
+            "Each corner gives the figure of the row there as that file holds it, with every point of a sweep "
+            "and its place. A corner without a figure is marked not run, and n/a marks a corner at which the row "
+            "is not held. The status is the one that the report gives the row, marked pending where the row "
+            "stands on the pending list. The source column names the bench and whether the figure comes from "
+            "transistors, the model or the routed logic.", "",
             "### 5.1 Rows of the specification", "",
             "The rows of the LifelineRx receiver specification are listed below.", ""]
     text += row_table([line for line in lines if line.row.locked], corners)
@@ -1115,6 +1064,11 @@ def characteristics_section(lines, corners, provenance):
              "The project's own rows, which hold the blocks and the lane to the budgets of the plan, are "
              "listed below.", ""]
     text += row_table([line for line in lines if not line.row.locked], corners)
+    stretch = [line for line in lines if line.row.stretch]
+    if stretch:
+        text += ["", "### 5.3 Stretch rows", "",
+                 "A stretch row gates nothing. The report's note on each is given below in its own words.", ""]
+        text += md_table(["Row", "Status", "Report"], [[line.row.name, line.status, line.text] for line in stretch])
     return text + [""]
 
 
@@ -1154,8 +1108,8 @@ def power_section(lines, sources):
     rows = []
     area = next((line for line in lines if line.row.figure == "model.area_est_um2"), None)
     if area is not None:
-        measured = [cell for cell in area.cells if cell.point is not None]
-        rows.append(["receiver, analog (estimate)", number(measured[0].point.value) if measured else "not run",
+        measured = [cell for cell in area.cells if cell.points]
+        rows.append(["receiver, analog (estimate)", measured[0].points[0].text if measured else "not run",
                      "um2", f"{area.row.name}, model bench at {measured[0].corner}" if measured
                      else f"{area.row.name}, not run"])
     flow = sources.flow or {}
@@ -1205,8 +1159,7 @@ def plots_section(found):
 
 def open_section(lines, report, sources):
     failing = [line for line in lines if not line.row.stretch and line.status == "fail"]
-    stretch = [line for line in lines if line.row.stretch and line.status == "fail"]
-    not_run = [line for line in lines if line.status == "not run"]
+    not_run = [line for line in lines if not line.figures]
     text = ["## 9. Open items", "", "### 9.1 Rows not met", ""]
     if failing:
         text += ["The rows below fail in the report. The report's own words are given, and the reason from the "
@@ -1214,18 +1167,17 @@ def open_section(lines, report, sources):
         text += md_table(["Row", "Report", "Pending"],
                          [[line.row.name, line.text, line.pending or "not listed"] for line in failing])
     else:
-        text += ["No row with a figure fails in the report."]
-    if stretch:
-        text += ["", "The stretch rows " + ", ".join(line.row.name for line in stretch)
-                 + " miss their limit at one corner or more, which gates nothing."]
+        text += ["No row fails in the report."]
     text += ["", "### 9.2 Rows not run", ""]
     if not_run:
-        text += ["The rows below have no figure in the report.", ""]
-        text += md_table(["Row", "Report"], [[line.row.name + (" (stretch)" if line.row.stretch else ""),
-                                              line.text + (f" (pending: {line.pending})" if line.pending else "")]
-                                             for line in not_run])
+        text += ["The rows below have no figure in the figures file. Their status and words are those of the "
+                 "report.", ""]
+        text += md_table(["Row", "Status", "Report"],
+                         [[line.row.name + (" (stretch)" if line.row.stretch else ""), line.status,
+                           line.text + (f" (pending: {line.pending})" if line.pending else "")]
+                          for line in not_run])
     else:
-        text += ["Every row has a figure in the report."]
+        text += ["Every row has a figure in the figures file."]
     failed_items = [(name, item) for name, item in report.other_items.items() if item.status == "fail"]
     if failed_items:
         text += ["", "The report also fails the items below, which are not rows.", ""]
@@ -1308,8 +1260,9 @@ def main(argv=None):
     text, lines = build(Path(args.report), Path(args.config), ROOT, args.report_run)
     Path(args.write).write_text(text + "\n")
     failing = [line for line in lines if not line.row.stretch and line.status == "fail"]
-    not_run = [line for line in lines if line.status == "not run"]
-    print(f"datasheet: {len(lines)} rows, {len(failing)} failing, {len(not_run)} not run; wrote {args.write}")
+    not_run = [line for line in lines if not line.figures]
+    print(f"datasheet: {len(lines)} rows, {len(failing)} failing in the report, {len(not_run)} not run; "
+          f"wrote {args.write}")
     return 0
 
 

@@ -27,7 +27,7 @@ def lines_of(report_path=REPORT):
 
 
 def cells(line):
-    return [cell.text(line.row) for cell in line.cells]
+    return [cell.text() for cell in line.cells]
 
 
 def copy_report(tmp_path, edit_report=None, edit_values=None):
@@ -48,7 +48,7 @@ def copy_report(tmp_path, edit_report=None, edit_values=None):
 def test_passed_row_at_every_corner():
     line = lines_of()["return_loss"]
     assert line.status == "pass"
-    assert cells(line) == ["14.74 pass", "13.65 pass", "15.32 pass"]
+    assert cells(line) == ["14.7365", "13.6494", "15.3161"]
     assert line.row.limit_text() == "at least 10"
     assert line.row.source == "transistors"
 
@@ -57,70 +57,81 @@ def test_failed_rows_with_a_min_and_a_max_limit():
     lines = lines_of()
     gain, step = lines["slice_gain"], lines["trim_step"]
     assert (gain.status, step.status) == ("fail", "fail")
-    assert cells(gain) == ["50.3 pass", "65.5 pass", "29.6 fail"]
-    assert cells(step) == ["1.83 pass", "1.67 pass", "2.23 fail"]
+    assert cells(gain) == ["50.3", "65.5", "29.6"]
+    assert cells(step) == ["1.83", "1.67", "2.23"]
+    assert gain.row.limit_text() == "at least 50"
+    assert step.row.limit_text() == "at most 1.9"
     assert gain.pending is None
     assert step.pending.startswith("2.23 mV at ff")
 
 
-def test_negative_figure_under_a_max_passes():
+def test_negative_figures_are_shown_as_written():
     line = lines_of()["ctle_peak_min"]
     assert line.status == "pass"
-    assert cells(line) == ["-0.4915 pass", "-0.6416 pass", "-0.3749 pass"]
+    assert cells(line) == ["-0.491454", "-0.641561", "-0.374884"]
 
 
 def test_row_without_a_figure_is_not_run():
     lines = lines_of()
-    assert lines["prbs7_long"].status == "not run"
     assert cells(lines["prbs7_long"]) == ["not run"] * 3
+    assert lines["prbs7_long"].status == "fail"
     assert lines["prbs7_long"].text == "there is no [[bench]] named lane yet"
-    assert lines["eye_long_4aggr"].status == "not run"
+    assert cells(lines["eye_long_4aggr"]) == ["not run"] * 3
+    assert lines["eye_long_4aggr"].status == "not measured"
 
 
 def test_rows_held_at_fewer_corners():
     lines = lines_of()
-    assert cells(lines["flow_route"]) == ["0 pass", "n/a", "n/a"]
+    assert cells(lines["flow_route"]) == ["0.0", "n/a", "n/a"]
     assert lines["flow_route"].row.source == "routed logic"
 
 
-def test_reported_row_has_no_verdict():
+def test_stretch_row_gives_the_report_note():
     line = lines_of()["offset_untrimmed"]
-    assert line.status == "reported"
+    assert line.status == "measured on the schematic"
+    assert line.text == "219.9 mV (no limit) at tt; 3 values from 219.9 to 287.3"
     assert cells(line) == ["219.9", "287.3", "252.2"]
+    assert line.row.limit_text() == "reported"
 
 
-def test_sweep_gives_its_worst_point_in_both_orders(tmp_path):
-    forward = lines_of()["tap_range_wire"]
-    swapped = copy_report(tmp_path, edit_values=lambda text: text.replace(
-        "tap_range_wire,tt wire_scale=0.5,4.30419,ps,schematic\ntap_range_wire,tt wire_scale=2,7.92748,ps,schematic",
-        "tap_range_wire,tt wire_scale=2,7.92748,ps,schematic\ntap_range_wire,tt wire_scale=0.5,4.30419,ps,schematic"))
-    backward = lines_of(swapped)["tap_range_wire"]
-    assert cells(forward) == cells(backward) == ["4.304 pass at wire_scale=0.5", "n/a", "n/a"]
+def test_sweep_gives_every_point():
+    line = lines_of()["tap_range_wire"]
+    assert cells(line) == ["4.30419 at wire_scale=0.5, 7.92748 at wire_scale=2", "n/a", "n/a"]
 
 
-def row(minimum=None, maximum=None):
-    return datasheet.Row("r", "b.x", minimum, maximum, "ps", ("tt",), False, "", "", False)
+def test_figures_land_at_their_corners_in_both_orders(tmp_path):
+    def backward(text):
+        header, *rows = text.splitlines()
+        return "\n".join([header, *rows[::-1]]) + "\n"
+    forward, reversed_lines = lines_of(), lines_of(copy_report(tmp_path, edit_values=backward))
+    for name in ("return_loss", "ctle_peak_min", "trim_step", "slice_gain", "offset_untrimmed", "flow_route"):
+        assert cells(forward[name]) == cells(reversed_lines[name])
+    assert cells(reversed_lines["tap_range_wire"])[0] == "7.92748 at wire_scale=2, 4.30419 at wire_scale=0.5"
 
 
-@pytest.mark.parametrize("limits, expected", [((3, None), 2.23), ((None, 1.9), 4.9), ((2.2, 6.0), 2.23),
-                                              ((1.0, 5.0), 4.9)])
-def test_worst_point_in_both_orders(limits, expected):
-    points = [datasheet.Value(f"x={value}", value, "ps", "schematic") for value in (4.0, 2.23, 4.9)]
-    for order in (points, points[::-1]):
-        picked = datasheet.worst(row(*limits), order)
-        assert picked.value == expected
+@pytest.mark.parametrize("order", ["forward", "backward"])
+def test_statuses_are_the_report_own_in_both_orders(tmp_path, order):
+    def edit(found):
+        items = found["checks"]["spec"]["items"]
+        for item in items:
+            if item["name"] in ("return_loss", "slice_gain"):
+                item["status"] = {"pass": "fail", "fail": "pass"}[item["status"]]
+        if order == "backward":
+            items.reverse()
+    lines = lines_of(copy_report(tmp_path, edit_report=edit))
+    assert {name: lines[name].status for name in ("return_loss", "slice_gain", "trim_step", "ctle_peak_min")} == {
+        "return_loss": "fail", "slice_gain": "pass", "trim_step": "fail", "ctle_peak_min": "pass"}
+    assert cells(lines["return_loss"]) == ["14.7365", "13.6494", "15.3161"]
+    assert cells(lines["slice_gain"]) == ["50.3", "65.5", "29.6"]
 
 
-def test_worst_over_corners_must_match_the_report(tmp_path):
-    path = copy_report(tmp_path, edit_report=lambda found: found["figures"].update({"spec.return_loss": 14.7365}))
-    with pytest.raises(datasheet.DatasheetError, match="not the worst"):
-        lines_of(path)
-
-
-def test_row_passed_in_the_report_but_missed_at_a_corner_fails(tmp_path):
-    path = copy_report(tmp_path, edit_values=lambda text: text.replace("return_loss,ss,13.6494", "return_loss,ss,9.5"))
-    with pytest.raises(datasheet.DatasheetError):
-        lines_of(path)
+def test_row_missing_from_the_report(tmp_path):
+    def edit(found):
+        found["checks"]["spec"]["items"] = [item for item in found["checks"]["spec"]["items"]
+                                            if item["name"] != "return_loss"]
+    line = lines_of(copy_report(tmp_path, edit_report=edit))["return_loss"]
+    assert line.status == "not in the report"
+    assert cells(line) == ["14.7365", "13.6494", "15.3161"]
 
 
 # missing and garbled reports
@@ -161,6 +172,27 @@ def test_garbled_value_fails(tmp_path, old, new):
         datasheet.read_report(path)
 
 
+def test_duplicate_item_fails(tmp_path):
+    def edit(found):
+        found["checks"]["spec"]["items"].append(dict(found["checks"]["spec"]["items"][1]))
+    with pytest.raises(datasheet.DatasheetError, match="appears twice"):
+        datasheet.read_report(copy_report(tmp_path, edit_report=edit))
+
+
+@pytest.mark.parametrize("note", ["stretch row offset_untrimmed measured", "stretch row eye_long_4aggr, not measured: "
+                                  "there is no [[bench]] named model yet"])
+def test_garbled_or_duplicate_stretch_note_fails(tmp_path, note):
+    path = copy_report(tmp_path, edit_report=lambda found: found["checks"]["spec"]["notes"].append(note))
+    with pytest.raises(datasheet.DatasheetError, match="stretch"):
+        datasheet.read_report(path)
+
+
+def test_duplicate_value_fails(tmp_path):
+    path = copy_report(tmp_path, edit_values=lambda text: text + "return_loss,ss,13.6494,dB,schematic\n")
+    with pytest.raises(datasheet.DatasheetError, match="appears twice"):
+        datasheet.read_report(path)
+
+
 def test_missing_values_file_fails(tmp_path):
     path = copy_report(tmp_path)
     (path.parent / "spec" / "values.csv").unlink()
@@ -171,6 +203,19 @@ def test_missing_values_file_fails(tmp_path):
 def test_value_of_an_unknown_row_fails(tmp_path):
     path = copy_report(tmp_path, edit_values=lambda text: text + "return_loss_old,tt,14.1,dB,schematic\n")
     with pytest.raises(datasheet.DatasheetError, match="does not define"):
+        lines_of(path)
+
+
+def test_item_of_an_unknown_row_fails(tmp_path):
+    def edit(found):
+        found["checks"]["spec"]["items"].append({"name": "return_loss_old", "status": "pass", "text": "14.1 dB"})
+    with pytest.raises(datasheet.DatasheetError, match="no row of the configuration"):
+        lines_of(copy_report(tmp_path, edit_report=edit))
+
+
+def test_value_where_the_row_is_not_held_fails(tmp_path):
+    path = copy_report(tmp_path, edit_values=lambda text: text + "flow_route,ss,0.0,violations,configured\n")
+    with pytest.raises(datasheet.DatasheetError, match="does not hold"):
         lines_of(path)
 
 
@@ -286,10 +331,14 @@ def test_datasheet_of_the_excerpt(tmp_path):
     assert lines[0].startswith("Generated by make datasheet")
     assert "verdict FAIL" in lines[0] and "on commit 0123abc" in lines[0]
     assert "no commit recorded" in lines[0]
-    assert table_cells(text, "return_loss")[3:] == ["at least 10", "14.74 pass", "13.65 pass", "15.32 pass", "pass",
+    assert table_cells(text, "return_loss")[3:] == ["at least 10", "14.7365", "13.6494", "15.3161", "pass",
                                                     "term bench, transistors"]
     assert table_cells(text, "trim_step")[-2] == "fail, pending"
-    assert table_cells(text, "prbs7_long")[-2] == "not run"
+    assert table_cells(text, "prbs7_long")[4:8] == ["not run", "not run", "not run", "fail"]
+    assert table_cells(text, "offset_untrimmed (stretch)")[-2] == "measured on the schematic"
+    assert table_cells(text, "offset_untrimmed") == ["offset_untrimmed", "measured on the schematic",
+                                                     "219.9 mV (no limit) at tt; 3 values from 219.9 to 287.3"]
+    assert table_cells(text, "eye_long_4aggr (stretch)")[-2] == "not measured"
     assert table_cells(text, "0x00") == ["0x00", "CONTROL", "RW", "[6:4] mode, [1] clear (W), [0] enable", "0x0051"]
     assert table_cells(text, "total") == ["total", "0.2478", "2.974", "0.2041", "2.449", "0.8000 (9.6 mW)"]
     assert table_cells(text, "training logic, standard cells")[1] == "8983"
