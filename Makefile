@@ -87,9 +87,12 @@ adapt:
 eyescan:
 	$(PYTHON) -m lifelinerx.eyescan --workdir build/eyescan --report doc/eyescan.rst --plot doc/bathtub.png
 
-# ---- not built yet ----
+# ---- datasheet from the last sign-off report ----
+DATASHEET_REPORT     ?= build/signoff/lifelinerx/report.json
+DATASHEET_REPORT_RUN ?=
+
 datasheet:
-	@echo "make $@: not built yet, listed in signoff/pending" >&2; exit 1
+	$(PYTHON) -m lifelinerx.datasheet --report $(DATASHEET_REPORT) --write doc/datasheet.md $(if $(DATASHEET_REPORT_RUN),--report-run "$(DATASHEET_REPORT_RUN)")
 
 clean:
 	rm -rf build

@@ -173,8 +173,13 @@ module lrx_regs (
             start_auto       <= 1'b1;
             probe_ctle       <= 4'd0;
             probe_level      <= 3'd3;
-            estimate_edges   <= {8'd96, 8'd60, 8'd24};
-            start_table      <= {7'h6f, 7'h5e, 7'h3d, 7'h2c};
+            estimate_edges[0] <= 8'd24;
+            estimate_edges[1] <= 8'd60;
+            estimate_edges[2] <= 8'd96;
+            start_table[0]   <= 7'h2c;
+            start_table[1]   <= 7'h3d;
+            start_table[2]   <= 7'h5e;
+            start_table[3]   <= 7'h6f;
             timeout_probe    <= 16'd512;
             eyescan_start    <= 1'b0;
             eyescan_window   <= 16'd4096;
