@@ -4,7 +4,6 @@
 import argparse
 import json
 import os
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -16,6 +15,7 @@ import matplotlib.pyplot as plt
 import numpy as np
 
 from lifelinerx import corner as corners
+from lifelinerx.reporting import commit, rst_table
 
 ROOT = corners.ROOT
 CORNERS = ("tt", "ss", "ff")
@@ -176,14 +176,6 @@ def codes_text(entry):
                       for name in ("ctle", "gain", "tap1", "tap2", "dlev"))
 
 
-def rst_table(header, rows):
-    widths = [max(len(str(cell)) for cell in column) for column in zip(header, *rows)]
-    rule = "  ".join("=" * width for width in widths)
-    def line(cells):
-        return "  ".join(str(cell).ljust(width) for cell, width in zip(cells, widths)).rstrip()
-    return [rule, line(header), rule, *[line(row) for row in rows], rule]
-
-
 def plot(results, target, run_name):
     table = lock_table(results)
     figure, axes = plt.subplots(len(CHANNELS), len(CORNERS), figsize=(11, 6), dpi=90,
@@ -216,14 +208,6 @@ def plot(results, target, run_name):
     figure.tight_layout(rect=(0, 0.08, 1, 1))
     figure.savefig(target)
     plt.close(figure)
-
-
-def commit():
-    try:
-        return subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
-                              text=True, check=True).stdout.strip()
-    except (OSError, subprocess.CalledProcessError):
-        return "unknown commit"
 
 
 # ------------------------------------------------------------------------------------------

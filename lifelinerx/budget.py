@@ -16,6 +16,7 @@ from pathlib import Path
 import numpy as np
 
 from lifelinerx import corner as corners
+from lifelinerx.reporting import commit
 from lifelinerx import lane
 
 ROOT = corners.ROOT
@@ -112,18 +113,6 @@ RUNS = (
 # The lanes run one after the other beside the block benches. A lane runs two ngspice
 # processes while it characterises its blocks and a bench one, so three at most run at once.
 STREAMS = (("lane_tt", "lane_ss"), ("slice_ss", "trim_ss", "loop_ss"))
-
-
-def commit():
-    """Short hash of the checked-out commit, marked when tracked files differ from it."""
-    try:
-        head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True,
-                              check=True).stdout.strip()
-        changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
-                                 capture_output=True, text=True, check=True).stdout.strip()
-    except (OSError, subprocess.CalledProcessError):
-        return "unknown"
-    return f"{head} with local changes" if changed else head
 
 
 def execute(run, workdir):

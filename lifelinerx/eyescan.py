@@ -5,7 +5,6 @@ import argparse
 import json
 import os
 import resource
-import subprocess
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -15,6 +14,7 @@ import numpy as np
 from scipy.stats import beta
 
 from lifelinerx import corner as corners
+from lifelinerx.reporting import commit, rst_table
 
 ROOT = corners.ROOT
 COMMAND = "make eyescan"
@@ -322,15 +322,6 @@ def run(workdir, model_path=None, jobs=LANE_JOBS):
 # ------------------------------------------------------------------------------------------
 # report and plot
 # ------------------------------------------------------------------------------------------
-def rst_table(header, rows):
-    widths = [max(len(str(cell)) for cell in column) for column in zip(header, *rows)]
-    rule = "  ".join("=" * width for width in widths)
-
-    def line(cells):
-        return "  ".join(str(cell).ljust(width) for cell, width in zip(cells, widths)).rstrip()
-    return [rule, line(header), rule, *[line(row) for row in rows], rule]
-
-
 def paragraph(text, width=96):
     import textwrap
     return textwrap.wrap(" ".join(text.split()), width)
@@ -532,18 +523,6 @@ def plot(results, target):
     figure.tight_layout()
     figure.savefig(target)
     plt.close(figure)
-
-
-def commit():
-    """Short hash of the checked-out commit, marked when tracked files differ from it."""
-    try:
-        head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True,
-                              check=True).stdout.strip()
-        changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
-                                 capture_output=True, text=True, check=True).stdout.strip()
-    except (OSError, subprocess.CalledProcessError):
-        return "unknown"
-    return f"{head} with local changes" if changed else head
 
 
 def printed(results):

@@ -17,6 +17,8 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from lifelinerx.reporting import rst_table
+
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = ROOT / "signoff" / "lifelinerx.toml"
 BASELINE = ROOT / "build" / "signoff" / "lifelinerx" / "spec" / "values.csv"
@@ -366,14 +368,6 @@ def failures(entries):
     return [entry for entry in entries
             if entry.scale == SCALE and not entry.row.stretch
             and (entry.value is None or (entry.judged and (entry.margin < 0 or not entry.status.startswith("met"))))]
-
-
-def rst_table(header, lines):
-    widths = [max(len(str(cell)) for cell in column) for column in zip(header, *lines)]
-    rule = "  ".join("=" * width for width in widths)
-    def row(cells):
-        return "  ".join(str(cell).ljust(width) for cell, width in zip(cells, widths)).rstrip()
-    return [rule, row(header), rule, *[row(cells) for cells in lines], rule]
 
 
 def render(entries, outcomes, skipped, baseline_run, study_run, plot_name=None):
