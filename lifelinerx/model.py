@@ -994,7 +994,8 @@ class Model:
         small-signal sample gives, so a threshold u (to level_step) takes its ISI distribution
         through the windows of its own line levels, +u/2 on path a and -u/2 on path b, and
         reads the bits about it as ScanReading does. Through the small-signal windows alone,
-        as eye() reads them, the walls came about 0.5 ps further out than in pd_times.
+        as eye() reads them, the walls came 0.25 to 0.44 ps further out than in pd_times
+        between 1e-4 and 5e-2 (LifelineRx design notes, note 11.1).
         """
         check_codes(codes, self.gains)
         offsets = np.asarray(offsets, dtype=float)
