@@ -638,9 +638,10 @@ keys named.
      - README sentences gave a lane cost, a pytest time and an unchanged-since claim that no run
        supported.
      - lesser
-     - The README's figures are restated from named runs when the specification's last parts
-       land.
-     - readme-claims, open.
+     - The lane and offset costs, the pytest time and the CI time are restated from the
+       clean-clone run on commit 91b34b3; the cells' unchanged-since claim was checked against
+       git (spice/ holds only a comment change after commit 6155436).
+     - the README's run names.
 
 8. Findings of the review of the slice revision
 -----------------------------------------------

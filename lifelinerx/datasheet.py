@@ -186,7 +186,7 @@ def read_report(path):
     for entry in spec["items"]:
         if not isinstance(entry, dict) or not {"name", "status", "text"} <= set(entry):
             raise DatasheetError(f"{path}: garbled spec item {entry!r}")
-        if entry["status"] not in ("pass", "fail"):
+        if entry["status"] not in ("pass", "fail", "error"):
             raise DatasheetError(f"{path}: spec item {entry['name']} has the status {entry['status']!r}")
         item = Item(entry["status"], str(entry["text"]), entry.get("pending"))
         target = other if "/" in entry["name"] else items
@@ -969,6 +969,8 @@ class Sources:
     plots: list
     flow: dict | None
     changed: list
+    training: "Generated | None" = None
+    eyescan: "Generated | None" = None
 
 
 @dataclass
@@ -1133,8 +1135,55 @@ def power_section(lines, sources):
     return text + md_table(["Part", "Figure", "Unit", "Source"], rows) + [""]
 
 
+@dataclass
+class Generated:
+    run: str
+    header: list
+    rows: list
+
+
+def read_generated(path, section_start):
+    """The first table of a generated RST document under a section whose title starts so."""
+    path = Path(path)
+    if not path.is_file():
+        return None
+    text = path.read_text()
+    run = generated_by(text, path)
+    for section, header, rows in rst_tables(text):
+        if section.startswith(section_start):
+            if not rows:
+                raise DatasheetError(f"{path}: the table under {section!r} has no rows")
+            return Generated(run, header, rows)
+    raise DatasheetError(f"{path} has no table under a section starting {section_start!r}")
+
+
+def training_section(training, eyescan):
+    text = ["## 7. Training and eye scan", "", "### 7.1 Training starts", ""]
+    if training is None:
+        text += ["The training starts are missing, because doc/training.rst is not there (make adapt writes "
+                 "it).", ""]
+    else:
+        text += [f"The logic estimates the channel before adaptation and starts the CTLE and gain codes from "
+                 f"its start table. The words to lock (DONE) from the fixed start (CTLE 7, gain 7) and from "
+                 f"the channel-dependent start on the model of each corner are listed below, from "
+                 f"doc/training.rst ({training.run}).", ""]
+        text += md_table(training.header, training.rows)
+        text += [""]
+    text += ["### 7.2 Eye scan", ""]
+    if eyescan is None:
+        text += ["The eye scan is missing, because doc/eyescan.rst is not there (make eyescan writes it).", ""]
+    else:
+        text += [f"The logic's eye-scan counters sweep the error offset of each half through its override "
+                 f"registers. The eye opening in time offset at 1e-12 on the model of the typical corner, long "
+                 f"channel with both aggressors, is listed below from doc/eyescan.rst ({eyescan.run}), where the "
+                 f"points counted by the logic on the model and on the transistor lane are given.", ""]
+        text += md_table(eyescan.header, eyescan.rows)
+        text += [""]
+    return text
+
+
 def study_section(study):
-    text = ["## 7. Wire-load study", ""]
+    text = ["## 8. Wire-load study", ""]
     if study is None:
         return text + ["The wire-load study is missing, because doc/wireload2x.rst is not there (make wireload2x "
                        "writes it).", ""]
@@ -1152,7 +1201,7 @@ def study_section(study):
 
 
 def plots_section(found):
-    text = ["## 8. Plots", "",
+    text = ["## 9. Plots", "",
             "The plots of the receiver are listed below with the command that makes each and the commit that "
             "last changed it.", ""]
     text += md_table(["Plot", "Content", "Made by", "Commit"],
@@ -1166,9 +1215,9 @@ def plots_section(found):
 
 
 def open_section(lines, report, sources):
-    failing = [line for line in lines if not line.row.stretch and line.status == "fail"]
+    failing = [line for line in lines if not line.row.stretch and line.status in ("fail", "error")]
     not_run = [line for line in lines if not line.figures]
-    text = ["## 9. Open items", "", "### 9.1 Rows not met", ""]
+    text = ["## 10. Open items", "", "### 10.1 Rows not met", ""]
     if failing:
         text += ["The rows below fail in the report. The report's own words are given, and the reason from the "
                  "pending list where the row stands there.", ""]
@@ -1176,7 +1225,7 @@ def open_section(lines, report, sources):
                          [[line.row.name, line.text, line.pending or "not listed"] for line in failing])
     else:
         text += ["No row fails in the report."]
-    text += ["", "### 9.2 Rows not run", ""]
+    text += ["", "### 10.2 Rows not run", ""]
     if not_run:
         text += ["The rows below have no figure in the figures file. Their status and words are those of the "
                  "report.", ""]
@@ -1186,18 +1235,18 @@ def open_section(lines, report, sources):
                           for line in not_run])
     else:
         text += ["Every row has a figure in the figures file."]
-    failed_items = [(name, item) for name, item in report.other_items.items() if item.status == "fail"]
+    failed_items = [(name, item) for name, item in report.other_items.items() if item.status in ("fail", "error")]
     if failed_items:
         text += ["", "The report also fails the items below, which are not rows.", ""]
         text += md_table(["Item", "Report"], [[name, item.text] for name, item in failed_items])
-    text += ["", "### 9.3 Pending list", "",
+    text += ["", "### 10.3 Pending list", "",
              "Every line of signoff/pending is listed below. It holds the rows not met yet and the parts of the "
              "specification not built yet.", ""]
     text += md_table(["Item", "Reason"], sources.pending)
     missing = [f"doc/{name}" for name, _, _, present, _ in sources.plots if not present]
     missing += [name for name, found in (("doc/budget.rst", sources.budget), ("doc/wireload2x.rst", sources.study))
                 if found is None]
-    text += ["", "### 9.4 Missing documents and plots", "",
+    text += ["", "### 10.4 Missing documents and plots", "",
              f"The following are missing: {', '.join(missing)}." if missing else "No document or plot is missing.",
              ""]
     return text
@@ -1216,7 +1265,7 @@ def report_section(provenance, changed):
     else:
         words += f"Every file that the run read, {len(report.inputs)} in all, is unchanged in this tree. "
     words += f"This datasheet was generated on {provenance.commit}."
-    return ["## 10. Report", "", words, ""]
+    return ["## 11. Report", "", words, ""]
 
 
 def render(corners, lines, registers, logic_ports, rx_ports, provenance, sources):
@@ -1227,6 +1276,7 @@ def render(corners, lines, registers, logic_ports, rx_ports, provenance, sources
     text += conditions_section(corners)
     text += characteristics_section(lines, corners, provenance)
     text += power_section(lines, sources)
+    text += training_section(sources.training, sources.eyescan)
     text += study_section(sources.study)
     text += plots_section(sources.plots)
     text += open_section(lines, provenance.report, sources)
@@ -1246,6 +1296,8 @@ def build(report_path=REPORT, config=CONFIG, root=ROOT, report_run=None, commit=
                       pending=read_pending(root / "signoff" / "pending"),
                       budget=read_budget(root / "doc" / "budget.rst"),
                       study=read_study(root / "doc" / "wireload2x.rst"),
+                      training=read_generated(root / "doc" / "training.rst", "LifelineRx training starts"),
+                      eyescan=read_generated(root / "doc" / "eyescan.rst", "2."),
                       plots=plots(root / "doc", root), flow=read_flow(report),
                       changed=changed_inputs(report, root))
     try:
@@ -1267,7 +1319,7 @@ def main(argv=None):
 
     text, lines = build(Path(args.report), Path(args.config), ROOT, args.report_run)
     Path(args.write).write_text(text + "\n")
-    failing = [line for line in lines if not line.row.stretch and line.status == "fail"]
+    failing = [line for line in lines if not line.row.stretch and line.status in ("fail", "error")]
     not_run = [line for line in lines if not line.figures]
     print(f"datasheet: {len(lines)} rows, {len(failing)} failing in the report, {len(not_run)} not run; "
           f"wrote {args.write}")

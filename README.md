@@ -9,9 +9,10 @@ deserialiser. Every block is a hand-written transistor netlist (pre-layout). A 3
 ahead of the CTLE pair keeps the chain from the pad to the slice linear. At each corner the lane
 bench characterises the blocks, builds a statistical model from them, trains the SystemVerilog
 logic on that model in Icarus, and then runs the whole transistor receiver on both channels with
-the codes that the logic found and the clock phase of the model's eye centre. The datasheet,
-doc/datasheet.md, holds the pins, registers, operating conditions and every row at every corner
-from the last sign-off run (`make datasheet`).
+the codes that the logic found and the clock phase of the model's eye centre.
+
+The datasheet, doc/datasheet.md, holds the pins, registers, operating conditions and every row at
+every corner from the last sign-off run (`make datasheet`).
 
 ```
  pad_p/n --> lrx_term --> lrx_ctle --> lrx_tia --> vrx_p/n --+--> half A (ck0)   --+
@@ -44,9 +45,9 @@ error rate.
 |---|---|---|---|---|---| --- |
 | prbs7_long_tt, prbs7_long: PRBS7 errors, long channel with aggressors | 0 | 0 of 254 | 0 of 254 | 0 of 254 | transistors, RTL codes | 0 / none / 0 |
 | prbs7_bits: bits compared after settling | at least 127 | 254 | 254 | 254 | transistors | 254 / none / 254 |
-| pd_margin_ss: minimum PD time difference, long channel (ps) | at least 2 at ss | 8.91 | 12.81 | 9.62 | transistors | 9.13 / none / 7.88 |
+| pd_margin_ss: minimum PD time difference, long channel (ps) | at least 2 at ss | 8.98 | 12.98 | 8.03 | transistors | 9.13 / none / 7.88 |
 | energy (pJ/bit) | at most 1.0 at tt | 0.248 | 0.204 | 0.336 | transistors | 0.276 / none / 0.365 |
-| model_agreement: model against transistors on the minimum PD margin (%) | at most 20 | 4.79 | 2.11 | 10.74 | lane against model | 3.56 / none / 4.01 |
+| model_agreement: model against transistors on the minimum PD margin (%) | at most 20 | 4.48 | 1.62 | 8.41 | lane against model | 3.56 / none / 4.01 |
 | ctle_peak_max, ctle_peak_min (dB) | at least 5, at most 1.5 | 8.45, -0.49 | 7.24, -0.64 | 8.83, -0.37 | transistors | 8.44, -0.34 / 7.15, -0.50 / 8.85, -0.26 |
 | return_loss (dB) | at least 10 | 14.74 | 13.65 | 15.32 | transistors | 14.56 / 13.48 / 15.16 |
 | tap_range (ps), 64 monotonic codes | at least 3 | 5.50 | 7.49 | 4.38 | transistors | 7.93 / 11.03 / 6.09; at 0.5x 4.30 / 5.71 / 3.52 |
@@ -67,12 +68,12 @@ The project rows of the lane are listed below for both channels (long, short).
 | Project row | Limit | tt | ss | ff | 2x wire, tt / ss / ff |
 |---|---|---|---|---| --- |
 | RTL training reaches DONE with every check passed | 1 | 1, 1 | 1, 1 | 1, 1 | 1, 1 / none / 1, 1 |
-| trained codes CTLE / gain / tap 1 / tap 2, long channel | | 15 / 3 / 53 / 20 | 15 / 5 / 63 / 20 | 15 / 5 / 46 / 22 | 15 / 3 / 49 / 23; none; 15 / 4 / 43 / 26 |
-| trained codes CTLE / gain / tap 1 / tap 2, short channel | | 11 / 0 / 0 / 20 | 15 / 1 / 10 / 10 | 15 / 0 / 0 / 21 | 11 / 0 / 5 / 23; none; 15 / 0 / 1 / 23 |
+| trained codes CTLE / gain / tap 1 / tap 2, long channel | | 15 / 3 / 52 / 20 | 15 / 5 / 63 / 21 | 15 / 4 / 45 / 23 | 15 / 3 / 49 / 23; none; 15 / 4 / 43 / 26 |
+| trained codes CTLE / gain / tap 1 / tap 2, short channel | | 12 / 0 / 0 / 18 | 15 / 1 / 10 / 9 | 15 / 0 / 0 / 21 | 11 / 0 / 5 / 23; none; 15 / 0 / 1 / 23 |
 | prbs7_short: PRBS7 errors, short channel | 0 | 0 of 254 | 0 of 254 | 0 of 254 | 0 / none / 0 |
-| minimum PD time difference, short channel (ps) | at least 2 at ss | 11.32 | 15.08 | 7.90 | 11.56 / none / 8.45 |
-| model_agreement_short (%) | at most 20 | 0.50 | 2.76 | 1.35 | 0.48 / none / 1.44 |
-| lane_residual: per-bit rms of model less transistors (ps) | at most 0.6 | 0.34, 0.21 | 0.91, 0.65, open | 0.75, 0.47, open | 0.38, 0.27 / none / 0.29, 0.25 |
+| minimum PD time difference, short channel (ps) | at least 2 at ss | 11.52 | 15.02 | 7.90 | 11.56 / none / 8.45 |
+| model_agreement_short (%) | at most 20 | 0.24 | 3.03 | 1.35 | 0.48 / none / 1.44 |
+| lane_residual: per-bit rms of model less transistors (ps) | at most 0.6 | 0.32, 0.23 | 0.91, 0.64, open | 0.49, 0.47 | 0.38, 0.27 / none / 0.29, 0.25 |
 | lane_cm: vrx common mode at the sampling instants, rms (mV) | at most 3 | 2.09, 2.40 | 1.83, 2.01 | 1.70, 1.94 | 2.14, 2.37 / none / 1.76, 1.95 |
 | vrx common mode at the sampling instants, peak (mV, reported) | | 4.99, 6.00 | 4.40, 5.07 | 3.96, 4.65 | 5.07, 5.75 / none / 4.08, 4.72 |
 | offset, cursor, h-1, h1 and h2 fitted on model and transistors (% of cursor) | at most 10 | 1.9, 0.9 | 3.3, 2.5 | 5.3, 3.3 | 2.4, 1.1 / none / 2.4, 1.9 |
@@ -105,7 +106,11 @@ The project rows of the blocks are listed below at the same corners.
 | model_peak_long, model_peak_short: largest sample over linear range | at most 1 | 0.97, 0.90 | 0.96, 0.98 | 0.99, 0.92 | 0.97, 0.90 / none / 0.995, 0.92 |
 | model_dlev_long, model_dlev_short: error offset above the data level (ps) | at least 0 | 26.0, 24.6 | 29.4, 23.0 | 20.6, 20.2 | 38.1, 36.2 / none / 29.6, 28.9 |
 
-The lane figures come from `python3 -m lifelinerx.lane` at each corner, the offset figures from
+The lane rows (errors, bits, PD time differences, energy, model agreement, codes and residuals)
+and the model's eyes, peaks and data levels come from the sign-off of a clean-clone `bash .ci/run`
+on commit 91b34b3, with the channel-dependent training start. The other lane project rows (vrx
+common mode, fitted terms, peak ratio, captured error bits, replay) are those of the lanes
+before it, whose training began at the fixed start. The offset figures come from
 `python3 -m lifelinerx.offset` (the sign-off's offset bench), and the slice, loop, trim, model
 and pd figures from `signoff sim` of their benches, all on the cells of commit 6155436 (the
 19-fin trim; later commits change comments and documents only), and the logic figures from
@@ -145,17 +150,21 @@ search from the front end's DC offset, and reads every code after holding it thr
 The offset at vrx moves by less than 0.1 mV between CTLE codes 0 and 15 and between gain codes
 0 and 7 at every corner, so the logic calibrates each half once, at the start setting. Sigma of
 the untrimmed offset at vrx is 29.3, 28.7 and 33.1 mV (tt, ss, ff), and the 19-fin trim reaches
-more than 5 sigma of it on both sides of mid code. Each offset bench took 2094, 1987 and 2582 CPU
-seconds and 18 to 22 minutes of wall time on two processes.
+more than 5 sigma of it on both sides of mid code. Each offset bench took 1389, 1351 and 1748 CPU
+seconds at tt, ss and ff in the sign-off of the clean-clone run on commit 91b34b3.
 
 The missed rows are listed in signoff/pending with their reasons: slice_gain, slice_linear_range
-and trim_step at ff, loop_weight and loop_decisions at ss, lane_residual at ss and ff, the two
+and trim_step at ff, loop_weight and loop_decisions at ss, lane_residual at ss, the two
 rows of the wireload2x bench (the 2x lane at ss stops while characterising). Tap 1 trains to
 its rail at ss on the long channel, and the short channel trains to the CTLE code that the
 linear limit allows, with tap 1 at its lower rail at tt and ff (design notes 5.4).
 
-Each lane bench took 1179 to 1893 CPU seconds (both channels' decks, the block runs and two RTL
-trainings) and about 17 minutes of wall time, three side by side. A clean-clone run of `bash .ci/run` on commit 9cecb2d, with the offset, wireload2x and flow benches in the sign-off, passed (SIGNOFF OPEN, 66 of 75 specification items met and every failure listed in signoff/pending, the four planted faults caught) in 52 minutes of wall time and 324 CPU minutes on an eight-core machine: pytest 5 minutes, the benches 40 and the faults 7. The PD time
+Each lane bench of that run took 1289 to 1383 CPU seconds (both channels' decks, the block runs
+and two RTL trainings). The clean-clone run of `bash .ci/run` on commit 91b34b3, with the offset,
+wireload2x, flow and lane16 benches in the sign-off, passed (SIGNOFF OPEN, 66 of 75
+specification items met and every failure listed in signoff/pending, the four planted faults
+caught) in 55.7 minutes of wall time and 318 CPU minutes on an eight-core machine: pytest 5.7
+minutes (792 passed, 1 listed miss), the benches 43 and the faults 7. The PD time
 difference of every counted bit, with the model's for the same bits, is plotted in
 doc/lane_pd_dt.png and doc/lane_pd_dt_short.png, the codes over the training in
 doc/lane_training.png, and the loss and crosstalk of both channels in doc/channel_loss.png. The
@@ -171,7 +180,7 @@ run the lane at the typical corner, or the tests and the sign-off.
 
 | Command | What it does |
 |---|---|
-| `make setup lane` | the lane at tt: blocks, model, RTL training and both channels' transistor decks, about 50 CPU minutes on two processes, figures and plots in `build/lane_tt/` |
+| `make setup lane` | the lane at tt: blocks, model, RTL training and both channels' transistor decks, 1326 CPU seconds at tt in the sign-off of the clean-clone run on commit 91b34b3, figures and plots in `build/lane_tt/` |
 | `make setup test` | pytest, then `signoff run signoff/lifelinerx.toml` at every corner |
 
 `signoff` is a tool that the project needs. It runs every bench at the corners of the
@@ -187,7 +196,7 @@ Other targets are listed below.
 | `make model-params` | characterises the blocks at tt and writes the typical model, benches/model_tt.json, that the logic bench trains on |
 | `make logic` | the logic bench: the RTL in Icarus with cocotb trained on the typical model, both channels from the table and the fixed start, and its reset test |
 | `make adapt` | characterises the blocks at tt, ss and ff and trains the RTL on each corner's model, both channels, from the fixed start (CTLE 7, gain 7) and from the channel-dependent start; writes doc/training.rst (words to lock) and doc/training.png (codes and dLev against words); 14 minutes of wall time and 25 CPU minutes on the logic of commit dfc7948 (`--reuse-models` takes each corner's model from an earlier run whose inputs hash matches, 2 minutes) |
-| `make offset` | the offset bench of the sign-off: 12 fixed mismatch seeds, the front ends' offsets at DC, each half's trim searched from its DC offset with every code held three launches (about 35 to 43 CPU minutes and 18 to 22 minutes of wall time a corner on two processes) |
+| `make offset` | the offset bench of the sign-off: 12 fixed mismatch seeds, the front ends' offsets at DC, each half's trim searched from its DC offset with every code held three launches (1389, 1351 and 1748 CPU seconds at tt, ss and ff in the sign-off of the clean-clone run on commit 91b34b3) |
 | `make offset-errors` | the offset bench with the error windows and the check of error against data decisions at dLev 0 (not in the sign-off; about 30 CPU minutes more a corner) |
 | `make eyescan` | characterises the blocks at tt, trains the RTL on that model, and sweeps the error offset of both halves through the logic's override registers, counting error against data disagreements with its eye-scan counters: on the model at eight codes a side, and on four transistor decks of the long channel with their captured decisions replayed into the logic; writes doc/eyescan.rst and doc/bathtub.png with the model's statistical bathtub to 1e-12 (opening 11.27 ps at tt); 23 minutes of wall time and 49 CPU minutes on commit 94de110 |
 | `make datasheet` | writes doc/datasheet.md from the last sign-off report (build/signoff/lifelinerx/report.json, or DATASHEET_REPORT) with the pins and register map read from the sources, the corners, every row at every corner, power and area, the wire-load study, the plots and every open item |
