@@ -136,6 +136,13 @@ async def read_wide(dut, low, high):
     return await read(dut, low) | (await read(dut, high) << 16)
 
 
+async def eyescan_read(dut):
+    """Status, words and each half's disagreements of the eye-scan counters."""
+    return {"status": await read(dut, "es_status"), "words": await read(dut, "es_words"),
+            "differ_a": await read_wide(dut, "es_diff_a_lo", "es_diff_a_hi"),
+            "differ_b": await read_wide(dut, "es_diff_b_lo", "es_diff_b_hi")}
+
+
 async def words(dut, count):
     for _ in range(count):
         await RisingEdge(dut.clk_word)

@@ -407,15 +407,12 @@ async def eyescan_counters(dut):
         await link.write(dut, "es_window", 50)
         await link.write(dut, "es_control", 1)
         await link.words(dut, 60)
-        counted = {"status": await link.read(dut, "es_status"),
-                   "words": await link.read(dut, "es_words"),
-                   "a": await link.read_wide(dut, "es_diff_a_lo", "es_diff_a_hi"),
-                   "b": await link.read_wide(dut, "es_diff_b_lo", "es_diff_b_hi")}
+        counted = await link.eyescan_read(dut)
         record.values["counted"] = counted
         record.check("done", counted["status"] == 0b10, counted["status"], 0b10)
         record.check("words", counted["words"] == 50, counted["words"], 50)
-        record.check("differ_a", counted["a"] == 600, counted["a"], 600)
-        record.check("differ_b", counted["b"] == 200, counted["b"], 200)
+        record.check("differ_a", counted["differ_a"] == 600, counted["differ_a"], 600)
+        record.check("differ_b", counted["differ_b"] == 200, counted["differ_b"], 200)
 
         # a new window restarts the counts and reads busy until its end
         await link.write(dut, "es_window", 20)
@@ -444,9 +441,7 @@ async def eyescan_count(dut, words):
             break
         await link.words(dut, 4)
         status = await link.read(dut, "es_status")
-    return {"status": status, "words": await link.read(dut, "es_words"),
-            "differ_a": await link.read_wide(dut, "es_diff_a_lo", "es_diff_a_hi"),
-            "differ_b": await link.read_wide(dut, "es_diff_b_lo", "es_diff_b_hi")}
+    return await link.eyescan_read(dut)
 
 
 ERROR_OVERRIDES = (1 << 6) | (1 << 7) | (1 << 9)       # err_a, err_b and err_en
@@ -556,9 +551,7 @@ async def eyescan_replay(dut):
         await link.write(dut, "es_control", 1)
         await Stream(dut, data, error, aligned=True).run()
         await link.words(dut, window)
-        found = {"status": await link.read(dut, "es_status"), "words": await link.read(dut, "es_words"),
-                 "differ_a": await link.read_wide(dut, "es_diff_a_lo", "es_diff_a_hi"),
-                 "differ_b": await link.read_wide(dut, "es_diff_b_lo", "es_diff_b_hi")}
+        found = await link.eyescan_read(dut)
         record.values.update({**found, "bits": int(data.size), "window": window})
         record.check("replay_count_done", found["status"] == 0b10 and found["words"] == window,
                      [found["status"], found["words"]], [0b10, window])

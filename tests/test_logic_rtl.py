@@ -59,7 +59,7 @@ def test_prbs7_checker_locks_and_counts(simulator):
 def test_eyescan_counts_each_half(simulator):
     table, failed = run(simulator, "eyescan_counters", "eyescan_counters")
     assert not failed, failed
-    assert table["values"]["counted"] == {"status": 2, "words": 50, "a": 600, "b": 200}
+    assert table["values"]["counted"] == {"status": 2, "words": 50, "differ_a": 600, "differ_b": 200}
 
 
 def test_timeout_raises_its_status_bit(simulator):
