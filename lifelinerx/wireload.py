@@ -218,6 +218,7 @@ class Outcome:
     values: dict = field(default_factory=dict)
     status: dict = field(default_factory=dict)
     error: str = ""
+    commit: str = ""
 
 
 class Slots:
@@ -281,14 +282,30 @@ def recollect(run, workdir):
         outcome.returncode = -1
         return outcome
     outcome.cpu_s, outcome.wall_s = record["cpu_s"], record["wall_s"]
+    outcome.commit = record.get("commit", "")
+    if not outcome.commit:
+        outcome.error = "the earlier run records no commit"
+        outcome.returncode = -1
+        return outcome
     return collect(outcome, stdout, record["returncode"])
+
+
+def one_commit(outcomes):
+    """The commit that every run recorded; runs from more than one commit are refused."""
+    commits = {}
+    for outcome in outcomes:
+        commits.setdefault(outcome.commit or "no recorded commit", []).append(outcome.run.label)
+    if len(commits) != 1:
+        named = "; ".join(f"{commit}: {', '.join(sorted(labels))}" for commit, labels in sorted(commits.items()))
+        raise StudyError(f"the runs come from more than one commit ({named})")
+    return next(iter(commits))
 
 
 def execute(run, workdir, slots, config=CONFIG):
     folder = Path(workdir) / run.label
     folder.mkdir(parents=True, exist_ok=True)
     shutil.rmtree(folder / "out", ignore_errors=True)
-    outcome = Outcome(run, folder)
+    outcome = Outcome(run, folder, commit=git_commit())
     command = command_of(run, folder / "out", config)
     taken = slots.take(run.processes)
     try:
@@ -303,7 +320,8 @@ def execute(run, workdir, slots, config=CONFIG):
     finally:
         slots.give(taken)
     (folder / "run.json").write_text(json.dumps({"command": command, "returncode": process.returncode,
-                                                 "cpu_s": outcome.cpu_s, "wall_s": outcome.wall_s}))
+                                                 "cpu_s": outcome.cpu_s, "wall_s": outcome.wall_s,
+                                                 "commit": outcome.commit}))
     return collect(outcome, (folder / "sim.log").read_text(), process.returncode)
 
 
@@ -543,7 +561,7 @@ def main(argv=None):
 
     baseline = read_values(args.baseline)
     entries = entries_of(rows, runs, outcomes, baseline)
-    study_run = args.study_run or f"make wireload2x on {git_commit()}"
+    study_run = args.study_run or f"make wireload2x on {one_commit(outcomes)}"
     baseline_run = args.baseline_run or f"the sign-off run whose figures are in {args.baseline}"
     plot_path = ROOT / args.plot
     plot(entries, plot_path, "Margin at 1x (grey) and 2x (red) wire load, rows that moved by 2 % of their limit or more")

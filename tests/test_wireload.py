@@ -1,6 +1,7 @@
 # ------------------------------------------------------------------------------------------
 # test_wireload.py   the wire-load study's plan, figures and report
 # ------------------------------------------------------------------------------------------
+import json
 from pathlib import Path
 
 import pytest
@@ -211,3 +212,40 @@ def test_plot_shows_rows_that_moved_or_miss(order):
     missed = wireload.Entry(row("missed", minimum=100), "ss", 2.0, 101.0, 99.5, "missed", "x")
     entries = [still, moved, missed] if order else [missed, moved, still]
     assert {entry.row.name for entry in wireload.plotted(entries)} == {"moved", "missed"}
+
+
+def write_earlier(folder, record):
+    folder.mkdir(parents=True)
+    (folder / "run.json").write_text(json.dumps(record))
+    (folder / "sim.log").write_text("")
+
+
+def test_an_earlier_run_without_a_commit_is_not_collected(tmp_path):
+    run = wireload.Run("pd", "ss", 2.0)
+    write_earlier(tmp_path / run.label, {"command": [], "returncode": 0, "cpu_s": 1.0, "wall_s": 1.0})
+    outcome = wireload.recollect(run, tmp_path)
+    assert outcome.error == "the earlier run records no commit"
+    assert outcome.returncode == -1
+
+
+def test_an_earlier_run_keeps_its_own_commit(tmp_path):
+    run = wireload.Run("pd", "ss", 2.0)
+    write_earlier(tmp_path / run.label, {"command": [], "returncode": 0, "cpu_s": 1.0, "wall_s": 1.0,
+                                         "commit": "commit abc1234"})
+    assert wireload.recollect(run, tmp_path).commit == "commit abc1234"
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_runs_from_two_commits_are_refused_and_named(tmp_path, order):
+    runs = [wireload.Outcome(wireload.Run("pd", "ss", 2.0), tmp_path, commit="commit aaa1111"),
+            wireload.Outcome(wireload.Run("flop", "tt", 2.0), tmp_path, commit="commit bbb2222")]
+    with pytest.raises(wireload.StudyError) as raised:
+        wireload.one_commit([runs[k] for k in order])
+    assert "commit aaa1111: pd_ss_x2" in str(raised.value)
+    assert "commit bbb2222: flop_tt_x2" in str(raised.value)
+
+
+def test_runs_of_one_commit_name_it(tmp_path):
+    runs = [wireload.Outcome(wireload.Run(bench, "ss", 2.0), tmp_path, commit="commit aaa1111")
+            for bench in ("pd", "flop")]
+    assert wireload.one_commit(runs) == "commit aaa1111"
