@@ -4,6 +4,7 @@
 import argparse
 import os
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -51,6 +52,12 @@ WEAK_LAUNCHES = 14
 TAP2_PATTERN = (0, 0, 0, 0, 1, 1, 0, 0, 1, 1, 1, 1)
 TAP2_LAUNCHES = 18
 
+# tap 1 at the extreme trims
+# A trim at 255 sets the balance stage at 0, so the DFE edge reaches tap 1 earliest there.
+# Each extreme trim's strong set runs about the vrx that brings the data PD back to its own
+# zero, read from two launches at vrx 0 in the static run.
+EXTREME_TRIMS = (0, 255)
+
 # extreme trim and error codes, and the decision latency budget
 CODE_PAIRS = ((0, 0), (0, 255), (255, 0), (255, 255))
 CODE_LAUNCHES = 14
@@ -62,6 +69,7 @@ OFFSET_SIGMAS = 2.5                                     # half of the offset's 5
 # static transfer and decisions of both halves, for the weak levels and the gain
 STATIC_MV = (-80, -60, -40, -30, -20, -15, -10, -7.5, -5, -2.5, 0, 2.5, 5, 7.5, 10, 12.5, 15, 17.5, 20, 25,
              30, 40, 60, 80)
+STATIC_TRIM_MV = 0       # level of the static run's steps at the extreme trims
 STATIC_SETTLE = 2        # periods before the first level
 STATIC_PERIODS = 2       # periods a level; the last launch of each half is measured
 DECISION_READ = 230e-12  # decision read this long after its launch
@@ -92,6 +100,13 @@ class Segment:
     offset: int = 0           # sign of the static vrx offset
 
 
+def label(segment):
+    """Kind of a segment, with its trim where a tap-1 set runs away from mid code."""
+    if segment.kind in ("strong", "weak") and segment.trim != 128:
+        return f"{segment.kind}_t{segment.trim:03d}"
+    return segment.kind
+
+
 # ------------------------------------------------------------------------------------------
 # stimulus
 # ------------------------------------------------------------------------------------------
@@ -103,6 +118,8 @@ def segments(mode="loop"):
             codes = (tap, MID) if judged == "a" else (MID, tap)
             found.append(Segment("weak", WEAK_PATTERNS[judged], WEAK_LAUNCHES, tap1=codes, weak=weak))
     found += [Segment("tap2", TAP2_PATTERN, TAP2_LAUNCHES, tap2=tap) for tap in TAPS]
+    found += [Segment("strong", pattern, tap1=(tap, tap), trim=trim)
+              for trim in EXTREME_TRIMS for tap in TAPS for pattern in PATTERNS]
     if mode != "loop":
         return found
     found += [Segment("codes", PATTERNS[0], CODE_LAUNCHES, tap1=(TAPS[-1], TAPS[-1]), trim=trim, err=err)
@@ -136,16 +153,22 @@ def launch_times(count):
     return DELAY + UI * np.arange(count)
 
 
-def levels_of(mode, weak_levels, offset):
-    """Differential vrx of every launch in V: strong bits, weak bits and the static offset."""
+def levels_of(mode, weak_levels, offset, centres=None):
+    """Differential vrx of every launch in V: strong bits, weak bits, the static offset and the
+    centre of each extreme trim's tap-1 set."""
     bits, owner, _ = stream(mode)
     table = segments(mode)
+    centres = centres or {}
     values = AMPLITUDE * (2 * bits - 1.0)
     for index in range(bits.size):
         segment = table[owner[index]]
         if segment.weak and HALVES[index % 2] == segment.weak:
             values[index] = weak_levels[(segment.weak, int(bits[index]))]
         values[index] += segment.offset * offset
+        if label(segment) != segment.kind:
+            if segment.trim not in centres:
+                raise LoopError(f"no vrx centre for trim {segment.trim}")
+            values[index] += centres[segment.trim]
     return values
 
 
@@ -258,7 +281,7 @@ def control(name, stop, nodes):
     ]
 
 
-def netlist(header, cells, mode, weak_levels, offset):
+def netlist(header, cells, mode, weak_levels, offset, centres=None):
     bits, _, _ = stream(mode)
     stop = DELAY + len(bits) * UI + UI
     if mode == "loop":
@@ -277,7 +300,7 @@ def netlist(header, cells, mode, weak_levels, offset):
         *spice.slice_preamble(header, cells, slicebench.clock_sources()),
         *variant,
         "",
-        *slicebench.vrx_sources(slicebench.pwl(level_points(levels_of(mode, weak_levels, offset)))),
+        *slicebench.vrx_sources(slicebench.pwl(level_points(levels_of(mode, weak_levels, offset, centres)))),
         "",
         *halves(from_b, from_a, held=mode != "loop"),
         *held,
@@ -300,11 +323,21 @@ def saved():
     return nodes + ["v(da)", "v(db)", "v(ea)", "v(eb)", "v(level)", "v(ck0)", "v(ck180)"]
 
 
+def static_steps():
+    """vrx (mV) and trim of every step of the static run: the transfer at mid trim, then vrx 0
+    at each extreme trim."""
+    levels = list(STATIC_MV) + [STATIC_TRIM_MV] * len(EXTREME_TRIMS)
+    trims = [128] * len(STATIC_MV) + list(EXTREME_TRIMS)
+    return levels, trims
+
+
 def static_netlist(header, cells):
-    """Both halves at taps 32 and mid codes, the other half's decision held low, vrx stepped."""
-    firsts = STATIC_SETTLE + STATIC_PERIODS * np.arange(len(STATIC_MV))
+    """Both halves at taps 32 and mid codes, the other half's decision held low, vrx stepped,
+    then the trims stepped at vrx 0."""
+    levels_mv, trims = static_steps()
+    firsts = STATIC_SETTLE + STATIC_PERIODS * np.arange(len(levels_mv))
     stop = DELAY + (firsts[-1] + STATIC_PERIODS + 1) * PERIOD
-    levels = [value / 1000 for value in STATIC_MV]
+    levels = [value / 1000 for value in levels_mv]
     lines = [
         "* LifelineRx static transfer of both halves",
         *spice.slice_preamble(header, cells, slicebench.clock_sources()),
@@ -314,7 +347,8 @@ def static_netlist(header, cells):
         *halves(("xo", "xo_b"), ("xo", "xo_b")),
         "vxo   xo   0 0",
         "vxo_b xo_b 0 {vdd}",
-        *[line for half in HALVES for line in slicebench.static_codes(half)],
+        *[line for half in HALVES for line in slicebench.static_codes(half, skip=("trim",))],
+        *[line for half in HALVES for line in slicebench.code_sources(half, "trim", trims, firsts)],
         "",
         *flop_lines(),
         "",
@@ -328,8 +362,8 @@ def static_netlist(header, cells):
 # static transfer
 # ------------------------------------------------------------------------------------------
 def static_differences(waves, vdd):
-    """PD time difference and decision of each half at each static level, from its last launch there."""
-    firsts = STATIC_SETTLE + STATIC_PERIODS * np.arange(len(STATIC_MV))
+    """PD time difference and decision of each half at each static step, from its last launch there."""
+    firsts = STATIC_SETTLE + STATIC_PERIODS * np.arange(len(static_steps()[0]))
     result = {}
     for side, half in enumerate(HALVES):
         for name in (f"v(xh{half}.data_a)", f"v(xh{half}.data_b)", f"v(d{half})"):
@@ -381,6 +415,27 @@ def weak_levels(levels_mv, dt, zero=0.0, margin=WEAK_MARGIN):
     return found, gain
 
 
+def trim_centres(dt_by_half, zeros, gains):
+    """vrx (V) that brings the data PD back to its own zero at each extreme trim.
+
+    dt_by_half holds each half's PD time difference at the extreme trims with vrx at
+    STATIC_TRIM_MV, in the order of EXTREME_TRIMS. Both halves share vrx, so the centre is the
+    mean of the halves' centres, each its distance from the zero over its small-signal gain.
+    """
+    centres = {}
+    for position, trim in enumerate(EXTREME_TRIMS):
+        found = []
+        for half in HALVES:
+            dt = np.asarray(dt_by_half[half], dtype=float)
+            if dt.shape != (len(EXTREME_TRIMS),) or not np.isfinite(dt[position]):
+                raise LoopError(f"half {half} has no PD time difference at trim {trim}")
+            if not gains[half] > 0:
+                raise LoopError(f"the gain of half {half} is not positive")
+            found.append(STATIC_TRIM_MV / 1000 - (dt[position] - zeros[half]) / (gains[half] * 1e-12))
+        centres[trim] = float(np.mean(found))
+    return centres
+
+
 def offset_at_vrx(gain_ps_per_v, process):
     """Half of the offset's 5 sigma at vrx in V: slice and front end in quadrature."""
     if not gain_ps_per_v > 0:
@@ -427,7 +482,7 @@ def cases(dt_by_mode):
                 if segment.kind == "weak" and half == segment.weak:
                     continue
                 code = segment.tap1[HALVES.index(half)]
-                key = (mode, segment.kind, code, half, int(bits[index]), int(bits[index - 1]))
+                key = (mode, label(segment), code, half, int(bits[index]), int(bits[index - 1]))
             found.setdefault(key, []).append(dt[index])
     return {key: float(np.mean(values)) for key, values in found.items()}
 
@@ -645,22 +700,28 @@ def timing(waves, vdd):
 def run(workdir, header, cells, vdd, process):
     static = static_netlist(header, cells)
     waves = simulate(*static, workdir, "loop_static")
-    levels, gains, zeros = {}, {}, {}
+    levels, gains, zeros, at_trims = {}, {}, {}, {}
+    count = len(STATIC_MV)
     for half, (dt, decided) in static_differences(waves, vdd).items():
-        zeros[half] = pd_zero(dt, decided)
-        found, gains[half] = weak_levels(STATIC_MV, dt, zeros[half])
+        zeros[half] = pd_zero(dt[:count], decided[:count])
+        found, gains[half] = weak_levels(STATIC_MV, dt[:count], zeros[half])
         for bit, value in found.items():
             levels[(half, bit)] = value
+        at_trims[half] = dt[count:]
+    centres = trim_centres(at_trims, zeros, gains)
     offset = offset_at_vrx(min(gains.values()), process)
-    dt_by_mode, timed = {}, None
-    for mode in MODES:
-        text, stop = netlist(header, cells, mode, levels, offset)
+
+    # the three runs are independent once the static run has set their levels
+    def one(mode):
+        text, stop = netlist(header, cells, mode, levels, offset, centres)
         waves = simulate(text, stop, workdir, f"loop_{mode}")
-        dt_by_mode[mode] = differences(waves, vdd, stream(mode)[0].size)
-        if mode == "loop":
-            timed = timing(waves, vdd)
-    return {"dt": dt_by_mode, "timing": timed, "levels": levels, "gains": gains, "zeros": zeros,
-            "offset": offset}
+        return differences(waves, vdd, stream(mode)[0].size), timing(waves, vdd) if mode == "loop" else None
+
+    with ThreadPoolExecutor(max_workers=len(MODES)) as pool:
+        done = dict(zip(MODES, pool.map(one, MODES)))
+    dt_by_mode = {mode: done[mode][0] for mode in MODES}
+    return {"dt": dt_by_mode, "timing": done["loop"][1], "levels": levels, "gains": gains, "zeros": zeros,
+            "offset": offset, "centres": centres}
 
 
 def timing_figures(timed):
@@ -752,11 +813,18 @@ def figures_of(result):
     strong = applied_weights(dt_by_mode, "strong")
     weak = applied_weights(dt_by_mode, "weak")
     tap2 = applied_weights(dt_by_mode, "tap2")
-    figures = {"weight_min_pct": min(min(strong.values()), min(weak.values())),
+    extreme = {trim: applied_weights(dt_by_mode, f"strong_t{trim:03d}") for trim in EXTREME_TRIMS}
+    worst = min([min(strong.values()), min(weak.values())] + [min(values.values()) for values in extreme.values()])
+    figures = {"weight_min_pct": worst,
                "weight_strong_min_pct": min(strong.values()), "weight_strong_max_pct": max(strong.values()),
                "weight_weak_min_pct": min(weak.values()), "weight_weak_max_pct": max(weak.values()),
                "tap2_weight_min_pct": min(tap2.values()), "tap2_weight_max_pct": max(tap2.values())}
-    for prefix, percents in (("weight", strong), ("weak_weight", weak), ("tap2_weight", tap2)):
+    for trim, percents in extreme.items():
+        figures[f"weight_t{trim:03d}_min_pct"] = min(percents.values())
+        figures[f"weight_t{trim:03d}_max_pct"] = max(percents.values())
+    prefixes = [("weight", strong), ("weak_weight", weak), ("tap2_weight", tap2)]
+    prefixes += [(f"weight_t{trim:03d}", percents) for trim, percents in extreme.items()]
+    for prefix, percents in prefixes:
         for (half, current, earlier), value in percents.items():
             figures[f"{prefix}_{half}{current}{earlier}_pct"] = value
     count = stream("held0")[0].size
@@ -777,6 +845,8 @@ def figures_of(result):
         figures[f"pd_zero_{half}_ps"] = value * 1e12
     if "offset" in result:
         figures["vrx_offset_mv"] = result["offset"] * 1000
+    for trim, value in result.get("centres", {}).items():
+        figures[f"vrx_centre_t{trim:03d}_mv"] = value * 1000
     if result.get("timing"):
         figures.update(timing_figures(result["timing"]))
         figures["wrong_decisions"] += figures["lost_decisions"]

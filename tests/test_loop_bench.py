@@ -44,7 +44,7 @@ def loop_differences(applied, tap2_applied=None, tap2_held_sign=1):
             toggled = index > 3 and bits[index - 2] != bits[index - 4]
             if mode == "loop":
                 x1 = previous
-                share = applied.get(segment.kind, {"a": 1.0, "b": 1.0})[half]
+                share = applied.get(loop.label(segment), {"a": 1.0, "b": 1.0})[half]
                 x2, share2 = earlier, tap2_applied[half] if toggled else 1.0
                 sign2 = 1
             else:
@@ -96,14 +96,19 @@ def test_every_case_is_read_with_its_decision_toggling():
 
 def test_weak_levels_and_offset_reach_only_their_own_launches():
     levels = {("a", 0): -0.03, ("a", 1): 0.02, ("b", 0): -0.04, ("b", 1): 0.01}
-    values = loop.levels_of("loop", levels, 0.05)
+    centres = {0: -0.12, 255: 0.15}
+    values = loop.levels_of("loop", levels, 0.05, centres)
     bits, owner, _ = loop.stream("loop")
     table = loop.segments("loop")
     for index in range(bits.size):
         segment, half = table[owner[index]], loop.HALVES[index % 2]
         expected = levels[(half, bits[index])] if segment.weak == half else 0.25 * (2 * bits[index] - 1)
+        if segment.kind == "strong" and segment.trim != 128:
+            expected += centres[segment.trim]
         assert values[index] == pytest.approx(expected + 0.05 * segment.offset)
     assert {segment.offset for segment in table} == {0, 1, -1}
+    with pytest.raises(loop.LoopError):
+        loop.levels_of("loop", levels, 0.05, {255: 0.15})
 
 
 def test_codes_step_between_segments():
@@ -413,3 +418,46 @@ def test_capture_slack_known_answer():
     assert slack["data_a_hold"] == pytest.approx(100 * PS - 20 * PS)
     assert slack["error_a_setup"] == pytest.approx(1.5 * PERIOD + 22 * PS - 200 * PS)
     assert slack["error_b_hold"] == pytest.approx(PERIOD + 120 * PS - 1.5 * PERIOD - 20 * PS)
+
+
+# ------------------------------------------------------------------------------------------
+# extreme trims
+# ------------------------------------------------------------------------------------------
+def test_extreme_trims_run_in_every_mode():
+    for mode in loop.MODES:
+        labels = {loop.label(segment) for segment in loop.segments(mode)}
+        assert {"strong", "weak", "tap2", "strong_t000", "strong_t255"} <= labels
+    levels, trims = loop.static_steps()
+    assert trims[-len(loop.EXTREME_TRIMS):] == list(loop.EXTREME_TRIMS)
+    assert levels[:len(loop.STATIC_MV)] == list(loop.STATIC_MV)
+
+
+def test_trim_centres_known_answer():
+    # 100 ps/V: +12 ps at trim 0 and -9 ps at trim 255 about a zero of +2 ps
+    dt = {"a": np.array([14.0, -7.0]) * PS, "b": np.array([12.0, -9.0]) * PS}
+    centres = loop.trim_centres(dt, {"a": 2 * PS, "b": 0.0}, {"a": 100.0, "b": 100.0})
+    assert centres[0] == pytest.approx(-0.12)
+    assert centres[255] == pytest.approx(0.09)
+
+
+def test_trim_centres_fail_on_a_missing_reading():
+    dt = {"a": np.array([14.0, np.nan]) * PS, "b": np.array([12.0, -9.0]) * PS}
+    with pytest.raises(loop.LoopError):
+        loop.trim_centres(dt, {"a": 0.0, "b": 0.0}, {"a": 100.0, "b": 100.0})
+    with pytest.raises(loop.LoopError):
+        loop.trim_centres({"a": np.array([1.0]) * PS, "b": np.array([1.0, 2.0]) * PS},
+                          {"a": 0.0, "b": 0.0}, {"a": 100.0, "b": 100.0})
+    with pytest.raises(loop.LoopError):
+        loop.trim_centres(dt | {"a": np.array([1.0, 2.0]) * PS}, {"a": 0.0, "b": 0.0}, {"a": 0.0, "b": 100.0})
+
+
+@pytest.mark.parametrize("low, high", [(0.8, 0.9), (0.9, 0.8)])
+def test_worst_over_the_trims_in_both_orders(low, high):
+    applied = {"strong_t000": {"a": 0.97, "b": low}, "strong_t255": {"a": high, "b": 0.99}}
+    figures = loop.figures_of({"dt": loop_differences(applied)})
+    assert figures["weight_min_pct"] == pytest.approx(100 * min(low, high))
+    assert figures["weight_t000_min_pct"] == pytest.approx(100 * low)
+    assert figures["weight_t255_min_pct"] == pytest.approx(100 * high)
+    assert figures["weight_t255_a10_pct"] == pytest.approx(100 * high)
+    assert figures["weight_strong_min_pct"] == pytest.approx(100.0)
+    assert figures["wrong_decisions"] == 0
