@@ -350,6 +350,7 @@ STEP_SETS = [
 PERIODS_PER_SET = 3
 CODE_NETS = {"tap1": ("w1_", 6), "tap2": ("w2_", 6), "trim_a": ("trim_a", 8), "err_a": ("err_a", 8)}
 PD_NODES = {"a": ("xha.data_a", "xha.data_b", "xha.error_a", "xha.error_b")}
+CLOCK_NODE = "ck0"
 
 
 def clock_lines():
@@ -436,7 +437,7 @@ def slice_netlist(header, cells, ports, vdd, vrx_cm, vrx_p, vrx_n, codes, period
     lines += ["* decision loads: tap 1 of half B and the deserialiser's flip-flops",
               "cload_d da_a 0 {3f*cap_scale}", "cload_db da_a_b 0 {3f*cap_scale}",
               "cload_e ea_a 0 {3f*cap_scale}", "cload_eb ea_a_b 0 {3f*cap_scale}"]
-    probes = [f"v({node})" for node in PD_NODES["a"]] + ["v(da_a)"]
+    probes = [f"v({node})" for node in PD_NODES["a"]] + ["v(da_a)", f"v({CLOCK_NODE})"]
     lines += [
         ".control",
         "set num_threads=1",
@@ -508,6 +509,22 @@ def static_stimulus():
     return levels, codes, all_levels.size, p_points, n_points
 
 
+def clock_edges(waves, periods, vdd):
+    """Launch edges of half A as ck0 reaches the half, one a period.
+
+    At ss with doubled wire the slower data path reaches its PD more than one period after the
+    source's edge, so every window starts at the buffered clock's edge.
+    """
+    if "time" not in waves or f"v({CLOCK_NODE})" not in waves:
+        raise CharacteriseError(f"the slice waveform lacks v({CLOCK_NODE})")
+    nominal = np.array([launch_a(k) for k in range(periods)])
+    try:
+        return measure.clock_launches(waves["time"], waves[f"v({CLOCK_NODE})"], nominal, vdd / 2,
+                                      PERIOD / 2)
+    except measure.MeasureError as error:
+        raise CharacteriseError(f"slice waveform: {error}") from None
+
+
 def pd_times(waves, periods, vdd):
     """Per-launch data PD time difference (t_b - t_a) of half A, and its error offset.
 
@@ -519,7 +536,7 @@ def pd_times(waves, periods, vdd):
     missing = [name for name in ["time", *(f"v({node})" for node in PD_NODES["a"])] if name not in waves]
     if missing:
         raise CharacteriseError(f"the slice waveform lacks {', '.join(missing)}")
-    launches = np.array([launch_a(k) for k in range(periods)])
+    launches = clock_edges(waves, periods, vdd)
     data_a, data_b, error_a, error_b = (waves[f"v({node})"] for node in PD_NODES["a"])
     time = waves["time"]
     try:
@@ -532,11 +549,11 @@ def pd_times(waves, periods, vdd):
 
 
 def path_delays(waves, periods, vdd):
-    """Per-launch delay (s) of each data path of half A, from its launch to its PD input edge."""
+    """Per-launch delay (s) of each data path of half A, from the buffered launch edge to its PD input."""
     missing = [name for name in ("time", *(f"v({node})" for node in PD_NODES["a"][:2])) if name not in waves]
     if missing:
         raise CharacteriseError(f"the slice waveform lacks {', '.join(missing)}")
-    launches = np.array([launch_a(k) for k in range(periods)])
+    launches = clock_edges(waves, periods, vdd)
     delays = {}
     try:
         for path, node in zip(("a", "b"), PD_NODES["a"][:2]):

@@ -44,6 +44,25 @@ def crossings(time, signal, level, rising=True):
 # ------------------------------------------------------------------------------------------
 # phase detector timing
 # ------------------------------------------------------------------------------------------
+def clock_launches(time, clock, nominal, level, reach):
+    """Rising edges of the clock as the cells see it, the first within reach after each nominal edge.
+
+    The windows of a launch then start where the launch does, behind the clock buffer, so a
+    path slower than one period after the source edge is still read in its own window.
+    """
+    if not reach > 0:
+        raise MeasureError("the reach must be positive")
+    nominal = np.asarray(nominal, dtype=float)
+    if nominal.ndim != 1 or nominal.size == 0:
+        raise MeasureError("no nominal launch edges")
+    edges = crossings(time, clock, level, rising=True)
+    found = np.array([first_in_window(edges, start, start + reach) for start in nominal])
+    missing = np.nonzero(~np.isfinite(found))[0]
+    if missing.size:
+        raise MeasureError(f"no clock edge within {reach * 1e12:g} ps of launch {missing[0]}")
+    return found
+
+
 def first_in_window(edges, start, stop):
     edges = np.asarray(edges, dtype=float)
     inside = edges[(edges >= start) & (edges < stop)]

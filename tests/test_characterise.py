@@ -244,17 +244,18 @@ def pulse_wave(time, rises, width=PULSE, edge=4 * PS):
     return signal
 
 
-def slice_waves(periods, data_a, data_b, delay_a, delay_b, drop=(), extra=()):
-    """PD inputs of half A with edges at fixed latencies after each launch (s).
+def slice_waves(periods, data_a, data_b, delay_a, delay_b, drop=(), extra=(), clock_lag=0.0):
+    """PD inputs of half A with edges at fixed latencies after each buffered launch (s).
 
     drop holds (node, launch) pairs left without a pulse, extra holds (node, time) pulses of
-    20 ps added. The run holds one launch more than the periods, as the deck does.
+    20 ps added. The run holds one launch more than the periods, as the deck does, and ck0
+    crosses VDD/2 clock_lag after each source edge.
     """
-    launches = np.array([ch.launch_a(k) for k in range(periods + 1)])
-    time = np.arange(0, ch.launch_a(periods + 1) + 10 * PS, 0.5 * PS)
+    launches = np.array([ch.launch_a(k) for k in range(periods + 1)]) + clock_lag
+    time = np.arange(0, ch.launch_a(periods + 1) + clock_lag + 10 * PS, 0.5 * PS)
     rises = {"data_a": launches + data_a, "data_b": launches + data_b,
              "error_a": launches + data_a + delay_a, "error_b": launches + data_b + delay_b}
-    waves = {"time": time}
+    waves = {"time": time, f"v({ch.CLOCK_NODE})": pulse_wave(time, launches, ch.PERIOD / 2)}
     for node, edges in rises.items():
         kept = [edge for index, edge in enumerate(edges) if (node, index) not in drop]
         added = [moment for name, moment in extra if name == node]
@@ -329,6 +330,31 @@ def test_last_launch_bounded_by_the_extra_launch():
     waves = slice_waves(3, 130 * PS, 130 * PS, 80 * PS, 50 * PS)
     _, offset = ch.pd_times(waves, 3, VDD)
     assert offset[-1] == pytest.approx(30 * PS, abs=0.05 * PS)
+
+
+@pytest.mark.parametrize("data_a, data_b", [(120 * PS, 150 * PS), (150 * PS, 120 * PS)])
+def test_a_path_slower_than_a_period_is_read_from_the_buffered_clock(data_a, data_b):
+    # the slower edge lands 180 ps after the source's edge, past the next one
+    waves = slice_waves(5, data_a, data_b, 20 * PS, 20 * PS, clock_lag=30 * PS)
+    data, _ = ch.pd_times(waves, 5, VDD)
+    assert data == pytest.approx(np.full(5, data_b - data_a), abs=0.05 * PS)
+    delay_a, delay_b = ch.path_delays(waves, 5, VDD)
+    assert delay_a == pytest.approx(np.full(5, data_a), abs=0.05 * PS)
+    assert delay_b == pytest.approx(np.full(5, data_b), abs=0.05 * PS)
+
+
+def test_a_missing_clock_fails():
+    waves = slice_waves(3, 100 * PS, 110 * PS, 30 * PS, 40 * PS)
+    lacking = {name: value for name, value in waves.items() if name != f"v({ch.CLOCK_NODE})"}
+    with pytest.raises(ch.CharacteriseError, match="ck0"):
+        ch.pd_times(lacking, 3, VDD)
+    with pytest.raises(ch.CharacteriseError, match="ck0"):
+        ch.path_delays(lacking, 3, VDD)
+    stopped = dict(waves)
+    stopped[f"v({ch.CLOCK_NODE})"] = np.where(waves["time"] > ch.launch_a(1) + 40 * PS, 0.0,
+                                              waves[f"v({ch.CLOCK_NODE})"])
+    with pytest.raises(ch.CharacteriseError, match="clock edge"):
+        ch.pd_times(stopped, 3, VDD)
 
 
 def test_garbled_waveforms_fail():

@@ -102,6 +102,39 @@ def test_pd_difference_needs_launches_and_window():
         measure.pd_time_differences(time, input_a, input_b, [0], 0, 0.35)
 
 
+def test_clock_launches_follow_the_buffered_clock():
+    time = np.linspace(0, 500 * PS, 50001)
+    clock = ramp_edges(time, [35 * PS, 235 * PS], [135 * PS, 335 * PS])
+    found = measure.clock_launches(time, clock, [0, 200 * PS], 0.35, 100 * PS)
+    assert found == pytest.approx([40 * PS, 240 * PS], abs=0.02 * PS)
+
+
+def test_clock_launches_read_a_late_path_in_its_own_window():
+    # the slower input rises 30 ps past one period after the source edge
+    time = np.linspace(0, 500 * PS, 50001)
+    clock = ramp_edges(time, [35 * PS, 235 * PS], [135 * PS, 335 * PS])
+    input_a = ramp_edges(time, [150 * PS, 350 * PS], [300 * PS])
+    input_b = ramp_edges(time, [230 * PS, 420 * PS], [290 * PS])
+    nominal = [0, 200 * PS]
+    assert np.isnan(measure.pd_time_differences(time, input_a, input_b, nominal, 200 * PS, 0.35)[0])
+    launches = measure.clock_launches(time, clock, nominal, 0.35, 100 * PS)
+    found = measure.pd_time_differences(time, input_a, input_b, launches, 200 * PS, 0.35)
+    assert found == pytest.approx([80 * PS, 70 * PS], abs=0.02 * PS)
+
+
+def test_clock_launches_fail_on_a_missing_or_garbled_clock():
+    time = np.linspace(0, 500 * PS, 50001)
+    clock = ramp_edges(time, [35 * PS], [135 * PS])
+    with pytest.raises(MeasureError):
+        measure.clock_launches(time, clock, [0, 200 * PS], 0.35, 100 * PS)
+    with pytest.raises(MeasureError):
+        measure.clock_launches(time, clock, [], 0.35, 100 * PS)
+    with pytest.raises(MeasureError):
+        measure.clock_launches(time, clock[:-1], [0], 0.35, 100 * PS)
+    with pytest.raises(MeasureError):
+        measure.clock_launches(time, clock, [0], 0.35, 0)
+
+
 def test_interleave_keeps_time_order():
     merged = measure.interleave([1, 3], [2, 4])
     assert list(merged) == [1, 2, 3, 4]
