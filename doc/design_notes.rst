@@ -1525,6 +1525,55 @@ rest on.
    lrx_tap's range at 0.5x is 4.30 ps at tt, 5.71 ps at ss and 3.52 ps at ff, above the 3 ps
    limit at every corner, with 64 monotonic codes. The trim's reach at 0.5x is note 9.5.
 
+9.8 Tap-1 loop at the extreme trims
+   The loop bench held both trims at 128. It now also runs tap 1's strong set at trims 0 and
+   255 in the loop and both held runs. A trim moves the data PD's zero by more than a strong bit
+   at some corners, so each extreme set runs about the vrx that brings the PD back to its own
+   zero. That centre is the PD time difference at vrx 0, read from two launches at each trim in
+   the static run, over the small-signal gain. The weak set stays at trim 128, because placing a
+   weak bit 2 ps from the PD's zero needs the static transfer at each trim. The three runs go
+   side by side after the static run. At ss the worst tap-1 weight is 93.4 % at trim 0 and
+   75.9 % at trim 255 for a strong previous decision (94.0 % at trim 128, and 88.8 % for a weak
+   one), and 8 decisions are lost, as before. At ff the weights stay at 99.9 % or more and no
+   decision is lost, but the error capture's hold slack falls to -0.73 ps, 0.97 ps at trim 128
+   before, because the extreme trims move the error edges at the fast corner (`signoff sim
+   signoff/lifelinerx.toml loop --corner ss` and `--corner ff`, commit 6043643). The bench has
+   not run at tt on these sets.
+
+9.9 Static run read from the buffered clock
+   With every wire load doubled the lane at ss stopped while characterising, on a data edge
+   missing in the static run at vrx +300 mV. The edge was there. The slower path's data PD input
+   rose 167.3 ps after the source's clock edge, past the one-period window that started at that
+   edge, because lrx_clkbuf and the 2x spine delay the launch itself. The characterisation now
+   reads each launch from ck0 at the half and starts every window there. On the present cells
+   the 2x lane at ss then stops on the characterisation's tap-1 loop weight (-0.04 and 0.06 for
+   previous decisions where about 1 is expected), so it still gives no figure (`signoff sim
+   signoff/lifelinerx.toml wireload2x --corner ss --at wire_scale=2`, commit 6043643).
+
+9.10 Resets for ss with 2x wire, not built
+   Three reset changes were tried for ss with doubled wire. A 6-fin series reset pair in lrx_pd
+   (1 fin before) resets the arbiter in 20 ps against about 30 ps of common low time, and the pd
+   bench at ss with 2x wire then decides every case, a 0.2 ps lead in 68.6 ps (393 ps before;
+   37.5, 52.7 and 29.6 ps at tt, ss and ff at 1x). A flip-flop with 4-fin input and 3-fin
+   evaluate pairs (2 and 2 before) gives setup and hold of 9.65 and -2.16 ps at tt, 12.02 and
+   -3.80 ps at ss and 6.80 and -1.67 ps at ff with 2x wire (14.86 and 20.04 ps of setup at tt
+   and ss before), and 6.00 and -1.74 ps at tt and 4.51 and -2.15 ps at ff at 1x. An error stage
+   that holds its evaluate until it has fired, with its output held until a delayed copy of its
+   input falls, lost no edge of 444 in the slice bench at ss with 2x wire. With all three the
+   sign-off's wireload2x lane at ss gave 0 errors in 254 bits and 12.53 ps of minimum PD time
+   difference.
+
+   None of them is in the lane. The held error stage has no operating point at ff in the
+   characterisation's aperture run and the loop bench's static and held runs (dynamic gmin,
+   true gmin and source stepping all fail, with ev, hold_b and mid near mid-rail on the loop
+   through mid, out and out_b), and a 100 Mohm shunt on every node that mended those decks broke
+   the lane deck at ff. With the PD and flip-flop changes and the present error stage, the slice
+   bench at ss at 1x lost 1 edge and 1 hold in 444 launches (trim 255, error code 0), where the
+   present cells lose none, while the 2x lane at ss gave 0 errors and 12.71 ps, and the loop
+   bench lost 8 decisions at ff at the extreme trims. The runs were `signoff sim` of the pd,
+   flop, slice, loop and wireload2x benches on the cells of branch resets (commit dd91bfc) and on
+   those cells with the present error stage.
+
 10. Logic flow
 --------------
 

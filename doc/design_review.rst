@@ -560,13 +560,17 @@ keys named.
      - serious
      - Not built: reset devices, the late-clock stretch and lrx_eoff's recharge sized for the
        shortest low time at ss with 2x wire and 30 % margin.
-     - wireload2x-slice-ss, wireload2x-pd-ss, wireload2x-flop and the wireload2x rows, open.
+     - wireload2x-slice-ss, wireload2x-pd-ss, wireload2x-flop and the wireload2x rows, open;
+       the resets tried and why they are not built are in design notes 9.10.
    * - S3
      - The loop bench judged tap 1 with the trim at mid code, where the balance stage delays
        the DFE edge most.
      - serious
-     - Not built: the loop bench at trims 0, 128 and 255.
-     - loop-extreme-trims, open.
+     - The loop bench runs tap 1's strong set at trims 0, 128 and 255, each about the vrx that
+       brings the data PD back to its own zero, and loop_decisions counts all three. The weak
+       set stays at trim 128.
+     - loop bench (loop_weight 75.9 % at ss at trim 255, capture_hold -0.73 ps at ff);
+       loop-extreme-trims, open for the weak set.
    * - S4
      - The trim's reach rows take the sigma of an earlier slice, and its unit is mostly wire
        (8.6 mV steps at ss with 2x wire, 150 mV of reach at 0.5x).
@@ -632,8 +636,9 @@ keys named.
      - make wireload2x --collect read earlier runs that store no commit and labelled them with
        the current one.
      - lesser
-     - Not built: each run records its commit, and a mixed collection is refused or named.
-     - wireload-collect-commit, open.
+     - Each run of make wireload2x records its commit, and a collection from more than one
+       commit is refused with each run named.
+     - tests/test_wireload.py.
    * - H5
      - README sentences gave a lane cost, a pytest time and an unchanged-since claim that no run
        supported.
