@@ -34,7 +34,7 @@ the sign-off (section 2).
 
 ## 1. Results
 
-The table below holds the figures of the runs named under it, on the design of 2026-12-22.
+The table below holds the figures of the runs named under it, on the design of 2026-12-22; the loop rows of the project table come from the clean-clone run on commit e336409.
 Transistor figures come from schematic simulation of the netlists in ngspice 45 with the ASAP7
 BSIM-CMG models. Model figures come from the statistical model that the lane builds from block
 simulations at the same corner, with the noise, jitter and baseline wander that doc/model.rst
@@ -97,10 +97,10 @@ The project rows of the blocks are listed below at the same corners.
 | trim_range_tt, _ss, _ff: data trim's reach from mid code, referred to vrx (mV) | at least 182, 186, 199 | 220 | 196 | 240 | 303 / 246 / 340; at 0.5x 164 / 150 / 188 |
 | trim_step: largest step, referred to vrx (mV) | at most 1.9 | 1.83 | 1.67 | 2.23, open | 3.01 / 8.57 / 2.96; at 0.5x 1.52 / 1.37 / 1.98 |
 | trim_monotonic (non-monotonic steps) | 0 | 0 | 0 | 0 | 0 / 1 / 0 |
-| loop_weight: tap 1 applied against static, previous decision strong or 2 ps from the decision point (%) | at least 95 | 100.5 | 88.8, open | 100.2 | 98.0 / none / 100.9 |
+| loop_weight: tap 1 applied against static, previous decision strong at trims 0, 128 and 255 or 2 ps from the decision point at trim 128 (%) | at least 95 | 99.5 | 75.9, open | 99.9 | 98.0 / none / 100.9 |
 | tap2_weight: tap 2 at its rail codes with its decision live (%) | at least 95 | 100.8 | 99.7 | 98.2 | 101.8 / none / 101.2 |
 | loop_decisions: decisions lost with trims and error codes at 0, 128 and 255 (launches) | 0 | 0 | 8, open | 0 | 8 / none / 0 |
-| capture_setup, capture_hold: deserialiser's slack after the flip-flop's own setup and hold (ps) | at least 0 | 64.9, 22.9 | 34.3, 48.9 | 86.7, 0.97 | 48.0, 51.7 / none / 71.0, 20.9 |
+| capture_setup, capture_hold: deserialiser's slack after the flip-flop's own setup and hold (ps) | at least 0 | 63.3, 21.0 | 32.1, 48.9 | 81.5, -0.73, open | 48.0, 51.7 / none / 71.0, 20.9 |
 | flop_setup, flop_hold: the flip-flop's own times under its load (ps) | at most 14, at most 3 | 9.2, 2.2 | 11.8, 2.5 | 6.8, 1.7 | 14.9, 2.7 / 20.0, 4.3 / 10.1, 2.1 |
 | PD time to decide a 0.2 ps lead under lrx_half's load (ps, reported; plan 30) | | 34.2 | 48.5 | 27.2 | 43.1 / 393.4 / 33.1 |
 | model_peak_long, model_peak_short: largest sample over linear range | at most 1 | 0.97, 0.90 | 0.96, 0.98 | 0.99, 0.92 | 0.97, 0.90 / none / 0.995, 0.92 |
@@ -154,17 +154,18 @@ more than 5 sigma of it on both sides of mid code. Each offset bench took 1389, 
 seconds at tt, ss and ff in the sign-off of the clean-clone run on commit 91b34b3.
 
 The missed rows are listed in signoff/pending with their reasons: slice_gain, slice_linear_range
-and trim_step at ff, loop_weight and loop_decisions at ss, lane_residual at ss, the two
-rows of the wireload2x bench (the 2x lane at ss stops while characterising). Tap 1 trains to
+and trim_step at ff, loop_weight and loop_decisions at ss, capture_hold at ff (the loop bench
+now runs tap 1 at trims 0 and 255 as well), lane_residual at ss, and the two rows of the
+wireload2x bench (the 2x lane at ss stops while characterising, on the tap-1 loop weight). Tap 1 trains to
 its rail at ss on the long channel, and the short channel trains to the CTLE code that the
 linear limit allows, with tap 1 at its lower rail at tt and ff (design notes 5.4).
 
 Each lane bench of that run took 1289 to 1383 CPU seconds (both channels' decks, the block runs
-and two RTL trainings). The clean-clone run of `bash .ci/run` on commit 91b34b3, with the offset,
-wireload2x, flow and lane16 benches in the sign-off, passed (SIGNOFF OPEN, 66 of 75
+and two RTL trainings). The clean-clone run of `bash .ci/run` on commit e336409, with the offset,
+wireload2x, flow and lane16 benches in the sign-off, passed (SIGNOFF OPEN, 65 of 75
 specification items met and every failure listed in signoff/pending, the four planted faults
-caught) in 55.7 minutes of wall time and 318 CPU minutes on an eight-core machine: pytest 5.7
-minutes (792 passed, 1 listed miss), the benches 43 and the faults 7. The PD time
+caught) in 55.4 minutes of wall time and 310 CPU minutes on an eight-core machine: pytest 5.7
+minutes (811 passed, 1 listed miss), the benches 43 and the faults 6. The PD time
 difference of every counted bit, with the model's for the same bits, is plotted in
 doc/lane_pd_dt.png and doc/lane_pd_dt_short.png, the codes over the training in
 doc/lane_training.png, and the loss and crosstalk of both channels in doc/channel_loss.png. The
