@@ -1536,9 +1536,9 @@ rest on.
    75.9 % at trim 255 for a strong previous decision (94.0 % at trim 128, and 88.8 % for a weak
    one), and 8 decisions are lost, as before. At ff the weights stay at 99.9 % or more and no
    decision is lost, but the error capture's hold slack falls to -0.73 ps, 0.97 ps at trim 128
-   before, because the extreme trims move the error edges at the fast corner (`signoff sim
-   signoff/lifelinerx.toml loop --corner ss` and `--corner ff`, commit 6043643). The bench has
-   not run at tt on these sets.
+   before (`signoff sim signoff/lifelinerx.toml loop --corner ss` and `--corner ff`, commit
+   6043643). Which launch and which trim set the new hold figure has not been traced in the
+   waveforms. The bench has not run at tt on these sets.
 
 9.9 Static run read from the buffered clock
    With every wire load doubled the lane at ss stopped while characterising, on a data edge
@@ -1571,8 +1571,8 @@ rest on.
    bench at ss at 1x lost 1 edge and 1 hold in 444 launches (trim 255, error code 0), where the
    present cells lose none, while the 2x lane at ss gave 0 errors and 12.71 ps, and the loop
    bench lost 8 decisions at ff at the extreme trims. The runs were `signoff sim` of the pd,
-   flop, slice, loop and wireload2x benches on the cells of branch resets (commit dd91bfc) and on
-   those cells with the present error stage.
+   flop, slice, loop and wireload2x benches on those cells, which were not kept, and on the same
+   cells with the present error stage.
 
 10. Logic flow
 --------------

@@ -525,7 +525,7 @@ def clock_edges(waves, periods, vdd):
         raise CharacteriseError(f"slice waveform: {error}") from None
 
 
-def pd_times(waves, periods, vdd):
+def pd_times(waves, periods, vdd, launches=None):
     """Per-launch data PD time difference (t_b - t_a) of half A, and its error offset.
 
     The error offset is the delay of the error stage at its code less that of the fixed
@@ -536,7 +536,8 @@ def pd_times(waves, periods, vdd):
     missing = [name for name in ["time", *(f"v({node})" for node in PD_NODES["a"])] if name not in waves]
     if missing:
         raise CharacteriseError(f"the slice waveform lacks {', '.join(missing)}")
-    launches = clock_edges(waves, periods, vdd)
+    if launches is None:
+        launches = clock_edges(waves, periods, vdd)
     data_a, data_b, error_a, error_b = (waves[f"v({node})"] for node in PD_NODES["a"])
     time = waves["time"]
     try:
@@ -548,12 +549,13 @@ def pd_times(waves, periods, vdd):
     return data, delay_a - delay_b
 
 
-def path_delays(waves, periods, vdd):
+def path_delays(waves, periods, vdd, launches=None):
     """Per-launch delay (s) of each data path of half A, from the buffered launch edge to its PD input."""
     missing = [name for name in ("time", *(f"v({node})" for node in PD_NODES["a"][:2])) if name not in waves]
     if missing:
         raise CharacteriseError(f"the slice waveform lacks {', '.join(missing)}")
-    launches = clock_edges(waves, periods, vdd)
+    if launches is None:
+        launches = clock_edges(waves, periods, vdd)
     delays = {}
     try:
         for path, node in zip(("a", "b"), PD_NODES["a"][:2]):
@@ -639,7 +641,8 @@ def read_slice(workdir, vdd):
     found = read_aperture(workdir, vdd)
     levels, codes, periods, _, _ = static_stimulus()
     waves = transient_table(Path(workdir) / "static" / "slice.txt")
-    data, offset = pd_times(waves, periods, vdd)
+    launches = clock_edges(waves, periods, vdd)
+    data, offset = pd_times(waves, periods, vdd, launches)
     missing = np.nonzero(~np.isfinite(data[SETTLE_PERIODS:]))[0]
     if missing.size:
         raise CharacteriseError(f"a data edge is missing in the static run, period {missing[0] + SETTLE_PERIODS}")
@@ -647,7 +650,7 @@ def read_slice(workdir, vdd):
     found.static_vrx = levels[SETTLE_PERIODS:]
     found.static_dt = data[SETTLE_PERIODS:count]
     found.static_previous = np.sign(data)[SETTLE_PERIODS - 1:count - 1]
-    delay_a, delay_b = path_delays(waves, periods, vdd)
+    delay_a, delay_b = path_delays(waves, periods, vdd, launches)
     found.static_delay_a = delay_a[SETTLE_PERIODS:count]
     found.static_delay_b = delay_b[SETTLE_PERIODS:count]
     measured = {}

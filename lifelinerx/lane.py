@@ -40,6 +40,8 @@ WORD_BITS = 8
 # probes inside the receiver
 PD_DATA = {"a": ("xrx.xha.data_a", "xrx.xha.data_b"), "b": ("xrx.xhb.data_a", "xrx.xhb.data_b")}
 PD_ERROR = {"a": ("xrx.xha.error_a", "xrx.xha.error_b"), "b": ("xrx.xhb.error_a", "xrx.xhb.error_b")}
+# each half's clock behind lrx_clkbuf
+CLOCKS = {"a": "xrx.ck0", "b": "xrx.ck180"}
 VTRIP = "xrx.xtia.vtrip"
 
 # supply meter of each lrx_rx instance
@@ -415,6 +417,7 @@ def probe_vectors():
     for half in ("a", "b"):
         vectors += [f"v({node})" for node in PD_DATA[half] + PD_ERROR[half]]
     vectors += [f"v(dq{k})" for k in range(8)] + [f"v(eq{k})" for k in range(8)] + ["v(clk_1g5)"]
+    vectors += [f"v({node})" for node in CLOCKS.values()]
     vectors += ["v(xrx.in_p)", "v(xrx.in_n)", "v(xrx.vrx_p)", "v(xrx.vrx_n)", f"v({VTRIP})"]
     vectors += ["i(vdd_rx)"] + [f"i(vm_{meter})" for meter in METERS]
     return vectors
@@ -473,11 +476,14 @@ def evaluate(waves, settings, sent, vdd, deser_delay):
     for half, edges in (("a", edges_a), ("b", edges_b)):
         data_a, data_b = (waves[f"v({node})"] for node in PD_DATA[half])
         error_a, error_b = (waves[f"v({node})"] for node in PD_ERROR[half])
-        data = measure.pd_time_differences(time, data_a, data_b, edges, PERIOD, level)
+        # Windows open at the half's own clock edge behind the clock buffer, because at ss with
+        # doubled wire the slower data edge lands more than a period after the source edge.
+        buffered = measure.clock_launches(time, waves[f"v({CLOCKS[half]})"], edges, level, PERIOD / 2)
+        data = measure.pd_time_differences(time, data_a, data_b, buffered, PERIOD, level)
         # Each error edge is taken from its own data edge, because at ss the error edges of
         # the high codes arrive after the next launch.
-        delay_a = measure.stage_delays(time, data_a, error_a, edges, PERIOD, level)
-        delay_b = measure.stage_delays(time, data_b, error_b, edges, PERIOD, level)
+        delay_a = measure.stage_delays(time, data_a, error_a, buffered, PERIOD, level)
+        delay_b = measure.stage_delays(time, data_b, error_b, buffered, PERIOD, level)
         per_half.append(data)
         error_halves.append(data + delay_b - delay_a)
     differences = measure.interleave(*per_half)

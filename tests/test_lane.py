@@ -110,13 +110,16 @@ LOAD_DELAY = 30 * PS         # load clock edge to the new word on dq and eq
 
 
 def synthetic(settings, sent, lag, lead=3 * PS, flip=(), drop=(), deser_slip=0, error_flip=(),
-              error_delay=20 * PS, stop=None, word_delay=WORD_CLOCK_DELAY, first_load=3):
+              error_delay=20 * PS, stop=None, word_delay=WORD_CLOCK_DELAY, first_load=3,
+              clock_delay=12 * PS, pd_delay=30 * PS):
     """PD inputs and deserialiser outputs of a lane that resolves sent[k] at launch k + lag.
 
     The error PDs see the data PDs' time difference less 1 ps, and decide as they do;
     error_flip lists counted bits whose captured error bit is inverted. The deserialiser is
     built as lrx_deser is: four shift stages a half on its own launch edges, a word loaded on
     every fourth ck180 edge, on which clk_1g5 falls, and read on the next rising clk_1g5.
+    Each half's PD inputs rise pd_delay after its clock edge behind the clock buffer, which lags
+    the source edge by clock_delay.
     """
     phase = settings.codes["phase_ps"] * PS
     stop = lane.stop_time(settings) if stop is None else stop
@@ -132,16 +135,20 @@ def synthetic(settings, sent, lag, lead=3 * PS, flip=(), drop=(), deser_slip=0, 
         node_a, node_b = lane.PD_DATA[half]
         input_a = np.zeros_like(time)
         input_b = np.zeros_like(time)
-        for index, start in enumerate(edges):
+        clock = np.zeros_like(time)
+        for index, source in enumerate(edges):
+            start = source + clock_delay
+            clock = np.where((time >= start) & (time < start + lane.PERIOD / 2), edge(time, start), clock)
             serial = 2 * index + (half == "b")
             shift = lead if decision(serial) else -lead
-            rise = start + 30 * PS
-            window = (time >= start) & (time < start + lane.PERIOD / 2)
+            rise = start + pd_delay
+            window = (time >= start) & (time < rise - 30 * PS + lane.PERIOD / 2)
             input_a = np.where(window, edge(time, rise), input_a)
             if serial - lag not in drop:
                 input_b = np.where(window, edge(time, rise + shift), input_b)
         waves[f"v({node_a})"] = input_a
         waves[f"v({node_b})"] = input_b
+        waves[f"v({lane.CLOCKS[half]})"] = clock
         error_a, error_b = lane.PD_ERROR[half]
         steps = int(round(error_delay / (0.5 * PS)))
         waves[f"v({error_a})"] = np.roll(input_a, steps)
@@ -238,6 +245,34 @@ def test_error_edges_after_the_next_launch(settings):
     result = lane.evaluate(synthetic(settings, sent, lag=9, error_delay=150 * PS), settings, sent, VDD, 50 * PS)
     assert result.figures["eq_disagree"] == 0
     assert np.allclose(result.error_differences, result.differences - 1 * PS, atol=0.05 * PS)
+
+
+def test_windows_open_at_the_buffered_clock(settings):
+    # 60 ps of clock buffer and 100 ps of slice: the PD inputs cross 164 ps after the source edge
+    # and the later one of a one 3 ps after, past the period, so windows that opened at the
+    # source edge would pair it with the next launch
+    sent, _ = lane.stream(settings)
+    waves = synthetic(settings, sent, lag=9, clock_delay=60 * PS, pd_delay=100 * PS)
+    result = lane.evaluate(waves, settings, sent, VDD, 50 * PS)
+    assert result.figures["missing_edges"] == 0 and result.figures["errors_pd"] == 0
+    assert np.allclose(np.abs(result.differences), 3 * PS, atol=0.05 * PS)
+
+
+@pytest.mark.parametrize("half", ["a", "b"])
+def test_lane_without_a_clock_probe_fails(settings, half):
+    sent, _ = lane.stream(settings)
+    waves = synthetic(settings, sent, lag=9)
+    del waves[f"v({lane.CLOCKS[half]})"]
+    with pytest.raises(KeyError):
+        lane.evaluate(waves, settings, sent, VDD, 50 * PS)
+
+
+def test_clock_without_edges_fails(settings):
+    sent, _ = lane.stream(settings)
+    waves = synthetic(settings, sent, lag=9)
+    waves[f"v({lane.CLOCKS['b']})"] = np.zeros_like(waves["time"])
+    with pytest.raises(measure.MeasureError, match="no clock edge"):
+        lane.evaluate(waves, settings, sent, VDD, 50 * PS)
 
 
 def test_error_bits_near_zero_are_not_judged(settings):
