@@ -631,6 +631,81 @@ Figures are from schematic simulation in ngspice on the ASAP7 models, at the cor
    ss and the step at ff cannot both be met in 8 bits, so the reach is kept and trim_step stays
    open at ff. The trim's reach rows are now held to the 5 sigma of each corner.
 
+2.27 Ramp-lock replica
+   lrx_ramp is one starved stage of lrx_vcdl (late clock, reset pair, evaluate devices, footer,
+   bleeder and output inverter at their own sizes) whose slow node carries five times the
+   capacitance of an lrx_vcdl node, a fixed 0.17 fF and a 6-bit bank, each copied five times.
+   Its footer is gated by the vrx common mode through 250 kohm from each line and 100 fF, which
+   gives 12.5 ns (121 UI at ff with the passives at 0.9). ck0 launches it and an lrx_pd races
+   its output against ck180, so slow is asserted when the replica is the later one. A precharge
+   pair of 16 and 24 fins recharges the folded node. Its ck_late device sits next to the node,
+   because the crossing at lock falls on the falling edge of ck0, and a pair in the order of
+   lrx_vcdl dumps its inner node into the node on that edge. The late-clock driver has 4 fins
+   against 2 for the larger gate load. At ss the node starts its ramp at 0.664 V at code 0 and
+   0.648 V at code 63 (0.638 V with 2x wire), against a supply of 0.665 V.
+
+   A chain of replica stages was tried first. At ss a chain of five lost its pulse at 1.6 fF a
+   stage and a chain of four at 2.0 fF, because each stage shortens the high time by its rise
+   delay less its fall delay. Trial replicas of one stage with plain capacitors locked the slow
+   corner near 0.72 fF a node with folds of 6 and 7, which is under code 0, so the fold is 5.
+
+   Each bank bit is a capacitor to a plate and an lvt nmos from the plate to vss, with 1, 2, 3,
+   6, 12 and 24 fins a copy (0.37 to 0.44 ps of switch resistance times capacitance at ss).
+   Off, a bit loads the node through its plate's stub and the switch's drain, 0.62 fF for the
+   whole bank at 1x wire, so the fixed capacitor is 0.8 fF less that. The small bits are drawn
+   larger than binary, so that the weights are binary at 0.5x wire and every carry rises at a
+   larger wire load. The first sizing, binary at 1x, fell by 0.27 ps at the 31 to 32 carry at
+   ff with 0.5x wire. The bank adds about 0.036 fF a code to one lrx_vcdl node. Against a
+   replica with a plain capacitor and no bank, code 0 equals 0.80 fF a node at tt, 0.75 fF at
+   ss and about 0.86 fF at ff, since the switches' drain capacitance does not follow cap_scale.
+   An off plate at ss with 2x wire goes below -0.08 V only once the node is below 0.27 V
+   (0.32 V at tt), under the output inverter's trip.
+
+   The lock of the ramp bench (`signoff sim signoff/lifelinerx.toml ramp`, one run at each
+   condition) is given below. The capacitance is that of one lrx_vcdl node which gives the same
+   replica delay in the plain-capacitor replica at the same corner and wire load. ck180 reaches
+   the PD 82.3 to 82.5 ps after ck0.
+
+   =============  ===========  ===============  ================  ==========  ===========
+   Condition      Codes        fF a node        Delay at the      Spare low   Spare high
+                  dithered                      later code (ps)
+   =============  ===========  ===============  ================  ==========  ===========
+   tt             23, 24       1.61, 1.66       83.2              23          39
+   ss             4, 5         0.89, 0.92       84.1              4           58
+   ff             59, 60       2.92, 2.96       84.4              59          3
+   ss, 2x wire    rail at 0    about 0.74       90.6 at code 0    -1          63
+   ff, 0.5x wire  61, 62       2.98, 3.02       84.9              61          1
+   =============  ===========  ===============  ================  ==========  ===========
+
+   At ss with 2x wire the replica is 8.3 ps later than ck180 at code 0. The plain-capacitor
+   replica locks there at about 0.74 fF a node, while code 0 is worth about 0.90 fF, since the
+   off bank's load grows with its plates' stubs. The constant ramp of the hand-set trials in
+   the LifelineRx architecture, section 1, sits at 1.43 fF at tt and 2.33 fF at ff, and the
+   lock lands 16 % and 27 % above those. The slice's gain at the locked codes has not been run.
+
+   Every code was read at each of the five conditions (`python3 -m lifelinerx.ramp --sweep`).
+   The decision is monotonic in the code at all five. Above codes 38, 16 and 12 at tt, ss and
+   ss with 2x wire the replica does not cross before its reset and the PD reads it late. Over
+   the codes at which it does cross, the replica's delay rises at every step, as given below.
+   The step at lock is quoted against the replica's delay, which also holds the clock edge and
+   the output inverter, so as a share of the ramp itself the step is larger.
+
+   =============  =========  ==================  ========================
+   Condition      Mean step  Smallest, largest   Step at lock
+                  (ps)       step (ps)
+   =============  =========  ==================  ========================
+   tt             1.16       0.90, 2.23          1.47 ps, 1.8 % of delay
+   ss             1.96       1.41, 4.49          1.53 ps, 1.8 % of delay
+   ff             0.71       0.55, 1.29          0.91 ps, 1.1 % of delay
+   ss, 2x wire    1.76       1.14, 3.55          on the rail
+   ff, 0.5x wire  0.74       0.40, 1.00          0.91 ps, 1.1 % of delay
+   =============  =========  ==================  ========================
+
+   The largest steps are at the 31 to 32 carry and, at ss, after the falling edge of ck0, where
+   the node is discharged by the late evaluate device alone. The 0.6 % that a tracking fine bit
+   may move (design review P3) is not met, and lrx_vcdl does not carry the bank yet. The
+   search's tests (`python3 -m pytest tests/test_ramp.py`) and the wire-load check pass.
+
 3. Deserialiser and clocks
 --------------------------
 
