@@ -706,6 +706,65 @@ Figures are from schematic simulation in ngspice on the ASAP7 models, at the cor
    may move (design review P3) is not met, and lrx_vcdl does not carry the bank yet. The
    search's tests (`python3 -m pytest tests/test_ramp.py`) and the wire-load check pass.
 
+2.28 Time step of the slice and trim benches
+   The slice bench ran with a 2 ps maximum time step, as the lane. Its linear range is read from
+   20 mV segments, each of which moves the PD time difference by only 0.6 to 2 ps, so an error of
+   a few tenths of a ps in an edge time ends the range. At ff with a 2.1 fF ramp capacitor (note
+   2.29) the bench read 102.5, 75.1 and 55.0 ps/V of gain and 200, 180 and 40 mV of linear range
+   at -30, 0 and +30 mV with a 2 ps step. With reltol at 1e-4 the figures did not move. With a
+   1 ps step they were 104.5, 79.5 and 59.3 ps/V and 220, 300 and 160 mV, and with 0.5 ps 104.7,
+   79.6 and 59.4 ps/V and the same ranges. On the cells before note 9.11 a 0.5 ps step gave
+   64.2, 47.6 and 33.9 ps/V and 220, 180 and 120 mV at ff, against 66.6, 50.2 and 29.6 ps/V
+   and 200, 20 and 40 mV at 2 ps. The 20 mV range at ff was the step's, and the gain at +30 mV
+   still misses. A 1 ps step about doubles the bench's wall time (303 to 598 s for the slice at
+   ff with other runs on the machine). The trim bench at
+   ff on the same cells read a reach of 261.6 mV and a largest step of 2.29 mV at 1 ps, against
+   240 and 2.23 mV at 2 ps, because the slice gain at code 128 that refers both to vrx is read in
+   the same run. The lane, loop, offset and characterisation decks still run at 2 ps, and how much
+   of lane_residual that step accounts for has not been measured.
+
+   The sign-off's slice and trim benches still run at 2 ps. The 1 ps step ran at every corner
+   only on the cells of note 9.11, which are not built, so slice_linear_range stays listed with
+   the 0.5 ps figure at ff beside it. On those cells the slice bench at 1 ps read the figures
+   below at -30, 0 and +30 mV, with no lost edge (`signoff sim signoff/lifelinerx.toml slice`,
+   one run a corner), and slice_linear_range was met at every corner.
+
+   ======  =====================  ===================
+   Corner  Gain (ps/V)            Linear range (mV)
+   ======  =====================  ===================
+   tt      100.5, 73.8, 52.0      180, 280, 140
+   ss      137.6, 99.7, 72.2      200, 300, 140
+   ff      66.0, 49.1, 35.0       220, 300, 140
+   ======  =====================  ===================
+
+2.29 Ramp capacitance set by hand
+   Before the ramp lock is built, the slow-node capacitor of lrx_vcdl (Cdfe_slow and Cref_slow,
+   0.8 fF) was set by hand at one corner a run to see whether a held ramp keeps the slice's
+   linear range. With plain capacitors it does. The slice bench (2 ps step, 1-fin PD reset pair)
+   read the figures below at -30, 0 and +30 mV of common mode about the trip point, with no lost
+   edge in any run.
+
+   ======  ==========  =====================  ===================
+   Corner  Capacitor   Gain (ps/V)            Linear range (mV)
+   ======  ==========  =====================  ===================
+   tt      1.3 fF      124.3, 94.7, 64.1      180, 260, 100
+   ff      1.6 fF      89.4, 70.5, 48.4       200, 300, 100
+   ff      2.1 fF      104.7, 79.6, 59.4      220, 300, 160 (0.5 ps step)
+   ======  ==========  =====================  ===================
+
+   A lock that lands near 0.8 fF at ss, 1.3 fF at tt and 2.1 fF at ff therefore meets slice_gain
+   and slice_linear_range at every common mode. Twelve earlier bank variants, with switched
+   capacitors and changed footers and bleeders, read 60 to 100 mV of linear range at tt with the
+   2 ps step. They are not in the repository, and whether the step or the bank set their range
+   has not been measured.
+
+   The trim's reach in mV is its delay over the slice gain, so a gain held near 95 ps/V at the
+   trip point at every corner cuts the trim's reach at tt and ff below its rows (about 155 and
+   142 mV on the present trim, scaled from the trim bench's figures by hand) unless the trim is
+   widened, which its 8 bits cannot do without missing trim_step at ss. The replica of note 2.27
+   locks at 1.61, 0.89 and 2.92 fF a node at tt, ss and ff, above these targets at tt and ff,
+   and the slice has not run at those capacitances.
+
 3. Deserialiser and clocks
 --------------------------
 
@@ -1648,6 +1707,59 @@ rest on.
    bench lost 8 decisions at ff at the extreme trims. The runs were `signoff sim` of the pd,
    flop, slice, loop and wireload2x benches on those cells, which were not kept, and on the same
    cells with the present error stage.
+
+9.11 Reset pair and flip-flop pairs, not built
+   Two of the changes of note 9.10 were tried again, at smaller sizes where the larger ones cost
+   margin at 1x, with the slice and trim benches at a 1 ps step (note 2.28). The series reset pair
+   of lrx_pd had 2 fins (1 in the lane). With 3 fins the pd bench at ss with 2x wire decided every
+   case (a 0.2 ps lead in 65.3 ps), but the loop bench lost 8 data decisions at ff at trim 0, in
+   launches where both data inputs reached the PD within about 1 ps of each other. Why the larger
+   pair decided those the other way has not been traced. With 2 fins the pd bench at ss with 2x
+   wire decided every case, a 0.2 ps lead in 63.4 ps (393 ps before), and 35.2, 49.3 and 27.8 ps
+   at tt, ss and ff at 1x. The flip-flop had the 4-fin input pair and 3-fin evaluate pair of note
+   9.10. A 3-fin input pair left the falling-D setup at 15.66 ps at ss with 2x wire. Its setup and
+   hold are 6.00 and -1.74 ps at tt, 6.78 and -3.65 ps at ss and 4.51 and -2.15 ps at ff at 1x,
+   and 9.65 and -2.16 ps, 12.02 and -3.80 ps and 6.80 and -1.67 ps at 2x. Hold is signed, and the
+   flop bench would print it as measured.
+
+   A clean-clone .ci/run of these cells failed on offset_residual: 8.64, 14.56 and 14.00 mV at tt,
+   ss and ff against 12 mV (7.92, 5.33 and 11.20 mV in the lane), with every other binding row
+   met. The cause has not been traced, and the cells are not in the lane for that reason. The same
+   run met lane_residual_long and lane_residual_short at every corner (0.35, 0.55 and 0.39 ps
+   long, 0.28, 0.57 and 0.52 ps short) and gave 11.64 ps of pd_margin_ss.
+
+   On these cells the loop bench lost no decision at tt, ss or ff (8 at ss in the lane) and the
+   error capture kept 22.2, 48.8 and 0.32 ps of hold after the flip-flop's 3 ps (-0.73 ps at ff in
+   the lane). The tap-1 weight was 99.2 % at tt, 100.1 % at ff and 72.8 % at ss at trim 255 (75.9
+   % in the lane), with 94.4 % for a strong and 90.2 % for a weak previous decision at trim 128
+   (94.0 and 88.8 % before). Data and error decisions landed up to 164.3 and 209.6 ps after launch
+   at ss with the top codes and half of 5 sigma of offset (153.5 and 203.4 ps before), with 31.5
+   ps of setup slack at the capture. With the 2-fin pair and the former flip-flop, the slice bench
+   at ss at a 2 ps step lost no edge and read 136.9, 99.0 and 71.8 ps/V of gain and 200, 300 and
+   140 mV of linear range at -30, 0 and +30 mV (133.0, 95.2 and 65.5 ps/V and 220, 160 and 100 mV
+   before). Note 2.28 gives the slice on these cells at 1 ps. The gain rose with the reset pair
+   alone (74.5 ps/V at +30 mV with 3 fins). The pair's gates load each PD input, and how that load
+   moves the transfer has not been traced. The sign-off's wireload2x lane at ss gave 0 errors in
+   254 bits and 12.33 ps of minimum PD time difference on these cells, with tap 1 trained to its
+   rail (63). The held error stage is not built, and make wireload2x has not run again, so the
+   other 2x figures of doc/wireload2x.rst are those of the former cells. The runs were `signoff
+   sim` of the pd, flop, loop, slice and wireload2x benches, one corner a run, on these cells.
+
+   With these cells the receiver's operating point with ck0 low and ck180 high was not unique. The
+   plain and metered decks of the meter test settled with half B's data PD granted to opposite
+   sides (2.888 and 2.944 mA of supply), the metered one only after dynamic and true gmin stepping
+   failed, so the meter test failed. On the typical model made from these cells the model's error
+   scan gave half B 0.0413 of error decisions unlike the data at error code 101 against 0.0454 to
+   0.0465 from its own sampler (0.0249 against 0.0265 on the former model, at the edge of the
+   counting interval), which failed the eye-scan test of that case. Its cause has not been traced.
+
+9.12 Lane read from the buffered clocks
+   The characterisation reads every launch from ck0 behind the clock buffer (note 9.9). The lane
+   bench opened its windows at the source's clock edges. A path whose two inputs straddle the
+   end of that window, one input before and one after, pairs inputs of two launches, which the
+   latency search cannot absorb. The lane now opens each half's windows at its own clock edge,
+   ck0 or ck180 behind lrx_clkbuf, as lane.py's tests check with inputs that cross 164 and
+   167 ps after the source edge.
 
 10. Logic flow
 --------------

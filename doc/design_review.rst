@@ -550,9 +550,13 @@ keys named.
        ff while gm/I of the footer stays near 8 /V: 29.6 ps/V at ff with the common mode 30 mV
        high, and a linear range of 20 mV.
      - serious
-     - Not built: a slow-node bank in lrx_vcdl locked by a replica stage (lrx_ramp) that sees
-       the die's own vrx common mode.
-     - ramp-lock, lifelinerx:spec:slice_gain and lifelinerx:spec:slice_linear_range, open.
+     - Built in part: the replica lrx_ramp with its 6-bit slow-node bank and the ramp bench's
+       bisection (design notes 2.27). The bank is not on lrx_vcdl yet, and the lock lands above
+       the capacitance that held the gain when set by hand (design notes 2.29). The 20 mV linear
+       range at ff is the slice bench's 2 ps step (120 mV at 0.5 ps, design notes 2.28).
+     - ramp bench (ramp_spare_low, ramp_spare_high); ramp-lock, ramp-wireload2x-ss,
+       ramp-tracking-step, lifelinerx:spec:slice_gain and lifelinerx:spec:slice_linear_range,
+       open.
    * - S2
      - At ss with every wire load doubled both PD inputs are low together for only 30 to 36 ps at
        the extreme codes, so the arbiter's reset and the error stage's recharge run out of time
@@ -561,7 +565,9 @@ keys named.
      - Not built: reset devices, the late-clock stretch and lrx_eoff's recharge sized for the
        shortest low time at ss with 2x wire and 30 % margin.
      - wireload2x-slice-ss, wireload2x-pd-ss, wireload2x-flop and the wireload2x rows, open;
-       the resets tried and why they are not built are in design notes 9.10.
+       the resets tried and why they are not built are in design notes 9.10 and 9.11 (a 2-fin
+       PD reset pair with the flip-flop pairs met the wireload2x rows at ss but moved
+       offset_residual to 14.56 and 14.00 mV at ss and ff).
    * - S3
      - The loop bench judged tap 1 with the trim at mid code, where the balance stage delays
        the DFE edge most.

@@ -103,8 +103,14 @@ The project rows of the blocks are listed below at the same corners.
 | capture_setup, capture_hold: deserialiser's slack after the flip-flop's own setup and hold (ps) | at least 0 | 63.3, 21.0 | 32.1, 48.9 | 81.5, -0.73, open | 48.0, 51.7 / none / 71.0, 20.9 |
 | flop_setup, flop_hold: the flip-flop's own times under its load (ps) | at most 14, at most 3 | 9.2, 2.2 | 11.8, 2.5 | 6.8, 1.7 | 14.9, 2.7 / 20.0, 4.3 / 10.1, 2.1 |
 | PD time to decide a 0.2 ps lead under lrx_half's load (ps, reported; plan 30) | | 34.2 | 48.5 | 27.2 | 43.1 / 393.4 / 33.1 |
+| ramp_spare_low, ramp_spare_high: bank codes to spare about the lock of the ramp replica lrx_ramp, whose code is 24, 5 and 60 (codes) | at least 1 | 23, 39 | 4, 58 | 59, 3 | not run / -1, 63 / not run; at 0.5x ff 61, 1 |
 | model_peak_long, model_peak_short: largest sample over linear range | at most 1 | 0.97, 0.90 | 0.96, 0.98 | 0.99, 0.92 | 0.97, 0.90 / none / 0.995, 0.92 |
 | model_dlev_long, model_dlev_short: error offset above the data level (ps) | at least 0 | 26.0, 24.6 | 29.4, 23.0 | 20.6, 20.2 | 38.1, 36.2 / none / 29.6, 28.9 |
+
+The ramp rows come from `signoff sim signoff/lifelinerx.toml ramp --corner X` on the present cells
+(at ss with 2x wire and at ff with 0.5x wire as well). The replica is not yet connected to the
+slice: lrx_vcdl carries no bank, so slice_gain is read at its fixed capacitor (design notes
+2.27 and 2.29).
 
 The lane rows (errors, bits, PD time differences, energy, model agreement, codes and residuals)
 and the model's eyes, peaks and data levels come from the sign-off of a clean-clone `bash .ci/run`
