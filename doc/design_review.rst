@@ -653,6 +653,12 @@ keys named.
        clean-clone run on commit 91b34b3; the cells' unchanged-since claim was checked against
        git (spice/ holds only a comment change after commit 6155436).
      - the README's run names.
+   * - H6
+     - The README and datasheet called ctle_peak_max and ctle_peak_min CTLE peaking; the ctle
+       bench reads them from the CTLE input to vrx, TIA included.
+     - lesser
+     - Both documents name those points.
+     - README results table; datasheet 5.1.
 
 8. Findings of the review of the slice revision
 -----------------------------------------------

@@ -19,6 +19,8 @@ CONFIG = ROOT / "signoff" / "lifelinerx.toml"
 REPORT = ROOT / "build" / "signoff" / "lifelinerx" / "report.json"
 TARGET = ROOT / "doc" / "datasheet.md"
 COMMAND = "make datasheet (python3 -m lifelinerx.datasheet)"
+# rows whose figure the ctle bench reads from the CTLE input to vrx, through the TIA
+CTLE_TO_VRX_ROWS = ("ctle_peak_max", "ctle_peak_min")
 
 BIT_RATE_GBPS = 12.0
 CORNER_ORDER = ("tt", "ss", "ff")
@@ -1067,9 +1069,15 @@ def characteristics_section(lines, corners, provenance):
             "is not held. The status is the one that the report gives the row, marked pending where the row "
             "stands on the pending list. The source column names the bench and whether the figure comes from "
             "transistors, the model or the routed logic.", "",
-            "### 5.1 Rows of the specification", "",
-            "The rows of the LifelineRx receiver specification are listed below.", ""]
-    text += row_table([line for line in lines if line.row.locked], corners)
+            "### 5.1 Rows of the specification", ""]
+    locked = [line for line in lines if line.row.locked]
+    intro = "The rows of the LifelineRx receiver specification are listed below."
+    ctle_rows = [line.row.name for line in locked if line.row.name in CTLE_TO_VRX_ROWS]
+    if ctle_rows:
+        intro += (f" The ctle bench reads {' and '.join(ctle_rows)} from the CTLE input to vrx, TIA included, "
+                  "not from the CTLE's own output.")
+    text += [intro, ""]
+    text += row_table(locked, corners)
     text += ["", "### 5.2 Rows of the project", "",
              "The project's own rows, which hold the blocks and the lane to the budgets of the plan, are "
              "listed below.", ""]

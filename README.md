@@ -48,7 +48,7 @@ error rate.
 | pd_margin_ss: minimum PD time difference, long channel (ps) | at least 2 at ss | 8.98 | 12.98 | 8.03 | transistors | 9.13 / none / 7.88 |
 | energy (pJ/bit) | at most 1.0 at tt | 0.248 | 0.204 | 0.336 | transistors | 0.276 / none / 0.365 |
 | model_agreement: model against transistors on the minimum PD margin (%) | at most 20 | 4.48 | 1.62 | 8.41 | lane against model | 3.56 / none / 4.01 |
-| ctle_peak_max, ctle_peak_min (dB) | at least 5, at most 1.5 | 8.45, -0.49 | 7.24, -0.64 | 8.83, -0.37 | transistors | 8.44, -0.34 / 7.15, -0.50 / 8.85, -0.26 |
+| ctle_peak_max, ctle_peak_min: peaking at 6 GHz over DC, from the CTLE input to vrx, TIA included (dB) | at least 5, at most 1.5 | 8.45, -0.49 | 7.24, -0.64 | 8.83, -0.37 | transistors | 8.44, -0.34 / 7.15, -0.50 / 8.85, -0.26 |
 | return_loss (dB) | at least 10 | 14.74 | 13.65 | 15.32 | transistors | 14.56 / 13.48 / 15.16 |
 | tap_range (ps), 64 monotonic codes | at least 3 | 5.50 | 7.49 | 4.38 | transistors | 7.93 / 11.03 / 6.09; at 0.5x 4.30 / 5.71 / 3.52 |
 | eye_long, eye_short (UI at 1e-12) | at least 0.25, 0.40 | 0.678, 0.824 | 0.714, 0.844 | 0.661, 0.805 | model | 0.687, 0.824 / none / 0.671, 0.812 |
